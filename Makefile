@@ -1,0 +1,48 @@
+# ----------------------------------------------------------------------
+# Makefile  benches, tests and sign-off of daeclk-ilcm
+# ----------------------------------------------------------------------
+
+CONFIG  := signoff/ilcm.toml
+CORNER  ?= tt
+BENCHES := osc ringstart detector pwin divcount inject buffer preset thresholds align loop
+MODELS  := bias injgen ring divider pfdcp filter window outbuf
+
+.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean
+
+all: check
+
+# Measurement tests, the whole sign-off, then the open items; fails if either fails
+check:
+	@tests=0; tclsh tests/run.tcl || tests=$$?; \
+	verdict=0; signoff run $(CONFIG) || verdict=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	test $$tests -eq 0 -a $$verdict -eq 0
+
+test:
+	tclsh tests/run.tcl
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# One bench at one corner: make osc CORNER=ss_hot
+$(BENCHES):
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Closed loop with every block behavioural
+loop-model:
+	ILCM_MODEL_BLOCKS="$(MODELS)" signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# Behavioural loop, then one block at a time on transistors
+swaps:
+	tclsh benches/swaps.tcl $(CORNER)
+
+plots:
+	tclsh doc/plots/tuning.tcl
+	tclsh doc/plots/lock.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,133 @@
+* divcount testbench
+*******************************************************************************
+* divcount.sp  divider ratio, delay, fbt and power
+*******************************************************************************
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param fin=800e6 sel1=1 sel0=0 tedge=80p
+
+*------------------------------------------------------------------------------
+* Supplies
+*------------------------------------------------------------------------------
+vsup vdd     0 {vdd}
+vdiv vdd_div 0 {vdd}
+vss  vss     0 0
+
+*------------------------------------------------------------------------------
+* Stage-1 stand-in
+*------------------------------------------------------------------------------
+* Complementary pulses through kit inverters and 2.5 kOhm into 20 fF give edges
+* of about 130 ps rising and 100 ps falling at tt, within the ring's range.
+vclkp inp 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+vclkn inn 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fin-tedge} {1/fin})
+xdrvp inp vss vss vdd vdd s1pd sky130_fd_sc_hd__inv_4
+xdrvn inn vss vss vdd vdd s1nd sky130_fd_sc_hd__inv_4
+rdrvp s1pd s1p 2.5k
+rdrvn s1nd s1n 2.5k
+cs1p  s1p  0   20f
+cs1n  s1n  0   20f
+
+*------------------------------------------------------------------------------
+* Divider under test
+*------------------------------------------------------------------------------
+vsel1 nsel1 0 {sel1*vdd}
+vsel0 nsel0 0 {sel0*vdd}
+xdut vdd_div vss s1p s1n nsel1 nsel0 fb fbt divider
+
+* detector input and logic synchroniser stand-ins
+cfbload  fb  0 10f
+cfbtload fbt 0 5f
+
+.options method=trap
+.control
+compose fins   values 800e6 700e6 600e6 850e6
+compose sels1  values 1     0     0     1
+compose sels0  values 0     1     0     0
+compose ratios values 16    14    12    16
+let idx = 0
+repeat 4
+
+  * case setup
+  let f  = fins[idx]
+  let s1 = sels1[idx]
+  let s0 = sels0[idx]
+  let nr = ratios[idx]
+  alterparam fin  = $&f
+  alterparam sel1 = $&s1
+  alterparam sel0 = $&s0
+  reset
+  let tstep = 1/(f*200)
+  let tstop = 6*nr/f
+  tran $&tstep $&tstop
+
+  * fb edges and stage-1 crossings
+  * Every value is preset to -1 because a failed meas keeps the value of the
+  * case before.
+  let half = v(vdd)[0]/2
+  let tf2 = -1
+  let tf3 = -1
+  let tf4 = -1
+  let tf5 = -1
+  let ts1 = -1
+  let ts2 = -1
+  meas tran tf2 when v(fb)=$&half rise=2
+  meas tran tf3 when v(fb)=$&half rise=3
+  meas tran tf4 when v(fb)=$&half rise=4
+  meas tran tf5 when v(fb)=$&half rise=5
+  let s1diff = v(s1n) - v(s1p)
+  meas tran ts1 when s1diff=0 rise=2
+  meas tran ts2 when s1diff=0 rise=3
+  if tf2 gt 0 & tf5 gt 0 & ts1 gt 0 & ts2 gt 0
+    let tin = ts2 - ts1
+    let ratio = (tf5 - tf3)/(2*tin)
+    let ratio_first = (tf3 - tf2)/tin
+
+    * delay from the s1n-rising crossing that launched fb rise 4
+    let lag = tf4 - ts1
+    let delay_ps = (lag - tin*floor(lag/tin))*1e12
+
+    * fbt level between fb edges
+    let tp = (tf2 + tf3)/2
+    let tq = (tf3 + tf4)/2
+    let tr = (tf4 + tf5)/2
+    let fbt_a = -1
+    let fbt_b = -1
+    let fbt_c = -1
+    meas tran fbt_a find v(fbt) at=$&tp
+    meas tran fbt_b find v(fbt) at=$&tq
+    meas tran fbt_c find v(fbt) at=$&tr
+    let found = (fbt_a gt -1) & (fbt_b gt -1) & (fbt_c gt -1)
+    let toggles = found & ((fbt_a gt half) ne (fbt_b gt half)) & ((fbt_b gt half) ne (fbt_c gt half))
+
+    if idx = 0
+      echo "n16 = $&ratio"
+      echo "div_delay_ps = $&delay_ps"
+      echo "fbt_ok = $&toggles"
+      let idiv = 1
+      meas tran idiv avg i(vdiv) from=$&tf3 to=$&tf5
+      if idiv lt 0
+        let pdiv = -idiv*v(vdd)[0]*1e3
+        echo "div_mw = $&pdiv"
+      end
+    end
+    if idx = 1
+      echo "n14 = $&ratio"
+      echo "div_delay_n14_ps = $&delay_ps"
+    end
+    if idx = 2
+      echo "n12 = $&ratio"
+      echo "div_delay_n12_ps = $&delay_ps"
+    end
+    if idx = 3
+      echo "n16_850 = $&ratio"
+    end
+    echo "case $&idx: first fb period $&ratio_first input cycles"
+  else
+    echo "case $&idx: fb edges missing"
+  end
+  let idx = idx + 1
+end
+.endc
+
+.end

@@ -1,0 +1,202 @@
+Phase window flag against input offset
+
+* ------------------------------------------------------------------
+* pwin.sp  phase window flag sampled on the falling reference edge
+* ------------------------------------------------------------------
+
+.param period = 20n
+.param half   = 10n
+.param start  = 2n
+.param edge   = 80p
+.param skew   = 0
+
+vsup vdd 0 {vdd}
+
+* ------------------------------------------------------------------
+* Reference and feedback sources
+* ------------------------------------------------------------------
+
+* Offsets are taken against the replica output (refr), as in the
+* detector bench. Cycles 0 and 1 settle at zero offset, and each later
+* cycle carries one case.
+vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {half-edge} {period})
+vfb  fb_src  0 pwl(0 0
++ {start+0*period+skew}           0     {start+0*period+skew+edge}           {vdd}
++ {start+0*period+half+skew}      {vdd} {start+0*period+half+skew+edge}      0
++ {start+1*period+skew}           0     {start+1*period+skew+edge}           {vdd}
++ {start+1*period+half+skew}      {vdd} {start+1*period+half+skew+edge}      0
++ {start+2*period+skew}           0     {start+2*period+skew+edge}           {vdd}
++ {start+2*period+half+skew}      {vdd} {start+2*period+half+skew+edge}      0
++ {start+3*period+skew+200p}      0     {start+3*period+skew+200p+edge}      {vdd}
++ {start+3*period+half+skew+200p} {vdd} {start+3*period+half+skew+200p+edge} 0
++ {start+4*period+skew-200p}      0     {start+4*period+skew-200p+edge}      {vdd}
++ {start+4*period+half+skew-200p} {vdd} {start+4*period+half+skew-200p+edge} 0
++ {start+5*period+skew+350p}      0     {start+5*period+skew+350p+edge}      {vdd}
++ {start+5*period+half+skew+350p} {vdd} {start+5*period+half+skew+350p+edge} 0
++ {start+6*period+skew-350p}      0     {start+6*period+skew-350p+edge}      {vdd}
++ {start+6*period+half+skew-350p} {vdd} {start+6*period+half+skew-350p+edge} 0
++ {start+7*period+skew+400p}      0     {start+7*period+skew+400p+edge}      {vdd}
++ {start+7*period+half+skew+400p} {vdd} {start+7*period+half+skew+400p+edge} 0
++ {start+8*period+skew-400p}      0     {start+8*period+skew-400p+edge}      {vdd}
++ {start+8*period+half+skew-400p} {vdd} {start+8*period+half+skew-400p+edge} 0
++ {start+9*period+skew+700p}      0     {start+9*period+skew+700p+edge}      {vdd}
++ {start+9*period+half+skew+700p} {vdd} {start+9*period+half+skew+700p+edge} 0
++ {start+10*period+skew-700p}     0     {start+10*period+skew-700p+edge}     {vdd}
++ {start+10*period+half+skew-700p} {vdd} {start+10*period+half+skew-700p+edge} 0
++ {start+11*period+skew}          0     {start+11*period+skew+edge}          {vdd}
++ {start+11*period+half+skew}     {vdd} {start+11*period+half+skew+edge}     0
++ )
+
+* drivers, two small logic inverters each
+xrn1 ref_b ref_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xrp1 ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn2 ref   ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xrp2 ref   ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfn1 fb_b  fb_src  0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xfp1 fb_b  fb_src  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfn2 fb    fb_b    0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xfp2 fb    fb_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------
+* Bias, detector, pump and filter
+* ------------------------------------------------------------------
+
+* pump at x8, as when injection is on
+xbias vdd 0 vdd vbn vbp vbcp vbcmp vbring bias
+xd vdd 0 ref fb vbn vbp vbcp vdd vdd vcp vcn pwin pfdcp
+xf 0 vcp vcn 0 filter
+
+* stand-in for the logic's synchroniser input
+cpwin pwin 0 5f
+
+.ic v(vcp)={vdd/2} v(vcn)={vdd/2} v(xf.plate_p)={vdd/2} v(xf.plate_n)={vdd/2}
+.options method=trap
+
+.control
+
+* ------------------------------------------------------------------
+* Skew calibration
+* ------------------------------------------------------------------
+
+tran 5p 24n 0 5p
+let vh = v(vdd)[0]/2
+let trefr = -1
+let tfb = -1
+meas tran trefr when v(xd.refr)=$&vh rise=1
+meas tran tfb when v(fb)=$&vh rise=1
+if trefr lt 0 or tfb lt 0
+  echo "pwin: calibration edges not found"
+  quit 1
+end
+let skewnew = trefr - tfb
+alterparam skew = $&skewnew
+reset
+
+* ------------------------------------------------------------------
+* Cases
+* ------------------------------------------------------------------
+
+* pwin is read where the reference falls, 10 ns after its rising edge
+tran 5p 242n 0 5p
+let vh = v(vdd)[0]/2
+let failed = 0
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=42n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_0ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=62n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_200ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=82n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_m200ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=102n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_350ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=122n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_m350ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=142n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_400ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=162n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_m400ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=182n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_700ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=202n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_m700ps = level gt vh
+
+let tfall = -1
+let level = -100
+meas tran tfall when v(ref)=$&vh fall=1 td=222n
+meas tran level find v(pwin) at=$&tfall
+if tfall lt 0 or level lt -50
+  let failed = 1
+end
+let pwin_0ps_again = level gt vh
+
+if failed eq 0
+  print pwin_0ps pwin_200ps pwin_m200ps pwin_350ps pwin_m350ps pwin_400ps pwin_m400ps pwin_700ps pwin_m700ps pwin_0ps_again
+else
+  echo "pwin: a measure failed, no figures"
+  quit 1
+end
+quit 0
+.endc
+.end

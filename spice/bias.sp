@@ -1,0 +1,69 @@
+*******************************************************************************
+* bias.sp  beta-multiplier reference with start-up and enable
+*******************************************************************************
+
+.subckt bias vdd vss bias_en vbn vbp vbcp vbcmp vbring
+
+*------------------------------------------------------------------------------
+* Core
+*------------------------------------------------------------------------------
+* K = 4 and 8.3 um of high-resistance poly give about 10 uA at tt
+xm1   vbn     vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm2   vbp     vbn     deg  vss  sky130_fd_pr__nfet_01v8 w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xm3   vbn     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm4   vbp     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xr1   deg     vss     vss  sky130_fd_pr__res_high_po w=0.35 l=8.3
+
+*------------------------------------------------------------------------------
+* Reference outputs
+*------------------------------------------------------------------------------
+* 10 uA each into 2/1 diodes
+xm5   vbcp    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm6   vbcp    vbcp    vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm7   vbcmp   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm8   vbcmp   vbcmp   vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+*------------------------------------------------------------------------------
+* Ring bias
+*------------------------------------------------------------------------------
+* About 90 uA into the ring's mirror diode (100 uA at ss_hot, 83 uA at
+* ff_cold). The beta multiplier's 1/(mu R^2) moves little over the corners,
+* because the poly sheet resistance is high with slow, hot devices and low
+* with fast, cold ones.
+xm9   vbring  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=40 l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm10  vbring  vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+* kick pulls vbp low until vbn rises, xs3 overrides the long weak xs2
+xs1   vbp     kick    vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xs2   kick    enb     vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42  ps=1.42
+xs3   kick    vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=1  l=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xs4   kick    enb     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+*------------------------------------------------------------------------------
+* Enable
+*------------------------------------------------------------------------------
+* minimum size, logic levels only
+xe1   enb     bias_en vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe2   enb     bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xe3   vbn     enb     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe4   vbcp    enb     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe5   vbcmp   enb     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe6   vbring  enb     vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xe7   vbp     bias_en vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+*------------------------------------------------------------------------------
+* Wire estimates
+*------------------------------------------------------------------------------
+cw1   vbn     vss  10f  $ wire estimate
+cw2   vbp     vss  10f  $ wire estimate
+cw3   vbcp    vss  10f  $ wire estimate
+cw4   vbcmp   vss  10f  $ wire estimate
+cw5   vbring  vss  10f  $ wire estimate
+cw6   deg     vss  2f  $ wire estimate
+cw7   kick    vss  2f  $ wire estimate
+cw8   enb     vss  3f  $ wire estimate
+cw9   bias_en vss  3f  $ wire estimate
+.ends bias

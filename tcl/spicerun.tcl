@@ -1,0 +1,296 @@
+# ----------------------------------------------------------------------
+# spicerun.tcl  ngspice decks and runs for the loop benches
+# ----------------------------------------------------------------------
+
+namespace eval spicerun {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable blocks {bias injgen ring divider pfdcp filter window outbuf}
+
+    # Probe nets inside the blocks, by the netlist that is simulated
+    variable probes {
+        pfdcp       {refpfd xpfd.refr}
+        pfdcp_model {refpfd xpfd.refra}
+        filter       {plates {xfilter.plate_p xfilter.plate_n}}
+        filter_model {plates {xfilter.zp xfilter.zn}}
+    }
+}
+
+# ======================================================================
+# Running
+# ======================================================================
+
+# Runs one deck in dir, fails on any ngspice error, returns the printed values
+proc spicerun::run {dir name deck} {
+    set path [file join $dir $name.sp]
+    set log  [file join $dir $name.log]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+
+    set ::env(OMP_NUM_THREADS) 1
+    set init [open [file join $dir .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+    # ngspice writes its data files into the run folder
+    set here [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b $name.sp >& $log << ""} message options]
+    cd $here
+    if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
+        error "ngspice failed on $name.sp: see $log"
+    }
+    set values [dict create]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    foreach pattern {{(?m)^Error[: ].*$} {(?m)^.*[Tt]imestep too small.*$} {(?m)^.*simulation\(s\) aborted.*$}
+                     {(?m)^.*no such vector.*$} {(?mi)^.*meas.*failed.*$}} {
+        if {[regexp $pattern $text found]} {
+            error "ngspice run $name: $found (see $log)"
+        }
+    }
+    foreach {all name value} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)\s*$} $text] {
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc spicerun::cell {block models} {
+    expr {$block in $models ? "${block}_model" : $block}
+}
+
+proc spicerun::probe {block models key} {
+    variable probes
+    dict get [dict get $probes [cell $block $models]] $key
+}
+
+proc spicerun::includes {models} {
+    variable root
+    set lines [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    foreach block $models {
+        lappend lines ".include [file join $root model ${block}_model.sp]"
+    }
+    join $lines \n
+}
+
+# The top level with the chosen blocks swapped for their models
+proc spicerun::top_level {models} {
+    variable root
+    set in [open [file join $root spice ilcm.sp]]
+    set text [read $in]
+    close $in
+    foreach block $models {
+        regsub -all -line "\\s$block\\s*\$" $text " ${block}_model" text
+    }
+    return $text
+}
+
+# ======================================================================
+# Bench parts
+# ======================================================================
+
+proc spicerun::inverter {} {
+    return [join {
+        "* bench driver, not part of the IP"
+        ".subckt benchinv a y vdd vss"
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+        ".ends benchinv"
+    } \n]
+}
+
+# A static logic level through a standard-cell-like output resistance
+proc spicerun::level {name volts} {
+    return "v$name ${name}_src 0 $volts\nr$name ${name}_src $name 1k"
+}
+
+proc spicerun::band_levels {band vdd} {
+    set lines {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend lines [level band$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+    }
+    join $lines \n
+}
+
+# Loaded ring at fixed control: bias, ring, divider, output buffer into its
+# load and an idle injection generator, as in the closed loop
+proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
+    set vm [expr {$vdd / 2.0}]
+    set vcn [expr {$vdd - $vcp}]
+    return [join [list \
+        "* tuning run, band $band, vcp $vcp" \
+        [includes $models] \
+        ".temp $temp" \
+        "vsupply vdd 0 $vdd" \
+        "vcp vcp 0 $vcp" \
+        "vcn vcn 0 $vcn" \
+        [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
+        [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level ref 0] [level inj_en 0] \
+        [band_levels $band $vdd] \
+        "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring [cell bias $models]" \
+        "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [cell ring $models]" \
+        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt [cell divider $models]" \
+        "xinj vdd 0 ref inj_en s1p s1n [cell injgen $models]" \
+        "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
+        "cload clk_out 0 220f" \
+        ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".control" \
+        "tran 10p 50n 0 20p" \
+        "meas tran t1 when v(s1p)=$vm rise=1 td=20n" \
+        "meas tran t2 when v(s1p)=$vm rise=13 td=20n" \
+        "let freq = 12/(t2-t1)" \
+        "print freq" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Whole loop: logic outputs as levels through drivers, reference through
+# real inverters, presets on the control and the filter's plates
+proc spicerun::loop_deck {setting} {
+    dict with setting {}
+    set vm [expr {$vdd / 2.0}]
+    set vcn [expr {$vdd - $vcp}]
+    set edge 100e-12
+
+    # reference edges, with the step
+    set points [list 0 0]
+    set time $t_first
+    while {$time < $t_stop} {
+        set shifted [expr {$time >= $t_step ? $time + $step : $time}]
+        lappend points [expr {$shifted - $edge / 2}] 0 [expr {$shifted + $edge / 2}] $vdd
+        set fall [expr {$shifted + $tref / 2}]
+        lappend points [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0
+        set time [expr {$time + $tref}]
+    }
+    set pwl [join [lmap value $points {format %.6g $value}] " "]
+
+    set plates [probe filter $models plates]
+    set refpfd [probe pfdcp $models refpfd]
+    set ramp {{name at} {
+        upvar vdd vdd edge edge
+        set t1 [format %.6g $at]
+        set t2 [format %.6g [expr {$at + $edge}]]
+        return "v$name ${name}_src 0 pwl(0 0 $t1 0 $t2 $vdd)\nr$name ${name}_src $name 1k"
+    }}
+
+    return [join [list \
+        "* closed loop, band $band, vcp preset $vcp" \
+        [includes $models] \
+        [top_level $models] \
+        [inverter] \
+        ".temp $temp" \
+        ".options method=trap xmu=0.4" \
+        "vsupply vdd 0 $vdd" \
+        "vbench vbench 0 $vdd" \
+        "vref ref_src 0 pwl($pwl)" \
+        "xref1 ref_src ref_mid vbench 0 benchinv" \
+        "xref2 ref_mid ref vbench 0 benchinv" \
+        [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
+        [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level preset 0] \
+        [band_levels $band $vdd] \
+        [apply $ramp cp_en [expr {$t_first - 0.2e-9}]] \
+        [apply $ramp inj_en $t_on] \
+        [apply $ramp cp_hi $t_on] \
+        "xdut vdd 0 ref bias_en band4 band3 band2 band1 band0 nsel1 nsel0 inj_en cp_en cp_hi preset" \
+        "+ clk_out fbt pwin win_hi win_lo ilcm" \
+        "cload clk_out 0 220f" \
+        ".ic v(xdut.vcp)=$vcp v(xdut.vcn)=$vcn v(xdut.[lindex $plates 0])=$vcp v(xdut.[lindex $plates 1])=$vcn" \
+        ".ic v(xdut.s1p)=$vdd v(xdut.s1n)=0" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 10p [format %.6g $t_stop] 0 [format %.6g $tmax]" \
+        "let refpfd = v(xdut.$refpfd)" \
+        "let fb = v(xdut.fb)" \
+        "let isupply = -i(vsupply)" \
+        "let vcp = v(xdut.vcp)" \
+        "let vcn = v(xdut.vcn)" \
+        "let pwin = v(pwin)" \
+        "let refin = v(ref)" \
+        "wrdata loop.txt refpfd fb clk_out isupply vcp vcn pwin refin" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# Time of the first fb edge after 30 ns with the reference still low
+proc spicerun::first_fb {dir band vcp vdd temp models} {
+    set deck [loop_deck [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
+        nsel {1 0} t_first 1 t_on 1 t_step 1 step 0 t_stop 60e-9 tref 20e-9 tmax 20e-12]]
+    run $dir first $deck
+    set wave [measure::read_columns [file join $dir loop.txt]]
+    file rename -force [file join $dir loop.txt] [file join $dir first.txt]
+    set edges [measure::crossings [dict get $wave time] [dict get $wave fb] [expr {$vdd / 2.0}] rise]
+    foreach edge $edges {
+        if {$edge > 30e-9} { return $edge }
+    }
+    error "no fb edge after 30 ns in the start-up run: the ring or divider did not start"
+}
+
+# Mean supply power over [from, to], trapezoidal
+proc spicerun::mean_power {times currents vdd from to} {
+    set charge 0.0
+    set previous_time {}
+    foreach time $times current $currents {
+        if {$previous_time ne {} && $time > $from && $previous_time < $to} {
+            set a [expr {max($previous_time, $from)}]
+            set b [expr {min($time, $to)}]
+            set charge [expr {$charge + ($b - $a) * ($current + $previous_current) / 2.0}]
+        }
+        set previous_time $time
+        set previous_current $current
+    }
+    if {$to <= $from} { error "mean_power: empty window" }
+    expr {$vdd * $charge / ($to - $from)}
+}
+
+# Injection against the replica path at zero mistuning: the loop's blocks
+# with the control held by sources and the pump off
+proc spicerun::align_deck {setting} {
+    dict with setting {}
+    set vm [expr {$vdd / 2.0}]
+    set vcn [expr {$vdd - $vcp}]
+    set edge 100e-12
+    set points [list 0 0]
+    for {set k 0} {$k < $cycles} {incr k} {
+        set rise [expr {$t_first + $k * $tref}]
+        set fall [expr {$rise + $tref / 2}]
+        lappend points [expr {$rise - $edge / 2}] 0 [expr {$rise + $edge / 2}] $vdd
+        lappend points [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0
+    }
+    set pwl [join [lmap value $points {format %.6g $value}] " "]
+    set refpfd [probe pfdcp $models refpfd]
+    return [join [list \
+        "* alignment, N = $n, band $band, vcp $vcp" \
+        [includes $models] \
+        [inverter] \
+        ".temp $temp" \
+        ".options method=trap xmu=0.4" \
+        "vsupply vdd 0 $vdd" \
+        "vbench vbench 0 $vdd" \
+        "vcp vcp 0 $vcp" \
+        "vcn vcn 0 $vcn" \
+        "vref ref_src 0 pwl($pwl)" \
+        "xref1 ref_src ref_mid vbench 0 benchinv" \
+        "xref2 ref_mid ref vbench 0 benchinv" \
+        [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
+        [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] \
+        [level inj_en $vdd] [level cp_en 0] [level cp_hi 0] \
+        [band_levels $band $vdd] \
+        "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring [cell bias $models]" \
+        "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [cell ring $models]" \
+        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt [cell divider $models]" \
+        "xinj vdd 0 ref inj_en s1p s1n [cell injgen $models]" \
+        "xpfd vdd 0 ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin [cell pfdcp $models]" \
+        "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
+        "cload clk_out 0 220f" \
+        ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 10p [format %.6g [expr {$t_first + ($cycles - 0.25) * $tref}]] 0 [format %.6g $tmax]" \
+        "let refpfd = v(xpfd.[lindex [split $refpfd .] end])" \
+        "let fbout = v(fb)" \
+        "wrdata align.txt refpfd fbout" \
+        ".endc" \
+        ".end"] \n]
+}

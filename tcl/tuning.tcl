@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------
+# tuning.tcl  band and control preset from the loaded ring
+# ----------------------------------------------------------------------
+
+namespace eval tuning {}
+
+proc tuning::frequency {dir band vcp vdd temp models nsel} {
+    set name tune_${band}_[format %.3f $vcp]
+    set deck [spicerun::tuning_deck $band $vcp $vdd $temp $models $nsel]
+    set result [spicerun::run $dir $name $deck]
+    if {![dict exists $result freq]} {
+        error "tuning run $name gave no frequency"
+    }
+    return [dict get $result freq]
+}
+
+# Band whose centre frequency is nearest the target, by bisection over the
+# code at vcp = vdd/2, then vcp by one secant step on that band
+proc tuning::preset {dir target vdd temp models nsel} {
+    set middle [expr {$vdd / 2.0}]
+    set low 0
+    set high 31
+    for {set tries 0} {$high - $low > 1 && $tries < 6} {incr tries} {
+        set band [expr {($low + $high) / 2}]
+        if {[frequency $dir $band $middle $vdd $temp $models $nsel] > $target} {
+            set high $band
+        } else {
+            set low $band
+        }
+    }
+    set f_low  [frequency $dir $low $middle $vdd $temp $models $nsel]
+    set f_high [frequency $dir $high $middle $vdd $temp $models $nsel]
+    if {abs($f_low - $target) <= abs($f_high - $target)} {
+        set band $low
+        set f_band $f_low
+    } else {
+        set band $high
+        set f_band $f_high
+    }
+
+    set probe [expr {$middle + ($f_band > $target ? -0.15 : 0.15)}]
+    set f_probe [frequency $dir $band $probe $vdd $temp $models $nsel]
+    set gain [expr {($f_probe - $f_band) / ($probe - $middle)}]
+    if {$gain <= 0} {
+        error "ring frequency does not rise with vcp at band $band"
+    }
+    set vcp [expr {$middle + ($target - $f_band) / $gain}]
+    return [list $band $vcp $gain]
+}
