@@ -36,9 +36,17 @@ $(BENCHES):
 loop-model:
 	ILCM_MODEL_BLOCKS="$(MODELS)" signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Behavioural loop, then one block at a time on transistors
+# Behavioural loop, then one more block on transistors at each step; each
+# step's figures go to build/swaps/BLOCK.txt
+SWAPS := filter window outbuf bias pfdcp divider injgen ring
+
 swaps:
-	tclsh benches/swaps.tcl $(CORNER)
+	@mkdir -p build/swaps; models="$(MODELS)"; \
+	ILCM_MODEL_BLOCKS="$$models" signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/swaps/none.txt; \
+	for block in $(SWAPS); do \
+	    models=$$(echo " $$models " | sed "s/ $$block / /"); \
+	    ILCM_MODEL_BLOCKS="$$models" signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/swaps/$$block.txt; \
+	done
 
 plots:
 	tclsh doc/plots/tuning.tcl

@@ -2,9 +2,9 @@
 * divider_model.sp  behavioural divide by 12, 14 or 16
 * ----------------------------------------------------------------------
 * XSPICE dividers on s1p. delay is the stage-1 edge to fb delay of the
-* transistor divider, put on the divider's own output.
+* transistor divider (divcount bench at tt), put on the divider's own output.
 
-.subckt divider_model vdd vss s1p s1n nsel1 nsel0 fb fbt delay=150e-12
+.subckt divider_model vdd vss s1p s1n nsel1 nsel0 fb fbt delay=220e-12
 
 * inputs
 ain [s1p nsel1 nsel0] [clk sel1 sel0] div_adc

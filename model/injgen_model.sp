@@ -1,9 +1,11 @@
 * ----------------------------------------------------------------------
 * injgen_model.sp  behavioural edge-and-delay injection pulse
 * ----------------------------------------------------------------------
-* The switch is a gated conductance across stage 1.
+* The switch is a gated conductance across stage 1. delay and width are
+* fitted to the inject bench at tt (pulse centre 270 ps after ref, 210 ps
+* wide).
 
-.subckt injgen_model vdd vss ref inj_en s1p s1n delay=100e-12 width=200e-12 ron=300
+.subckt injgen_model vdd vss ref inj_en s1p s1n delay=165e-12 width=210e-12 ron=300
 
 ain [ref inj_en] [refd en] inj_adc
 alate refd refl inj_width

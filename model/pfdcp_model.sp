@@ -6,7 +6,7 @@
 * 450 ps after the first of them rises and holds until the next sample.
 
 .subckt pfdcp_model vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
-+ replica=310e-12 overlap=150e-12 icp=25e-6 gcm=200e-6
++ replica=385e-12 overlap=150e-12 icp=25e-6 gcm=200e-6
 
 * inputs and replica delay
 ain [ref fb] [refd fbd] pfd_adc

@@ -3,10 +3,12 @@
 * ----------------------------------------------------------------------
 * Eight tanh transconductors into RC nodes. The speed factor scales drive
 * and load together, so the swing stays fixed while the delay follows it.
-* fband is the free-running frequency at vcp = vcn, kv the relative gain.
+* fbase, bandstep and kv are fitted to the osc bench's tuning table at tt
+* (band 0 at 563 MHz and band 31 at 985 MHz with vcp = vcn, gain 0.38/V of
+* f). kcal maps the speed factor onto frequency for these node values.
 
 .subckt ring_model vdd vss vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn
-+ fbase=520e6 bandstep=1.026 kv=0.25 kcal=1.1037
++ fbase=563e6 bandstep=1.0182 kv=0.38 kcal=1.1037
 
 .param rload=2k cload=60f islope=0.1 drive={0.7*0.9/2k} latch={0.3*0.9/2k}
 

@@ -6,26 +6,61 @@
 * Replica delay
 * ==================================================================
 
-* Retune here. The chain replicates the injection path (ref to the
-* injection instant) plus the divider delay (ring stage 1 to fb), so
-* lchain and wload are the only values to change when those are known.
-* As set, ref to refr takes 385 ps at tt, 593 ps at ss_hot and 262 ps
-* at ff_cold.
-.subckt pfdcp_replica in out vdd vss lchain=0.15 wload=1.8
-xi1 in d1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l={lchain}
-xi2 d1 d2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l={lchain}
-xi3 d2 d3 vdd vss pfdcp_inv wn=0.42 wp=0.84 l={lchain}
-xi4 d3 out vdd vss pfdcp_inv wn=1 wp=2 l=0.15
+* Copies of the injection generator's buffer, NAND and gate driver, half
+* the pulse width, then the divider's stage-1 inverter and the back half
+* of its retime flop. Every stage uses the same devices as the path it
+* copies, so the delay follows it over the corners. The flop's output
+* pull-down is gated by its own precharged node, so refr falls with the
+* clock instead of waiting for a second edge.
+.subckt pfdcp_replica in out vdd vss lhalf=0.5
+* reference buffer and early inverter
+xb1p rn    in    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xb1n rn    in    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xb2p early rn    vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xb2n early rn    vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* stage loads, about 6.5 fF each
-xc1 d1 vss sky130_fd_pr__cap_mim_m3_1 w={wload} l={wload}
-xc2 d2 vss sky130_fd_pr__cap_mim_m3_1 w={wload} l={wload}
-xc3 d3 vss sky130_fd_pr__cap_mim_m3_1 w={wload} l={wload}
+* NAND3 with its late and enable inputs held high
+xnap pn    early vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna1 pn    early a1  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xna2 a1    vdd   a2  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
+xna3 a2    vdd   vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
-* wire estimate
-cw1 d1 vss 1f
-cw2 d2 vss 1f
-cw3 d3 vss 1f
+* gate driver and a copy of the switch gate
+xdrp gate  pn    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrn gate  pn    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw  vss   gate  vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* half the pulse width, one delay-line stage
+xhfp half  gate  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={lhalf} ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhfn half  gate  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lhalf} ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* stage-1 inverter and the clock gates it drives
+xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclp vdd   clk   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xcln vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+
+* retime flop back half
+xrp3 y     clk   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn2 y     vdd   m2  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrn3 m2    clk   vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrp4 out   y     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn4 out   vdd   m3  vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+xrn5 m3    y     vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+
+* wire estimate, with the toggle flop clock on out
+cwrn    rn    vss 1f
+cwearly early vss 2f
+cwpn    pn    vss 2f
+cwa1    a1    vss 0.5f
+cwa2    a2    vss 0.5f
+cwgate  gate  vss 2f
+cwhalf  half  vss 1f
+cwclk   clk   vss 3f
+cwy     y     vss 1f
+cwm2    m2    vss 0.5f
+cwm3    m3    vss 0.5f
+cwout   out   vss 6f
 .ends pfdcp_replica
 
 * ==================================================================
@@ -191,8 +226,17 @@ xpd vpr vpr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps
 xpm vnb vpr vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xnd vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Off state. The common-mode loops run from vnb as well, so they stop
-* with cp_en low, and a filter preset needs cp_en high.
+* Fixed bias for the common-mode amplifier and the dump followers. It
+* stays at the x1 level with cp_hi, because at x8 tails mirrored from vnb
+* left no headroom and the common-mode loop lost its gain. It stops with
+* cp_en low, so a filter preset needs cp_en high.
+xpbf  vbfs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbfs vbf cp_enb vbfs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide diode, so that the tails below it stay saturated near 0.2 V
+xnbfd vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpdbf vbf cp_enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* off state
 xpucm vpcm cp_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinven cp_en cp_enb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 xpdnb vnb cp_enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -219,8 +263,15 @@ xdrdnp dnb dnp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 xdrdnbp dn dnbp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 
 * sources, 25 uA at x1, gate from the common-mode loop
-xsu tsu vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsd tsd vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsu tsu vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=1 ad=19.4 as=19.4 pd=134.58 ps=134.58
+xsd tsd vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=1 ad=19.4 as=19.4 pd=134.58 ps=134.58
+
+* x8 extension, seven x1 sources, switched in with cp_hi
+xinvhi cp_hi cp_hib vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
+xsu8 tsu8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=469 l=1 ad=136 as=136 pd=938.58 ps=938.58
+xsd8 tsd8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=469 l=1 ad=136 as=136 pd=938.58 ps=938.58
+xsu8s tsu cp_hib tsu8 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsd8s tsd cp_hib tsd8 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * sinks, 2.5 times the reference
 xku tku vnb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -237,17 +288,24 @@ xswkud dumpn upbn tku vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xswkdo vcp   dnn  tkd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswkdd dumpp dnbn tkd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* dump followers, one sink current of tail each
-xfpa fpd  vcp   fpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfpb dumpp dumpp fpt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfpc fpd  fpd   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfpd dumpp fpd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfpt fpt  vnb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xfna fnd  vcn   fnt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfnb dumpn dumpn fnt vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xfnc fnd  fnd   vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfnd dumpn fnd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xfnt fnt  vnb   vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* dump followers, 25 uA tails at x1
+xfpa fpd  vcp   fpt vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfpb dumpp dumpp fpt vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfpc fpd  fpd   vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfpd dumpp fpd  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfpt fpt  vbf   vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfna fnd  vcn   fnt vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfnb dumpn dumpn fnt vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfnc fnd  fnd   vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfnd dumpn fnd  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xfnt fnt  vbf   vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* x8 tails. The followers must take up the source and sink difference
+* that the common-mode loop leaves on the dump nodes between pulses.
+xfpt8 fpt8 vbf vss vss sky130_fd_pr__nfet_01v8 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps=560.58
+xfps8 fpt cp_hi fpt8 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xfnt8 fnt8 vbf vss vss sky130_fd_pr__nfet_01v8 w=280 l=1 ad=81.2 as=81.2 pd=560.58 ps=560.58
+xfns8 fnt cp_hi fnt8 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Reservoirs hold the dump nodes while a pulse takes one of their two
 * currents away, faster than the followers can respond.
@@ -264,27 +322,30 @@ xrbot vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * One pair per side keeps the sum balanced when both pairs saturate
 * at large differential control.
-xcma cmhi vcp  cmta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmb vpcm vref cmta vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmc cmhi vcn  cmtb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmd vpcm vref cmtb vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tails of half a sink, diodes of half a source
-xcmta cmta vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcmtb cmtb vnb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcmdi vpcm vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcmdh cmhi cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcma cmhi vcp  cmta vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmb vpcm vref cmta vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmc cmhi vcn  cmtb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmd vpcm vref cmtb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tails 50 uA each, diodes at L = 1 um like the sources
+xcmta cmta vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xcmtb cmtb vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xcmdi vpcm vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xcmdh cmhi cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* Cross-coupled loads at two thirds of the diodes triple the gain, because
+* the pulses alone leave the sinks 20 to 30% ahead of the sources.
+xcmxi vpcm cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 ad=15.7 as=15.7 pd=108.58 ps=108.58
+xcmxh cmhi vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 ad=15.7 as=15.7 pd=108.58 ps=108.58
 
 * Fine loop. vpcm sets both sources, so the common mode is held by the
 * pulses themselves and no current reaches vcp or vcn in between.
 
 * Coarse loop for presets. Each comparator trips when one diode carries
-* 1.35 times its balanced current, and its pull devices are off inside
-* that band. During a preset from either rail the common mode comes
-* within 30 mV of vdd/2 in 50 ns at tt.
-xcmmh cmdown cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcmrh cmdown vnb  vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
-xcmml cmup   vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcmrl cmup   vnb  vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=1 ad=3.92 as=3.92 pd=27.58 ps=27.58
+* 1.8 times its balanced current, and its pull devices are off inside
+* that band.
+xcmmh cmdown cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmrh cmdown vbf  vss vss sky130_fd_pr__nfet_01v8 w=43 l=1 ad=12.5 as=12.5 pd=86.58 ps=86.58
+xcmml cmup   vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmrl cmup   vbf  vss vss sky130_fd_pr__nfet_01v8 w=43 l=1 ad=12.5 as=12.5 pd=86.58 ps=86.58
 xcminv cmup cmupb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 * pull devices, a few hundred uA each when on
 xcmpd1 vcp cmdown vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -354,6 +415,11 @@ cwnref  nref  vss 1f
 cwnhi   nhi   vss 1f
 cwvpr   vpr   vss 2f
 cwvnb   vnb   vss 3f
+cwvbf   vbf   vss 3f
+cwvbfs  vbfs  vss 1f
+cwhib   cp_hib vss 2f
+cwtsu8  tsu8  vss 3f
+cwtsd8  tsd8  vss 3f
 cwvpcm  vpcm  vss 3f
 cwupn   upn   vss 2f
 cwupbn  upbn  vss 2f
@@ -373,6 +439,8 @@ cwfpd   fpd   vss 1f
 cwfpt   fpt   vss 1f
 cwfnd   fnd   vss 1f
 cwfnt   fnt   vss 1f
+cwfpt8  fpt8  vss 3f
+cwfnt8  fnt8  vss 3f
 cwcmhi  cmhi  vss 2f
 cwcmdn  cmdown vss 2f
 cwcmup  cmup  vss 2f

@@ -188,7 +188,7 @@ proc spicerun::loop_deck {setting} {
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level preset 0] \
         [band_levels $band $vdd] \
-        [apply $ramp cp_en [expr {$t_first - 0.2e-9}]] \
+        [level cp_en $vdd] \
         [apply $ramp inj_en $t_on] \
         [apply $ramp cp_hi $t_on] \
         "xdut vdd 0 ref bias_en band4 band3 band2 band1 band0 nsel1 nsel0 inj_en cp_en cp_hi preset" \

@@ -88,7 +88,33 @@ SPICE order.
 The behavioural blocks in `model/` have the same ports, under the block's
 name with `_model` added. The benches are listed in `signoff/benches/`.
 
-BENCH_TABLE
+The benches below are listed in `signoff/benches/` and run by `signoff`
+at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
+(-40 C, 1.89 V, low passives).
+
+| Bench | Kind | Circuit | Figures |
+|---|---|---|---|
+| osc | deck | ring with divider, outbuf into 220 fF, idle injgen and the window's own trip points | cover_margin_pct, f_mid_mhz, kvco at 600/700/800 MHz, band_step_max_pct, ring power |
+| ringstart | deck | ring from both common-mode states and from rest | start_cm_a_cycles, start_cm_b_cycles, start_zero_cycles |
+| detector | deck and Tcl | pfdcp into the filter, offsets -150 to +150 ps and +-500 ps | gain_error_pct, offset_ps, icp_error_pct |
+| pwin | deck | pfdcp at offsets 0, 200, 350, 400 and 700 ps, read at the falling reference edge | pwin_0ps, pwin_200ps, pwin_400ps, pwin_700ps and their negatives |
+| divcount | deck | divider from a ring-like differential clock | n16, n14, n12, n16_850, div_delay_ps, fbt_ok |
+| inject | deck | injgen into a stage-1 load | inj_width_ps, inj_delay_ps |
+| buffer | deck | outbuf into 220 fF at 800 MHz | duty_pct, rise_ps, fall_ps, outbuf_mw |
+| preset | deck | filter preset from a rail with the real pump | preset_settle_ns, preset_residual_mv |
+| thresholds | deck | window trip points on a slow ramp | vth_hi_up_v, vth_hi_down_v, vth_lo_up_v, vth_lo_down_v |
+| align | Tcl command | ring, injgen, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_12_ps, align_14_ps, align_16_ps |
+| loop | Tcl command | the whole transistor deck, closed | lock_cycles, phase_error_ps, spur_dbc, power_mw, seconds_per_cycle |
+
+The loop bench first finds the band and control voltage for 800 MHz from
+the loaded ring at the corner, then runs the closed loop from those presets
+with the reference 1 ns behind the first fb edge. Injection is off for 40
+reference cycles while the tracking loop pulls in, then injection and the
+x8 pump are turned on for 30 cycles, and a 200 ps reference step is followed
+by 25 more cycles. Lock is counted, and phase error, spur and power are
+measured, over the cycles before the step. The logic's outputs are levels
+through 1 kOhm, the reference comes through two inverters with 100 ps edges,
+and clk_out drives 220 fF.
 
 ## 6. Open items
 
