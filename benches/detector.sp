@@ -104,12 +104,14 @@ cpwin pwin 0 5f
 * Skew calibration
 * ------------------------------------------------------------------
 
-tran 5p 24n 0 5p
+* Second edges, because the replica flop starts from a cold precharge
+* node and its first edge is about 1.4 ps early.
+tran 5p 44n 0 5p
 let vh = v(vdd)[0]/2
 let trefr = -1
 let tfb = -1
-meas tran trefr when v(xd.refr)=$&vh rise=1
-meas tran tfb when v(fb)=$&vh rise=1
+meas tran trefr when v(xd.refr)=$&vh rise=2
+meas tran tfb when v(fb)=$&vh rise=2
 if trefr lt 0 or tfb lt 0
   echo "detector: calibration edges not found"
   quit 1

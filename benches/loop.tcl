@@ -32,7 +32,7 @@ set nsel          {1 0}
 set fref          50e6
 set tref          [expr {1.0 / $fref}]
 set fout          [expr {$n * $fref}]
-set cycles_off    40      ;# injection off, tracking loop alone
+set cycles_off    50      ;# injection off, tracking loop alone
 set cycles_on     30      ;# injection and x8 pump on, before the step
 set cycles_after  25      ;# after the 200 ps reference step
 set measured      20      ;# settled cycles for phase error, spur and power
@@ -63,6 +63,9 @@ set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
     t_first $t_first t_on $t_on t_step $t_step step $step t_stop $t_stop \
     tref $tref tmax $tmax]]
+set out [open [file join $dir models.txt] w]
+puts $out [expr {[llength $models] ? "behavioural: $models" : "every block on transistors (schematic)"}]
+close $out
 set started [clock milliseconds]
 set result [spicerun::run $dir loop $deck]
 set seconds [expr {([clock milliseconds] - $started) / 1000.0}]

@@ -8,10 +8,12 @@
 
 * Copies of the injection generator's buffer, NAND and gate driver, half
 * the pulse width, then the divider's stage-1 inverter and the back half
-* of its retime flop. Every stage uses the same devices as the path it
-* copies, so the delay follows it over the corners. The flop's output
-* pull-down is gated by its own precharged node, so refr falls with the
-* clock instead of waiting for a second edge.
+* of its retime flop. Every stage but the half-width one uses the same
+* devices as the path it copies, so the delay follows it over the
+* corners. The flop's output pull-down is gated by its own precharged
+* node, so refr falls with the clock instead of waiting for a second
+* edge. The half-width stage length (lhalf) is the only trim and was set
+* on the alignment at N = 16, tt.
 .subckt pfdcp_replica in out vdd vss lhalf=0.5
 * reference buffer and early inverter
 xb1p rn    in    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -262,14 +264,16 @@ xdrupbp up upbp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 xdrdnp dnb dnp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 xdrdnbp dn dnbp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 
-* sources, 25 uA at x1, gate from the common-mode loop
-xsu tsu vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=1 ad=19.4 as=19.4 pd=134.58 ps=134.58
-xsd tsd vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=67 l=1 ad=19.4 as=19.4 pd=134.58 ps=134.58
+* Sources, 20% above the sinks at balance. The pulses deliver 10 to 30%
+* less charge from the sources than from the sinks, so the common-mode
+* amplifier then works near the middle of its range.
+xsu tsu vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=1 ad=24.9 as=24.9 pd=172.58 ps=172.58
+xsd tsd vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=86 l=1 ad=24.9 as=24.9 pd=172.58 ps=172.58
 
 * x8 extension, seven x1 sources, switched in with cp_hi
 xinvhi cp_hi cp_hib vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
-xsu8 tsu8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=469 l=1 ad=136 as=136 pd=938.58 ps=938.58
-xsd8 tsd8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=469 l=1 ad=136 as=136 pd=938.58 ps=938.58
+xsu8 tsu8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=602 l=1 ad=175 as=175 pd=1204.58 ps=1204.58
+xsd8 tsd8 vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=602 l=1 ad=175 as=175 pd=1204.58 ps=1204.58
 xsu8s tsu cp_hib tsu8 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsd8s tsd cp_hib tsd8 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
@@ -320,21 +324,27 @@ xcdn dumpn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbot vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* One pair per side keeps the sum balanced when both pairs saturate
-* at large differential control.
-xcma cmhi vcp  cmta vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcmb vpcm vref cmta vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcmc cmhi vcn  cmtb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcmd vpcm vref cmtb vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tails 50 uA each, diodes at L = 1 um like the sources
-xcmta cmta vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xcmtb cmtb vbf vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* One degenerated pair per side, so that the sum stays linear up to
+* about 0.25 V of differential control a side.
+xcma cmhi vcp  cmta1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmb vpcm vref cmta2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmc cmhi vcn  cmtb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmd vpcm vref cmtb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 10 kOhm degeneration
+xcmra cmta1 cmta2 vss sky130_fd_pr__res_high_po w=1 l=30
+xcmrb cmtb1 cmtb2 vss sky130_fd_pr__res_high_po w=1 l=30
+* tails 25 uA each, diodes at L = 1 um like the sources
+xcmta1 cmta1 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmta2 cmta2 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmtb1 cmtb1 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcmtb2 cmtb2 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcmdi vpcm vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xcmdh cmhi cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* Cross-coupled loads at two thirds of the diodes triple the gain, because
-* the pulses alone leave the sinks 20 to 30% ahead of the sources.
-xcmxi vpcm cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 ad=15.7 as=15.7 pd=108.58 ps=108.58
-xcmxh cmhi vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 ad=15.7 as=15.7 pd=108.58 ps=108.58
+* Cross-coupled loads at four fifths of the diodes raise the gain five
+* times, because the pulses alone leave the sinks 20 to 30% ahead of the
+* sources.
+xcmxi vpcm cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.58 ps=128.58
+xcmxh cmhi vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.6 as=18.6 pd=128.58 ps=128.58
 
 * Fine loop. vpcm sets both sources, so the common mode is held by the
 * pulses themselves and no current reaches vcp or vcn in between.
@@ -343,9 +353,9 @@ xcmxh cmhi vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=54 l=1 ad=15.7 as=15.7 pd=108.
 * 1.8 times its balanced current, and its pull devices are off inside
 * that band.
 xcmmh cmdown cmhi vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcmrh cmdown vbf  vss vss sky130_fd_pr__nfet_01v8 w=43 l=1 ad=12.5 as=12.5 pd=86.58 ps=86.58
+xcmrh cmdown vbf  vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcmml cmup   vpcm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcmrl cmup   vbf  vss vss sky130_fd_pr__nfet_01v8 w=43 l=1 ad=12.5 as=12.5 pd=86.58 ps=86.58
+xcmrl cmup   vbf  vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcminv cmup cmupb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 * pull devices, a few hundred uA each when on
 xcmpd1 vcp cmdown vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
@@ -448,8 +458,10 @@ cwcmupb cmupb vss 1f
 cwvcp   vcp   vss 5f
 cwvcn   vcn   vss 5f
 cwvref  vref  vss 2f
-cwcmta  cmta  vss 1f
-cwcmtb  cmtb  vss 1f
+cwcmta1 cmta1 vss 1f
+cwcmta2 cmta2 vss 1f
+cwcmtb1 cmtb1 vss 1f
+cwcmtb2 cmtb2 vss 1f
 cwearly early vss 2f
 cwxw1   xw1   vss 1f
 cwwd1   wd1   vss 1f

@@ -212,18 +212,21 @@ proc spicerun::loop_deck {setting} {
         ".end"] \n]
 }
 
-# Time of the first fb edge after 30 ns with the reference still low
+# Time of the first fb edge after 12 ns with the reference still low. The
+# detector holds DN from the divider's first edge until the first reference
+# edge, so an early start keeps that kick on C2 small. By 12 ns the bias
+# has started and the divider counts regular cycles.
 proc spicerun::first_fb {dir band vcp vdd temp models} {
     set deck [loop_deck [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
-        nsel {1 0} t_first 1 t_on 1 t_step 1 step 0 t_stop 60e-9 tref 20e-9 tmax 20e-12]]
+        nsel {1 0} t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12]]
     run $dir first $deck
     set wave [measure::read_columns [file join $dir loop.txt]]
     file rename -force [file join $dir loop.txt] [file join $dir first.txt]
     set edges [measure::crossings [dict get $wave time] [dict get $wave fb] [expr {$vdd / 2.0}] rise]
     foreach edge $edges {
-        if {$edge > 30e-9} { return $edge }
+        if {$edge > 12e-9} { return $edge }
     }
-    error "no fb edge after 30 ns in the start-up run: the ring or divider did not start"
+    error "no fb edge after 12 ns in the start-up run: the ring or divider did not start"
 }
 
 # Mean supply power over [from, to], trapezoidal

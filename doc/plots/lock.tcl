@@ -11,6 +11,9 @@ source [file join $root tcl measure.tcl]
 set run [lindex [concat $argv build/signoff/ilcm.sim.loop/spec/loop/tt] 0]
 set png [lindex [concat [lrange $argv 1 end] doc/lock_tt.png] 0]
 set wave [measure::read_columns [file join $run loop.txt]]
+set in [open [file join $run models.txt]]
+set blocks [string trim [read $in]]
+close $in
 set time [dict get $wave time]
 set level [expr {([lindex [dict get $wave vcp] 0] + [lindex [dict get $wave vcn] 0]) / 2.0}]
 
@@ -40,7 +43,7 @@ set out [open $script w]
 puts $out [join [list \
     "set terminal pngcairo size 800,560 font ',10'" \
     "set output '$png'" \
-    "set multiplot layout 2,1" \
+    "set multiplot layout 2,1 title 'loop bench at [file tail $run], $blocks'" \
     "set grid" \
     "set ylabel 'control (V)'" \
     "plot '$control' using 1:2 with lines title 'vcp', '' using 1:3 with lines title 'vcn'" \

@@ -30,6 +30,7 @@ puts $out [join [list \
     "set terminal pngcairo size 800,500 font ',10'" \
     "set output '$png'" \
     "set grid" \
+    "set title 'osc bench at [file tail $run], schematic: each band between the window trip points'" \
     "set xlabel 'band code'" \
     "set ylabel 'frequency (MHz)'" \
     "set xrange \[-1:32\]" \

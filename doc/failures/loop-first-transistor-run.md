@@ -25,4 +25,12 @@ block benches.
 
 ## Fix
 
-See the closing paragraph once the rework of the pump is in.
+The pump's common-mode amplifier, comparators and followers now run from
+their own x1 bias, so they keep their gain at x8, and the replica was
+rebuilt from copies of the injection and divider paths
+(`doc/failures/pfdcp-common-mode-x8.md`, `doc/failures/pfdcp-replica-tracking.md`).
+The loop bench now enables the pump from the start and puts the first
+reference edge 1 ns after the first fb edge past 12 ns, so the detector's
+start-up DN pulse lasts about 13 ns instead of 35 ns, and it gives the
+tracking loop 50 injection-off cycles instead of 40. With the reworked pump
+the whole transistor loop locked at tt (`doc/loop_bringup.md`, section 1).
