@@ -57,7 +57,7 @@ them. The table lists the specification's rows and the project's own.
 | power (power_mw) | at most 12 mW | 5.39 | | | loop |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 44 | 42 (a) | 37 (a) | loop |
 | seconds per reference cycle | | 11.2 | 11.2 (a) | 11.7 (a) | loop |
-| alignment_12, _14, _16 (ps) | within 20 ps | -0.6, -10.6, 0.8 | -102.5, -93.9, -28.1 | | align |
+| alignment_12, _14, _16 (ps) | within 20 ps | -0.6, -10.6, 0.8 | -102.5, -93.9, -28.1 | 4.3, -202.3, 1.7 | align |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset |
 | pwin at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | +350, -350, +400 read 0 | met | pwin |
 
@@ -158,8 +158,8 @@ yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The main open parts are the logic, the behavioural model with
 its cold-start, ramp and jitter figures, the bring-up code, the logic's
 flow, the layout of pfdcp, the planted faults and the datasheet. The
-measured misses are the reference spur at every corner, the alignment and
-the phase-window threshold at ss_hot. The design review of the plan and the
+measured misses are the reference spur at every corner, the alignment at
+ss_hot and at N = 14 at ff_cold, and the phase-window threshold at ss_hot. The design review of the plan and the
 cases that cover it are in `doc/design_review.rst`, the loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met so far in
 `doc/failures/`.
