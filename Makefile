@@ -42,10 +42,11 @@ SWAPS := filter window outbuf bias pfdcp divider injgen ring
 
 swaps:
 	@mkdir -p build/swaps; models="$(MODELS)"; \
-	ILCM_MODEL_BLOCKS="$$models" signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/swaps/none.txt; \
-	for block in $(SWAPS); do \
+	for block in none $(SWAPS); do \
 	    models=$$(echo " $$models " | sed "s/ $$block / /"); \
-	    ILCM_MODEL_BLOCKS="$$models" signoff sim $(CONFIG) loop --corner $(CORNER) | tee build/swaps/$$block.txt; \
+	    ILCM_MODEL_BLOCKS="$$models" signoff sim $(CONFIG) loop --corner $(CORNER) > build/swaps/$$block.txt 2>&1; \
+	    status=$$?; cat build/swaps/$$block.txt; \
+	    test $$status -eq 0 || exit $$status; \
 	done
 
 plots:

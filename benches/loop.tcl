@@ -53,7 +53,7 @@ puts "tuning_gain_mhz_per_v = [format %.1f [expr {$gain / 1e6}]]"
 # Closed loop
 # ======================================================================
 
-set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models]
+set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel]
 set t_first  [expr {$first_fb + $start_error}]
 set t_on     [expr {$t_first + ($cycles_off + 0.5) * $tref}]
 set t_step   [expr {$t_first + ($cycles_off + $cycles_on) * $tref - $tref / 4.0}]

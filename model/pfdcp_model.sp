@@ -4,9 +4,10 @@
 * Three-state PFD from XSPICE flip-flops. The pump is two controlled
 * currents with a common-mode conductance to vdd/2. pwin samples UP or DN
 * 450 ps after the first of them rises and holds until the next sample.
+* replica is the detector bench's ref to refr delay at tt.
 
 .subckt pfdcp_model vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
-+ replica=385e-12 overlap=150e-12 icp=25e-6 gcm=200e-6
++ replica=498e-12 overlap=150e-12 icp=25e-6 gcm=200e-6
 
 * inputs and replica delay
 ain [ref fb] [refd fbd] pfd_adc

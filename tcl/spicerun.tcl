@@ -215,10 +215,10 @@ proc spicerun::loop_deck {setting} {
 # Time of the first fb edge after 12 ns with the reference still low. The
 # detector holds DN from the divider's first edge until the first reference
 # edge, so an early start keeps that kick on C2 small. By 12 ns the bias
-# has started and the divider counts regular cycles.
-proc spicerun::first_fb {dir band vcp vdd temp models} {
+# has started.
+proc spicerun::first_fb {dir band vcp vdd temp models nsel} {
     set deck [loop_deck [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
-        nsel {1 0} t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12]]
+        nsel $nsel t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12]]
     run $dir first $deck
     set wave [measure::read_columns [file join $dir loop.txt]]
     file rename -force [file join $dir loop.txt] [file join $dir first.txt]

@@ -31,6 +31,6 @@ rebuilt from copies of the injection and divider paths
 (`doc/failures/pfdcp-common-mode-x8.md`, `doc/failures/pfdcp-replica-tracking.md`).
 The loop bench now enables the pump from the start and puts the first
 reference edge 1 ns after the first fb edge past 12 ns, so the detector's
-start-up DN pulse lasts about 13 ns instead of 35 ns, and it gives the
+start-up DN pulse at tt lasts about 19 ns instead of about 40 ns, and it gives the
 tracking loop 50 injection-off cycles instead of 40. With the reworked pump
 the whole transistor loop locked at tt (`doc/loop_bringup.md`, section 1).
