@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
-BENCHES := osc ringstart detector pwin divcount inject buffer preset thresholds align loop
+BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
 .PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean

@@ -54,7 +54,8 @@ Where that part is not built yet, the finding also stands as a row of
      - serious
      - Pump at 200 uA (x8) with injection on. Ring drift held to 6%.
      - Model figure of the peak injection phase error through the ramp
-       (model not built).
+       (model not built). ``drift`` bench for the ring's drift, which
+       misses the 6% budget (row ring_drift in ``signoff/pending``).
    * - 5
      - A band step handed to the 0.5 MHz loop as a raw frequency step gives
        a peak PFD error of 8.6 to 14.5 ns and a loss-of-lock flag.

@@ -370,8 +370,8 @@ xcmpu2 vcn cmupb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * pwin is cleared when the first of UP or DN rises and is set about
 * 300 ps past the overlap if that pulse is still high. It then holds
 * until the next cycle, so the falling reference edge samples the last
-* evaluation. It trips between 300 and 325 ps of offset at tt, between
-* 200 and 350 ps at ff_cold and between 350 and 400 ps at ss_hot.
+* evaluation. It trips between 250 and 275 ps of offset at tt, between
+* 275 and 325 ps at ss_hot and between 225 and 275 ps at ff_cold.
 
 * first of UP or DN (early), minimum NAND
 xpwa early upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -382,20 +382,35 @@ xnwb xw1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * evaluation delay, long devices
 xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
 xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
-xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
+* shorter, because it drives the p-type stacks
+xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.25
 xwd4 lateb late vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
+
+* early inverted, for the p-type stacks
+xwd5 early earlyb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 
 * set-clear latch, minimum pair so that either stack wins
 xwlp1 wa wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwln1 wa wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwlp2 wb wa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xwln2 wb wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Each condition drives both latch nodes, an n-type stack pulling one
+* down and a p-type stack pulling the other up. With the n-type stacks
+* alone the pair needed up to 230 ps of overlap to flip at ss_hot, and
+* the threshold moved past 400 ps.
+
 * clear while early is high and late is not yet
 xwc1 wa early xwc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xwc2 xwc lateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwc3 wb earlyb xwcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwc4 xwcp late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * set while early and late overlap
 xws1 wb early xws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xws2 xws late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xws3 wa earlyb xwsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xws4 xwsp lateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwout wb pwin vdd vss pfdcp_inv wn=0.84 wp=1.68 l=0.15
 
 * ------------------------------------------------------------------
@@ -472,5 +487,8 @@ cwwa    wa    vss 1f
 cwwb    wb    vss 1f
 cwxwc   xwc   vss 1f
 cwxws   xws   vss 1f
+cwearlyb earlyb vss 1f
+cwxwcp  xwcp  vss 0.5f
+cwxwsp  xwsp  vss 0.5f
 cwpwin  pwin  vss 3f
 .ends pfdcp

@@ -47,3 +47,25 @@ proc tuning::preset {dir target vdd temp models nsel} {
     set vcp [expr {$middle + ($target - $f_band) / $gain}]
     return [list $band $vcp $gain]
 }
+
+# Secant steps on vcp from the preset towards the target, returning the
+# vcp and frequency nearest to it. The preset's single step can land 0.5%
+# off where the gain curve bends, and an injection-locked ring turns that
+# mistuning into a static phase shift of tens of picoseconds.
+proc tuning::refine {dir target band vcp gain vdd temp models nsel {tolerance 2e-4} {steps 3}} {
+    set f [frequency $dir $band $vcp $vdd $temp $models $nsel]
+    set best [list $vcp $f]
+    for {set step 0} {$step < $steps && abs($f / $target - 1.0) > $tolerance} {incr step} {
+        set next [expr {$vcp + ($target - $f) / $gain}]
+        set f_next [frequency $dir $band $next $vdd $temp $models $nsel]
+        if {abs($f_next - $target) < abs([lindex $best 1] - $target)} {
+            set best [list $next $f_next]
+        }
+        if {abs($next - $vcp) > 1e-4 && ($f_next - $f) / ($next - $vcp) > 0} {
+            set gain [expr {($f_next - $f) / ($next - $vcp)}]
+        }
+        set vcp $next
+        set f $f_next
+    }
+    return $best
+}

@@ -57,13 +57,16 @@ them. The table lists the specification's rows and the project's own.
 | power (power_mw) | at most 12 mW | 5.39 | | | loop |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 44 | 42 (a) | 37 (a) | loop |
 | seconds per reference cycle | | 11.2 | 11.2 (a) | 11.7 (a) | loop |
-| alignment_12, _14, _16 (ps) | within 20 ps | -0.6, -10.6, 0.8 | -102.5, -93.9, -28.1 | 4.3, -202.3, 1.7 | align |
+| alignment_12, _14, _16 (ps) | within 20 ps | -3.0, -10.9, -0.8 | -60.5, -89.7, -108.3 (b) | -1.1, 4.1, 10.9 (b) | align |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset |
-| pwin at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | +350, -350, +400 read 0 | met | pwin |
+| ring_drift (drift_pct), -40 to 125 C | at most 6% | 46.6 | 50.6 | 38.3 | drift |
+| pwin at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin |
 
 (a) `benches/loop.tcl` run by hand with the kit header of the corner and
 the same cell netlists, because one bench's folder holds one corner at a
 time. The loop run at tt took 19.9 minutes for 105 reference cycles.
+(b) `benches/align.tcl` run by hand with the corner's kit header, after
+the bench was changed to refine the tuning and fold each cycle's offset.
 
 Jitter, the temperature ramp, cold start, the model's agreement, the logic
 and its flow are not built yet, so their rows are open (section 6). The
@@ -121,7 +124,7 @@ SPICE order.
 | ilcm | spice/ilcm.sp | vdd vss ref bias_en band4..band0 nsel1 nsel0 inj_en cp_en cp_hi preset clk_out fbt pwin win_hi win_lo |
 
 The behavioural blocks in `model/` have the same ports, under the block's
-name with `_model` added. The benches are listed in `signoff/benches/`.
+name with `_model` added.
 
 The benches below are listed in `signoff/benches/` and run by `signoff`
 at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
@@ -137,6 +140,8 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 | inject | deck | injgen into a stage-1 load | inj_width_ps, inj_delay_ps |
 | buffer | deck | outbuf into 220 fF at 800 MHz | duty_pct, rise_ps, fall_ps, outbuf_mw |
 | preset | deck | filter preset from a rail with the real pump | preset_settle_ns, preset_residual_mv |
+| drift | deck | ring with its loads at band 10000 and vcp at vdd/2, at -40, 27 and 125 C | f_cold_mhz, f_room_mhz, f_hot_mhz, drift_pct |
+| pumpstep | deck | pfdcp into the filter, cp_hi rising at a fixed offset | cm_step_mv, diff_step_mv, drift per cycle (no row) |
 | thresholds | deck | window trip points on a slow ramp | vth_hi_up_v, vth_hi_down_v, vth_lo_up_v, vth_lo_down_v |
 | align | Tcl command | ring, injgen, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_12_ps, align_14_ps, align_16_ps |
 | loop | Tcl command | the whole transistor deck, closed | lock_cycles, phase_error_ps, spur_dbc, power_mw, seconds_per_cycle |
@@ -159,7 +164,9 @@ sign-off. The main open parts are the logic, the behavioural model with
 its cold-start, ramp and jitter figures, the bring-up code, the logic's
 flow, the layout of pfdcp, the planted faults and the datasheet. The
 measured misses are the reference spur at every corner, the alignment at
-ss_hot and at N = 14 at ff_cold, and the phase-window threshold at ss_hot. The design review of the plan and the
+ss_hot and the ring's drift over temperature. Candidate changes for the spur and
+the drift, with their loop runs, are kept in `doc/candidates/` and
+described in `doc/loop_bringup.md`; neither is in the netlists yet. The design review of the plan and the
 cases that cover it are in `doc/design_review.rst`, the loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met so far in
 `doc/failures/`.

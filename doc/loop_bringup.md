@@ -32,6 +32,11 @@ The table below lists each step of the sequence.
 | all, first pump | every block | 0 | 2982 | -10.6 | 10.63 |
 | all, reworked pump | every block | 38 | 34.1 | -26.7 | 11.61 |
 | all, earlier first reference edge, 50 cycles off | every block | 44 | 30.4 | -27.3 | 11.21 |
+| all, pump common mode held (candidate, narrow injectors) | every block | 57 | 21.1 | -28.9 | 11.45 |
+| same, ss_hot | every block | 36 | 3.0 | -24.0 | 10.62 |
+| same, final injectors, ss_hot | every block | 27 | 6.6 | -23.7 | 11.24 |
+| all, candidate bias for drift, committed pump | every block | 23 | 57.3 | -30.6 | 11.94 |
+| same, ff_cold | every block | 22 | 55.9 | -35.4 | 12.23 |
 
 ## 2. Failed steps
 
@@ -67,3 +72,12 @@ static offset it sees (30 ps at tt) with a time constant of about 75
 reference cycles, so 30 injection-on cycles leave most of the detuning. A
 run of three injection-on time constants would take over an hour a corner
 on the transistor deck.
+
+The rows marked candidate were run on changes kept in `doc/candidates/`
+and not in `spice/`. The pump candidate held the common mode within
+1.5 mV through the x8 switch (`doc/failures/pfdcp-x8-spur.md`), yet the
+spur still missed, which moves the suspicion to the injection's alignment
+with the replica path. The bias candidate cut the ring's drift over
+temperature to the budget (`doc/failures/bias-temperature-drift.md`) and
+met the spur at tt and ff_cold, but its higher oscillator gain left a
+static phase error of 56 to 57 ps against the 50 ps limit.
