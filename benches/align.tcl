@@ -46,7 +46,7 @@ foreach {n nsel} {12 {0 0} 14 {0 1} 16 {1 0}} {
     # as spread rather than averaging to a false offset.
     set half [expr {0.5 / $target}]
     set residuals [lmap offset $offsets {expr {$offset - round($offset / $half) * $half}}]
-    set mean [expr {[tcl::mathop::+ {*}$residuals] / double($settled)}]
+    set mean [expr {[tcl::mathop::+ {*}$residuals] / double([llength $residuals])}]
     set spread [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
     puts "align_${n}_ps = [format %.2f [expr {$mean * 1e12}]]"
     puts "align_${n}_spread_ps = [format %.2f [expr {$spread * 1e12}]]"

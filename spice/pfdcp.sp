@@ -382,7 +382,7 @@ xnwb xw1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * evaluation delay, long devices
 xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
 xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
-* shorter, because it drives the p-type stacks
+* shorter, to hold the threshold under 350 ps at ss_hot
 xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.25
 xwd4 lateb late vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 
