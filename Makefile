@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean
+.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots crossings clean
 
 all: check
 
@@ -48,6 +48,20 @@ swaps:
 	    status=$$?; cat build/swaps/$$block.txt; \
 	    test $$status -eq 0 || exit $$status; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's
+# ranges, outside the sign-off; outputs in build/crossings/BENCH.CROSSING.txt
+CROSSING_BENCHES := osc ringstart inject divcount pwin preset thresholds buffer
+CROSSINGS        := slow_cold fast_hot slow_low_passives fast_high_passives
+
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    for crossing in $(CROSSINGS); do \
+	        signoff sim benches/crossings.toml $$bench --corner $$crossing \
+	            > build/crossings/$$bench.$$crossing.txt 2>&1 || status=1; \
+	    done; \
+	done; exit $$status
 
 plots:
 	tclsh doc/plots/tuning.tcl
