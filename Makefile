@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean
+.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean logic-reset logic-synth logic-unit
 
 all: check
 
@@ -48,6 +48,16 @@ swaps:
 	    status=$$?; cat build/swaps/$$block.txt; \
 	    test $$status -eq 0 || exit $$status; \
 	done
+
+# Logic: Icarus reset test, Yosys mapping to sky130_fd_sc_hd, host unit cases
+logic-reset:
+	tclsh benches/logic/reset.tcl
+
+logic-synth:
+	tclsh benches/logic/synth.tcl
+
+logic-unit:
+	tclsh benches/logic/unit.tcl
 
 plots:
 	tclsh doc/plots/tuning.tcl
