@@ -33,6 +33,6 @@ module analog_standin (
 
     assign win_hi = run > 20 && int'(band) < band_low;
     assign win_lo = run > 20 && int'(band) > band_high;
-    assign pwin   = pwin_force || win_hi || win_lo;
+    assign pwin   = pwin_force;
 
 endmodule

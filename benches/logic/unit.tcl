@@ -31,6 +31,7 @@ lappend cases search_pass {+band_low=20 +band_high=22} [list \
     [host::check ident 0x1C] \
     [host::write control $start] \
     [host::poll status [host::bits lock] [host::bits lock] 3000] \
+    [host::cycles 1] \
     [host::check band 20] \
     [host::check status 0x16 0x7F] \
     [host::check control [host::bits enable n16] 0xFF] \
@@ -76,6 +77,18 @@ lappend cases loss_of_lock {+band_low=20 +band_high=22 +pwin_from=1200} [list \
     [host::check lol_count 4] \
     [host::write status [host::bits lol]] \
     [host::check status [host::bits lock] [host::bits lock lol]] \
+    [host::end]]
+
+# The range moves up one band in lock: a fade to band 21 without an event
+lappend cases drift_step {+band_low=20 +band_high=20 +shift_at=1000} [list \
+    [host::write control $start] \
+    [host::poll status [host::bits lock] [host::bits lock] 3000] \
+    [host::poll status 0x17 0x1F 1000] \
+    [host::check band 20] \
+    [host::poll status 0x16 0x1F 2200] \
+    [host::check band 21] \
+    [host::check status [host::bits lock] [host::bits lock lol]] \
+    [host::check lol_count 0] \
     [host::end]]
 
 # ----------------------------------------------------------------------
