@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean logic-reset logic-synth logic-unit
+.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean cosim logic-reset logic-synth logic-unit
 
 all: check
 
@@ -62,6 +62,53 @@ logic-unit:
 plots:
 	tclsh doc/plots/tuning.tcl
 	tclsh doc/plots/lock.tcl
+
+# ----------------------------------------------------------------------
+# Logic library for d_cosim
+# ----------------------------------------------------------------------
+
+LOGIC_DIRS    := rtl benches/logic
+LOGIC_SOURCES := $(wildcard $(addsuffix /*.sv,$(LOGIC_DIRS)))
+COSIM_DIR     := build/cosim
+COSIM_LIBRARY := $(COSIM_DIR)/ilcm_cosim.so
+COSIM_SHIM    := /usr/local/share/ngspice/scripts/src
+
+cosim: $(COSIM_LIBRARY)
+
+# The cosim tests load the library
+check test: cosim
+
+# The installed shim frees its VerilatedContext when setup returns, so
+# $finish, $stop and $time hang or read freed memory. A copy that keeps the
+# context is placed in src/ of the build folder, which vlnggen searches
+# first. vlnggen names its output after the first .v argument, so with .sv
+# sources it writes a bare ".so", which is renamed. It exits with status 0
+# on every failure, so the library is removed first and its absence is the
+# error.
+$(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
+	@for tool in ngspice verilator g++; do \
+	    command -v $$tool > /dev/null || { echo "cosim: missing tool $$tool" >&2; exit 1; }; \
+	done
+	@top=$(lastword $(LOGIC_DIRS))/ilcm_cosim.sv; \
+	test -f $$top || { echo "cosim: $$top is missing" >&2; exit 1; }
+	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
+	cp -r $(COSIM_SHIM) $(COSIM_DIR)/src
+	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(COSIM_DIR)/src/verilator_shim.cpp
+	@! grep -n 'unique_ptr<VerilatedContext>\|contextp\.get()' $(COSIM_DIR)/src/verilator_shim.cpp || \
+	    { echo "cosim: the shim's context fix did not apply" >&2; exit 1; }
+	@cd $(COSIM_DIR) && ngspice -b vlnggen -- -j 1 --top-module ilcm_cosim \
+	    $(addprefix -y $(CURDIR)/,$(LOGIC_DIRS)) +libext+.sv \
+	    $(CURDIR)/$(lastword $(LOGIC_DIRS))/ilcm_cosim.sv > vlnggen.log 2>&1; \
+	status=$$?; \
+	if [ $$status -ne 0 ] || [ ! -f .so ]; then \
+	    grep -E '%(Error|Warning)|error' vlnggen.log >&2; \
+	    echo "cosim: build failed, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; \
+	fi
+	@grep -q ' \.\./src/verilator_shim\.cpp' $(COSIM_DIR)/vlnggen.log || \
+	    { echo "cosim: vlnggen did not take the fixed shim" >&2; exit 1; }
+	mv $(COSIM_DIR)/.so $@
+	@echo "cosim: built $@"
 
 clean:
 	rm -rf build

@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------
+# cosim.tcl  Logic in ngspice through d_cosim and Verilator
+# ----------------------------------------------------------------------
+
+namespace eval cosim {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Vector bits of ilcm_cosim, least significant first
+    variable inputs  {clk rst_n win_hi win_lo pwin fbt}
+    variable spare   2
+    variable outputs {bias_en band0 band1 band2 band3 band4 nsel0 nsel1
+                      inj_en cp_en cp_hi preset lock lol_event search_fail host_done}
+
+    # Bridge timing
+    variable input_delay   1e-12
+    variable logic_delay   300e-12
+    variable output_edge   100e-12
+    variable output_res    1k
+}
+
+# Path of the built library, made by `make cosim`
+proc cosim::library {} {
+    variable root
+    set path [file join $root build cosim ilcm_cosim.so]
+    if {![file isfile $path]} {
+        error "cosim library $path is missing: run make cosim"
+    }
+    return $path
+}
+
+# SPICE lines for the logic with its bridges. Inputs are the analog nodes
+# ${prefix}clk ... ${prefix}fbt, read at vdd/2. Outputs are the analog nodes
+# ${prefix}bias_en ... ${prefix}host_done, each driven from 0 V or vdd
+# through its own resistor.
+#
+# The host's $display lines go to ngspice's standard output, so they land
+# in the run log when ngspice runs as `ngspice -b deck > log`. The host
+# reads host.mem from ngspice's working directory, which must be the run
+# folder.
+#
+# The shared library keeps its state in statics, so a deck may hold one
+# instance only.
+proc cosim::lines {prefix {vdd 1.8}} {
+    variable inputs
+    variable spare
+    variable outputs
+    variable input_delay
+    variable logic_delay
+    variable output_edge
+    variable output_res
+
+    if {![regexp {^[A-Za-z0-9_]*$} $prefix]} {
+        error "cosim prefix \"$prefix\" must be letters, digits or underscores"
+    }
+    if {![string is double -strict $vdd] || $vdd <= 0} {
+        error "cosim supply \"$vdd\" is not a positive number"
+    }
+    set library [library]
+    set threshold [format %.6g [expr {$vdd / 2.0}]]
+    set p $prefix
+
+    # The shim gives port index 0 to the vector's top bit, so both
+    # d_cosim vectors are listed from the top bit down.
+    set analog_in  [lmap name $inputs {string cat $p $name}]
+    set digital_in [lmap name $inputs {string cat $p cosim_ $name}]
+    set logic_in   [lreverse $digital_in]
+    for {set bit 0} {$bit < $spare} {incr bit} {
+        set logic_in [linsert $logic_in 0 ${p}cosim_tie]
+    }
+    set digital_out [lmap name $outputs {string cat $p cosim_ $name}]
+    set drive_out   [lmap name $outputs {string cat $p $name _drive}]
+    set logic_out   [lreverse $digital_out]
+
+    set lines [list \
+        "* logic (ilcm_cosim) in d_cosim, built by make cosim" \
+        ".model ${p}cosim_adc adc_bridge in_low=$threshold in_high=$threshold" \
+        "+ rise_delay=$input_delay fall_delay=$input_delay" \
+        ".model ${p}cosim_logic d_cosim simulation=\"$library\" delay=$logic_delay" \
+        ".model ${p}cosim_dac dac_bridge out_low=0 out_high=[format %.6g $vdd] out_undef=$threshold" \
+        "+ t_rise=$output_edge t_fall=$output_edge" \
+        ".model ${p}cosim_low d_pulldown" \
+        "a${p}cosim_tie ${p}cosim_tie ${p}cosim_low" \
+        "a${p}cosim_adc \[[join $analog_in]\]" \
+        "+ \[[join $digital_in]\] ${p}cosim_adc" \
+        "a${p}cosim_logic \[[join $logic_in]\]" \
+        "+ \[[join $logic_out]\] ${p}cosim_logic" \
+        "a${p}cosim_dac \[[join $digital_out]\]" \
+        "+ \[[join $drive_out]\] ${p}cosim_dac"]
+    foreach name $outputs {
+        lappend lines "r${p}cosim_$name $p${name}_drive $p$name $output_res"
+    }
+    return [join $lines \n]
+}
+
+# Lines of an ngspice log, failing on any sign that the logic did not run.
+# ngspice ends its progress lines with a carriage return only, so a
+# $display line can follow one on the same text line. Both characters
+# are taken as line ends.
+proc cosim::read_log {path} {
+    if {![file isfile $path]} {
+        error "cosim: no such log \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set lines [split [string map [list \r\n \n \r \n] $text] \n]
+    foreach pattern {
+        {Cannot open shared library}
+        {d_cosim failed to load}
+        {no entry function}
+        {mismatched XSPICE/co-simulator}
+    } {
+        set found [lsearch -inline -glob $lines "*$pattern*"]
+        if {$found ne {}} {
+            error "cosim: the logic did not run ($found) in $path"
+        }
+    }
+    return $lines
+}
