@@ -11,7 +11,8 @@ namespace eval cosim {
     variable outputs {bias_en band0 band1 band2 band3 band4 nsel0 nsel1
                       inj_en cp_en cp_hi preset lock lol_event search_fail host_done}
 
-    # Bridge timing
+    # Bridge timing, set in full because XSPICE defaults to 1 ns. The logic
+    # delay stands for a flip-flop's clock-to-output.
     variable input_delay   1e-12
     variable logic_delay   300e-12
     variable output_edge   100e-12
@@ -28,10 +29,9 @@ proc cosim::library {} {
     return $path
 }
 
-# SPICE lines for the logic with its bridges. Inputs are the analog nodes
-# ${prefix}clk ... ${prefix}fbt, read at vdd/2. Outputs are the analog nodes
-# ${prefix}bias_en ... ${prefix}host_done, each driven from 0 V or vdd
-# through its own resistor.
+# Inputs ${prefix}clk ... ${prefix}fbt are read at vdd/2. Outputs
+# ${prefix}bias_en ... ${prefix}host_done swing from 0 V to vdd, and each
+# reaches its node through its own resistor, 350 ps after the clock edge.
 #
 # The host's $display lines go to ngspice's standard output, so they land
 # in the run log when ngspice runs as `ngspice -b deck > log`. The host
