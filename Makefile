@@ -71,9 +71,11 @@ LOGIC_DIRS    := rtl benches/logic
 LOGIC_SOURCES := $(wildcard $(addsuffix /*.sv,$(LOGIC_DIRS)))
 COSIM_DIR     := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/ilcm_cosim.so
+COSIM_VVP     := $(COSIM_DIR)/ilcm_cosim.vvp
 COSIM_SHIM    := /usr/local/share/ngspice/scripts/src
+COSIM_TOP     := $(lastword $(LOGIC_DIRS))/ilcm_cosim.sv
 
-cosim: $(COSIM_LIBRARY)
+cosim: $(COSIM_LIBRARY) $(COSIM_VVP)
 
 # The cosim tests load the library
 check test: cosim
@@ -89,8 +91,7 @@ $(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
 	@for tool in ngspice verilator g++; do \
 	    command -v $$tool > /dev/null || { echo "cosim: missing tool $$tool" >&2; exit 1; }; \
 	done
-	@top=$(lastword $(LOGIC_DIRS))/ilcm_cosim.sv; \
-	test -f $$top || { echo "cosim: $$top is missing" >&2; exit 1; }
+	@test -f $(COSIM_TOP) || { echo "cosim: $(COSIM_TOP) is missing" >&2; exit 1; }
 	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
 	cp -r $(COSIM_SHIM) $(COSIM_DIR)/src
 	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
@@ -99,7 +100,7 @@ $(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
 	    { echo "cosim: the shim's context fix did not apply" >&2; exit 1; }
 	@cd $(COSIM_DIR) && ngspice -b vlnggen -- -j 1 --top-module ilcm_cosim \
 	    $(addprefix -y $(CURDIR)/,$(LOGIC_DIRS)) +libext+.sv \
-	    $(CURDIR)/$(lastword $(LOGIC_DIRS))/ilcm_cosim.sv > vlnggen.log 2>&1; \
+	    $(CURDIR)/$(COSIM_TOP) > vlnggen.log 2>&1; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ ! -f .so ]; then \
 	    grep -E '%(Error|Warning)|error' vlnggen.log >&2; \
@@ -108,6 +109,13 @@ $(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
 	@grep -q ' \.\./src/verilator_shim\.cpp' $(COSIM_DIR)/vlnggen.log || \
 	    { echo "cosim: vlnggen did not take the fixed shim" >&2; exit 1; }
 	mv $(COSIM_DIR)/.so $@
+	@echo "cosim: built $@"
+
+# Icarus image for ngspice's ivlng, a slower four-state alternative. It
+# waits for the library, whose recipe clears the folder.
+$(COSIM_VVP): $(LOGIC_SOURCES) Makefile | $(COSIM_LIBRARY)
+	@command -v iverilog > /dev/null || { echo "cosim: missing tool iverilog" >&2; exit 1; }
+	iverilog -g2012 -s ilcm_cosim $(addprefix -y ,$(LOGIC_DIRS)) -Y .sv -o $@ $(COSIM_TOP)
 	@echo "cosim: built $@"
 
 clean:

@@ -19,10 +19,15 @@ namespace eval cosim {
     variable output_res    1k
 }
 
-# Path of the built library, made by `make cosim`
-proc cosim::library {} {
+# Path of the Verilator library or the Icarus image, made by `make cosim`
+proc cosim::library {{simulator verilator}} {
     variable root
-    set path [file join $root build cosim ilcm_cosim.so]
+    switch -- $simulator {
+        verilator { set name ilcm_cosim.so }
+        icarus    { set name ilcm_cosim.vvp }
+        default   { error "cosim: simulator must be verilator or icarus, got \"$simulator\"" }
+    }
+    set path [file join $root build cosim $name]
     if {![file isfile $path]} {
         error "cosim library $path is missing: run make cosim"
     }
@@ -38,9 +43,10 @@ proc cosim::library {} {
 # reads host.mem from ngspice's working directory, which must be the run
 # folder.
 #
-# The shared library keeps its state in statics, so a deck may hold one
-# instance only.
-proc cosim::lines {prefix {vdd 1.8}} {
+# The Verilator library keeps its state in statics, so a deck may hold one
+# instance only. Icarus (simulator icarus) runs the same logic with four
+# states, about three times slower.
+proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
     variable inputs
     variable spare
     variable outputs
@@ -55,7 +61,12 @@ proc cosim::lines {prefix {vdd 1.8}} {
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "cosim supply \"$vdd\" is not a positive number"
     }
-    set library [library]
+    set library [library $simulator]
+    if {$simulator eq "icarus"} {
+        set source "simulation=\"ivlng\" sim_args=\[\"$library\"\]"
+    } else {
+        set source "simulation=\"$library\""
+    }
     set threshold [format %.6g [expr {$vdd / 2.0}]]
     set p $prefix
 
@@ -75,7 +86,7 @@ proc cosim::lines {prefix {vdd 1.8}} {
         "* logic (ilcm_cosim) in d_cosim, built by make cosim" \
         ".model ${p}cosim_adc adc_bridge in_low=$threshold in_high=$threshold" \
         "+ rise_delay=$input_delay fall_delay=$input_delay" \
-        ".model ${p}cosim_logic d_cosim simulation=\"$library\" delay=$logic_delay" \
+        ".model ${p}cosim_logic d_cosim $source delay=$logic_delay" \
         ".model ${p}cosim_dac dac_bridge out_low=0 out_high=[format %.6g $vdd] out_undef=$threshold" \
         "+ t_rise=$output_edge t_fall=$output_edge" \
         ".model ${p}cosim_low d_pulldown" \
@@ -109,6 +120,7 @@ proc cosim::read_log {path} {
         {Cannot open shared library}
         {d_cosim failed to load}
         {no entry function}
+        {Unable to open input file}
         {mismatched XSPICE/co-simulator}
     } {
         set found [lsearch -inline -glob $lines "*$pattern*"]

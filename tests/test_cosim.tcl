@@ -20,7 +20,7 @@ proc edge {cycle} {
 
 # Runs the logic from a 50 MHz reference and flag sources for t_stop and
 # returns the log's lines and the output columns
-proc smoke {name t_stop win_hi win_lo {library {}}} {
+proc smoke {name t_stop win_hi win_lo {simulator verilator} {library {}}} {
     file mkdir $::folder
     set deck [file join $::folder $name.sp]
     set log  [file join $::folder $name.log]
@@ -38,9 +38,9 @@ proc smoke {name t_stop win_hi win_lo {library {}}} {
     puts $init "set num_threads=1"
     close $init
 
-    set lines [cosim::lines ""]
+    set lines [cosim::lines "" 1.8 $simulator]
     if {$library ne {}} {
-        regsub {simulation="[^"]*"} $lines "simulation=\"$library\"" lines
+        regsub {"[^"]*ilcm_cosim\.(so|vvp)"} $lines "\"$library\"" lines
     }
     set outputs {bias_en preset cp_en inj_en cp_hi lock lol_event search_fail
                  host_done band4 band3 band2 band1 band0 nsel1 nsel0}
@@ -114,11 +114,8 @@ proc at_cycle {what times cycle} {
 # Sequence with every flag low: one trial, then lock at band 16
 # ----------------------------------------------------------------------
 
-set failure [catch {smoke lockable 8e-6 0 0} result]
-
-test cosim_lockable_sequence {
-    if {$::failure} { error $::result }
-    lassign $::result lines edges
+proc check_lockable {result} {
+    lassign $result lines edges
 
     # Start-up
     at_cycle bias_en [edges_of $edges bias_en rise] 10
@@ -133,9 +130,13 @@ test cosim_lockable_sequence {
     same lol_event [edges_of $edges lol_event rise] {}
     same search_fail [edges_of $edges search_fail rise] {}
 
-    # Reset values of band and N (16 and 10) from the first edge
-    at_cycle band4 [edges_of $edges band4 rise] 0
-    at_cycle nsel1 [edges_of $edges nsel1 rise] 0
+    # Reset values of band and N (16 and 10) by the first edge
+    foreach output {band4 nsel1} {
+        set rises [edges_of $edges $output rise]
+        if {[llength $rises] != 1 || [lindex $rises 0] > [edge 0] + 1e-9} {
+            error "$output rises at $rises, expected once by the first edge"
+        }
+    }
     foreach output {band3 band2 band1 band0 nsel0} {
         same $output [edges_of $edges $output rise] {}
     }
@@ -145,6 +146,20 @@ test cosim_lockable_sequence {
     same status [host_value $lines read1] 22
     same band [host_value $lines read2] 16
     same failures [host_value $lines host_failures] 0
+}
+
+set failure [catch {smoke lockable 8e-6 0 0} result]
+
+test cosim_lockable_sequence {
+    if {$::failure} { error $::result }
+    check_lockable $::result
+}
+
+set failure [catch {smoke lockable_icarus 8e-6 0 0 icarus} result]
+
+test cosim_lockable_sequence_icarus {
+    if {$::failure} { error $::result }
+    check_lockable $::result
 }
 
 # ----------------------------------------------------------------------
@@ -197,7 +212,13 @@ test cosim_library_missing {
 
 test cosim_library_not_loaded {
     raises {*did not run*} {
-        smoke no_library 1e-6 0 0 [file join $::root build nokit ilcm_cosim.so]
+        smoke no_library 1e-6 0 0 verilator [file join $::root build nokit ilcm_cosim.so]
+    }
+}
+
+test cosim_icarus_image_not_loaded {
+    raises {*did not run*} {
+        smoke no_image 1e-6 0 0 icarus [file join $::root build nokit ilcm_cosim.vvp]
     }
 }
 

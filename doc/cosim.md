@@ -10,10 +10,17 @@ vlnggen script. `make cosim` builds it from `rtl/*.sv` and
 when a tool is missing, when Verilator reports an error or a warning, or
 when no library comes out. `make test` and `make check` build it first.
 
-The Tcl proc `cosim::lines prefix ?vdd?` in `tcl/cosim.tcl` returns the
-SPICE lines of the instance with its bridges, and `cosim::library`
-returns the library's path or fails when it has not been built. A deck
-holds one instance, because the library keeps its port state in statics.
+The Tcl proc `cosim::lines prefix ?vdd? ?simulator?` in `tcl/cosim.tcl`
+returns the SPICE lines of the instance with its bridges, and
+`cosim::library ?simulator?` returns the library's path or fails when it
+has not been built. The supply defaults to 1.8 V and should be given at
+the other corners. A deck holds one instance, because the library keeps
+its port state in statics.
+
+`make cosim` also compiles the same sources with Icarus into
+`build/cosim/ilcm_cosim.vvp`, which ngspice runs through its ivlng
+library when the simulator is given as icarus. It runs the logic with
+four states and gives the same edges, at a higher cost a time step.
 
 ## 2. Bridges
 
@@ -93,10 +100,44 @@ make.
 ## 5. Tests and cost
 
 `tests/test_cosim.tcl` runs the real logic from a 50 MHz pulse source with
-100 ps edges and the flags from DC sources. With every flag low, bias_en
-rises 10 cycles after reset is released (the reset synchroniser, four
-host cycles and the control write), the first preset follows 100 cycles
-later for 5 cycles, the band found is 16, and injection, cp_hi and lock
-follow. With win_lo held high, six trials of 131 cycles step the band
-from 16 down to 0 and the search fails. The test also fails the run when
-the library is missing or not loaded.
+100 ps edges and the flags from DC sources, with a 1 ns largest step. The
+host writes the control register (enable, start, N = 16), waits 350
+cycles and reads status and band. The edges found on 2026-12-22 are
+given below in reference cycles, counted from the first reference edge
+at 10.05 ns with reset released at 55 ns. Every output edge lies 350 ps
+after its reference edge, within 25 ps.
+
+| Case | Output | Cycle | Note |
+|---|---|---|---|
+| flags low | bias_en rises | 10 | reset synchroniser, four host cycles, the write |
+| flags low | preset and cp_en rise | 110 | 100 cycles of bias |
+| flags low | preset falls | 115 | 5-cycle preset |
+| flags low | inj_en and cp_hi rise | 273 | lockable first trial, 32 cycles in the window |
+| flags low | lock rises | 305 | 32 more cycles |
+| flags low | host_done rises | 366 | status read 22 (locked, lock bit), band 16 |
+| win_lo high | preset rises | 110 + 131 k | six trials, k = 0 to 5 |
+| win_lo high | band steps | 241, 372, 503, 634, 765 | 16, 8, 4, 2, 1, 0 |
+| win_lo high | search_fail rises | 895 | confirming trial at band 0 trips |
+
+Both simulators give the same edges for the first case, and the test runs
+it with each. The test also fails when the library is missing, when the
+deck names a library or image that ngspice cannot load, and when a host
+line shares a text line with a progress line and is not split off.
+
+The cost of the logic was measured with a trivial analog side (the same
+sources) over 20 us of simulated time, as CPU seconds of ngspice for each
+microsecond, on 2026-12-22 with the machine loaded (load average 11 on 8
+cores). The table below gives the figures for three largest time steps.
+
+| Largest step | Sources only | Logic (Verilator) | Logic (Icarus) |
+|---|---|---|---|
+| 10 ps | 0.60 | 1.63 | |
+| 50 ps | 0.13 | 0.37 | 0.68 |
+| 200 ps | 0.055 | 0.13 | |
+
+Most of the Verilator figure is the 16 output bridges with their
+resistors, which are evaluated at every time step. Without them the
+logic and the input bridges cost 0.23 s/us at 50 ps. At a step of 25 ps
+(50 steps a cycle at 800 MHz) the logic adds about 0.5 s for each
+microsecond, so a 40 us cold start adds about 20 s and a 400 us ramp about
+200 s to the model's own cost.
