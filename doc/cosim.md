@@ -104,8 +104,8 @@ make.
 host writes the control register (enable, start, N = 16), waits 350
 cycles and reads status and band. The edges found on 2026-12-22 are
 given below in reference cycles, counted from the first reference edge
-at 10.05 ns with reset released at 55 ns. Every output edge lies 350 ps
-after its reference edge, within 25 ps.
+at 10.05 ns with reset released at 55 ns. Every output edge was found
+350 ps after its reference edge, within 25 ps, and the test allows 60 ps.
 
 | Case | Output | Cycle | Note |
 |---|---|---|---|
@@ -120,9 +120,11 @@ after its reference edge, within 25 ps.
 | win_lo high | search_fail rises | 895 | confirming trial at band 0 trips |
 
 Both simulators give the same edges for the first case, and the test runs
-it with each. The test also fails when the library is missing, when the
-deck names a library or image that ngspice cannot load, and when a host
-line shares a text line with a progress line and is not split off.
+it with each. Icarus drives the reset values of band and nsel from time
+0, and Verilator from the first reference edge. The test also fails when
+the library is missing or when the deck names a library or image that
+ngspice cannot load, and it checks that a host line is split off a
+progress line that precedes it on the same text line.
 
 The cost of the logic was measured with a trivial analog side (the same
 sources) over 20 us of simulated time, as CPU seconds of ngspice for each
