@@ -45,7 +45,7 @@ proc cosim::library {{simulator verilator}} {
 #
 # The Verilator library keeps its state in statics, so a deck may hold one
 # instance only. Icarus (simulator icarus) runs the same logic with four
-# states, about three times slower.
+# states, at about twice the cost a time step.
 proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
     variable inputs
     variable spare
@@ -70,8 +70,8 @@ proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
     set threshold [format %.6g [expr {$vdd / 2.0}]]
     set p $prefix
 
-    # The shim gives port index 0 to the vector's top bit, so both
-    # d_cosim vectors are listed from the top bit down.
+    # Both co-simulators give port index 0 to the vector's top bit, so
+    # both d_cosim vectors are listed from the top bit down.
     set analog_in  [lmap name $inputs {string cat $p $name}]
     set digital_in [lmap name $inputs {string cat $p cosim_ $name}]
     set logic_in   [lreverse $digital_in]
