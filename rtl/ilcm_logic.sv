@@ -201,6 +201,7 @@ module ilcm_logic (
                                      : (win_hi_s && band_code == 5'd31) || (win_lo_s && band_code == 5'd0);
     wire step_up     = !band_override && win_hi_s && band_code != 5'd31;
     wire step_down   = !band_override && win_lo_s && band_code != 5'd0;
+    wire retrip      = !band_override && (win_hi_s || win_lo_s);
     wire out_limit   = pwin_s && out_window == LOSS_CYCLES - 3'd1;
     wire loss        = state == LOCKED && (out_limit || fbt_missed || end_trip);
     wire lock_count_reached = in_window + 8'd1 >= lock_count;
@@ -280,8 +281,15 @@ module ilcm_logic (
                             end
                         end
 
+                    // A window trip before lock means the band no longer
+                    // fits, so the search runs again
                     TRACK:
-                        if (pwin_s)
+                        if (retrip) begin
+                            band_code  <= 5'b10000;
+                            search_bit <= 5'b10000;
+                            state      <= PRESET;
+                            timer      <= PRESET_CYCLES - 16'd1;
+                        end else if (pwin_s)
                             in_window <= 8'd0;
                         else if (lock_count_reached) begin
                             state      <= INJECT;
@@ -291,7 +299,12 @@ module ilcm_logic (
                             in_window <= in_window + 8'd1;
 
                     INJECT:
-                        if (pwin_s) begin
+                        if (retrip) begin
+                            band_code  <= 5'b10000;
+                            search_bit <= 5'b10000;
+                            state      <= PRESET;
+                            timer      <= PRESET_CYCLES - 16'd1;
+                        end else if (pwin_s) begin
                             in_window  <= 8'd0;
                             out_window <= out_window + 3'd1;
                             if (out_limit) begin

@@ -134,6 +134,7 @@ module ilcm_host #(
 
                     OP_CYCLES: begin
                         $display("cycles%0d = %0d", script[pc][47:40], cycle);
+                        $fflush();
                         pc <= pc + 1;
                     end
 
