@@ -7,7 +7,7 @@ CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean
+.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots clean osdi
 
 all: check
 
@@ -31,6 +31,16 @@ pending:
 # One bench at one corner: make osc CORNER=ss_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Verilog-A models for the behavioural loop
+VA   := $(wildcard model/*.va)
+OSDI := $(patsubst model/%.va,build/osdi/%.osdi,$(VA))
+
+osdi: $(OSDI)
+
+build/osdi/%.osdi: model/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
 
 # Closed loop with every block behavioural
 loop-model:

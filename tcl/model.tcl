@@ -1,0 +1,790 @@
+# ----------------------------------------------------------------------
+# model.tcl  behavioural loop: fit, parameters and runs
+# ----------------------------------------------------------------------
+
+package require Tcl 8.6
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Parameters of each Verilog-A module, in the order they are written
+    variable modules {
+        ilcm_osc      {vdd fref f_band0 f_band15 f_band31 kv1 kv2 kt1 kt2
+                       inj_cold inj_room inj_hot inj_delay inj_width align}
+        ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_thresh gcm}
+        ilcm_filter   {vdd r c1 c2}
+        ilcm_window   {vdd hi_up hi_down lo_up lo_down}
+    }
+
+    # Fitted values that the loop does not use, kept for the record
+    variable extras {div_delay tuning_error_pct}
+}
+
+# ======================================================================
+# Parameter files
+# ======================================================================
+
+proc model::names {} {
+    variable modules
+    variable extras
+    set names {}
+    foreach {module keys} $modules {
+        foreach key $keys {
+            if {$key ni $names} { lappend names $key }
+        }
+    }
+    concat $names $extras
+}
+
+proc model::write_params {path params {header {}}} {
+    set out [open $path w]
+    foreach line $header {
+        puts $out "# $line"
+    }
+    foreach name [names] {
+        if {![dict exists $params $name]} {
+            close $out
+            error "model: parameter $name missing, not written to $path"
+        }
+        puts $out [format "%-16s = %.6g" $name [dict get $params $name]]
+    }
+    close $out
+}
+
+# Every known name exactly once, each a plain number
+proc model::read_params {path} {
+    if {![file isfile $path]} {
+        error "model: no parameter file \"$path\""
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    set params [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} { continue }
+        if {![regexp {^(\w+)\s*=\s*(\S+)$} $line -> name value]} {
+            error "model: $path line $number is not 'name = value': $line"
+        }
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "model: $path line $number: $name is not a number ($value)"
+        }
+        if {$name ni [names]} {
+            error "model: $path line $number: unknown parameter $name"
+        }
+        if {[dict exists $params $name]} {
+            error "model: $path line $number: $name given twice"
+        }
+        dict set params $name $value
+    }
+    foreach name [names] {
+        if {![dict exists $params $name]} {
+            error "model: $path lacks parameter $name"
+        }
+    }
+    return $params
+}
+
+# ======================================================================
+# Behavioural loop deck
+# ======================================================================
+
+# Setting keys beyond the required ones, with their defaults
+proc model::complete {setting} {
+    set full [dict create inj_on_s -1 step_s 0 step_at_s 0 logic 0 overrides {} \
+        pulsed 0 sample_s 0 vcn {} preset_s -1 rst_s 100e-9]
+    foreach key {n band vcp phase_s t_stop_s temp} {
+        if {![dict exists $setting $key]} {
+            error "model: setting lacks $key"
+        }
+    }
+    dict for {key value} $setting {
+        dict set full $key $value
+    }
+    if {[dict get $full n] ni {12 14 16}} {
+        error "model: N must be 12, 14 or 16, got [dict get $full n]"
+    }
+    return $full
+}
+
+proc model::nsel {n} {
+    dict get {12 {0 0} 14 {0 1} 16 {1 0}} $n
+}
+
+proc model::level {name volts} {
+    format "v%s %s 0 %.6g" $name $name $volts
+}
+
+proc model::step_source {name at volts vdd} {
+    if {$at < 0} {
+        return [level $name 0]
+    }
+    format "v%s %s 0 pwl(0 0 %.6g 0 %.6g %.6g)" $name $name $at [expr {$at + 100e-12}] $volts
+}
+
+proc model::temperature_source {temp} {
+    if {[llength $temp] == 1} {
+        return [format "vtemp temp 0 %.6g" $temp]
+    }
+    if {[llength $temp] % 2 || [llength $temp] < 4} {
+        error "model: a temperature ramp is a list of time and temperature pairs"
+    }
+    set points [lmap value $temp {format %.6g $value}]
+    return "vtemp temp 0 pwl([join $points { }])"
+}
+
+proc model::instance_model {module params {extra {}}} {
+    variable modules
+    set values $extra
+    foreach key [dict get $modules $module] {
+        lappend values "$key=[format %.9g [dict get $params $key]]"
+    }
+    return ".model ${module}_fit ${module} ([join $values { }])"
+}
+
+proc model::initial_window {params vcp} {
+    set vdd [dict get $params vdd]
+    list [expr {$vcp > [dict get $params hi_up] ? $vdd : 0}] \
+         [expr {$vcp < [dict get $params lo_down] ? $vdd : 0}]
+}
+
+proc model::deck {dir name params setting} {
+    variable root
+    set setting [complete $setting]
+    set params [dict merge $params [dict get $setting overrides]]
+    dict with setting {}
+    set vdd  [dict get $params vdd]
+    set fref [dict get $params fref]
+    if {$vcn eq {}} { set vcn [expr {$vdd - $vcp}] }
+
+    # Edges of the logic's clock and of fbt last 0.15 ns, and the averaged
+    # loop needs no finer step. The pulsed injection needs eight steps a pulse.
+    set tmax [expr {$pulsed ? [dict get $params inj_width] / 8.0 : 0.5e-9}]
+    set tstep [expr {$sample_s > 0 ? $sample_s : $tmax}]
+    set psi [expr {$phase_s * $n * $fref}]
+    lassign [initial_window $params $vcp] win_hi win_lo
+
+    set lines [list "* behavioural loop $name, N = $n" ""]
+    lappend lines "* models"
+    lappend lines [instance_model ilcm_osc $params "pulsed=$pulsed"]
+    foreach module {ilcm_detector ilcm_filter ilcm_window} {
+        lappend lines [instance_model $module $params]
+    }
+
+    lappend lines "" "* reference phase, temperature and step"
+    lappend lines [temperature_source $temp]
+    lappend lines [step_source refstep $step_at_s [expr {$step_s * 1e9}] $vdd]
+    set phase "($fref*(time-1e-9*v(refstep)))"
+    lappend lines "bhsin hsin 0 v = sin(pi*$phase)"
+    lappend lines "bhcos hcos 0 v = cos(pi*$phase)"
+    lappend lines "bclk clk 0 v = [expr {$vdd / 2.0}]*(1+tanh(sin(2*pi*$phase)/0.05))"
+
+    lappend lines "" "* control"
+    if {$logic} {
+        if {[info commands ::cosim::lines] eq {}} {
+            uplevel #0 [list source [file join $root tcl cosim.tcl]]
+        }
+        lappend lines [::cosim::lines {} $vdd]
+        lappend lines [format "vrst rst_n 0 pwl(0 0 %.6g 0 %.6g %.6g)" $rst_s [expr {$rst_s + 1e-9}] $vdd]
+        set saved {lock lol_event search_fail host_done}
+    } else {
+        set bits [nsel $n]
+        lappend lines [level nsel1 [expr {[lindex $bits 0] * $vdd}]]
+        lappend lines [level nsel0 [expr {[lindex $bits 1] * $vdd}]]
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            lappend lines [level band$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
+        }
+        lappend lines [step_source inj_en $inj_on_s $vdd $vdd]
+        lappend lines [step_source cp_hi $inj_on_s $vdd $vdd]
+        lappend lines [level cp_en $vdd]
+        if {$preset_s > 0} {
+            lappend lines [format "vpreset preset 0 pwl(0 %.6g %.6g %.6g %.6g 0)" \
+                $vdd $preset_s $vdd [expr {$preset_s + 1e-9}]]
+        } else {
+            lappend lines [level preset 0]
+        }
+        set saved {}
+    }
+
+    lappend lines "" "* loop"
+    lappend lines "nosc vcp vcn band4 band3 band2 band1 band0 nsel1 nsel0 temp inj_en refstep hsin hcos psi bandf freq ilcm_osc_fit"
+    lappend lines "ndet psi nsel1 nsel0 cp_en cp_hi hsin hcos vcp vcn pwin fbt perr ilcm_detector_fit"
+    lappend lines "nflt vcp vcn zp zn preset ilcm_filter_fit"
+    lappend lines "nwin vcp win_hi win_lo ilcm_window_fit"
+    lappend lines [format ".ic v(bandf)=%d v(psi)=%.9g v(vcp)=%.6g v(vcn)=%.6g v(zp)=%.6g v(zn)=%.6g v(win_hi)=%.6g v(win_lo)=%.6g" \
+        $band $psi $vcp $vcn $vcp $vcn $win_hi $win_lo]
+    lappend lines ".options method=trap"
+
+    set half [expr {$vdd / 2.0}]
+    set vectors {perr psi vcp vcn band inj_en pwin win_hi win_lo freq temp}
+    lappend lines "" ".control"
+    foreach module {ilcm_osc ilcm_detector ilcm_filter ilcm_window} {
+        lappend lines "pre_osdi [file join $root build osdi $module.osdi]"
+    }
+    lappend lines "save v(perr) v(psi) v(vcp) v(vcn) v(band4) v(band3) v(band2) v(band1) v(band0) v(inj_en) v(pwin) v(win_hi) v(win_lo) v(freq) v(temp) [join [lmap vector $saved {string cat v( $vector )}] { }]"
+    lappend lines [format "tran %.6g %.6g 0 %.6g uic" $tstep $t_stop_s $tmax]
+    if {$sample_s > 0} {
+        lappend lines "linearize"
+    }
+    lappend lines "let perr = v(perr)*1e-9"
+    lappend lines "let band = 16*(v(band4) gt $half) + 8*(v(band3) gt $half) + 4*(v(band2) gt $half) + 2*(v(band1) gt $half) + (v(band0) gt $half)"
+    foreach vector [concat {psi vcp vcn inj_en pwin win_hi win_lo temp} $saved] {
+        lappend lines "let $vector = v($vector)"
+    }
+    lappend lines "let freq = v(freq)*1e9"
+    lappend lines "set wr_singlescale" "set wr_vecnames"
+    lappend lines "wrdata $name.txt [join [concat $vectors $saved] { }]"
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Runs the behavioural loop in dir, returns the columns
+proc model::run {dir name params setting} {
+    variable root
+    foreach module {ilcm_osc ilcm_detector ilcm_filter ilcm_window} {
+        if {![file isfile [file join $root build osdi $module.osdi]]} {
+            error "model: build/osdi/$module.osdi missing (make osdi)"
+        }
+    }
+    set deck [deck $dir $name $params $setting]
+    spicerun::run $dir $name $deck
+    measure::read_columns [file join $dir $name.txt]
+}
+
+# ======================================================================
+# Fit decks
+# ======================================================================
+
+proc model::header {title temp vdd {supplies 1}} {
+    set lines [list "* $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        [spicerun::inverter] \
+        ".temp $temp"]
+    if {$supplies} {
+        lappend lines "vsupply vdd 0 $vdd" "vbench vbench 0 $vdd"
+    }
+    join $lines \n
+}
+
+# Pulse train through two bench inverters; each edge is a rise time
+proc model::clock_source {name times vdd width {edge 100e-12}} {
+    set points [list 0 0]
+    foreach time $times {
+        lappend points [expr {$time - $edge / 2}] 0 [expr {$time + $edge / 2}] $vdd
+        lappend points [expr {$time + $width - $edge / 2}] $vdd [expr {$time + $width + $edge / 2}] 0
+    }
+    set pwl [join [lmap value $points {format %.6g $value}] " "]
+    join [list "v$name ${name}_src 0 pwl($pwl)" \
+        "x${name}1 ${name}_src ${name}_mid vbench 0 benchinv" \
+        "x${name}2 ${name}_mid $name vbench 0 benchinv"] \n
+}
+
+# The loaded ring of the tuning runs, with injgen fed from the reference
+proc model::inject_deck {band vcp vdd temp refs} {
+    set vcn [expr {$vdd - $vcp}]
+    join [list \
+        [header "injection pull, band $band, vcp $vcp" $temp $vdd] \
+        "vcp vcp 0 $vcp" \
+        "vcn vcn 0 $vcn" \
+        [spicerun::level bias_en $vdd] [spicerun::level nsel1 $vdd] [spicerun::level nsel0 0] \
+        [spicerun::level inj_en $vdd] \
+        [spicerun::band_levels $band $vdd] \
+        [clock_source ref $refs $vdd 2e-9] \
+        "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring bias" \
+        "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn ring" \
+        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" \
+        "xinj vdd 0 ref inj_en s1p s1n injgen" \
+        "xout vdd 0 outp outn clk_out outbuf" \
+        "cload clk_out 0 220f" \
+        ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".options method=trap" \
+        ".control" \
+        "save v(s1p) v(s1n) v(ref)" \
+        [format "tran 5p %.6g 0 10p" [expr {[lindex $refs end] + 5e-9}]] \
+        "let s1 = v(s1p) - v(s1n)" \
+        "let refin = v(ref)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata pull.txt s1 refin" \
+        ".endc" ".end"] \n
+}
+
+# pfdcp into the filter. Each cycle's fb edge is placed at the nominal
+# replica delay plus the offset, and the real offset is measured.
+proc model::pump_deck {vdd temp offsets hi_from} {
+    set period 20e-9
+    set start 2e-9
+    set replica 500e-12
+    set refs {}
+    set fbs {}
+    set index 0
+    foreach offset $offsets {
+        set t0 [expr {$start + $index * $period}]
+        lappend refs $t0
+        lappend fbs [expr {$t0 + $replica + $offset}]
+        incr index
+    }
+    set hi_at [expr {$start + $hi_from * $period - $period / 2}]
+    set stop [expr {$start + [llength $offsets] * $period}]
+    join [list \
+        [header "pump charge and phase window" $temp $vdd] \
+        [clock_source ref $refs $vdd [expr {$period / 2}]] \
+        [clock_source fb $fbs $vdd [expr {$period / 2}]] \
+        [spicerun::level bias_en $vdd] [spicerun::level cp_en $vdd] \
+        [format "vcp_hi cp_hi_src 0 pwl(0 0 %.6g 0 %.6g %.6g)" $hi_at [expr {$hi_at + 100e-12}] $vdd] \
+        "rcp_hi cp_hi_src cp_hi 1k" \
+        "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring bias" \
+        "xpfd vdd 0 ref fb vbn vbp vbcp cp_en cp_hi pump_p pump_n pwin pfdcp" \
+        "vmp pump_p vcp 0" \
+        "vmn pump_n vcn 0" \
+        "xf 0 vcp vcn 0 filter" \
+        "cpwin pwin 0 5f" \
+        ".ic v(vcp)=[expr {$vdd / 2}] v(vcn)=[expr {$vdd / 2}] v(xf.plate_p)=[expr {$vdd / 2}] v(xf.plate_n)=[expr {$vdd / 2}]" \
+        ".options method=trap" \
+        ".control" \
+        "save v(xpfd.refr) v(fb) v(ref) v(pwin) i(vmp) i(vmn)" \
+        [format "tran 10p %.6g 0 10p" $stop] \
+        "let refr = v(xpfd.refr)" \
+        "let fbin = v(fb)" \
+        "let refin = v(ref)" \
+        "let pwin = v(pwin)" \
+        "let ipump = (i(vmp) - i(vmn))/2" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata pump.txt refr fbin refin pwin ipump" \
+        ".endc" ".end"] \n
+}
+
+# Single-ended admittance of the filter, driven differentially
+proc model::filter_deck {vdd temp} {
+    set vm [expr {$vdd / 2}]
+    set lines [list [header "filter admittance" $temp $vdd] \
+        "vp vcp 0 dc $vm ac 1" \
+        "vn vcn 0 dc $vm ac 1 180" \
+        "vpre preset 0 0" \
+        "xf 0 vcp vcn preset filter" \
+        ".control"]
+    foreach {name frequency} {low 100 middle 1e6 high 1e10} {
+        lappend lines "ac lin 1 $frequency $frequency" \
+            "let y = -i(vp)" \
+            "let re = real(y)" "let im = imag(y)" \
+            "echo \"y_${name}_re = \$&re\"" "echo \"y_${name}_im = \$&im\""
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# The thresholds bench's own ramp, with this corner's models
+proc model::window_deck {vdd temp} {
+    variable root
+    set in [open [file join $root benches thresholds.sp]]
+    set text [read $in]
+    close $in
+    set body [join [lrange [split $text \n] 1 end] \n]
+    join [list [header "window thresholds" $temp $vdd 0] ".param vdd=$vdd" $body] \n
+}
+
+# Stage-1 edges at 800 MHz from bench inverters, N = 16
+proc model::divider_deck {vdd temp} {
+    set period 1.25e-9
+    set times {}
+    for {set k 0} {$k < 80} {incr k} { lappend times [expr {1e-9 + $k * $period}] }
+    set half [expr {$period / 2}]
+    join [list [header "divider delay" $temp $vdd] \
+        [clock_source s1p $times $vdd $half 80e-12] \
+        [clock_source s1n [lmap time $times {expr {$time + $half}}] $vdd $half 80e-12] \
+        [spicerun::level nsel1 $vdd] [spicerun::level nsel0 0] \
+        "cs1p s1p 0 20f" "cs1n s1n 0 20f" \
+        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" \
+        "cfb fb 0 10f" "cfbt fbt 0 5f" \
+        ".ic v(s1n)=$vdd" \
+        ".options method=trap" \
+        ".control" \
+        "save v(s1p) v(s1n) v(fb)" \
+        [format "tran 5p %.6g 0 10p" [expr {1e-9 + 80 * $period}]] \
+        "let s1 = v(s1p) - v(s1n)" \
+        "let fbout = v(fb)" \
+        "set wr_singlescale" "set wr_vecnames" \
+        "wrdata divider.txt s1 fbout" \
+        ".endc" ".end"] \n
+}
+
+# ======================================================================
+# Fit measurements
+# ======================================================================
+
+proc model::check_number {name value} {
+    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+        error "model: $name is not a number ($value)"
+    }
+}
+
+# Quadratic f(x)/f(0) = 1 + k1 x + k2 x^2 through points at -x, 0 and +x
+proc model::gain_law {f_low f_middle f_high x} {
+    foreach name {f_low f_middle f_high x} { check_number $name [set $name] }
+    if {$x <= 0 || $f_middle <= 0} { error "model: gain law needs x > 0 and f > 0" }
+    set up   [expr {$f_high / $f_middle - 1}]
+    set down [expr {$f_low / $f_middle - 1}]
+    list [expr {($up - $down) / (2 * $x)}] [expr {($up + $down) / (2 * $x * $x)}]
+}
+
+# Quadratic in (T - 27) through -40, 27 and 125 C, relative to 27 C
+proc model::temperature_law {f_cold f_room f_hot} {
+    foreach name {f_cold f_room f_hot} { check_number $name [set $name] }
+    set a [expr {$f_cold / $f_room - 1}]
+    set b [expr {$f_hot / $f_room - 1}]
+    # a = -67 k1 + 67^2 k2, b = 98 k1 + 98^2 k2
+    set k2 [expr {($a / 67.0 + $b / 98.0) / (67.0 + 98.0)}]
+    set k1 [expr {$b / 98.0 - 98.0 * $k2}]
+    list $k1 $k2
+}
+
+# Fraction of a small phase error removed by one injection. Each
+# injection's shift of the ring's zero crossings is taken against the
+# line through the crossings before it, and the shifts against the
+# reference's offset from the half-period grid are fitted with
+# a sin(4 pi f o) + b cos(4 pi f o) + d. The fraction is the slope at
+# the stable zero of that curve.
+proc model::pull_fraction {crossings refs {before 3} {guard 0.8e-9}} {
+    if {[llength $refs] < 4} { error "model: pull fit needs at least 4 injections" }
+    set samples {}
+    foreach ref $refs previous [concat -1 [lrange $refs 0 end-1]] next [concat [lrange $refs 1 end] 1] {
+        set early {}
+        set late {}
+        set index 0
+        foreach time $crossings {
+            if {$time < $ref && ($previous < 0 || $time > $previous + $guard)} {
+                lappend early [list $index $time]
+            }
+            if {$time > $ref + $guard && $time < $next && [llength $late] < $before} {
+                lappend late [list $index $time]
+            }
+            incr index
+        }
+        set early [lrange $early end-[expr {$before - 1}] end]
+        if {[llength $early] < $before || [llength $late] < $before} {
+            error "model: too few ring crossings around the injection at $ref s"
+        }
+        lassign [measure::line_fit [lmap pair $early {lindex $pair 0}] [lmap pair $early {lindex $pair 1}]] a0 half_early
+        lassign [measure::line_fit [lmap pair $late {lindex $pair 0}] [lmap pair $late {lindex $pair 1}]] a1 half_late
+        set half [expr {($half_early + $half_late) / 2}]
+        if {$half <= 0} { error "model: ring crossings do not advance" }
+        # shift at the first late crossing, both lines with the mean half period
+        set last [lindex $early end]
+        set k [lindex $late 0 0]
+        set predicted [expr {[lindex $last 1] + ($k - [lindex $last 0]) * $half}]
+        set shift 0.0
+        foreach pair $late {
+            set shift [expr {$shift + [lindex $pair 1] - ([lindex $last 1] + ([lindex $pair 0] - [lindex $last 0]) * $half)}]
+        }
+        set shift [expr {$shift / [llength $late]}]
+        set lag [expr {$ref - [lindex $last 1]}]
+        set offset [expr {$lag - round($lag / $half) * $half}]
+        lappend samples [list $offset $shift $half]
+    }
+
+    # least squares for a, b, d
+    set half [expr {[tcl::mathop::+ {*}[lmap s $samples {lindex $s 2}]] / [llength $samples]}]
+    set w [expr {2 * acos(-1) / $half}]
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
+    foreach sample $samples {
+        lassign $sample offset shift
+        set row [list [expr {sin($w * $offset)}] [expr {cos($w * $offset)}] 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $row $i] * $shift}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
+    }
+    lassign [solve3 $m $v] a b d
+    set amplitude [expr {hypot($a, $b)}]
+    if {$amplitude <= abs($d)} {
+        error "model: injection shift has no stable zero (a $a, b $b, d $d)"
+    }
+    # a sin u + b cos u = A sin(u + p); zero with positive slope
+    set p [expr {atan2($b, $a)}]
+    set u [expr {asin(-$d / $amplitude) - $p}]
+    set slope [expr {$w * $amplitude * cos($u + $p)}]
+    if {$slope < 0} {
+        set u [expr {acos(-1) - asin(-$d / $amplitude) - $p}]
+        set slope [expr {$w * $amplitude * cos($u + $p)}]
+    }
+    dict create fraction $slope null [expr {atan2(sin($u), cos($u)) / $w}] samples $samples
+}
+
+proc model::solve3 {m v} {
+    for {set col 0} {$col < 3} {incr col} {
+        set pivot $col
+        for {set row [expr {$col + 1}]} {$row < 3} {incr row} {
+            if {abs([lindex $m $row $col]) > abs([lindex $m $pivot $col])} { set pivot $row }
+        }
+        if {abs([lindex $m $pivot $col]) < 1e-30} { error "model: singular fit (offsets too few or alike)" }
+        set swap [lindex $m $col]; lset m $col [lindex $m $pivot]; lset m $pivot $swap
+        set swap [lindex $v $col]; lset v $col [lindex $v $pivot]; lset v $pivot $swap
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $col} { continue }
+            set factor [expr {[lindex $m $row $col] / [lindex $m $col $col]}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $row $j [expr {[lindex $m $row $j] - $factor * [lindex $m $col $j]}]
+            }
+            lset v $row [expr {[lindex $v $row] - $factor * [lindex $v $col]}]
+        }
+    }
+    list [expr {[lindex $v 0] / [lindex $m 0 0]}] [expr {[lindex $v 1] / [lindex $m 1 1]}] \
+         [expr {[lindex $v 2] / [lindex $m 2 2]}]
+}
+
+# Pump current from the charge at two offsets of opposite sign, and the
+# null from a cycle near zero
+proc model::pump_current {offset_a charge_a offset_b charge_b} {
+    foreach name {offset_a charge_a offset_b charge_b} { check_number $name [set $name] }
+    if {$offset_a == $offset_b} { error "model: pump offsets are equal" }
+    set current [expr {($charge_a - $charge_b) / ($offset_a - $offset_b)}]
+    if {$current <= 0} { error "model: pump charge does not rise with offset ($current A)" }
+    return $current
+}
+
+# Midpoint between the largest offset read low and the smallest read high
+proc model::window_threshold {offsets levels} {
+    set low 0.0
+    set high {}
+    foreach offset $offsets level $levels {
+        check_number offset $offset
+        if {$level ni {0 1}} { error "model: pwin level must be 0 or 1, got $level" }
+        set size [expr {abs($offset)}]
+        if {$level} {
+            if {$high eq {} || $size < $high} { set high $size }
+        } elseif {$size > $low} {
+            set low $size
+        }
+    }
+    if {$high eq {}} { error "model: pwin never high, no threshold" }
+    if {$high <= $low} { error "model: pwin high at [expr {$high * 1e12}] ps but low at [expr {$low * 1e12}] ps" }
+    expr {($low + $high) / 2}
+}
+
+# R, C1 and C2 from the admittance at a low, a middle and a high frequency
+proc model::filter_values {low middle high} {
+    lassign $low f_low re_low im_low
+    lassign $middle f_mid re_mid im_mid
+    lassign $high f_high re_high im_high
+    foreach name {f_low re_low im_low f_mid re_mid im_mid f_high re_high im_high} {
+        check_number $name [set $name]
+    }
+    set pi [expr {acos(-1)}]
+    set c2 [expr {$im_high / (2 * $pi * $f_high)}]
+    set c1 [expr {$im_low / (2 * $pi * $f_low) - $c2}]
+    if {$c2 <= 0 || $c1 <= 0} { error "model: filter admittance is not capacitive" }
+    # the series branch alone: 1 / (R + 1/(j w C1))
+    set yi [expr {$im_mid - 2 * $pi * $f_mid * $c2}]
+    set magnitude [expr {$re_mid * $re_mid + $yi * $yi}]
+    if {$magnitude <= 0 || $re_mid <= 0} { error "model: filter admittance has no series resistance" }
+    set r [expr {$re_mid / $magnitude}]
+    list $r $c1 $c2
+}
+
+# ======================================================================
+# Fit at the corner
+# ======================================================================
+
+proc model::ring_frequency {dir band vcp vdd temp} {
+    tuning::frequency $dir $band $vcp $vdd $temp {} {1 0}
+}
+
+# Band and vcp for a target from the fitted law, at temperature temp
+proc model::tune {params target temp} {
+    set vdd [dict get $params vdd]
+    set best {}
+    for {set band 0} {$band < 32} {incr band} {
+        set f [law $params $band 0.0 $temp]
+        if {$best eq {} || abs($f / $target - 1) < abs([lindex $best 1] / $target - 1)} {
+            set best [list $band $f]
+        }
+    }
+    lassign $best band f
+    set k1 [dict get $params kv1]
+    set k2 [dict get $params kv2]
+    set ratio [expr {$target / $f - 1}]
+    set vd [expr {abs($k2) < 1e-9 ? $ratio / $k1 : (-$k1 + sqrt(max($k1 * $k1 + 4 * $k2 * $ratio, 0))) / (2 * $k2)}]
+    list $band [expr {$vdd / 2 + $vd}]
+}
+
+# The oscillator's frequency law, as in ilcm_osc.va
+proc model::law {params band vd temp} {
+    dict with params {}
+    set lnf [expr {log($f_band0) * ($band - 15) * ($band - 31) / (15.0 * 31.0)
+        - log($f_band15) * $band * ($band - 31) / (15.0 * 16.0)
+        + log($f_band31) * $band * ($band - 15) / (31.0 * 16.0)}]
+    set dt [expr {$temp - 27.0}]
+    expr {exp($lnf) * (1 + $kv1 * $vd + $kv2 * $vd * $vd) * (1 + $kt1 * $dt + $kt2 * $dt * $dt)}
+}
+
+proc model::fit {dir vdd temp} {
+    variable root
+    set fref 50e6
+    set vm [expr {$vdd / 2.0}]
+    set swing [expr {0.25 * $vdd / 1.8}]
+    set params [dict create vdd $vdd fref $fref align 0.0 gcm 200e-6]
+    set log [list "fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C"]
+
+    # ring against band and vcp at 27 C
+    foreach band {0 15 31} {
+        dict set params f_band$band [ring_frequency $dir $band $vm $vdd 27]
+    }
+    set f_low  [ring_frequency $dir 15 [expr {$vm - $swing}] $vdd 27]
+    set f_high [ring_frequency $dir 15 [expr {$vm + $swing}] $vdd 27]
+    lassign [gain_law $f_low [dict get $params f_band15] $f_high $swing] kv1 kv2
+    dict set params kv1 $kv1
+    dict set params kv2 $kv2
+
+    # ring against temperature
+    set f_cold [ring_frequency $dir 15 $vm $vdd -40]
+    set f_hot  [ring_frequency $dir 15 $vm $vdd 125]
+    lassign [temperature_law $f_cold [dict get $params f_band15] $f_hot] kt1 kt2
+    dict set params kt1 $kt1
+    dict set params kt2 $kt2
+
+    # one point the law was not fitted to: the band for 800 MHz at this corner
+    lassign [tune $params [expr {16 * $fref}] $temp] band vcp
+    set f_check [ring_frequency $dir $band $vcp $vdd $temp]
+    set f_law [law $params $band [expr {$vcp - $vm}] $temp]
+    dict set params tuning_error_pct [expr {($f_law / $f_check - 1) * 100}]
+    lappend log "check band $band, vcp [format %.4f $vcp], ring [format %.2f [expr {$f_check / 1e6}]] MHz"
+
+    # injection pull at three temperatures
+    foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
+        lassign [fit_pull $dir $params $vdd $t $name] fraction null line
+        dict set params $name $fraction
+        lappend log $line
+        if {$name eq "inj_room"} {
+            set half [expr {0.5 / (16 * $fref)}]
+            dict set params inj_delay [expr {-$null - floor(-$null / $half) * $half}]
+        }
+    }
+
+    # The pulse width is the inject bench's figure at tt, used only by
+    # the pulsed injection
+    dict set params inj_width 210e-12
+
+    # pump at x1 and x8, its null and the phase window
+    set offsets {0 400e-12 -400e-12 0 0 400e-12 -400e-12 250e-12 -250e-12 350e-12 -350e-12}
+    spicerun::run $dir pump [pump_deck $vdd $temp $offsets 4]
+    set wave [measure::read_columns [file join $dir pump.txt]]
+    set time [dict get $wave time]
+    set refrs [measure::crossings $time [dict get $wave refr] $vm rise]
+    set fbs   [measure::crossings $time [dict get $wave fbin] $vm rise]
+    set falls [measure::crossings $time [dict get $wave refin] $vm fall]
+    if {[llength $refrs] != [llength $offsets] || [llength $fbs] != [llength $offsets]} {
+        error "model: pump run gave [llength $refrs] refr and [llength $fbs] fb edges, [llength $offsets] expected"
+    }
+    set measured {}
+    set charges {}
+    set levels {}
+    foreach refr $refrs fb $fbs fall $falls {
+        lappend measured [expr {$fb - $refr}]
+        lappend charges [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]]
+        lappend levels [expr {[sample $time [dict get $wave pwin] $fall] > $vm}]
+    }
+    set icp_x1 [pump_current [lindex $measured 1] [lindex $charges 1] [lindex $measured 2] [lindex $charges 2]]
+    set icp_x8 [pump_current [lindex $measured 5] [lindex $charges 5] [lindex $measured 6] [lindex $charges 6]]
+    dict set params icp_x1 $icp_x1
+    dict set params icp_x8 $icp_x8
+    # the offset is fb's lead at zero charge, as the loop's phase error
+    dict set params det_offset [expr {-([lindex $measured 3] - [lindex $charges 3] / $icp_x1)}]
+    dict set params pwin_thresh [window_threshold [lrange $measured 1 end] [lrange $levels 1 end]]
+
+    # filter
+    set values [spicerun::run $dir filter [filter_deck $vdd $temp]]
+    set points {}
+    foreach {name frequency} {low 100 middle 1e6 high 1e10} {
+        lappend points [list $frequency [dict get $values y_${name}_re] [dict get $values y_${name}_im]]
+    }
+    lassign [filter_values {*}$points] r c1 c2
+    dict set params r $r
+    dict set params c1 $c1
+    dict set params c2 $c2
+
+    # window thresholds
+    set values [spicerun::run $dir window [window_deck $vdd $temp]]
+    dict set params hi_up   [dict get $values vth_hi_up_v]
+    dict set params hi_down [dict get $values vth_hi_down_v]
+    dict set params lo_up   [dict get $values vth_lo_up_v]
+    dict set params lo_down [dict get $values vth_lo_down_v]
+
+    # divider delay, from the stage-1 crossing that launched each fb edge
+    spicerun::run $dir divider [divider_deck $vdd $temp]
+    set wave [measure::read_columns [file join $dir divider.txt]]
+    set time [dict get $wave time]
+    set launches [lmap edge [measure::crossings $time [dict get $wave s1] 0 fall] {
+        if {$edge < 1e-9} continue
+        set edge
+    }]
+    set fbs [lrange [measure::crossings $time [dict get $wave fbout] $vm rise] 1 end]
+    if {[llength $fbs] < 2} { error "model: divider gave [llength $fbs] settled fb edges" }
+    set delays {}
+    foreach fb $fbs {
+        set index [expr {[measure::count_before $launches $fb] - 1}]
+        lappend delays [expr {$fb - [lindex $launches $index]}]
+    }
+    dict set params div_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+
+    write_params [file join $dir model_params.txt] $params $log
+    return $params
+}
+
+# Injections four ring periods apart, each moved by a few tens of
+# picoseconds from the last, so that the offsets spread around the point
+# that the injection pulls the ring to
+proc model::fit_pull {dir params vdd temp name} {
+    set target [expr {16 * [dict get $params fref]}]
+    lassign [tune $params $target $temp] band vcp
+    set half [expr {0.5 / [law $params $band [expr {$vcp - $vdd / 2.0}] $temp]}]
+    set refs {}
+    set time 25e-9
+    foreach move {0 0 150 -150 100 -100 200 -200 50 -50 0 250} {
+        set time [expr {$time + 8 * $half + $move * 1e-12}]
+        lappend refs $time
+    }
+    spicerun::run $dir pull_$name [inject_deck $band $vcp $vdd $temp $refs]
+    file rename -force [file join $dir pull.txt] [file join $dir pull_$name.txt]
+    set wave [measure::read_columns [file join $dir pull_$name.txt]]
+    set time [dict get $wave time]
+    set crossings [lsort -real [concat \
+        [measure::crossings $time [dict get $wave s1] 0 rise] \
+        [measure::crossings $time [dict get $wave s1] 0 fall]]]
+    set edges [measure::crossings $time [dict get $wave refin] [expr {$vdd / 2.0}] rise]
+    set pull [pull_fraction [lrange $crossings 0 end] [lrange $edges 1 end]]
+    list [dict get $pull fraction] [dict get $pull null] \
+        "$name: band $band, vcp [format %.4f $vcp], null [format %.1f [expr {[dict get $pull null] * 1e12}]] ps"
+}
+
+proc model::integral {times values from to} {
+    set total 0.0
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne {} && $t > $from && $t0 < $to && $t > $t0} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t, $to)}]
+            set va [expr {$v0 + ($v - $v0) * ($a - $t0) / ($t - $t0)}]
+            set vb [expr {$v0 + ($v - $v0) * ($b - $t0) / ($t - $t0)}]
+            set total [expr {$total + ($b - $a) * ($va + $vb) / 2.0}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    if {$to <= $from || [lindex $times end] < $to} { error "model: integral window outside the run" }
+    return $total
+}
+
+proc model::sample {times values at} {
+    set index [measure::count_before $times $at]
+    if {$index == 0 || $index >= [llength $times]} { error "model: sample at $at s outside the run" }
+    set t0 [lindex $times [expr {$index - 1}]]
+    set t1 [lindex $times $index]
+    set v0 [lindex $values [expr {$index - 1}]]
+    set v1 [lindex $values $index]
+    expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}
+}

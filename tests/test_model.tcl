@@ -1,0 +1,177 @@
+# ----------------------------------------------------------------------
+# test_model.tcl  Model fit measurements and parameter files
+# ----------------------------------------------------------------------
+
+source [file join $::root tcl model.tcl]
+
+# ----------------------------------------------------------------------
+# Tuning and temperature laws
+# ----------------------------------------------------------------------
+
+test gain_law_known {
+    set f0 700e6
+    set x 0.25
+    lassign [model::gain_law [expr {$f0 * (1 - 0.38 * $x + 0.1 * $x * $x)}] $f0 \
+        [expr {$f0 * (1 + 0.38 * $x + 0.1 * $x * $x)}] $x] k1 k2
+    near kv1 $k1 0.38 1e-9
+    near kv2 $k2 0.1 1e-9
+}
+
+test gain_law_falling_sign {
+    lassign [model::gain_law 710e6 700e6 690e6 0.25] k1 k2
+    near kv1 $k1 [expr {-20.0 / 700 / 0.5}] 1e-9
+}
+
+test gain_law_garbled {
+    raises "*not a number*" { model::gain_law 690e6 abc 710e6 0.25 }
+    raises "*x > 0*" { model::gain_law 690e6 700e6 710e6 0 }
+}
+
+test temperature_law_known {
+    set k1 2.5e-3
+    set k2 -4e-6
+    set f 700e6
+    lassign [model::temperature_law [expr {$f * (1 - 67 * $k1 + 67 * 67 * $k2)}] $f \
+        [expr {$f * (1 + 98 * $k1 + 98 * 98 * $k2)}]] a b
+    near kt1 $a $k1 1e-12
+    near kt2 $b $k2 1e-14
+}
+
+test temperature_law_garbled {
+    raises "*not a number*" { model::temperature_law 600e6 {} 800e6 }
+}
+
+# ----------------------------------------------------------------------
+# Injection pull
+# ----------------------------------------------------------------------
+
+# Crossings of a ring with half period half, and a shift at each
+# reference edge of amplitude sin(pi (o - null) / half) with o the
+# edge's offset from the last crossing, folded to the half-period grid
+proc pulled_ring {half fraction null refs} {
+    set pi [expr {acos(-1)}]
+    set w [expr {2 * $pi / $half}]
+    set crossings {}
+    set next 0.1e-9
+    set index 0
+    set stop [expr {[lindex $refs end] + 5e-9}]
+    while {$next < $stop} {
+        if {$index < [llength $refs] && $next > [lindex $refs $index]} {
+            set ref [lindex $refs $index]
+            set last [lindex $crossings end]
+            set lag [expr {$ref - $last}]
+            set offset [expr {$lag - round($lag / $half) * $half}]
+            set shift [expr {$fraction / $w * sin($w * ($offset - $null))}]
+            set next [expr {$next + $shift}]
+            incr index
+        }
+        lappend crossings $next
+        set next [expr {$next + $half}]
+    }
+    return $crossings
+}
+
+proc references {} {
+    set refs {}
+    for {set k 0} {$k < 10} {incr k} { lappend refs [expr {25e-9 + $k * 5.29e-9}] }
+    return $refs
+}
+
+test pull_fraction_known {
+    set refs [references]
+    set result [model::pull_fraction [pulled_ring 625e-12 0.6 -300e-12 $refs] $refs]
+    near fraction [dict get $result fraction] 0.6 0.02
+    near null [dict get $result null] -300e-12 5e-12
+}
+
+test pull_fraction_weak {
+    set refs [references]
+    set result [model::pull_fraction [pulled_ring 625e-12 0.25 100e-12 $refs] $refs]
+    near fraction [dict get $result fraction] 0.25 0.01
+    near null [dict get $result null] 100e-12 5e-12
+}
+
+test pull_fraction_too_few {
+    set refs [lrange [references] 0 2]
+    raises "*at least 4*" { model::pull_fraction [pulled_ring 625e-12 0.6 0 $refs] $refs }
+}
+
+test pull_fraction_no_crossings {
+    raises "*too few ring crossings*" { model::pull_fraction {1e-9 2e-9 3e-9} [references] }
+}
+
+# ----------------------------------------------------------------------
+# Pump, window and filter
+# ----------------------------------------------------------------------
+
+test pump_current_known {
+    near icp [model::pump_current 400e-12 10e-15 -400e-12 -10e-15] 25e-6 1e-12
+    near icp [model::pump_current -400e-12 -80e-15 400e-12 80e-15] 200e-6 1e-12
+}
+
+test pump_current_swapped_sign {
+    raises "*does not rise*" { model::pump_current 400e-12 -10e-15 -400e-12 10e-15 }
+    raises "*equal*" { model::pump_current 400e-12 1e-15 400e-12 2e-15 }
+}
+
+test window_threshold_known {
+    near threshold [model::window_threshold {264e-12 -236e-12 364e-12 -336e-12 400e-12} {0 0 1 1 1}] 300e-12 1e-15
+    near threshold [model::window_threshold {-336e-12 364e-12 -236e-12 264e-12} {1 1 0 0}] 300e-12 1e-15
+}
+
+test window_threshold_garbled {
+    raises "*never high*" { model::window_threshold {100e-12 200e-12} {0 0} }
+    raises "*high at*" { model::window_threshold {100e-12 300e-12} {1 0} }
+    raises "*0 or 1*" { model::window_threshold {100e-12} {0.9} }
+}
+
+proc admittance {r c1 c2 frequency} {
+    set w [expr {2 * acos(-1) * $frequency}]
+    # 1 / (R + 1/(j w C1)) = j w C1 / (1 + j w R C1)
+    set a [expr {$w * $r * $c1}]
+    set re [expr {$w * $c1 * $a / (1 + $a * $a)}]
+    set im [expr {$w * $c1 / (1 + $a * $a) + $w * $c2}]
+    list $frequency $re $im
+}
+
+test filter_values_known {
+    lassign [model::filter_values [admittance 13e3 95e-12 6e-12 100] \
+        [admittance 13e3 95e-12 6e-12 1e6] [admittance 13e3 95e-12 6e-12 1e10]] r c1 c2
+    near r $r 13e3 50
+    near c1 $c1 95e-12 0.5e-12
+    near c2 $c2 6e-12 0.05e-12
+}
+
+test filter_values_garbled {
+    raises "*not capacitive*" { model::filter_values {100 1e-9 -1e-8} {1e6 1e-5 1e-5} {1e10 1e-4 0.3} }
+    raises "*not a number*" { model::filter_values {100 x 1e-8} {1e6 1e-5 1e-5} {1e10 1e-4 0.3} }
+}
+
+test integral_and_sample {
+    near integral [model::integral {0 1 2 3} {0 2 2 0} 0.5 2.5] 3.5 1e-12
+    near sample [model::sample {0 1 2} {0 10 20} 1.5] 15 1e-12
+    raises "*outside*" { model::sample {0 1 2} {0 10 20} 3 }
+}
+
+# ----------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------
+
+test params_round_trip {
+    set params [model::read_params [file join $::root model typical_params.txt]]
+    set path [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model-params-[pid].txt]
+    model::write_params $path $params {"copy for the round trip"}
+    set again [model::read_params $path]
+    file delete $path
+    foreach name [model::names] {
+        near $name [dict get $again $name] [dict get $params $name] [expr {1e-5 * abs([dict get $params $name])}]
+    }
+}
+
+test params_garbled {
+    raises "*not 'name = value'*" { model::read_params [file join $::cases model_params_garbled.params] }
+    raises "*lacks parameter*" { model::read_params [file join $::cases model_params_short.params] }
+    raises "*given twice*" { model::read_params [file join $::cases model_params_twice.params] }
+    raises "*not a number*" { model::read_params [file join $::cases model_params_nan.params] }
+    raises "*no parameter file*" { model::read_params [file join $::cases model_params_none.params] }
+}
