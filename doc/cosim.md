@@ -139,7 +139,11 @@ cores). The table below gives the figures for three largest time steps.
 
 Most of the Verilator figure is the 16 output bridges with their
 resistors, which are evaluated at every time step. Without them the
-logic and the input bridges cost 0.23 s/us at 50 ps. At a step of 25 ps
-(50 steps a cycle at 800 MHz) the logic adds about 0.5 s for each
-microsecond, so a 40 us cold start adds about 20 s and a 400 us ramp about
-200 s to the model's own cost.
+logic and the input bridges cost 0.23 s/us at 50 ps.
+
+In the behavioural loop (`model::run` with the committed typical
+parameters, 0.5 ns largest step, 20 us from band 16 at N = 16, run by
+hand on the same day) the logic raised the cost from 0.19 s/us with the
+control levels from sources to 0.37 s/us, and the model locked at
+8.78 us. At that rate a 40 us cold start takes about 15 s and a 400 us
+ramp about 150 s.
