@@ -143,3 +143,79 @@ table gives each case as it now stands.
        the next falling reference edge.
      - ``pwin`` bench reads pwin at the falling reference edge, just above
        the threshold too. The synchroniser itself waits for the logic.
+
+3. Review of the first loop
+===========================
+
+The first loop on transistors was reviewed as netlists, benches and run
+records, with short runs outside the sign-off at the crossings of the
+specification's ranges. Each case below changed a block or a bench, and
+each is covered by a row of the sign-off. The figures are in the results
+table of the README and name their runs there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - Band cover fails inside the temperature range. At ss, 1.71 V and
+       -40 C no band reaches 385 MHz, and at ff, 1.71 V and 125 C the
+       bottom band sits at 763 MHz, because the beta multiplier makes the
+       ring 40 to 50% faster hot than cold.
+     - serious
+     - Threshold-difference bias with a short ring diode, so the footer
+       current falls with temperature. The oscillator gain is held to
+       165 to 300 MHz/V by the control devices.
+     - ``osc`` bench rows band_cover, band_cover_temperature,
+       band_cover_slow_cold and band_cover_fast_hot. ``drift`` bench row
+       ring_drift.
+   * - 3.2
+     - The loop's settled figures were taken 10 to 30 cycles after
+       injection turned on, against a tracking time constant of about 75
+       cycles, and 14 of the 44 lock cycles at tt had injection off.
+     - serious
+     - Two-run form. The fitted model settles from the presets, a short
+       transistor run starts from its state, and lock is counted with
+       injection on only.
+     - ``loop`` bench at every corner (lock_cycles from the acquisition
+       run, phase_error_ps, spur_dbc, power_mw and step_error_pct from
+       the settled run).
+   * - 3.3
+     - The alignment bench tuned the ring in its first 35 ns while the
+       loaded ring crept by +0.43 to +0.55% over the next 260 ns, partly
+       because the plates of switched-off band capacitors floated.
+     - serious
+     - Off plates held at a defined potential. Tuning measured over the
+       same window as the figure that uses it, with its error printed.
+     - ``align`` bench (tuning error per N), ``osc`` bench.
+   * - 3.4
+     - The inject bench drove stand-in inverters from the rails, so the
+       switch saw about 1.3 V of overdrive, against 0.1 to 0.25 V in the
+       ring at the slow corners.
+     - serious
+     - Inject bench on the real ring at 800 MHz, phase pulled by one
+       injection from -100 to +100 ps. The model's injection is fitted
+       from the same measurement.
+     - ``inject`` bench at every corner and at the slow-cold crossing.
+       ``model`` bench fit.
+   * - 3.5
+     - The settled spur followed the replica. The replica's long
+       half-width stage and clock inverter slowed by 61 and 23 ps from tt
+       to ss_hot against 34 and 6 ps for the stages they copy.
+     - serious
+     - Every replica stage of the same kind, length and load as the stage
+       it copies.
+     - ``align`` bench rows alignment_12, alignment_14 and alignment_16.
+   * - 3.6
+     - The injection pulse itself displaced the injected edge by 60 ps and
+       the next by 18 ps in settled lock, a spur floor of -29.9 dBc.
+     - serious
+     - Pulse width and switch sized against the edge displacement and the
+       correction per injection.
+     - ``loop`` bench figure edge_disp_ps in settled lock, ``align`` bench
+       edge displacement per N.
