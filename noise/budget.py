@@ -230,8 +230,8 @@ def main(folder, plot=True):
     f_out = n * fref
     period = 1 / f_out
     correction = settings["correction"]
-    if not 0 < correction <= 1.5:
-        raise BudgetError(f"correction per injection {correction} outside (0, 1.5]")
+    if not 0 < correction < 2:
+        raise BudgetError(f"correction per injection {correction} outside (0, 2), where the injection no longer converges")
 
     lines = (folder / "bias_points.txt").read_text().splitlines()
     names = lines[0].split()[1:]
@@ -258,6 +258,7 @@ def main(folder, plot=True):
     tails = ("xring.vsr", "xring.vdr")
     free = ring_free(f, *group("ring"))
     free_tails = ring_free(f, *group("ring", tails))
+    free_stages = free - free_tails
 
     # shaping and the other sources
     highpass = injection_highpass(f, correction, fref) ** 2
@@ -280,6 +281,7 @@ def main(folder, plot=True):
     results["injection_bandwidth_mhz"] = bandwidth(correction, fref) / 1e6
     at_1mhz = np.argmin(np.abs(f - 1e6))
     results["free_ring_dbc_1mhz"] = 10 * np.log10(free[at_1mhz] / 2)
+    results["free_stages_dbc_1mhz"] = 10 * np.log10(free_stages[at_1mhz] / 2)
     results["locked_dbc_1mhz"] = 10 * np.log10(total[at_1mhz] / 2)
     stage = names.index("xring.s2p")
     white, flicker = fit_spectrum(frequency, spectra[stage].mean(axis=0))
@@ -299,7 +301,7 @@ def draw(path, f, sources, total, free, settings):
     axes.semilogx(f, 10 * np.log10(free / 2), ":", color="grey", label="ring, free running")
     for name, density in sources.items():
         axes.semilogx(f, 10 * np.log10(density / 2), label=name)
-    axes.semilogx(f, 10 * np.log10(total / 2), "k", linewidth=2, label="total")
+    axes.semilogx(f, 10 * np.log10(total / 2), "k--", linewidth=1, label="total")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Estimate from simulated sensitivities and device noise\n"

@@ -179,7 +179,7 @@ def injection_correction(wave, schedule, period):
     k = rising[0]
     zero = offsets[k] - pulls[k] * ((offsets[(k + 1) % len(offsets)] - offsets[k]) % half) / (following[k] - pulls[k])
     distance = (offsets - zero + half / 2) % half - half / 2
-    near = np.abs(distance) < 0.08 * period + 1e-15
+    near = np.abs(distance) < 0.05 * period + 1e-15
     if np.count_nonzero(near) < 3:
         raise ExtractError("fewer than 3 injections near the stable point")
     slope = np.polyfit(distance[near], pulls[near], 1)[0]
