@@ -10,6 +10,7 @@ source [file join $root tcl noise.tcl]
 
 set start [clock milliseconds]
 set result [noise::jitter $::env(SIGNOFF_DIR) $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP) {}]
+puts stderr "jitter_ps is an estimate from simulated sensitivities and device noise, not a measured jitter"
 puts stderr "correction per injection from: [dict get $result correction_source]"
 dict for {name value} $result {
     if {[string is double -strict $value]} {

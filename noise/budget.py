@@ -318,7 +318,9 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: budget.py RUN_FOLDER")
     try:
-        for name, value in main(sys.argv[1]).items():
+        results = main(sys.argv[1])
+        print("# estimate from simulated sensitivities and device noise, not a measured jitter")
+        for name, value in results.items():
             print(f"{name} = {value:.4g}")
     except (BudgetError, KeyError, OSError) as error:
         sys.exit(f"budget.py: {error}")

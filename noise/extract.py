@@ -169,8 +169,12 @@ def injection_correction(wave, schedule, period):
     offsets, pulls = np.array(offsets), np.array(pulls)
     order = np.argsort(offsets)
     offsets, pulls = offsets[order], pulls[order]
+    return stable_slope(offsets, pulls, period), offsets, pulls
 
-    # stable zero: the pull rises through zero as the reference moves later
+
+def stable_slope(offsets, pulls, period):
+    """Slope of the pull at its stable zero, where the pull rises through
+    zero as the reference moves later. Offsets sorted within half a period."""
     half = period / 2
     following = np.r_[pulls[1:], pulls[0]]
     rising = np.nonzero((pulls <= 0) & (following > 0))[0]
@@ -182,8 +186,7 @@ def injection_correction(wave, schedule, period):
     near = np.abs(distance) < 0.05 * period + 1e-15
     if np.count_nonzero(near) < 3:
         raise ExtractError("fewer than 3 injections near the stable point")
-    slope = np.polyfit(distance[near], pulls[near], 1)[0]
-    return slope, offsets, pulls
+    return np.polyfit(distance[near], pulls[near], 1)[0]
 
 
 def reference_edges(wave):

@@ -191,6 +191,33 @@ class Extraction(unittest.TestCase):
             with self.assertRaises(extract.ExtractError):
                 extract.read_columns(path)
 
+    def pull_curve(self, slope, zero):
+        # sawtooth pull over half a period: rising through zero at the
+        # stable point, falling back at the far side
+        period = 1.25e-9
+        half = period / 2
+        offsets = np.arange(24) / 24 * half
+        distance = (offsets - zero + half / 2) % half - half / 2
+        edge = 0.4 * half
+        falling = slope * edge * (half / 2 - np.abs(distance)) / (half / 2 - edge) * np.sign(distance)
+        pulls = np.where(np.abs(distance) < edge, slope * distance, falling)
+        return offsets, pulls, period
+
+    def test_stable_slope_known_answer(self):
+        for slope in (0.6, 1.3):
+            offsets, pulls, period = self.pull_curve(slope, 200e-12)
+            self.assertAlmostEqual(extract.stable_slope(offsets, pulls, period), slope, places=6)
+
+    def test_stable_slope_across_the_wrap(self):
+        offsets, pulls, period = self.pull_curve(0.8, 10e-12)
+        self.assertAlmostEqual(extract.stable_slope(offsets, pulls, period), 0.8, places=6)
+
+    def test_stable_slope_sign(self):
+        # a pull that falls through zero has no stable point in range
+        offsets, pulls, period = self.pull_curve(0.8, 200e-12)
+        with self.assertRaises(extract.ExtractError):
+            extract.stable_slope(offsets, -np.abs(pulls) - 1e-12, period)
+
     def test_kick_too_close_fails(self):
         period = 1.25e-9
         edges = np.arange(40) * period / 2

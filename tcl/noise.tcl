@@ -11,8 +11,8 @@ namespace eval noise {
     variable settle   20e-9
 
     # Kicks: node, charge (C), count, window (ring cycles)
-    # Tail and output nodes carry more capacitance, so they get larger kicks
-    # to stay well above the edge-interpolation noise.
+    # Each charge is sized to its node's capacitance, small enough to stay
+    # linear and large enough to stand above the edge-interpolation error.
     variable ring_kicks {
         xring.s2p   2e-15  24 4
         xring.vsr   10e-15  6 4
@@ -44,7 +44,7 @@ foreach file {measure.tcl spicerun.tcl tuning.tcl} {
 # Decks
 # ======================================================================
 
-proc noise::loads {vdd temp vcp band {idle 1}} {
+proc noise::loads {vdd temp vcp band {divider 1}} {
     variable nsel
     set vcn [expr {$vdd - $vcp}]
     return [join [list \
@@ -64,8 +64,8 @@ proc noise::loads {vdd temp vcp band {idle 1}} {
         "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn ring" \
         "xout vdd 0 outp outn clk_out outbuf" \
         "cload clk_out 0 220f" \
-        [expr {$idle ? "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" : ""}] \
-        [expr {$idle ? "xinj vdd 0 ref inj_en s1p s1n injgen" : ""}]] \n]
+        [expr {$divider ? "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" : ""}] \
+        [expr {$divider ? "xinj vdd 0 ref inj_en s1p s1n injgen" : ""}]] \n]
 }
 
 # Triangular current pulses of the given charges into one node

@@ -1,0 +1,115 @@
+# Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the integrated jitter of daeclk-ilcm is an estimate from
+simulated sensitivities and device noise. It is never measured in a
+transient, and the jitter of a noiseless run is never given as random
+jitter. The estimate covers 10 kHz to 25 MHz at 800 MHz (N = 16), the
+specification's band and its highest output frequency.
+
+## 1. Method
+
+The loaded ring (bias, ring, divider, outbuf into 220 fF and an idle
+injgen) is tuned to 800 MHz at the corner by `tuning::preset`. One
+transient then applies charge kicks at fixed times, each a 20 ps
+triangular current pulse:
+
+- 24 kicks of 2 fC into stage node s2p, at phases one 24th of a cycle
+  apart, four cycles apart;
+- 6 kicks of 10 fC each into the ring's starved rails vsr and vdr;
+- 16 kicks each into the output buffer's nodes b (0.5 fC), c (2 fC) and
+  clk_out (10 fC), two cycles apart;
+- 24 reference edges through injgen, when the correction per injection
+  is not given (section 3).
+
+The step that each ring kick leaves in the differential output edges,
+fitted on the settled edges two to four cycles either side, gives the
+impulse sensitivity h in rad/C. The other ring nodes take the s2p curve
+moved by their own delay in the cycle. An output-buffer kick moves only
+the next rising clk_out edge, which gives a sensitivity in s/C.
+
+The waveforms of the cycle before the first kick give 16 bias points.
+At each one every ring and buffer node is held by a source at its
+voltage, and `.noise` reads the noise current in each holding source
+from 1 kHz to 2 GHz. The divider and injgen are left out of these decks
+because they reach the held nodes only through gates and an off switch.
+
+## 2. Budget
+
+The budget (`noise/budget.py`) combines each node's sensitivity with its
+noise over the cycle in Hajimiri's form. The mean of h times the noise
+amplitude carries the noise at the offset itself, flicker included, and
+the rest of the mean of h squared times the density takes the noise
+near the carrier. The terms below are added as powers and integrated
+from 10 kHz to 25 MHz.
+
+| Term | Source | Shaping |
+|---|---|---|
+| ring | stage nodes and the vsr and vdr rails, free running | injection high-pass |
+| reference | 50 MHz at -150 dBc/Hz beyond 10 kHz, times N squared | injection low-pass |
+| loop | filter resistors by `.noise` of the filter block, pump by hand estimate | ring gain, injection high-pass |
+| outbuf | kicked buffer nodes, one edge a cycle | none |
+
+Each injection removes the share b of the ring's phase error, so the
+ring's own phase reaches the output through
+(1 - 1/z) / (1 - (1 - b)/z) and the reference through
+b / (1 - (1 - b)/z), with z at the reference rate. The pump term assumes
+both current sources of a side on for 300 ps a reference period with a
+gm of 10 per ampere of its 200 uA. The ring's gain on the control is
+the `tuning::preset` slope, and vcn moves against vcp.
+
+## 3. Correction per injection
+
+The budget takes b from the model parameter `inj_correction` when it is
+given, else from `inject::pull` when that procedure is loaded, else from
+its own kick run. There the reference edges land at offsets that sweep
+half a ring period, and b is the slope of the ring's pull against the
+offset within 5% of a period of the stable point.
+
+## 4. Results
+
+The table lists the estimate at each corner. Every figure comes from the
+schematic, from the noise bench (`benches/noise.tcl`) run by
+`signoff sim` on 2026-12-22 with b from its own kick run.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| jitter_ps | 26.1 | 33.7 | 27.9 |
+| ring_ps | 26.1 | 33.7 | 27.9 |
+| of which vsr and vdr (ring_tail_ps) | 26.1 | 33.6 | 27.8 |
+| reference_ps | 0.58 | 0.46 | 1.22 |
+| loop_ps | 0.32 | 0.19 | 0.24 |
+| outbuf_ps | 0.04 | 0.05 | 0.05 |
+| correction per injection | 0.80 | 0.58 | 1.49 |
+| injection bandwidth (MHz) | 4.8 | 3.7 | 7.8 |
+| free-running ring at 1 MHz (dBc/Hz) | -73.3 | -72.9 | -69.7 |
+| stage nodes alone at 1 MHz (dBc/Hz) | -96.7 | -93.0 | -103.3 |
+| bench time (s) | 267 | 281 | 440 |
+
+The specification's limit of 10 ps rms is missed at every corner. Noise
+on the ring's rails sets nearly all of it, and the stage nodes alone
+would give about -97 dBc/Hz at 1 MHz at tt. A diagnostic deck at tt, the
+same bias points with vbring and the ring's PMOS copy of it tied to
+ground through 1 F (so their noise is shorted above 1 kHz), gave 4.0 ps
+in all with a ring term of 4.0 ps. The bias reference's noise on vbring,
+mirrored ten times into the footer and twelve times into the header,
+is therefore the cause. A low-pass on vbring well below 10 kHz, or a
+quieter reference, is needed. That deck was run by hand and is not part
+of the bench.
+
+The phase noise by source at the corner is drawn in `noise_budget.png`
+in the bench's run folder.
+
+## 5. Approximations
+
+- A device between two held nodes is counted at each node as if its two
+  currents were independent.
+- Ring nodes other than s2p use its sensitivity, moved in phase.
+  Stage 1 carries the divider and the injection switches, so its own
+  sensitivity differs somewhat.
+- Buffer node a is not kicked, because it reaches clk_out only through
+  the half-strength latch.
+- The tracking loop's own suppression of the control noise is left out,
+  which overstates the loop term.
+- Noise of the injection path (injgen and its switches) is not
+  estimated.
