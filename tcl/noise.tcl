@@ -269,11 +269,24 @@ proc noise::values {text} {
 }
 
 # The correction per injection comes from the parameters when they hold
-# it, else from inject::pull when that is loaded, else from reference
-# edges added to the kick run.
+# it (inj_correction, or inj_cold, inj_room and inj_hot fitted at -40, 27
+# and 125 C), else from inject::pull when that is loaded, else from
+# reference edges added to the kick run.
 proc noise::correction {dir vdd temp params} {
     if {[dict exists $params inj_correction]} {
         return [list [dict get $params inj_correction] parameters]
+    }
+    if {[dict exists $params inj_cold] && [dict exists $params inj_room] && [dict exists $params inj_hot]} {
+        set points [list -40.0 [dict get $params inj_cold] 27.0 [dict get $params inj_room] \
+            125.0 [dict get $params inj_hot]]
+        if {$temp < -40.0 || $temp > 125.0} {
+            error "noise: temperature $temp C outside the fitted corrections"
+        }
+        foreach {t1 b1 t2 b2} [list {*}[lrange $points 0 3] {*}[lrange $points 2 5]] {
+            if {$temp <= $t2} {
+                return [list [expr {$b1 + ($b2 - $b1) * ($temp - $t1) / ($t2 - $t1)}] parameters]
+            }
+        }
     }
     if {[llength [info commands ::inject::pull]]} {
         set offsets {-50e-12 -25e-12 0 25e-12 50e-12}

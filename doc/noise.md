@@ -70,13 +70,15 @@ offset within 5% of a period of the stable point.
 
 The table lists the estimate at each corner. Every figure comes from the
 schematic, from the noise bench (`benches/noise.tcl`) run by
-`signoff sim` on 2026-12-22 with b from its own kick run.
+`signoff sim` on 2026-12-22 with b from its own kick run. The bench took
+267 s at tt, 281 s at ss_hot and 440 s at ff_cold on one core of a
+lightly loaded machine, and about twice that on a loaded one.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | jitter_ps | 26.1 | 33.7 | 27.9 |
 | ring_ps | 26.1 | 33.7 | 27.9 |
-| of which vsr and vdr (ring_tail_ps) | 26.1 | 33.6 | 27.8 |
+| ring_tail_ps (vsr and vdr alone) | 26.1 | 33.6 | 27.8 |
 | reference_ps | 0.58 | 0.46 | 1.22 |
 | loop_ps | 0.32 | 0.19 | 0.24 |
 | outbuf_ps | 0.04 | 0.05 | 0.05 |
@@ -84,23 +86,32 @@ schematic, from the noise bench (`benches/noise.tcl`) run by
 | injection bandwidth (MHz) | 4.8 | 3.7 | 7.8 |
 | free-running ring at 1 MHz (dBc/Hz) | -73.3 | -72.9 | -69.7 |
 | stage nodes alone at 1 MHz (dBc/Hz) | -96.7 | -93.0 | -103.3 |
-| bench time (s) | 267 | 281 | 440 |
+| band, vcp (V) | 23, 0.911 | 25, 0.806 | 23, 0.960 |
 
 The specification's limit of 10 ps rms is missed at every corner. Noise
-on the ring's rails sets nearly all of it, and the stage nodes alone
-would give about -97 dBc/Hz at 1 MHz at tt. A diagnostic deck at tt, the
-same bias points with vbring and the ring's PMOS copy of it tied to
+on the ring's rails sets nearly all of it, while the stage nodes alone
+give about -97 dBc/Hz at 1 MHz at tt. A diagnostic deck at tt, with the
+same bias points and vbring and the ring's PMOS copy of it tied to
 ground through 1 F (so their noise is shorted above 1 kHz), gave 4.0 ps
 in all with a ring term of 4.0 ps. The bias reference's noise on vbring,
-mirrored ten times into the footer and twelve times into the header,
-is therefore the cause. A low-pass on vbring well below 10 kHz, or a
-quieter reference, is needed. That deck was run by hand and is not part
-of the bench.
+mirrored ten times into the footer and twelve times into the header, is
+therefore the cause. Scaling the difference between the two decks by a
+first-order low-pass on that noise gives 5.2 ps at tt for a corner at
+10 kHz and 10.1 ps for one at 100 kHz, so vbring needs filtering well
+below 100 kHz, or a quieter reference. The diagnostic deck was run by
+hand and is not part of the bench.
 
-The phase noise by source at the corner is drawn in `noise_budget.png`
-in the bench's run folder.
+Note that at ff_cold the injection overcorrects (b above 1), so the
+reference term peaks near 25 MHz. The bench draws the phase noise by
+source in `noise_budget.png` in its run folder.
 
 ## 5. Approximations
+
+The kick transient runs at 100 steps a ring cycle to keep the bench
+within a few minutes. A run at 200 steps at tt gave the same
+sensitivities within about 5% on the rails and 20% point by point on
+s2p.
+
 
 - A device between two held nodes is counted at each node as if its two
   currents were independent.
