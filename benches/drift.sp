@@ -68,6 +68,8 @@ let temps[0] = -40
 let temps[1] = 27
 let temps[2] = 125
 let freqs = vector(3)*0
+let starts = vector(3)*0
+let stops = vector(3)*0
 let index = 0
 
 * Ten periods after 6 ns of settling at each temperature, long enough for
@@ -77,9 +79,17 @@ while index < 3
   set temp_text = "$&temp_now"
   option temp = $temp_text
   tran 18p 50n 0 18p
+  let t1 = -1
+  let t2 = -1
   meas tran t1 when v(s1p)=const.half rise=1 td=6n
   meas tran t2 when v(s1p)=const.half rise=11 td=6n
+  if (t1 < 0) or (t2 <= t1)
+    echo "error: no oscillation at $temp_text C"
+    quit 1
+  end
   let const.freqs[const.index] = 10/(t2 - t1)
+  let const.starts[const.index] = t1*1e9
+  let const.stops[const.index] = t2*1e9
   setplot const
   let index = index + 1
 end
@@ -90,9 +100,21 @@ let f_hot_mhz = freqs[2]/1e6
 let f_max = vecmax(freqs)
 let f_min = vecmin(freqs)
 let drift_pct = 100*(f_max - f_min)/freqs[1]
+let window_cold_start_ns = starts[0]
+let window_cold_stop_ns = stops[0]
+let window_room_start_ns = starts[1]
+let window_room_stop_ns = stops[1]
+let window_hot_start_ns = starts[2]
+let window_hot_stop_ns = stops[2]
 echo f_cold_mhz = $&f_cold_mhz
+echo window_cold_start_ns = $&window_cold_start_ns
+echo window_cold_stop_ns = $&window_cold_stop_ns
 echo f_room_mhz = $&f_room_mhz
+echo window_room_start_ns = $&window_room_start_ns
+echo window_room_stop_ns = $&window_room_stop_ns
 echo f_hot_mhz = $&f_hot_mhz
+echo window_hot_start_ns = $&window_hot_start_ns
+echo window_hot_stop_ns = $&window_hot_stop_ns
 echo drift_pct = $&drift_pct
 .endc
 .end

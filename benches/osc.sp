@@ -131,6 +131,9 @@ let f_800_mhz = 0
 let kvco_600_mhz_per_v = 0
 let kvco_700_mhz_per_v = 0
 let kvco_800_mhz_per_v = 0
+let tune_error_mhz = 0
+let window_start_ns = 0
+let window_stop_ns = 0
 let ring_power_800_mw = 0
 let v_prev = 0
 let f_prev = 0
@@ -300,7 +303,9 @@ echo f_mid_mhz = $&f_mid_mhz
 * Operating points at 600, 700 and 800 MHz
 *------------------------------------------------------------------------------
 * The band is the one that holds the target farthest inside its window, and vcp
-* is found on that band by interpolation between measured points.
+* is found on that band by interpolation between measured points. Frequency and
+* ring power at each point come from the same ten cycles, and the residual
+* tuning error and that window are printed with them.
 let kvco_min_mhz_per_v = 1e6
 let kvco_max_mhz_per_v = 0
 let target = 600
@@ -376,6 +381,9 @@ while target <= 800
     meas tran iring avg i(vring) from=t1 to=t2
     let freq  = 10/(t2 - t1)/1e6
     let power = -iring*supply*1e3
+    let tune_error_mhz = freq - target
+    let window_start_ns = t1*1e9
+    let window_stop_ns = t2*1e9
     if target = 600
       let band_600 = chosen
       let vcp_600_v = control
@@ -384,6 +392,9 @@ while target <= 800
       echo band_600 = $&band_600
       echo vcp_600_v = $&vcp_600_v
       echo f_600_mhz = $&f_600_mhz
+      echo tune_error_600_mhz = $&tune_error_mhz
+      echo window_600_start_ns = $&window_start_ns
+      echo window_600_stop_ns = $&window_stop_ns
       echo kvco_600_mhz_per_v = $&kvco_600_mhz_per_v
     end
     if target = 700
@@ -394,6 +405,9 @@ while target <= 800
       echo band_700 = $&band_700
       echo vcp_700_v = $&vcp_700_v
       echo f_700_mhz = $&f_700_mhz
+      echo tune_error_700_mhz = $&tune_error_mhz
+      echo window_700_start_ns = $&window_start_ns
+      echo window_700_stop_ns = $&window_stop_ns
       echo kvco_700_mhz_per_v = $&kvco_700_mhz_per_v
     end
     if target = 800
@@ -405,6 +419,9 @@ while target <= 800
       echo band_800 = $&band_800
       echo vcp_800_v = $&vcp_800_v
       echo f_800_mhz = $&f_800_mhz
+      echo tune_error_800_mhz = $&tune_error_mhz
+      echo window_800_start_ns = $&window_start_ns
+      echo window_800_stop_ns = $&window_stop_ns
       echo kvco_800_mhz_per_v = $&kvco_800_mhz_per_v
       echo ring_power_800_mw = $&ring_power_800_mw
     end

@@ -1,5 +1,5 @@
 *******************************************************************************
-* bias.sp  beta-multiplier reference with start-up and enable
+* bias.sp  threshold-difference reference with start-up and enable
 *******************************************************************************
 
 .subckt bias vdd vss bias_en vbn vbp vbcp vbcmp vbring
@@ -7,31 +7,41 @@
 *------------------------------------------------------------------------------
 * Core
 *------------------------------------------------------------------------------
-* K = 4 and 8.3 um of high-resistance poly give about 10 uA at tt
-xm1   vbn     vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xm2   vbp     vbn     deg  vss  sky130_fd_pr__nfet_01v8 w=8  l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm3   vbn     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xm4   vbp     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xr1   deg     vss     vss  sky130_fd_pr__res_high_po w=0.35 l=8.3
+* A beta multiplier with a minimum-length diode (xm1) against a long, wide
+* source-degenerated device (xm2). The threshold difference between the two
+* lengths cancels most of the mobility term, so the current moves by 4% at
+* tt from -40 to 125 C (5% at ss, 16% at ff). At the slow corner the short
+* device's threshold rises more than the long one's and offsets the high
+* poly sheet resistance, and the reverse holds at the fast corner.
+xm1   ref     ref     vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm2   vbp     ref     deg  vss  sky130_fd_pr__nfet_01v8 w=12 l=1    ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm3   ref     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm4   vbp     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+* 5.5 um of high-resistance poly sets 10.4 uA at tt
+xr1   deg     vss     vss  sky130_fd_pr__res_high_po w=0.35 l=5.5
 
 *------------------------------------------------------------------------------
 * Reference outputs
 *------------------------------------------------------------------------------
 * 10 uA each into 2/1 diodes
-xm5   vbcp    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xm6   vbcp    vbcp    vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
-xm7   vbcmp   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1   ad=1.16 as=1.16 pd=8.58  ps=8.58
-xm8   vbcmp   vbcmp   vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1   ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm11  vbn     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm12  vbn     vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm5   vbcp    vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm6   vbcp    vbcp    vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+xm7   vbcmp   vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+xm8   vbcmp   vbcmp   vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 *------------------------------------------------------------------------------
 * Ring bias
 *------------------------------------------------------------------------------
-* About 90 uA into the ring's mirror diode (100 uA at ss_hot, 83 uA at
-* ff_cold). The beta multiplier's 1/(mu R^2) moves little over the corners,
-* because the poly sheet resistance is high with slow, hot devices and low
-* with fast, cold ones.
-xm9   vbring  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=40 l=1   ad=11.6 as=11.6 pd=80.58 ps=80.58
-xm10  vbring  vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
+* About 90 uA into a 20/0.27 diode, which the ring's 0.5 um footer mirrors.
+* The mirror ratio between the two lengths falls with temperature, so the
+* footer current drops about 18% from -40 to 125 C and cancels the ring's
+* own rise at fixed current. The ratio is also higher at the slow corner
+* than at the fast one. At 0.15 um the fast corner drifted 16%, and at
+* 0.3 um the cold end fell away, so 0.27 um is the balance.
+xm9   vbring  vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=40 l=1    ad=11.6 as=11.6 pd=80.58 ps=80.58
+xm10  vbring  vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=20 l=0.27 ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 *------------------------------------------------------------------------------
 * Start-up
@@ -66,4 +76,5 @@ cw6   deg     vss  2f  $ wire estimate
 cw7   kick    vss  2f  $ wire estimate
 cw8   enb     vss  3f  $ wire estimate
 cw9   bias_en vss  3f  $ wire estimate
+cw10  ref     vss  3f  $ wire estimate
 .ends bias

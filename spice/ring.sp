@@ -61,16 +61,24 @@ xlatch4np  s4n     s4p     vdr  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.
 * The ring's rails vsr and vdr are shared by all stages. vbring carries most of
 * the current and the control devices add the tuning range.
 
-* footer, 10x the 20/0.5 bias diode
+* footer, 10x the ring's copy xcopy_n. The bias diode is 0.27 um long, so
+* the ratio to it moves with temperature and process on purpose.
 xfoot_bias vsr     vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=200  l=0.5  ad=58    as=58    pd=400.6 ps=400.6
-* control footer, sized for the oscillator gain
-xfoot_ctl  vsr     vcp     vss  vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* header, 12x the PMOS copy, so that the footer sets the current
-xhead_bias vdr     vbringp vdd  vdd  sky130_fd_pr__pfet_01v8 w=480  l=0.5  ad=139   as=139   pd=960.6 ps=960.6
-xhead_ctl  vdr     vcn     vdd  vdd  sky130_fd_pr__pfet_01v8 w=8    l=0.15 ad=2.32  as=2.32  pd=16.58 ps=16.58
+* Control branch. xfoot_lim caps the control current at 0.3x the footer
+* copy, so the gain over the window is set by that ratio and not by the
+* control device's threshold and mobility. xfoot_ctl is wide enough to reach
+* the cap at the upper threshold at ss and 125 C. A plain 3/0.15 device gave
+* 310 to 563 MHz/V over the corners.
+xfoot_ctl  vsr     vcp     vlim vss  sky130_fd_pr__nfet_01v8 w=16   l=0.3  ad=4.64  as=4.64  pd=32.58 ps=32.58
+xfoot_lim  vlim    vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=60   l=0.5  ad=17.4  as=17.4  pd=120.6 ps=120.6
 
-* PMOS copy of vbring for the header, 1:1 from the bias diode
+* header, 16x the PMOS copy, so that the footer sets the current. At 12x
+* the header ran out of current at ff and -40 C, which slowed the ring by 11%
+* and cut the control gain near the top of the window.
+xhead_bias vdr     vbringp vdd  vdd  sky130_fd_pr__pfet_01v8 w=640  l=0.5  ad=186   as=186   pd=1280.6 ps=1280.6
+
+* PMOS copy of vbring for the header
 xcopy_n    vbringp vbring  vss  vss  sky130_fd_pr__nfet_01v8 w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
 xcopy_p    vbringp vbringp vdd  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  ad=11.6  as=11.6  pd=80.58 ps=80.58
 
@@ -81,6 +89,10 @@ xcopy_p    vbringp vbringp vdd  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  ad=11
 * 1 x 1 um MIM unit (about 2.6 fF) per node, and each bit doubles the plate
 * area including the kit's edge growth of 0.15 um. Switches are 0.6 um per
 * unit, about 180 ohm against 2.6 fF.
+* An open plate would float and re-bias through the switch junction over
+* hundreds of ns, moving the ring by up to 0.3%. The xhold devices clamp its
+* low point one threshold below vdd while the bit is 1, so every junction on
+* the plate stays reverse biased and the plate settles in the first cycles.
 
 * code inverters, minimum size
 xbandn4    bandb4  band4   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -97,98 +109,138 @@ xbandp0    bandb0  band0   vdd  vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.
 * s1p
 xcap_s1p4  s1p     plate_s1p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s1p4   plate_s1p4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s1p4 vdd     band4   plate_s1p4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1p3  s1p     plate_s1p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s1p3   plate_s1p3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s1p3 vdd     band3   plate_s1p3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1p2  s1p     plate_s1p2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s1p2   plate_s1p2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s1p2 vdd     band2   plate_s1p2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1p1  s1p     plate_s1p1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s1p1   plate_s1p1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s1p1 vdd     band1   plate_s1p1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1p0  s1p     plate_s1p0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s1p0   plate_s1p0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s1p0 vdd     band0   plate_s1p0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * s1n
 xcap_s1n4  s1n     plate_s1n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s1n4   plate_s1n4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s1n4 vdd     band4   plate_s1n4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1n3  s1n     plate_s1n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s1n3   plate_s1n3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s1n3 vdd     band3   plate_s1n3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1n2  s1n     plate_s1n2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s1n2   plate_s1n2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s1n2 vdd     band2   plate_s1n2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1n1  s1n     plate_s1n1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s1n1   plate_s1n1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s1n1 vdd     band1   plate_s1n1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s1n0  s1n     plate_s1n0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s1n0   plate_s1n0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s1n0 vdd     band0   plate_s1n0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * s2p
 xcap_s2p4  s2p     plate_s2p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s2p4   plate_s2p4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s2p4 vdd     band4   plate_s2p4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2p3  s2p     plate_s2p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s2p3   plate_s2p3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s2p3 vdd     band3   plate_s2p3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2p2  s2p     plate_s2p2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s2p2   plate_s2p2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s2p2 vdd     band2   plate_s2p2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2p1  s2p     plate_s2p1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s2p1   plate_s2p1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s2p1 vdd     band1   plate_s2p1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2p0  s2p     plate_s2p0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s2p0   plate_s2p0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s2p0 vdd     band0   plate_s2p0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * s2n
 xcap_s2n4  s2n     plate_s2n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s2n4   plate_s2n4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s2n4 vdd     band4   plate_s2n4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2n3  s2n     plate_s2n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s2n3   plate_s2n3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s2n3 vdd     band3   plate_s2n3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2n2  s2n     plate_s2n2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s2n2   plate_s2n2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s2n2 vdd     band2   plate_s2n2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2n1  s2n     plate_s2n1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s2n1   plate_s2n1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s2n1 vdd     band1   plate_s2n1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s2n0  s2n     plate_s2n0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s2n0   plate_s2n0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s2n0 vdd     band0   plate_s2n0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * outp
 xcap_outp4 outp    plate_outp4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_outp4  plate_outp4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_outp4 vdd     band4   plate_outp4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outp3 outp    plate_outp3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_outp3  plate_outp3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_outp3 vdd     band3   plate_outp3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outp2 outp    plate_outp2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_outp2  plate_outp2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_outp2 vdd     band2   plate_outp2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outp1 outp    plate_outp1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_outp1  plate_outp1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_outp1 vdd     band1   plate_outp1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outp0 outp    plate_outp0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_outp0  plate_outp0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_outp0 vdd     band0   plate_outp0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * outn
 xcap_outn4 outn    plate_outn4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_outn4  plate_outn4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_outn4 vdd     band4   plate_outn4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outn3 outn    plate_outn3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_outn3  plate_outn3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_outn3 vdd     band3   plate_outn3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outn2 outn    plate_outn2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_outn2  plate_outn2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_outn2 vdd     band2   plate_outn2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outn1 outn    plate_outn1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_outn1  plate_outn1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_outn1 vdd     band1   plate_outn1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_outn0 outn    plate_outn0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_outn0  plate_outn0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_outn0 vdd     band0   plate_outn0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * s4p
 xcap_s4p4  s4p     plate_s4p4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s4p4   plate_s4p4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s4p4 vdd     band4   plate_s4p4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4p3  s4p     plate_s4p3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s4p3   plate_s4p3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s4p3 vdd     band3   plate_s4p3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4p2  s4p     plate_s4p2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s4p2   plate_s4p2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s4p2 vdd     band2   plate_s4p2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4p1  s4p     plate_s4p1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s4p1   plate_s4p1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s4p1 vdd     band1   plate_s4p1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4p0  s4p     plate_s4p0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s4p0   plate_s4p0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s4p0 vdd     band0   plate_s4p0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * s4n
 xcap_s4n4  s4n     plate_s4n4 sky130_fd_pr__cap_mim_m3_1 w=2 l=9.692
 xsw_s4n4   plate_s4n4 bandb4  vss  vss  sky130_fd_pr__nfet_01v8 w=9.6  l=0.15 ad=2.78  as=2.78  pd=19.78 ps=19.78
+xhold_s4n4 vdd     band4   plate_s4n4 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4n3  s4n     plate_s4n3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.771
 xsw_s4n3   plate_s4n3 bandb3  vss  vss  sky130_fd_pr__nfet_01v8 w=4.8  l=0.15 ad=1.39  as=1.39  pd=10.18 ps=10.18
+xhold_s4n3 vdd     band3   plate_s4n3 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4n2  s4n     plate_s4n2 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.45
 xsw_s4n2   plate_s4n2 bandb2  vss  vss  sky130_fd_pr__nfet_01v8 w=2.4  l=0.15 ad=0.696 as=0.696 pd=5.38  ps=5.38
+xhold_s4n2 vdd     band2   plate_s4n2 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4n1  s4n     plate_s4n1 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.15
 xsw_s4n1   plate_s4n1 bandb1  vss  vss  sky130_fd_pr__nfet_01v8 w=1.2  l=0.15 ad=0.348 as=0.348 pd=2.98  ps=2.98
+xhold_s4n1 vdd     band1   plate_s4n1 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xcap_s4n0  s4n     plate_s4n0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 xsw_s4n0   plate_s4n0 bandb0  vss  vss  sky130_fd_pr__nfet_01v8 w=0.6  l=0.15 ad=0.174 as=0.174 pd=1.78  ps=1.78
+xhold_s4n0 vdd     band0   plate_s4n0 vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 *------------------------------------------------------------------------------
 * Dummy loads
@@ -221,6 +273,7 @@ cw11     vbring     vss 5f $ wire estimate
 cw12     vbringp    vss 5f $ wire estimate
 cw13     vcp        vss 5f $ wire estimate
 cw14     vcn        vss 5f $ wire estimate
+cw65     vlim       vss 5f $ wire estimate
 cw15     band4      vss 3f $ wire estimate
 cw16     bandb4     vss 8f $ wire estimate
 cw17     band3      vss 3f $ wire estimate
