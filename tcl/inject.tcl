@@ -1,0 +1,207 @@
+# ----------------------------------------------------------------------
+# inject.tcl  phase pulled by one injection on the loaded ring
+# ----------------------------------------------------------------------
+
+namespace eval inject {
+    variable target   800e6
+    variable nsel     {1 0}
+    variable settle   20e-9
+    variable span     6e-9
+    variable tmax     4e-12
+    variable ref_edge 100e-12
+}
+
+# ======================================================================
+# Deck
+# ======================================================================
+
+# Loaded ring at the 800 MHz setting with the generator fed by one
+# reference edge at t_ref (never, when t_ref is negative)
+proc inject::deck {band vcp vdd temp models t_ref t_stop} {
+    variable nsel
+    variable tmax
+    variable ref_edge
+    set vcn [expr {$vdd - $vcp}]
+    if {$t_ref < 0} {
+        set source "vref ref_src 0 0"
+    } else {
+        set t1 [format %.6g [expr {$t_ref - $ref_edge / 2}]]
+        set t2 [format %.6g [expr {$t_ref + $ref_edge / 2}]]
+        set source "vref ref_src 0 pwl(0 0 $t1 0 $t2 $vdd)"
+    }
+    return [join [list \
+        "* single injection, band $band, vcp $vcp" \
+        [spicerun::includes $models] \
+        [spicerun::inverter] \
+        ".temp $temp" \
+        ".options method=trap xmu=0.4" \
+        "vsupply vdd 0 $vdd" \
+        "vbench vbench 0 $vdd" \
+        "vcp vcp 0 $vcp" \
+        "vcn vcn 0 $vcn" \
+        $source \
+        "xref1 ref_src ref_mid vbench 0 benchinv" \
+        "xref2 ref_mid ref vbench 0 benchinv" \
+        [spicerun::level bias_en $vdd] \
+        [spicerun::level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
+        [spicerun::level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] \
+        [spicerun::level inj_en $vdd] \
+        [spicerun::band_levels $band $vdd] \
+        "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring [spicerun::cell bias $models]" \
+        "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [spicerun::cell ring $models]" \
+        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt [spicerun::cell divider $models]" \
+        "xinj vdd 0 ref inj_en s1p s1n [spicerun::cell injgen $models]" \
+        "xout vdd 0 outp outn clk_out [spicerun::cell outbuf $models]" \
+        "cload clk_out 0 220f" \
+        ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".save v(s1p) v(s1n) v(ref) v(xinj.gate)" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2p [format %.6g $t_stop] 0 [format %.6g $tmax]" \
+        "let diff = v(s1p) - v(s1n)" \
+        "let refin = v(ref)" \
+        "let gate = v(xinj.gate)" \
+        "wrdata inject.txt diff refin gate" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc inject::waves {dir name deck} {
+    spicerun::run $dir $name $deck
+    set path [file join $dir $name.txt]
+    file rename -force [file join $dir inject.txt] $path
+    measure::read_columns $path
+}
+
+# ======================================================================
+# Figures
+# ======================================================================
+
+# Rising reference crossing and the gate pulse it fires, as
+# {t_ref t_gate_rise t_gate_fall}
+proc inject::pulse {wave vdd} {
+    set time [dict get $wave time]
+    set level [expr {$vdd / 2.0}]
+    set refs  [measure::crossings $time [dict get $wave refin] $level rise]
+    set rises [measure::crossings $time [dict get $wave gate] $level rise]
+    set falls [measure::crossings $time [dict get $wave gate] $level fall]
+    if {[llength $refs] != 1 || [llength $rises] != 1 || [llength $falls] != 1} {
+        error "inject: expected one reference edge and one gate pulse, found\
+            [llength $refs], [llength $rises] rising, [llength $falls] falling"
+    }
+    lassign $rises rise
+    lassign $falls fall
+    if {$fall <= $rise || $rise <= [lindex $refs 0]} {
+        error "inject: gate pulse out of order against the reference edge"
+    }
+    list [lindex $refs 0] $rise $fall
+}
+
+# Mean shift of the perturbed run's differential crossings after t_from
+# against the free run's, matched edge by edge in both directions
+proc inject::shift {free perturbed t_from} {
+    set shifts {}
+    foreach direction {rise fall} {
+        set own   [lindex [dict get $free $direction] 0]
+        set moved [lindex [dict get $perturbed $direction] 0]
+        measure::check_edges "free $direction crossings" $own 2
+        measure::check_edges "perturbed $direction crossings" $moved 2
+        set period [expr {([lindex $own end] - [lindex $own 0]) / ([llength $own] - 1)}]
+        foreach edge $own {
+            if {$edge < $t_from} { continue }
+            set match [measure::nearest $moved $edge]
+            if {abs($match - $edge) > $period / 4.0} {
+                error "inject: crossing at $edge s moved by more than a quarter period"
+            }
+            lappend shifts [expr {$match - $edge}]
+        }
+    }
+    if {[llength $shifts] < 4} {
+        error "inject: only [llength $shifts] crossings after $t_from s"
+    }
+    expr {[tcl::mathop::+ {*}$shifts] / double([llength $shifts])}
+}
+
+proc inject::crossings {wave} {
+    set time [dict get $wave time]
+    dict create \
+        rise [list [measure::crossings $time [dict get $wave diff] 0.0 rise]] \
+        fall [list [measure::crossings $time [dict get $wave diff] 0.0 fall]]
+}
+
+# Pulled phase over offset by a line through the points within the
+# given span of zero, in percent
+proc inject::correction_pct {pulls {span 25e-12}} {
+    set xs {}
+    set ys {}
+    dict for {offset pulled} $pulls {
+        measure::check_numbers "pulled phase" [list $offset $pulled]
+        if {abs($offset) <= $span * 1.001} {
+            lappend xs $offset
+            lappend ys $pulled
+        }
+    }
+    if {[llength [lsort -unique -real $xs]] < 2} {
+        error "inject: fewer than two offsets within [expr {$span * 1e12}] ps of zero"
+    }
+    expr {[lindex [measure::line_fit $xs $ys] 1] * 100.0}
+}
+
+# ======================================================================
+# Measurement
+# ======================================================================
+
+# Offsets are the injection instant (middle of the gate pulse) minus the
+# free ring's rising differential crossing at stage 1. The result maps
+# each offset to the shift of the ring's later crossings, so a full
+# correction returns the offset itself.
+proc inject::pull {dir vdd temp models offsets} {
+    variable target
+    variable nsel
+    variable settle
+    variable span
+    set last [expr {[tcl::mathfunc::max {*}[lmap o $offsets {expr {abs($o)}}]]}]
+    lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
+
+    # free-running ring
+    set t_stop [expr {$settle + $span + 2e-9}]
+    set free [waves $dir inject_free [deck $band $vcp $vdd $temp $models -1 $t_stop]]
+    set edges [crossings $free]
+    set t_cross {}
+    foreach edge [lindex [dict get $edges rise] 0] {
+        if {$edge > $settle} {
+            set t_cross $edge
+            break
+        }
+    }
+    if {$t_cross eq {}} {
+        error "inject: the free ring has no rising crossing after $settle s"
+    }
+
+    # source edge to injection instant, from a pulse well after t_cross
+    set t_probe [expr {$t_cross + 1e-9}]
+    set wave [waves $dir inject_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}]]]
+    lassign [pulse $wave $vdd] t_ref rise fall
+    set lead [expr {($rise + $fall) / 2.0 - $t_probe}]
+    set delay [expr {($rise + $fall) / 2.0 - $t_ref}]
+    set width [expr {$fall - $rise}]
+
+    set pulls [dict create]
+    set index 0
+    foreach offset $offsets {
+        set t_edge [expr {$t_cross + $offset - $lead}]
+        set wave [waves $dir inject_[incr index] [deck $band $vcp $vdd $temp $models $t_edge $t_stop]]
+        lassign [pulse $wave $vdd] t_ref rise fall
+        set instant [expr {($rise + $fall) / 2.0}]
+        if {abs($instant - $t_cross - $offset) > 3e-12} {
+            error "inject: injection landed [expr {($instant - $t_cross) * 1e12}] ps from the crossing,\
+                [expr {$offset * 1e12}] ps asked"
+        }
+        dict set pulls $offset [shift $edges [crossings $wave] [expr {$t_cross + $last + 2e-9}]]
+    }
+
+    variable last_figures [dict create band $band vcp $vcp width $width delay $delay \
+        period [expr {1.0 / $target}]]
+    return $pulls
+}

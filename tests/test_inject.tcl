@@ -1,0 +1,123 @@
+# ----------------------------------------------------------------------
+# test_inject.tcl  Pulled phase, correction and gate pulse figures
+# ----------------------------------------------------------------------
+
+source [file join $root tcl inject.tcl]
+
+set period 1.25e-9
+
+# Differential crossings k = 0 .. 23, with those at or after t_from moved
+proc crossings {{moved 0.0} {t_from 1}} {
+    set rise {}
+    set fall {}
+    for {set k 0} {$k < 24} {incr k} {
+        foreach {name phase} {rise 0.0 fall 0.5} {
+            set t [expr {($k + $phase) * $::period}]
+            if {$t >= $t_from} { set t [expr {$t + $moved}] }
+            lappend $name $t
+        }
+    }
+    dict create rise [list $rise] fall [list $fall]
+}
+
+# Reference and gate waveforms sampled every ps, gate high from rise to fall
+proc pulse_wave {t_ref rise fall {second {}}} {
+    set time {}
+    set refin {}
+    set gate {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 1e-12}]
+        lappend time $t
+        lappend refin [expr {$t >= $t_ref ? 1.8 : 0.0}]
+        set high [expr {$t >= $rise && $t < $fall}]
+        if {$second ne {} && $t >= [lindex $second 0] && $t < [lindex $second 1]} { set high 1 }
+        lappend gate [expr {$high ? 1.8 : 0.0}]
+    }
+    dict create time $time refin $refin gate $gate
+}
+
+# ----------------------------------------------------------------------
+# Shift of later crossings
+# ----------------------------------------------------------------------
+
+test inject_shift_late {
+    near shift [inject::shift [crossings] [crossings 20e-12 10e-9] 12e-9] 20e-12 1e-15
+}
+
+test inject_shift_early {
+    near shift [inject::shift [crossings] [crossings -35e-12 10e-9] 12e-9] -35e-12 1e-15
+}
+
+test inject_shift_window {
+    # crossings moved before the window are not counted
+    near shift [inject::shift [crossings] [crossings 20e-12 15e-9] 10e-9] 0.0 20e-12
+    set inside [inject::shift [crossings] [crossings 20e-12 15e-9] 15e-9]
+    near shift $inside 20e-12 1e-15
+}
+
+test inject_shift_slip {
+    raises {*quarter period*} {inject::shift [crossings] [crossings 400e-12 10e-9] 12e-9}
+}
+
+test inject_shift_short {
+    raises {*crossings after*} {inject::shift [crossings] [crossings 20e-12 10e-9] 29e-9}
+}
+
+test inject_shift_garbled {
+    set bad [dict create rise [list {1e-9 x 3e-9}] fall [list {1.5e-9 2.5e-9 3.5e-9}]]
+    raises {*not a number*} {inject::shift $bad $bad 0}
+}
+
+# ----------------------------------------------------------------------
+# Correction per injection
+# ----------------------------------------------------------------------
+
+test inject_correction_known {
+    set pulls [dict create]
+    foreach offset {-100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12} {
+        # slope 0.6 near zero, flattening outside 25 ps
+        set pulled [expr {abs($offset) <= 25e-12 ? 0.6 * $offset + 5e-12 : 0.2 * $offset}]
+        dict set pulls $offset $pulled
+    }
+    near correction [inject::correction_pct $pulls] 60.0 1e-9
+}
+
+test inject_correction_sign {
+    set pulls [dict create -25e-12 10e-12 0 0 25e-12 -10e-12]
+    near correction [inject::correction_pct $pulls] -40.0 1e-9
+}
+
+test inject_correction_order {
+    set pulls [dict create 25e-12 30e-12 0 10e-12 -25e-12 -10e-12]
+    near correction [inject::correction_pct $pulls] 80.0 1e-9
+}
+
+test inject_correction_one_point {
+    raises {*fewer than two*} {inject::correction_pct [dict create 0 1e-12 100e-12 50e-12]}
+}
+
+test inject_correction_garbled {
+    raises {*not a number*} {inject::correction_pct [dict create -25e-12 nan 0 0 25e-12 1e-12]}
+}
+
+# ----------------------------------------------------------------------
+# Gate pulse
+# ----------------------------------------------------------------------
+
+test inject_pulse_known {
+    lassign [inject::pulse [pulse_wave 300e-12 560e-12 770e-12] 1.8] t_ref rise fall
+    near reference $t_ref 299.5e-12 1e-12
+    near width [expr {$fall - $rise}] 210e-12 1e-12
+}
+
+test inject_pulse_two {
+    raises {*one gate pulse*} {inject::pulse [pulse_wave 300e-12 560e-12 770e-12 {1200e-12 1400e-12}] 1.8}
+}
+
+test inject_pulse_missing {
+    raises {*one gate pulse*} {inject::pulse [pulse_wave 300e-12 2500e-12 2600e-12] 1.8}
+}
+
+test inject_pulse_before_reference {
+    raises {*out of order*} {inject::pulse [pulse_wave 900e-12 560e-12 770e-12] 1.8}
+}
