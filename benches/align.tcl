@@ -1,15 +1,12 @@
 # ----------------------------------------------------------------------
 # align.tcl  injection instant against the replica path
 # ----------------------------------------------------------------------
-# At zero mistuning the injected ring edge, counted by the divider, must meet
-# the replica-delayed reference at the detector. Any offset left is replica
-# mismatch, which the spur budget holds to 20 ps.
-# Runs under signoff as a command bench, like loop.tcl.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
+source [file join $root tcl inject.tcl]
 
 set dir  $::env(SIGNOFF_DIR)
 set vdd  $::env(SIGNOFF_VDD)
@@ -17,39 +14,56 @@ set temp $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
-# The ring's free-running frequency keeps creeping for about 200 ns after
-# start-up, and the locked phase follows it, so the mean is taken over the
-# last cycles of a longer run and their spread is printed beside it.
+# Run length
 set fref    50e6
 set tref    [expr {1.0 / $fref}]
-set cycles  22
+set t_first 40e-9
+set cycles  12
 set settled 6
+
+# The loaded ring creeps for a few hundred nanoseconds after start-up, so
+# the tuning is refined and checked over the same window as the settled
+# cycles, at the same largest step as the locked run.
+set t_stop [expr {$t_first + ($cycles - 0.25) * $tref}]
+set from   [expr {$t_first + ($cycles - $settled - 1) * $tref}]
 
 foreach {n nsel} {12 {0 0} 14 {0 1} 16 {1 0}} {
     set target [expr {$n * $fref}]
+    set tmax   [expr {1.0 / $target / 200.0}]
+    set window [list $from $t_stop $tmax]
     lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
-    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel] vcp f_tuned
+    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 2 $window] \
+        vcp f_tuned
+
     set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \
-        vdd $vdd temp $temp models $models t_first 40e-9 tref $tref cycles $cycles \
-        tmax [expr {1.0 / $target / 200.0}]]]
+        vdd $vdd temp $temp models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]]
     spicerun::run $dir align_$n $deck
     file rename -force [file join $dir align.txt] [file join $dir align_$n.txt]
     set wave [measure::read_columns [file join $dir align_$n.txt]]
     set time [dict get $wave time]
-    set refs [measure::crossings $time [dict get $wave refpfd] [expr {$vdd / 2.0}] rise]
-    set fbs  [measure::crossings $time [dict get $wave fbout] [expr {$vdd / 2.0}] rise]
+    set level [expr {$vdd / 2.0}]
+    set refs [measure::crossings $time [dict get $wave refpfd] $level rise]
+    set fbs  [measure::crossings $time [dict get $wave fbout] $level rise]
     set offsets [lrange [measure::phase_offsets $refs $fbs] end-[expr {$settled - 1}] end]
 
+    # Distance from the half-period grid
     # The divider may count any injected edge, and a differential short pulls
-    # either polarity, so only the distance from the half-period grid counts.
-    # Each cycle is folded on its own, so that a slip inside the window shows
-    # as spread rather than averaging to a false offset.
+    # either polarity. Each cycle is folded on its own, so that a slip inside
+    # the window shows as spread rather than averaging to a false offset.
     set half [expr {0.5 / $target}]
     set residuals [lmap offset $offsets {expr {$offset - round($offset / $half) * $half}}]
     set mean [expr {[tcl::mathop::+ {*}$residuals] / double([llength $residuals])}]
     set spread [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
+
+    # Output edges against a uniform grid
+    set inputs [measure::crossings $time [dict get $wave refin] $level rise]
+    set inputs [lrange $inputs end-$settled end]
+    set outs [measure::crossings $time [dict get $wave clkout] $level rise]
+    set displacement [inject::edge_displacement $inputs $outs $n $tref]
+
     puts "align_${n}_ps = [format %.2f [expr {$mean * 1e12}]]"
     puts "align_${n}_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
+    puts "align_${n}_edge_disp_ps = [format %.2f [expr {[inject::largest $displacement] * 1e12}]]"
     puts "align_${n}_tuning_pct = [format %.3f [expr {($f_tuned / $target - 1.0) * 100.0}]]"
     puts "align_${n}_band = $band"
 }

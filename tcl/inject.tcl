@@ -205,3 +205,55 @@ proc inject::pull {dir vdd temp models offsets} {
         period [expr {1.0 / $target}]]
     return $pulls
 }
+
+# ======================================================================
+# Settled output edges
+# ======================================================================
+
+# The n output edges a cycle from the first reference edge on, folded by
+# their index within the reference period and compared with a uniform grid
+# of tref / n. Returns the mean displacement of each index with the grid's
+# own phase taken out. A missing or extra edge breaks the span of the
+# edges taken and fails.
+proc inject::edge_displacement {refs outs n tref} {
+    measure::check_edges "reference edges" $refs 2
+    measure::check_edges "output edges" $outs [expr {$n + 1}]
+    set pitch [expr {$tref / $n}]
+    foreach before [lrange $refs 0 end-1] after [lrange $refs 1 end] {
+        if {abs($after - $before - $tref) > 0.01 * $tref} {
+            error "inject: reference period [expr {$after - $before}] s, $tref s expected"
+        }
+    }
+    set cycles [expr {[llength $refs] - 1}]
+    set first [measure::count_before $outs [lindex $refs 0]]
+    set taken [lrange $outs $first [expr {$first + $n * $cycles - 1}]]
+    set expected [expr {($n * $cycles - 1) * $pitch}]
+    if {[llength $taken] < $n * $cycles
+            || abs([lindex $taken end] - [lindex $taken 0] - $expected) > $pitch / 2.0} {
+        error "inject: [llength $taken] output edges do not span $cycles reference cycles at $n a cycle"
+    }
+
+    set start [lindex $taken 0]
+    for {set i 0} {$i < $n} {incr i} {
+        set sum($i) 0.0
+    }
+    set position 0
+    foreach edge $taken {
+        set key [expr {$position % $n}]
+        set sum($key) [expr {$sum($key) + $edge - $start - $position * $pitch}]
+        incr position
+    }
+    set means [lmap i [lsort -integer [array names sum]] {expr {$sum($i) / $cycles}}]
+    set centre [expr {[tcl::mathop::+ {*}$means] / double($n)}]
+    lmap mean $means {expr {$mean - $centre}}
+}
+
+# Largest displacement by magnitude, with its sign
+proc inject::largest {values} {
+    measure::check_numbers displacement $values
+    set worst 0.0
+    foreach value $values {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}

@@ -113,10 +113,29 @@ proc spicerun::band_levels {band vdd} {
 }
 
 # Loaded ring at fixed control: bias, ring, divider, output buffer into its
-# load and an idle injection generator, as in the closed loop
-proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
+# load and an idle injection generator, as in the closed loop. With a window
+# {from to step} the run goes to the window's end at the given largest step
+# and writes stage 1 for the caller to count; without it the frequency is
+# printed from twelve periods after 20 ns.
+proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
     set vm [expr {$vdd / 2.0}]
     set vcn [expr {$vdd - $vcp}]
+    if {$window eq {}} {
+        set analysis [list \
+            "tran 10p 50n 0 20p" \
+            "meas tran t1 when v(s1p)=$vm rise=1 td=20n" \
+            "meas tran t2 when v(s1p)=$vm rise=13 td=20n" \
+            "let freq = 12/(t2-t1)" \
+            "print freq"]
+    } else {
+        lassign $window from to step
+        set analysis [list \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "tran 2p [format %.6g [expr {$to + 1e-9}]] 0 [format %.6g $step]" \
+            "let stage1 = v(s1p)" \
+            "wrdata tuning.txt stage1"]
+    }
     return [join [list \
         "* tuning run, band $band, vcp $vcp" \
         [includes $models] \
@@ -134,12 +153,9 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".save v(s1p)" \
         ".control" \
-        "tran 10p 50n 0 20p" \
-        "meas tran t1 when v(s1p)=$vm rise=1 td=20n" \
-        "meas tran t2 when v(s1p)=$vm rise=13 td=20n" \
-        "let freq = 12/(t2-t1)" \
-        "print freq" \
+        {*}$analysis \
         ".endc" \
         ".end"] \n]
 }
@@ -287,13 +303,16 @@ proc spicerun::align_deck {setting} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".save v(xpfd.[lindex [split $refpfd .] end]) v(fb) v(ref) v(clk_out)" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran 10p [format %.6g [expr {$t_first + ($cycles - 0.25) * $tref}]] 0 [format %.6g $tmax]" \
         "let refpfd = v(xpfd.[lindex [split $refpfd .] end])" \
         "let fbout = v(fb)" \
-        "wrdata align.txt refpfd fbout" \
+        "let refin = v(ref)" \
+        "let clkout = v(clk_out)" \
+        "wrdata align.txt refpfd fbout refin clkout" \
         ".endc" \
         ".end"] \n]
 }

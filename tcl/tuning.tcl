@@ -4,14 +4,32 @@
 
 namespace eval tuning {}
 
-proc tuning::frequency {dir band vcp vdd temp models nsel} {
-    set name tune_${band}_[format %.3f $vcp]
-    set deck [spicerun::tuning_deck $band $vcp $vdd $temp $models $nsel]
-    set result [spicerun::run $dir $name $deck]
-    if {![dict exists $result freq]} {
-        error "tuning run $name gave no frequency"
+# Free-running frequency, over the window {from to step} when one is given
+proc tuning::frequency {dir band vcp vdd temp models nsel {window {}}} {
+    set name tune_${band}_[format %.4f $vcp]
+    set deck [spicerun::tuning_deck $band $vcp $vdd $temp $models $nsel $window]
+    if {$window eq {}} {
+        set result [spicerun::run $dir $name $deck]
+        if {![dict exists $result freq]} {
+            error "tuning run $name gave no frequency"
+        }
+        return [dict get $result freq]
     }
-    return [dict get $result freq]
+    append name _window
+    spicerun::run $dir $name $deck
+    set path [file join $dir $name.txt]
+    file rename -force [file join $dir tuning.txt] $path
+    set wave [measure::read_columns $path]
+    lassign $window from to
+    window_frequency [measure::crossings [dict get $wave time] [dict get $wave stage1] \
+        [expr {$vdd / 2.0}] rise] $from $to
+}
+
+# Mean frequency of the edges inside [from, to]
+proc tuning::window_frequency {edges from to} {
+    set inside [lmap edge $edges {expr {$edge >= $from && $edge <= $to ? $edge : [continue]}}]
+    measure::check_edges "edges in the tuning window" $inside 3
+    expr {([llength $inside] - 1) / ([lindex $inside end] - [lindex $inside 0])}
 }
 
 # Band whose centre frequency is nearest the target, by bisection over the
@@ -52,12 +70,16 @@ proc tuning::preset {dir target vdd temp models nsel} {
 # vcp and frequency nearest to it. The preset's single step can land 0.5%
 # off where the gain curve bends, and an injection-locked ring turns that
 # mistuning into a static phase shift of tens of picoseconds.
-proc tuning::refine {dir target band vcp gain vdd temp models nsel {tolerance 2e-4} {steps 3}} {
-    set f [frequency $dir $band $vcp $vdd $temp $models $nsel]
+#
+# A window {from to step} measures every step over the time span of the
+# figure that uses the tuning, because the loaded ring creeps for a few
+# hundred nanoseconds after start-up.
+proc tuning::refine {dir target band vcp gain vdd temp models nsel {tolerance 2e-4} {steps 3} {window {}}} {
+    set f [frequency $dir $band $vcp $vdd $temp $models $nsel $window]
     set best [list $vcp $f]
     for {set step 0} {$step < $steps && abs($f / $target - 1.0) > $tolerance} {incr step} {
         set next [expr {$vcp + ($target - $f) / $gain}]
-        set f_next [frequency $dir $band $next $vdd $temp $models $nsel]
+        set f_next [frequency $dir $band $next $vdd $temp $models $nsel $window]
         if {abs($f_next - $target) < abs([lindex $best 1] - $target)} {
             set best [list $next $f_next]
         }

@@ -121,3 +121,97 @@ test inject_pulse_missing {
 test inject_pulse_before_reference {
     raises {*out of order*} {inject::pulse [pulse_wave 900e-12 560e-12 770e-12] 1.8}
 }
+
+# ----------------------------------------------------------------------
+# Output edges folded on the reference period
+# ----------------------------------------------------------------------
+
+set tref 20e-9
+
+# n edges a cycle over six cycles, after a delay, with index late moved by
+# shift, and a constant frequency error ramping the edges across each cycle
+proc outputs {n delay {late -1} {shift 0.0} {ramp 0.0}} {
+    set edges {}
+    for {set k 0} {$k < 6} {incr k} {
+        for {set i 0} {$i < $n} {incr i} {
+            set t [expr {$k * $::tref + $delay + $i * $::tref / $n + $i * $ramp}]
+            if {$i == $late} { set t [expr {$t + $shift}] }
+            lappend edges $t
+        }
+    }
+    return $edges
+}
+
+proc references {} {
+    lmap k {0 1 2 3 4 5 6} {expr {$k * $::tref}}
+}
+
+test inject_edges_uniform {
+    set means [inject::edge_displacement [references] [outputs 16 300e-12] 16 $::tref]
+    near worst [inject::largest $means] 0.0 1e-15
+}
+
+test inject_edges_one_late {
+    # one edge 60 ps late: 60 ps less the grid's mean shift of 60/16 ps
+    set means [inject::edge_displacement [references] [outputs 16 300e-12 3 60e-12] 16 $::tref]
+    near late [lindex $means 3] [expr {60e-12 * 15.0 / 16.0}] 1e-15
+    near worst [inject::largest $means] [expr {60e-12 * 15.0 / 16.0}] 1e-15
+}
+
+test inject_edges_one_early {
+    set means [inject::edge_displacement [references] [outputs 12 300e-12 0 -40e-12] 12 $::tref]
+    near worst [inject::largest $means] [expr {-40e-12 * 11.0 / 12.0}] 1e-15
+}
+
+test inject_edges_ramp {
+    # 4 ps a period over 14 edges spans 52 ps, so the ends sit 26 ps off
+    set means [inject::edge_displacement [references] [outputs 14 300e-12 -1 0.0 4e-12] 14 $::tref]
+    near first [lindex $means 0] -26e-12 1e-15
+    near last [lindex $means end] 26e-12 1e-15
+}
+
+test inject_edges_on_reference {
+    # an edge sitting on a reference edge keeps its index
+    set means [inject::edge_displacement [references] [outputs 16 0.0 5 30e-12] 16 $::tref]
+    near late [lindex $means 5] [expr {30e-12 * 15.0 / 16.0}] 1e-15
+}
+
+test inject_edges_missing {
+    set edges [outputs 16 300e-12]
+    set edges [lreplace $edges 20 22]
+    raises {*do not span*} {inject::edge_displacement [references] $edges 16 $::tref}
+}
+
+test inject_edges_wrong_period {
+    raises {*reference period*} {inject::edge_displacement {0 20e-9 45e-9} [outputs 16 300e-12] 16 $::tref}
+}
+
+test inject_edges_garbled {
+    raises {*not a number*} {inject::edge_displacement [references] {1e-9 bad 3e-9} 16 $::tref}
+}
+
+test inject_largest_order {
+    same worst [inject::largest {1e-12 -5e-12 3e-12}] -5e-12
+    same worst [inject::largest {3e-12 -5e-12 1e-12}] -5e-12
+    same worst [inject::largest {-2e-12 6e-12}] 6e-12
+}
+
+# ----------------------------------------------------------------------
+# Tuning window
+# ----------------------------------------------------------------------
+
+source [file join $root tcl tuning.tcl]
+
+test tuning_window_frequency {
+    # 800 MHz before 100 ns, 804 MHz after, only the later half counted
+    set edges {}
+    for {set k 0} {$k < 80} {incr k} { lappend edges [expr {$k / 800e6}] }
+    set t [lindex $edges end]
+    for {set k 1} {$k < 200} {incr k} { lappend edges [expr {$t + $k / 804e6}] }
+    near window [tuning::window_frequency $edges 110e-9 300e-9] 804e6 1.0
+    near early [tuning::window_frequency $edges 0 90e-9] 800e6 1.0
+}
+
+test tuning_window_empty {
+    raises {*edges in the tuning window*} {tuning::window_frequency {1e-9 2e-9 3e-9} 5e-9 6e-9}
+}
