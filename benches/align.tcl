@@ -18,8 +18,8 @@ if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCK
 set fref    50e6
 set tref    [expr {1.0 / $fref}]
 set t_first 40e-9
-set cycles  12
-set settled 6
+set cycles  10
+set settled 5
 
 # The loaded ring creeps for a few hundred nanoseconds after start-up, so
 # the tuning is refined and checked over the same window as the settled
@@ -32,7 +32,7 @@ foreach {n nsel} {12 {0 0} 14 {0 1} 16 {1 0}} {
     set tmax   [expr {1.0 / $target / 200.0}]
     set window [list $from $t_stop $tmax]
     lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
-    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 2 $window] \
+    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 $window] \
         vcp f_tuned
 
     set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \

@@ -6,15 +6,16 @@
 * Replica delay
 * ==================================================================
 
-* Copies of the injection generator's buffer, NAND and gate driver, half
-* the pulse width, then the divider's stage-1 inverter and the back half
-* of its retime flop. Every stage but the half-width one uses the same
-* devices as the path it copies, so the delay follows it over the
-* corners. The flop's output pull-down is gated by its own precharged
-* node, so refr falls with the clock instead of waiting for a second
-* edge. The half-width stage length (lhalf) is the only trim and was set
-* on the alignment at N = 16, tt.
-.subckt pfdcp_replica in out vdd vss lhalf=0.5
+* Copies of the injection generator's buffer, NAND and gate driver, the
+* first two stages of its delay line, then the divider's stage-1 inverter
+* and the back half of its retime flop. The two delay-line stages stand in
+* for the gate driver and half the pulse width, and because they are the
+* line's own devices and loads they follow the pulse width over the
+* corners. They take the NAND's output, so the driver copy is only a load.
+* The flop's output pull-down is gated by its own precharged node, so refr
+* falls with the clock instead of waiting for a second edge.
+.subckt pfdcp_replica in out vdd vss delay_length=0.2
+
 * reference buffer and early inverter
 xb1p rn    in    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xb1n rn    in    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -27,20 +28,22 @@ xna1 pn    early a1  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 p
 xna2 a1    vdd   a2  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 xna3 a2    vdd   vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 
-* gate driver and a copy of the switch gate
+* gate driver, load on pn only
 xdrp gate  pn    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrn gate  pn    vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw  vss   gate  vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* half the pulse width, one delay-line stage
-xhfp half  gate  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={lhalf} ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhfn half  gate  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lhalf} ad=0.12 as=0.12 pd=1.42 ps=1.42
+* delay-line stages
+xh1p d1    pn    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={delay_length} ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh1n d1    pn    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.12 as=0.12 pd=1.42 ps=1.42
+xh2p half  d1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={delay_length} ad=0.24 as=0.24 pd=2.26 ps=2.26
+xh2n half  d1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * stage-1 inverter and the clock gates it drives
+* One gate of the summed area of the divider's other six clock devices
+* (6.76 um) stands in for them, to hold the replica's device count.
 xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclp vdd   clk   vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xcln vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=6.76 l=0.15 ad=1.96 as=1.96 pd=14.10 ps=14.10
 
 * retime flop back half
 xrp3 y     clk   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -57,6 +60,7 @@ cwpn    pn    vss 2f
 cwa1    a1    vss 0.5f
 cwa2    a2    vss 0.5f
 cwgate  gate  vss 2f
+cwd1    d1    vss 1f
 cwhalf  half  vss 1f
 cwclk   clk   vss 3f
 cwy     y     vss 1f

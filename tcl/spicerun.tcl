@@ -263,8 +263,10 @@ proc spicerun::mean_power {times currents vdd from to} {
 }
 
 # Injection against the replica path at zero mistuning: the loop's blocks
-# with the control held by sources and the pump off
+# with the control held by sources and the pump off. With inject 0 the same
+# deck runs free, for tuning.
 proc spicerun::align_deck {setting} {
+    set inject 1
     dict with setting {}
     set vm [expr {$vdd / 2.0}]
     set vcn [expr {$vdd - $vcp}]
@@ -293,7 +295,7 @@ proc spicerun::align_deck {setting} {
         "xref2 ref_mid ref vbench 0 benchinv" \
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] \
-        [level inj_en $vdd] [level cp_en 0] [level cp_hi 0] \
+        [level inj_en [expr {$inject ? $vdd : 0}]] [level cp_en 0] [level cp_hi 0] \
         [band_levels $band $vdd] \
         "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring [cell bias $models]" \
         "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [cell ring $models]" \
