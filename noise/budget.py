@@ -168,8 +168,8 @@ def control(f, gain, control_density):
     return (gain / 2) ** 2 * control_density / f ** 2
 
 
-def pump_density(current, fref, impedance):
-    side = 2 * 4 * BOLTZMANN * 300 * PUMP_GAMMA * PUMP_GM_PER_A * current * PUMP_ON_S * fref
+def pump_density(current, fref, impedance, kelvin):
+    side = 2 * 4 * BOLTZMANN * kelvin * PUMP_GAMMA * PUMP_GM_PER_A * current * PUMP_ON_S * fref
     return impedance ** 2 / 2 * side
 
 
@@ -265,7 +265,7 @@ def main(folder, plot=True):
     filter_f, filter_s = read_spectrum(folder / "filter_noise.txt")
     z_f, z_squared = read_spectrum(folder / "filter_z.txt")
     control_density = np.interp(f, filter_f, filter_s) + pump_density(
-        settings.get("icp", 200e-6), fref, np.sqrt(np.interp(f, z_f, z_squared)))
+        settings.get("icp", 200e-6), fref, np.sqrt(np.interp(f, z_f, z_squared)), settings["temp"] + 273.15)
     sources = {
         "ring": free * highpass,
         "reference": reference(f, n, correction, fref),

@@ -318,6 +318,7 @@ proc noise::jitter {dir vdd temp params} {
     write_lines [file join $dir kicks.txt] [lmap row $rows {join $row " "}]
     set settings [list "n = $n" "fref = $fref" "vdd = $vdd" "temp = $temp" \
         "band = $band" "vcp = $vcp" "kvco = $gain"]
+    if {[dict exists $params icp_x8]} { lappend settings "icp = [dict get $params icp_x8]" }
     if {$correction ne {}} { lappend settings "correction = $correction" }
     write_lines [file join $dir settings.txt] $settings
     spicerun::run $dir isf [isf_deck $vdd $temp $vcp $band $rows $stop]
