@@ -37,7 +37,9 @@ because they reach the held nodes only through gates and an off switch.
 ## 2. Budget
 
 The budget (`noise/budget.py`) combines each node's sensitivity with its
-noise over the cycle in Hajimiri's form. The mean of h times the noise
+noise over the cycle in the form of Hajimiri and Lee ("A General Theory
+of Phase Noise in Electrical Oscillators", IEEE Journal of Solid-State
+Circuits, 1998, section IV). The mean of h times the noise
 amplitude carries the noise at the offset itself, flicker included, and
 the rest of the mean of h squared times the density takes the noise
 near the carrier. The terms below are added as powers and integrated
@@ -54,56 +56,65 @@ Each injection removes the share b of the ring's phase error, so the
 ring's own phase reaches the output through
 (1 - 1/z) / (1 - (1 - b)/z) and the reference through
 b / (1 - (1 - b)/z), with z at the reference rate. The pump term assumes
-both current sources of a side on for 300 ps a reference period with a
-gm of 10 per ampere of its 200 uA. The ring's gain on the control is
+both current sources of a side on for 300 ps a reference period, each
+with a gm/I of 10 /V and gamma of 1, at 200 uA or at the fitted x8
+current when the parameters give it. The ring's gain on the control is
 the `tuning::preset` slope, and vcn moves against vcp.
 
 ## 3. Correction per injection
 
-The budget takes b from the model parameter `inj_correction` when it is
-given, else from `inject::pull` when that procedure is loaded, else from
+The budget takes b from the model parameters when they hold it, either
+as `inj_correction` or interpolated linearly in temperature between
+`inj_cold`, `inj_room` and `inj_hot` (fitted at -40, 27 and 125 C). It
+falls back to `inject::pull` when that procedure is loaded, and else to
 its own kick run. There the reference edges land at offsets that sweep
 half a ring period, and b is the slope of the ring's pull against the
-offset within 5% of a period of the stable point.
+offset within 5% of a period of the stable point. On the earlier
+netlists this gave 0.80 at tt, against 0.80 fitted by the model bench
+at 27 C.
 
 ## 4. Results
 
 The table lists the estimate at each corner. Every figure comes from the
 schematic, from the noise bench (`benches/noise.tcl`) run by
-`signoff sim` on 2026-12-22 with b from its own kick run. The bench took
-267 s at tt, 281 s at ss_hot and 440 s at ff_cold on one core of a
-lightly loaded machine, and about twice that on a loaded one.
+`signoff sim` on 2026-12-22 with b from its own kick run, on the
+netlists with the low-drift ring bias and the clamped band plates. The
+bench took 420 to 570 s a corner on one core of a machine loaded with
+other runs, and 270 to 440 s when it was lightly loaded.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| jitter_ps | 26.1 | 33.7 | 27.9 |
-| ring_ps | 26.1 | 33.7 | 27.9 |
-| ring_tail_ps (vsr and vdr alone) | 26.1 | 33.6 | 27.8 |
-| reference_ps | 0.58 | 0.46 | 1.22 |
-| loop_ps | 0.32 | 0.19 | 0.24 |
-| outbuf_ps | 0.04 | 0.05 | 0.05 |
-| correction per injection | 0.80 | 0.58 | 1.49 |
-| injection bandwidth (MHz) | 4.8 | 3.7 | 7.8 |
-| free-running ring at 1 MHz (dBc/Hz) | -73.3 | -72.9 | -69.7 |
-| stage nodes alone at 1 MHz (dBc/Hz) | -96.7 | -93.0 | -103.3 |
-| band, vcp (V) | 23, 0.911 | 25, 0.806 | 23, 0.960 |
+| jitter_ps | 38.8 | 39.3 | 48.2 |
+| ring_ps | 38.8 | 39.3 | 48.2 |
+| ring_tail_ps (vsr and vdr alone) | 38.7 | 39.1 | 48.0 |
+| reference_ps | 0.52 | 0.43 | 0.60 |
+| loop_ps | 0.14 | 0.27 | 0.30 |
+| outbuf_ps | 0.04 | 0.05 | 0.04 |
+| correction per injection | 0.69 | 0.54 | 0.83 |
+| injection bandwidth (MHz) | 4.3 | 3.5 | 5.0 |
+| free-running ring at 1 MHz (dBc/Hz) | -70.3 | -72.0 | -67.1 |
+| stage nodes alone at 1 MHz (dBc/Hz) | -92.2 | -91.9 | -89.3 |
+| band, vcp (V) | 22, 0.904 | 28, 0.885 | 17, 0.941 |
 
-The specification's limit of 10 ps rms is missed at every corner. Noise
-on the ring's rails sets nearly all of it, while the stage nodes alone
-give about -97 dBc/Hz at 1 MHz at tt. A diagnostic deck at tt, with the
-same bias points and vbring and the ring's PMOS copy of it tied to
-ground through 1 F (so their noise is shorted above 1 kHz), gave 4.0 ps
-in all with a ring term of 4.0 ps. The bias reference's noise on vbring,
-mirrored ten times into the footer and twelve times into the header, is
+The specification's limit of 10 ps rms is missed at every corner, and
+ff_cold is the worst. Noise on the ring's rails sets nearly all of it,
+while the stage nodes alone give -89 to -92 dBc/Hz at 1 MHz. A
+diagnostic deck at tt, with the same bias points and vbring and the
+ring's PMOS copy of it tied to ground through 1 F (so their noise is shorted above 1 kHz), gave 6.9 ps in all
+with a ring term of 6.8 ps. The bias reference's noise on vbring,
+mirrored ten times into the footer and sixteen times into the header, is
 therefore the cause. Scaling the difference between the two decks by a
-first-order low-pass on that noise gives 5.2 ps at tt for a corner at
-10 kHz and 10.1 ps for one at 100 kHz, so vbring needs filtering well
-below 100 kHz, or a quieter reference. The diagnostic deck was run by
+first-order low-pass on that noise gives 9.3 ps at tt for a corner at
+10 kHz and 18.6 ps for one at 100 kHz, so vbring needs filtering below
+about 10 kHz, or a quieter reference. The diagnostic deck was run by
 hand and is not part of the bench.
 
-Note that at ff_cold the injection overcorrects (b above 1), so the
-reference term peaks near 25 MHz. The bench draws the phase noise by
-source in `noise_budget.png` in its run folder.
+The same bench on the earlier netlists (ring bias before the low-drift
+change) gave 26.1 ps at tt, 33.7 ps at ss_hot and 27.9 ps at ff_cold,
+also set by vbring (4.0 ps at tt with vbring shorted).
+
+The bench draws the phase noise by source in `noise_budget.png` in its
+run folder.
 
 ## 5. Approximations
 
@@ -124,3 +135,26 @@ s2p.
   which overstates the loop term.
 - Noise of the injection path (injgen and its switches) is not
   estimated.
+
+## 6. Bench and tests
+
+`noise::jitter dir vdd temp params` in `tcl/noise.tcl` runs the decks in
+`dir` and returns the figures below as a dict, with the band, vcp and
+the source of b beside them. It fails on any failed run or budget. The
+noise bench prints the same figures and is listed in
+`signoff/benches/noise.toml`, which the sign-off configuration does not
+include. The budget's tests (`noise/test_budget.py`, run by
+`tests/run.tcl`) check closed-form cases, a factor of 2 in the
+sensitivity, the injection shaping and the stable-point slope, and
+garbled or missing inputs.
+
+| Figure | Meaning |
+|---|---|
+| jitter_ps | integrated jitter, all terms |
+| ring_ps, reference_ps, loop_ps, outbuf_ps | integrated jitter of each term |
+| ring_tail_ps | ring term from vsr and vdr alone |
+| correction | correction per injection b |
+| injection_bandwidth_mhz | -3 dB point of the injection high-pass |
+| free_ring_dbc_1mhz, free_stages_dbc_1mhz | free-running ring at 1 MHz, in all and from the stage nodes |
+| locked_dbc_1mhz | output at 1 MHz, all terms |
+| stage_white_pa, stage_flicker_corner_mhz | white level (pA per root hertz) and flicker corner of s2p, mean over the cycle |
