@@ -168,8 +168,8 @@ def control(f, gain, control_density):
     return (gain / 2) ** 2 * control_density / f ** 2
 
 
-def pump_density(current, fref, impedance):
-    side = 2 * 4 * BOLTZMANN * 300 * PUMP_GAMMA * PUMP_GM_PER_A * current * PUMP_ON_S * fref
+def pump_density(current, fref, impedance, kelvin):
+    side = 2 * 4 * BOLTZMANN * kelvin * PUMP_GAMMA * PUMP_GM_PER_A * current * PUMP_ON_S * fref
     return impedance ** 2 / 2 * side
 
 
@@ -230,8 +230,8 @@ def main(folder, plot=True):
     f_out = n * fref
     period = 1 / f_out
     correction = settings["correction"]
-    if not 0 < correction <= 1.5:
-        raise BudgetError(f"correction per injection {correction} outside (0, 1.5]")
+    if not 0 < correction < 2:
+        raise BudgetError(f"correction per injection {correction} outside (0, 2), where the injection no longer converges")
 
     lines = (folder / "bias_points.txt").read_text().splitlines()
     names = lines[0].split()[1:]
@@ -258,13 +258,14 @@ def main(folder, plot=True):
     tails = ("xring.vsr", "xring.vdr")
     free = ring_free(f, *group("ring"))
     free_tails = ring_free(f, *group("ring", tails))
+    free_stages = free - free_tails
 
     # shaping and the other sources
     highpass = injection_highpass(f, correction, fref) ** 2
     filter_f, filter_s = read_spectrum(folder / "filter_noise.txt")
     z_f, z_squared = read_spectrum(folder / "filter_z.txt")
     control_density = np.interp(f, filter_f, filter_s) + pump_density(
-        settings.get("icp", 200e-6), fref, np.sqrt(np.interp(f, z_f, z_squared)))
+        settings.get("icp", 200e-6), fref, np.sqrt(np.interp(f, z_f, z_squared)), settings["temp"] + 273.15)
     sources = {
         "ring": free * highpass,
         "reference": reference(f, n, correction, fref),
@@ -280,6 +281,7 @@ def main(folder, plot=True):
     results["injection_bandwidth_mhz"] = bandwidth(correction, fref) / 1e6
     at_1mhz = np.argmin(np.abs(f - 1e6))
     results["free_ring_dbc_1mhz"] = 10 * np.log10(free[at_1mhz] / 2)
+    results["free_stages_dbc_1mhz"] = 10 * np.log10(free_stages[at_1mhz] / 2)
     results["locked_dbc_1mhz"] = 10 * np.log10(total[at_1mhz] / 2)
     stage = names.index("xring.s2p")
     white, flicker = fit_spectrum(frequency, spectra[stage].mean(axis=0))
@@ -299,7 +301,7 @@ def draw(path, f, sources, total, free, settings):
     axes.semilogx(f, 10 * np.log10(free / 2), ":", color="grey", label="ring, free running")
     for name, density in sources.items():
         axes.semilogx(f, 10 * np.log10(density / 2), label=name)
-    axes.semilogx(f, 10 * np.log10(total / 2), "k", linewidth=2, label="total")
+    axes.semilogx(f, 10 * np.log10(total / 2), "k--", linewidth=1, label="total")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(f"Estimate from simulated sensitivities and device noise\n"
@@ -316,7 +318,9 @@ if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: budget.py RUN_FOLDER")
     try:
-        for name, value in main(sys.argv[1]).items():
+        results = main(sys.argv[1])
+        print("# estimate from simulated sensitivities and device noise, not a measured jitter")
+        for name, value in results.items():
             print(f"{name} = {value:.4g}")
     except (BudgetError, KeyError, OSError) as error:
         sys.exit(f"budget.py: {error}")

@@ -11,8 +11,8 @@ namespace eval noise {
     variable settle   20e-9
 
     # Kicks: node, charge (C), count, window (ring cycles)
-    # Tail and output nodes carry more capacitance, so they get larger kicks
-    # to stay well above the edge-interpolation noise.
+    # Each charge is sized to its node's capacitance, small enough to stay
+    # linear and large enough to stand above the edge-interpolation error.
     variable ring_kicks {
         xring.s2p   2e-15  24 4
         xring.vsr   10e-15  6 4
@@ -44,7 +44,7 @@ foreach file {measure.tcl spicerun.tcl tuning.tcl} {
 # Decks
 # ======================================================================
 
-proc noise::loads {vdd temp vcp band {idle 1}} {
+proc noise::loads {vdd temp vcp band {divider 1}} {
     variable nsel
     set vcn [expr {$vdd - $vcp}]
     return [join [list \
@@ -64,8 +64,8 @@ proc noise::loads {vdd temp vcp band {idle 1}} {
         "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn ring" \
         "xout vdd 0 outp outn clk_out outbuf" \
         "cload clk_out 0 220f" \
-        [expr {$idle ? "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" : ""}] \
-        [expr {$idle ? "xinj vdd 0 ref inj_en s1p s1n injgen" : ""}]] \n]
+        [expr {$divider ? "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" : ""}] \
+        [expr {$divider ? "xinj vdd 0 ref inj_en s1p s1n injgen" : ""}]] \n]
 }
 
 # Triangular current pulses of the given charges into one node
@@ -269,11 +269,24 @@ proc noise::values {text} {
 }
 
 # The correction per injection comes from the parameters when they hold
-# it, else from inject::pull when that is loaded, else from reference
-# edges added to the kick run.
+# it (inj_correction, or inj_cold, inj_room and inj_hot fitted at -40, 27
+# and 125 C), else from inject::pull when that is loaded, else from
+# reference edges added to the kick run.
 proc noise::correction {dir vdd temp params} {
     if {[dict exists $params inj_correction]} {
         return [list [dict get $params inj_correction] parameters]
+    }
+    if {[dict exists $params inj_cold] && [dict exists $params inj_room] && [dict exists $params inj_hot]} {
+        set points [list -40.0 [dict get $params inj_cold] 27.0 [dict get $params inj_room] \
+            125.0 [dict get $params inj_hot]]
+        if {$temp < -40.0 || $temp > 125.0} {
+            error "noise: temperature $temp C outside the fitted corrections"
+        }
+        foreach {t1 b1 t2 b2} [list {*}[lrange $points 0 3] {*}[lrange $points 2 5]] {
+            if {$temp <= $t2} {
+                return [list [expr {$b1 + ($b2 - $b1) * ($temp - $t1) / ($t2 - $t1)}] parameters]
+            }
+        }
     }
     if {[llength [info commands ::inject::pull]]} {
         set offsets {-50e-12 -25e-12 0 25e-12 50e-12}
@@ -305,6 +318,7 @@ proc noise::jitter {dir vdd temp params} {
     write_lines [file join $dir kicks.txt] [lmap row $rows {join $row " "}]
     set settings [list "n = $n" "fref = $fref" "vdd = $vdd" "temp = $temp" \
         "band = $band" "vcp = $vcp" "kvco = $gain"]
+    if {[dict exists $params icp_x8]} { lappend settings "icp = [dict get $params icp_x8]" }
     if {$correction ne {}} { lappend settings "correction = $correction" }
     write_lines [file join $dir settings.txt] $settings
     spicerun::run $dir isf [isf_deck $vdd $temp $vcp $band $rows $stop]

@@ -113,10 +113,29 @@ proc spicerun::band_levels {band vdd} {
 }
 
 # Loaded ring at fixed control: bias, ring, divider, output buffer into its
-# load and an idle injection generator, as in the closed loop
-proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
+# load and an idle injection generator, as in the closed loop. With a window
+# {from to step} the run goes to the window's end at the given largest step
+# and writes stage 1 for the caller to count; without it the frequency is
+# printed from twelve periods after 20 ns.
+proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
     set vm [expr {$vdd / 2.0}]
     set vcn [expr {$vdd - $vcp}]
+    if {$window eq {}} {
+        set analysis [list \
+            "tran 10p 50n 0 20p" \
+            "meas tran t1 when v(s1p)=$vm rise=1 td=20n" \
+            "meas tran t2 when v(s1p)=$vm rise=13 td=20n" \
+            "let freq = 12/(t2-t1)" \
+            "print freq"]
+    } else {
+        lassign $window from to step
+        set analysis [list \
+            "set wr_singlescale" \
+            "set wr_vecnames" \
+            "tran 2p [format %.6g [expr {$to + 1e-9}]] 0 [format %.6g $step]" \
+            "let stage1 = v(s1p)" \
+            "wrdata tuning.txt stage1"]
+    }
     return [join [list \
         "* tuning run, band $band, vcp $vcp" \
         [includes $models] \
@@ -134,12 +153,9 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".save v(s1p)" \
         ".control" \
-        "tran 10p 50n 0 20p" \
-        "meas tran t1 when v(s1p)=$vm rise=1 td=20n" \
-        "meas tran t2 when v(s1p)=$vm rise=13 td=20n" \
-        "let freq = 12/(t2-t1)" \
-        "print freq" \
+        {*}$analysis \
         ".endc" \
         ".end"] \n]
 }
@@ -247,8 +263,10 @@ proc spicerun::mean_power {times currents vdd from to} {
 }
 
 # Injection against the replica path at zero mistuning: the loop's blocks
-# with the control held by sources and the pump off
+# with the control held by sources and the pump off. With inject 0 the same
+# deck runs free, for tuning.
 proc spicerun::align_deck {setting} {
+    set inject 1
     dict with setting {}
     set vm [expr {$vdd / 2.0}]
     set vcn [expr {$vdd - $vcp}]
@@ -277,7 +295,7 @@ proc spicerun::align_deck {setting} {
         "xref2 ref_mid ref vbench 0 benchinv" \
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] \
-        [level inj_en $vdd] [level cp_en 0] [level cp_hi 0] \
+        [level inj_en [expr {$inject ? $vdd : 0}]] [level cp_en 0] [level cp_hi 0] \
         [band_levels $band $vdd] \
         "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring [cell bias $models]" \
         "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [cell ring $models]" \
@@ -287,13 +305,16 @@ proc spicerun::align_deck {setting} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        ".save v(xpfd.[lindex [split $refpfd .] end]) v(fb) v(ref) v(clk_out)" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran 10p [format %.6g [expr {$t_first + ($cycles - 0.25) * $tref}]] 0 [format %.6g $tmax]" \
         "let refpfd = v(xpfd.[lindex [split $refpfd .] end])" \
         "let fbout = v(fb)" \
-        "wrdata align.txt refpfd fbout" \
+        "let refin = v(ref)" \
+        "let clkout = v(clk_out)" \
+        "wrdata align.txt refpfd fbout refin clkout" \
         ".endc" \
         ".end"] \n]
 }
