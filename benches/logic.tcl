@@ -187,19 +187,30 @@ set result [run_case rail_trial [locked_setting 16 60e-6] [list \
     [host::end]]]
 if {$result ne {}} { check_lock_rise rail_trial $result }
 
-# Injection forced on at the found band, half an output period off: no
-# lock while the detector error is outside the window, then release
-set setting [locked_setting 16 50e-6]
-dict set setting phase_s [expr {0.5 / (16 * $fref)}]
+# A reference step of half an output period in lock puts the ring on the
+# next half-period crossing of the injection. Every cycle out of the
+# window must be flagged, and lock may only rise again inside it.
+set setting [locked_setting 16 45e-6]
+dict set setting step_s [expr {0.5 / (16 * $fref)}]
+dict set setting step_at_s 25e-6
 set result [run_case half_period $setting [list \
-    [host::write band_set $band16] \
-    [host::write control [host::bits enable start n16 inj_forced inj_on band_forced]] \
-    [host::wait 400] \
-    [host::write control [host::bits enable n16 band_forced]] \
-    [host::poll status [host::bits lock] [host::bits lock] 1800] \
+    [host::write control $start16] \
+    [host::poll status [host::bits lock] [host::bits lock] $lock_wait] \
+    [host::wait 1000] \
+    [host::print lol_count 3] \
+    [host::check status [host::bits lock] [host::bits lock]] \
     [host::end]]]
 if {$result ne {}} {
-    if {[check_lock_rise half_period $result] == 0} { fail half_period "lock never rose" }
+    check_lock_rise half_period $result
+    set columns [dict get $result columns]
+    set times [dict get $columns time]
+    set outside [checks::pulses $times [dict get $columns pwin] $vdd 25e-6]
+    set events [checks::pulses $times [dict get $columns lol_event] $vdd 25e-6]
+    if {$outside < 1} { fail half_period "pwin never rose after the step" }
+    if {$events < 1 || ![dict exists $result read3] || [dict get $result read3] < 1} {
+        fail half_period "out-of-window cycles after the step were not flagged"
+    }
+    puts "half_period_peak_error_ps = [format %.0f [expr {[checks::peak $times [dict get $columns perr] 25e-6 [lindex $times end]] * 1e12}]]"
 }
 
 # A 40 C jump in lock detunes the ring by about 10%, far past what the
