@@ -68,7 +68,8 @@ With the default settings a trial takes 131 cycles (2.62 us), the search
 at most six trials (15.7 us), and the path from start to lock through a
 single trial 295 cycles plus the synchroniser delays (5.9 us). In the
 inject state four consecutive cycles with pwin high return the logic to
-tracking with injection off. The lock time-out flag is set when the logic
+tracking with injection off. A window trip in the track or inject state
+means that the band no longer fits, so the band search runs again. The lock time-out flag is set when the logic
 has spent timeout x 256 cycles in states 1 to 5 since the start or the
 last loss of lock (61 us by default). It does not stop the sequence.
 
@@ -107,8 +108,9 @@ of lock:
 
 A loss of lock sets the sticky loss-of-lock bit and clears lock. After
 the first two the logic returns to tracking with injection off and
-reacquires. After a window trip at an end band it runs the band search
-again, which fails cleanly if the die has left the bank's range. lol_event
+reacquires, and a window trip while it does so starts a new search. After
+a window trip at an end band it runs the band search again, which fails
+cleanly if the die has left the bank's range. lol_event
 is high for one cycle in every cycle with pwin high while lock is
 declared, band steps included, and in every cycle of a loss of lock. The
 loss-of-lock count register counts these cycles and saturates at 255.
@@ -223,9 +225,38 @@ Yosys on the typical sky130_fd_sc_hd Liberty (tt, 25 C, 1.80 V).
 |---|---|---|
 | `make logic-reset` | Reset held over four edges with every input low, released, then a status read. Output bits unknown in reset or after the read are counted. | reset_unknowns = 0 |
 | `make logic-synth` | Mapping to sky130_fd_sc_hd with dfflibmap and abc, failing on a latch or an unmapped cell | 824 cells, 8272 um2 |
-| `make logic-unit` | ilcm_cosim around a stand-in that raises win_hi below a lockable band range and win_lo above it | 5 of 5 cases pass |
+| `make logic-unit` | ilcm_cosim around a stand-in that raises win_hi below a lockable band range and win_lo above it | 6 of 6 cases pass |
 
 The unit cases are: a search that ends early at band 20 and locks; a
 search with no lockable band that fails at 31 after six trials; a refused
-N = 11 write; an unmapped read and write; and ten out-of-window cycles in
-lock, which give four events, a loss of lock and a relock.
+N = 11 write; an unmapped read and write; ten out-of-window cycles in
+lock, which give four events, a loss of lock and a relock; and a lockable
+range that moves up one band in lock, which gives a fade to band 21 with
+no event.
+
+## 10. Logic bench
+
+The logic bench (`benches/logic.tcl`, bench `logic`) runs ilcm_cosim in
+d_cosim around the behavioural loop with the committed typical parameters,
+one model run a case, each with its own host script. It also runs the
+reset test above. A case counts when its host script ends, and every
+failed host check or column check adds one to `logic.failures`. Lock may
+only rise while the detector error is inside the phase window, and this
+is checked in every case where lock rises. The cases and their results are
+listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
+2026-12-22 (model, typical parameters), which took 3.5 minutes.
+
+| Case | Stimulus | Checks | Result |
+|---|---|---|---|
+| lock_n12, lock_n14, lock_n16 | Start at each N | Lock within 2000 cycles, no event after lock, control read back | pass, lock at 9.04, 6.16 and 8.78 us |
+| search_fail | Bands at 450, 560 and 700 MHz (codes 0, 15, 31) | Search-fail status read by the host, fail state, band 31, no lock | pass, search_fail_reported = 1 |
+| rail_trial | trial_wait = 255, so trials drive vcp to a rail | Lock at the band found at N = 16 | pass |
+| half_period | Reference step of half an output period at 25 us in lock | Out-of-window cycles flagged, lock held or regained | pass, peak error 606 ps |
+| loss_recovery | 27 to 67 C jump at 30 us in lock | Loss of lock, events counted, new search and relock | pass |
+| ramp_step | 27 to 87 C from 40 to 120 us in lock | Band steps down one code at a time, lock held | pass, band 24 to 22, one event |
+| bus_errors | N = 11 write, unmapped read | N kept, error bits set and cleared, zero read | pass |
+| reset_search | Host reset 250 cycles after start | Idle, registers at reset values, then a new start locks | pass |
+
+In the model the injection and the x8 pump pull a half-period step back
+into the window within three cycles, so the half_period case checks the
+flagging of those cycles and never sees a ring held half a period off.
