@@ -36,6 +36,13 @@ proc fail {case message} {
     puts "logic: $case: $message"
 }
 
+# The library and the Verilog-A models are remade here when a source is
+# newer, so the bench never runs a stale build of the RTL
+if {[catch {exec make -C $root --no-print-directory cosim osdi 2>@1} message]} {
+    puts stderr "logic: make cosim osdi failed: $message"
+    exit 1
+}
+
 # ======================================================================
 # Reset test in Icarus
 # ======================================================================
