@@ -224,7 +224,7 @@ Yosys on the typical sky130_fd_sc_hd Liberty (tt, 25 C, 1.80 V).
 | Command | What runs | Result |
 |---|---|---|
 | `make logic-reset` | Reset held over four edges with every input low, released, then a status read. Output bits unknown in reset or after the read are counted. | reset_unknowns = 0 |
-| `make logic-synth` | Mapping to sky130_fd_sc_hd with dfflibmap and abc, failing on a latch or an unmapped cell | 824 cells, 8272 um2 |
+| `make logic-synth` | Mapping to sky130_fd_sc_hd with dfflibmap and abc, failing on a latch or an unmapped cell | 848 cells, 8315 um2 |
 | `make logic-unit` | ilcm_cosim around a stand-in that raises win_hi below a lockable band range and win_lo above it | 6 of 6 cases pass |
 
 The unit cases are: a search that ends early at band 20 and locks; a
