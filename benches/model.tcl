@@ -26,7 +26,8 @@ set n      16
 # Largest difference from the committed typical parameters: relative,
 # with an absolute floor for values that sit near zero
 set tolerance 0.02
-set floors {kv2 0.02 kt2 2e-7 det_offset 2e-12 tuning_error_pct 0.1 align 1e-12}
+set floors {kv2 0.02 kt2_band0 2e-7 kt2_band15 2e-7 kt2_band31 2e-7 det_offset 2e-12
+    tuning_error_pct 0.1 align 1e-12}
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -36,7 +37,7 @@ proc elapsed {started} {
     expr {([clock milliseconds] - $started) / 1000.0}
 }
 
-exec make -C $root osdi >@ stdout
+exec make -C $root osdi >@ stderr
 
 # ======================================================================
 # Fit
@@ -105,11 +106,10 @@ figure acquire_vcp_v [lindex [dict get $wave vcp] end] %.4f
 # Logic in the loop
 # ======================================================================
 
-set failures {}
 set cosim_ready [expr {[file isfile [file join $root tcl cosim.tcl]]
     && [file isfile [file join $root benches logic ilcm_cosim.sv]]}]
 if {$cosim_ready} {
-    if {[catch {exec make -C $root cosim >@ stdout} message]} {
+    if {[catch {exec make -C $root cosim >@ stderr} message]} {
         puts stderr "model: make cosim failed: $message"
         exit 1
     }
@@ -161,106 +161,99 @@ if {$cosim_ready} {
     set wave [model::run $dir cold_start $params [dict create n $n band 16 vcp 0 vcn 0 \
         phase_s 0 t_stop_s 60e-6 temp $temp logic 1 sample_s 5e-9]]
     figure cold_start_seconds [elapsed $started] %.1f
+    # A run that ends without lock gives no lock time, so the row fails
     set locked [first_rise [dict get $wave time] [dict get $wave lock] [expr {$vdd / 2}]]
+    set failed [expr {[lindex [dict get $wave search_fail] end] > $vdd / 2}]
+    figure cold_start_search_fail $failed %d
     if {$locked eq {}} {
-        lappend failures "no lock within 60 us of power-up"
+        puts stderr "model: no lock within 60 us of power-up"
     } else {
         figure lock_time_us [expr {$locked * 1e6}] %.2f
-        figure cold_start_band [lindex [dict get $wave band] end] %d
+        figure cold_start_band [expr {round([lindex [dict get $wave band] end])}] %d
     }
 
     # ------------------------------------------------------------------
     # Temperature ramp
     # ------------------------------------------------------------------
 
-    # Rising temperature speeds the ring up and drives vcp down, so the
-    # ramp starts at -40 C on the band whose lock point is nearest above
-    # the lower window edge
-    set edge [expr {[dict get $params lo_up] + 0.02}]
-    set start {}
-    for {set code 0} {$code < 32} {incr code} {
-        set law [model::law $params $code 0.0 -40]
-        set k1 [dict get $params kv1]
-        set k2 [dict get $params kv2]
-        set ratio [expr {$n * $fref / $law - 1}]
-        set vd [expr {abs($k2) < 1e-9 ? $ratio / $k1 : (-$k1 + sqrt(max($k1 * $k1 + 4 * $k2 * $ratio, 0))) / (2 * $k2)}]
-        set vcp [expr {$vdd / 2 + $vd}]
-        if {$vcp >= $edge && ($start eq {} || $vcp < [lindex $start 1])} {
-            set start [list $code $vcp]
-        }
-    }
-    if {$start eq {}} {
-        lappend failures "no band locks above the lower window edge at -40 C"
+    # Cold start at -40 C through the logic's own search, then the ramp.
+    # At -40 C the ring reaches 800 MHz only near the top of the window,
+    # so the search's band is the start and no band is forced.
+    set ramp_from 40e-6
+    set ramp_turn [expr {$ramp_from + 200e-6}]
+    set ramp_end  [expr {$ramp_turn + 200e-6}]
+    set t_stop    [expr {$ramp_end + 8e-6}]
+    set cycles    [expr {int($t_stop / $tref)}]
+    host_script [file join $dir host.mem] [list \
+        [word 1 0x01 0x0B] \
+        [word 3 0x02 0x10 0x10 1800] \
+        [word 1 0x09 0] \
+        [word 4 0 0 0 $cycles] \
+        [word 0]]
+    set started [clock milliseconds]
+    set wave [model::run $dir ramp $params [dict create n $n band 16 vcp 0 vcn 0 \
+        phase_s 0 t_stop_s $t_stop logic 1 sample_s 5e-9 \
+        temp [list 0 -40 $ramp_from -40 $ramp_turn 125 $ramp_end -40 $t_stop -40]]]
+    figure ramp_seconds [elapsed $started] %.1f
+
+    set time [dict get $wave time]
+    set locked [first_rise $time [dict get $wave lock] [expr {$vdd / 2}]]
+    set at [measure::count_before $time $ramp_from]
+    figure ramp_start_search_fail [expr {[lindex [dict get $wave search_fail] $at] > $vdd / 2}] %d
+    if {$locked eq {} || $locked > $ramp_from} {
+        puts stderr "model: no lock at -40 C before the ramp, so no loss-of-lock count"
     } else {
-        lassign $start band vcp
-        set ramp_from 12e-6
-        set ramp_turn [expr {$ramp_from + 200e-6}]
-        set ramp_end  [expr {$ramp_turn + 200e-6}]
-        set t_stop    [expr {$ramp_end + 8e-6}]
-        set cycles    [expr {int(($t_stop - 10e-6) / $tref)}]
+        figure ramp_start_band [expr {round([lindex [dict get $wave band] $at])}] %d
+        figure ramp_start_vcp_v [lindex [dict get $wave vcp] $at] %.4f
 
-        # band override for the start, then released so that drift steps run
-        host_script [file join $dir host.mem] [list \
-            [word 1 0x04 $band] \
-            [word 1 0x01 0x4B] \
-            [word 3 0x02 0x10 0x10 500] \
-            [word 1 0x01 0x09] \
-            [word 1 0x09 0] \
-            [word 4 0 0 0 $cycles] \
-            [word 5 0x09 1] \
-            [word 5 0x03 2] \
-            [word 0]]
-        set started [clock milliseconds]
-        set wave [model::run $dir ramp $params [dict create n $n band $band vcp $vcp \
-            phase_s 0 t_stop_s $t_stop logic 1 sample_s 5e-9 \
-            temp [list 0 -40 $ramp_from -40 $ramp_turn 125 $ramp_end -40 $t_stop -40]]]
-        figure ramp_seconds [elapsed $started] %.1f
-        figure ramp_start_band $band %d
-        figure ramp_start_vcp_v $vcp %.4f
+        # lol_event read in the middle of each reference cycle
+        set events 0
+        set inj_peak 0.0
+        set pfd_peak 0.0
+        set settled {}
+        set steps 0
+        set held 0
+        set last_band {}
+        set next_sample [expr {(ceil($ramp_from / $tref) + 0.5) * $tref}]
+        set tout [expr {1.0 / ($n * $fref)}]
+        foreach t $time lol [dict get $wave lol_event] psi [dict get $wave psi] \
+                perr [dict get $wave perr] band_value [dict get $wave band] \
+                celsius [dict get $wave temp] inj [dict get $wave inj_en] {
+            if {$t < $ramp_from} { continue }
+            set code [expr {round($band_value)}]
+            if {$t >= $next_sample} {
+                if {$lol > $vdd / 2} { incr events }
+                set next_sample [expr {$next_sample + $tref}]
 
-        set time [dict get $wave time]
-        set locked [first_rise $time [dict get $wave lock] [expr {$vdd / 2}]]
-        if {$locked eq {} || $locked > $ramp_from} {
-            lappend failures "the ramp did not start in lock"
-        } else {
-            # events: lol_event read in the middle of each cycle of the ramp
-            set events 0
-            set inj_peak 0.0
-            set pfd_peak 0.0
-            set settled {}
-            set steps 0
-            set held 0
-            set last_band {}
-            set next_sample [expr {(ceil($ramp_from / $tref) + 0.5) * $tref}]
-            set tout [expr {1.0 / ($n * $fref)}]
-            foreach t $time lol [dict get $wave lol_event] psi [dict get $wave psi] \
-                    perr [dict get $wave perr] code [dict get $wave band] \
-                    celsius [dict get $wave temp] inj [dict get $wave inj_en] {
-                if {$t < $ramp_from} { continue }
-                if {$t >= $next_sample} {
-                    if {$lol > $vdd / 2} { incr events }
-                    set next_sample [expr {$next_sample + $tref}]
-                    # a band held for 100 cycles counts as settled
-                    if {$code eq $last_band} { incr held } else { set held 0; set last_band $code }
-                    if {$held == 100} {
-                        if {$settled ne {} && $code != $settled} { incr steps [expr {abs($code - $settled)}] }
-                        set settled $code
-                    }
+                # A band held for 100 cycles counts as settled, because a
+                # fade dithers between the old and the new code
+                if {$code eq $last_band} {
+                    incr held
+                } else {
+                    set held 0
+                    set last_band $code
                 }
-                set pfd_peak [expr {max($pfd_peak, abs($perr))}]
-                if {$inj > $vdd / 2} {
-                    # error before an injection, from the averaged one
-                    set c [correction $params $celsius]
-                    set folded [expr {$psi - round(2 * $psi) / 2.0}]
-                    set before [expr {abs($folded) * $tout * -log(1 - $c) / $c}]
-                    set inj_peak [expr {max($inj_peak, $before)}]
+                if {$held == 100} {
+                    if {$settled ne {} && $code != $settled} {
+                        incr steps [expr {abs($code - $settled)}]
+                    }
+                    set settled $code
                 }
             }
-            figure ramp_lol_events $events %d
-            figure ramp_inj_error_peak_ps [expr {$inj_peak * 1e12}] %.2f
-            figure ramp_pfd_error_peak_ns [expr {$pfd_peak * 1e9}] %.3f
-            figure ramp_band_steps $steps %d
+            set pfd_peak [expr {max($pfd_peak, abs($perr))}]
+
+            # error just before an injection, from the averaged one
+            if {$inj > $vdd / 2} {
+                set c [correction $params $celsius]
+                set folded [expr {$psi - round(2 * $psi) / 2.0}]
+                set before [expr {abs($folded) * $tout * -log(1 - $c) / $c}]
+                set inj_peak [expr {max($inj_peak, $before)}]
+            }
         }
+        figure ramp_lol_events $events %d
+        figure ramp_inj_error_peak_ps [expr {$inj_peak * 1e12}] %.2f
+        figure ramp_pfd_error_peak_ns [expr {$pfd_peak * 1e9}] %.3f
+        figure ramp_band_steps $steps %d
     }
 }
 
@@ -271,14 +264,10 @@ if {$cosim_ready} {
 if {[file isfile [file join $root tcl noise.tcl]]} {
     source [file join $root tcl noise.tcl]
     set started [clock milliseconds]
-    set jitter [noise::jitter $dir $vdd $temp $params]
+    set jitter [noise::jitter $dir $vdd $temp \
+        [dict merge $params [dict create inj_correction [correction $params $temp]]]]
     figure jitter_seconds [elapsed $started] %.1f
     figure jitter_ps [dict get $jitter jitter_ps] %.3f
 } else {
     puts stderr "model: tcl/noise.tcl is not in this tree, so no jitter estimate"
-}
-
-if {[llength $failures]} {
-    puts stderr "model: [join $failures {; }]"
-    exit 1
 }

@@ -17,7 +17,7 @@ parameter real det_offset   = 0.0;
 parameter real pwin_thresh  = 300e-12;
 parameter real gcm          = 200e-6;
 
-real n, te, x, icp, s, fbphase;
+real n, te, x, icp, s, fbphase, room_p, room_n;
 
 analog function real logic;
     input v, vdd;
@@ -35,8 +35,11 @@ analog begin
     // mean pump current over a reference period, zero at the offset
     x = min(max((te - det_offset) * fref, -1), 1);
     icp = logic(V(cp_en), vdd) * (icp_x1 + (icp_x8 - icp_x1) * logic(V(cp_hi), vdd));
-    I(vcp) <+ icp * x;
-    I(vcn) <+ -icp * x;
+    // The pump's output devices leave the controls 0.1 V from the rails
+    room_p = x > 0 ? 0.5 * (1 + tanh((V(vcp) - 0.1) / 0.02)) : 0.5 * (1 + tanh((vdd - 0.1 - V(vcp)) / 0.02));
+    room_n = x > 0 ? 0.5 * (1 + tanh((vdd - 0.1 - V(vcn)) / 0.02)) : 0.5 * (1 + tanh((V(vcn) - 0.1) / 0.02));
+    I(vcp) <+ icp * x * room_p;
+    I(vcn) <+ -icp * x * room_n;
     I(vcp) <+ -gcm * logic(V(cp_en), vdd) * (vdd / 2 - (V(vcp) + V(vcn)) / 2);
     I(vcn) <+ -gcm * logic(V(cp_en), vdd) * (vdd / 2 - (V(vcp) + V(vcn)) / 2);
 

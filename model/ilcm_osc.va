@@ -18,9 +18,13 @@ parameter real f_band31 = 950e6;
 parameter real kv1      = 0.35;
 parameter real kv2      = 0.0;
 
-// temperature law, relative to 27 C
-parameter real kt1      = 0.0;
-parameter real kt2      = 0.0;
+// temperature law at each fitted band, relative to 27 C
+parameter real kt1_band0  = 0.0;
+parameter real kt2_band0  = 0.0;
+parameter real kt1_band15 = 0.0;
+parameter real kt2_band15 = 0.0;
+parameter real kt1_band31 = 0.0;
+parameter real kt2_band31 = 0.0;
 
 // correction per injection at -40, 27 and 125 C
 parameter real inj_cold  = 0.6;
@@ -56,13 +60,16 @@ analog begin
     I(bandf) <+ 1e-9 * ddt(V(bandf));
     I(bandf) <+ -1e-9 * (code - band) * (on / band_tau + (1 - on) / band_fast);
 
-    // ln f through the three fitted bands, quadratic in the code
-    lnf = ln(f_band0) * (band - 15) * (band - 31) / (15.0 * 31.0)
-        - ln(f_band15) * band * (band - 31) / (15.0 * 16.0)
-        + ln(f_band31) * band * (band - 15) / (31.0 * 16.0);
-    vd = (V(vcp) - V(vcn)) / 2;
+    // ln f through the three fitted bands at this temperature, quadratic
+    // in the code
     dt = V(temp) - 27;
-    f = exp(lnf) * (1 + kv1 * vd + kv2 * vd * vd) * (1 + kt1 * dt + kt2 * dt * dt);
+    lnf = ln(f_band0 * (1 + kt1_band0 * dt + kt2_band0 * dt * dt)) * (band - 15) * (band - 31) / (15.0 * 31.0)
+        - ln(f_band15 * (1 + kt1_band15 * dt + kt2_band15 * dt * dt)) * band * (band - 31) / (15.0 * 16.0)
+        + ln(f_band31 * (1 + kt1_band31 * dt + kt2_band31 * dt * dt)) * band * (band - 15) / (31.0 * 16.0);
+
+    // the law is fitted over 0.25 V either side of vdd/2
+    vd = min(max((V(vcp) - V(vcn)) / 2, -0.4), 0.4);
+    f = exp(lnf) * (1 + kv1 * vd + kv2 * vd * vd);
 
     // correction per injection, quadratic in temperature
     c = inj_cold * (dt) * (dt - 98) / (67.0 * 165.0)

@@ -9,7 +9,8 @@ namespace eval model {
 
     # Parameters of each Verilog-A module, in the order they are written
     variable modules {
-        ilcm_osc      {vdd fref f_band0 f_band15 f_band31 kv1 kv2 kt1 kt2
+        ilcm_osc      {vdd fref f_band0 f_band15 f_band31 kv1 kv2
+                       kt1_band0 kt2_band0 kt1_band15 kt2_band15 kt1_band31 kt2_band31
                        inj_cold inj_room inj_hot inj_delay inj_width align}
         ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_thresh gcm}
         ilcm_filter   {vdd r c1 c2}
@@ -101,6 +102,9 @@ proc model::complete {setting} {
         }
     }
     dict for {key value} $setting {
+        if {![dict exists $full $key] && $key ni {n band vcp phase_s t_stop_s temp}} {
+            error "model: unknown setting $key"
+        }
         dict set full $key $value
     }
     if {[dict get $full n] ni {12 14 16}} {
@@ -117,7 +121,7 @@ proc model::level {name volts} {
     format "v%s %s 0 %.6g" $name $name $volts
 }
 
-proc model::step_source {name at volts vdd} {
+proc model::step_source {name at volts} {
     if {$at < 0} {
         return [level $name 0]
     }
@@ -135,6 +139,8 @@ proc model::temperature_source {temp} {
     return "vtemp temp 0 pwl([join $points { }])"
 }
 
+# The type is kept apart from its parenthesis, because ngspice drops the
+# first parameter of an OSDI model written as type(name=value ...)
 proc model::instance_model {module params {extra {}}} {
     variable modules
     set values $extra
@@ -175,7 +181,7 @@ proc model::deck {dir name params setting} {
 
     lappend lines "" "* reference phase, temperature and step"
     lappend lines [temperature_source $temp]
-    lappend lines [step_source refstep $step_at_s [expr {$step_s * 1e9}] $vdd]
+    lappend lines [step_source refstep $step_at_s [expr {$step_s * 1e9}]]
     set phase "($fref*(time-1e-9*v(refstep)))"
     lappend lines "bhsin hsin 0 v = sin(pi*$phase)"
     lappend lines "bhcos hcos 0 v = cos(pi*$phase)"
@@ -196,8 +202,8 @@ proc model::deck {dir name params setting} {
         for {set bit 4} {$bit >= 0} {incr bit -1} {
             lappend lines [level band$bit [expr {($band >> $bit) & 1 ? $vdd : 0}]]
         }
-        lappend lines [step_source inj_en $inj_on_s $vdd $vdd]
-        lappend lines [step_source cp_hi $inj_on_s $vdd $vdd]
+        lappend lines [step_source inj_en $inj_on_s $vdd]
+        lappend lines [step_source cp_hi $inj_on_s $vdd]
         lappend lines [level cp_en $vdd]
         if {$preset_s > 0} {
             lappend lines [format "vpreset preset 0 pwl(0 %.6g %.6g %.6g %.6g 0)" \
@@ -590,8 +596,19 @@ proc model::filter_values {low middle high} {
 # Fit at the corner
 # ======================================================================
 
-proc model::ring_frequency {dir band vcp vdd temp} {
-    tuning::frequency $dir $band $vcp $vdd $temp {} {1 0}
+# The tuning run, named by temperature too. A slow ring (band 0 at
+# -40 C) needs a longer run than the tuning run's 50 ns for its 12 periods.
+proc model::ring_frequency {dir band vcp vdd temp {stop 50e-9}} {
+    set deck [spicerun::tuning_deck $band $vcp $vdd $temp {} {1 0}]
+    if {$stop != 50e-9} {
+        set deck [string map [list "tran 10p 50n 0 20p" [format "tran 10p %.6g 0 20p" $stop]] $deck]
+    }
+    set name tune_${band}_[format %.3f $vcp]_[string map {- m} $temp]
+    set result [spicerun::run $dir $name $deck]
+    if {![dict exists $result freq]} {
+        error "model: tuning run $name gave no frequency"
+    }
+    dict get $result freq
 }
 
 # Band and vcp for a target from the fitted law, at temperature temp
@@ -614,12 +631,16 @@ proc model::tune {params target temp} {
 
 # The oscillator's frequency law, as in ilcm_osc.va
 proc model::law {params band vd temp} {
-    dict with params {}
-    set lnf [expr {log($f_band0) * ($band - 15) * ($band - 31) / (15.0 * 31.0)
-        - log($f_band15) * $band * ($band - 31) / (15.0 * 16.0)
-        + log($f_band31) * $band * ($band - 15) / (31.0 * 16.0)}]
     set dt [expr {$temp - 27.0}]
-    expr {exp($lnf) * (1 + $kv1 * $vd + $kv2 * $vd * $vd) * (1 + $kt1 * $dt + $kt2 * $dt * $dt)}
+    foreach anchor {0 15 31} {
+        set f($anchor) [expr {[dict get $params f_band$anchor] * (1 + [dict get $params kt1_band$anchor] * $dt
+            + [dict get $params kt2_band$anchor] * $dt * $dt)}]
+    }
+    set lnf [expr {log($f(0)) * ($band - 15) * ($band - 31) / (15.0 * 31.0)
+        - log($f(15)) * $band * ($band - 31) / (15.0 * 16.0)
+        + log($f(31)) * $band * ($band - 15) / (31.0 * 16.0)}]
+    set vd [expr {min(max($vd, -0.4), 0.4)}]
+    expr {exp($lnf) * (1 + [dict get $params kv1] * $vd + [dict get $params kv2] * $vd * $vd)}
 }
 
 proc model::fit {dir vdd temp} {
@@ -640,12 +661,14 @@ proc model::fit {dir vdd temp} {
     dict set params kv1 $kv1
     dict set params kv2 $kv2
 
-    # ring against temperature
-    set f_cold [ring_frequency $dir 15 $vm $vdd -40]
-    set f_hot  [ring_frequency $dir 15 $vm $vdd 125]
-    lassign [temperature_law $f_cold [dict get $params f_band15] $f_hot] kt1 kt2
-    dict set params kt1 $kt1
-    dict set params kt2 $kt2
+    # ring against temperature at the same three bands
+    foreach band {0 15 31} {
+        set f_cold [ring_frequency $dir $band $vm $vdd -40 [expr {$band == 0 ? 90e-9 : 50e-9}]]
+        set f_hot  [ring_frequency $dir $band $vm $vdd 125]
+        lassign [temperature_law $f_cold [dict get $params f_band$band] $f_hot] kt1 kt2
+        dict set params kt1_band$band $kt1
+        dict set params kt2_band$band $kt2
+    }
 
     # one point the law was not fitted to: the band for 800 MHz at this corner
     lassign [tune $params [expr {16 * $fref}] $temp] band vcp

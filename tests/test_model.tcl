@@ -175,3 +175,38 @@ test params_garbled {
     raises "*not a number*" { model::read_params [file join $::cases model_params_nan.params] }
     raises "*no parameter file*" { model::read_params [file join $::cases model_params_none.params] }
 }
+
+# ----------------------------------------------------------------------
+# Loop deck
+# ----------------------------------------------------------------------
+
+proc setting {args} {
+    dict merge [dict create n 16 band 23 vcp 0.9 phase_s 1e-9 t_stop_s 1e-6 temp 27] $args
+}
+
+test deck_model_lines {
+    set params [model::read_params [file join $::root model typical_params.txt]]
+    set deck [model::deck /tmp loop $params [setting]]
+    if {![regexp {\.model ilcm_osc_fit ilcm_osc \(pulsed=0 vdd=1\.8 } $deck]} {
+        error "oscillator model line not as expected"
+    }
+    if {![regexp {\.ic v\(bandf\)=23 v\(psi\)=0\.8 } $deck]} {
+        error "initial phase of 1 ns at N = 16 is not 0.8 cycles"
+    }
+}
+
+test deck_temperature_ramp {
+    set params [model::read_params [file join $::root model typical_params.txt]]
+    set deck [model::deck /tmp loop $params [setting temp {0 -40 2e-4 125}]]
+    if {[string first "vtemp temp 0 pwl(0 -40 0.0002 125)" $deck] < 0} {
+        error "ramp source missing"
+    }
+    raises "*time and temperature pairs*" { model::deck /tmp loop $params [setting temp {0 -40 1e-4}] }
+}
+
+test deck_garbled_setting {
+    set params [model::read_params [file join $::root model typical_params.txt]]
+    raises "*N must be*" { model::deck /tmp loop $params [setting n 13] }
+    raises "*unknown setting*" { model::deck /tmp loop $params [setting stop 1e-6] }
+    raises "*lacks vcp*" { model::deck /tmp loop $params [dict remove [setting] vcp] }
+}

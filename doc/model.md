@@ -1,0 +1,144 @@
+# daeclk-ilcm behavioural model
+
+## 1. Design
+
+The behavioural loop runs in ngspice in the phase domain. The ring is a
+Verilog-A phase integrator, the detector, pump and filter are Verilog-A
+elements, and the window comparators carry their own hysteresis. The logic
+can run in the loop through d_cosim. Every parameter is fitted at the
+corner from short transistor runs, through the same kit header and cell
+netlist as the sign-off benches, so the model of a corner is never taken
+from another corner.
+
+The model tracks the ring's phase against N times the reference, not its
+total phase. A node holding the total phase reaches 3e5 cycles over a
+400 us ramp, where ngspice's relative tolerance is larger than the errors
+of interest. The error state stays within one reference cycle instead.
+
+The Verilog-A sources are in `model/`, and `make osdi` compiles them with
+OpenVAF into `build/osdi/`. The decks load them with `pre_osdi`. OpenVAF
+handles continuous-time constructs only, so the model uses no cross,
+timer, transition, idtmod or absdelay. Reference timing comes from
+behavioural sources on the reference phase, which also drive the logic's
+clock.
+
+## 2. Equations
+
+The modules and their equations are listed below. The band code b comes
+from the band lines at vdd/2, vd = (vcp - vcn)/2, dT = T - 27 C, and
+psi is the ring's phase lead over N times the reference, in output cycles.
+
+| Module | Equation |
+|---|---|
+| ilcm_osc, frequency | f = exp(L(b, T)) (1 + kv1 vd + kv2 vd^2), with vd held within 0.4 V of zero |
+| ilcm_osc, bands | L quadratic in b through ln(f_bandK (1 + kt1_bandK dT + kt2_bandK dT^2)) for K = 0, 15 and 31 |
+| ilcm_osc, band lines | b follows the code through a 1 us low-pass while inj_en is high and within 2 ns while it is low |
+| ilcm_osc, phase | dpsi/dt = f - N fref + N fref ds/dt - inj lambda G(t) sin(4 pi psi')/(4 pi) |
+| ilcm_osc, injection | lambda = -ln(1 - c), c quadratic in T through inj_cold, inj_room and inj_hot, psi' = psi - align N fref |
+| ilcm_detector, error | te = psi / (N fref), positive with fb early |
+| ilcm_detector, pump | i = Icp clip((te - det_offset) fref, -1, 1) out of vcp and into vcn, Icp = icp_x1 or icp_x8 by cp_hi, zero with cp_en low, fading out within 0.1 V of either rail |
+| ilcm_detector, flags | pwin high for abs(te) > pwin_thresh, fbt toggling at each fb edge |
+| ilcm_filter | R from each control to its plate, C1/2 across the plates, C2 from each control to ground, presets of 5 mS across both pairs |
+| ilcm_window | win_hi and win_lo with the fitted trip points in each direction, 20 ns response |
+
+The reference step s enters through a source in seconds. G(t) is fref in
+the averaged form, which long runs use, and a pulse of unit area
+inj_width wide at inj_delay after each reference edge in the pulsed form.
+A small error therefore shrinks by 1 - c per reference period in both.
+The pulsed form needs eight steps a pulse and suits runs of a few
+microseconds. A fitted c above one means that the injection overshoots,
+leaving a part 1 - c of the error with its sign reversed, and the model
+uses 2 - c in its place, because the averaged pull keeps only the
+magnitude. psi is held at plus or minus N while the ring slips further,
+as a PFD forgets the cycles it has slipped, so the pump saturates and
+detects frequency.
+
+## 3. Fit
+
+`model::fit` in `tcl/model.tcl` runs the transistor decks below at the
+corner and writes `model_params.txt` into the run folder. The whole fit
+takes about 5.7 minutes at tt on one core.
+
+| Parameters | Run |
+|---|---|
+| f_band0, f_band15, f_band31 | loaded ring (tuning run) at bands 0, 15, 31 with vcp at vdd/2, 27 C |
+| kv1, kv2 | band 15 with vcp at vdd/2 and 0.25 V either side (scaled with vdd), 27 C |
+| kt1_bandK, kt2_bandK | bands 0, 15 and 31 with vcp at vdd/2 at -40, 27 and 125 C |
+| tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature |
+| inj_cold, inj_room, inj_hot, inj_delay | loaded ring with injgen, twelve injections four ring periods apart at -40, 27 and 125 C |
+| icp_x1, icp_x8, det_offset, pwin_thresh | pfdcp into the filter for eleven reference cycles, cp_hi raised at the fifth |
+| r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
+| hi_up, hi_down, lo_up, lo_down | the thresholds bench's slow ramp |
+| div_delay | divider from bench inverters at 800 MHz, N = 16 |
+
+The injection fit takes the shift of the ring's zero crossings across
+each injection against the line through the crossings before it, and
+fits the shift against the reference's offset from the half-period grid
+as a sin(4 pi f o) + b cos(4 pi f o) + d. The correction c is the slope
+at the zero that the injection pulls the ring to, and that zero gives
+inj_delay. The injections are spaced by four periods of the fitted law,
+each moved by up to 250 ps, so that the offsets spread around that
+point. This deck is the model's own, and not the inject bench's pull
+measurement, because the latter tunes the ring with a band search and a
+run per offset, which at three temperatures would take the fit past ten
+minutes. The injection pulse width is the inject bench's figure at tt
+(210 ps) and is used by the pulsed form only. align is left at zero,
+because the alignment bench measures it.
+
+## 4. Runs
+
+`model::run dir name params setting` builds the loop deck, runs it with
+trap integration and returns the columns. Without the logic the setting
+gives the band, N and the control levels, and with it the logic in
+d_cosim drives them from `host.mem` in the run folder. The columns are
+listed below.
+
+| Column | Unit | Content |
+|---|---|---|
+| time | s | simulation time |
+| perr | s | fb lead over the replica-delayed reference at the detector |
+| psi | cycles | ring phase lead over N times the reference |
+| vcp, vcn | V | control voltages |
+| band | code | band lines read at vdd/2 |
+| inj_en, pwin, win_hi, win_lo | V | flags |
+| freq | Hz | ring frequency |
+| temp | C | temperature |
+| lock, lol_event, search_fail, host_done | V | logic outputs, with the logic in the loop |
+
+## 5. Fitted values at tt
+
+The values below were fitted by the model bench at tt on 2026-12-22
+(schematic netlists), and are committed in `model/typical_params.txt`. The
+bench fails at tt when a fresh fit differs from that file by more than
+2% of the value, plus an absolute floor of 0.02 /V^2 for kv2, 2e-7 /C^2
+for kt2, 2 ps for det_offset, 1 ps for align and 0.1 point for
+tuning_error_pct.
+
+| Parameter | Value at tt | Unit |
+|---|---|---|
+| f_band0 | 542.2 | MHz |
+| f_band15 | 681.5 | MHz |
+| f_band31 | 950.4 | MHz |
+| kv1 | 0.398 | 1/V |
+| kv2 | 0.571 | 1/V^2 |
+| kt1 | 3.18e-3 | 1/C |
+| kt2 | -1.07e-5 | 1/C^2 |
+| inj_cold | 1.37 | |
+| inj_room | 0.80 | |
+| inj_hot | 0.47 | |
+| inj_delay | 299 | ps |
+| icp_x1 | 27.8 | uA |
+| icp_x8 | 264 | uA |
+| det_offset | -18.4 | ps |
+| pwin_thresh | 300 | ps |
+| r | 13.05 | kOhm |
+| c1 | 95.3 | pF |
+| c2 | 6.05 | pF |
+| hi_up, hi_down | 1.157, 1.144 | V |
+| lo_up, lo_down | 0.656, 0.643 | V |
+| div_delay | 200 | ps |
+| tuning_error_pct | -0.08 | % |
+
+The law's temperature terms are fitted on band 15 alone and its gain
+terms at 27 C alone, so the model's ring at the ends of the range is an
+extrapolation in band and control.
