@@ -57,7 +57,7 @@ detects frequency.
 
 `model::fit` in `tcl/model.tcl` runs the transistor decks below at the
 corner and writes `model_params.txt` into the run folder. The whole fit
-takes about 5.7 minutes at tt on one core.
+takes about 7 minutes at tt on one core.
 
 | Parameters | Run |
 |---|---|
@@ -105,13 +105,51 @@ listed below.
 | temp | C | temperature |
 | lock, lol_event, search_fail, host_done | V | logic outputs, with the logic in the loop |
 
-## 5. Fitted values at tt
+## 5. Model bench
+
+The model bench (`benches/model.tcl`, bench `model`) fits the model at
+the corner, checks the law against the ring at the corner's 800 MHz
+setting (the bench fails beyond 1%), and then runs the loop four times.
+The acquisition run starts from the fitted band with vcp at vdd/2 and a
+1 ns phase error, with injection on after 6 us and no logic. The cold
+start runs the logic from power-up at the corner temperature, with the
+controls at 0 V and a host script that enables the logic at N = 16 and
+waits for lock. The ramp starts the same way at -40 C, and at 40 us
+takes the temperature to 125 C in 200 us and back in 200 us. Its
+loss-of-lock figure counts the cycles of the ramp with lol_event high,
+read in the middle of each cycle. The peak injection phase error is the
+error just before an injection, found from the averaged error through
+c and lambda, and the band steps are counted on codes held for 100
+cycles, because a fade dithers the code. The jitter figure comes from
+the noise budget, with the fitted correction at the corner temperature.
+
+The figures of the tt run of 2026-12-22 (`signoff sim signoff/ilcm.toml
+model --corner tt`, model fitted to the schematic) are given below. The
+whole bench took 12.8 minutes.
+
+| Figure | Value at tt | Limit |
+|---|---|---|
+| lock_time_us | 8.78 us, band 24 | at most 40 us |
+| ramp_lol_events | 13759 | 0 |
+| ramp_inj_error_peak_ps | 1352 ps | under 100 ps |
+| ramp_pfd_error_peak_ns | 20.0 ns | under 3 ns |
+| ramp_band_steps | 7 | |
+| jitter_ps | 26.1 ps | at most 10 ps |
+| acquire_error_ps | -17.3 ps | |
+| tuning_error_pct | -0.08% | within 1% |
+| fit_seconds, acquire, cold start, ramp, jitter | 418, 1.5, 10.5, 78.5, 255 s | |
+
+The ramp loses lock at 4.4 C on the way up, when vcp reaches the foot of
+the window during a band fade. The cause is the ring's drift over
+temperature, and it is described in the failure note on the ramp.
+
+## 6. Fitted values at tt
 
 The values below were fitted by the model bench at tt on 2026-12-22
 (schematic netlists), and are committed in `model/typical_params.txt`. The
 bench fails at tt when a fresh fit differs from that file by more than
 2% of the value, plus an absolute floor of 0.02 /V^2 for kv2, 2e-7 /C^2
-for kt2, 2 ps for det_offset, 1 ps for align and 0.1 point for
+for each kt2, 2 ps for det_offset, 1 ps for align and 0.1 point for
 tuning_error_pct.
 
 | Parameter | Value at tt | Unit |
@@ -121,11 +159,11 @@ tuning_error_pct.
 | f_band31 | 950.4 | MHz |
 | kv1 | 0.398 | 1/V |
 | kv2 | 0.571 | 1/V^2 |
-| kt1 | 3.18e-3 | 1/C |
-| kt2 | -1.07e-5 | 1/C^2 |
-| inj_cold | 1.37 | |
+| kt1_band0, kt1_band15, kt1_band31 | 3.28e-3, 3.18e-3, 2.99e-3 | 1/C |
+| kt2_band0, kt2_band15, kt2_band31 | -1.05e-5, -1.07e-5, -1.10e-5 | 1/C^2 |
+| inj_cold | 1.46 | |
 | inj_room | 0.80 | |
-| inj_hot | 0.47 | |
+| inj_hot | 0.43 | |
 | inj_delay | 299 | ps |
 | icp_x1 | 27.8 | uA |
 | icp_x8 | 264 | uA |
@@ -139,6 +177,7 @@ tuning_error_pct.
 | div_delay | 200 | ps |
 | tuning_error_pct | -0.08 | % |
 
-The law's temperature terms are fitted on band 15 alone and its gain
-terms at 27 C alone, so the model's ring at the ends of the range is an
-extrapolation in band and control.
+The gain terms are fitted at 27 C on band 15 alone, so the model's gain
+at other bands and temperatures is an assumption. Note that kv2 is
+positive, so the fitted gain falls towards the foot of the window and
+has its minimum near vcp = 0.55 V.
