@@ -144,7 +144,9 @@ the search changes the band at the start of each 2.6 us trial and needs
 it settled within the 100 ns preset. The tracking loop, with injection
 and the x8 pump on, follows the moving mean at its crossover of 40 to
 100 kHz. Whether lock holds through a fade is judged by the behavioural
-model, which must filter the band input in the same way.
+model, which must filter the band input in the same way. A shorter fade
+is set by fade_step, which trades the fade time against the detector
+error of each step.
 
 ## 7. Registers
 
@@ -244,7 +246,7 @@ failed host check or column check adds one to `logic.failures`. Lock may
 only rise while the detector error is inside the phase window, and this
 is checked in every case where lock rises. The cases and their results are
 listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
-2026-12-22 (model, typical parameters), which took 3.5 minutes.
+2026-12-22 (model, typical parameters), which took 4.0 minutes.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
@@ -253,7 +255,7 @@ listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
 | rail_trial | trial_wait = 255, so trials drive vcp to a rail | Lock at the band found at N = 16 | pass |
 | half_period | Reference step of half an output period at 25 us in lock | Out-of-window cycles flagged, lock held or regained | pass, peak error 606 ps |
 | loss_recovery | 27 to 67 C jump at 30 us in lock | Loss of lock, events counted, new search and relock | pass |
-| ramp_step | 27 to 87 C from 40 to 120 us in lock | Band steps down one code at a time, lock held | pass, band 24 to 22, one event |
+| ramp_step | 27 to 87 C from 40 to 120 us in lock | Band steps down one code at a time, lock held | pass, band 24 to 23, one event |
 | bus_errors | N = 11 write, unmapped read | N kept, error bits set and cleared, zero read | pass |
 | reset_search | Host reset 250 cycles after start | Idle, registers at reset values, then a new start locks | pass |
 
