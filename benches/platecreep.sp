@@ -100,14 +100,19 @@ let late_stop_ns = tl2*1e9
 *------------------------------------------------------------------------------
 * Plate levels
 *------------------------------------------------------------------------------
-let plate4_early_v = 0
-let plate4_late_v = 0
-let plate0_early_v = 0
-let plate0_late_v = 0
+* -100 V marks a level that a failed meas left unset
+let plate4_early_v = -100
+let plate4_late_v = -100
+let plate0_early_v = -100
+let plate0_late_v = -100
 meas tran plate4_early_v avg v(xring.plate_s1p4) from=te1 to=te2
 meas tran plate4_late_v avg v(xring.plate_s1p4) from=tl1 to=tl2
 meas tran plate0_early_v avg v(xring.plate_s1p0) from=te1 to=te2
 meas tran plate0_late_v avg v(xring.plate_s1p0) from=tl1 to=tl2
+if (plate4_early_v = -100) or (plate4_late_v = -100) or (plate0_early_v = -100) or (plate0_late_v = -100)
+  echo "error: a plate level was not measured"
+  quit 1
+end
 
 echo f_early_mhz = $&f_early_mhz
 echo early_start_ns = $&early_start_ns

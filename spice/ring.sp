@@ -90,9 +90,11 @@ xcopy_p    vbringp vbringp vdd  vdd  sky130_fd_pr__pfet_01v8 w=40   l=0.5  ad=11
 * area including the kit's edge growth of 0.15 um. Switches are 0.6 um per
 * unit, about 180 ohm against 2.6 fF.
 * An open plate would float and re-bias through the switch junction over
-* hundreds of ns, moving the ring by up to 0.3%. The xhold devices clamp its
-* low point one threshold below vdd while the bit is 1, so every junction on
-* the plate stays reverse biased and the plate settles in the first cycles.
+* hundreds of ns, moving the ring by 0.35% at ss_hot. The xhold devices clamp
+* its low point one threshold below vdd while the bit is 1, so every junction
+* on the plate stays reverse biased and the plate settles in the first cycles.
+* The open plate then peaks near 2.6 V at ss_hot, above the switch's 1.8 V
+* drain-to-gate rating.
 
 * code inverters, minimum size
 xbandn4    bandb4  band4   vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
