@@ -58,54 +58,79 @@ repeat 4
   alterparam sel0 = $&s0
   reset
   let tstep = 1/(f*200)
-  let tstop = 6*nr/f
+  let tstop = 8*nr/f
   tran $&tstep $&tstop
 
-  * fb edges and stage-1 crossings
-  * Every value is preset to -1 because a failed meas keeps the value of the
-  * case before.
+  * fb edges and stage-1 crossings after start-up
+  * The counter has no reset and the toggle starts from the power-up state, so
+  * the first three fb periods are skipped. Every value is preset to -1 because
+  * a failed meas keeps the value of the case before.
+  let settle = 3*nr/f
   let half = v(vdd)[0]/2
+  let tf1 = -1
   let tf2 = -1
   let tf3 = -1
   let tf4 = -1
-  let tf5 = -1
   let ts1 = -1
   let ts2 = -1
-  meas tran tf2 when v(fb)=$&half rise=2
-  meas tran tf3 when v(fb)=$&half rise=3
-  meas tran tf4 when v(fb)=$&half rise=4
-  meas tran tf5 when v(fb)=$&half rise=5
+  let span = 2*nr + 1
+  meas tran tf1 when v(fb)=$&half rise=1 td=$&settle
+  meas tran tf2 when v(fb)=$&half rise=2 td=$&settle
+  meas tran tf3 when v(fb)=$&half rise=3 td=$&settle
+  meas tran tf4 when v(fb)=$&half rise=4 td=$&settle
   let s1diff = v(s1n) - v(s1p)
-  meas tran ts1 when s1diff=0 rise=2
-  meas tran ts2 when s1diff=0 rise=3
-  if tf2 gt 0 & tf5 gt 0 & ts1 gt 0 & ts2 gt 0
-    let tin = ts2 - ts1
-    let ratio = (tf5 - tf3)/(2*tin)
-    let ratio_first = (tf3 - tf2)/tin
+  meas tran ts1 when s1diff=0 rise=1 td=$&settle
+  meas tran ts2 when s1diff=0 rise=$&span td=$&settle
+  if tf1 gt 0 & tf4 gt 0 & ts1 gt 0 & ts2 gt 0
 
-    * delay from the s1n-rising crossing that launched fb rise 4
-    let lag = tf4 - ts1
+    * input period over the same two fb periods
+    let tin = (ts2 - ts1)/(2*nr)
+    let ratio = (tf3 - tf1)/(2*tin)
+    let ratio_a = (tf2 - tf1)/tin
+    let ratio_b = (tf3 - tf2)/tin
+
+    * delay from the s1n-rising crossing that launched fb rise 2
+    let lag = tf2 - ts1
     let delay_ps = (lag - tin*floor(lag/tin))*1e12
 
-    * fbt level between fb edges
-    let tp = (tf2 + tf3)/2
-    let tq = (tf3 + tf4)/2
-    let tr = (tf4 + tf5)/2
-    let fbt_a = -1
-    let fbt_b = -1
-    let fbt_c = -1
-    meas tran fbt_a find v(fbt) at=$&tp
-    meas tran fbt_b find v(fbt) at=$&tq
-    meas tran fbt_c find v(fbt) at=$&tr
-    let found = (fbt_a gt -1) & (fbt_b gt -1) & (fbt_c gt -1)
-    let toggles = found & ((fbt_a gt half) ne (fbt_b gt half)) & ((fbt_b gt half) ne (fbt_c gt half))
+    * fbt level at a quarter and three quarters of three fb periods
+    let ta1 = tf1 + (tf2 - tf1)/4
+    let tb1 = tf1 + 3*(tf2 - tf1)/4
+    let ta2 = tf2 + (tf3 - tf2)/4
+    let tb2 = tf2 + 3*(tf3 - tf2)/4
+    let ta3 = tf3 + (tf4 - tf3)/4
+    let tb3 = tf3 + 3*(tf4 - tf3)/4
+    let fbt_a1 = -1
+    let fbt_b1 = -1
+    let fbt_a2 = -1
+    let fbt_b2 = -1
+    let fbt_a3 = -1
+    let fbt_b3 = -1
+    meas tran fbt_a1 find v(fbt) at=$&ta1
+    meas tran fbt_b1 find v(fbt) at=$&tb1
+    meas tran fbt_a2 find v(fbt) at=$&ta2
+    meas tran fbt_b2 find v(fbt) at=$&tb2
+    meas tran fbt_a3 find v(fbt) at=$&ta3
+    meas tran fbt_b3 find v(fbt) at=$&tb3
+
+    * full logic levels, steady within a period, alternating between periods
+    let low = 0.2*v(vdd)[0]
+    let high = 0.8*v(vdd)[0]
+    let found = (fbt_a1 gt -1) & (fbt_b1 gt -1) & (fbt_a2 gt -1) & (fbt_b2 gt -1) & (fbt_a3 gt -1) & (fbt_b3 gt -1)
+    let hi1 = (fbt_a1 gt high) & (fbt_b1 gt high)
+    let lo1 = (fbt_a1 lt low) & (fbt_b1 lt low)
+    let hi2 = (fbt_a2 gt high) & (fbt_b2 gt high)
+    let lo2 = (fbt_a2 lt low) & (fbt_b2 lt low)
+    let hi3 = (fbt_a3 gt high) & (fbt_b3 gt high)
+    let lo3 = (fbt_a3 lt low) & (fbt_b3 lt low)
+    let toggles = found & ((hi1 & lo2 & hi3) | (lo1 & hi2 & lo3))
 
     if idx = 0
       echo "n16 = $&ratio"
       echo "div_delay_ps = $&delay_ps"
       echo "fbt_ok = $&toggles"
       let idiv = 1
-      meas tran idiv avg i(vdiv) from=$&tf3 to=$&tf5
+      meas tran idiv avg i(vdiv) from=$&tf1 to=$&tf3
       if idiv lt 0
         let pdiv = -idiv*v(vdd)[0]*1e3
         echo "div_mw = $&pdiv"
@@ -122,7 +147,7 @@ repeat 4
     if idx = 3
       echo "n16_850 = $&ratio"
     end
-    echo "case $&idx: first fb period $&ratio_first input cycles"
+    echo "case $&idx: fb periods of $&ratio_a and $&ratio_b input cycles"
   else
     echo "case $&idx: fb edges missing"
   end

@@ -38,6 +38,41 @@ cx  x  vss 1f   $ wire estimate
 .ends divider_flop
 
 *------------------------------------------------------------------------------
+* TSPC toggle at the fb rate
+*------------------------------------------------------------------------------
+.subckt divider_toggle vdd vss clk q
+
+* The clock phases last up to 11 ns here, against 1.25 ns in the counter, so
+* every node that floats while the clock is high is held. The two precharge
+* devices are lengthened to 0.5 um to cut their leakage into x and y, and a
+* weak keeper holds the unevaluated y high. At ff, 125 C and 1.71 V the
+* minimum-length version let x leak up to 0.57 V within 8 ns, y discharged
+* and fbt flipped back in mid-period.
+
+* input stage, d taken from q
+xp1 up   q   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2 x    clk up   vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5  ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 x    q   vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* precharged node and its keeper
+xp3 y    clk vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+xn2 y    x   mid2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn3 mid2 clk vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xky y    q   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.5  ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1/10 of the n2-n3 pull-down
+
+* output stage, default flop size for a 50 MHz load
+xp4 q    y   vdd  vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1  ps=3.1
+xn4 q    clk mid3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn5 mid3 y   vss  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+cup   up   vss 0.5f $ wire estimate
+cx    x    vss 1f   $ wire estimate
+cy    y    vss 1f   $ wire estimate
+cmid2 mid2 vss 0.5f $ wire estimate
+cmid3 mid3 vss 0.5f $ wire estimate
+.ends divider_toggle
+
+*------------------------------------------------------------------------------
 * Static inverter
 *------------------------------------------------------------------------------
 .subckt divider_inv vdd vss a y wp=0.84 wn=0.42
@@ -110,8 +145,14 @@ xcount4 vdd vss o3 half o4 divider_flop
 * retime on the stage-1 clock, output widened for the detector and toggle
 xretime vdd vss o4 clk fb divider_flop wp=2 wn=1.4
 
-* fb toggle, default size for a 50 MHz load
-xtoggle vdd vss fbt fb fbt divider_flop
+* fb toggle behind its own buffer
+* The toggle's clock load changes with its state, which moved alternate fb
+* edges by 2 to 6 ps. The buffer gives fb a constant load, and its first
+* stage has the 3.36 um of gate width of the toggle's four clock devices, so
+* fb keeps the load that the detector's reference replica copies.
+xfbbuf1 vdd vss fb     fbbuf  divider_inv wp=2.24 wn=1.12
+xfbbuf2 vdd vss fbbuf  fbclk  divider_inv
+xtoggle vdd vss fbclk  fbt    divider_toggle
 
 csel  sel   vss 1f   $ wire estimate
 cno2  no2   vss 1f   $ wire estimate
@@ -130,6 +171,8 @@ co3   o3    vss 1f   $ wire estimate
 co4   o4    vss 1f   $ wire estimate
 cfb   fb    vss 3f   $ wire estimate, to the detector
 cfbt  fbt   vss 3f   $ wire estimate, to the logic
+cfbb  fbbuf vss 0.5f $ wire estimate
+cfbc  fbclk vss 0.5f $ wire estimate
 cs1p  s1p   vss 1f   $ wire estimate
 cs1n  s1n   vss 1f   $ wire estimate
 csel1 nsel1 vss 2f   $ wire estimate
