@@ -42,12 +42,11 @@ cx  x  vss 1f   $ wire estimate
 *------------------------------------------------------------------------------
 .subckt divider_toggle vdd vss clk q
 
-* The clock phases last up to 11 ns here, against 1.25 ns in the counter, so
-* every node that floats while the clock is high is held. The two precharge
-* devices are lengthened to 0.5 um to cut their leakage into x and y, and a
-* weak keeper holds the unevaluated y high. At ff, 125 C and 1.71 V the
-* minimum-length version let x leak up to 0.57 V within 8 ns, y discharged
-* and fbt flipped back in mid-period.
+* The clock phases last up to 11 ns here, against 1.25 ns in the counter.
+* The clocked pull-ups of x and y are 0.5 um long, so the short n-type devices
+* out-leak them and both nodes stay low while they float, and a weak keeper
+* holds the unevaluated y high. At ff, 125 C and 1.71 V the minimum-length
+* toggle let x leak up to 0.57 V within 8 ns, and fbt flipped back mid-period.
 
 * input stage, d taken from q
 xp1 up   q   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -147,9 +146,9 @@ xretime vdd vss o4 clk fb divider_flop wp=2 wn=1.4
 
 * fb toggle behind its own buffer
 * The toggle's clock load changes with its state, which moved alternate fb
-* edges by 2 to 6 ps. The buffer gives fb a constant load, and its first
-* stage has the 3.36 um of gate width of the toggle's four clock devices, so
-* fb keeps the load that the detector's reference replica copies.
+* edges by up to 4 ps. The buffer gives fb a constant load. Its first stage
+* has the 3.36 um of clock gate width that fb drove in the former toggle, the
+* load that the detector's reference replica copies on its output.
 xfbbuf1 vdd vss fb     fbbuf  divider_inv wp=2.24 wn=1.12
 xfbbuf2 vdd vss fbbuf  fbclk  divider_inv
 xtoggle vdd vss fbclk  fbt    divider_toggle

@@ -45,7 +45,7 @@ A keeper of 0.5 um length held y at 1.34 V against evaluation at fast_hot and th
 
 ## 4. Results after the fix
 
-The table below lists divcount on the changed testbench and divider, from the schematic, run on 2026-12-22. The crossings were run with `signoff sim benches/crossings.toml divcount --corner NAME` and the corners with `signoff sim signoff/ilcm.toml divcount --corner NAME`. Every run gave both fb periods within 0.0001 input cycles of N. The divider contains no kit resistor or capacitor, so the passives do not change its figures, and slow_low_passives and fast_high_passives repeat ss_hot and ff_cold exactly.
+The table below lists divcount on the changed testbench and divider, from the schematic, run on 2026-12-22. The crossings were run with `signoff sim benches/crossings.toml divcount --corner NAME` and the corners with `signoff sim signoff/ilcm.toml divcount --corner NAME`. Every run gave both fb periods within 0.0001 input cycles of N. The divider contains no kit resistor or capacitor, so the passives do not change its figures, and slow_low_passives and fast_high_passives repeat ss_hot and ff_cold exactly. The run of ss_hot at -40 C repeats slow_cold. The run of ff_cold at 125 C keeps the high supply, so it checks the toggle's leakage at 1.89 V.
 
 | Run | n16 | n14 | n12 | n16_850 | fbt_ok | div_delay_ps | div_mw |
 |---|---|---|---|---|---|---|---|
@@ -56,5 +56,7 @@ The table below lists divcount on the changed testbench and divider, from the sc
 | fast_hot | 16 | 14 | 12 | 16 | 1 | 204.3 | 0.189 |
 | slow_low_passives | 16 | 14 | 12 | 16 | 1 | 273.5 | 0.184 |
 | fast_high_passives | 16 | 14 | 12 | 16 | 1 | 182.5 | 0.215 |
+| ss_hot, --at temp=-40 | 16 | 14 | 12 | 16 | 1 | 295.4 | 0.173 |
+| ff_cold, --at temp=125 (1.89 V) | 16 | 14 | 12 | 16 | 1 | 178.4 | 0.237 |
 
 The delay from stage 1 to fb rose by about 2.5 ps against the unchanged divider on the same testbench (220.6 ps at tt, 292.9 ps at slow_cold and 202.0 ps at fast_hot). That is within the 3.6 to 4.2 ps by which alternate fb edges differed before the change.
