@@ -18,7 +18,7 @@ if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCK
 set fref    50e6
 set tref    [expr {1.0 / $fref}]
 set t_first 40e-9
-set cycles  10
+set cycles  16
 set settled 5
 
 # The loaded ring creeps for a few hundred nanoseconds after start-up, so

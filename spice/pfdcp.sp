@@ -13,7 +13,8 @@
 * line's own devices and loads they follow the pulse width over the
 * corners. They take the NAND's output, so the driver copy is only a load.
 * The flop's output pull-down is gated by its own precharged node, so refr
-* falls with the clock instead of waiting for a second edge.
+* falls with the clock instead of waiting for a second edge. delay_length
+* must equal the generator's own.
 .subckt pfdcp_replica in out vdd vss delay_length=0.2
 
 * reference buffer and early inverter
@@ -39,11 +40,13 @@ xh2p half  d1    vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l={delay_length} ad=0.24
 xh2n half  d1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * stage-1 inverter and the clock gates it drives
-* One gate of the summed area of the divider's other six clock devices
-* (6.76 um) stands in for them, to hold the replica's device count.
-xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=6.76 l=0.15 ad=1.96 as=1.96 pd=14.10 ps=14.10
+* One gate stands in for the divider's other six clock devices (6.76 um),
+* to hold the replica's device count. It is widened to 12 um as a fixed
+* trim of about 24 ps at tt, because the ring settles with its crossing
+* about 29 ps after the middle of the pulse and no gate copy holds that lag.
+xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=12   l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * retime flop back half
 xrp3 y     clk   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
