@@ -15,3 +15,4 @@ With the trim, the alignment testbench's procedure run at N = 16 with the corner
 | Corner | align_16_ps | Spread | Tuning error |
 |---|---|---|---|
 | ss_hot | +12.7 | 4.0 ps | -0.004% |
+| ff_cold | -0.6 | 2.2 ps | -0.045% |
