@@ -596,9 +596,11 @@ proc model::filter_values {low middle high} {
 # Fit at the corner
 # ======================================================================
 
-# The tuning run, named by temperature too. A slow ring (band 0 at
-# -40 C) needs a longer run than the tuning run's 50 ns for its 12 periods.
-proc model::ring_frequency {dir band vcp vdd temp {stop 50e-9}} {
+# The tuning run, named by temperature too. A slow ring needs a longer run
+# than the tuning run's 50 ns for its 12 periods after 20 ns: band 0 at
+# the slow corner runs near 350 MHz, and below 300 MHz at -40 C.
+proc model::ring_frequency {dir band vcp vdd temp} {
+    set stop [expr {$band == 0 ? 90e-9 : ($temp < 0 ? 70e-9 : 50e-9)}]
     set deck [spicerun::tuning_deck $band $vcp $vdd $temp {} {1 0}]
     if {$stop != 50e-9} {
         set deck [string map [list "tran 10p 50n 0 20p" [format "tran 10p %.6g 0 20p" $stop]] $deck]
@@ -663,7 +665,7 @@ proc model::fit {dir vdd temp} {
 
     # ring against temperature at the same three bands
     foreach band {0 15 31} {
-        set f_cold [ring_frequency $dir $band $vm $vdd -40 [expr {$band == 0 ? 90e-9 : 50e-9}]]
+        set f_cold [ring_frequency $dir $band $vm $vdd -40]
         set f_hot  [ring_frequency $dir $band $vm $vdd 125]
         lassign [temperature_law $f_cold [dict get $params f_band$band] $f_hot] kt1 kt2
         dict set params kt1_band$band $kt1

@@ -123,23 +123,30 @@ c and lambda, and the band steps are counted on codes held for 100
 cycles, because a fade dithers the code. The jitter figure comes from
 the noise budget, with the fitted correction at the corner temperature.
 
-The figures of the tt run of 2026-12-22 (`signoff sim signoff/ilcm.toml
-model --corner tt`, model fitted to the schematic) are given below. The
-whole bench took 12.8 minutes.
+The figures of the runs of 2026-12-22 at tt and ss_hot (`signoff sim
+signoff/ilcm.toml model --corner CORNER`, model fitted to the schematic)
+are given below. The whole bench took 12.8 minutes at tt and 12.4 at
+ss_hot.
 
-| Figure | Value at tt | Limit |
-|---|---|---|
-| lock_time_us | 8.78 us, band 24 | at most 40 us |
-| ramp_lol_events | 13759 | 0 |
-| ramp_inj_error_peak_ps | 1352 ps | under 100 ps |
-| ramp_pfd_error_peak_ns | 20.0 ns | under 3 ns |
-| ramp_band_steps | 7 | |
-| jitter_ps | 26.1 ps | at most 10 ps |
-| acquire_error_ps | -17.3 ps | |
-| tuning_error_pct | -0.08% | within 1% |
-| fit_seconds, acquire, cold start, ramp, jitter | 418, 1.5, 10.5, 78.5, 255 s | |
+| Figure | tt | ss_hot | Limit |
+|---|---|---|---|
+| lock_time_us | 8.78 us, band 24 | 8.78 us, band 24 | at most 40 us |
+| ramp_lol_events | 13759 | not counted (a) | 0 |
+| ramp_inj_error_peak_ps | 1352 ps | | under 100 ps |
+| ramp_pfd_error_peak_ns | 20.0 ns | | under 3 ns |
+| ramp_band_steps | 7 | | |
+| jitter_ps | 26.1 ps | 36.4 ps | at most 10 ps |
+| acquire_error_ps | -17.3 ps | -29.7 ps | |
+| tuning_error_pct | -0.08% | 0.75% | within 1% |
+| fit_seconds | 418 s | 422 s | |
+| acquire, cold start, ramp, jitter | 1.5, 10.5, 78.5, 255 s | 1.8, 12.5, 84.6, 223 s | |
 
-The ramp loses lock at 4.4 C on the way up, when vcp reaches the foot of
+(a) At ss_hot the logic's search fails at -40 C before the ramp
+(ramp_start_search_fail = 1). The fitted law puts the 800 MHz point of
+band 31 at vcp = 1.40 V there, above the window's top at 1.099 V, so the
+ramp starts out of lock and no count is printed.
+
+At tt the ramp loses lock at 4.4 C on the way up, when vcp reaches the foot of
 the window during a band fade. The cause is the ring's drift over
 temperature, and it is described in the failure note on the ramp.
 
