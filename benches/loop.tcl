@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# loop.tcl  closed-loop transient of the whole multiplier
+# loop.tcl  closed loop in acquisition and settled runs
 # ----------------------------------------------------------------------
 # Runs under signoff as a command bench: SIGNOFF_DIR, SIGNOFF_HEADER,
 # SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_TEMP come from it. Blocks named
@@ -27,73 +27,276 @@ set temp   $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
-set n             16
-set nsel          {1 0}
-set fref          50e6
-set tref          [expr {1.0 / $fref}]
-set fout          [expr {$n * $fref}]
-set cycles_off    50      ;# injection off, tracking loop alone
-set cycles_on     30      ;# injection and x8 pump on, before the step
-set cycles_after  25      ;# after the 200 ps reference step
-set measured      20      ;# settled cycles for phase error, spur and power
-set start_error   1e-9    ;# reference lags the first fb edge by this much
-set step          200e-12
-set tmax          [expr {1.0 / $fout / 200.0}]
+set n              16
+set nsel           {1 0}
+set fref           50e6
+set tref           [expr {1.0 / $fref}]
+set fout           [expr {$n * $fref}]
+set tmax           [expr {1.0 / $fout / 200.0}]
+set level          [expr {$vdd / 2.0}]
+set start_error    1e-9    ;# reference lags the first fb edge by this much
+set step           200e-12
+
+set acq_off        50      ;# injection off, tracking loop alone
+set acq_on         26      ;# complete injection-on cycles counted for lock
+set window_needed  32      ;# in-window cycles the sequencer waits for
+
+set model_on       300     ;# four time constants of about 75 cycles
+set model_tries    3
+set model_needed   3.0     ;# injection-on time constants before the state is taken
+
+set settled_lead   2       ;# cycles left out after the start from the model state
+set settled_cycles 10
+set after_cycles   25
+
+# The behavioural blocks of model/, with their values fitted at tt, stand
+# in for the corner-fitted loop model until model::fit and model::run exist.
+set model_blocks   $spicerun::blocks
+
+set bench_started [clock milliseconds]
+
+proc minutes_since {started} {
+    expr {([clock milliseconds] - $started) / 60000.0}
+}
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+proc edges_of {wave column} {
+    measure::crossings [dict get $wave time] [dict get $wave $column] $::level rise
+}
+
+# Mean delay from the reference pin to the detector's replica output
+proc replica_delay {wave} {
+    set offsets [measure::phase_offsets [edges_of $wave refin] [edges_of $wave refpfd]]
+    set offsets [lrange $offsets 2 end]
+    expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
+}
+
+proc control_state {wave from to} {
+    set time [dict get $wave time]
+    set state [dict create]
+    foreach column {vcp vcn plate_p plate_n} {
+        dict set state $column [measure::window_mean $time [dict get $wave $column] $from $to]
+    }
+    return $state
+}
+
+# Loop deck from a control state. The reference is placed so that its
+# replica output meets the first fb edge after 12 ns at the given phase,
+# and the step follows the lead and measured cycles with one whole cycle
+# to spare.
+#
+# The divider's start-up edges leave DN latched until the first reference
+# edge, which at x8 would move the control by about 0.1 V before the first
+# comparison. The pump is therefore held off (cp_en low) in the start-up
+# run and until one early reference pulse has cleared the detector, and
+# injection, cp_en and cp_hi turn on together before the first real edge.
+proc run_from_state {name blocks state phase delay lead cycles after} {
+    global dir band vdd temp nsel tref tmax step
+    set quiet [dict merge $state [dict create cp_en_at 1]]
+    set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
+        $quiet ${name}_first]
+    set first_fb {}
+    set previous {}
+    foreach edge $edges {
+        if {$edge > 12e-9} {
+            set first_fb $edge
+            break
+        }
+        set previous $edge
+    }
+    if {$first_fb eq {}} {
+        fail "no fb edge after 12 ns in the start-up run ${name}_first"
+    }
+    set t_first [expr {$first_fb - $phase - $delay}]
+    if {$previous eq {}} {
+        set clear {}
+        set t_enable [expr {$t_first - 4e-9}]
+    } else {
+        set clear [expr {$previous + 1.5e-9}]
+        set t_enable [expr {$clear + 2.5e-9}]
+    }
+    if {$t_enable > $t_first - 2e-9} {
+        fail "the start-up fb edge at $previous s leaves no time to clear the detector"
+    }
+    set t_step  [expr {$t_first + ($lead + $cycles + 1) * $tref - $tref / 4.0}]
+    set t_stop  [expr {$t_step + ($after + 0.5) * $tref}]
+    set setting [dict merge $state [dict create \
+        band $band vdd $vdd temp $temp models $blocks nsel $nsel wave $name \
+        t_first $t_first t_on $t_enable cp_en_at $t_enable clear $clear \
+        t_step $t_step step $step t_stop $t_stop tref $tref tmax $tmax]]
+    set started [clock milliseconds]
+    spicerun::run $dir $name [spicerun::loop_deck $setting]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    set wave [measure::read_columns [file join $dir $name.txt]]
+    dict create wave $wave t_first $t_first t_step $t_step t_stop $t_stop seconds $seconds \
+        cycles [expr {($t_stop - $t_first) / $tref}]
+}
+
+# Output phase per reference cycle, the measured cycles before the step
+# and those after it
+proc step_response {run} {
+    global fref n tref settled_cycles after_cycles
+    set from [expr {[dict get $run t_step] - $settled_cycles * $tref}]
+    measure::output_phase [edges_of [dict get $run wave] clk_out] $fref $n $from \
+        [expr {$settled_cycles + $after_cycles}]
+}
+
+set out [open [file join $dir models.txt] w]
+puts $out [expr {[llength $models] ? "behavioural: $models" : "every block on transistors (schematic)"}]
+close $out
 
 # ======================================================================
 # Tuning: band and control voltage for N x fref from the loaded ring
 # ======================================================================
 
+set started [clock milliseconds]
 lassign [tuning::preset $dir $fout $vdd $temp $models $nsel] band vcp_preset gain
 puts "preset_band = $band"
 puts "preset_vcp_v = [format %.4f $vcp_preset]"
 puts "tuning_gain_mhz_per_v = [format %.1f [expr {$gain / 1e6}]]"
+puts "tuning_minutes = [format %.2f [minutes_since $started]]"
 
 # ======================================================================
-# Closed loop
+# Acquisition run: presets, 1 ns error, injection after the window
 # ======================================================================
 
+set started  [clock milliseconds]
 set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel]
 set t_first  [expr {$first_fb + $start_error}]
-set t_on     [expr {$t_first + ($cycles_off + 0.5) * $tref}]
-set t_step   [expr {$t_first + ($cycles_off + $cycles_on) * $tref - $tref / 4.0}]
-set t_stop   [expr {$t_step + ($cycles_after + 0.5) * $tref}]
+set t_on     [expr {$t_first + ($acq_off + 0.5) * $tref}]
+set t_stop   [expr {$t_first + ($acq_off + $acq_on + 1.25) * $tref}]
 
 set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
-    t_first $t_first t_on $t_on t_step $t_step step $step t_stop $t_stop \
-    tref $tref tmax $tmax]]
-set out [open [file join $dir models.txt] w]
-puts $out [expr {[llength $models] ? "behavioural: $models" : "every block on transistors (schematic)"}]
-close $out
-set started [clock milliseconds]
-set result [spicerun::run $dir loop $deck]
-set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    t_first $t_first t_on $t_on t_step [expr {2 * $t_stop}] step 0 t_stop $t_stop \
+    tref $tref tmax $tmax wave acq]]
+set acq_started [clock milliseconds]
+spicerun::run $dir acq $deck
+set acq_seconds [expr {([clock milliseconds] - $acq_started) / 1000.0}]
 
-# ======================================================================
-# Measurements
-# ======================================================================
+set wave  [measure::read_columns [file join $dir acq.txt]]
+set time  [dict get $wave time]
+set refs  [edges_of $wave refpfd]
+set fbs   [edges_of $wave fb]
+set outs  [edges_of $wave clk_out]
+set falls [measure::crossings $time [dict get $wave refin] $level fall]
 
-set wave [measure::read_columns [file join $dir loop.txt]]
-set time [dict get $wave time]
-set level [expr {$vdd / 2.0}]
-set refs [measure::crossings $time [dict get $wave refpfd] $level rise]
-set fbs  [measure::crossings $time [dict get $wave fb] $level rise]
-set outs [measure::crossings $time [dict get $wave clk_out] $level rise]
-
-set lock [measure::lock_cycles $refs $fbs $outs $n $t_step]
-set error [measure::phase_error $refs $fbs $t_step $measured]
-set before [lsearch -real -sorted -bisect $refs $t_step]
-set from [lindex $refs [expr {$before - $measured}]]
-set to   [lindex $refs $before]
-set spur [measure::spur_dbc $outs $fref $from $to]
-set power [spicerun::mean_power $time [dict get $wave isupply] $vdd $from $to]
+# Lock is counted over injection-on cycles only
+set window [measure::window_cycles $time [dict get $wave pwin] $falls $level $t_on]
+set refs_on [lrange $refs [measure::count_before $refs $t_on] end]
+set lock [measure::lock_cycles $refs_on $fbs $outs $n $t_stop]
+set acq_delay [replica_delay $wave]
 
 puts "lock_cycles = $lock"
+puts "acq_window_cycles = $window"
+puts "acq_cycles_off = $acq_off"
+puts "acq_cycles_on = $acq_on"
+puts "acq_seconds_per_cycle = [format %.2f [expr {$acq_seconds / ($t_stop / $tref)}]]"
+puts "acq_minutes = [format %.2f [minutes_since $started]]"
+if {$window < 1} {
+    fail "pwin was high at the last falling reference edge before injection turned on"
+}
+
+# ======================================================================
+# Model settling from the same presets
+# ======================================================================
+
+set started [clock milliseconds]
+set model_first [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $model_blocks $nsel {} model_first]
+set m_first [expr {$model_first + $start_error}]
+set m_on    [expr {$m_first + ($acq_off + 0.5) * $tref}]
+set constants 0.0
+for {set try 0} {$try < $model_tries && $constants < $model_needed} {incr try} {
+    set m_stop [expr {$m_on + ($model_on + 1.75) * $tref}]
+    spicerun::run $dir model_settle [spicerun::loop_deck [dict create \
+        band $band vcp $vcp_preset vdd $vdd temp $temp models $model_blocks nsel $nsel \
+        t_first $m_first t_on $m_on t_step [expr {2 * $m_stop}] step 0 t_stop $m_stop \
+        tref $tref tmax $tmax wave model_settle]]
+    set mwave [measure::read_columns [file join $dir model_settle.txt]]
+    set mtime [dict get $mwave time]
+
+    # differential control once a cycle, from one cycle after turn-on
+    set cycle_vcp [measure::cycle_means $mtime [dict get $mwave vcp] [expr {$m_on + $tref}] $tref $model_on]
+    set cycle_vcn [measure::cycle_means $mtime [dict get $mwave vcn] [expr {$m_on + $tref}] $tref $model_on]
+    set samples [lmap p $cycle_vcp m $cycle_vcn {expr {$p - $m}}]
+    set tau [expr {max(1, [measure::settling_cycles $samples])}]
+    set constants [expr {$model_on / double($tau)}]
+    if {$constants < $model_needed} {
+        set model_on [expr {int(ceil(($model_needed + 1) * $tau))}]
+    }
+}
+if {$constants < $model_needed} {
+    fail "the model ran [format %.2f $constants] injection-on time constants, $model_needed needed"
+}
+
+set mrefs [edges_of $mwave refpfd]
+set mfbs  [edges_of $mwave fb]
+set last  [lindex $mrefs end]
+set state [control_state $mwave [expr {$last - $tref}] $last]
+set model_phase [dict get [measure::phase_error $mrefs $mfbs [expr {$last + $tref / 4.0}] $settled_cycles] mean]
+set model_delay [replica_delay $mwave]
+
+puts "model_settled_band = $band"
+puts "model_settled_vcp_v = [format %.4f [dict get $state vcp]]"
+puts "model_settled_vcn_v = [format %.4f [dict get $state vcn]]"
+puts "model_settled_plate_p_v = [format %.4f [dict get $state plate_p]]"
+puts "model_settled_plate_n_v = [format %.4f [dict get $state plate_n]]"
+puts "model_settled_phase_ps = [format %.2f [expr {$model_phase * 1e12}]]"
+puts "model_tau_cycles = $tau"
+puts "model_control_change_mv = [format %.2f [expr {([lindex $samples end] - [lindex $samples 0]) * 1e3}]]"
+puts "model_time_constants = [format %.2f $constants]"
+puts "model_minutes = [format %.2f [minutes_since $started]]"
+
+# ======================================================================
+# Settled run on transistors from the model state, then the step
+# ======================================================================
+
+set started [clock milliseconds]
+set run [run_from_state settled $models $state $model_phase $acq_delay \
+    $settled_lead $settled_cycles $after_cycles]
+set wave   [dict get $run wave]
+set t_step [dict get $run t_step]
+set refs   [edges_of $wave refpfd]
+set fbs    [edges_of $wave fb]
+set outs   [edges_of $wave clk_out]
+
+set before [measure::count_before $refs $t_step]
+set from   [lindex $refs [expr {$before - 1 - $settled_cycles}]]
+set to     [lindex $refs [expr {$before - 1}]]
+set error  [measure::phase_error $refs $fbs $t_step $settled_cycles]
+set spur   [measure::spur_dbc $outs $fref $from $to]
+set power  [spicerun::mean_power [dict get $wave time] [dict get $wave isupply] $vdd $from $to]
+set disp   [measure::edge_displacement $outs $fref $n $from $settled_cycles]
+set drift  [measure::phase_drift $refs $fbs $t_step $settled_cycles]
+set settled_lock [measure::lock_cycles $refs $fbs $outs $n $t_step]
+
 puts "phase_error_ps = [format %.2f [expr {[dict get $error magnitude] * 1e12}]]"
-puts "phase_error_signed_ps = [format %.2f [expr {[dict get $error mean] * 1e12}]]"
+puts "settled_phase_error_signed_ps = [format %.2f [expr {[dict get $error mean] * 1e12}]]"
 puts "spur_dbc = [format %.2f $spur]"
 puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
-puts "loop_cycles = [expr {$cycles_off + $cycles_on + $cycles_after}]"
-puts "seconds_per_cycle = [format %.2f [expr {$seconds / ($t_stop / $tref)}]]"
-puts "loop_minutes = [format %.2f [expr {$seconds / 60.0}]]"
+puts "settled_edge_disp_ps = [format %.2f [expr {[dict get $disp magnitude] * 1e12}]]"
+puts "settled_edge_disp_index = [dict get $disp index]"
+puts "settled_phase_drift_ps = [format %.2f [expr {[dict get $drift total] * 1e12}]]"
+puts "settled_lock_cycles = $settled_lock"
+puts "settled_cycles = [format %.2f [dict get $run cycles]]"
+puts "settled_seconds_per_cycle = [format %.2f [expr {[dict get $run seconds] / [dict get $run cycles]}]]"
+puts "settled_minutes = [format %.2f [minutes_since $started]]"
+
+# ======================================================================
+# Step response: model from the same state against the transistors
+# ======================================================================
+
+set started [clock milliseconds]
+set model_run [run_from_state model_step $model_blocks $state $model_phase $model_delay \
+    $settled_lead $settled_cycles $after_cycles]
+set compared [measure::step_error_pct [step_response $model_run] [step_response $run] \
+    $settled_cycles $step]
+
+puts "step_error_pct = [format %.2f [dict get $compared pct]]"
+puts "step_error_cycle = [dict get $compared cycle]"
+puts "model_step_minutes = [format %.2f [minutes_since $started]]"
+puts "bench_minutes = [format %.2f [minutes_since $bench_started]]"

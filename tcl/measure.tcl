@@ -6,7 +6,9 @@ package require Tcl 8.6
 
 namespace eval measure {
     namespace export read_columns crossings phase_offsets lock_cycles \
-        phase_error spur_dbc pump_figures
+        phase_error spur_dbc pump_figures window_mean window_cycles \
+        cycle_means phase_drift settling_cycles edge_displacement \
+        output_phase step_error_pct
 
     variable pi 3.14159265358979323846
 }
@@ -406,4 +408,294 @@ proc measure::pump_figures {offsets charges icp {step 25e-12} {span 100e-12} {wi
         offset_ps      [expr {$zero * 1e12}] \
         icp_error_pct  [expr {abs($nominal / $icp - 1.0) * 100.0}] \
         slope_a        $nominal
+}
+
+# ----------------------------------------------------------------------
+# Settled lock and step response
+# ----------------------------------------------------------------------
+
+proc measure::check_count {name value} {
+    if {![string is integer -strict $value] || $value < 1} {
+        error "measure: $name must be a positive integer, got \"$value\""
+    }
+}
+
+# Time-weighted mean over [from, to], trapezoidal
+proc measure::window_mean {times values from to} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    check_numbers time $times
+    check_numbers value $values
+    check_numbers window [list $from $to]
+    if {$to <= $from} {
+        error "measure: empty window from $from to $to s"
+    }
+    if {[llength $times] < 2 || [lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "measure: the samples do not span the window from $from to $to s"
+    }
+
+    set area 0.0
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {$t1 > $from && $t0 < $to && $t1 > $t0} {
+            set a [expr {max($t0, $from)}]
+            set b [expr {min($t1, $to)}]
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set va [expr {$v0 + $slope * ($a - $t0)}]
+            set vb [expr {$v0 + $slope * ($b - $t0)}]
+            set area [expr {$area + ($b - $a) * ($va + $vb) / 2.0}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    expr {$area / ($to - $from)}
+}
+
+# Time-weighted means over count consecutive windows of one period from
+# 'from', in a single pass over the samples
+proc measure::cycle_means {times values from period count} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    check_numbers window [list $from]
+    check_positive period $period
+    check_count count $count
+    set to [expr {$from + $count * $period}]
+    if {[llength $times] < 2 || [lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "measure: the samples do not span the windows from $from to $to s"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set area($k) 0.0
+    }
+
+    set t0 [lindex $times 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
+        if {![is_number $t1] || ![is_number $v1]} {
+            error "measure: sample \"$t1 $v1\" is not a number"
+        }
+        if {$t1 > $from && $t0 < $to && $t1 > $t0} {
+            set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+            set a [expr {max($t0, $from)}]
+            set last [expr {min($t1, $to)}]
+
+            # a sample interval can straddle window edges
+            while {$a < $last} {
+                set k [expr {min($count - 1, int(floor(($a - $from) / $period)))}]
+                set b [expr {min($last, $from + ($k + 1) * $period)}]
+                if {$b <= $a} {
+                    set b $last
+                }
+                set va [expr {$v0 + $slope * ($a - $t0)}]
+                set vb [expr {$v0 + $slope * ($b - $t0)}]
+                set area($k) [expr {$area($k) + ($b - $a) * ($va + $vb) / 2.0}]
+                set a $b
+            }
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    set means {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend means [expr {$area($k) / $period}]
+    }
+    return $means
+}
+
+# Consecutive samples below the level, counted back from the last sample
+# time before t_end. pwin is latched through the falling reference edge,
+# so the sample times are those edges.
+proc measure::window_cycles {times values samples level t_end} {
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times but [llength $values] values"
+    }
+    check_numbers time $times
+    check_numbers value $values
+    check_edges samples $samples
+    check_numbers level [list $level $t_end]
+
+    set last [expr {[count_before $samples $t_end] - 1}]
+    if {$last < 0} {
+        error "measure: no sample time before $t_end s"
+    }
+    set count 0
+    for {set k $last} {$k >= 0} {incr k -1} {
+        set t [lindex $samples $k]
+        set index [count_before $times $t]
+        if {$index == 0 || $index == [llength $times]} {
+            error "measure: sample time $t s lies outside the waveform"
+        }
+        set ta [lindex $times [expr {$index - 1}]]
+        set tb [lindex $times $index]
+        set va [lindex $values [expr {$index - 1}]]
+        set vb [lindex $values $index]
+        set v [expr {$tb > $ta ? $va + ($vb - $va) * ($t - $ta) / ($tb - $ta) : $vb}]
+        if {$v >= $level} {
+            break
+        }
+        incr count
+    }
+    return $count
+}
+
+# Slope of the reference-to-feedback offset over the cycles before tstep,
+# per cycle and over the whole window
+proc measure::phase_drift {ref fb tstep {cycles 10}} {
+    check_edges ref $ref 2
+    check_edges fb $fb
+    check_numbers tstep [list $tstep]
+    check_count cycles $cycles
+    if {$cycles < 2} {
+        error "measure: a drift needs at least two cycles"
+    }
+    set available [expr {[count_before $ref $tstep] - 1}]
+    if {$available < $cycles} {
+        error "measure: $cycles reference cycles needed before $tstep s, $available available"
+    }
+    set first [expr {$available - $cycles}]
+    set offsets [phase_offsets [lrange $ref $first [expr {$available - 1}]] $fb]
+    set indices {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        lappend indices $k
+    }
+    set slope [lindex [line_fit $indices $offsets] 1]
+    dict create per_cycle $slope total [expr {$slope * ($cycles - 1)}]
+}
+
+# Samples, one a reference cycle, until the distance from the last value
+# first falls below 1/e of the first one's
+proc measure::settling_cycles {values} {
+    check_numbers value $values
+    if {[llength $values] < 3} {
+        error "measure: settling needs at least three samples"
+    }
+    set final [lindex $values end]
+    set start [expr {abs([lindex $values 0] - $final)}]
+    if {$start == 0} {
+        error "measure: no change to settle from"
+    }
+    set limit [expr {$start / exp(1.0)}]
+    set k 0
+    foreach value $values {
+        if {abs($value - $final) < $limit} {
+            return $k
+        }
+        incr k
+    }
+    error "measure: the values never settled"
+}
+
+# Output edges within [from, from + cycles/fref), with their grid slots
+# counted from the edge spacing so that a missed or extra edge keeps the
+# count right
+proc measure::edge_slots {out fref n from cycles} {
+    check_edges out $out
+    check_positive fref $fref
+    check_count n $n
+    check_count cycles $cycles
+    check_numbers from [list $from]
+
+    set period [expr {1.0 / ($n * $fref)}]
+    set stop [expr {$from + $cycles / $fref}]
+    set edges [lrange $out [count_before $out $from] [expr {[count_before $out $stop] - 1}]]
+    if {[llength $edges] < 2} {
+        error "measure: the window from $from s holds [llength $edges] output edges"
+    }
+    set slot [expr {round(([lindex $edges 0] - $from) / $period)}]
+    set slots [list $slot]
+    set previous [lindex $edges 0]
+    foreach t [lrange $edges 1 end] {
+        incr slot [expr {round(($t - $previous) / $period)}]
+        lappend slots $slot
+        set previous $t
+    }
+    list $edges $slots $period
+}
+
+# Output edges folded by their index within the reference period, against
+# the least-squares uniform grid. The window must hold exactly n edges a
+# cycle, so an unsettled window fails.
+proc measure::edge_displacement {out fref n from cycles} {
+    lassign [edge_slots $out $fref $n $from $cycles] edges slots
+    if {[llength $edges] != $n * $cycles} {
+        error "measure: [llength $edges] output edges in $cycles reference cycles, [expr {$n * $cycles}] expected"
+    }
+    lassign [line_fit $slots $edges] start period
+    for {set i 0} {$i < $n} {incr i} {
+        set sum($i) 0.0
+    }
+    foreach t $edges slot $slots {
+        set index [expr {$slot % $n}]
+        set sum($index) [expr {$sum($index) + $t - $start - $slot * $period}]
+    }
+    set folded {}
+    set worst 0.0
+    set worst_index 0
+    for {set i 0} {$i < $n} {incr i} {
+        set mean [expr {$sum($i) / $cycles}]
+        lappend folded $mean
+        if {abs($mean) > abs($worst)} {
+            set worst $mean
+            set worst_index $i
+        }
+    }
+    dict create folded $folded worst $worst magnitude [expr {abs($worst)}] index $worst_index
+}
+
+# Mean output phase in each reference cycle from 'from', as the timing of
+# its edges against the grid n fref anchored at 'from'
+proc measure::output_phase {out fref n from cycles} {
+    lassign [edge_slots $out $fref $n $from $cycles] edges slots period
+    set tref [expr {1.0 / $fref}]
+    for {set k 0} {$k < $cycles} {incr k} {
+        set sum($k) 0.0
+        set count($k) 0
+    }
+    foreach t $edges slot $slots {
+        set k [expr {min($cycles - 1, int(floor(($t - $from) / $tref)))}]
+        set sum($k) [expr {$sum($k) + $t - $from - $slot * $period}]
+        incr count($k)
+    }
+    set phases {}
+    for {set k 0} {$k < $cycles} {incr k} {
+        if {$count($k) == 0} {
+            error "measure: reference cycle $k from $from s holds no output edge"
+        }
+        lappend phases [expr {$sum($k) / $count($k)}]
+    }
+    return $phases
+}
+
+# Largest difference between two step responses, each taken from its own
+# mean over the 'before' cycles ahead of the step, as a share of the step
+proc measure::step_error_pct {first second before step} {
+    check_numbers first $first
+    check_numbers second $second
+    check_count before $before
+    check_numbers step [list $step]
+    if {[llength $first] != [llength $second]} {
+        error "measure: step responses of [llength $first] and [llength $second] cycles"
+    }
+    if {[llength $first] <= $before} {
+        error "measure: no cycle after the step"
+    }
+    if {$step == 0} {
+        error "measure: the step is zero"
+    }
+    set base_first  [expr {[tcl::mathop::+ {*}[lrange $first 0 [expr {$before - 1}]]] / double($before)}]
+    set base_second [expr {[tcl::mathop::+ {*}[lrange $second 0 [expr {$before - 1}]]] / double($before)}]
+    set worst 0.0
+    set worst_cycle 0
+    set k 0
+    foreach a [lrange $first $before end] b [lrange $second $before end] {
+        set difference [expr {abs(($a - $base_first) - ($b - $base_second))}]
+        if {$difference > $worst} {
+            set worst $difference
+            set worst_cycle $k
+        }
+        incr k
+    }
+    dict create pct [expr {100.0 * $worst / abs($step)}] cycle $worst_cycle
 }

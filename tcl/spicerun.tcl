@@ -145,15 +145,24 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
 }
 
 # Whole loop: logic outputs as levels through drivers, reference through
-# real inverters, presets on the control and the filter's plates
+# real inverters, presets on the control and the filter's plates. A t_on
+# or cp_en_at of zero holds that control on from the start, and one of
+# 1 s holds it off. A clear time adds one early reference pulse.
 proc spicerun::loop_deck {setting} {
+    set setting [dict merge [dict create vcn {} plate_p {} plate_n {} wave loop \
+        cp_en_at 0 clear {}] $setting]
     dict with setting {}
-    set vm [expr {$vdd / 2.0}]
-    set vcn [expr {$vdd - $vcp}]
+    if {$vcn eq {}} { set vcn [expr {$vdd - $vcp}] }
+    if {$plate_p eq {}} { set plate_p $vcp }
+    if {$plate_n eq {}} { set plate_n $vcn }
     set edge 100e-12
 
     # reference edges, with the step
     set points [list 0 0]
+    if {$clear ne {}} {
+        lappend points [expr {$clear - $edge / 2}] 0 [expr {$clear + $edge / 2}] $vdd
+        lappend points [expr {$clear + 2e-9 - $edge / 2}] $vdd [expr {$clear + 2e-9 + $edge / 2}] 0
+    }
     set time $t_first
     while {$time < $t_stop} {
         set shifted [expr {$time >= $t_step ? $time + $step : $time}]
@@ -168,10 +177,18 @@ proc spicerun::loop_deck {setting} {
     set refpfd [probe pfdcp $models refpfd]
     set ramp {{name at} {
         upvar vdd vdd edge edge
+        if {$at <= 0} {
+            return [spicerun::level $name $vdd]
+        }
         set t1 [format %.6g $at]
         set t2 [format %.6g [expr {$at + $edge}]]
         return "v$name ${name}_src 0 pwl(0 0 $t1 0 $t2 $vdd)\nr$name ${name}_src $name 1k"
     }}
+
+    # Only the vectors read afterwards are kept, because the whole deck
+    # holds about 2 GB of node data per simulated microsecond
+    set kept [list v(xdut.$refpfd) v(xdut.fb) v(clk_out) i(vsupply) v(xdut.vcp) v(xdut.vcn) \
+        v(pwin) v(ref) v(xdut.[lindex $plates 0]) v(xdut.[lindex $plates 1])]
 
     return [join [list \
         "* closed loop, band $band, vcp preset $vcp" \
@@ -188,14 +205,15 @@ proc spicerun::loop_deck {setting} {
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level preset 0] \
         [band_levels $band $vdd] \
-        [level cp_en $vdd] \
+        [apply $ramp cp_en $cp_en_at] \
         [apply $ramp inj_en $t_on] \
         [apply $ramp cp_hi $t_on] \
         "xdut vdd 0 ref bias_en band4 band3 band2 band1 band0 nsel1 nsel0 inj_en cp_en cp_hi preset" \
         "+ clk_out fbt pwin win_hi win_lo ilcm" \
         "cload clk_out 0 220f" \
-        ".ic v(xdut.vcp)=$vcp v(xdut.vcn)=$vcn v(xdut.[lindex $plates 0])=$vcp v(xdut.[lindex $plates 1])=$vcn" \
+        ".ic v(xdut.vcp)=$vcp v(xdut.vcn)=$vcn v(xdut.[lindex $plates 0])=$plate_p v(xdut.[lindex $plates 1])=$plate_n" \
         ".ic v(xdut.s1p)=$vdd v(xdut.s1n)=0" \
+        ".save [join $kept { }]" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -205,28 +223,33 @@ proc spicerun::loop_deck {setting} {
         "let isupply = -i(vsupply)" \
         "let vcp = v(xdut.vcp)" \
         "let vcn = v(xdut.vcn)" \
+        "let plate_p = v(xdut.[lindex $plates 0])" \
+        "let plate_n = v(xdut.[lindex $plates 1])" \
         "let pwin = v(pwin)" \
         "let refin = v(ref)" \
-        "wrdata loop.txt refpfd fb clk_out isupply vcp vcn pwin refin" \
+        "wrdata $wave.txt refpfd fb clk_out isupply vcp vcn plate_p plate_n pwin refin" \
         ".endc" \
         ".end"] \n]
+}
+
+# The fb edges of a start-up run, 40 ns with the reference held low
+proc spicerun::start_edges {dir band vcp vdd temp models nsel {state {}} {name first}} {
+    set setting [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
+        nsel $nsel t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12 wave $name]
+    run $dir $name [loop_deck [dict merge $setting $state]]
+    set wave [measure::read_columns [file join $dir $name.txt]]
+    measure::crossings [dict get $wave time] [dict get $wave fb] [expr {$vdd / 2.0}] rise
 }
 
 # Time of the first fb edge after 12 ns with the reference still low. The
 # detector holds DN from the divider's first edge until the first reference
 # edge, so an early start keeps that kick on C2 small. By 12 ns the bias
 # has started.
-proc spicerun::first_fb {dir band vcp vdd temp models nsel} {
-    set deck [loop_deck [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
-        nsel $nsel t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12]]
-    run $dir first $deck
-    set wave [measure::read_columns [file join $dir loop.txt]]
-    file rename -force [file join $dir loop.txt] [file join $dir first.txt]
-    set edges [measure::crossings [dict get $wave time] [dict get $wave fb] [expr {$vdd / 2.0}] rise]
-    foreach edge $edges {
+proc spicerun::first_fb {dir band vcp vdd temp models nsel {state {}} {name first}} {
+    foreach edge [start_edges $dir $band $vcp $vdd $temp $models $nsel $state $name] {
         if {$edge > 12e-9} { return $edge }
     }
-    error "no fb edge after 12 ns in the start-up run: the ring or divider did not start"
+    error "no fb edge after 12 ns in the start-up run $name: the ring or divider did not start"
 }
 
 # Mean supply power over [from, to], trapezoidal

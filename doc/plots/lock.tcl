@@ -2,15 +2,15 @@
 # lock.tcl  lock transient plot from a loop bench run
 # ----------------------------------------------------------------------
 # Usage: tclsh doc/plots/lock.tcl ?RUN_FOLDER? ?PNG?
-# Reads loop.txt of the run and writes control voltage and phase error
-# against time through gnuplot.
+# Reads the acquisition run (acq.txt) and writes control voltage and
+# phase error against time through gnuplot.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl measure.tcl]
 
 set run [lindex [concat $argv build/signoff/ilcm.sim.loop/spec/loop/tt] 0]
 set png [lindex [concat [lrange $argv 1 end] doc/lock_tt.png] 0]
-set wave [measure::read_columns [file join $run loop.txt]]
+set wave [measure::read_columns [file join $run acq.txt]]
 set in [open [file join $run models.txt]]
 set blocks [string trim [read $in]]
 close $in
@@ -43,7 +43,7 @@ set out [open $script w]
 puts $out [join [list \
     "set terminal pngcairo size 800,560 font ',10'" \
     "set output '$png'" \
-    "set multiplot layout 2,1 title 'loop bench at [file tail $run], $blocks'" \
+    "set multiplot layout 2,1 title 'loop bench acquisition run at [file tail $run], $blocks'" \
     "set grid" \
     "set ylabel 'control (V)'" \
     "plot '$control' using 1:2 with lines title 'vcp', '' using 1:3 with lines title 'vcn'" \
