@@ -9,6 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
+source [file join $root tcl model.tcl]
 
 # ======================================================================
 # Settings
@@ -39,19 +40,15 @@ set step           200e-12
 
 set acq_off        50      ;# injection off, tracking loop alone
 set acq_on         26      ;# complete injection-on cycles counted for lock
-set window_needed  32      ;# in-window cycles the sequencer waits for
 
 set model_on       300     ;# four time constants of about 75 cycles
 set model_tries    3
 set model_needed   3.0     ;# injection-on time constants before the state is taken
+set model_sample   1e-9
 
 set settled_lead   2       ;# cycles left out after the start from the model state
 set settled_cycles 10
 set after_cycles   25
-
-# The behavioural blocks of model/, with their values fitted at tt, stand
-# in for the corner-fitted loop model until model::fit and model::run exist.
-set model_blocks   $spicerun::blocks
 
 set bench_started [clock milliseconds]
 
@@ -73,15 +70,6 @@ proc replica_delay {wave} {
     set offsets [measure::phase_offsets [edges_of $wave refin] [edges_of $wave refpfd]]
     set offsets [lrange $offsets 2 end]
     expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
-}
-
-proc control_state {wave from to} {
-    set time [dict get $wave time]
-    set state [dict create]
-    foreach column {vcp vcn plate_p plate_n} {
-        dict set state $column [measure::window_mean $time [dict get $wave $column] $from $to]
-    }
-    return $state
 }
 
 # Loop deck from a control state. The reference is placed so that its
@@ -202,21 +190,26 @@ if {$window < 1} {
 }
 
 # ======================================================================
-# Model settling from the same presets
+# Model fitted at this corner, settling from the same presets
 # ======================================================================
 
 set started [clock milliseconds]
-set model_first [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $model_blocks $nsel {} model_first]
-set m_first [expr {$model_first + $start_error}]
-set m_on    [expr {$m_first + ($acq_off + 0.5) * $tref}]
+if {[catch {exec make -C $root osdi} message]} {
+    fail "make osdi failed: $message"
+}
+set params [model::fit $dir $vdd $temp]
+puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
+
+# The model's reference rises at t = 0, and its phase error is positive
+# with fb early, the opposite sign to the transistor offsets here
+set started [clock milliseconds]
+set m_on [expr {($acq_off + 0.5) * $tref}]
 set constants 0.0
 for {set try 0} {$try < $model_tries && $constants < $model_needed} {incr try} {
-    set m_stop [expr {$m_on + ($model_on + 1.75) * $tref}]
-    spicerun::run $dir model_settle [spicerun::loop_deck [dict create \
-        band $band vcp $vcp_preset vdd $vdd temp $temp models $model_blocks nsel $nsel \
-        t_first $m_first t_on $m_on t_step [expr {2 * $m_stop}] step 0 t_stop $m_stop \
-        tref $tref tmax $tmax wave model_settle]]
-    set mwave [measure::read_columns [file join $dir model_settle.txt]]
+    set m_end  [expr {$m_on + ($model_on + 1) * $tref}]
+    set mwave [model::run $dir model_settle $params [dict create n $n band $band \
+        vcp $vcp_preset phase_s $start_error inj_on_s $m_on t_stop_s [expr {$m_end + $tref}] \
+        temp $temp logic 0 sample_s $model_sample]]
     set mtime [dict get $mwave time]
 
     # differential control once a cycle, from one cycle after turn-on
@@ -233,20 +226,23 @@ if {$constants < $model_needed} {
     fail "the model ran [format %.2f $constants] injection-on time constants, $model_needed needed"
 }
 
-set mrefs [edges_of $mwave refpfd]
-set mfbs  [edges_of $mwave fb]
-set last  [lindex $mrefs end]
-set state [control_state $mwave [expr {$last - $tref}] $last]
-set model_phase [dict get [measure::phase_error $mrefs $mfbs [expr {$last + $tref / 4.0}] $settled_cycles] mean]
-set model_delay [replica_delay $mwave]
+# Settled state. With no mean current through R the plates sit at the
+# mean control voltages.
+set state [dict create]
+foreach column {vcp vcn} {
+    set value [measure::window_mean $mtime [dict get $mwave $column] [expr {$m_end - $tref}] $m_end]
+    dict set state $column $value
+    dict set state [dict get {vcp plate_p vcn plate_n} $column] $value
+}
+set model_error [measure::window_mean $mtime [dict get $mwave perr] \
+    [expr {$m_end - $settled_cycles * $tref}] $m_end]
+set model_phase [expr {-$model_error}]
 
 puts "model_settled_band = $band"
 puts "model_settled_vcp_v = [format %.4f [dict get $state vcp]]"
 puts "model_settled_vcn_v = [format %.4f [dict get $state vcn]]"
-puts "model_settled_plate_p_v = [format %.4f [dict get $state plate_p]]"
-puts "model_settled_plate_n_v = [format %.4f [dict get $state plate_n]]"
 puts "model_settled_phase_ps = [format %.2f [expr {$model_phase * 1e12}]]"
-puts "model_tau_cycles = $tau"
+puts "model_tau_cycles = [format %.1f $tau]"
 puts "model_control_change_mv = [format %.2f [expr {([lindex $samples end] - [lindex $samples 0]) * 1e3}]]"
 puts "model_time_constants = [format %.2f $constants]"
 puts "model_minutes = [format %.2f [minutes_since $started]]"
@@ -290,11 +286,26 @@ puts "settled_minutes = [format %.2f [minutes_since $started]]"
 # Step response: model from the same state against the transistors
 # ======================================================================
 
+# model::run starts its detector at phase_s less det_offset, so the
+# offset is added back to start from the settled error
 set started [clock milliseconds]
-set model_run [run_from_state model_step $model_blocks $state $model_phase $model_delay \
-    $settled_lead $settled_cycles $after_cycles]
-set compared [measure::step_error_pct [step_response $model_run] [step_response $run] \
-    $settled_cycles $step]
+set m_step [expr {($settled_lead + $settled_cycles + 1) * $tref - $tref / 4.0}]
+set swave [model::run $dir model_step $params [dict create n $n band $band \
+    vcp [dict get $state vcp] vcn [dict get $state vcn] \
+    phase_s [expr {$model_error + [dict get $params det_offset]}] inj_on_s 1e-12 \
+    step_s $step step_at_s $m_step t_stop_s [expr {$m_step + ($after_cycles + 0.5) * $tref}] \
+    temp $temp logic 0 sample_s $model_sample]]
+
+# Output phase against the unstepped grid is the step less the error
+set errors [measure::cycle_means [dict get $swave time] [dict get $swave perr] \
+    [expr {$m_step - $settled_cycles * $tref}] $tref [expr {$settled_cycles + $after_cycles}]]
+set model_response {}
+set k 0
+foreach value $errors {
+    lappend model_response [expr {($k >= $settled_cycles ? $step : 0.0) - $value}]
+    incr k
+}
+set compared [measure::step_error_pct $model_response [step_response $run] $settled_cycles $step]
 
 puts "step_error_pct = [format %.2f [dict get $compared pct]]"
 puts "step_error_cycle = [dict get $compared cycle]"

@@ -564,27 +564,28 @@ proc measure::phase_drift {ref fb tstep {cycles 10}} {
     dict create per_cycle $slope total [expr {$slope * ($cycles - 1)}]
 }
 
-# Samples, one a reference cycle, until the distance from the last value
-# first falls below 1/e of the first one's
+# Time constant, in samples, of the slowest decay in a settling record,
+# from three samples spaced a quarter of the record apart at its end. A
+# fast mode early in the record (the x8 pump's first correction) does not
+# bias it, and no final value is needed.
 proc measure::settling_cycles {values} {
     check_numbers value $values
-    if {[llength $values] < 3} {
-        error "measure: settling needs at least three samples"
+    set count [llength $values]
+    if {$count < 9} {
+        error "measure: settling needs at least nine samples"
     }
-    set final [lindex $values end]
-    set start [expr {abs([lindex $values 0] - $final)}]
-    if {$start == 0} {
+    set spacing [expr {($count - 1) / 4}]
+    set c [lindex $values end]
+    set b [lindex $values [expr {$count - 1 - $spacing}]]
+    set a [lindex $values [expr {$count - 1 - 2 * $spacing}]]
+    if {$b == $a} {
         error "measure: no change to settle from"
     }
-    set limit [expr {$start / exp(1.0)}]
-    set k 0
-    foreach value $values {
-        if {abs($value - $final) < $limit} {
-            return $k
-        }
-        incr k
+    set ratio [expr {($c - $b) / ($b - $a)}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error [format "measure: the record is not a single decay (ratio %.3g)" $ratio]
     }
-    error "measure: the values never settled"
+    expr {-$spacing / log($ratio)}
 }
 
 # Output edges within [from, from + cycles/fref), with their grid slots

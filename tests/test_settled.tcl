@@ -109,16 +109,24 @@ test phase_drift_errors {
 # ----------------------------------------------------------------------
 
 test settling_exponential {
-    set values [lmap k [indices 400] {expr {1.0 - exp(-$k / 75.0)}}]
-    same tau_75 [measure::settling_cycles $values] 75
-    set falling [lmap k [indices 400] {expr {0.3 + exp(-$k / 40.0)}}]
-    same tau_40 [measure::settling_cycles $falling] 40
+    set values [lmap k [indices 401] {expr {1.0 - exp(-$k / 75.0)}}]
+    near tau_75 [measure::settling_cycles $values] 75.0 1e-6
+    set falling [lmap k [indices 401] {expr {0.3 + exp(-$k / 40.0)}}]
+    near tau_40 [measure::settling_cycles $falling] 40.0 1e-6
+}
+
+# A fast mode at the start must not pull the estimate
+test settling_two_modes {
+    set values [lmap k [indices 301] {expr {0.01 * exp(-$k / 3.0) + 0.002 * exp(-$k / 137.0)}}]
+    near tau_137 [measure::settling_cycles $values] 137.0 0.5
 }
 
 test settling_errors {
-    raises {*no change*} {measure::settling_cycles {1 1 1}}
-    raises {*at least three*} {measure::settling_cycles {0 1}}
-    raises {*not a number*} {measure::settling_cycles {0 x 1}}
+    raises {*no change*} {measure::settling_cycles {1 1 1 1 1 1 1 1 1}}
+    raises {*at least nine*} {measure::settling_cycles {0 1 2}}
+    raises {*not a number*} {measure::settling_cycles {0 x 1 2 3 4 5 6 7}}
+    raises {*not a single decay*} {measure::settling_cycles {0 1 2 3 4 5 6 7 8}}
+    raises {*not a single decay*} {measure::settling_cycles {5 0 3 1 2 0 4 1 3}}
 }
 
 # ----------------------------------------------------------------------
