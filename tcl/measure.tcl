@@ -482,8 +482,13 @@ proc measure::cycle_means {times values from period count} {
             set last [expr {min($t1, $to)}]
 
             # a sample interval can straddle window edges
+            # floor can land one window short when a sits on an edge
             while {$a < $last} {
-                set k [expr {min($count - 1, int(floor(($a - $from) / $period)))}]
+                set k [expr {int(floor(($a - $from) / $period))}]
+                if {$from + ($k + 1) * $period <= $a} {
+                    incr k
+                }
+                set k [expr {min($count - 1, $k)}]
                 set b [expr {min($last, $from + ($k + 1) * $period)}]
                 if {$b <= $a} {
                     set b $last

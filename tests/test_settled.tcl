@@ -225,6 +225,21 @@ test cycle_means_ramp {
     near matches_window_mean [lindex $means 1] [measure::window_mean $times $values 1.5 2.5] 1e-12
 }
 
+# Samples on the window edges, 1 ns apart, as ngspice's linearize gives
+test cycle_means_edges {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 7000} {incr i} {
+        lappend times [format %.8e [expr {$i * 1e-9}]]
+        lappend values [expr {$i % 20 < 10 ? 1.0 : 0.0}]
+    }
+    set k 0
+    foreach mean [measure::cycle_means $times $values 0 20e-9 350] {
+        near mean_$k $mean 0.5 1e-9
+        incr k
+    }
+}
+
 test cycle_means_errors {
     raises {*do not span*} {measure::cycle_means {0 1 2} {0 1 2} 0.5 1.0 2}
     raises {*not a number*} {measure::cycle_means {0 1 2} {0 x 2} 0 1.0 2}
