@@ -65,7 +65,8 @@ proc edges_of {wave column} {
     measure::crossings [dict get $wave time] [dict get $wave $column] $::level rise
 }
 
-# Mean delay from the reference pin to the detector's replica output
+# Mean delay from the reference pin to the detector's replica output,
+# leaving out the two edges that come while the bias starts
 proc replica_delay {wave} {
     set offsets [measure::phase_offsets [edges_of $wave refin] [edges_of $wave refpfd]]
     set offsets [lrange $offsets 2 end]
@@ -77,44 +78,44 @@ proc replica_delay {wave} {
 # and the step follows the lead and measured cycles with one whole cycle
 # to spare.
 #
-# The divider's start-up edges leave DN latched until the first reference
-# edge, which at x8 would move the control by about 0.1 V before the first
-# comparison. The pump is therefore held off (cp_en low) in the start-up
-# run and until one early reference pulse has cleared the detector, and
-# injection, cp_en and cp_hi turn on together before the first real edge.
+# Each start-up edge of the divider sets DN until the next reference
+# edge, and at x8 a held DN would move the control by about 0.1 V before
+# the first comparison. A short reference pulse 0.5 ns after each start-up
+# edge clears the detector, and cp_hi and injection turn on 4 ns before
+# the first real edge. The pump stays enabled throughout, because with
+# cp_en low its common-mode feedback stops and both control lines fall.
+# The start-up run is made twice, the second time with the clearing
+# pulses, so that its first fb edge sees the same control as the run.
 proc run_from_state {name blocks state phase delay lead cycles after} {
     global dir band vdd temp nsel tref tmax step
-    set quiet [dict merge $state [dict create cp_en_at 1]]
-    set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
-        $quiet ${name}_first]
-    set first_fb {}
-    set previous {}
-    foreach edge $edges {
-        if {$edge > 12e-9} {
-            set first_fb $edge
-            break
+    set clear {}
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
+            [dict merge $state [dict create clear $clear]] ${name}_first]
+        set first_fb {}
+        set early {}
+        foreach edge $edges {
+            if {$edge > 12e-9} {
+                set first_fb $edge
+                break
+            }
+            lappend early $edge
         }
-        set previous $edge
+        if {$first_fb eq {}} {
+            fail "no fb edge after 12 ns in the start-up run ${name}_first"
+        }
+        set clear [lmap edge $early {expr {$edge + 0.5e-9}}]
     }
-    if {$first_fb eq {}} {
-        fail "no fb edge after 12 ns in the start-up run ${name}_first"
-    }
-    set t_first [expr {$first_fb - $phase - $delay}]
-    if {$previous eq {}} {
-        set clear {}
-        set t_enable [expr {$t_first - 4e-9}]
-    } else {
-        set clear [expr {$previous + 1.5e-9}]
-        set t_enable [expr {$clear + 2.5e-9}]
-    }
-    if {$t_enable > $t_first - 2e-9} {
-        fail "the start-up fb edge at $previous s leaves no time to clear the detector"
+    set t_first  [expr {$first_fb - $phase - $delay}]
+    set t_enable [expr {$t_first - 4e-9}]
+    if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_enable} {
+        fail "the last start-up fb edge leaves no time to clear the detector"
     }
     set t_step  [expr {$t_first + ($lead + $cycles + 1) * $tref - $tref / 4.0}]
     set t_stop  [expr {$t_step + ($after + 0.5) * $tref}]
     set setting [dict merge $state [dict create \
         band $band vdd $vdd temp $temp models $blocks nsel $nsel wave $name \
-        t_first $t_first t_on $t_enable cp_en_at $t_enable clear $clear \
+        t_first $t_first t_on $t_enable clear $clear \
         t_step $t_step step $step t_stop $t_stop tref $tref tmax $tmax]]
     set started [clock milliseconds]
     spicerun::run $dir $name [spicerun::loop_deck $setting]

@@ -147,7 +147,7 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel} {
 # Whole loop: logic outputs as levels through drivers, reference through
 # real inverters, presets on the control and the filter's plates. A t_on
 # or cp_en_at of zero holds that control on from the start, and one of
-# 1 s holds it off. A clear time adds one early reference pulse.
+# 1 s holds it off. Each clear time adds one short early reference pulse.
 proc spicerun::loop_deck {setting} {
     set setting [dict merge [dict create vcn {} plate_p {} plate_n {} wave loop \
         cp_en_at 0 clear {}] $setting]
@@ -159,9 +159,9 @@ proc spicerun::loop_deck {setting} {
 
     # reference edges, with the step
     set points [list 0 0]
-    if {$clear ne {}} {
-        lappend points [expr {$clear - $edge / 2}] 0 [expr {$clear + $edge / 2}] $vdd
-        lappend points [expr {$clear + 2e-9 - $edge / 2}] $vdd [expr {$clear + 2e-9 + $edge / 2}] 0
+    foreach at $clear {
+        lappend points [expr {$at - $edge / 2}] 0 [expr {$at + $edge / 2}] $vdd
+        lappend points [expr {$at + 1e-9 - $edge / 2}] $vdd [expr {$at + 1e-9 + $edge / 2}] 0
     }
     set time $t_first
     while {$time < $t_stop} {
