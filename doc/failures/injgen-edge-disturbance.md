@@ -14,7 +14,7 @@ The alignment testbench now prints the largest displacement of the clk_out edges
 | 0.15 um delay line, 3 um switch | 16 | 35.8 ps | +26 and +36 ps at edges 0 and 1, then a ramp from -27 to +25 ps |
 | 0.2 um delay line, 2 um switch | 16 | 34.4 ps | +25 and +34 ps at edges 0 and 1, then a ramp from -28 to +26 ps |
 
-With the sizes kept, N = 16, 16 reference cycles and the last 5 folded, the largest displacement was 37.7 ps at ss_hot and 29.3 ps at ff_cold.
+With the sizes kept, N = 16, 16 reference cycles and the last 5 folded, the largest displacement was 31.8 ps at tt, 37.7 ps at ss_hot and 29.3 ps at ff_cold.
 
 A shorter pulse and a smaller switch changed the profile by less than 2 ps. Most of it is a ramp of about 5 ps per output edge, so between injections the locked ring runs about 0.4% slower than the grid, although the same setting runs free within 0.06% of the target in the alignment deck. The cause of that slowing has not been traced. A likely one is the injection's disturbance of the ring's shared starved rails (vsr, vdr) or of the bias that the detector shares with the ring, which recovers over many output periods.
 

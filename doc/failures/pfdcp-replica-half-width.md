@@ -14,5 +14,8 @@ With the trim, the alignment testbench's procedure run at N = 16 with the corner
 
 | Corner | align_16_ps | Spread | Tuning error |
 |---|---|---|---|
+| tt | +14.0 | 2.0 ps | 0.011% |
 | ss_hot | +12.7 | 4.0 ps | -0.004% |
 | ff_cold | -0.6 | 2.2 ps | -0.045% |
+
+N = 12 and 14 and the crossings of the ranges were not run with the trim.
