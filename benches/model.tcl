@@ -79,10 +79,11 @@ if {$corner eq "tt"} {
             lappend failed "$name $old -> $fresh"
         }
     }
+    # The count is a figure with its own row, so that a stale file fails
+    # that row while the loop figures below are still measured
     figure typical_mismatches [llength $failed] %d
     if {[llength $failed]} {
         puts stderr "model: fresh fit differs from model/typical_params.txt beyond $tolerance: [join $failed {, }]"
-        exit 1
     }
 }
 

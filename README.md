@@ -16,7 +16,15 @@ change it.
 
 Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, with junction areas and estimated wire loads.
-Nothing is drawn yet, so every figure below comes from the schematic.
+Nothing is drawn yet, so every transistor figure below comes from the
+schematic. The ring's unstarved current comes from a threshold-difference
+reference whose mirror into the ring falls with temperature, so the ring
+drifts by 2 to 6% over -40 to 125 C. The logic (`rtl/`) sequences the
+start-up, searches the band, detects lock and steps the band as the die
+drifts, behind an 8-bit register bus. A behavioural loop (`model/`),
+fitted at each corner from short transistor runs, carries the cold start,
+the temperature ramp and the settling of the loop, with the logic running
+in it through d_cosim.
 
 ## 1. Block diagram
 
@@ -36,47 +44,108 @@ Nothing is drawn yet, so every figure below comes from the schematic.
                          └───────────────────────────────┘
 ```
 
-The logic block of the diagram is planned and not built yet. The loop
-benches drive its outputs as levels.
+The transistor loop benches drive the logic's outputs as levels through
+1 kOhm. The model and logic benches run the RTL itself.
 
 ## 2. Results
 
-Every figure below comes from the schematic (no block is drawn yet), from
-runs of `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on the
-netlists of 2026-12-22, or from the same bench script run by hand with the
-corner's model header where marked. The sign-off run of CI repeats all of
-them. The table lists the specification's rows and the project's own.
+The table below gives the rows of the specification and the project's
+own rows. Transistor figures come from the schematic, model figures from
+the behavioural loop fitted at the corner. Each figure names its bench,
+and the runs are `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on
+the netlists of 2026-12-22 unless a note says otherwise. The sign-off of
+CI repeats every one of them at every corner, and its report
+(`build/signoff/ilcm/report.json`) is the record of a landing.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ff_cold | Bench (source) |
 |---|---|---|---|---|---|
-| band_cover (cover_margin_pct) | at least 0% | 7.73 | 4.19 | 10.54 | osc |
-| pd_gain (gain_error_pct) | at most 20% | 8.81 | 10.90 | 8.71 | detector |
-| pump_current (icp_error_pct), stretch | at most 20% | 10.86 | 21.1 | 4.77 | detector |
-| static_phase_error (phase_error_ps) | at most 50 ps | 30.4 | 16.1 (a) | 17.0 (a) | loop |
-| ref_spur (spur_dbc) | at most -30 dBc | -27.3 | -23.0 (a) | -28.0 (a) | loop |
-| power (power_mw) | at most 12 mW | 5.39 | | | loop |
-| lock_typical, lock_corners (lock_cycles) | at least 20 | 44 | 42 (a) | 37 (a) | loop |
-| seconds per reference cycle | | 11.2 | 11.2 (a) | 11.7 (a) | loop |
-| alignment_12, _14, _16 (ps) | within 20 ps | -3.0, -10.9, -0.8 | -60.5, -89.7, -108.3 (b) | -1.1, 4.1, 10.9 (b) | align |
-| preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset |
-| ring_drift (drift_pct), -40 to 125 C | at most 6% | 46.6 | 50.6 | 38.3 | drift |
-| pwin at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin |
+| band_cover (cover_margin_pct) | at least 0% | 5.51 | (a) | (a) | osc (schematic) |
+| band_cover_temperature, tt at -40 / 125 C | at least 0% | 6.69 / 4.49 | | | osc (schematic) |
+| band_cover_slow_cold, ss at -40 C | at least 0% | | 6.00 (b) | | osc (schematic) |
+| band_cover_fast_hot, ff at 125 C, 1.71 V | at least 0% | | | 4.62 (b) | osc (schematic) |
+| ring_drift (drift_pct), -40 to 125 C | at most 6% | 3.03 | 2.46 | 5.23 | drift (schematic) |
+| ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
+| divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
+| divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
+| alignment_16 (ps) | within 20 ps | +14.0 (c) | +12.7 (c) | -0.6 (c) | align (schematic) |
+| alignment_12, _14 (ps) | within 20 ps | (d) | (d) | (d) | align (schematic) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
+| pwin at +-350 ps, ss at -40 C | 1 | | missed (e) | | pwin (schematic) |
+| preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
+| lock_typical, lock_corners (lock_cycles) | at least 20 | (f) | (f) | (f) | loop, acquisition run (schematic) |
+| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | (f) | (f) | (f) | loop, settled run (schematic) and model |
+| cold_start (lock_time_us) | at most 40 us | 10.22 | (f) | (f) | model (model) |
+| temp_ramp (ramp_lol_events) | 0 | 0 | (f) | (f) | model (model) |
+| jitter (jitter_ps) | at most 10 ps | 42 | (f) | (f) | model (estimate from simulated sensitivities and device noise) |
+| logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | see (g) | | | logic (RTL around the typical model) |
 
-(a) `benches/loop.tcl` run by hand with the kit header of the corner and
-the same cell netlists, because one bench's folder holds one corner at a
-time. The loop run at tt took 19.9 minutes for 105 reference cycles.
-(b) `benches/align.tcl` run by hand with the corner's kit header, after
-the bench was changed to refine the tuning and fold each cycle's offset.
+(a) Not run on the final netlists outside CI; the sign-off gives them.
+(b) The osc deck that `signoff sim` wrote, run with ngspice at the
+crossing's corner, supply and temperature.
+(c) `benches/align.tcl`'s procedure at N = 16 run by hand with the
+corner's kit header.
+(d) Not run with the final replica outside CI.
+(e) The window threshold lies between 375 and 400 ps there
+(`doc/failures/pfdcp-pwin-crossings.md`).
+(f) Given by the sign-off of CI only, because a loop or model run at a
+corner takes 15 to 40 minutes.
+(g) In the run at tt with the regenerated typical parameters, 9 cases
+ran and 2 failed, both because their stimulus no longer reached its
+condition on the low-drift ring (`doc/logic.md`, section 10).
 
-Jitter, the temperature ramp, cold start, the model's agreement, the logic
-and its flow are not built yet, so their rows are open (section 6). The
-lock transient at tt is drawn in `doc/lock_tt.png` and the band tuning at
-tt in `doc/tuning_tt.png`; both are generated by the scripts in
-`doc/plots/` from the bench runs named in their titles.
+The lock transient at tt is drawn in `doc/lock_tt.png` and the band tuning
+at tt in `doc/tuning_tt.png`, both generated by the scripts in
+`doc/plots/` from the runs named in their titles. The loop's two runs are
+described in `doc/loop.md`, the model in `doc/model.md`, the jitter
+estimate and its plot of phase noise by source in `doc/noise.md`, and the
+runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
 ![Band tuning at tt](doc/tuning_tt.png)
+
+### 2.1 Area
+
+The area estimate of the whole IP is listed below. The analog figures
+are sums of drawn device areas (MIM plates and transistor gates with
+their diffusion), so routing and spacing are not included. The logic's
+figure is Yosys's cell area on sky130_fd_sc_hd at tt (`make logic-synth`).
+
+| Block | Area (um2) |
+|---|---|
+| bias | 197 |
+| injgen | 23 |
+| ring | 2379 |
+| divider | 105 |
+| pfdcp | 7818 |
+| filter | 30306 |
+| window | 625 |
+| outbuf | 65 |
+| analog blocks | 41518 |
+| logic (848 cells, Yosys on the tt Liberty) | 8315 |
+| whole IP, devices and cells only | 49833 (0.050 mm2, against the plan's 0.08 mm2) |
+
+The analog rows of both tables are printed by `tclsh tcl/area.tcl` from
+the netlists.
+
+### 2.2 Device counts
+
+Device counts against the plan's budgets are listed below.
+
+| Block | Devices | Plan budget |
+|---|---|---|
+| bias | 24 |  |
+| injgen | 19 |  |
+| ring | 175 | 130 |
+| divider | 90 | 70 |
+| pfdcp | 236 | 160 |
+| filter | 7 |  |
+| window | 29 |  |
+| outbuf | 14 |  |
+
+The ring, the divider and pfdcp are over their budgets. The ring's plate
+clamps add 40 devices and the divider's held toggle 5; pfdcp has not
+been reduced since its common-mode and phase-window rework.
 
 ## 3. Commands
 
