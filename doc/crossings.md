@@ -1,0 +1,68 @@
+# daeclk-ilcm runs at the crossings of the ranges
+
+## 1. Crossings
+
+The three sign-off corners pair slow devices with heat and the low
+supply, and fast devices with cold and the high supply. The
+specification's ranges also allow the pairings below, so each block's
+shortest bench was run once at them, outside CI, with the configuration
+`benches/crossings.toml` (`make crossings` repeats the whole set).
+
+| Crossing | Process | Passives | Supply | Temperature |
+|---|---|---|---|---|
+| slow_cold | ss | high | 1.71 V | -40 C |
+| fast_hot | ff | low | 1.71 V | 125 C |
+| slow_low_passives | ss | low | 1.71 V | 125 C |
+| fast_high_passives | ff | high | 1.89 V | -40 C |
+
+## 2. Results
+
+Every run below is a `signoff sim benches/crossings.toml BENCH --corner
+CROSSING` on the schematic of 2026-12-22. The osc crossings slow_cold
+and fast_hot are also rows of the sign-off (band_cover_slow_cold and
+band_cover_fast_hot), and so are the divider and pwin cases marked as
+rows. The table gives each bench's figures against its rows.
+
+| Block | Bench | slow_cold | fast_hot | slow_low_passives | fast_high_passives |
+|---|---|---|---|---|---|
+| filter | preset (settle, ns) | 7.24 | 6.98 | 7.88 | 12.11 |
+| window | thresholds (upper, lower trip rising, V) | 1.099, 0.623 | 1.099, 0.622 | 1.099, 0.622 | 1.215, 0.689 |
+| outbuf | buffer (duty %, stretch 45 to 55) | 48.1 | 50.3 | 51.1 | 48.3 |
+| divider | divcount (n16, n14, n12, n16_850, fbt_ok), first runs | 13, 12, 10, 13, 1 | 15.999, 14, 12, 15.999, 0 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 |
+| divider | divcount after the mend (rows) | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 |
+| pfdcp | pwin (+-350 ps read high) | missed, threshold 375 to 400 ps (rows) | met | met | met |
+| ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
+| ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
+| injgen | inject | failed, no band found | not run | not run | not run |
+
+The window thresholds follow the supply, so at 1.89 V they sit at 1.215
+and 0.689 V, which the osc bench's cover takes into account.
+
+## 3. Cases mended or open
+
+The divider's first runs missed at slow_cold because the bench counted fb
+periods while the counter was still leaving its power-up state, and at
+fast_hot because the fb toggle's dynamic nodes leaked over its long
+phases. The bench and the toggle were mended
+(`doc/failures/divider-crossings.md`), and the two crossings are now
+rows of the sign-off.
+
+The phase window threshold at slow_cold stays open
+(`doc/failures/pfdcp-pwin-crossings.md`), kept as two rows in
+`signoff/pending`.
+
+At slow_low_passives the low MIM capacitance speeds every band, and the
+bottom band's lower window edge reaches 597 MHz, so 600 MHz lies in one
+window only (cover -0.33%). No row can hold this case, because the
+sign-off's corners pair passives with process, so it stands as
+crossing-band-cover in `signoff/pending`.
+
+The inject bench at slow_cold stopped in its band search, because its
+short tuning runs found no 13 ring edges at band 15 and vcp 0.855 V, and
+the tuning procedure treats a ring that slow as an error. It stands as
+crossing-inject-slow-cold in `signoff/pending`.
+
+The ringstart runs at slow_cold and slow_low_passives and the osc run at
+fast_high_passives were stopped unfinished, after the ringstart run at
+slow_cold had passed its 15-minute time-out on a loaded machine. They,
+and the inject runs at the other three crossings, were not run again.
