@@ -149,33 +149,75 @@ been reduced since its common-mode and phase-window rework.
 
 ## 3. Commands
 
-The main job sets up the tools and runs the closed loop on transistors at
-the typical corner:
+The tests build the logic's co-simulation library and the Verilog-A
+models, run the measurement tests, run the whole sign-off and print the
+open items:
 
-    bash .ci/setup && make loop CORNER=tt
-
-The tests run the measurement tests, the whole sign-off and print the open
-items:
-
-    make check
+    bash .ci/setup && make check
 
 `make BENCH CORNER=ss_hot` runs one bench at one corner (benches are listed
-in section 5), `make loop-model` runs the loop with every block behavioural,
-`make swaps` repeats the loop with the blocks moved to transistors one at a
-time, and `make plots` redraws the figures in `doc/` from the last runs.
+in section 6). `make osdi` compiles the model's Verilog-A with OpenVAF,
+`make cosim` builds the logic for ngspice's d_cosim, `make logic-reset`,
+`make logic-synth` and `make logic-unit` run the logic's Icarus reset test,
+its Yosys mapping and its unit cases, `make crossings` runs the block
+benches at the crossings of the ranges, `make loop-model` and `make swaps`
+repeat the bring-up of the first loop, and `make plots` redraws the
+figures in `doc/`.
 
 ## 4. Tools
 
-The project needs ngspice, Tcl 8.6, GNU make, gnuplot (for the plots) and
-`signoff`, the sign-off command installed on the design machines, which
-simulates every bench at the corners of the specification and judges each
-row. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that every failure is on the open-items list
-`signoff/pending`, which the tests print. The locked limits
-`signoff/ilcm.limits.toml` are a copy of the specification's table and are
-never edited here.
+The project needs ngspice 45 with its vlnggen script, Verilator 5, Icarus
+Verilog, OpenVAF, Yosys, Tcl 8.6, GNU make, g++, gnuplot, Python 3 with
+numpy, scipy and matplotlib, and `signoff`, the sign-off command installed
+on the design machines, which simulates every bench at the corners of the
+specification and judges each row. Its last line is the verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is
+on the open-items list `signoff/pending`, which the tests print. The
+locked limits `signoff/ilcm.limits.toml` are a copy of the specification's
+table and are never edited here. `.ci/setup` installs the Debian and
+Python packages and checks for the tools of the machine image.
 
-## 5. Blocks and benches
+## 5. Logic
+
+The logic's ports are listed below. The bus is sampled on the rising
+reference edge, and every output to the analog blocks comes from a
+flip-flop.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 50 MHz reference |
+| rst_n | in | 1 | Asynchronous reset, active low, released synchronously |
+| win_hi, win_lo | in | 1 each | vcp above the upper or below the lower window threshold |
+| pwin | in | 1 | Detector error outside the phase window, sampled on the falling edge |
+| fbt | in | 1 | Divider toggle, sampled on the falling edge |
+| bus_addr, bus_wdata | in | 8 each | Register address and write data |
+| bus_write, bus_read | in | 1 each | One-cycle strobes |
+| bus_rdata | out | 8 | Read data, valid the cycle after bus_read |
+| bias_en, cp_en, cp_hi, inj_en, preset | out | 1 each | Analog controls |
+| band, nsel | out | 5, 2 | Band code, divide ratio (00 N = 12, 01 N = 14, 10 N = 16) |
+| lock, lol_event | out | 1 each | Lock, and one cycle for each loss-of-lock event |
+
+The register map is listed below.
+
+| Address | Name | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x00 | ident | R | 0x1C | Identification constant |
+| 0x01 | control | RW | 0x08 | 0 enable, 1 start, 3:2 nsel, 4 injection override, 5 injection value, 6 band override |
+| 0x02 | status | R, W1C | 0x00 | 3:0 state, 4 lock, 5 loss of lock (sticky), 6 search fail, 7 time-out (sticky) |
+| 0x03 | band | R | 0x10 | Band code on the outputs |
+| 0x04 | band_set | RW | 0x10 | Band used under band override |
+| 0x05 | trial_wait | RW | 125 | Trial wait after the preset, cycles |
+| 0x06 | lock_count | RW | 32 | In-window cycles before injection and again before lock |
+| 0x07 | fade_step | RW | 8 | Cycles for each duty step of a band fade |
+| 0x08 | timeout | RW | 12 | Lock time-out in units of 256 cycles, 0 disables |
+| 0x09 | lol_count | R, W clears | 0 | Loss-of-lock events, saturating |
+| 0x0A | error | R, W1C | 0x00 | 0 unsupported N refused, 1 unmapped address |
+
+A write of nsel = 11 leaves N unchanged and sets error bit 0. An unmapped
+address reads as zero and sets error bit 1. The sequence, the search, the
+lock rules and the band fade are described in `doc/logic.md`.
+
+## 6. Blocks and benches
 
 Each block is one subcircuit file. The table below gives its ports in
 SPICE order.
@@ -192,50 +234,41 @@ SPICE order.
 | outbuf | spice/outbuf.sp | vdd vss outp outn clk_out |
 | ilcm | spice/ilcm.sp | vdd vss ref bias_en band4..band0 nsel1 nsel0 inj_en cp_en cp_hi preset clk_out fbt pwin win_hi win_lo |
 
-The behavioural blocks in `model/` have the same ports, under the block's
-name with `_model` added.
-
 The benches below are listed in `signoff/benches/` and run by `signoff`
 at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
-(-40 C, 1.89 V, low passives).
+(-40 C, 1.89 V, low passives), the logic bench at tt only.
 
 | Bench | Kind | Circuit | Figures |
 |---|---|---|---|
-| osc | deck | ring with divider, outbuf into 220 fF, idle injgen and the window's own trip points | cover_margin_pct, f_mid_mhz, kvco at 600/700/800 MHz, band_step_max_pct, ring power |
+| osc | deck | ring with divider, outbuf into 220 fF, idle injgen and the window's own trip points | cover_margin_pct, kvco at 600/700/800 MHz, band_step_max_pct, tuning error and window |
 | ringstart | deck | ring from both common-mode states and from rest | start_cm_a_cycles, start_cm_b_cycles, start_zero_cycles |
+| drift | deck | ring with its loads at band 10000 and vcp at vdd/2, at -40, 27 and 125 C | drift_pct |
+| platecreep | deck | loaded ring at band 31, early against late frequency window | creep (no row) |
 | detector | deck and Tcl | pfdcp into the filter, offsets -150 to +150 ps and +-500 ps | gain_error_pct, offset_ps, icp_error_pct |
-| pwin | deck | pfdcp at offsets 0, 200, 350, 400 and 700 ps, read at the falling reference edge | pwin_0ps, pwin_200ps, pwin_400ps, pwin_700ps and their negatives |
-| divcount | deck | divider from a ring-like differential clock | n16, n14, n12, n16_850, div_delay_ps, fbt_ok |
-| inject | deck | injgen into a stage-1 load | inj_width_ps, inj_delay_ps |
+| pwin | deck | pfdcp at offsets 0, 200, 350, 400 and 700 ps, read at the falling reference edge | pwin_0ps to pwin_m700ps |
+| pumpstep | deck | pfdcp into the filter, cp_hi rising at a fixed offset | common-mode and differential step (no row) |
+| divcount | deck | divider from a ring-like differential clock | n16, n14, n12, n16_850, fbt_ok, div_delay_ps |
+| inject | Tcl command | injgen on the loaded ring at 800 MHz, one injection at -100 to +100 ps | correction_pct, pull at each offset, inj_width_ps, inj_delay_ps |
 | buffer | deck | outbuf into 220 fF at 800 MHz | duty_pct, rise_ps, fall_ps, outbuf_mw |
-| preset | deck | filter preset from a rail with the real pump | preset_settle_ns, preset_residual_mv |
-| drift | deck | ring with its loads at band 10000 and vcp at vdd/2, at -40, 27 and 125 C | f_cold_mhz, f_room_mhz, f_hot_mhz, drift_pct |
-| pumpstep | deck | pfdcp into the filter, cp_hi rising at a fixed offset | cm_step_mv, diff_step_mv, drift per cycle (no row) |
-| thresholds | deck | window trip points on a slow ramp | vth_hi_up_v, vth_hi_down_v, vth_lo_up_v, vth_lo_down_v |
-| align | Tcl command | ring, injgen, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_12_ps, align_14_ps, align_16_ps |
-| loop | Tcl command | the whole transistor deck, closed | lock_cycles, phase_error_ps, spur_dbc, power_mw, seconds_per_cycle |
+| preset | deck | filter preset from a rail with the real pump | preset_settle_ns |
+| thresholds | deck | window trip points on a slow ramp | vth_hi_up_v and the other trip points |
+| align | Tcl command | ring, injgen, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_N_ps, edge displacement and tuning error per N |
+| model | Tcl command | fit of the behavioural loop at the corner, then its runs with the logic in d_cosim | lock_time_us, ramp_lol_events, jitter_ps, typical_mismatches |
+| loop | Tcl command | whole transistor deck: acquisition run, model settling, settled run and model step | lock_cycles, phase_error_ps, spur_dbc, power_mw, step_error_pct, settled_edge_disp_ps |
+| logic | Tcl command | RTL around the typical model, and the Icarus reset test | failures, cases, search_fail_reported, reset_unknowns |
 
-The loop bench first finds the band and control voltage for 800 MHz from
-the loaded ring at the corner, then runs the closed loop from those presets
-with the reference 1 ns behind the first fb edge. Injection is off for 50
-reference cycles while the tracking loop pulls in, then injection and the
-x8 pump are turned on for 30 cycles, and a 200 ps reference step is followed
-by 25 more cycles. Lock is counted, and phase error, spur and power are
-measured, over the cycles before the step. The logic's outputs are levels
-through 1 kOhm, the reference comes through two inverters with 100 ps edges,
-and clk_out drives 220 fF.
-
-## 6. Open items
+## 7. Open items
 
 Every figure not yet met, and every part of the specification not built
 yet, is a row of `signoff/pending`, which `make check` prints after the
-sign-off. The main open parts are the logic, the behavioural model with
-its cold-start, ramp and jitter figures, the bring-up code, the logic's
-flow, the layout of pfdcp, the planted faults and the datasheet. The
-measured misses are the reference spur at every corner, the alignment at
-ss_hot and the ring's drift over temperature. Candidate changes for the spur and
-the drift, with their loop runs, are kept in `doc/candidates/` and
-described in `doc/loop_bringup.md`; neither is in the netlists yet. The design review of the plan and the
-cases that cover it are in `doc/design_review.rst`, the loop's bring-up in
-`doc/loop_bringup.md`, and each design failure met so far in
-`doc/failures/`.
+sign-off. The parts still to build are the bring-up code, the logic's
+flow, the layout of pfdcp with its fault, and the datasheet. The measured
+misses are the reference spur, the jitter estimate and the phase window at
+the slow-cold crossing, with the band cover at slow devices with low
+passives. The design review and the cases that cover it are in
+`doc/design_review.rst`, the first loop's bring-up in
+`doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
+Three faults are planted, each a patch in `tests/faults/` that the
+sign-off applies to a copy: the divider's select literal (divcount), the
+band search's comparison (logic bench), and the ring's bias diode length
+(the model's temperature ramp).
