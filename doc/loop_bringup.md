@@ -73,11 +73,14 @@ reference cycles, so 30 injection-on cycles leave most of the detuning. A
 run of three injection-on time constants would take over an hour a corner
 on the transistor deck.
 
-The rows marked candidate were run on changes kept in `doc/candidates/`
-and not in `spice/`. The pump candidate held the common mode within
+The rows marked candidate were run on changes that were not in `spice/`
+at the time. The pump candidate, still kept in `doc/candidates/`, held the common mode within
 1.5 mV through the x8 switch (`doc/failures/pfdcp-x8-spur.md`), yet the
 spur still missed, which moves the suspicion to the injection's alignment
 with the replica path. The bias candidate cut the ring's drift over
 temperature to the budget (`doc/failures/bias-temperature-drift.md`) and
 met the spur at tt and ff_cold, but its higher oscillator gain left a
-static phase error of 56 to 57 ps against the 50 ps limit.
+static phase error of 56 to 57 ps against the 50 ps limit. The bias
+candidate has since been brought into the netlists with a limited control
+branch that holds the gain, and the loop's figures now come from the
+two-run form of `doc/loop.md`.
