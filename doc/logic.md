@@ -262,3 +262,14 @@ listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
 In the model the injection and the x8 pump pull a half-period step back
 into the window within three cycles, so the half_period case checks the
 flagging of those cycles and never sees a ring held half a period off.
+
+The table above was run on the model of the first ring, whose frequency
+rose by about 0.3% per C. With the low-drift ring and the typical
+parameters regenerated from it, the same bench at tt (`signoff sim
+signoff/ilcm.toml logic --corner tt`, 2026-12-22) ran 9 cases with 2
+failures, search_fail_reported = 1 and reset_unknowns = 0. In
+loss_recovery the 40 C jump no longer takes the ring out of lock, so the
+host waits in vain for the loss-of-lock status, and in ramp_step the
+27 to 87 C ramp no longer brings vcp to a window edge, so no band step is
+taken. Both stimuli must be made larger to reach their conditions again.
+The two cases stay in as listed misses.
