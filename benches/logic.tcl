@@ -220,14 +220,20 @@ if {$result ne {}} {
     puts "half_period_peak_error_ps = [format %.0f [expr {[checks::peak $times [dict get $columns perr] 25e-6 [lindex $times end]] * 1e12}]]"
 }
 
-# A 40 C jump in lock detunes the ring by about 10%, far past what the
-# injection holds: events, loss of lock, then a new search and relock
+# A -10% step of the ring in lock, far past what the injection holds,
+# gives events, a loss of lock, a new search (state 3, trial) and relock.
+# The ring drifts by 5% at most over temperature, so its temperature law
+# is overridden with a linear -0.25%/C and a 40 C jump makes the step.
+# The override changes nothing at 27 C, where lock is taken.
 set setting [locked_setting 16 80e-6]
 dict set setting temp {0 27 30e-6 27 30.1e-6 67}
+dict set setting overrides [dict create \
+    kt1_band0 -2.5e-3 kt2_band0 0 kt1_band15 -2.5e-3 kt2_band15 0 kt1_band31 -2.5e-3 kt2_band31 0]
 set result [run_case loss_recovery $setting [list \
     [host::write control $start16] \
     [host::poll status [host::bits lock] [host::bits lock] $lock_wait] \
     [host::poll status [host::bits lol] [host::bits lol lock] 1500] \
+    [host::poll status 0x03 [host::bits state] 300] \
     [host::poll status [host::bits lol lock] [host::bits lol lock] 2000] \
     [host::print lol_count 3] \
     [host::print band 2] \
@@ -241,14 +247,19 @@ if {$result ne {}} {
     }
 }
 
-# Warming ramp in lock: the ring speeds up, so the band steps down, one
-# code at a time, with lock held
-set setting [locked_setting 16 140e-6]
-dict set setting temp {0 27 40e-6 27 120e-6 87}
+# Cooling ramp in lock from 125 C: the ring speeds up by about 4%, so the
+# band steps down, one code at a time, with lock held. The search's own
+# band keeps vcp inside the window from -40 to 125 C, so lock is taken
+# with band 29 forced, 25 mV above the lower threshold, and the override
+# is released before the ramp.
+set setting [locked_setting 16 160e-6]
+dict set setting temp {0 125 40e-6 125 120e-6 27}
 set result [run_case ramp_step $setting [list \
-    [host::write control $start16] \
+    [host::write band_set 29] \
+    [host::write control [host::bits enable start n16 band_forced]] \
     [host::poll status [host::bits lock] [host::bits lock] $lock_wait] \
-    [host::wait 5500] \
+    [host::write control [host::bits enable n16]] \
+    [host::wait 7000] \
     [host::print lol_count 3] \
     [host::end]]]
 set ramp_events ""
@@ -260,7 +271,7 @@ if {$result ne {}} {
         fail ramp_step "no lock before the ramp"
     } else {
         lassign [checks::band_steps $times [dict get $columns band] $locked] first last jump changes
-        if {$last >= $first} { fail ramp_step "band went from $first to $last on a warming ramp" }
+        if {$last >= $first} { fail ramp_step "band went from $first to $last on a cooling ramp" }
         if {$jump > 1}       { fail ramp_step "band jumped by $jump codes" }
         if {![checks::held $times [dict get $columns lock] $vdd $locked [lindex $times end]]} {
             fail ramp_step "lock dropped during the ramp"

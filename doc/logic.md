@@ -246,19 +246,33 @@ failed host check or column check adds one to `logic.failures`. Lock may
 only rise while the detector error is inside the phase window, and this
 is checked in every case where lock rises. The cases and their results are
 listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
-2026-12-22 (model, typical parameters), which took 4.0 minutes.
+2026-12-22 (model, typical parameters of the low-drift ring), which took
+3.2 minutes.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
-| lock_n12, lock_n14, lock_n16 | Start at each N | Lock within 2000 cycles, no event after lock, control read back | pass, lock at 9.04, 6.16 and 8.78 us |
+| lock_n12, lock_n14, lock_n16 | Start at each N | Lock within 2000 cycles, no event after lock, control read back | pass, lock at 9.08, 6.26 and 10.22 us |
 | search_fail | Bands at 450, 560 and 700 MHz (codes 0, 15, 31) | Search-fail status read by the host, fail state, band 31, no lock | pass, search_fail_reported = 1 |
 | rail_trial | trial_wait = 255, so trials drive vcp to a rail | Lock at the band found at N = 16 | pass |
-| half_period | Reference step of half an output period at 25 us in lock | Out-of-window cycles flagged, lock held or regained | pass, peak error 606 ps |
-| loss_recovery | 27 to 67 C jump at 30 us in lock | Loss of lock, events counted, new search and relock | pass |
-| ramp_step | 27 to 87 C from 40 to 120 us in lock | Band steps down one code at a time, lock held | pass, band 24 to 23, one event |
+| half_period | Reference step of half an output period at 25 us in lock | Out-of-window cycles flagged, lock held or regained | pass, peak error 607 ps |
+| loss_recovery | Ring step of -10% at 30 us in lock (a 27 to 67 C jump with the temperature law overridden) | Loss of lock, events counted, a search trial seen by the host, relock | pass, relock at band 28 at 41.0 us, lol_count 4 |
+| ramp_step | Lock at 125 C in band 29 (forced, then released), 125 to 27 C from 40 to 120 us | Band steps down one code at a time, lock held | pass, band 29 to 27, no event |
 | bus_errors | N = 11 write, unmapped read | N kept, error bits set and cleared, zero read | pass |
 | reset_search | Host reset 250 cycles after start | Idle, registers at reset values, then a new start locks | pass |
 
 In the model the injection and the x8 pump pull a half-period step back
 into the window within three cycles, so the half_period case checks the
 flagging of those cycles and never sees a ring held half a period off.
+
+The low-drift ring moves by 5% at most from -40 to 125 C, and the band
+that the search finds keeps vcp between 0.80 and 0.90 V over that range,
+well inside the window (0.643 to 1.157 V). Two cases therefore place the
+loop where their condition can occur. In loss_recovery the ring's
+temperature coefficients are overridden with a linear -0.25%/C and no
+second-order term, so the 40 C jump steps the ring by -10%. The override
+has no effect at 27 C, where the case locks. In ramp_step the band
+override holds band 29 at 125 C, where vcp settles at 0.668 V, and it is
+cleared once lock is declared, so the drift steps are enabled for the
+ramp. The ring speeds up by about 4% as it cools, the fade to band 28
+starts near 100 C, and a second fade to band 27 follows, because the
+ramp outruns the 41 us fade.
