@@ -266,8 +266,8 @@ flagging of those cycles and never sees a ring held half a period off.
 
 The low-drift ring moves by 5% at most from -40 to 125 C, and the band
 that the search finds keeps vcp between 0.80 and 0.90 V over that range
-by the fitted law,
-well inside the window (0.643 to 1.157 V). Two cases therefore place the
+by the fitted law, well inside the window (0.643 to 1.157 V). Two cases
+therefore place the
 loop where their condition can occur. In loss_recovery the ring's
 temperature coefficients are overridden with a linear -0.25%/C and no
 second-order term, so the 40 C jump steps the ring by -10%. The override
