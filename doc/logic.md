@@ -265,15 +265,14 @@ into the window within three cycles, so the half_period case checks the
 flagging of those cycles and never sees a ring held half a period off.
 
 The low-drift ring moves by 5% at most from -40 to 125 C, and the band
-that the search finds keeps vcp between 0.80 and 0.90 V over that range
-by the fitted law, well inside the window (0.643 to 1.157 V). Two cases
-therefore place the loop where their condition can occur. In
-loss_recovery the ring's temperature coefficients are overridden with a
-linear -0.25%/C and no second-order term, so the 40 C jump steps the ring
-by -10%. The override
-has no effect at 27 C, where the case locks. In ramp_step the band
-override holds band 29 at 125 C, where vcp settles at 0.668 V, and it is
-cleared once lock is declared, so the drift steps are enabled for the
+that the search finds keeps vcp between 0.80 and 0.90 V over that range by
+the fitted law, well inside the window (0.643 to 1.157 V). Two cases
+therefore place the loop where their condition can occur. In loss_recovery
+the ring's temperature coefficients are overridden with a linear -0.25%/C
+and no second-order term, so the 40 C jump steps the ring by -10%. The
+override has no effect at 27 C, where the case locks. In ramp_step the
+band override holds band 29 at 125 C, where vcp settles at 0.668 V, and it
+is cleared once lock is declared, so the drift steps are enabled for the
 ramp. The ring speeds up by about 4% as it cools, the fade to band 28
-starts near 100 C, and a second fade to band 27 follows, because the
-ramp outruns the 41 us fade.
+starts near 100 C, and a second fade to band 27 follows, because the ramp
+outruns the 41 us fade.
