@@ -113,20 +113,23 @@ proc measure {subckts name params} {
     list $count $area
 }
 
-set rows {}
-set total 0.0
-foreach block $blocks {
-    set subckts [read_subckts [file join $root spice $block.sp]]
-        lassign [measure $subckts $block {}] count area
-    dict set rows $block [list $count $area]
-    set total [expr {$total + $area}]
-}
+# Table of every block, when run as a script
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set rows {}
+    set total 0.0
+    foreach block $blocks {
+        set subckts [read_subckts [file join $root spice $block.sp]]
+            lassign [measure $subckts $block {}] count area
+        dict set rows $block [list $count $area]
+        set total [expr {$total + $area}]
+    }
 
-puts "| Block | Devices | Plan budget | Area (um2) |"
-puts "|---|---|---|---|"
-foreach block $blocks {
-    lassign [dict get $rows $block] count area
-    set budget [expr {[dict exists $budgets $block] ? [dict get $budgets $block] : ""}]
-    puts "| $block | $count | $budget | [format %.0f $area] |"
+    puts "| Block | Devices | Plan budget | Area (um2) |"
+    puts "|---|---|---|---|"
+    foreach block $blocks {
+        lassign [dict get $rows $block] count area
+        set budget [expr {[dict exists $budgets $block] ? [dict get $budgets $block] : ""}]
+        puts "| $block | $count | $budget | [format %.0f $area] |"
+    }
+    puts "| analog total | | | [format %.0f $total] |"
 }
-puts "| analog total | | | [format %.0f $total] |"
