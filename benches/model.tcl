@@ -146,6 +146,29 @@ proc correction {params temp} {
     expr {min(max($c, 0.01), 0.99)}
 }
 
+# Band whose lock point at the temperature lies nearest above the lower
+# threshold plus the margin, by the fitted law
+proc ramp_start_band {params target temp margin} {
+    set floor [expr {[dict get $params lo_up] + $margin}]
+    set k1 [dict get $params kv1]
+    set k2 [dict get $params kv2]
+    set best {}
+    for {set band 0} {$band < 32} {incr band} {
+        set ratio [expr {$target / [model::law $params $band 0.0 $temp] - 1}]
+        set root [expr {$k1 * $k1 + 4 * $k2 * $ratio}]
+        if {$root < 0} { continue }
+        set vd [expr {abs($k2) < 1e-9 ? $ratio / $k1 : (-$k1 + sqrt($root)) / (2 * $k2)}]
+        set vcp [expr {[dict get $params vdd] / 2 + $vd}]
+        if {$vcp >= $floor && $vcp < [dict get $params hi_down] && ($best eq {} || $vcp < [lindex $best 1])} {
+            set best [list $band $vcp]
+        }
+    }
+    if {$best eq {}} {
+        error "model: no band locks inside the window at $temp C by the fitted law"
+    }
+    lindex $best 0
+}
+
 if {$cosim_ready} {
 
     # ------------------------------------------------------------------
@@ -177,17 +200,21 @@ if {$cosim_ready} {
     # Temperature ramp
     # ------------------------------------------------------------------
 
-    # Cold start at -40 C through the logic's own search, then the ramp.
-    # At -40 C the ring reaches 800 MHz only near the top of the window,
-    # so the search's band is the start and no band is forced.
+    # Lock at -40 C with vcp just above the lower threshold, then the ramp.
+    # From -40 C the ring first speeds up, so vcp falls toward that edge and
+    # the window trips early in the ramp. The band is forced for the lock
+    # and released before the ramp, so drift steps are taken from there.
+    set ramp_band [ramp_start_band $params [expr {$n * $fref}] -40.0 0.03]
     set ramp_from 40e-6
     set ramp_turn [expr {$ramp_from + 200e-6}]
     set ramp_end  [expr {$ramp_turn + 200e-6}]
     set t_stop    [expr {$ramp_end + 8e-6}]
     set cycles    [expr {int($t_stop / $tref)}]
     host_script [file join $dir host.mem] [list \
-        [word 1 0x01 0x0B] \
+        [word 1 0x04 $ramp_band] \
+        [word 1 0x01 0x4B] \
         [word 3 0x02 0x10 0x10 1800] \
+        [word 1 0x01 0x09] \
         [word 1 0x09 0] \
         [word 4 0 0 0 $cycles] \
         [word 0]]
@@ -204,6 +231,7 @@ if {$cosim_ready} {
     if {$locked eq {} || $locked > $ramp_from} {
         puts stderr "model: no lock at -40 C before the ramp, so no loss-of-lock count"
     } else {
+        figure ramp_forced_band $ramp_band %d
         figure ramp_start_band [expr {round([lindex [dict get $wave band] $at])}] %d
         figure ramp_start_vcp_v [lindex [dict get $wave vcp] $at] %.4f
 
