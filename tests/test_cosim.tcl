@@ -216,9 +216,15 @@ test cosim_library_not_loaded {
     }
 }
 
-test cosim_icarus_image_not_loaded {
-    raises {*did not run*} {
-        smoke no_image 1e-6 0 0 icarus [file join $::root build nokit ilcm_cosim.vvp]
+# ngspice's ivlng can wait forever when vvp cannot open its image, so the
+# Icarus image is checked before any run rather than by running without it
+test cosim_icarus_image_missing {
+    set saved $::cosim::root
+    set ::cosim::root [file join $::root build nokit]
+    set failed [catch {cosim::library icarus} message]
+    set ::cosim::root $saved
+    if {!$failed || ![string match "*ilcm_cosim.vvp is missing*" $message]} {
+        error "no missing-image error: $message"
     }
 }
 

@@ -92,6 +92,11 @@ vlnggen takes the library's name from its first `.v` argument. With
 also exits with status 0 when Verilator fails, so the build judges by
 the library's presence after a clean start.
 
+ngspice's ivlng waited for ever in one run out of several when vvp could
+not open the image it was given, so `cosim::library` checks that the
+image is there before a deck names it, and no test runs ngspice without
+it.
+
 The library is compiled by Verilator's own makefile at its default `-Os`,
 with `-fpic` from vlnggen and no machine-specific flags. The build needs
 ngspice 45 with its vlnggen script and sources, Verilator 5, g++ and GNU
