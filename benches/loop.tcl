@@ -75,7 +75,7 @@ proc replica_delay {wave} {
 
 # Loop deck from a control state. The reference is placed so that its
 # replica output meets the first fb edge after 12 ns at the given phase,
-# and the step follows the lead and measured cycles with one whole cycle
+# and the step follows the leading and measured cycles with one whole cycle
 # to spare.
 #
 # Each start-up edge of the divider sets DN until the next reference
