@@ -34,6 +34,7 @@ set fref           50e6
 set tref           [expr {1.0 / $fref}]
 set fout           [expr {$n * $fref}]
 set tmax           [expr {1.0 / $fout / 200.0}]
+set tmax_acq       [expr {1.0 / $fout / 50.0}]
 set level          [expr {$vdd / 2.0}]
 set start_error    1e-9    ;# reference lags the first fb edge by this much
 set step           200e-12
@@ -159,10 +160,13 @@ set t_first  [expr {$first_fb + $start_error}]
 set t_on     [expr {$t_first + ($acq_off + 0.5) * $tref}]
 set t_stop   [expr {$t_first + ($acq_off + $acq_on + 1.25) * $tref}]
 
+# The acquisition run counts output periods and a 100 ps offset, so it
+# takes 50 steps a cycle and half the time. The settled run, which gives
+# the phase error and the spur, keeps 200.
 set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
     t_first $t_first t_on $t_on t_step [expr {2 * $t_stop}] step 0 t_stop $t_stop \
-    tref $tref tmax $tmax wave acq]]
+    tref $tref tmax $tmax_acq wave acq]]
 set acq_started [clock milliseconds]
 spicerun::run $dir acq $deck
 set acq_seconds [expr {([clock milliseconds] - $acq_started) / 1000.0}]
