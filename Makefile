@@ -4,10 +4,11 @@
 
 CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
-BENCHES := osc ringstart drift detector pwin pumpstep divcount inject buffer preset thresholds align loop
+BENCHES := osc ringstart drift detector pwin divcount inject buffer preset thresholds align loop model logic
+DESIGN_BENCHES := pumpstep platecreep
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
+.PHONY: all check test signoff pending $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
 
 all: check
 
@@ -31,6 +32,10 @@ pending:
 # One bench at one corner: make osc CORNER=ss_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Design benches with no row of the sign-off
+$(DESIGN_BENCHES):
+	signoff sim benches/design.toml $@ --corner $(CORNER)
 
 # Verilog-A models for the behavioural loop
 VA   := $(wildcard model/*.va)

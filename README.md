@@ -243,10 +243,10 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 | osc | deck | ring with divider, outbuf into 220 fF, idle injgen and the window's own trip points | cover_margin_pct, kvco at 600/700/800 MHz, band_step_max_pct, tuning error and window |
 | ringstart | deck | ring from both common-mode states and from rest | start_cm_a_cycles, start_cm_b_cycles, start_zero_cycles |
 | drift | deck | ring with its loads at band 10000 and vcp at vdd/2, at -40, 27 and 125 C | drift_pct |
-| platecreep | deck | loaded ring at band 31, early against late frequency window | creep (no row) |
+| platecreep | deck, `benches/design.toml` | loaded ring at band 31, early against late frequency window | creep (no row, not in the sign-off) |
 | detector | deck and Tcl | pfdcp into the filter, offsets -150 to +150 ps and +-500 ps | gain_error_pct, offset_ps, icp_error_pct |
 | pwin | deck | pfdcp at offsets 0, 200, 350, 400 and 700 ps, read at the falling reference edge | pwin_0ps to pwin_m700ps |
-| pumpstep | deck | pfdcp into the filter, cp_hi rising at a fixed offset | common-mode and differential step (no row) |
+| pumpstep | deck, `benches/design.toml` | pfdcp into the filter, cp_hi rising at a fixed offset | common-mode and differential step (no row, not in the sign-off) |
 | divcount | deck | divider from a ring-like differential clock | n16, n14, n12, n16_850, fbt_ok, div_delay_ps |
 | inject | Tcl command | injgen on the loaded ring at 800 MHz, one injection at -100 to +100 ps | correction_pct, pull at each offset, inj_width_ps, inj_delay_ps |
 | buffer | deck | outbuf into 220 fF at 800 MHz | duty_pct, rise_ps, fall_ps, outbuf_mw |
@@ -270,5 +270,5 @@ passives. The design review and the cases that cover it are in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
 Three faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the
-band search's comparison (logic bench), and the ring's bias diode length
-(the model's temperature ramp).
+band search's comparison (logic bench's search-fail row), and the ring's
+bias diode length (the model's fitted parameters at tt).
