@@ -107,7 +107,7 @@ COSIM_TOP     := $(lastword $(LOGIC_DIRS))/ilcm_cosim.sv
 cosim: $(COSIM_LIBRARY) $(COSIM_VVP)
 
 # The cosim tests load the library
-check test: cosim
+check test: cosim osdi
 
 # The installed shim frees its VerilatedContext when setup returns, so
 # $finish, $stop and $time hang or read freed memory. A copy that keeps the

@@ -199,7 +199,7 @@ if {$window < 1} {
 # ======================================================================
 
 set started [clock milliseconds]
-if {[catch {exec make -C $root osdi} message]} {
+if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
     fail "make osdi failed: $message"
 }
 set params [model::fit $dir $vdd $temp]

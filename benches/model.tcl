@@ -37,7 +37,7 @@ proc elapsed {started} {
     expr {([clock milliseconds] - $started) / 1000.0}
 }
 
-exec make -C $root osdi >@ stderr
+exec make -C $root --no-print-directory osdi >@ stderr 2>@ stderr
 
 # ======================================================================
 # Fit
