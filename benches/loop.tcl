@@ -39,7 +39,9 @@ set level          [expr {$vdd / 2.0}]
 set start_error    1e-9    ;# reference lags the first fb edge by this much
 set step           200e-12
 
-set acq_off        50      ;# injection off, tracking loop alone
+# At ss_hot pwin was still high at the 50th cycle off, because the 0.5 MHz
+# loop pulls the 1 ns start error in over one to two microseconds
+set acq_off        80      ;# injection off, tracking loop alone
 set acq_on         26      ;# complete injection-on cycles counted for lock
 
 set model_on       300     ;# four time constants of about 75 cycles

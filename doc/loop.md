@@ -25,8 +25,8 @@ The bench makes the runs below in this order at each corner.
 | Run | Circuit | Start | Injection and cp_hi | Length |
 |---|---|---|---|---|
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
-| acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 50 cycles | 50 cycles off, 26 whole cycles on |
-| model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit`) | the same presets and 1 ns error | on after 50 cycles | at least 3 time constants with injection on |
+| acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 80 cycles | 80 cycles off, 26 whole cycles on |
+| model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit`) | the same presets and 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
 | settled (`settled`) | whole transistor deck | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 2 lead cycles, 10 measured, 200 ps step, 25 after |
 | model step (`model_step`) | fitted behavioural loop | the same settled state | on from the start | as the settled run |
 
@@ -131,3 +131,9 @@ blocks of `model/` only, where it runs to the end. It has not been run on
 transistors, so the settled figures and step_error_pct are open at every
 corner, and the model fit within this bench has not been run at a corner.
 
+
+In the sign-off run on a clean clone (2026-12-22, 50 cycles off) the
+acquisition at ss_hot gave lock_cycles = 24 but pwin was high at the last
+falling reference edge before injection turned on, so the bench stopped.
+The injection-off part was therefore lengthened to 80 cycles, which has
+not been run at a corner yet.
