@@ -70,7 +70,7 @@ CI repeats every one of them at every corner, and its report
 | alignment_16 (ps) | within 20 ps | +14.0 (c) | +12.7 (c) | -0.6 (c) | align (schematic) |
 | alignment_12, _14 (ps) | within 20 ps | (d) | (d) | (d) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
-| pwin at +-350 ps, ss at -40 C | 1 | | missed (e) | | pwin (schematic) |
+| pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | (f) | (f) | (f) | loop, acquisition run (schematic) |
 | static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | (f) | (f) | (f) | loop, settled run (schematic) and model |
@@ -85,8 +85,8 @@ crossing's corner, supply and temperature.
 (c) `benches/align.tcl`'s procedure at N = 16 run by hand with the
 corner's kit header.
 (d) Not run with the final replica outside CI.
-(e) The window threshold lies between 375 and 400 ps there
-(`doc/failures/pfdcp-pwin-crossings.md`).
+(e) Sign-off run on a clean clone; on the earlier replica the threshold
+lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (f) Given by the sign-off of CI only, because a loop or model run at a
 corner takes 15 to 40 minutes.
 (g) In the run at tt with the regenerated typical parameters, 9 cases
@@ -263,9 +263,8 @@ Every figure not yet met, and every part of the specification not built
 yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
 flow, the layout of pfdcp with its fault, and the datasheet. The measured
-misses are the reference spur, the jitter estimate and the phase window at
-the slow-cold crossing, with the band cover at slow devices with low
-passives. The design review and the cases that cover it are in
+misses are the reference spur, the jitter estimate and the alignment at
+N = 12 and 14, with the band cover at slow devices with low passives. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
 Three faults are planted, each a patch in `tests/faults/` that the

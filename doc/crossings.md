@@ -30,7 +30,7 @@ rows. The table gives each bench's figures against its rows.
 | outbuf | buffer (duty %, stretch 45 to 55) | 48.1 | 50.3 | 51.1 | 48.3 |
 | divider | divcount (n16, n14, n12, n16_850, fbt_ok), first runs | 13, 12, 10, 13, 1 | 15.999, 14, 12, 15.999, 0 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 |
 | divider | divcount after the mend (rows) | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 | 16, 14, 12, 16, 1 |
-| pfdcp | pwin (+-350 ps read high) | missed, threshold 375 to 400 ps (rows) | met | met | met |
+| pfdcp | pwin (+-350 ps read high) | missed on the earlier replica (threshold 375 to 400 ps), met on the final one in the sign-off run (rows) | met | met | met |
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject | failed, no band found | not run | not run | not run |
@@ -47,9 +47,9 @@ phases. The bench and the toggle were mended
 (`doc/failures/divider-crossings.md`), and the two crossings are now
 rows of the sign-off.
 
-The phase window threshold at slow_cold stays open
-(`doc/failures/pfdcp-pwin-crossings.md`), kept as two rows in
-`signoff/pending`.
+The phase window threshold at slow_cold missed on the earlier replica
+and is met with the final one (`doc/failures/pfdcp-pwin-crossings.md`).
+The case is kept as two rows of the sign-off.
 
 At slow_low_passives the low MIM capacitance speeds every band, and the
 bottom band's lower window edge reaches 597 MHz, so 600 MHz lies in one

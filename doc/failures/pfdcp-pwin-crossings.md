@@ -31,9 +31,13 @@ so no length of this chain meets both ends.
 
 ## Fix
 
-Not fixed. The committed sizes are kept, and the slow-cold case is kept
-as rows of the pwin bench at ss_hot and -40 C, which stand in the open
-items with the figures above. A threshold delay whose spread over
+The committed chain sizes are kept, and the slow-cold case is kept as
+rows of the pwin bench at ss_hot and -40 C. The runs above were made on
+the earlier replica. With the replica of the same stages as the paths it
+copies, the sign-off run on a clean clone of 2026-12-22 read pwin high at
++-350 ps and low at +-200 ps at ss, 1.71 V and -40 C, and met every pwin
+row at tt, ss_hot and ff_cold, so the rows are met there. The margin is
+not known, because the threshold was not swept on the new replica. A threshold delay whose spread over
 process, supply and temperature is well under 1.5 times (a delay set by
 a bias current and a capacitor, or one referred to the pump's own reset
 overlap) is the fix that remains.
