@@ -98,8 +98,8 @@ cpwin pwin 0 5f
 .ic v(vcp)={vdd/2} v(vcn)={vdd/2} v(xf.plate_p)={vdd/2} v(xf.plate_n)={vdd/2}
 * The edges are resolved by a tight truncation-error tolerance in place
 * of a 5 ps largest step, so the quiet 18 ns of each period is crossed
-* in steps of up to 100 ps. At trtol=0.05 every charge of the sweep
-* stays within 2.2e-17 C of the fixed 5 ps step at tt.
+* in steps of up to 100 ps. Every charge of the sweep stays within
+* 2.2e-17 C of the 5 ps step at tt, at ff_cold and in mismatch sample 4.
 .options method=trap trtol=0.05
 
 .control
