@@ -9,14 +9,19 @@ module ilcm_osc(vcp, vcn, b4, b3, b2, b1, b0, nsel1, nsel0, temp, inj, refstep, 
 inout vcp, vcn, b4, b3, b2, b1, b0, nsel1, nsel0, temp, inj, refstep, hsin, hcos, psi, bandf, freq;
 electrical vcp, vcn, b4, b3, b2, b1, b0, nsel1, nsel0, temp, inj, refstep, hsin, hcos, psi, bandf, freq;
 
-// tuning law at 27 C
-parameter real vdd      = 1.8;
-parameter real fref     = 50e6;
-parameter real f_band0  = 560e6;
-parameter real f_band15 = 690e6;
-parameter real f_band31 = 950e6;
-parameter real kv1      = 0.35;
-parameter real kv2      = 0.0;
+// tuning law at 27 C, with each bank bit's share of the period span
+parameter real vdd       = 1.8;
+parameter real fref      = 50e6;
+parameter real f_band0   = 560e6;
+parameter real f_band15  = 690e6;
+parameter real f_band31  = 950e6;
+parameter real bank_bit0 = 0.032;
+parameter real bank_bit1 = 0.065;
+parameter real bank_bit2 = 0.13;
+parameter real bank_bit3 = 0.26;
+parameter real bank_bit4 = 0.513;
+parameter real kv1       = 0.35;
+parameter real kv2       = 0.0;
 
 // temperature law at each fitted band, relative to 27 C
 parameter real kt1_band0  = 0.0;
@@ -40,11 +45,34 @@ parameter real band_tau  = 1e-6;
 parameter real band_fast = 2e-9;
 
 real code, band, on, vd, dt, lnf, f, n, c, lambda, gate, power, phase, shift, rate, pull, level;
+real drift0, drift15, drift31;
 
 analog function real logic;
     input v, vdd;
     real v, vdd;
     logic = 0.5 * (1 + tanh((v - vdd / 2) / 0.02));
+endfunction
+
+// share of the bank's period span switched by an integer code
+analog function real bank_share;
+    input k, w0, w1, w2, w3, w4;
+    real k, w0, w1, w2, w3, w4;
+    bank_share = (w0 * (k - 2 * floor(k / 2))
+                + w1 * (floor(k / 2) - 2 * floor(k / 4))
+                + w2 * (floor(k / 4) - 2 * floor(k / 8))
+                + w3 * (floor(k / 8) - 2 * floor(k / 16))
+                + w4 * (floor(k / 16) - 2 * floor(k / 32))) / (w0 + w1 + w2 + w3 + w4);
+endfunction
+
+analog function real bank_period;
+    input b, f0, f31, w0, w1, w2, w3, w4;
+    real b, f0, f31, w0, w1, w2, w3, w4, low, share;
+    begin
+        low = min(max(floor(b), 0), 30);
+        share = bank_share(low, w0, w1, w2, w3, w4)
+              + (bank_share(low + 1, w0, w1, w2, w3, w4) - bank_share(low, w0, w1, w2, w3, w4)) * (b - low);
+        bank_period = 1 / f0 + (1 / f31 - 1 / f0) * share;
+    end
 endfunction
 
 analog begin
@@ -60,12 +88,17 @@ analog begin
     I(bandf) <+ 1e-9 * ddt(V(bandf));
     I(bandf) <+ -1e-9 * (code - band) * (on / band_tau + (1 - on) / band_fast);
 
-    // ln f through the three fitted bands at this temperature, quadratic
-    // in the code
+    // The bank adds to the period bit by bit, and the drift and the
+    // residual at band 15 are quadratic in the code on top of it
     dt = V(temp) - 27;
-    lnf = ln(f_band0 * (1 + kt1_band0 * dt + kt2_band0 * dt * dt)) * (band - 15) * (band - 31) / (15.0 * 31.0)
-        - ln(f_band15 * (1 + kt1_band15 * dt + kt2_band15 * dt * dt)) * band * (band - 31) / (15.0 * 16.0)
-        + ln(f_band31 * (1 + kt1_band31 * dt + kt2_band31 * dt * dt)) * band * (band - 15) / (31.0 * 16.0);
+    drift0  = ln(1 + kt1_band0 * dt + kt2_band0 * dt * dt);
+    drift15 = ln(1 + kt1_band15 * dt + kt2_band15 * dt * dt)
+            + ln(f_band15 * bank_period(15, f_band0, f_band31, bank_bit0, bank_bit1, bank_bit2, bank_bit3, bank_bit4));
+    drift31 = ln(1 + kt1_band31 * dt + kt2_band31 * dt * dt);
+    lnf = -ln(bank_period(band, f_band0, f_band31, bank_bit0, bank_bit1, bank_bit2, bank_bit3, bank_bit4))
+        + drift0 * (band - 15) * (band - 31) / (15.0 * 31.0)
+        - drift15 * band * (band - 31) / (15.0 * 16.0)
+        + drift31 * band * (band - 15) / (31.0 * 16.0);
 
     // the law is fitted over 0.25 V either side of vdd/2
     vd = min(max((V(vcp) - V(vcn)) / 2, -0.4), 0.4);

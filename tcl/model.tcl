@@ -9,7 +9,8 @@ namespace eval model {
 
     # Parameters of each Verilog-A module, in the order they are written
     variable modules {
-        ilcm_osc      {vdd fref f_band0 f_band15 f_band31 kv1 kv2
+        ilcm_osc      {vdd fref f_band0 f_band15 f_band31
+                       bank_bit0 bank_bit1 bank_bit2 bank_bit3 bank_bit4 kv1 kv2
                        kt1_band0 kt2_band0 kt1_band15 kt2_band15 kt1_band31 kt2_band31
                        inj_cold inj_room inj_hot inj_delay inj_width align}
         ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_thresh gcm}
@@ -19,6 +20,10 @@ namespace eval model {
 
     # Fitted values that the loop does not use, kept for the record
     variable extras {div_delay tuning_error_pct}
+
+    # Bands of the tuning runs at vcp = vdd/2, in rising order: the bank's
+    # bits and its ends
+    variable anchors {0 1 2 4 8 15 16 31}
 }
 
 # ======================================================================
@@ -602,9 +607,15 @@ proc model::filter_values {low middle high} {
 
 # The tuning run, named by temperature too. A slow ring needs a longer run
 # than the tuning run's 50 ns for its 12 periods after 20 ns: band 0 at
-# the slow corner runs near 350 MHz, and below 300 MHz at -40 C.
-proc model::ring_frequency {dir band vcp vdd temp} {
-    set stop [expr {$band == 0 ? 90e-9 : ($temp < 0 ? 70e-9 : 50e-9)}]
+# the slow corner runs near 350 MHz, and below 300 MHz at -40 C. A band
+# whose slowest possible frequency is known (slowest, in Hz) is given 14
+# of those periods after 20 ns.
+proc model::ring_frequency {dir band vcp vdd temp {slowest {}}} {
+    if {$slowest ne {}} {
+        set stop [expr {max(50e-9, ceil((20e-9 + 14 / $slowest) / 10e-9) * 10e-9)}]
+    } else {
+        set stop [expr {$band == 0 ? 90e-9 : ($temp < 0 ? 70e-9 : 50e-9)}]
+    }
     set deck [spicerun::tuning_deck $band $vcp $vdd $temp {} {1 0}]
     if {$stop != 50e-9} {
         set deck [string map [list "tran 10p 50n 0 20p" [format "tran 10p %.6g 0 20p" $stop]] $deck]
@@ -617,11 +628,13 @@ proc model::ring_frequency {dir band vcp vdd temp} {
     dict get $result freq
 }
 
-# Band and vcp for a target from the fitted law, at temperature temp
-proc model::tune {params target temp} {
+# Band and vcp for a target from the fitted law, at temperature temp.
+# Bands in skip are not considered.
+proc model::tune {params target temp {skip {}}} {
     set vdd [dict get $params vdd]
     set best {}
     for {set band 0} {$band < 32} {incr band} {
+        if {$band in $skip} { continue }
         set f [law $params $band 0.0 $temp]
         if {$best eq {} || abs($f / $target - 1) < abs([lindex $best 1] / $target - 1)} {
             set best [list $band $f]
@@ -635,49 +648,102 @@ proc model::tune {params target temp} {
     list $band [expr {$vdd / 2 + $vd}]
 }
 
+# Share of the bank's period span switched by an integer code
+proc model::bank_share {params code} {
+    set total 0.0
+    set share 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set weight [dict get $params bank_bit$bit]
+        set total [expr {$total + $weight}]
+        if {($code >> $bit) & 1} { set share [expr {$share + $weight}] }
+    }
+    expr {$share / $total}
+}
+
+# Period at vcp = vdd/2 without drift, from the bank's bits. A fractional code
+# (a band fade) is taken on the straight line between its two codes.
+proc model::bank_period {params band} {
+    set low [expr {min(max(int(floor($band)), 0), 30)}]
+    set share_low [bank_share $params $low]
+    set share_high [bank_share $params [expr {$low + 1}]]
+    set share [expr {$share_low + ($share_high - $share_low) * ($band - $low)}]
+    set t0 [expr {1.0 / [dict get $params f_band0]}]
+    set t31 [expr {1.0 / [dict get $params f_band31]}]
+    expr {$t0 + ($t31 - $t0) * $share}
+}
+
 # The oscillator's frequency law, as in ilcm_osc.va
 proc model::law {params band vd temp} {
     set dt [expr {$temp - 27.0}]
     foreach anchor {0 15 31} {
-        set f($anchor) [expr {[dict get $params f_band$anchor] * (1 + [dict get $params kt1_band$anchor] * $dt
+        set drift($anchor) [expr {log(1 + [dict get $params kt1_band$anchor] * $dt
             + [dict get $params kt2_band$anchor] * $dt * $dt)}]
     }
-    set lnf [expr {log($f(0)) * ($band - 15) * ($band - 31) / (15.0 * 31.0)
-        - log($f(15)) * $band * ($band - 31) / (15.0 * 16.0)
-        + log($f(31)) * $band * ($band - 15) / (31.0 * 16.0)}]
+    set drift(15) [expr {$drift(15) + log([dict get $params f_band15] * [bank_period $params 15])}]
+    set lnf [expr {-log([bank_period $params $band])
+        + $drift(0) * ($band - 15) * ($band - 31) / (15.0 * 31.0)
+        - $drift(15) * $band * ($band - 31) / (15.0 * 16.0)
+        + $drift(31) * $band * ($band - 15) / (31.0 * 16.0)}]
     set vd [expr {min(max($vd, -0.4), 0.4)}]
     expr {exp($lnf) * (1 + [dict get $params kv1] * $vd + [dict get $params kv2] * $vd * $vd)}
 }
 
+# Each bit's share of the period span from band 0 to band 31, from the
+# frequencies at codes 1, 2, 4, 8 and 16
+proc model::bank_bits {f_band0 f_bits f_band31} {
+    foreach name {f_band0 f_band31} { check_number $name [set $name] }
+    if {[llength $f_bits] != 5} { error "model: bank fit needs 5 bit frequencies, got [llength $f_bits]" }
+    if {$f_band0 <= 0 || $f_band31 <= $f_band0} { error "model: band 31 must run faster than band 0" }
+    set span [expr {1.0 / $f_band0 - 1.0 / $f_band31}]
+    lmap f $f_bits {
+        check_number bit_frequency $f
+        if {$f <= 0} { error "model: bit frequency $f is not positive" }
+        expr {(1.0 / $f_band0 - 1.0 / $f) / $span}
+    }
+}
+
 proc model::fit {dir vdd temp} {
     variable root
+    variable anchors
     set fref 50e6
     set vm [expr {$vdd / 2.0}]
     set swing [expr {0.25 * $vdd / 1.8}]
+    set at 27
     set params [dict create vdd $vdd fref $fref align 0.0 gcm 200e-6]
     set log [list "fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C"]
 
-    # ring against band and vcp at 27 C
-    foreach band {0 15 31} {
-        dict set params f_band$band [ring_frequency $dir $band $vm $vdd 27]
+    # Ring against band and vcp. Each code runs faster than the one
+    # before, which bounds its run length.
+    set slowest {}
+    foreach band $anchors {
+        set f($band) [ring_frequency $dir $band $vm $vdd $at $slowest]
+        set slowest $f($band)
     }
-    set f_low  [ring_frequency $dir 15 [expr {$vm - $swing}] $vdd 27]
-    set f_high [ring_frequency $dir 15 [expr {$vm + $swing}] $vdd 27]
-    lassign [gain_law $f_low [dict get $params f_band15] $f_high $swing] kv1 kv2
+    foreach band {0 15 31} {
+        dict set params f_band$band $f($band)
+    }
+    set shares [bank_bits $f(0) [list $f(1) $f(2) $f(4) $f(8) $f(16)] $f(31)]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set params bank_bit$bit [lindex $shares $bit]
+    }
+    set f_low  [ring_frequency $dir 15 [expr {$vm - $swing}] $vdd $at]
+    set f_high [ring_frequency $dir 15 [expr {$vm + $swing}] $vdd $at]
+    lassign [gain_law $f_low $f(15) $f_high $swing] kv1 kv2
     dict set params kv1 $kv1
     dict set params kv2 $kv2
 
-    # ring against temperature at the same three bands
+    # ring against temperature at three of the bands
     foreach band {0 15 31} {
         set f_cold [ring_frequency $dir $band $vm $vdd -40]
         set f_hot  [ring_frequency $dir $band $vm $vdd 125]
-        lassign [temperature_law $f_cold [dict get $params f_band$band] $f_hot] kt1 kt2
+        lassign [temperature_law $f_cold $f($band) $f_hot] kt1 kt2
         dict set params kt1_band$band $kt1
         dict set params kt2_band$band $kt2
     }
 
-    # one point the law was not fitted to: the band for 800 MHz at this corner
-    lassign [tune $params [expr {16 * $fref}] $temp] band vcp
+    # one point the law was not fitted to: the 800 MHz setting at this
+    # temperature on the nearest band that is not an anchor
+    lassign [tune $params [expr {16 * $fref}] $temp $anchors] band vcp
     set f_check [ring_frequency $dir $band $vcp $vdd $temp]
     set f_law [law $params $band [expr {$vcp - $vm}] $temp]
     dict set params tuning_error_pct [expr {($f_law / $f_check - 1) * 100}]
@@ -689,8 +755,7 @@ proc model::fit {dir vdd temp} {
         dict set params $name $fraction
         lappend log $line
         if {$name eq "inj_room"} {
-            set half [expr {0.5 / (16 * $fref)}]
-            dict set params inj_delay [expr {-$null - floor(-$null / $half) * $half}]
+            dict set params inj_delay [pull_delay $null $fref]
         }
     }
 
@@ -762,6 +827,14 @@ proc model::fit {dir vdd temp} {
 
     write_params [file join $dir model_params.txt] $params $log
     return $params
+}
+
+# Delay from the reference edge to the injection's null, folded onto one
+# half period at 16 fref
+proc model::pull_delay {null fref} {
+    check_number null $null
+    set half [expr {0.5 / (16 * $fref)}]
+    expr {-$null - floor(-$null / $half) * $half}
 }
 
 # Injections four ring periods apart, each moved by a few tens of

@@ -42,6 +42,85 @@ test temperature_law_garbled {
 }
 
 # ----------------------------------------------------------------------
+# Band law
+# ----------------------------------------------------------------------
+
+# A bank whose bits take unequal, non-binary steps off the period, so
+# that a swapped bit or a doubled share shows
+proc bank_steps {} { list 6e-12 12.5e-12 27e-12 55e-12 121e-12 }
+
+proc bank_period {code} {
+    set period [expr {1.0 / 550e6}]
+    set bit 0
+    foreach step [bank_steps] {
+        if {($code >> $bit) & 1} { set period [expr {$period - $step}] }
+        incr bit
+    }
+    return $period
+}
+
+proc bank_params {} {
+    set params [model::read_params [file join $::root model typical_params.txt]]
+    set f_bits [lmap bit {0 1 2 3 4} {expr {1.0 / [bank_period [expr {1 << $bit}]]}}]
+    set shares [model::bank_bits [expr {1.0 / [bank_period 0]}] $f_bits [expr {1.0 / [bank_period 31]}]]
+    foreach band {0 15 31} {
+        dict set params f_band$band [expr {1.0 / [bank_period $band]}]
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set params bank_bit$bit [lindex $shares $bit]
+    }
+    foreach name {kt1_band0 kt2_band0 kt1_band15 kt2_band15 kt1_band31 kt2_band31} {
+        dict set params $name 0.0
+    }
+    return $params
+}
+
+test bank_bits_known {
+    set params [bank_params]
+    set total [tcl::mathop::+ {*}[bank_steps]]
+    set bit 0
+    foreach step [bank_steps] {
+        near bank_bit$bit [dict get $params bank_bit$bit] [expr {$step / $total}] 1e-9
+        incr bit
+    }
+}
+
+test bank_law_every_code {
+    set params [bank_params]
+    for {set band 0} {$band < 32} {incr band} {
+        set expected [expr {1.0 / [bank_period $band]}]
+        near "band $band" [expr {[model::law $params $band 0.0 27] / $expected}] 1.0 1e-9
+    }
+    # a fade between 15 and 16 averages the two periods
+    set expected [expr {2.0 / ([bank_period 15] + [bank_period 16])}]
+    near "band 15.5" [expr {[model::law $params 15.5 0.0 27] / $expected}] 1.0 1e-9
+}
+
+test bank_law_drift {
+    set params [bank_params]
+    dict set params kt1_band15 2e-3
+    dict set params kt2_band15 -5e-6
+    set expected [expr {[dict get $params f_band15] * (1 - 67 * 2e-3 - 67 * 67 * 5e-6)}]
+    near "band 15 at -40 C" [expr {[model::law $params 15 0.0 -40] / $expected}] 1.0 1e-9
+    near "band 31 at -40 C" [expr {[model::law $params 31 0.0 -40] / [dict get $params f_band31]}] 1.0 1e-9
+}
+
+test bank_bits_garbled {
+    raises "*5 bit frequencies*" { model::bank_bits 550e6 {560e6 570e6 590e6 620e6} 900e6 }
+    raises "*faster than band 0*" { model::bank_bits 900e6 {560e6 570e6 590e6 620e6 700e6} 550e6 }
+    raises "*not a number*" { model::bank_bits 550e6 {560e6 x 590e6 620e6 700e6} 900e6 }
+}
+
+test tune_skips_anchors {
+    set params [bank_params]
+    foreach target {600e6 700e6 800e6 880e6} {
+        lassign [model::tune $params $target 27 {0 1 2 4 8 15 16 31}] band vcp
+        if {$band in {0 1 2 4 8 15 16 31}} { error "tuned to anchor band $band for $target Hz" }
+    }
+    same "band for band 31's own frequency" [lindex [model::tune $params [dict get $params f_band31] 27] 0] 31
+}
+
+# ----------------------------------------------------------------------
 # Injection pull
 # ----------------------------------------------------------------------
 

@@ -31,7 +31,8 @@ psi is the ring's phase lead over N times the reference, in output cycles.
 | Module | Equation |
 |---|---|
 | ilcm_osc, frequency | f = exp(L(b, T)) (1 + kv1 vd + kv2 vd^2), with vd held within 0.4 V of zero |
-| ilcm_osc, bands | L quadratic in b through ln(f_bandK (1 + kt1_bandK dT + kt2_bandK dT^2)) for K = 0, 15 and 31 |
+| ilcm_osc, bands | L = -ln P(b) + Q(b, T), P(b) = 1/f_band0 + (1/f_band31 - 1/f_band0) S(b), S(b) the sum of bank_bitI over the set bits of b divided by the sum of all five, taken on the straight line between codes for a fractional b |
+| ilcm_osc, drift | Q quadratic in b through ln(1 + kt1_bandK dT + kt2_bandK dT^2) at K = 0 and 31 and that term plus ln(f_band15 P(15)) at K = 15 |
 | ilcm_osc, band lines | b follows the code through a 1 us low-pass while inj_en is high and within 2 ns while it is low |
 | ilcm_osc, phase | dpsi/dt = f - N fref + N fref ds/dt - inj lambda G(t) sin(4 pi psi')/(4 pi) |
 | ilcm_osc, injection | lambda = -ln(1 - c), c quadratic in T through inj_cold, inj_room and inj_hot, psi' = psi - align N fref |
@@ -57,19 +58,30 @@ detects frequency.
 
 `model::fit` in `tcl/model.tcl` runs the transistor decks below at the
 corner and writes `model_params.txt` into the run folder. The whole fit
-takes about 7 minutes at tt on one core.
+took 12.5 minutes at tt on one core of the shared machine (model bench,
+2026-12-23).
 
 | Parameters | Run |
 |---|---|
-| f_band0, f_band15, f_band31 | loaded ring (tuning run) at bands 0, 15, 31 with vcp at vdd/2, 27 C |
+| f_band0, f_band15, f_band31, bank_bit0 to bank_bit4 | loaded ring (tuning run) at bands 0, 1, 2, 4, 8, 15, 16 and 31 with vcp at vdd/2, 27 C |
 | kv1, kv2 | band 15 with vcp at vdd/2 and 0.25 V either side (scaled with vdd), 27 C |
 | kt1_bandK, kt2_bandK | bands 0, 15 and 31 with vcp at vdd/2 at -40, 27 and 125 C |
-| tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature |
+| tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature, on the nearest band that is not one of the eight above |
 | inj_cold, inj_room, inj_hot, inj_delay | loaded ring with injgen, twelve injections four ring periods apart at -40, 27 and 125 C |
 | icp_x1, icp_x8, det_offset, pwin_thresh | pfdcp into the filter for eleven reference cycles, cp_hi raised at the fifth |
 | r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
 | hi_up, hi_down, lo_up, lo_down | the thresholds bench's slow ramp |
 | div_delay | divider from bench inverters at 800 MHz, N = 16 |
+
+The bank switches capacitance, so each of its bits takes a fixed step
+off the ring's period. bank_bitI is bit I's share of the period span from
+band 0 to band 31, found from the runs at codes 1, 2, 4, 8 and 16. The
+osc bench's 32 codes follow this period law within 0.04% at tt, ss_hot
+and ff_cold, where a quadratic in the code through bands 0, 15 and 31
+missed by up to 2.5%, because the two upper bits are heavier than the
+sum of the bits below them. The failure note on the band law gives the
+numbers. The drift with temperature is still measured at bands 0, 15
+and 31 and is smooth in the code.
 
 The injection fit takes the shift of the ring's zero crossings across
 each injection against the line through the crossings before it, and
@@ -123,36 +135,36 @@ c and lambda, and the band steps are counted on codes held for 100
 cycles, because a fade dithers the code. The jitter figure comes from
 the noise budget, with the fitted correction at the corner temperature.
 
-The figures of the runs of 2026-12-22 at tt and ss_hot (`signoff sim
+The figures of the runs of 2026-12-23 at tt and ff_cold (`signoff sim
 signoff/ilcm.toml model --corner CORNER`, model fitted to the schematic)
-are given below. The whole bench took 12.8 minutes at tt and 12.4 at
-ss_hot.
+are given below, with those of 2026-12-22 at ss_hot, which used the
+earlier band law (a quadratic in the code through bands 0, 15 and 31).
+The whole bench took 19.3 minutes at tt and 22.8 at ff_cold.
 
-| Figure | tt | ss_hot | Limit |
-|---|---|---|---|
-| lock_time_us | 8.78 us, band 24 | 8.78 us, band 24 | at most 40 us |
-| ramp_lol_events | 13759 | not counted (a) | 0 |
-| ramp_inj_error_peak_ps | 1352 ps | | under 100 ps |
-| ramp_pfd_error_peak_ns | 20.0 ns | | under 3 ns |
-| ramp_band_steps | 7 | | |
-| jitter_ps | 26.1 ps | 36.4 ps | at most 10 ps |
-| acquire_error_ps | -17.3 ps | -29.7 ps | |
-| tuning_error_pct | -0.08% | 0.75% | within 1% |
-| fit_seconds | 418 s | 422 s | |
-| acquire, cold start, ramp, jitter | 1.5, 10.5, 78.5, 255 s | 1.8, 12.5, 84.6, 223 s | |
+| Figure | tt | ff_cold | ss_hot | Limit |
+|---|---|---|---|---|
+| lock_time_us | 10.32 us, band 24 | 11.98 us, band 20 | 8.78 us, band 24 | at most 40 us |
+| ramp_lol_events | 0 | 0 | not counted (a) | 0 |
+| ramp_inj_error_peak_ps | 65.9 ps | 36.2 ps | | under 100 ps |
+| ramp_pfd_error_peak_ns | 0.026 ns | 0.024 ns | | under 3 ns |
+| ramp_band_steps | 0 | 2 | | |
+| jitter_ps | 47.9 ps | 52.9 ps | 36.4 ps | at most 10 ps |
+| acquire_error_ps | -17.2 ps | -7.0 ps | -29.7 ps | |
+| tuning_error_pct | -0.04% (band 22) | -0.08% (band 17) | 0.75% | within 1% |
+| fit_seconds | 747 s | 837 s | 422 s | |
+| acquire, cold start, ramp, jitter | 1.9, 13.1, 77.0, 290 s | 1.7, 13.8, 96.4, 394 s | 1.8, 12.5, 84.6, 223 s | |
 
 (a) At ss_hot the logic's search fails at -40 C before the ramp
 (ramp_start_search_fail = 1). The fitted law puts the 800 MHz point of
 band 31 at vcp = 1.40 V there, above the window's top at 1.099 V, so the
 ramp starts out of lock and no count is printed.
 
-At tt the ramp loses lock at 4.4 C on the way up, when vcp reaches the foot of
-the window during a band fade. The cause is the ring's drift over
-temperature, and it is described in the failure note on the ramp.
+The loss of lock that the ramp once showed at tt, before the low-drift
+ring bias, is described with its cause in the failure note on the ramp.
 
 ## 6. Fitted values at tt
 
-The values below were fitted by the model bench at tt on 2026-12-22
+The values below were fitted by the model bench at tt on 2026-12-23
 (schematic netlists), and are committed in `model/typical_params.txt`. The
 bench fails at tt when a fresh fit differs from that file by more than
 2% of the value, plus an absolute floor of 0.02 /V^2 for kv2, 2e-7 /C^2
@@ -161,30 +173,33 @@ tuning_error_pct.
 
 | Parameter | Value at tt | Unit |
 |---|---|---|
-| f_band0 | 542.2 | MHz |
-| f_band15 | 681.5 | MHz |
-| f_band31 | 950.4 | MHz |
-| kv1 | 0.398 | 1/V |
-| kv2 | 0.571 | 1/V^2 |
-| kt1_band0, kt1_band15, kt1_band31 | 3.28e-3, 3.18e-3, 2.99e-3 | 1/C |
-| kt2_band0, kt2_band15, kt2_band31 | -1.05e-5, -1.07e-5, -1.10e-5 | 1/C^2 |
-| inj_cold | 1.46 | |
-| inj_room | 0.80 | |
-| inj_hot | 0.43 | |
-| inj_delay | 299 | ps |
-| icp_x1 | 27.8 | uA |
-| icp_x8 | 264 | uA |
-| det_offset | -18.4 | ps |
+| f_band0 | 548.9 | MHz |
+| f_band15 | 692.3 | MHz |
+| f_band31 | 978.2 | MHz |
+| bank_bit0 to bank_bit4 | 0.0265, 0.0593, 0.1260, 0.2602, 0.5289 | |
+| kv1 | 0.305 | 1/V |
+| kv2 | -0.650 | 1/V^2 |
+| kt1_band0, kt1_band15, kt1_band31 | 9.6e-5, 2.6e-5, -1.13e-4 | 1/C |
+| kt2_band0, kt2_band15, kt2_band31 | -3.33e-6, -3.29e-6, -3.17e-6 | 1/C^2 |
+| inj_cold | 0.960 | |
+| inj_room | 0.527 | |
+| inj_hot | 0.248 | |
+| inj_delay | 287 | ps |
+| icp_x1 | 27.9 | uA |
+| icp_x8 | 265 | uA |
+| det_offset | -17.7 | ps |
 | pwin_thresh | 300 | ps |
 | r | 13.05 | kOhm |
 | c1 | 95.3 | pF |
 | c2 | 6.05 | pF |
 | hi_up, hi_down | 1.157, 1.144 | V |
 | lo_up, lo_down | 0.656, 0.643 | V |
-| div_delay | 200 | ps |
-| tuning_error_pct | -0.08 | % |
+| div_delay | 202 | ps |
+| tuning_error_pct | -0.04 (band 22) | % |
 
-The gain terms are fitted at 27 C on band 15 alone, so the model's gain
-at other bands and temperatures is an assumption. Note that kv2 is
-positive, so the fitted gain falls towards the foot of the window and
-has its minimum near vcp = 0.55 V.
+The bit shares add to 1.0009, so the period is linear in the bits within
+a tenth of a percent of the bank's span at tt. The gain terms are fitted
+at 27 C on band 15 alone, so the model's gain at other bands and
+temperatures is an assumption. Note that kv2 is negative, so the fitted
+gain falls towards the top of the window and reaches zero near
+vcp = 1.13 V.
