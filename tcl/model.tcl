@@ -702,15 +702,21 @@ proc model::bank_bits {f_band0 f_bits f_band31} {
     }
 }
 
-proc model::fit {dir vdd temp} {
+# The full fit measures the ring at 27 C and its drift to -40 and 125 C,
+# for runs that sweep temperature. The single fit measures everything at
+# the corner temperature and sets the drift to zero, for a run held there.
+proc model::fit {dir vdd temp {mode full}} {
     variable root
     variable anchors
+    if {$mode ni {full single}} {
+        error "model: fit mode must be full or single, got $mode"
+    }
     set fref 50e6
     set vm [expr {$vdd / 2.0}]
     set swing [expr {0.25 * $vdd / 1.8}]
-    set at 27
+    set at [expr {$mode eq "single" ? $temp : 27}]
     set params [dict create vdd $vdd fref $fref align 0.0 gcm 200e-6]
-    set log [list "fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C"]
+    set log [list "$mode fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C, ring law at $at C"]
 
     # Ring against band and vcp. Each code runs faster than the one
     # before, which bounds its run length.
@@ -733,12 +739,16 @@ proc model::fit {dir vdd temp} {
     dict set params kv2 $kv2
 
     # ring against temperature at three of the bands
-    foreach band {0 15 31} {
-        set f_cold [ring_frequency $dir $band $vm $vdd -40]
-        set f_hot  [ring_frequency $dir $band $vm $vdd 125]
-        lassign [temperature_law $f_cold $f($band) $f_hot] kt1 kt2
-        dict set params kt1_band$band $kt1
-        dict set params kt2_band$band $kt2
+    if {$mode eq "single"} {
+        set params [flat_drift $params]
+    } else {
+        foreach band {0 15 31} {
+            set f_cold [ring_frequency $dir $band $vm $vdd -40]
+            set f_hot  [ring_frequency $dir $band $vm $vdd 125]
+            lassign [temperature_law $f_cold $f($band) $f_hot] kt1 kt2
+            dict set params kt1_band$band $kt1
+            dict set params kt2_band$band $kt2
+        }
     }
 
     # one point the law was not fitted to: the 800 MHz setting at this
@@ -749,13 +759,19 @@ proc model::fit {dir vdd temp} {
     dict set params tuning_error_pct [expr {($f_law / $f_check - 1) * 100}]
     lappend log "check band $band, vcp [format %.4f $vcp], ring [format %.2f [expr {$f_check / 1e6}]] MHz"
 
-    # injection pull at three temperatures
-    foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
-        lassign [fit_pull $dir $params $vdd $t $name] fraction null line
-        dict set params $name $fraction
+    # injection pull at three temperatures, or at the corner's own
+    if {$mode eq "single"} {
+        lassign [fit_pull $dir $params $vdd $temp inj_single] fraction null line
+        set params [even_pull $params $fraction $null]
         lappend log $line
-        if {$name eq "inj_room"} {
-            dict set params inj_delay [pull_delay $null $fref]
+    } else {
+        foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
+            lassign [fit_pull $dir $params $vdd $t $name] fraction null line
+            dict set params $name $fraction
+            lappend log $line
+            if {$name eq "inj_room"} {
+                dict set params inj_delay [pull_delay $null $fref]
+            }
         }
     }
 
@@ -826,6 +842,26 @@ proc model::fit {dir vdd temp} {
     dict set params div_delay [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 
     write_params [file join $dir model_params.txt] $params $log
+    return $params
+}
+
+# No drift at any of the three bands, so the law gives the anchors'
+# frequencies at every temperature
+proc model::flat_drift {params} {
+    foreach band {0 15 31} {
+        dict set params kt1_band$band 0.0
+        dict set params kt2_band$band 0.0
+    }
+    return $params
+}
+
+# One measured pull used at every temperature
+proc model::even_pull {params fraction null} {
+    check_number fraction $fraction
+    foreach name {inj_cold inj_room inj_hot} {
+        dict set params $name $fraction
+    }
+    dict set params inj_delay [pull_delay $null [dict get $params fref]]
     return $params
 }
 

@@ -121,6 +121,34 @@ test tune_skips_anchors {
 }
 
 # ----------------------------------------------------------------------
+# Single-temperature fit
+# ----------------------------------------------------------------------
+
+test single_law_holds_anchors {
+    set params [model::flat_drift [model::read_params [file join $::root model typical_params.txt]]]
+    foreach temp {-40 27 125} {
+        foreach band {0 15 31} {
+            near "band $band at $temp C" [expr {[model::law $params $band 0.0 $temp] / [dict get $params f_band$band]}] 1.0 1e-9
+        }
+        near "band 18 at $temp C" [expr {[model::law $params 18 0.0 $temp] / [model::law $params 18 0.0 27]}] 1.0 1e-12
+    }
+}
+
+test single_pull_values {
+    set params [model::even_pull [model::read_params [file join $::root model typical_params.txt]] 0.55 -232.5e-12]
+    foreach name {inj_cold inj_room inj_hot} {
+        near $name [dict get $params $name] 0.55 1e-12
+    }
+    near inj_delay [dict get $params inj_delay] 232.5e-12 1e-15
+    near "inj_delay, null late" [model::pull_delay 100e-12 50e6] 525e-12 1e-15
+    raises "*not a number*" { model::even_pull $params {} 0 }
+}
+
+test fit_mode_garbled {
+    raises "*full or single*" { model::fit /tmp 1.8 27 double }
+}
+
+# ----------------------------------------------------------------------
 # Injection pull
 # ----------------------------------------------------------------------
 

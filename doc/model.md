@@ -83,6 +83,14 @@ sum of the bits below them. The failure note on the band law gives the
 numbers. The drift with temperature is still measured at bands 0, 15
 and 31 and is smooth in the code.
 
+`model::fit dir vdd temp single` fits the model for a run held at the
+corner temperature, such as the loop bench's settling. The eight bands,
+the gain and the injection pull are then measured at the corner
+temperature, every kt term is zero, and inj_cold, inj_room and inj_hot
+all hold the one measured correction, so the model gives the measured
+frequencies at that temperature. The temperature runs and two of the
+three pull runs are left out.
+
 The injection fit takes the shift of the ring's zero crossings across
 each injection against the line through the crossings before it, and
 fits the shift against the reference's offset from the half-period grid
