@@ -143,29 +143,27 @@ c and lambda, and the band steps are counted on codes held for 100
 cycles, because a fade dithers the code. The jitter figure comes from
 the noise budget, with the fitted correction at the corner temperature.
 
-The figures of the runs of 2026-12-23 at tt and ff_cold (`signoff sim
-signoff/ilcm.toml model --corner CORNER`, model fitted to the schematic)
-are given below, with those of 2026-12-22 at ss_hot, which used the
-earlier band law (a quadratic in the code through bands 0, 15 and 31).
-The whole bench took 19.3 minutes at tt and 22.8 at ff_cold.
+The figures of the runs of 2026-12-23 (`signoff sim signoff/ilcm.toml
+model --corner CORNER`, model fitted to the schematic, one core of the
+shared machine) are given below. The whole bench took 19.3 minutes at
+tt, 20.6 at ff_cold and 19.4 at ss_hot.
 
 | Figure | tt | ff_cold | ss_hot | Limit |
 |---|---|---|---|---|
-| lock_time_us | 10.32 us, band 24 | 11.98 us, band 20 | 8.78 us, band 24 | at most 40 us |
-| ramp_lol_events | 0 | 0 | not counted (a) | 0 |
-| ramp_inj_error_peak_ps | 65.9 ps | 36.2 ps | | under 100 ps |
-| ramp_pfd_error_peak_ns | 0.026 ns | 0.024 ns | | under 3 ns |
-| ramp_band_steps | 0 | 2 | | |
-| jitter_ps | 47.9 ps | 52.9 ps | 36.4 ps | at most 10 ps |
-| acquire_error_ps | -17.2 ps | -7.0 ps | -29.7 ps | |
-| tuning_error_pct | -0.04% (band 22) | -0.08% (band 17) | 0.75% | within 1% |
-| fit_seconds | 747 s | 837 s | 422 s | |
-| acquire, cold start, ramp, jitter | 1.9, 13.1, 77.0, 290 s | 1.7, 13.8, 96.4, 394 s | 1.8, 12.5, 84.6, 223 s | |
+| lock_time_us | 10.32 us, band 24 | 11.98 us, band 20 | 11.40 us, band 28 | at most 40 us |
+| ramp_lol_events | 0 | 0 | 0 | 0 |
+| ramp_inj_error_peak_ps | 65.9 ps | 36.2 ps | 297.7 ps | under 100 ps |
+| ramp_pfd_error_peak_ns | 0.026 ns | 0.024 ns | 0.084 ns | under 3 ns |
+| ramp_band_steps | 0 | 2 | 0 | |
+| jitter_ps | 47.9 ps | 52.9 ps | 47.6 ps | at most 10 ps |
+| acquire_error_ps | -17.2 ps | -7.0 ps | -69.6 ps | |
+| tuning_error_pct | -0.04% (band 22) | -0.08% (band 17) | -0.21% (band 28) | within 1% |
+| fit_seconds | 747 s | 722 s | 711 s | |
+| acquire, cold start, ramp, jitter | 1.9, 13.1, 77.0, 290 s | 2.0, 14.8, 101.9, 389 s | 2.0, 12.1, 96.9, 336 s | |
 
-(a) At ss_hot the logic's search fails at -40 C before the ramp
-(ramp_start_search_fail = 1). The fitted law puts the 800 MHz point of
-band 31 at vcp = 1.40 V there, above the window's top at 1.099 V, so the
-ramp starts out of lock and no count is printed.
+At ss_hot the ramp now starts in lock at -40 C on band 30 (vcp 0.648 V),
+and the peak injection phase error of the ramp is 297.7 ps, three times
+the design review's 100 ps target, with no loss-of-lock event.
 
 The loss of lock that the ramp once showed at tt, before the low-drift
 ring bias, is described with its cause in the failure note on the ramp.

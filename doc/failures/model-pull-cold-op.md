@@ -30,5 +30,7 @@ the .nodeset (correction 0.655328, null 234.11 ps). At -40 C the
 correction moves from 1.0362 to 1.0650 and the null from 216.6 to
 219.0 ps, because the old run did not start from its .ic.
 
-The osc bench at ss and -40 C and the align bench at ss_hot show the
-same fallback in their logs of the same sign-off run.
+In the model bench at ss_hot of 2026-12-23 the three pull runs took 61,
+60 and 52 s, and the whole fit 711 s. The osc bench at ss and -40 C and
+the align bench at ss_hot show the same fallback in their logs of the
+sign-off run.
