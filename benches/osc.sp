@@ -135,11 +135,17 @@ let tune_error_mhz = 0
 let window_start_ns = 0
 let window_stop_ns = 0
 let ring_power_800_mw = 0
-let v_prev = 0
-let f_prev = 0
 let v_last = 0
 let f_last = 0
 let pass = 0
+let period_bound = 0
+let run_stop = 0
+let max_step = 0
+let position = 0
+let level = 0
+let shape_a = 1
+let shape_b = 0
+let slope = 0
 
 *------------------------------------------------------------------------------
 * Window trip points
@@ -166,7 +172,12 @@ echo window_hi_v = $&window_hi_v
 *------------------------------------------------------------------------------
 * Tuning curves
 *------------------------------------------------------------------------------
-* Frequency is taken over 10 cycles of s1p after 6 ns of settling.
+* Frequency is taken over 5 cycles of s1p after 6 ns of settling. Each run
+* stops 6.5 periods of a bound after the settling, with its largest step at
+* 1/55 of that bound. The bound is the period of the band below on the same
+* side, because the bands rise in frequency. A band up to 8% slower than its
+* neighbour still has its 5 cycles counted, and one up to 10% faster still
+* gets 50 steps a cycle. Band 0 takes its bound from a short pilot run.
 let edges[0] = edge_lo
 let edges[1] = edge_hi
 echo "band vcp_v freq_mhz ring_power_mw" > osc_tuning.txt
@@ -194,17 +205,47 @@ while band < 32
     let control = edges[side]
     alter vcp dc = control
     alter vcn dc = supply - control
-    tran 18p 32n 0 18p
+
+    * period bound
+    let period_bound = 0
+    if band > 0
+      if side = 0
+        if f_lo[band-1] > 0
+          let period_bound = 1/(f_lo[band-1]*1e6)
+        end
+      else
+        if f_hi[band-1] > 0
+          let period_bound = 1/(f_hi[band-1]*1e6)
+        end
+      end
+    end
+    if period_bound = 0
+      tran 18p 16n 0 36p
+      let t1 = -1
+      let t2 = -1
+      meas tran t1 when v(s1p)=half rise=1 td=6n
+      meas tran t2 when v(s1p)=half rise=2 td=6n
+      if (t1 < 0) or (t2 <= t1)
+        echo "error: no oscillation in the pilot run at band $&band"
+        quit 1
+      end
+      let period_bound = 1.02*(t2 - t1)
+    end
+
+    * measured run
+    let run_stop = 6e-9 + 6.5*period_bound
+    let max_step = period_bound/55
+    tran 18p $&run_stop 0 $&max_step
     let t1 = -1
     let t2 = -1
     let iring = 1
     meas tran t1 when v(s1p)=half rise=1 td=6n
-    meas tran t2 when v(s1p)=half rise=11 td=6n
+    meas tran t2 when v(s1p)=half rise=6 td=6n
     let freq  = 0
     let power = 0
     if (t1 > 0) and (t2 > t1)
       meas tran iring avg i(vring) from=t1 to=t2
-      let freq  = 10/(t2 - t1)/1e6
+      let freq  = 5/(t2 - t1)/1e6
       let power = -iring*supply*1e3
     end
     if side = 0
@@ -287,25 +328,42 @@ alter vb1 dc = 0
 alter vb0 dc = 0
 alter vcp dc = half
 alter vcn dc = half
-tran 18p 32n 0 18p
+if f_lo[16] <= 0
+  echo "error: no oscillation at band 16, window low edge"
+  quit 1
+end
+let run_stop = 6e-9 + 6.5/(f_lo[16]*1e6)
+let max_step = 1/(55*f_hi[16]*1e6)
+tran 18p $&run_stop 0 $&max_step
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(s1p)=half rise=1 td=6n
-meas tran t2 when v(s1p)=half rise=11 td=6n
+meas tran t2 when v(s1p)=half rise=6 td=6n
 if (t1 < 0) or (t2 <= t1)
   echo "error: no oscillation at band 16, vcp = vdd/2"
   quit 1
 end
-let f_mid_mhz = 10/(t2 - t1)/1e6
+let f_mid_mhz = 5/(t2 - t1)/1e6
 echo f_mid_mhz = $&f_mid_mhz
 
 *------------------------------------------------------------------------------
 * Operating points at 600, 700 and 800 MHz
 *------------------------------------------------------------------------------
 * The band is the one that holds the target farthest inside its window, and vcp
-* is found on that band by interpolation between measured points. Frequency and
-* ring power at each point come from the same ten cycles, and the residual
-* tuning error and that window are printed with them.
+* is found on that band by up to five passes. Frequency and ring power at each
+* point come from the same five cycles, and the residual tuning error and that
+* window are printed with them.
+
+* The first pass takes every band to follow band 16's curve between its window
+* edges, as a quadratic through the two edges and the point at vdd/2, scaled to
+* the band's own edge frequencies. It lands nearer the target than a straight
+* line between the edges would. The second pass steps by that curve's slope,
+* and later passes by the secant through the last two points.
+let position = (half - edge_lo)/(edge_hi - edge_lo)
+let level = (f_mid_mhz - f_lo[16])/(f_hi[16] - f_lo[16])
+let shape_a = (level - position*position)/(position - position*position)
+let shape_b = 1 - shape_a
+
 let kvco_min_mhz_per_v = 1e6
 let kvco_max_mhz_per_v = 0
 let target = 600
@@ -325,10 +383,18 @@ while target <= 800
     echo "note: no band holds $&target MHz"
   else
     let kvco = (f_hi[chosen] - f_lo[chosen])/(edge_hi - edge_lo)
-    let v_prev = edge_lo
-    let f_prev = f_lo[chosen]
-    let v_last = edge_hi
-    let f_last = f_hi[chosen]
+    let level = (target - f_lo[chosen])/(f_hi[chosen] - f_lo[chosen])
+    let position = level
+    if (shape_a > 0) and (shape_a*shape_a + 4*shape_b*level > 0)
+      let position = 2*level/(shape_a + sqrt(shape_a*shape_a + 4*shape_b*level))
+    end
+    let control = edge_lo + position*(edge_hi - edge_lo)
+    let slope = (f_hi[chosen] - f_lo[chosen])*(shape_a + 2*shape_b*position)/(edge_hi - edge_lo)
+    if slope <= 0
+      let slope = kvco
+    end
+    let run_stop = 6e-9 + 6.5/(f_lo[chosen]*1e6)
+    let max_step = 1/(55*f_hi[chosen]*1e6)
 
     let code = chosen
     let bit = code - 2*floor(code/2)
@@ -346,10 +412,12 @@ while target <= 800
     let bit = code - 2*floor(code/2)
     alter vb4 dc = bit*supply
 
-    * up to five secant passes, starting from the band's two window edges
+    * vcp passes
     let pass = 0
     while pass < 5
-      let control = v_last + (target - f_last)*(v_last - v_prev)/(f_last - f_prev)
+      if pass > 0
+        let control = v_last + (target - f_last)/slope
+      end
       if control < edge_lo
         let control = edge_lo
       end
@@ -358,18 +426,21 @@ while target <= 800
       end
       alter vcp dc = control
       alter vcn dc = supply - control
-      tran 18p 32n 0 18p
+      tran 18p $&run_stop 0 $&max_step
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(s1p)=half rise=1 td=6n
-      meas tran t2 when v(s1p)=half rise=11 td=6n
+      meas tran t2 when v(s1p)=half rise=6 td=6n
       if (t1 < 0) or (t2 <= t1)
         echo "error: no oscillation at the $&target MHz point"
         quit 1
       end
-      let freq = 10/(t2 - t1)/1e6
-      let v_prev = v_last
-      let f_prev = f_last
+      let freq = 5/(t2 - t1)/1e6
+      if (pass > 0) and (abs(control - v_last) > 1e-6)
+        if (freq - f_last)/(control - v_last) > 0
+          let slope = (freq - f_last)/(control - v_last)
+        end
+      end
       let v_last = control
       let f_last = freq
       if abs(freq - target) < 0.5
@@ -379,7 +450,7 @@ while target <= 800
     end
     let iring = 1
     meas tran iring avg i(vring) from=t1 to=t2
-    let freq  = 10/(t2 - t1)/1e6
+    let freq  = 5/(t2 - t1)/1e6
     let power = -iring*supply*1e3
     let tune_error_mhz = freq - target
     let window_start_ns = t1*1e9
