@@ -141,10 +141,11 @@ let pass = 0
 let period_bound = 0
 let run_stop = 0
 let max_step = 0
+let mid_position = 0
+let mid_level = 0
 let position = 0
 let level = 0
-let shape_a = 1
-let shape_b = 0
+let gain = 0
 let slope = 0
 
 *------------------------------------------------------------------------------
@@ -172,11 +173,11 @@ echo window_hi_v = $&window_hi_v
 *------------------------------------------------------------------------------
 * Tuning curves
 *------------------------------------------------------------------------------
-* Frequency is taken over 5 cycles of s1p after 6 ns of settling. Each run
-* stops 6.5 periods of a bound after the settling, with its largest step at
+* Frequency is taken over 4 cycles of s1p after 6 ns of settling. Each run
+* stops 5.5 periods of a bound after the settling, with its largest step at
 * 1/55 of that bound. The bound is the period of the band below on the same
-* side, because the bands rise in frequency. A band up to 8% slower than its
-* neighbour still has its 5 cycles counted, and one up to 10% faster still
+* side, because the bands rise in frequency. A band up to 10% slower than its
+* neighbour still has its 4 cycles counted, and one up to 10% faster still
 * gets 50 steps a cycle. Band 0 takes its bound from a short pilot run.
 let edges[0] = edge_lo
 let edges[1] = edge_hi
@@ -233,19 +234,19 @@ while band < 32
     end
 
     * measured run
-    let run_stop = 6e-9 + 6.5*period_bound
+    let run_stop = 6e-9 + 5.5*period_bound
     let max_step = period_bound/55
     tran 18p $&run_stop 0 $&max_step
     let t1 = -1
     let t2 = -1
     let iring = 1
     meas tran t1 when v(s1p)=half rise=1 td=6n
-    meas tran t2 when v(s1p)=half rise=6 td=6n
+    meas tran t2 when v(s1p)=half rise=5 td=6n
     let freq  = 0
     let power = 0
     if (t1 > 0) and (t2 > t1)
       meas tran iring avg i(vring) from=t1 to=t2
-      let freq  = 5/(t2 - t1)/1e6
+      let freq  = 4/(t2 - t1)/1e6
       let power = -iring*supply*1e3
     end
     if side = 0
@@ -332,18 +333,18 @@ if f_lo[16] <= 0
   echo "error: no oscillation at band 16, window low edge"
   quit 1
 end
-let run_stop = 6e-9 + 6.5/(f_lo[16]*1e6)
+let run_stop = 6e-9 + 5.5/(f_lo[16]*1e6)
 let max_step = 1/(55*f_hi[16]*1e6)
 tran 18p $&run_stop 0 $&max_step
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(s1p)=half rise=1 td=6n
-meas tran t2 when v(s1p)=half rise=6 td=6n
+meas tran t2 when v(s1p)=half rise=5 td=6n
 if (t1 < 0) or (t2 <= t1)
   echo "error: no oscillation at band 16, vcp = vdd/2"
   quit 1
 end
-let f_mid_mhz = 5/(t2 - t1)/1e6
+let f_mid_mhz = 4/(t2 - t1)/1e6
 echo f_mid_mhz = $&f_mid_mhz
 
 *------------------------------------------------------------------------------
@@ -351,18 +352,22 @@ echo f_mid_mhz = $&f_mid_mhz
 *------------------------------------------------------------------------------
 * The band is the one that holds the target farthest inside its window, and vcp
 * is found on that band by up to five passes. Frequency and ring power at each
-* point come from the same five cycles, and the residual tuning error and that
+* point come from the same four cycles, and the residual tuning error and that
 * window are printed with them.
 
 * The first pass takes every band to follow band 16's curve between its window
-* edges, as a quadratic through the two edges and the point at vdd/2, scaled to
-* the band's own edge frequencies. It lands nearer the target than a straight
-* line between the edges would. The second pass steps by that curve's slope,
-* and later passes by the secant through the last two points.
-let position = (half - edge_lo)/(edge_hi - edge_lo)
-let level = (f_mid_mhz - f_lo[16])/(f_hi[16] - f_lo[16])
-let shape_a = (level - position*position)/(position - position*position)
-let shape_b = 1 - shape_a
+* edges, as two straight segments through the edges and the point at vdd/2,
+* scaled to the band's own edge frequencies. The curve flattens towards the
+* upper edge, so at tt this lands 6 to 10 mV from the solution, where one
+* straight line between the edges lands 74 to 92 mV off. The second pass
+* steps by the segment's slope, and later passes by the secant through the
+* last two points.
+let mid_position = (half - edge_lo)/(edge_hi - edge_lo)
+let mid_level = (f_mid_mhz - f_lo[16])/(f_hi[16] - f_lo[16])
+if (mid_level <= 0) or (mid_level >= 1)
+  echo "error: band 16 at vdd/2 lies outside its window frequencies"
+  quit 1
+end
 
 let kvco_min_mhz_per_v = 1e6
 let kvco_max_mhz_per_v = 0
@@ -384,16 +389,16 @@ while target <= 800
   else
     let kvco = (f_hi[chosen] - f_lo[chosen])/(edge_hi - edge_lo)
     let level = (target - f_lo[chosen])/(f_hi[chosen] - f_lo[chosen])
-    let position = level
-    if (shape_a > 0) and (shape_a*shape_a + 4*shape_b*level > 0)
-      let position = 2*level/(shape_a + sqrt(shape_a*shape_a + 4*shape_b*level))
+    if level <= mid_level
+      let gain = mid_level/mid_position
+      let position = level/gain
+    else
+      let gain = (1 - mid_level)/(1 - mid_position)
+      let position = mid_position + (level - mid_level)/gain
     end
     let control = edge_lo + position*(edge_hi - edge_lo)
-    let slope = (f_hi[chosen] - f_lo[chosen])*(shape_a + 2*shape_b*position)/(edge_hi - edge_lo)
-    if slope <= 0
-      let slope = kvco
-    end
-    let run_stop = 6e-9 + 6.5/(f_lo[chosen]*1e6)
+    let slope = kvco*gain
+    let run_stop = 6e-9 + 5.5/(f_lo[chosen]*1e6)
     let max_step = 1/(55*f_hi[chosen]*1e6)
 
     let code = chosen
@@ -430,12 +435,12 @@ while target <= 800
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(s1p)=half rise=1 td=6n
-      meas tran t2 when v(s1p)=half rise=6 td=6n
+      meas tran t2 when v(s1p)=half rise=5 td=6n
       if (t1 < 0) or (t2 <= t1)
         echo "error: no oscillation at the $&target MHz point"
         quit 1
       end
-      let freq = 5/(t2 - t1)/1e6
+      let freq = 4/(t2 - t1)/1e6
       if (pass > 0) and (abs(control - v_last) > 1e-6)
         if (freq - f_last)/(control - v_last) > 0
           let slope = (freq - f_last)/(control - v_last)
@@ -450,7 +455,7 @@ while target <= 800
     end
     let iring = 1
     meas tran iring avg i(vring) from=t1 to=t2
-    let freq  = 5/(t2 - t1)/1e6
+    let freq  = 4/(t2 - t1)/1e6
     let power = -iring*supply*1e3
     let tune_error_mhz = freq - target
     let window_start_ns = t1*1e9
