@@ -36,6 +36,39 @@ The table below compares the CI run of 2026-12-22 with `signoff sim signoff/ilcm
 | kvco_800_mhz_per_v | 249.221 | 249.280 | 285.743 | 284.936 |
 | ring_power_800_mw | 1.7606 | 1.7629 | 1.9099 | 1.9109 |
 | transients | 79 | 75 | 74 | 74 |
-| wall time (min) | 28.7 | 9.0 | 24.7 | 8.1 |
 
-The before times come from the CI run with eight runs side by side. The after times were taken with a machine load of about 7 on the 8 cores, and the process time of each run was within 2% of its wall time. Every frequency moved by at most 0.21% (f_bottom_mhz at -40 C), and cover_margin_pct by at most 0.03 points.
+The transient counts after the change include the two pilot runs.
+
+The two crossings with the smallest cover were also run with the new bench, tt at 125 C (its deck written by `signoff sim ... --corner tt --at temp=125` and run with the same start-up file) and ff_cold at 125 C and 1.71 V (`--corner ff_cold --at temp=125 --at vdd=1.71`). The table below compares them with the CI run.
+
+| Figure | tt at 125 C, before | tt at 125 C, after | ff_cold at 125 C, 1.71 V, before | ff_cold at 125 C, 1.71 V, after |
+|---|---|---|---|---|
+| cover_margin_pct | 4.4946 | 4.4822 | 4.6187 | 4.6214 |
+| band_step_max_pct | 3.1252 | 3.1121 | 3.8871 | 3.8757 |
+| span_steps_min | 4.1156 | 4.1283 | 3.3995 | 3.4117 |
+| f_top_mhz | 961.899 | 960.930 | 979.054 | 978.285 |
+| f_bottom_mhz | 479.501 | 478.697 | 526.304 | 525.481 |
+| f_mid_mhz | 693.086 | 692.100 | 739.981 | 739.053 |
+| band_600, vcp_600_v | 10, 0.80902 | 11, 0.78374 | 5, 0.77235 | 5, 0.77477 |
+| band_700, vcp_700_v | 19, 0.80074 | 19, 0.80328 | 16, 0.73199 | 16, 0.73427 |
+| band_800, vcp_800_v | 26, 0.77561 | 26, 0.77713 | 23, 0.80105 | 23, 0.80312 |
+| kvco_600_mhz_per_v | 159.964 | 161.859 | 173.119 | 172.795 |
+| ring_power_800_mw | 1.6073 | 1.6089 | 1.4972 | 1.4989 |
+
+At tt and 125 C, bands 10 and 11 hold 600 MHz almost equally well. Their margins were 37.91 and 36.99 MHz before and are 36.91 and 37.86 MHz after, so the lowered frequencies moved the choice to band 11, and vcp_600_v and kvco_600_mhz_per_v follow that band. Over the four runs every frequency moved by at most 0.21% (f_bottom_mhz at ss_hot and -40 C), and cover_margin_pct by at most 0.03 points against a smallest cover of 4.48%.
+
+The run times are given in the table below. The CI run had eight runs side by side. The old bench was also run again at tt on 2026-12-23, through the same deck and start-up file that `signoff sim` writes, under the same machine load of about 7 on the 8 cores as the new runs, and it reproduced every CI figure exactly.
+
+| Run | Wall time (min) | Process time (s) |
+|---|---|---|
+| tt, before, CI run | 28.7 | not recorded |
+| tt, before, run again | 24.9 | 1483 |
+| tt, after | 9.0 | 537 |
+| ss_hot at -40 C, before, CI run | 24.7 | not recorded |
+| ss_hot at -40 C, after | 8.1 | 477 |
+| tt at 125 C, before, CI run | 25.9 | not recorded |
+| tt at 125 C, after | 8.6 | 511 |
+| ff_cold at 125 C, 1.71 V, before, CI run | 25.8 | not recorded |
+| ff_cold at 125 C, 1.71 V, after | 8.6 | 511 |
+
+At tt the new bench takes 36% of the old one's process time.
