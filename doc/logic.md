@@ -247,7 +247,11 @@ only rise while the detector error is inside the phase window, and this
 is checked in every case where lock rises. The cases and their results are
 listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
 2026-12-22 (model, typical parameters of the low-drift ring), which took
-3.2 minutes.
+3.2 minutes. After the band law of the model changed to bank shares
+(`doc/model.md`), the bench was run again on 2026-12-23 with the
+regenerated parameters: 10 cases, 0 failures, search fail reported, lock
+at 9.4, 6.16 and 10.32 us for N = 12, 14 and 16. The other figures in the
+table are those of the first run.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
