@@ -39,9 +39,13 @@ set level          [expr {$vdd / 2.0}]
 set start_error    1e-9    ;# reference lags the first fb edge by this much
 set step           200e-12
 
-# At ss_hot pwin was still high at the 50th cycle off, because the 0.5 MHz
-# loop pulls the 1 ns start error in over one to two microseconds
-set acq_off        80      ;# injection off, tracking loop alone
+# Injection turns on as the sequencer turns it on after reset, once pwin
+# has been low at 32 consecutive falling reference edges (LOCK_COUNT). At
+# ss_hot pwin was still high at the 50th cycle off, because the 0.5 MHz
+# loop pulls the 1 ns start error in over one to two microseconds, so the
+# wait ends at 80 cycles as the fixed form did.
+set acq_needed     32      ;# consecutive in-window cycles before injection
+set acq_off_limit  80      ;# injection off, tracking loop alone, at most
 set acq_on         26      ;# complete injection-on cycles counted for lock
 
 set model_on       300     ;# four time constants of about 75 cycles
@@ -76,10 +80,8 @@ proc replica_delay {wave} {
     expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
 }
 
-# Loop deck from a control state. The reference is placed so that its
-# replica output meets the first fb edge after 12 ns at the given phase,
-# and the step follows the leading and measured cycles with one whole cycle
-# to spare.
+# Reference placement for a run from a control state, so that the
+# replica output meets the first fb edge after 12 ns at the given phase.
 #
 # Each start-up edge of the divider sets DN until the next reference
 # edge, and at x8 a held DN would move the control by about 0.1 V before
@@ -89,8 +91,8 @@ proc replica_delay {wave} {
 # cp_en low its common-mode feedback stops and both control lines fall.
 # The start-up run is made twice, the second time with the clearing
 # pulses, so that its first fb edge sees the same control as the run.
-proc run_from_state {name blocks state phase delay lead cycles after} {
-    global dir band vdd temp nsel tref tmax step
+proc start_from_state {name blocks state phase delay} {
+    global dir band vdd temp nsel
     set clear {}
     for {set pass 0} {$pass < 2} {incr pass} {
         set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
@@ -109,16 +111,24 @@ proc run_from_state {name blocks state phase delay lead cycles after} {
         }
         set clear [lmap edge $early {expr {$edge + 0.5e-9}}]
     }
-    set t_first  [expr {$first_fb - $phase - $delay}]
-    set t_enable [expr {$t_first - 4e-9}]
-    if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_enable} {
+    set t_first [expr {$first_fb - $phase - $delay}]
+    if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_first - 4e-9} {
         fail "the last start-up fb edge leaves no time to clear the detector"
     }
+    dict create t_first $t_first clear $clear
+}
+
+# Loop run from a control state and its start, with the step after the
+# leading and measured cycles and one whole cycle to spare. The run ends
+# at the step when after is negative.
+proc run_from_state {name blocks state start lead cycles after step tmax} {
+    global dir band vdd temp nsel tref
+    set t_first [dict get $start t_first]
     set t_step  [expr {$t_first + ($lead + $cycles + 1) * $tref - $tref / 4.0}]
-    set t_stop  [expr {$t_step + ($after + 0.5) * $tref}]
+    set t_stop  [expr {$after < 0 ? $t_step : $t_step + ($after + 0.5) * $tref}]
     set setting [dict merge $state [dict create \
         band $band vdd $vdd temp $temp models $blocks nsel $nsel wave $name \
-        t_first $t_first t_on $t_enable clear $clear \
+        t_first $t_first t_on [expr {$t_first - 4e-9}] clear [dict get $start clear] \
         t_step $t_step step $step t_stop $t_stop tref $tref tmax $tmax]]
     set started [clock milliseconds]
     spicerun::run $dir $name [spicerun::loop_deck $setting]
@@ -159,19 +169,27 @@ puts "tuning_minutes = [format %.2f [minutes_since $started]]"
 set started  [clock milliseconds]
 set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel]
 set t_first  [expr {$first_fb + $start_error}]
-set t_on     [expr {$t_first + ($acq_off + 0.5) * $tref}]
-set t_stop   [expr {$t_first + ($acq_off + $acq_on + 1.25) * $tref}]
+set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
 
 # The acquisition run counts output periods and a 100 ps offset, so it
-# takes 50 steps a cycle and half the time. The settled run, which gives
-# the phase error and the spur, keeps 200.
+# takes 50 steps a cycle. The settled run, which gives the phase error
+# and the spur, keeps 200.
 set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
-    t_first $t_first t_on $t_on t_step [expr {2 * $t_stop}] step 0 t_stop $t_stop \
+    t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
+    inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
     tref $tref tmax $tmax_acq wave acq]]
 set acq_started [clock milliseconds]
-spicerun::run $dir acq $deck
+set printed [spicerun::run $dir acq $deck]
 set acq_seconds [expr {([clock milliseconds] - $acq_started) / 1000.0}]
+foreach key {acq_off_cycles acq_t_on acq_t_stop} {
+    if {![dict exists $printed $key]} {
+        fail "the acquisition run printed no $key"
+    }
+}
+set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
+set t_on    [dict get $printed acq_t_on]
+set t_stop  [dict get $printed acq_t_stop]
 
 set wave  [measure::read_columns [file join $dir acq.txt]]
 set time  [dict get $wave time]
@@ -258,9 +276,12 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Settled run on transistors from the model state, then the step
 # ======================================================================
 
+# The settled run stops at the step. The step run repeats it from the
+# same start at the acquisition's 50 steps a cycle, since the response is
+# read as the mean output phase of each cycle.
 set started [clock milliseconds]
-set run [run_from_state settled $models $state $model_phase $acq_delay \
-    $settled_lead $settled_cycles $after_cycles]
+set start [start_from_state settled $models $state $model_phase $acq_delay]
+set run [run_from_state settled $models $state $start $settled_lead $settled_cycles -1 0 $tmax]
 set wave   [dict get $run wave]
 set t_step [dict get $run t_step]
 set refs   [edges_of $wave refpfd]
@@ -293,9 +314,12 @@ puts "settled_minutes = [format %.2f [minutes_since $started]]"
 # Step response: model from the same state against the transistors
 # ======================================================================
 
+set started [clock milliseconds]
+set stepped [run_from_state stepped $models $state $start $settled_lead $settled_cycles \
+    $after_cycles $step $tmax_acq]
+
 # model::run starts its detector at phase_s less det_offset, so the
 # offset is added back to start from the settled error
-set started [clock milliseconds]
 set m_step [expr {($settled_lead + $settled_cycles + 1) * $tref - $tref / 4.0}]
 set swave [model::run $dir model_step $params [dict create n $n band $band \
     vcp [dict get $state vcp] vcn [dict get $state vcn] \
@@ -312,7 +336,7 @@ foreach value $errors {
     lappend model_response [expr {($k >= $settled_cycles ? $step : 0.0) - $value}]
     incr k
 }
-set compared [measure::step_error_pct $model_response [step_response $run] $settled_cycles $step]
+set compared [measure::step_error_pct $model_response [step_response $stepped] $settled_cycles $step]
 
 puts "step_error_pct = [format %.2f [dict get $compared pct]]"
 puts "step_error_cycle = [dict get $compared cycle]"

@@ -164,10 +164,17 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
 # real inverters, presets on the control and the filter's plates. A t_on
 # or cp_en_at of zero holds that control on from the start, and one of
 # 1 s holds it off. Each clear time adds one short early reference pulse.
+#
+# With inject_after set, t_on is ignored and the run turns injection and
+# cp_hi on itself, at the falling reference edge after that many
+# consecutive falling edges with pwin low, as the sequencer does. It gives
+# up waiting after off_limit cycles, runs on_cycles more and prints
+# acq_off_cycles and acq_t_on. t_stop then only bounds the run.
 proc spicerun::loop_deck {setting} {
     set setting [dict merge [dict create vcn {} plate_p {} plate_n {} wave loop \
-        cp_en_at 0 clear {}] $setting]
+        cp_en_at 0 clear {} inject_after 0 off_limit 0 on_cycles 0] $setting]
     dict with setting {}
+    if {$inject_after > 0} { set t_on 1 }
     if {$vcn eq {}} { set vcn [expr {$vdd - $vcp}] }
     if {$plate_p eq {}} { set plate_p $vcp }
     if {$plate_n eq {}} { set plate_n $vcn }
@@ -212,7 +219,7 @@ proc spicerun::loop_deck {setting} {
         [top_level $models] \
         [inverter] \
         ".temp $temp" \
-        ".options method=trap xmu=0.4" \
+        ".options method=trap xmu=0.4 klu" \
         "vsupply vdd 0 $vdd" \
         "vbench vbench 0 $vdd" \
         "vref ref_src 0 pwl($pwl)" \
@@ -233,7 +240,7 @@ proc spicerun::loop_deck {setting} {
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "tran 10p [format %.6g $t_stop] 0 [format %.6g $tmax]" \
+        {*}[transient $setting] \
         "let refpfd = v(xdut.$refpfd)" \
         "let fb = v(xdut.fb)" \
         "let isupply = -i(vsupply)" \
@@ -246,6 +253,51 @@ proc spicerun::loop_deck {setting} {
         "wrdata $wave.txt refpfd fb clk_out isupply vcp vcn plate_p plate_n pwin refin" \
         ".endc" \
         ".end"] \n]
+}
+
+# The transient of a loop deck. In the adaptive form pwin is read half a
+# nanosecond after each scheduled falling reference edge, where it has
+# held since about 2 ns after the rising edge.
+proc spicerun::transient {setting} {
+    dict with setting {}
+    set tran "tran 10p [format %.6g $t_stop] 0 [format %.6g $tmax]"
+    if {$inject_after <= 0} {
+        return [list $tran]
+    }
+    set level  [expr {$vdd / 2.0}]
+    set sample [format %.6g [expr {$t_first + 0.5 * $tref + 0.5e-9}]]
+    set edge   100e-12
+    return [list \
+        "let cycle = 0" \
+        "let inside = 0" \
+        "stop when time > $sample" \
+        $tran \
+        "while cycle lt $off_limit" \
+        "  let last = length(v(pwin)) - 1" \
+        "  if v(pwin)\[last\] lt $level" \
+        "    let inside = inside + 1" \
+        "  else" \
+        "    let inside = 0" \
+        "  end" \
+        "  let cycle = cycle + 1" \
+        "  if inside ge $inject_after" \
+        "    break" \
+        "  end" \
+        "  let sample = $t_first + (cycle + 0.5) * $tref + 0.5e-9" \
+        "  delete all" \
+        "  stop when time > \$&sample" \
+        "  resume" \
+        "end" \
+        "let acq_t_on = $t_first + (cycle + 0.5) * $tref" \
+        "let ramp_end = acq_t_on + $edge" \
+        "let acq_t_stop = acq_t_on + ($on_cycles + 0.75) * $tref" \
+        "alter @vinj_en\[pwl\] = \[ 0 0 \$&acq_t_on 0 \$&ramp_end $vdd \]" \
+        "alter @vcp_hi\[pwl\] = \[ 0 0 \$&acq_t_on 0 \$&ramp_end $vdd \]" \
+        "delete all" \
+        "stop when time > \$&acq_t_stop" \
+        "resume" \
+        "let acq_off_cycles = cycle" \
+        "print acq_off_cycles acq_t_on acq_t_stop"]
 }
 
 # The fb edges of a start-up run, 40 ns with the reference held low

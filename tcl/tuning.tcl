@@ -38,16 +38,25 @@ proc tuning::preset {dir target vdd temp models nsel} {
     set middle [expr {$vdd / 2.0}]
     set low 0
     set high 31
+    set measured [dict create]
     for {set tries 0} {$high - $low > 1 && $tries < 6} {incr tries} {
         set band [expr {($low + $high) / 2}]
-        if {[frequency $dir $band $middle $vdd $temp $models $nsel] > $target} {
+        dict set measured $band [frequency $dir $band $middle $vdd $temp $models $nsel]
+        if {[dict get $measured $band] > $target} {
             set high $band
         } else {
             set low $band
         }
     }
-    set f_low  [frequency $dir $low $middle $vdd $temp $models $nsel]
-    set f_high [frequency $dir $high $middle $vdd $temp $models $nsel]
+
+    # the bisection has already run both ends unless one is band 0 or 31
+    foreach band [list $low $high] {
+        if {![dict exists $measured $band]} {
+            dict set measured $band [frequency $dir $band $middle $vdd $temp $models $nsel]
+        }
+    }
+    set f_low  [dict get $measured $low]
+    set f_high [dict get $measured $high]
     if {abs($f_low - $target) <= abs($f_high - $target)} {
         set band $low
         set f_band $f_low
