@@ -80,8 +80,10 @@ proc replica_delay {wave} {
     expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
 }
 
-# Reference placement for a run from a control state, so that the
-# replica output meets the first fb edge after 12 ns at the given phase.
+# Loop deck from a control state. The reference is placed so that its
+# replica output meets the first fb edge after 12 ns at the given phase,
+# and the step follows the leading and measured cycles with one whole cycle
+# to spare.
 #
 # Each start-up edge of the divider sets DN until the next reference
 # edge, and at x8 a held DN would move the control by about 0.1 V before
@@ -91,8 +93,8 @@ proc replica_delay {wave} {
 # cp_en low its common-mode feedback stops and both control lines fall.
 # The start-up run is made twice, the second time with the clearing
 # pulses, so that its first fb edge sees the same control as the run.
-proc start_from_state {name blocks state phase delay} {
-    global dir band vdd temp nsel
+proc run_from_state {name blocks state phase delay lead cycles after} {
+    global dir band vdd temp nsel tref tmax step
     set clear {}
     for {set pass 0} {$pass < 2} {incr pass} {
         set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
@@ -111,24 +113,16 @@ proc start_from_state {name blocks state phase delay} {
         }
         set clear [lmap edge $early {expr {$edge + 0.5e-9}}]
     }
-    set t_first [expr {$first_fb - $phase - $delay}]
-    if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_first - 4e-9} {
+    set t_first  [expr {$first_fb - $phase - $delay}]
+    set t_enable [expr {$t_first - 4e-9}]
+    if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_enable} {
         fail "the last start-up fb edge leaves no time to clear the detector"
     }
-    dict create t_first $t_first clear $clear
-}
-
-# Loop run from a control state and its start, with the step after the
-# leading and measured cycles and one whole cycle to spare. The run ends
-# at the step when after is negative.
-proc run_from_state {name blocks state start lead cycles after step tmax} {
-    global dir band vdd temp nsel tref
-    set t_first [dict get $start t_first]
     set t_step  [expr {$t_first + ($lead + $cycles + 1) * $tref - $tref / 4.0}]
-    set t_stop  [expr {$after < 0 ? $t_step : $t_step + ($after + 0.5) * $tref}]
+    set t_stop  [expr {$t_step + ($after + 0.5) * $tref}]
     set setting [dict merge $state [dict create \
         band $band vdd $vdd temp $temp models $blocks nsel $nsel wave $name \
-        t_first $t_first t_on [expr {$t_first - 4e-9}] clear [dict get $start clear] \
+        t_first $t_first t_on $t_enable clear $clear \
         t_step $t_step step $step t_stop $t_stop tref $tref tmax $tmax]]
     set started [clock milliseconds]
     spicerun::run $dir $name [spicerun::loop_deck $setting]
@@ -276,12 +270,9 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Settled run on transistors from the model state, then the step
 # ======================================================================
 
-# The settled run stops at the step. The step run repeats it from the
-# same start at the acquisition's 50 steps a cycle, since the response is
-# read as the mean output phase of each cycle.
 set started [clock milliseconds]
-set start [start_from_state settled $models $state $model_phase $acq_delay]
-set run [run_from_state settled $models $state $start $settled_lead $settled_cycles -1 0 $tmax]
+set run [run_from_state settled $models $state $model_phase $acq_delay \
+    $settled_lead $settled_cycles $after_cycles]
 set wave   [dict get $run wave]
 set t_step [dict get $run t_step]
 set refs   [edges_of $wave refpfd]
@@ -314,12 +305,9 @@ puts "settled_minutes = [format %.2f [minutes_since $started]]"
 # Step response: model from the same state against the transistors
 # ======================================================================
 
-set started [clock milliseconds]
-set stepped [run_from_state stepped $models $state $start $settled_lead $settled_cycles \
-    $after_cycles $step $tmax_acq]
-
 # model::run starts its detector at phase_s less det_offset, so the
 # offset is added back to start from the settled error
+set started [clock milliseconds]
 set m_step [expr {($settled_lead + $settled_cycles + 1) * $tref - $tref / 4.0}]
 set swave [model::run $dir model_step $params [dict create n $n band $band \
     vcp [dict get $state vcp] vcn [dict get $state vcn] \
@@ -336,7 +324,7 @@ foreach value $errors {
     lappend model_response [expr {($k >= $settled_cycles ? $step : 0.0) - $value}]
     incr k
 }
-set compared [measure::step_error_pct $model_response [step_response $stepped] $settled_cycles $step]
+set compared [measure::step_error_pct $model_response [step_response $run] $settled_cycles $step]
 
 puts "step_error_pct = [format %.2f [dict get $compared pct]]"
 puts "step_error_cycle = [dict get $compared cycle]"

@@ -9,8 +9,8 @@ injection on takes three time constants of about 75 reference cycles, and
 the whole transistor deck costs about 11 s of CPU a reference cycle, so a
 single run to settled lock would take over an hour a corner. The
 acquisition run therefore gives the lock count from the presets, the model
-settles the loop, and short transistor runs started from the model's
-settled state give the settled figures and the step response.
+settles the loop, and a short transistor run started from the model's
+settled state gives the settled figures.
 
 The logic's outputs are levels through 1 kOhm, the reference comes through
 two bench inverters with 100 ps edges, and clk_out drives 220 fF. Every
@@ -27,9 +27,8 @@ The bench makes the runs below in this order at each corner.
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
 | acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 32 consecutive falling edges with pwin low, at the latest after 80 cycles | up to 80 cycles off, 26 whole cycles on |
 | model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit`) | the same presets and 1 ns error | on after the acquisition's off cycles | at least 3 time constants with injection on |
-| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 2 lead cycles and 10 measured, ending where the step would come |
-| step (`stepped`) | whole transistor deck, 50 steps a cycle | the same start as the settled run | as the settled run | 2 lead cycles, 10 measured, 200 ps step, 25 after |
-| model step (`model_step`) | fitted behavioural loop | the same settled state | on from the start | as the step run |
+| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 2 lead cycles, 10 measured, 200 ps step, 25 after |
+| model step (`model_step`) | fitted behavioural loop | the same settled state | on from the start | as the settled run |
 
 The acquisition run turns injection and cp_hi on by itself, as the
 sequencer does after reset. Its ngspice script stops the transient half a
@@ -54,13 +53,7 @@ edge therefore clears the detector, and injection and cp_hi turn on 4 ns
 before the first real reference edge. The pump stays enabled from the
 start, because with cp_en low its common-mode feedback stops and both
 control lines fall (section 5). The start-up run that finds the first fb
-edge is made twice, the second time with the clearing pulses, and its
-result starts both the settled run and the step run.
-
-The settled run ends at the step, and the step run repeats it at 50 steps
-a cycle and goes on through the step. The step response is read as the
-mean output phase of each reference cycle against its own mean over the
-10 measured cycles, which does not need the 200 steps a cycle of the spur.
+edge is made twice, the second time with the clearing pulses.
 
 ## 3. Figures
 
@@ -78,7 +71,7 @@ run as a prefix.
 | settled_edge_disp_ps | settled | largest mean displacement of a clk_out edge, folded by its index within the reference period, from the least-squares uniform grid |
 | settled_phase_drift_ps | settled | change of the reference-to-feedback offset across the measured cycles, from a line fit |
 | settled_lock_cycles | settled | lock count of the settled run before the step |
-| step_error_pct | step and model step | largest difference between the model's and the transistors' output phase over the 25 cycles after the 200 ps step, each taken from its mean over the 10 measured cycles, as a share of the step |
+| step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 25 cycles after the 200 ps step, each taken from its mean over the 10 measured cycles, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |
 | model_tau_cycles, model_time_constants | model settling | time constant in reference cycles, and the injection-on time in time constants |
 | acq_, settled_seconds_per_cycle, _minutes | each run | CPU time of the run |
