@@ -83,63 +83,67 @@ reference.
 
 ## 4. Results
 
-The figures below come from the schematic netlists of 2026-12-22, from
-`benches/loop.tcl` run by hand on that date with the corner's kit header
-and the same cell netlists as `signoff sim`, because one bench's folder
-holds one corner at a time. The machine was shared during these runs, so
-the seconds per cycle are about three times the 11 s of an idle machine.
+The figures below come from `signoff sim signoff/ilcm.toml loop` on the
+schematic netlists of 2026-12-23, one corner a run, on a machine shared
+with other simulations (load average between 2 and 14 on 8 cores). The
+first column is the bench before the turn-on rule of section 2, with 80
+cycles off. The ss_hot run was stopped in the model fit (note a).
 
-The table lists every figure that these runs gave. The settled run and
-the model step have no result on transistors yet (section 5).
+| Figure | Run | tt, 80 cycles off | tt | ss_hot |
+|---|---|---|---|---|
+| preset_band, preset_vcp_v | tuning | 22, 0.9041 | 22, 0.9041 | 28, 0.8847 |
+| tuning_gain_mhz_per_v | tuning | 159.4 | 159.4 | 218.3 |
+| lock_cycles | acquisition | 26 | 26 | 26 |
+| acq_window_cycles | acquisition | 59 | 32 | 32 |
+| acq_cycles_off, acq_cycles_on | acquisition | 80, 26 | 53, 26 | 64, 26 |
+| model_settled_vcp_v, _vcn_v | model settling | 0.9170, 0.8830 | 0.9170, 0.8830 | (a) |
+| model_settled_phase_ps | model settling | 17.67 | 17.75 | (a) |
+| model_tau_cycles, model_time_constants | model settling | 125.1, 4.01 | 125.1, 4.01 | (a) |
+| phase_error_ps | settled | 103.05 | 102.94 | (a) |
+| spur_dbc | settled | -33.49 | -33.48 | (a) |
+| power_mw | settled | 5.422 | 5.422 | (a) |
+| settled_edge_disp_ps (index) | settled | 55.83 (1) | 55.84 (1) | (a) |
+| settled_phase_drift_ps | settled | 39.90 | 39.91 | (a) |
+| settled_lock_cycles | settled | 2 | 2 | (a) |
+| step_error_pct (cycle) | settled and model step | 59.17 (4) | 59.14 (4) | (a) |
 
-| Figure | Run | tt | ss_hot |
+The time of each part, in minutes under that load, is given below.
+
+| Part | tt, 80 cycles off | tt | ss_hot |
 |---|---|---|---|
-| preset_band, preset_vcp_v | tuning | 23, 0.9110 | 25, 0.8058 |
-| tuning_gain_mhz_per_v | tuning | 414.1 | 173.0 |
-| lock_cycles | acquisition | 26 | 26 |
-| acq_window_cycles | acquisition | 31 | 22 |
-| acq_cycles_off, acq_cycles_on | acquisition | 50, 26 | 50, 26 |
-| acq_seconds_per_cycle | acquisition | 33.9 | 32.4 |
-| acq_minutes | acquisition | 46.3 | 43.7 |
-| model_settled_vcp_v, _vcn_v | model settling (a) | 0.9100, 0.8900 | not run |
-| model_settled_phase_ps | model settling (a) | 17.86 | not run |
-| model_tau_cycles | model settling (a) | 135 (b) | not run |
-| model_minutes | model settling (a) | 0.05 | not run |
-| phase_error_ps, spur_dbc, power_mw | settled | no result (c) | not run |
-| settled_edge_disp_ps, settled_phase_drift_ps | settled | no result (c) | not run |
-| step_error_pct | settled and model step | no result (c) | not run |
+| tuning | 3.03 | 2.19 | 2.24 |
+| acquisition (seconds a cycle) | 25.91 (13.78) | 17.20 (11.91) | 18.27 (11.26) |
+| model fit | 10.34 | 8.51 | over 36 (a) |
+| settled run with its start-up runs (seconds a cycle) | 26.95 (39.60) | 22.07 (31.63) | (a) |
+| whole bench | 66.33 | 50.06 | (a) |
 
-(a) The loop model with the parameters of `model/typical_params.txt`
-(the model bench's fit at tt), read in place of `model::fit` to save the
-fit's time, and 300 injection-on cycles.
-(b) Recomputed after the run with the corrected per-cycle mean. The run
-itself printed 34 cycles and 8.8 time constants, because a sample on a
-window edge was counted in the window before. 300 cycles are 2.2 time
-constants, and the bench now extends such a run to four.
-(c) The settled run at tt from this state lost lock in its first cycles
-(section 5).
+(a) The model fit's injection-pull run at -40 C (`pull_inj_cold`) had
+run for 33 minutes when the run was stopped.
+
+At ss_hot pwin was low at the falling edges of cycles 19 to 28, high at
+29 to 31 and low from 32 on (counted from 0), so injection turned on after
+cycle 63. A count of 10 or fewer would have turned it on inside the first
+stretch.
 
 ## 5. Open points
 
-Both acquisition runs counted every injection-on cycle as settled, so
-lock_cycles is limited by the 26 cycles run with injection on. At ss_hot
-pwin was low for only 22 falling edges before injection turned on, fewer
-than the 32 that the sequencer waits for, and at tt for 31.
+The settled run does not start settled. From the model's state the
+transistor loop rings for about 12 reference cycles, and the offset at
+the detector over the 10 measured cycles at tt runs from +36 to -211 ps
+while the output phase swings by about 130 ps either side. After the step
+it settles, and the offset of the last 10 cycles of the run lies between
+-0.9 and -3.3 ps. phase_error_ps, settled_phase_drift_ps and
+step_error_pct therefore measure the start transient. The step response
+differs from the model's by 78 to 84 ps from the 8th cycle after the step
+on, which is the error of the pre-step mean that the response is taken
+against. A longer lead, about 14 cycles, or a start state taken from the
+transistor loop itself would be needed, and neither has been run.
 
-The first settled run at tt held cp_en low until just before the first
-reference edge, to keep the start-up DN off the control. With cp_en low
-the pump's common-mode feedback stops, and vcp and vcn fell from 0.91 and
-0.89 V to 0.43 and 0.41 V within the first cycle and near 0 V by the
-fifth, so the ring lost lock (151 output edges in the 10 measured cycles
-against 160). The bench now keeps cp_en high and clears the detector with
-short reference pulses instead. That start was run on the behavioural
-blocks of `model/` only, where it runs to the end. It has not been run on
-transistors, so the settled figures and step_error_pct are open at every
-corner, and the model fit within this bench has not been run at a corner.
+A step run at 50 steps a cycle from the same start as the 200-step
+settled run differed from it by up to 51 ps in a measured cycle's output
+phase during this transient, and gave step_error_pct = 46.04 against
+59.17, so the step response stays in the 200-step run. The settled
+figures at 100 steps a cycle have not been compared.
 
-
-In the sign-off run on a clean clone (2026-12-22, 50 cycles off) the
-acquisition at ss_hot gave lock_cycles = 24 but pwin was high at the last
-falling reference edge before injection turned on, so the bench stopped.
-The injection-off part was therefore lengthened to 80 cycles, which has
-not been run at a corner yet.
+The model fit takes about 9 minutes of each corner under load, and at
+ss_hot its -40 C injection-pull run takes far longer than its twins.
