@@ -39,9 +39,13 @@ set level          [expr {$vdd / 2.0}]
 set start_error    1e-9    ;# reference lags the first fb edge by this much
 set step           200e-12
 
-# At ss_hot pwin was still high at the 50th cycle off, because the 0.5 MHz
-# loop pulls the 1 ns start error in over one to two microseconds
-set acq_off        80      ;# injection off, tracking loop alone
+# Injection turns on as the sequencer turns it on after reset, once pwin
+# has been low at 32 consecutive falling reference edges (LOCK_COUNT). At
+# ss_hot pwin was still high at the 50th cycle off, because the 0.5 MHz
+# loop pulls the 1 ns start error in over one to two microseconds, so the
+# wait ends at 80 cycles as the fixed form did.
+set acq_needed     32      ;# consecutive in-window cycles before injection
+set acq_off_limit  80      ;# injection off, tracking loop alone, at most
 set acq_on         26      ;# complete injection-on cycles counted for lock
 
 set model_on       300     ;# four time constants of about 75 cycles
@@ -159,19 +163,27 @@ puts "tuning_minutes = [format %.2f [minutes_since $started]]"
 set started  [clock milliseconds]
 set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel]
 set t_first  [expr {$first_fb + $start_error}]
-set t_on     [expr {$t_first + ($acq_off + 0.5) * $tref}]
-set t_stop   [expr {$t_first + ($acq_off + $acq_on + 1.25) * $tref}]
+set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
 
 # The acquisition run counts output periods and a 100 ps offset, so it
-# takes 50 steps a cycle and half the time. The settled run, which gives
-# the phase error and the spur, keeps 200.
+# takes 50 steps a cycle. The settled run, which gives the phase error
+# and the spur, keeps 200.
 set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
-    t_first $t_first t_on $t_on t_step [expr {2 * $t_stop}] step 0 t_stop $t_stop \
+    t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
+    inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
     tref $tref tmax $tmax_acq wave acq]]
 set acq_started [clock milliseconds]
-spicerun::run $dir acq $deck
+set printed [spicerun::run $dir acq $deck]
 set acq_seconds [expr {([clock milliseconds] - $acq_started) / 1000.0}]
+foreach key {acq_off_cycles acq_t_on acq_t_stop} {
+    if {![dict exists $printed $key]} {
+        fail "the acquisition run printed no $key"
+    }
+}
+set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
+set t_on    [dict get $printed acq_t_on]
+set t_stop  [dict get $printed acq_t_stop]
 
 set wave  [measure::read_columns [file join $dir acq.txt]]
 set time  [dict get $wave time]
