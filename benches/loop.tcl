@@ -53,7 +53,10 @@ set model_tries    3
 set model_needed   3.0     ;# injection-on time constants before the state is taken
 set model_sample   1e-9
 
-set settled_lead   2       ;# cycles left out after the start from the model state
+# Started from the model's state, the transistor loop rings for about 12
+# cycles at tt before its detector error settles (doc/loop.md), so the
+# measured cycles start after 14
+set settled_lead   14      ;# cycles left out after the start from the model state
 set settled_cycles 10
 set after_cycles   25
 
@@ -216,7 +219,7 @@ set started [clock milliseconds]
 if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
     fail "make osdi failed: $message"
 }
-set params [model::fit $dir $vdd $temp]
+set params [model::fit $dir $vdd $temp single]
 puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
 
 # The model's reference rises at t = 0, and its phase error is positive

@@ -27,7 +27,7 @@ The bench makes the runs below in this order at each corner.
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
 | acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 32 consecutive falling edges with pwin low, at the latest after 80 cycles | up to 80 cycles off, 26 whole cycles on |
 | model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit`) | the same presets and 1 ns error | on after the acquisition's off cycles | at least 3 time constants with injection on |
-| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 2 lead cycles, 10 measured, 200 ps step, 25 after |
+| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 14 lead cycles, 10 measured, 200 ps step, 25 after |
 | model step (`model_step`) | fitted behavioural loop | the same settled state | on from the start | as the settled run |
 
 The acquisition run turns injection and cp_hi on by itself, as the
@@ -136,8 +136,10 @@ it settles, and the offset of the last 10 cycles of the run lies between
 step_error_pct therefore measure the start transient. The step response
 differs from the model's by 78 to 84 ps from the 8th cycle after the step
 on, which is the error of the pre-step mean that the response is taken
-against. A longer lead, about 14 cycles, or a start state taken from the
-transistor loop itself would be needed, and neither has been run.
+against. The lead was therefore raised from 2 to 14 cycles, and the
+model is now fitted at the corner's own temperature only
+(`model::fit ... single`); the first runs of the bench in this form are
+those of the sign-off.
 
 A step run at 50 steps a cycle from the same start as the 200-step
 settled run differed from it by up to 51 ps in a measured cycle's output
@@ -145,5 +147,8 @@ phase during this transient, and gave step_error_pct = 46.04 against
 59.17, so the step response stays in the 200-step run. The settled
 figures at 100 steps a cycle have not been compared.
 
-The model fit takes about 9 minutes of each corner under load, and at
-ss_hot its -40 C injection-pull run takes far longer than its twins.
+The model fit took about 9 minutes of each corner under load, and at
+ss_hot its -40 C injection-pull run took far longer than its twins, because
+its operating point failed and ngspice fell back to a long transient
+(`doc/failures/model-pull-cold-op.md`). The single-temperature fit runs
+no -40 C pull.
