@@ -27,11 +27,31 @@ set settled 5
 set t_stop [expr {$t_first + ($cycles - 0.25) * $tref}]
 set from   [expr {$t_first + ($cycles - $settled - 1) * $tref}]
 
+# Local tuning line
+# The preset's gain is a chord over 150 mV at a 20 ps step. At tt, N = 12
+# it was half the slope near the preset, so one step on it left the ring
+# 0.35% off. Two copies 20 mV either side of the preset, run together to
+# 100 ns at the locked run's step, give the slope and the level instead.
+set span      0.02
+set line_from 50e-9
+set line_to   100e-9
+
+set hints {}
 foreach {n nsel} {12 {0 0} 14 {0 1} 16 {1 0}} {
     set target [expr {$n * $fref}]
     set tmax   [expr {1.0 / $target / 200.0}]
     set window [list $from $t_stop $tmax]
-    lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
+    lassign [tuning::preset $dir $target $vdd $temp $models $nsel $hints] band vcp gain known
+    set hints [dict merge $hints $known]
+
+    set vcps [list [expr {$vcp - $span}] [expr {$vcp + $span}]]
+    lassign [tuning::sweep $dir $band $vcps $vdd $temp $models $nsel \
+        [list $line_from $line_to $tmax]] f_low f_high
+    set gain [expr {($f_high - $f_low) / (2.0 * $span)}]
+    if {$gain <= 0} {
+        error "ring frequency does not rise with vcp at band $band"
+    }
+    set vcp [expr {$vcp + ($target - ($f_low + $f_high) / 2.0) / $gain}]
     lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 $window] \
         vcp f_tuned
 

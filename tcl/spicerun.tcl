@@ -160,6 +160,50 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
         ".end"] \n]
 }
 
+# Copies of the tuning run's loaded ring, one for each vcp in the list, run
+# side by side to the time "to" at the largest step "step". Stage 1 of copy
+# k is written as stage1_k to sweep.txt.
+proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
+    set copies {}
+    set saved {}
+    set kept {}
+    set k 0
+    foreach vcp $vcps {
+        set vcn [expr {$vdd - $vcp}]
+        lappend copies \
+            "vcp_$k vcp_$k 0 $vcp" \
+            "vcn_$k vcn_$k 0 $vcn" \
+            "xbias_$k vdd 0 bias_en vbn_$k vbp_$k vbcp_$k vbcmp_$k vbring_$k [cell bias $models]" \
+            "xring_$k vdd 0 vbring_$k vcp_$k vcn_$k band4 band3 band2 band1 band0 s1p_$k s1n_$k outp_$k outn_$k [cell ring $models]" \
+            "xdiv_$k vdd 0 s1p_$k s1n_$k nsel1 nsel0 fb_$k fbt_$k [cell divider $models]" \
+            "xinj_$k vdd 0 ref inj_en s1p_$k s1n_$k [cell injgen $models]" \
+            "xout_$k vdd 0 outp_$k outn_$k clk_out_$k [cell outbuf $models]" \
+            "cload_$k clk_out_$k 0 220f" \
+            ".ic v(s1p_$k)=$vdd v(s1n_$k)=0"
+        lappend saved v(s1p_$k)
+        lappend kept "let stage1_$k = v(s1p_$k)"
+        incr k
+    }
+    return [join [list \
+        "* tuning sweep, band $band, vcp [join $vcps {, }]" \
+        [includes $models] \
+        ".temp $temp" \
+        "vsupply vdd 0 $vdd" \
+        [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
+        [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level ref 0] [level inj_en 0] \
+        [band_levels $band $vdd] \
+        {*}$copies \
+        ".save [join $saved { }]" \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 2p [format %.6g $to] 0 [format %.6g $step]" \
+        {*}$kept \
+        "wrdata sweep.txt [join [lmap line $kept {lindex $line 1}] { }]" \
+        ".endc" \
+        ".end"] \n]
+}
+
 # Whole loop: logic outputs as levels through drivers, reference through
 # real inverters, presets on the control and the filter's plates. A t_on
 # or cp_en_at of zero holds that control on from the start, and one of
