@@ -18,10 +18,12 @@ Two copies of the tuning run's loaded ring, 20 mV either side of the preset, run
 
 ## 3. Runs
 
-The align bench at tt with the local line (schematic, 2026-12-23) gave the figures below at N = 12. The line (597.967 and 606.085 MHz at 0.9008 and 0.9408 V) put vcp at 0.9108 V, which the window check read as +0.055%. One secant step on the line's slope moved it to 0.9092 V and -0.006%.
+The align bench at tt with the local line (schematic, 2026-12-23) gave the figures below. At N = 12 the line (597.967 and 606.085 MHz at 0.9008 and 0.9408 V) put vcp at 0.9108 V, which the window check read as +0.055%, and one secant step on the line's slope moved it to 0.9092 V and -0.006%. At N = 14 the two checks read -0.049% at 0.9268 V and +0.019% at 0.9289 V, so the second was kept, still above the 0.01% aimed at. At N = 16 they read +0.087% at 0.9004 V and -0.004% at 0.8982 V.
 
 | N | band | vcp (V) | align_N_tuning_pct | align_N_ps | spread (ps) | edge displacement (ps) |
 |---|---|---|---|---|---|---|
 | 12 | 6 | 0.9092 | -0.006 | +49.03 | 0.05 | 30.06 |
+| 14 | 15 | 0.9289 | +0.019 | +34.35 | 0.30 | 28.59 |
+| 16 | 22 | 0.8982 | -0.004 | +39.88 | 0.39 | 30.86 |
 
-With the ring tuned, the locked run holds its phase over the window and alignment_12 is +49.03 ps, a miss of the specification's 20 ps on the replica's side rather than a slip.
+With the ring tuned, the locked run holds its phase over the window. alignment_12 (+49.03 ps), alignment_14 (+34.35 ps) and alignment_16 (+39.88 ps) then all miss the specification's 20 ps on the replica's side. The -14.07 ps that met the row at N = 14 came from the slip, and the +12.25 ps at N = 16 from the ring running 0.231% fast.
