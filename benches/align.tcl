@@ -14,6 +14,32 @@ set temp $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
+# One process for each N
+# The three settings share nothing but the corner, so each runs in its own
+# folder at the same time, and this process only gathers what they print.
+set settings {12 {0 0} 14 {0 1} 16 {1 0}}
+if {![info exists ::env(ALIGN_N)]} {
+    set script [file normalize [info script]]
+    set pipes {}
+    foreach {n nsel} $settings {
+        file mkdir [file join $dir n$n]
+        set ::env(ALIGN_N) $n
+        set ::env(SIGNOFF_DIR) [file join $dir n$n]
+        lappend pipes $n [open |[list tclsh $script 2>@1] r]
+    }
+    set failed 0
+    foreach {n pipe} $pipes {
+        set text [read $pipe]
+        puts -nonewline $text
+        if {[catch {close $pipe} message]} {
+            puts stderr "align: N = $n failed: $message"
+            set failed 1
+        }
+    }
+    exit $failed
+}
+set only $::env(ALIGN_N)
+
 # Run length
 set fref    50e6
 set tref    [expr {1.0 / $fref}]
@@ -37,7 +63,8 @@ set line_from 50e-9
 set line_to   100e-9
 
 set hints {}
-foreach {n nsel} {12 {0 0} 14 {0 1} 16 {1 0}} {
+foreach {n nsel} $settings {
+    if {$n != $only} continue
     set target [expr {$n * $fref}]
     set tmax   [expr {1.0 / $target / 200.0}]
     set window [list $from $t_stop $tmax]

@@ -381,6 +381,14 @@ proc spicerun::mean_power {times currents vdd from to} {
     expr {$vdd * $charge / ($to - $from)}
 }
 
+# The ring's other stages start from the state that stage 1's .ic implies.
+# From zero, gmin and source stepping fail at ss and -40 C, and ngspice
+# falls back to a 10 us transient of the free-running ring that drops the .ic.
+proc spicerun::ring_nodeset {models vdd} {
+    if {"ring" in $models} { return "" }
+    return ".nodeset v(xring.s2p)=0 v(xring.s2n)=$vdd v(outp)=$vdd v(outn)=0 v(xring.s4p)=0 v(xring.s4n)=$vdd"
+}
+
 # Injection against the replica path at zero mistuning: the loop's blocks
 # with the control held by sources and the pump off. With inject 0 the same
 # deck runs free, for tuning.
@@ -424,6 +432,7 @@ proc spicerun::align_deck {setting} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        [ring_nodeset $models $vdd] \
         ".save v(xpfd.[lindex [split $refpfd .] end]) v(fb) v(ref) v(clk_out)" \
         ".control" \
         "set wr_singlescale" \
