@@ -67,8 +67,7 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| alignment_16 (ps) | within 20 ps | +14.0 (c) | +12.7 (c) | -0.6 (c) | align (schematic) |
-| alignment_12, _14 (ps) | within 20 ps | (d) | (d) | (d) | align (schematic) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +49.0, +34.3, +39.9 (c) | (d) | (d) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
 | pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
@@ -80,13 +79,17 @@ CI repeats every one of them at every corner, and its report
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
-(c) `benches/align.tcl`'s procedure at N = 16 run by hand with the
-corner's kit header.
-(d) Not run with the final replica outside CI.
+(c) Align bench at tt on 2026-12-23, with the ring tuned within 0.02%
+by the local tuning line (`doc/failures/align-tuning-gain.md`).
+(d) Not run in the current form outside CI.
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
-(f) Given by the sign-off of CI only, because a loop or model run at a
-corner takes 15 to 40 minutes.
+(f) Given by the sign-off of CI only, because a loop run at a corner
+takes about an hour under load. A run at tt on 2026-12-23 with the
+settled run started 2 cycles after the model state gave lock_cycles 26,
+spur -33.5 dBc and 5.42 mW, with the phase error and the step error read
+while the loop still rang (`doc/loop.md`, section 5); the lead is now 14
+cycles.
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
 (h) The first, five-cycle version of the shortened osc deck; the
@@ -263,7 +266,8 @@ yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
 flow, the layout of pfdcp with its fault, and the datasheet. The measured
 misses are the reference spur, the jitter estimate and the alignment at
-N = 12 and 14, with the band cover at slow devices with low passives. The design review and the cases that cover it are in
+N = 12, 14 and 16, whose replica trim is not built yet, with the band
+cover at slow devices with low passives. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
 Three faults are planted, each a patch in `tests/faults/` that the

@@ -34,3 +34,10 @@ In the model bench at ss_hot of 2026-12-23 the three pull runs took 61,
 60 and 52 s, and the whole fit 711 s. The osc bench at ss and -40 C and
 the align bench at ss_hot show the same fallback in their logs of the
 sign-off run.
+
+The align bench's deck had the same start: in the sign-off run of
+2026-12-22 its N = 16 run at ss_hot failed gmin and source stepping and
+fell back to the long transient, and that corner had not finished after
+45 minutes. The align deck (`spicerun::align_deck`, also used for its
+tuning window runs) now carries the same nodeset. At tt the figures after
+the change were +49.04, +34.34 and +39.88 ps, as before it.
