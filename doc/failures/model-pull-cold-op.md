@@ -40,4 +40,5 @@ The align bench's deck had the same start: in the sign-off run of
 fell back to the long transient, and that corner had not finished after
 45 minutes. The align deck (`spicerun::align_deck`, also used for its
 tuning window runs) now carries the same nodeset. At tt the figures after
-the change were +49.04, +34.34 and +39.88 ps, as before it.
+the change were +49.04, +34.34 and +39.88 ps, within 0.02 ps of those
+before it.
