@@ -101,7 +101,7 @@ proc run_from_state {name blocks state phase delay lead cycles after} {
     set clear {}
     for {set pass 0} {$pass < 2} {incr pass} {
         set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
-            [dict merge $state [dict create clear $clear]] ${name}_first]
+            [dict merge $state [dict create clear $clear tmax $tmax]] ${name}_first]
         set first_fb {}
         set early {}
         foreach edge $edges {
@@ -164,7 +164,11 @@ puts "tuning_minutes = [format %.2f [minutes_since $started]]"
 # ======================================================================
 
 set started  [clock milliseconds]
-set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel]
+# The start-up is sensitive to the solver's steps: at ff_cold a start-up run
+# at a 20 ps step put the second fb edge 2.4 ns before the 25 ps acquisition
+# run did, so the start-up run takes the acquisition's step
+set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel \
+    [dict create tmax $tmax_acq]]
 set t_first  [expr {$first_fb + $start_error}]
 set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
 
