@@ -71,8 +71,8 @@ CI repeats every one of them at every corner, and its report
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
 | pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
-| lock_typical, lock_corners (lock_cycles) | at least 20 | (f) | (f) | (f) | loop, acquisition run (schematic) |
-| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | (f) | (f) | (f) | loop, settled run (schematic) and model |
+| lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (f) | 26 (f) | 24 (i) | loop, acquisition run (schematic) |
+| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 59.0, -29.24, 5.41, 22.3 (f) | 33.1, -27.84, 5.03, 17.2 (f) | (i) | loop, settled run (schematic) and model |
 | cold_start (lock_time_us) | at most 40 us | 10.32 | 11.40 | 11.98 | model (model) |
 | temp_ramp (ramp_lol_events) | 0 | 0 | 0 | 0 | model (model) |
 | jitter (jitter_ps) | at most 10 ps | 47.9 | 47.6 | 52.9 | model (estimate from simulated sensitivities and device noise) |
@@ -84,14 +84,12 @@ by the local tuning line (`doc/failures/align-tuning-gain.md`).
 (d) Not run in the current form outside CI.
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
-(f) Given by the sign-off of CI only, because a loop run at a corner
-takes about an hour under load. A run at tt on 2026-12-23 with the
-settled run started 2 cycles after the model state gave lock_cycles 26,
-spur -33.5 dBc and 5.42 mW, with the phase error and the step error read
-while the loop still rang (`doc/loop.md`, section 5); the lead is now 14
-cycles.
+(f) Sign-off run of 2026-12-23 on a clean clone (commit 458e4f6), whose
+start-up runs still took a 20 ps step (`doc/failures/loop-startup-step.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
+(i) Loop bench at ff_cold on 2026-12-23 after the start-up fix; at ff_cold
+the sign-off run of that day stopped after its acquisition.
 (h) The first, five-cycle version of the shortened osc deck; the
 committed four-cycle deck was not run at tt, -40 C outside CI.
 
