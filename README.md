@@ -72,7 +72,7 @@ CI repeats every one of them at every corner, and its report
 | pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (f) | 26 (f) | 24 (i) | loop, acquisition run (schematic) |
-| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 59.0, -29.24, 5.41, 22.3 (f) | 33.1, -27.84, 5.03, 17.2 (f) | (i) | loop, settled run (schematic) and model |
+| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 59.0, -29.24, 5.41, 22.3 (f) | 33.1, -27.84, 5.03, 17.2 (f) | 64.0, -32.86, 5.45, 56.9 (i) | loop, settled run (schematic) and model |
 | cold_start (lock_time_us) | at most 40 us | 10.32 | 11.40 | 11.98 | model (model) |
 | temp_ramp (ramp_lol_events) | 0 | 0 | 0 | 0 | model (model) |
 | jitter (jitter_ps) | at most 10 ps | 47.9 | 47.6 | 52.9 | model (estimate from simulated sensitivities and device noise) |
@@ -88,8 +88,9 @@ lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 start-up runs still took a 20 ps step (`doc/failures/loop-startup-step.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
-(i) Loop bench at ff_cold on 2026-12-23 after the start-up fix; at ff_cold
-the sign-off run of that day stopped after its acquisition.
+(i) Loop bench at ff_cold on 2026-12-23 after the start-up fix (commit
+c19fcf7); at ff_cold the sign-off run of that day stopped after its
+acquisition. At tt and ss_hot the same fix gave figures within 0.1 of (f).
 (h) The first, five-cycle version of the shortened osc deck; the
 committed four-cycle deck was not run at tt, -40 C outside CI.
 
