@@ -125,6 +125,23 @@ At ss_hot pwin was low at the falling edges of cycles 19 to 28, high at
 cycle 63. A count of 10 or fewer would have turned it on inside the first
 stretch.
 
+With the start-up runs at the step of the run they place
+(`doc/failures/loop-startup-step.md`) and 14 lead cycles, the bench gave
+the figures below in single runs of 2026-12-23 (`signoff sim
+signoff/ilcm.toml loop --corner C`, schematic and model, commit c19fcf7,
+three corners side by side on a loaded machine).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_cycles | 26 | 26 | 24 |
+| acq_cycles_off | 53 | 64 | 80 |
+| phase_error_ps | 58.92 | 32.98 | 63.98 |
+| spur_dbc | -29.26 | -27.85 | -32.86 |
+| power_mw | 5.413 | 5.028 | 5.450 |
+| settled_edge_disp_ps | 41.47 | 45.02 | 38.31 |
+| step_error_pct | 22.38 | 17.24 | 56.94 |
+| bench minutes | 56.5 | 57.0 | 63.5 |
+
 ## 5. Open points
 
 The settled run does not start settled. From the model's state the
