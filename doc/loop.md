@@ -27,7 +27,7 @@ The bench makes the runs below in this order at each corner.
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
 | acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 32 consecutive falling edges with pwin low, at the latest after 80 cycles | up to 80 cycles off, 26 whole cycles on |
 | model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit`) | the same presets and 1 ns error | on after the acquisition's off cycles | at least 3 time constants with injection on |
-| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 14 lead cycles, 10 measured, 200 ps step, 25 after |
+| settled (`settled`) | whole transistor deck, 200 steps a cycle | the model's settled band, vcp, vcn, plates and phase | on 4 ns before the first reference edge | 14 settling cycles, 10 measured, 200 ps step, 25 after |
 | model step (`model_step`) | fitted behavioural loop | the same settled state | on from the start | as the settled run |
 
 The acquisition run turns injection and cp_hi on by itself, as the
@@ -126,7 +126,7 @@ cycle 63. A count of 10 or fewer would have turned it on inside the first
 stretch.
 
 With the start-up runs at the step of the run they place
-(`doc/failures/loop-startup-step.md`) and 14 lead cycles, the bench gave
+(`doc/failures/loop-startup-step.md`) and 14 settling cycles before the measured ones, the bench gave
 the figures below in single runs of 2026-12-23 (`signoff sim
 signoff/ilcm.toml loop --corner C`, schematic and model, commit c19fcf7,
 three corners side by side on a loaded machine).
@@ -153,7 +153,7 @@ it settles, and the offset of the last 10 cycles of the run lies between
 step_error_pct therefore measure the start transient. The step response
 differs from the model's by 78 to 84 ps from the 8th cycle after the step
 on, which is the error of the pre-step mean that the response is taken
-against. The lead was therefore raised from 2 to 14 cycles, and the
+against. The settling cycles before the measured ones were therefore raised from 2 to 14, and the
 model is now fitted at the corner's own temperature only
 (`model::fit ... single`); the first runs of the bench in this form are
 those of the sign-off.
