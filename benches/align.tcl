@@ -62,14 +62,12 @@ set span      0.02
 set line_from 50e-9
 set line_to   100e-9
 
-set hints {}
 foreach {n nsel} $settings {
     if {$n != $only} continue
     set target [expr {$n * $fref}]
     set tmax   [expr {1.0 / $target / 200.0}]
     set window [list $from $t_stop $tmax]
-    lassign [tuning::preset $dir $target $vdd $temp $models $nsel $hints] band vcp gain known
-    set hints [dict merge $hints $known]
+    lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
 
     set vcps [list [expr {$vcp - $span}] [expr {$vcp + $span}]]
     lassign [tuning::sweep $dir $band $vcps $vdd $temp $models $nsel \

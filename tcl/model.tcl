@@ -311,10 +311,7 @@ proc model::inject_deck {band vcp vdd temp refs} {
         "xout vdd 0 outp outn clk_out outbuf" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
-        "* The other stages start from the state that stage 1 implies. From" \
-        "* zero, gmin and source stepping fail at ss and -40 C, and ngspice falls" \
-        "* back to a 10 us transient of the free-running ring that drops the .ic." \
-        ".nodeset v(xring.s2p)=0 v(xring.s2n)=$vdd v(outp)=$vdd v(outn)=0 v(xring.s4p)=0 v(xring.s4n)=$vdd" \
+        [spicerun::ring_nodeset {} $vdd] \
         ".options method=trap" \
         ".control" \
         "save v(s1p) v(s1n) v(ref)" \
