@@ -35,10 +35,8 @@ proc tuning::window_frequency {edges from to} {
 # Band whose centre frequency is nearest the target at vcp = vdd/2, then vcp
 # by one secant step on that band. The bracket closes as in a bisection over
 # the code, but each try goes where 1/f meets the target on a line through
-# the nearest bands already run. Bands run for another N at this corner may
-# be passed as hints: they only place the tries, and both bands that decide
-# are run at this setting.
-proc tuning::preset {dir target vdd temp models nsel {hints {}}} {
+# the nearest bands already run.
+proc tuning::preset {dir target vdd temp models nsel} {
     set middle [expr {$vdd / 2.0}]
     set low 0
     set high 31
@@ -46,7 +44,7 @@ proc tuning::preset {dir target vdd temp models nsel {hints {}}} {
     set use_line 1
     for {set tries 0} {$high - $low > 1 && $tries < 14} {incr tries} {
         set width [expr {$high - $low}]
-        lassign [next_band $low $high $known $hints $target $use_line] band placed
+        lassign [next_band $low $high $known $target $use_line] band placed
         dict set known $band [frequency $dir $band $middle $vdd $temp $models $nsel]
         if {[dict get $known $band] > $target} {
             set high $band
@@ -86,15 +84,14 @@ proc tuning::preset {dir target vdd temp models nsel {hints {}}} {
 # Next band to try strictly inside (low, high), returned with 1 when a line
 # placed it and 0 for the midpoint. The line runs through the bracket's two
 # ends once both have been run, otherwise through the nearest band on each
-# side of the target among those run and the hints, or the two nearest on
-# one side.
-proc tuning::next_band {low high known hints target {use_line 1}} {
+# side of the target among those run, or the two nearest on one side.
+proc tuning::next_band {low high known target {use_line 1}} {
     set middle [expr {($low + $high) / 2}]
     if {!$use_line} { return [list $middle 0] }
     if {[dict exists $known $low] && [dict exists $known $high]} {
         set points [dict create $low [dict get $known $low] $high [dict get $known $high]]
     } else {
-        set points [dict merge $hints $known]
+        set points $known
     }
     dict for {band f} $points {
         measure::check_positive "frequency of band $band" $f
