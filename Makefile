@@ -104,11 +104,18 @@ COSIM_VVP     := $(COSIM_DIR)/ilcm_cosim.vvp
 COSIM_SHIM    := /usr/local/share/ngspice/scripts/src
 COSIM_TOP     := $(lastword $(LOGIC_DIRS))/ilcm_cosim.sv
 
-cosim: $(COSIM_LIBRARY) $(COSIM_VVP)
+PWIN_SYNC_DIR     := $(COSIM_DIR)/pwin_sync
+PWIN_SYNC_LIBRARY := $(COSIM_DIR)/pwin_sync_cosim.so
+PWIN_SYNC_TOP     := $(lastword $(LOGIC_DIRS))/pwin_sync_cosim.sv
+
+cosim: $(COSIM_LIBRARY) $(COSIM_VVP) $(PWIN_SYNC_LIBRARY)
 
 # The cosim tests load the library
 check test: cosim osdi
 
+# Steps of a d_cosim library: $(call cosim_build,TOP,SOURCE,FOLDER). The
+# recipe clears FOLDER and works in it, and the library is the target.
+#
 # The installed shim frees its VerilatedContext when setup returns, so
 # $finish, $stop and $time hang or read freed memory. A copy that keeps the
 # context is placed in src/ of the build folder, which vlnggen searches
@@ -116,29 +123,38 @@ check test: cosim osdi
 # sources it writes a bare ".so", which is renamed. It exits with status 0
 # on every failure, so the library is removed first and its absence is the
 # error.
-$(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
+define cosim_build
 	@for tool in ngspice verilator g++; do \
 	    command -v $$tool > /dev/null || { echo "cosim: missing tool $$tool" >&2; exit 1; }; \
 	done
-	@test -f $(COSIM_TOP) || { echo "cosim: $(COSIM_TOP) is missing" >&2; exit 1; }
-	rm -rf $(COSIM_DIR) && mkdir -p $(COSIM_DIR)
-	cp -r $(COSIM_SHIM) $(COSIM_DIR)/src
+	@test -f $(2) || { echo "cosim: $(2) is missing" >&2; exit 1; }
+	rm -rf $(3) && mkdir -p $(3)
+	cp -r $(COSIM_SHIM) $(3)/src
 	sed -i -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
-	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(COSIM_DIR)/src/verilator_shim.cpp
-	@! grep -n 'unique_ptr<VerilatedContext>\|contextp\.get()' $(COSIM_DIR)/src/verilator_shim.cpp || \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(3)/src/verilator_shim.cpp
+	@! grep -n 'unique_ptr<VerilatedContext>\|contextp\.get()' $(3)/src/verilator_shim.cpp || \
 	    { echo "cosim: the shim's context fix did not apply" >&2; exit 1; }
-	@cd $(COSIM_DIR) && ngspice -b vlnggen -- -j 1 --top-module ilcm_cosim \
+	@cd $(3) && ngspice -b vlnggen -- -j 1 --top-module $(1) \
 	    $(addprefix -y $(CURDIR)/,$(LOGIC_DIRS)) +libext+.sv \
-	    $(CURDIR)/$(COSIM_TOP) > vlnggen.log 2>&1; \
+	    $(CURDIR)/$(2) > vlnggen.log 2>&1; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ ! -f .so ]; then \
 	    grep -E '%(Error|Warning)|error' vlnggen.log >&2; \
-	    echo "cosim: build failed, see $(COSIM_DIR)/vlnggen.log" >&2; exit 1; \
+	    echo "cosim: build failed, see $(3)/vlnggen.log" >&2; exit 1; \
 	fi
-	@grep -q ' \.\./src/verilator_shim\.cpp' $(COSIM_DIR)/vlnggen.log || \
+	@grep -q ' \.\./src/verilator_shim\.cpp' $(3)/vlnggen.log || \
 	    { echo "cosim: vlnggen did not take the fixed shim" >&2; exit 1; }
-	mv $(COSIM_DIR)/.so $@
+	mv $(3)/.so $@
 	@echo "cosim: built $@"
+endef
+
+$(COSIM_LIBRARY): $(LOGIC_SOURCES) Makefile
+	$(call cosim_build,ilcm_cosim,$(COSIM_TOP),$(COSIM_DIR))
+
+# The pwin synchroniser alone, for the pwinsync bench. It is rebuilt after
+# the first library, whose recipe clears the whole folder.
+$(PWIN_SYNC_LIBRARY): $(LOGIC_SOURCES) Makefile $(COSIM_LIBRARY)
+	$(call cosim_build,pwin_sync_cosim,$(PWIN_SYNC_TOP),$(PWIN_SYNC_DIR))
 
 # Icarus image for ngspice's ivlng, a slower four-state alternative. It
 # waits for the library, whose recipe clears the folder.

@@ -20,11 +20,11 @@ namespace eval cosim {
 }
 
 # Path of the Verilator library or the Icarus image, made by `make cosim`
-proc cosim::library {{simulator verilator}} {
+proc cosim::library {{simulator verilator} {module ilcm_cosim}} {
     variable root
     switch -- $simulator {
-        verilator { set name ilcm_cosim.so }
-        icarus    { set name ilcm_cosim.vvp }
+        verilator { set name $module.so }
+        icarus    { set name $module.vvp }
         default   { error "cosim: simulator must be verilator or icarus, got \"$simulator\"" }
     }
     set path [file join $root build cosim $name]
@@ -50,18 +50,28 @@ proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
     variable inputs
     variable spare
     variable outputs
+    instance ilcm_cosim $inputs $spare $outputs $prefix $vdd $simulator
+}
+
+# Lines of one d_cosim instance of module, whose input and output vectors
+# carry the named nodes from bit 0 up. Spare input bits above the named
+# ones are tied low.
+proc cosim::instance {module inputs spare outputs prefix {vdd 1.8} {simulator verilator}} {
     variable input_delay
     variable logic_delay
     variable output_edge
     variable output_res
 
+    if {![regexp {^[A-Za-z0-9_]+$} $module]} {
+        error "cosim module \"$module\" must be letters, digits or underscores"
+    }
     if {![regexp {^[A-Za-z0-9_]*$} $prefix]} {
         error "cosim prefix \"$prefix\" must be letters, digits or underscores"
     }
     if {![string is double -strict $vdd] || $vdd <= 0} {
         error "cosim supply \"$vdd\" is not a positive number"
     }
-    set library [library $simulator]
+    set library [library $simulator $module]
     if {$simulator eq "icarus"} {
         set source "simulation=\"ivlng\" sim_args=\[\"$library\"\]"
     } else {
@@ -83,20 +93,24 @@ proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
     set logic_out   [lreverse $digital_out]
 
     set lines [list \
-        "* logic (ilcm_cosim) in d_cosim, built by make cosim" \
+        "* logic ($module) in d_cosim, built by make cosim" \
         ".model ${p}cosim_adc adc_bridge in_low=$threshold in_high=$threshold" \
         "+ rise_delay=$input_delay fall_delay=$input_delay" \
         ".model ${p}cosim_logic d_cosim $source delay=$logic_delay" \
         ".model ${p}cosim_dac dac_bridge out_low=0 out_high=[format %.6g $vdd] out_undef=$threshold" \
-        "+ t_rise=$output_edge t_fall=$output_edge" \
-        ".model ${p}cosim_low d_pulldown" \
-        "a${p}cosim_tie ${p}cosim_tie ${p}cosim_low" \
+        "+ t_rise=$output_edge t_fall=$output_edge"]
+    if {$spare > 0} {
+        lappend lines \
+            ".model ${p}cosim_low d_pulldown" \
+            "a${p}cosim_tie ${p}cosim_tie ${p}cosim_low"
+    }
+    lappend lines \
         "a${p}cosim_adc \[[join $analog_in]\]" \
         "+ \[[join $digital_in]\] ${p}cosim_adc" \
         "a${p}cosim_logic \[[join $logic_in]\]" \
         "+ \[[join $logic_out]\] ${p}cosim_logic" \
         "a${p}cosim_dac \[[join $digital_out]\]" \
-        "+ \[[join $drive_out]\] ${p}cosim_dac"]
+        "+ \[[join $drive_out]\] ${p}cosim_dac"
     foreach name $outputs {
         lappend lines "r${p}cosim_$name $p${name}_drive $p$name $output_res"
     }

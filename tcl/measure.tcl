@@ -8,7 +8,7 @@ namespace eval measure {
     namespace export read_columns crossings phase_offsets lock_cycles \
         phase_error spur_dbc pump_figures window_mean window_cycles \
         cycle_means phase_drift settling_cycles edge_displacement \
-        output_phase step_error_pct
+        output_phase step_error_pct flags_at_falls
 
     variable pi 3.14159265358979323846
 }
@@ -704,4 +704,61 @@ proc measure::step_error_pct {first second before step} {
         incr k
     }
     dict create pct [expr {100.0 * $worst / abs($step)}] cycle $worst_cycle
+}
+
+# ----------------------------------------------------------------------
+# Logic flags at clock edges
+# ----------------------------------------------------------------------
+
+# Linear between samples; at a repeated time point the later sample counts
+proc measure::value_at {times values t} {
+    set index [count_before $times $t]
+    if {$index == [llength $times] || ($index == 0 && $t < [lindex $times 0])} {
+        error "measure: time $t s lies outside the waveform"
+    }
+    while {$index + 1 < [llength $times] && [lindex $times [expr {$index + 1}]] == $t} {
+        incr index
+    }
+    if {$index == 0 || [lindex $times $index] == $t} {
+        return [lindex $values $index]
+    }
+    set before [expr {$index - 1}]
+    set ta [lindex $times $before]
+    set tb [lindex $times $index]
+    set va [lindex $values $before]
+    set vb [lindex $values $index]
+    expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}
+}
+
+# The flag at the first falling clock edge (vdd/2) at or after each start
+# time, as 1 above 70% of vdd and 0 below 30%. A level in between means
+# that the flag was still moving at the edge, and is an error.
+proc measure::flags_at_falls {times clock flag vdd starts} {
+    foreach {name values} [list clock $clock flag $flag] {
+        if {[llength $values] != [llength $times]} {
+            error "measure: [llength $times] times but [llength $values] $name values"
+        }
+    }
+    check_positive vdd $vdd
+    check_numbers start $starts
+    check_numbers flag $flag
+    set falls [crossings $times $clock [expr {$vdd / 2.0}] fall]
+
+    set result {}
+    foreach start $starts {
+        set index [count_before $falls $start]
+        if {$index == [llength $falls]} {
+            error "measure: no falling clock edge after $start s"
+        }
+        set edge [lindex $falls $index]
+        set level [value_at $times $flag $edge]
+        if {$level > 0.7 * $vdd} {
+            lappend result 1
+        } elseif {$level < 0.3 * $vdd} {
+            lappend result 0
+        } else {
+            error "measure: flag at [format %.4g $level] V at the falling edge at $edge s, neither low nor high"
+        }
+    }
+    return $result
 }

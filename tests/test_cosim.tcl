@@ -269,3 +269,82 @@ test cosim_log_carriage_return {
 test cosim_log_missing {
     raises {*no such log*} {cosim::read_log [file join $::folder no_such.log]}
 }
+
+# ----------------------------------------------------------------------
+# pwin synchroniser alone
+# ----------------------------------------------------------------------
+
+test cosim_instance_vectors {
+    set lines [cosim::instance pwin_sync_cosim {ref rst_n pwin} 0 {pwin_s} s_ 1.8]
+    if {![regexp -line {^as_cosim_logic \[(.*)\]$} $lines all inputs]} {
+        error "no d_cosim input vector"
+    }
+    same inputs $inputs "s_cosim_pwin s_cosim_rst_n s_cosim_ref"
+    if {![regexp -line {^\+ \[(.*)\] s_cosim_logic$} $lines all outputs]} {
+        error "no d_cosim output vector"
+    }
+    same outputs $outputs s_cosim_pwin_s
+    same tie [string first cosim_tie $lines] -1
+    if {[string first {pwin_sync_cosim.so"} $lines] < 0} {
+        error "lines do not name the synchroniser's library"
+    }
+}
+
+test cosim_instance_bad_module {
+    raises {*module*} {cosim::instance {} {ref} 0 {q} ""}
+    raises {*module*} {cosim::instance ../ilcm_cosim {ref} 0 {q} ""}
+}
+
+test cosim_instance_library_missing {
+    raises {*nokit.so is missing*} {cosim::instance nokit {ref} 0 {q} ""}
+}
+
+# pwin high for the third cycle only, from sources: the synchronised copy
+# rises 350 ps after the fourth falling edge and falls after the fifth
+proc pwin_sync_smoke {} {
+    file mkdir $::folder
+    set name pwin_sync
+    set init [open [file join $::folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+    set out [open [file join $::folder $name.sp] w]
+    puts $out [join [list \
+        "* pwin synchroniser in d_cosim" \
+        ".options method=trap" \
+        "vref ref 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)" \
+        "vrst rst_n 0 pwl(0 0 15n 0 15.1n 1.8)" \
+        "vpwin pwin 0 pwl(0 0 51n 0 51.1n 1.8 71n 1.8 71.1n 0)" \
+        [cosim::instance pwin_sync_cosim {ref rst_n pwin} 0 {pwin_s} "" 1.8] \
+        ".control" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran 20p 130n 0 200p" \
+        "wrdata $name.txt v(pwin_s)" \
+        ".endc" \
+        ".end"] \n]
+    close $out
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $::folder
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp: $message"
+    }
+    cosim::read_log [file join $::folder $name.log]
+    set columns [measure::read_columns [file join $::folder $name.txt]]
+    set time [dict get $columns time]
+    list [measure::crossings $time [dict get $columns v(pwin_s)] 0.9 rise] \
+        [measure::crossings $time [dict get $columns v(pwin_s)] 0.9 fall]
+}
+
+set failure [catch {pwin_sync_smoke} result]
+
+test cosim_pwin_sync_two_falling_edges {
+    if {$::failure} { error $::result }
+    lassign $::result rises falls
+    same rises [llength $rises] 1
+    same falls [llength $falls] 1
+    near rise [lindex $rises 0] [expr {80.05e-9 + 350e-12}] 60e-12
+    near fall [lindex $falls 0] [expr {100.05e-9 + 350e-12}] 60e-12
+}
