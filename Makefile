@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/ilcm.toml
 CORNER  ?= tt
-BENCHES := osc ringstart drift detector pwin divcount inject buffer preset thresholds align loop model logic
+BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer preset thresholds align loop model logic
 DESIGN_BENCHES := pumpstep platecreep
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 

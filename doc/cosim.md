@@ -12,10 +12,17 @@ when no library comes out. `make test` and `make check` build it first.
 
 The Tcl proc `cosim::lines prefix ?vdd? ?simulator?` in `tcl/cosim.tcl`
 returns the SPICE lines of the instance with its bridges, and
-`cosim::library ?simulator?` returns the library's path or fails when it
-has not been built. The supply defaults to 1.8 V and should be given at
+`cosim::library ?simulator? ?module?` returns the library's path or fails
+when it has not been built. `cosim::lines` calls `cosim::instance`, which
+writes the same lines for any wrapper from its module name and the nodes
+of its input and output vectors. The supply defaults to 1.8 V and should be given at
 the other corners. A deck holds one instance, because the library keeps
 its port state in statics.
+
+`make cosim` also builds `build/cosim/pwin_sync_cosim.so`, the pwin
+synchroniser alone, for the check of section 6. Both libraries come from
+one recipe, and the second is built after the first because the first
+one's recipe clears `build/cosim`.
 
 `make cosim` also compiles the same sources with Icarus into
 `build/cosim/ilcm_cosim.vvp`, which ngspice runs through its ivlng
@@ -152,3 +159,53 @@ hand on the same day) the logic raised the cost from 0.19 s/us with the
 control levels from sources to 0.37 s/us, and the model locked at
 8.78 us. At that rate a 40 us cold start takes about 15 s and a 400 us
 ramp about 150 s.
+
+## 6. pwin through the synchroniser
+
+The `pwinsync` bench (`benches/pwinsync.tcl`) runs pfdcp on transistors,
+from the sign-off's netlist at the corner, into the logic's own pwin
+synchroniser in one ngspice run. The wrapper `pwin_sync_cosim`
+(`benches/logic/pwin_sync_cosim.sv`) contains one `ilcm_sync` with
+FALLING = 1, the same instance as sync_pwin in ilcm_logic. Its input
+vector carries the reference (bit 0), rst_n (bit 1) and pwin (bit 2),
+and its output vector the synchronised flag. The bridges are those of
+section 2.
+
+The deck holds the pwin bench's reference and feedback drivers, the bias,
+pfdcp with the pump at x8 and the filter. The synchroniser's clock input
+sits on the reference net that drives pfdcp, with 3 fF for its pin, and
+its data input on pwin with the pwin bench's 5 fF. Reset is released 3 ns
+after the first rising edge. Two cycles at zero offset are followed by
+one cycle for each case, in the order 0, +200, -200, +350, -350, +400,
+-400, +700, -700 and 0 ps, and by two more cycles at zero offset. The
+replica skew is calibrated in a separate 5 ns run without the logic,
+because the library keeps its state across a reset of the transient
+within one ngspice session. The transient runs 275 ns with a 100 ps
+largest step and trtol = 0.05, as in the pwin bench.
+
+pwin is read at the case's own falling reference edge (`pwin_0ps` and so
+on), and the synchroniser's output at the second falling edge after it
+(`sync_0ps` and so on), where it holds the level taken in at the case's
+edge. A level above 70% of vdd reads 1 and one below 30% reads 0. A level
+in between, a missing edge or a missing column fails the bench. The
+rows `pwinsync_*` of `signoff/ilcm.toml` hold the synchronised flag low
+at 0 and +-200 ps and high from +-350 ps up, at every corner and at ss,
+high passives, 1.71 V and -40 C for +-350 ps.
+
+The runs of 2026-12-23 on the schematic (`signoff sim signoff/ilcm.toml
+pwinsync --corner CORNER`, commit 15b541c) gave the figures below. The
+run at ss_hot also ran the slow-cold crossing, and each command ran its
+two decks side by side, so the wall time is that of one run.
+
+| Run | sync at 0 and +-200 ps | sync at +-350, +-400 and +-700 ps | sync at 0 ps again | Skew | Wall time |
+|---|---|---|---|---|---|
+| tt | 0 | 1 | 0 | 488.8 ps | 46 s |
+| tt at -40 C | 0 | 1 | 0 | 477.3 ps | 46 s |
+| ss_hot | 0 | 1 | 0 | 651.7 ps | 58 s |
+| ss, high passives, 1.71 V, -40 C | 0 | 1 | 0 | 639.6 ps | 58 s |
+| ff_cold | 0 | 1 | 0 | 377.7 ps | 61 s |
+
+In every run the synchronised flag matched pwin at the case's own edge.
+The test `cosim_pwin_sync_two_falling_edges` in `tests/test_cosim.tcl`
+drives the library from sources and finds the output's edges 350 ps
+after the second falling edge, within 60 ps.
