@@ -193,9 +193,10 @@ at 0 and +-200 ps and high from +-350 ps up, at every corner and at ss,
 high passives, 1.71 V and -40 C for +-350 ps.
 
 The runs of 2026-12-23 on the schematic (`signoff sim signoff/ilcm.toml
-pwinsync --corner CORNER`, commit 15b541c) gave the figures below. The
-run at ss_hot also ran the slow-cold crossing, and each command ran its
-two decks side by side, so the wall time is that of one run.
+pwinsync --corner CORNER`, commit 15b541c) gave the figures below. Each
+command also ran the bench at -40 C for the slow-cold rows, beside the
+corner itself. The slow-cold crossing was run once more alone (`--corner
+ss_hot --at temp=-40`) with the same figures, in 56 s.
 
 | Run | sync at 0 and +-200 ps | sync at +-350, +-400 and +-700 ps | sync at 0 ps again | Skew | Wall time |
 |---|---|---|---|---|---|
