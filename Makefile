@@ -122,7 +122,8 @@ check test: cosim osdi
 # first. vlnggen names its output after the first .v argument, so with .sv
 # sources it writes a bare ".so", which is renamed. It exits with status 0
 # on every failure, so the library is removed first and its absence is the
-# error.
+# error. Its own make runs without this one's flags, because under make -s
+# it prints no compile lines and the shim check below would fail.
 define cosim_build
 	@for tool in ngspice verilator g++; do \
 	    command -v $$tool > /dev/null || { echo "cosim: missing tool $$tool" >&2; exit 1; }; \
@@ -134,7 +135,7 @@ define cosim_build
 	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' $(3)/src/verilator_shim.cpp
 	@! grep -n 'unique_ptr<VerilatedContext>\|contextp\.get()' $(3)/src/verilator_shim.cpp || \
 	    { echo "cosim: the shim's context fix did not apply" >&2; exit 1; }
-	@cd $(3) && ngspice -b vlnggen -- -j 1 --top-module $(1) \
+	@cd $(3) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL ngspice -b vlnggen -- -j 1 --top-module $(1) \
 	    $(addprefix -y $(CURDIR)/,$(LOGIC_DIRS)) +libext+.sv \
 	    $(CURDIR)/$(2) > vlnggen.log 2>&1; \
 	status=$$?; \
