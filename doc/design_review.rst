@@ -142,7 +142,9 @@ table gives each case as it now stands.
      - pwin is high for out of window, latched in pfdcp and held through
        the next falling reference edge.
      - ``pwin`` bench reads pwin at the falling reference edge, just above
-       the threshold too. The synchroniser itself waits for the logic.
+       the threshold too. ``pwinsync`` bench passes the transistor pwin
+       through the logic's own synchroniser in d_cosim, at every corner
+       and at ss, 1.71 V, -40 C.
 
 3. Review of the first loop
 ===========================

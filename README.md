@@ -70,6 +70,8 @@ CI repeats every one of them at every corner, and its report
 | alignment_12, _14, _16 (ps) | within 20 ps | +49.0, +34.3, +39.9 (c) | (d) | (d) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
 | pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
+| pwinsync rows at 0, +-200, +-350, +-400, +-700 ps and 0 ps again | 0 inside, 1 outside, 0 after | met (j) | met (j) | met (j) | pwinsync (schematic pfdcp into the RTL synchroniser) |
+| pwinsync at +-350 ps, ss at -40 C | 1 | | met (j) | | pwinsync (schematic pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (f) | 26 (f) | 24 (i) | loop, acquisition run (schematic) |
 | static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 59.0, -29.24, 5.41, 22.3 (f) | 33.1, -27.84, 5.03, 17.2 (f) | 64.0, -32.86, 5.45, 56.9 (i) | loop, settled run (schematic) and model |
@@ -91,6 +93,9 @@ bank law in `model/typical_params.txt`.
 (i) Loop bench at ff_cold on 2026-12-23 after the start-up fix (commit
 c19fcf7); at ff_cold the sign-off run of that day stopped after its
 acquisition. At tt and ss_hot the same fix gave figures within 0.1 of (f).
+(j) pwinsync bench runs of 2026-12-23 at each corner and at ss, 1.71 V,
+-40 C, with the synchronised flag read two falling edges after each case
+(`doc/cosim.md`, section 6).
 (h) The first, five-cycle version of the shortened osc deck; the
 committed four-cycle deck was not run at tt, -40 C outside CI.
 
@@ -158,7 +163,7 @@ open items:
 
 `make BENCH CORNER=ss_hot` runs one bench at one corner (benches are listed
 in section 6). `make osdi` compiles the model's Verilog-A with OpenVAF,
-`make cosim` builds the logic for ngspice's d_cosim, `make logic-reset`,
+`make cosim` builds the logic and the pwin synchroniser alone for ngspice's d_cosim, `make logic-reset`,
 `make logic-synth` and `make logic-unit` run the logic's Icarus reset test,
 its Yosys mapping and its unit cases, `make crossings` runs the block
 benches at the crossings of the ranges, `make loop-model` and `make swaps`
@@ -247,6 +252,7 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 | platecreep | deck, `benches/design.toml` | loaded ring at band 31, early against late frequency window | creep (no row, not in the sign-off) |
 | detector | deck and Tcl | pfdcp into the filter, offsets -150 to +150 ps and +-500 ps | gain_error_pct, offset_ps, icp_error_pct |
 | pwin | deck | pfdcp at offsets 0, 200, 350, 400 and 700 ps, read at the falling reference edge | pwin_0ps to pwin_m700ps |
+| pwinsync | Tcl command | pfdcp at the pwin bench's offsets, its pwin into the logic's own synchroniser in d_cosim | sync_0ps to sync_0ps_again, pwin at each case, skew_ps |
 | pumpstep | deck, `benches/design.toml` | pfdcp into the filter, cp_hi rising at a fixed offset | common-mode and differential step (no row, not in the sign-off) |
 | divcount | deck | divider from a ring-like differential clock | n16, n14, n12, n16_850, fbt_ok, div_delay_ps |
 | inject | Tcl command | injgen on the loaded ring at 800 MHz, one injection at -100 to +100 ps | correction_pct, pull at each offset, inj_width_ps, inj_delay_ps |
