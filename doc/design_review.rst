@@ -117,7 +117,10 @@ table gives each case as it now stands.
        microseconds with injection on and no preset. The ramp starts near
        a window edge and counts every out-of-window cycle, band steps
        included, in ramp_lol_events.
-     - Logic and model, not built (``signoff/pending``).
+     - ``model`` bench row temp_ramp (ramp_lol_events) with the logic's
+       fade, at every corner. The ring's own band lines have no low-pass
+       yet, so the fade is run on the model only (drift-band-fade in
+       ``signoff/pending``).
    * - 2.2
      - The ring of four cross-connected pairs has latched states with both
        nodes of each stage equal, and no transistor run starts it from rest.
