@@ -33,7 +33,10 @@ rows. The table gives each bench's figures against its rows.
 | pfdcp | pwin (+-350 ps read high) | missed on the earlier replica (threshold 375 to 400 ps), met on the final one in the sign-off run (rows) | met | met | met |
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
-| injgen | inject | failed, no band found | not run | not run | not run |
+| injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
+
+(b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
+on 2026-12-23, schematic of commit 70b1877.
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215
 and 0.689 V, which the osc bench's cover takes into account.
@@ -57,10 +60,14 @@ window only (cover -0.33%). No row can hold this case, because the
 sign-off's corners pair passives with process, so it stands as
 crossing-band-cover in `signoff/pending`.
 
-The inject bench at slow_cold stopped in its band search, because its
-short tuning runs found no 13 ring edges at band 15 and vcp 0.855 V, and
-the tuning procedure treats a ring that slow as an error. It stands as
-crossing-inject-slow-cold in `signoff/pending`.
+The inject bench at slow_cold first stopped in its band search, because
+its short tuning runs found no 13 ring edges at band 15 and vcp 0.855 V,
+and the tuning procedure treats a ring that slow as an error. With the
+line-placed band search of the tuning preset it found band 27 at
+0.878 V, and one injection there corrects 116% of the offset, so the
+ring is pulled past the injection instant (b). The pull at zero offset
+is 62 ps there, against 13.8 to 20.1 ps at the three sign-off corners in
+the sign-off run of 2026-12-23 (commit 458e4f6).
 
 The ringstart runs at slow_cold and slow_low_passives and the osc run at
 fast_high_passives were stopped unfinished, after the ringstart run at
