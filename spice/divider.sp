@@ -97,15 +97,15 @@ cdummy dummy vss 14f $ wire estimate and clock gate load
 * N = 14 clock load
 * The injected ring lags the pulse by a time that depends on the output
 * period, and the align bench read N = 14 lowest at every corner, 3 to
-* 15 ps below N = 12 and 16. This load, switched in by nsel0, moves fb
-* about 10 ps later at N = 14 only. The s1n buffer carries the same load,
-* so the injected stage stays balanced.
+* 15 ps below N = 12 and 16. A minimum switch, on at N = 14 only (nsel0),
+* adds its own channel and the stub behind it to the clock, which moves
+* fb about 8 ps later in the loaded ring. A 1.5 um gate behind the switch
+* moved it 16 ps and put N = 14 at +25.7 ps at ff_cold. The s1n buffer
+* carries the same stub, so the injected stage stays balanced.
 xk14s clk   nsel0 k14  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xk14c vss   k14   vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xd14s dummy nsel0 d14  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xd14c vss   d14   vss  vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-ck14 k14 vss 0.5f $ wire estimate
-cd14 d14 vss 0.5f $ wire estimate
+ck14 k14 vss 0.5f $ wire estimate, stub
+cd14 d14 vss 0.5f $ wire estimate, stub
 
 * divide by 2, output widened for the counter's 16 clock gates
 xhalf vdd vss half clk half divider_flop wp=3 wn=2

@@ -41,13 +41,13 @@ xh2n half  d1    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.12
 
 * stage-1 inverter and the clock gates it drives
 * One gate stands in for the divider's other six clock devices (6.76 um),
-* to hold the replica's device count. It is widened to 24.1 um as a fixed
+* to hold the replica's device count. It is widened to 24.4 um as a fixed
 * trim of about 76 ps at tt, because the injected ring crosses later than
 * the pulse that pulls it and no gate copy holds that lag. The width
 * centres the align bench's figures over corners and N.
 xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=24.1 l=0.15 ad=6.99 as=6.99 pd=48.78 ps=48.78
+xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=24.4 l=0.15 ad=7.08 as=7.08 pd=49.38 ps=49.38
 
 * retime flop back half
 xrp3 y     clk   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
