@@ -151,8 +151,7 @@ error of each step.
 ## 7. Registers
 
 The register map is given below. Reads of an unmapped address return
-zero, and any access to one sets the address error flag. Address 0x0B is
-kept for a replica trim field.
+zero, and any access to one sets the address error flag.
 
 | Address | Name | Access | Reset | Bits |
 |---|---|---|---|---|
