@@ -323,14 +323,12 @@ proc model::inject_deck {band vcp vdd temp refs} {
         ".endc" ".end"] \n
 }
 
-# pfdcp into the filter. Each cycle's fb edge is placed at the replica's
-# delay at tt plus the offset, and the real offset is measured. The phase
-# window's threshold is taken between the cases at 250 and 350 ps, so the
-# nominal delay must stay near the replica's own.
+# pfdcp into the filter. Each cycle's fb edge is placed at the nominal
+# replica delay plus the offset, and the real offset is measured.
 proc model::pump_deck {vdd temp offsets hi_from} {
     set period 20e-9
     set start 2e-9
-    set replica 545e-12
+    set replica 500e-12
     set refs {}
     set fbs {}
     set index 0
