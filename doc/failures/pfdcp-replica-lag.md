@@ -44,3 +44,13 @@ A second step widened the gate to 24.1 um and put a 0.42 um switch with a 1.5 um
 | ff_cold, 24.1 um with the 1.5 um gate | +18.43 | +25.73 | +11.56 |
 
 The align bench on the final netlists is in section 4.
+
+## 4. Final netlists
+
+The align bench on commit 0b45249 (schematic, 2026-12-23) gave the figures below. Eight points are within 20 ps. N = 16 at ss_hot read +63.42 ps with a spread of 5.82 ps, at band 28 and a tuning error of -0.005%, the same band and tuning as the -12.63 ps of the run before, while the replica moved by about 1.5 ps between them. The cause of that jump has not been found, so the alignment rows stay open.
+
+| Corner | align_12_ps | align_14_ps | align_16_ps |
+|---|---|---|---|
+| tt | -1.19 | -7.72 | -9.42 |
+| ss_hot | -17.03 | -17.42 | +63.42 |
+| ff_cold | +17.28 | +15.51 | +10.50 |
