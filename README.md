@@ -83,8 +83,8 @@ CI repeats every one of them at every corner, and its report
 (a) Not run on the final netlists outside CI; the sign-off gives them.
 (c) Align bench runs of 2026-12-23 on commit 0b45249, with the ring tuned
 within 0.02% by the local tuning line. The +63.42 ps at ss_hot, N = 16, is
-76 ps from the run before on nearly the same netlist and is not explained
-yet (`doc/failures/pfdcp-replica-lag.md`).
+a lock on the other injected crossing, about 80 ps from the lock state
+of the run before (`doc/failures/pfdcp-replica-lag.md`, section 4).
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
