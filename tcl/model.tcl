@@ -793,7 +793,7 @@ proc model::fit {dir vdd temp {mode full}} {
     foreach refr $refrs fb $fbs fall $falls {
         lappend measured [expr {$fb - $refr}]
         lappend charges [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]]
-        lappend levels [expr {[sample $time [dict get $wave pwin] $fall] > $vm}]
+        lappend levels [expr {[measure::value_at $time [dict get $wave pwin] $fall] > $vm}]
     }
     set icp_x1 [pump_current [lindex $measured 1] [lindex $charges 1] [lindex $measured 2] [lindex $charges 2]]
     set icp_x8 [pump_current [lindex $measured 5] [lindex $charges 5] [lindex $measured 6] [lindex $charges 6]]
@@ -914,12 +914,3 @@ proc model::integral {times values from to} {
     return $total
 }
 
-proc model::sample {times values at} {
-    set index [measure::count_before $times $at]
-    if {$index == 0 || $index >= [llength $times]} { error "model: sample at $at s outside the run" }
-    set t0 [lindex $times [expr {$index - 1}]]
-    set t1 [lindex $times $index]
-    set v0 [lindex $values [expr {$index - 1}]]
-    set v1 [lindex $values $index]
-    expr {$t1 == $t0 ? $v1 : $v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}
-}

@@ -14,6 +14,26 @@ proc edge {cycle} {
     expr {$::first_rise + $cycle * $::period}
 }
 
+# Writes the deck and runs it in the smoke folder, one thread
+proc run_deck {name text} {
+    file mkdir $::folder
+    set init [open [file join $::folder .spiceinit] w]
+    puts $init "set num_threads=1"
+    close $init
+    set out [open [file join $::folder $name.sp] w]
+    puts $out $text
+    close $out
+
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $::folder
+    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $name.sp: $message"
+    }
+}
+
 # ----------------------------------------------------------------------
 # Smoke runs
 # ----------------------------------------------------------------------
@@ -22,7 +42,6 @@ proc edge {cycle} {
 # returns the log's lines and the output columns
 proc smoke {name t_stop win_hi win_lo {simulator verilator} {library {}}} {
     file mkdir $::folder
-    set deck [file join $::folder $name.sp]
     set log  [file join $::folder $name.log]
     set table [file join $::folder $name.txt]
     file delete -force $log $table
@@ -34,9 +53,6 @@ proc smoke {name t_stop win_hi win_lo {simulator verilator} {library {}}} {
     puts $script "05_03_02_00_00000000 // print band as read2"
     puts $script "00_00_00_00_00000000 // end"
     close $script
-    set init [open [file join $::folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
 
     set lines [cosim::lines "" 1.8 $simulator]
     if {$library ne {}} {
@@ -44,8 +60,7 @@ proc smoke {name t_stop win_hi win_lo {simulator verilator} {library {}}} {
     }
     set outputs {bias_en preset cp_en inj_en cp_hi lock lol_event search_fail
                  host_done band4 band3 band2 band1 band0 nsel1 nsel0}
-    set out [open $deck w]
-    puts $out [join [list \
+    run_deck $name [join [list \
         "* logic in d_cosim, $name" \
         ".options method=trap" \
         "vclk clk 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)" \
@@ -62,16 +77,6 @@ proc smoke {name t_stop win_hi win_lo {simulator verilator} {library {}}} {
         "wrdata $name.txt [lmap output $outputs {string cat v( $output )}]" \
         ".endc" \
         ".end"] \n]
-    close $out
-
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $::folder
-    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $message"
-    }
     set lines [cosim::read_log $log]
     set columns [measure::read_columns $table]
     set time [dict get $columns time]
@@ -302,13 +307,8 @@ test cosim_instance_library_missing {
 # pwin high for the third cycle only, from sources: the synchronised copy
 # rises 350 ps after the fourth falling edge and falls after the fifth
 proc pwin_sync_smoke {} {
-    file mkdir $::folder
     set name pwin_sync
-    set init [open [file join $::folder .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
-    set out [open [file join $::folder $name.sp] w]
-    puts $out [join [list \
+    run_deck $name [join [list \
         "* pwin synchroniser in d_cosim" \
         ".options method=trap" \
         "vref ref 0 pulse(0 1.8 10n 100p 100p 9.9n 20n)" \
@@ -322,15 +322,6 @@ proc pwin_sync_smoke {} {
         "wrdata $name.txt v(pwin_s)" \
         ".endc" \
         ".end"] \n]
-    close $out
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $::folder
-    set failed [catch {exec ngspice -b $name.sp > $name.log 2>@1} message]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $name.sp: $message"
-    }
     cosim::read_log [file join $::folder $name.log]
     set columns [measure::read_columns [file join $::folder $name.txt]]
     set time [dict get $columns time]

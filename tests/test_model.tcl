@@ -256,8 +256,8 @@ test filter_values_garbled {
 
 test integral_and_sample {
     near integral [model::integral {0 1 2 3} {0 2 2 0} 0.5 2.5] 3.5 1e-12
-    near sample [model::sample {0 1 2} {0 10 20} 1.5] 15 1e-12
-    raises "*outside*" { model::sample {0 1 2} {0 10 20} 3 }
+    near sample [measure::value_at {0 1 2} {0 10 20} 1.5] 15 1e-12
+    raises "*outside*" { measure::value_at {0 1 2} {0 10 20} 3 }
 }
 
 # ----------------------------------------------------------------------
