@@ -180,9 +180,35 @@ set deck [spicerun::loop_deck [dict create \
     t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
     inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
     tref $tref tmax $tmax_acq wave acq]]
-set acq_started [clock milliseconds]
-set printed [spicerun::run $dir acq $deck]
-set acq_seconds [expr {([clock milliseconds] - $acq_started) / 1000.0}]
+# The model fit below needs nothing from this run, so the run goes on in
+# its own process while the fit runs, and the bench takes two cores for
+# that time. The model's Verilog-A is built first.
+if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
+    fail "make osdi failed: $message"
+}
+set acq_started [clock seconds]
+set acq_run [spicerun::start $dir acq $deck]
+set acq_minutes_before [minutes_since $started]
+
+# ======================================================================
+# Model fitted at this corner, beside the acquisition run
+# ======================================================================
+
+set started [clock milliseconds]
+if {[catch {model::fit $dir $vdd $temp single} params]} {
+    catch {exec kill {*}[pid [lindex $acq_run 2]]}
+    fail "model fit: $params"
+}
+puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
+
+# ======================================================================
+# Acquisition run's figures
+# ======================================================================
+
+set started [clock milliseconds]
+set printed [spicerun::finish $acq_run]
+# The run's own time ends at the last write of its log
+set acq_seconds [expr {[file mtime [file join $dir acq.log]] - $acq_started}]
 foreach key {acq_off_cycles acq_t_on acq_t_stop} {
     if {![dict exists $printed $key]} {
         fail "the acquisition run printed no $key"
@@ -210,21 +236,15 @@ puts "acq_window_cycles = $window"
 puts "acq_cycles_off = $acq_off"
 puts "acq_cycles_on = $acq_on"
 puts "acq_seconds_per_cycle = [format %.2f [expr {$acq_seconds / ($t_stop / $tref)}]]"
-puts "acq_minutes = [format %.2f [minutes_since $started]]"
+puts "acq_minutes = [format %.2f [expr {$acq_minutes_before + $acq_seconds / 60.0}]]"
+puts "acq_wait_minutes = [format %.2f [minutes_since $started]]"
 if {$window < 1} {
     fail "pwin was high at the last falling reference edge before injection turned on"
 }
 
 # ======================================================================
-# Model fitted at this corner, settling from the same presets
+# Model settling from the same presets
 # ======================================================================
-
-set started [clock milliseconds]
-if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
-    fail "make osdi failed: $message"
-}
-set params [model::fit $dir $vdd $temp single]
-puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
 
 # The model's reference rises at t = 0, and its phase error is positive
 # with fb early, the opposite sign to the transistor offsets here

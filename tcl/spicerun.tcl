@@ -21,8 +21,14 @@ namespace eval spicerun {
 
 # Runs one deck in dir, fails on any ngspice error, returns the printed values
 proc spicerun::run {dir name deck} {
+    finish [start $dir $name $deck]
+}
+
+# Starts one deck in dir as a process of its own and returns the handle
+# that spicerun::finish takes. A bench that starts a run and goes on with
+# other runs uses one core more until it finishes.
+proc spicerun::start {dir name deck} {
     set path [file join $dir $name.sp]
-    set log  [file join $dir $name.log]
     set out [open $path w]
     puts $out $deck
     close $out
@@ -31,11 +37,24 @@ proc spicerun::run {dir name deck} {
     set init [open [file join $dir .spiceinit] w]
     puts $init "set num_threads=1"
     close $init
-    # ngspice writes its data files into the run folder
+    # ngspice writes its data files into the run folder. Its standard input
+    # is the channel, which finish closes.
     set here [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b $name.sp >& $log << ""} message options]
+    set failed [catch {open |[list ngspice -b $name.sp >& $name.log] w} channel]
     cd $here
+    if {$failed} {
+        error "ngspice did not start on $name.sp: $channel"
+    }
+    list $dir $name $channel
+}
+
+# Waits for a run that spicerun::start began, fails on any ngspice error,
+# returns the printed values
+proc spicerun::finish {handle} {
+    lassign $handle dir name channel
+    set log [file join $dir $name.log]
+    set failed [catch {close $channel} message options]
     if {$failed && [lindex [dict get $options -errorcode] 0] ne "NONE"} {
         error "ngspice failed on $name.sp: see $log"
     }
@@ -389,6 +408,15 @@ proc spicerun::ring_nodeset {models vdd} {
     return ".nodeset v(xring.s2p)=0 v(xring.s2n)=$vdd v(outp)=$vdd v(outn)=0 v(xring.s4p)=0 v(xring.s4n)=$vdd"
 }
 
+# The divider's input inverters start from the state that stage 1's .ic
+# implies. Without it, gmin and source stepping failed at ss_hot with the
+# N = 16 selection, and ngspice fell back to a transient operating point
+# that ran for over 20 minutes and started the ring elsewhere.
+proc spicerun::divider_nodeset {models vdd} {
+    if {"divider" in $models} { return "" }
+    return ".nodeset v(xdiv.clk)=0 v(xdiv.dummy)=$vdd"
+}
+
 # Injection against the replica path at zero mistuning: the loop's blocks
 # with the control held by sources and the pump off. With inject 0 the same
 # deck runs free, for tuning.
@@ -433,6 +461,7 @@ proc spicerun::align_deck {setting} {
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
         [ring_nodeset $models $vdd] \
+        [divider_nodeset $models $vdd] \
         ".save v(xpfd.[lindex [split $refpfd .] end]) v(fb) v(ref) v(clk_out)" \
         ".control" \
         "set wr_singlescale" \

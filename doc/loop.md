@@ -74,7 +74,8 @@ run as a prefix.
 | step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 25 cycles after the 200 ps step, each taken from its mean over the 10 measured cycles, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |
 | model_tau_cycles, model_time_constants | model settling | time constant in reference cycles, and the injection-on time in time constants |
-| acq_, settled_seconds_per_cycle, _minutes | each run | CPU time of the run |
+| acq_, settled_seconds_per_cycle, _minutes | each run | wall time of the run; the acquisition run's ends at the last write of its log, because it runs beside the model fit |
+| acq_wait_minutes | acquisition | time that the bench waited for the acquisition run after the fit |
 
 The transistors' output phase is the mean timing of the clk_out edges in
 each reference cycle against a 1.25 ns grid. The model's output phase is
