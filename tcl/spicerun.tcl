@@ -276,8 +276,8 @@ proc spicerun::loop_deck {setting} {
     set kept [list v(xdut.$refpfd) v(xdut.fb) v(clk_out) i(vsupply) v(xdut.vcp) v(xdut.vcn) \
         v(pwin) v(ref) v(xdut.[lindex $plates 0]) v(xdut.[lindex $plates 1])]
 
-    # rshunt puts 1 Tohm from every node to ground, 1.8 pA at most against
-    # the nA leakage of the switches. Without it the operating point failed
+    # rshunt puts 1 Tohm from every node to ground: at most 1.8 pA, which
+    # moves a 1 pF node by 1.8 uV in a microsecond. Without it the operating point failed
     # at ss_hot on the final netlists (gmin and source stepping), and
     # ngspice fell back to a transient operating point that took 19 minutes
     # in a 40 ns start-up run and dropped the .ic state.
