@@ -68,6 +68,11 @@ proc spicerun::finish {handle} {
             error "ngspice run $name: $found (see $log)"
         }
     }
+    # A transient operating point drops the .ic state and can run for
+    # many minutes, so it is named in the bench's log
+    if {[string match "*Transient op started*" $text]} {
+        puts stderr "spicerun: $name: the operating point failed and ngspice fell back to a transient operating point (see $log)"
+    }
     foreach {all name value} [regexp -all -inline -line {^(\w+)\s+=\s+([-+0-9.eE]+)\s*$} $text] {
         dict set values $name $value
     }
@@ -277,10 +282,12 @@ proc spicerun::loop_deck {setting} {
         v(pwin) v(ref) v(xdut.[lindex $plates 0]) v(xdut.[lindex $plates 1])]
 
     # rshunt puts 1 Tohm from every node to ground: at most 1.8 pA, which
-    # moves a 1 pF node by 1.8 uV in a microsecond. Without it the operating point failed
-    # at ss_hot on the final netlists (gmin and source stepping), and
-    # ngspice fell back to a transient operating point that took 19 minutes
-    # in a 40 ns start-up run and dropped the .ic state.
+    # moves a 1 pF node by 1.8 uV in a microsecond. With it and the ring's
+    # and divider's nodesets the operating point converges at ss_hot on
+    # the final netlists; without them gmin and source stepping failed,
+    # and ngspice fell back to a transient operating point that took 19
+    # minutes in a 40 ns start-up run and dropped the .ic state
+    # (doc/failures/loop-operating-point.md).
     return [join [list \
         "* closed loop, band $band, vcp preset $vcp" \
         [includes $models] \
@@ -304,6 +311,8 @@ proc spicerun::loop_deck {setting} {
         "cload clk_out 0 220f" \
         ".ic v(xdut.vcp)=$vcp v(xdut.vcn)=$vcn v(xdut.[lindex $plates 0])=$plate_p v(xdut.[lindex $plates 1])=$plate_n" \
         ".ic v(xdut.s1p)=$vdd v(xdut.s1n)=0" \
+        [ring_nodeset $models $vdd xdut.] \
+        [divider_nodeset $models $vdd xdut.] \
         ".save [join $kept { }]" \
         ".control" \
         "set wr_singlescale" \
@@ -408,18 +417,20 @@ proc spicerun::mean_power {times currents vdd from to} {
 # The ring's other stages start from the state that stage 1's .ic implies.
 # From zero, gmin and source stepping fail at ss and -40 C, and ngspice
 # falls back to a 10 us transient of the free-running ring that drops the .ic.
-proc spicerun::ring_nodeset {models vdd} {
+# A prefix names the instance that holds the blocks (xdut. in the loop deck).
+proc spicerun::ring_nodeset {models vdd {prefix {}}} {
     if {"ring" in $models} { return "" }
-    return ".nodeset v(xring.s2p)=0 v(xring.s2n)=$vdd v(outp)=$vdd v(outn)=0 v(xring.s4p)=0 v(xring.s4n)=$vdd"
+    set p $prefix
+    return ".nodeset v(${p}xring.s2p)=0 v(${p}xring.s2n)=$vdd v(${p}outp)=$vdd v(${p}outn)=0 v(${p}xring.s4p)=0 v(${p}xring.s4n)=$vdd"
 }
 
 # The divider's input inverters start from the state that stage 1's .ic
 # implies. Without it, gmin and source stepping failed at ss_hot with the
 # N = 16 selection, and ngspice fell back to a transient operating point
 # that ran for over 20 minutes and started the ring elsewhere.
-proc spicerun::divider_nodeset {models vdd} {
+proc spicerun::divider_nodeset {models vdd {prefix {}}} {
     if {"divider" in $models} { return "" }
-    return ".nodeset v(xdiv.clk)=0 v(xdiv.dummy)=$vdd"
+    return ".nodeset v(${prefix}xdiv.clk)=0 v(${prefix}xdiv.dummy)=$vdd"
 }
 
 # Injection against the replica path at zero mistuning: the loop's blocks

@@ -67,7 +67,7 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| alignment_12, _14, _16 (ps) | within 20 ps | -1.19, -7.72, -9.42 (c) | -17.03, -17.42, +63.42 (c) | +17.28, +15.51, +10.50 (c) | align (schematic) |
+| alignment_12, _14, _16 (ps) | within 20 ps | -1.19, -7.72, -9.34 (c) | -17.03, -17.42, -13.88 (c) | +17.28, +15.51, +10.50 (c) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
 | pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
 | pwinsync rows at 0, +-200, +-350, +-400, +-700 ps and 0 ps again | 0 inside, 1 outside, 0 after | met (j) | met (j) | met (j) | pwinsync (schematic pfdcp into the RTL synchroniser) |
@@ -81,10 +81,13 @@ CI repeats every one of them at every corner, and its report
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
-(c) Align bench runs of 2026-12-23 on commit 0b45249, with the ring tuned
-within 0.02% by the local tuning line. The +63.42 ps at ss_hot, N = 16, is
-a lock on the other injected crossing, about 80 ps from the lock state
-of the run before (`doc/failures/pfdcp-replica-lag.md`, section 4).
+(c) Align bench runs of 2026-12-23 on commit ef06daa, with the ring tuned
+within 0.02% by the local tuning line and the divider's nodeset in the
+deck. Before that nodeset, N = 16 at ss_hot read +63.42 ps from a failed
+operating point (`doc/failures/loop-operating-point.md`). The fixed trim
+(the replica's clock gate and the divider's N = 14 clock load) holds all
+nine points, so no trim register is built; the tightest, N = 14 at
+ss_hot, lies 2.58 ps inside the limit.
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
@@ -272,10 +275,8 @@ yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
 flow, the layout of pfdcp with its fault, and the datasheet. The measured
 misses are the reference spur, the jitter estimate, the model agreement
-at ff_cold and the alignment at N = 16 at ss_hot, with the band cover at
-slow devices with low passives. The replica's trim register and its
-calibration step are not built, and the ring's band lines have no
-low-pass for the logic's fade yet. The design review and the cases that cover it are in
+at ff_cold, with the band cover at slow devices with low passives. The
+ring's band lines have no low-pass for the logic's fade yet. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
 Three faults are planted, each a patch in `tests/faults/` that the

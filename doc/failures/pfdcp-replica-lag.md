@@ -47,7 +47,7 @@ The align bench on the final netlists is in section 4.
 
 ## 4. Final netlists
 
-The align bench on commit 0b45249 (schematic, 2026-12-23) gave the figures below. Eight points are within 20 ps. N = 16 at ss_hot read +63.42 ps with a spread of 5.82 ps, at band 28 and a tuning error of -0.005%, the same band and tuning as the -12.63 ps of the run before, while the replica moved by about 1.5 ps between them. The raw offsets of fb against the replica output show why. The run before started at +2308 ps and settled towards +2487 ps (-13 ps from the 625 ps grid), while this run started at -2765 ps and was still rising by 1 ps a cycle at -2434 ps (+66 ps from the grid) when the window closed. The two runs locked on different injected crossings, and the two lock states lie about 80 ps apart instead of a whole number of half periods. So the alignment at ss_hot depends on which crossing the divider counts, and no fixed trim holds both states. The alignment rows stay open.
+The align bench on commit 0b45249 (schematic, 2026-12-23) gave the figures below. Eight points are within 20 ps. N = 16 at ss_hot read +63.42 ps with a spread of 5.82 ps, at band 28 and a tuning error of -0.005%, the same band and tuning as the -12.63 ps of the run before, while the replica moved by about 1.5 ps between them. The raw offsets of fb against the replica output show why. The run before started at +2308 ps and settled towards +2487 ps (-13 ps from the 625 ps grid), while this run started at -2765 ps and was still rising by 1 ps a cycle at -2434 ps (+66 ps from the grid) when the window closed. The two runs locked on different injected crossings, and the two lock states lie about 80 ps apart instead of a whole number of half periods. So the alignment at ss_hot depends on which crossing the divider counts, and no fixed trim holds both states. The alignment rows stayed open until section 6 found that this run had started from a failed operating point.
 
 | Corner | align_12_ps | align_14_ps | align_16_ps |
 |---|---|---|---|

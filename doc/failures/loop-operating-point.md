@@ -1,0 +1,48 @@
+# Operating points that fell back to a transient at ss_hot
+
+## 1. Cause
+
+The CI run of the final netlists (commit 719c532) did not finish within
+its two hours. Single runs at one corner each, on 2026-12-23, found two
+decks whose operating point failed at ss_hot. In both, dynamic gmin
+stepping, true gmin stepping and source stepping failed, and ngspice fell
+back to its transient operating point, which lets the ring run freely,
+drops the `.ic` on stage 1 and returns the circuit in whatever state the
+transient reaches.
+
+- The align bench's N = 16 run at ss_hot had spent 12 minutes of CPU in
+  the fallback when it was stopped after 23 minutes. The run of section 4
+  of the replica lag note, which read +63.42 ps, had started from such a
+  state (`doc/failures/pfdcp-replica-lag.md`, section 6).
+- The loop bench at ss_hot spent 19 minutes in its 40 ns start-up run
+  (`first`) and was still in the fallback of its acquisition run after
+  10 minutes, when it was stopped. The runs at tt and ff_cold converged
+  by true gmin stepping after dynamic gmin stepping failed, so their
+  operating points were already near the edge.
+
+The earlier fallback of the model fit's cold pull run is described in
+`doc/failures/model-pull-cold-op.md`. The same search at tt of every
+other bench, and at ss_hot and ff_cold of the model, divcount, inject,
+pwin, pwinsync and detector benches, found no other fallback.
+
+## 2. Fix
+
+- Align deck: nodesets on the divider's input inverters at the state that
+  the stage-1 `.ic` implies (clk low, its dummy high), beside the ring's.
+  Tried on the failing deck in a 20 ps transient: nodesets on the
+  counter's outputs did not help, nor did taking out the N = 14 clock
+  switch; the inverters' nodesets converged by source stepping.
+- Loop deck: `rshunt=1e12`, 1 Tohm from every node to ground. Tried on
+  the failing start-up deck in a 20 ps transient: the ring and divider
+  nodesets (with the `xdut.` prefix), `itl1=1000` and stepped gmin and
+  source stepping (`gminsteps=30 srcsteps=30`) all still fell back;
+  `rshunt` of 1e12 or 1e10 converged by true gmin stepping. At 1.8 V it
+  draws at most 1.8 pA a node.
+- `spicerun::finish` now writes a line to the bench's log whenever a run
+  falls back to a transient operating point.
+
+## 3. Runs
+
+Align bench after the fix (commit ef06daa, schematic): every point within
+20 ps at the three corners (replica lag note, section 6). Loop bench
+after the fix: the figures are in `doc/loop.md`, section 6.
