@@ -76,7 +76,11 @@ xwin  vdd 0 win_in vbcmp win_hi win_lo window
 .ic v(s1p)=0 v(s1n)={vdd} v(xring.s2p)={vdd} v(xring.s2n)=0
 +   v(outp)=0 v(outn)={vdd} v(xring.s4p)={vdd} v(xring.s4n)=0
 
-.options method=trap
+* rshunt puts 1 Tohm from every node to ground (at most 1.8 pA). Without
+* it one operating point at ss and -40 C failed and ngspice fell back to
+* a transient operating point that ran for over 29 minutes
+* (doc/failures/loop-operating-point.md).
+.options method=trap rshunt=1e12
 
 .control
 op

@@ -20,6 +20,13 @@ transient reaches.
   by true gmin stepping after dynamic gmin stepping failed, so their
   operating points were already near the edge.
 
+- The osc bench at ss_hot and -40 C (the band_cover_slow_cold row) fell
+  back once, in the first transient after its 700 MHz search, and had run
+  for 29 minutes (19 minutes of CPU) when it was stopped. Its other 70-odd
+  transients converged.
+- The loop bench's settled start-up run at ss_hot, from the model's
+  settled control voltages, fell back again with `rshunt` alone (below).
+
 The earlier fallback of the model fit's cold pull run is described in
 `doc/failures/model-pull-cold-op.md`. The same search at tt of every
 other bench, and at ss_hot and ff_cold of the model, divcount, inject,
@@ -38,6 +45,16 @@ pwin, pwinsync and detector benches, found no other fallback.
   source stepping (`gminsteps=30 srcsteps=30`) all still fell back;
   `rshunt` of 1e12 or 1e10 converged by true gmin stepping. At 1.8 V it
   draws at most 1.8 pA a node.
+- Loop deck, second step: the ring's and divider's nodesets (with the
+  `xdut.` prefix) beside `rshunt`. Tried in 20 ps transients of the
+  failing settled start-up deck at ss_hot, and of the start-up and
+  acquisition decks at ss_hot and the settled start-up decks at tt and
+  ff_cold: all converged by true gmin stepping. `rshunt=1e9` alone also
+  converged, and was not taken.
+- osc deck: `rshunt=1e12`. The whole deck at ss_hot and -40 C ran in
+  257 s with no fallback and gave cover_margin_pct 5.96249; with the
+  divider's nodesets in its place it fell back once, briefly, and gave
+  5.96247, and the sign-off run of 2026-12-22's figure was 6.0052.
 - `spicerun::finish` now writes a line to the bench's log whenever a run
   falls back to a transient operating point.
 
