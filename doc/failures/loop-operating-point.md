@@ -54,7 +54,8 @@ pwin, pwinsync and detector benches, found no other fallback.
 - osc deck: `rshunt=1e12`. The whole deck at ss_hot and -40 C ran in
   257 s with no fallback and gave cover_margin_pct 5.96249; with the
   divider's nodesets in its place it fell back once, briefly, and gave
-  5.96247, and the sign-off run of 2026-12-22's figure was 6.0052.
+  5.96247, against 6.0052 in the osc bench's run on the netlists of 2026-12-22
+  (`doc/failures/osc-bench-run-time.md`).
 - `spicerun::finish` now writes a line to the bench's log whenever a run
   falls back to a transient operating point.
 
