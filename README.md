@@ -74,7 +74,7 @@ CI repeats every one of them at every corner, and its report
 | pwinsync at +-350 ps, ss at -40 C | 1 | | met (j) | | pwinsync (schematic pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (k) | 26 (k) | 24 (k) | loop, acquisition run (schematic) |
-| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 39.3, -25.49, 5.41, 7.7 (k) | 18.6, -24.42, 5.03, 14.9 (k) | 38.7, -30.65, 5.45, 38.7 (k) | loop, settled run (schematic) and model |
+| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 36.8, -24.85, 5.41, 7.5 (k) | 16.9, -23.92, 5.03, 15.8 (k) | 36.2, -29.76, 5.45, 29.8 (k) | loop, settled run (schematic) and model |
 | cold_start (lock_time_us) | at most 40 us | 10.32 | 11.40 | 11.98 | model (model) |
 | temp_ramp (ramp_lol_events) | 0 | 0 | 0 | 0 | model (model) |
 | jitter (jitter_ps) | at most 10 ps | 47.9 | 47.6 | 52.9 | model (estimate from simulated sensitivities and device noise) |
@@ -95,11 +95,12 @@ wrote at -40 C on commit 1f19cbc, run with the deck's rshunt of 1 Tohm
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
-(k) Loop bench runs of 2026-12-23 on commit dfe40ea, with the replica's
-clock gate at 22 um. The final netlists (24.4 um and the divider's N = 14
-clock load) move N = 16's alignment by a further -6 to -8 ps and were not
-run in the loop outside the sign-off. With the gate at 12 um the static
-phase error was 58.9, 33.0 and 64.0 ps (`doc/failures/pfdcp-replica-lag.md`).
+(k) Loop bench runs of 2026-12-23 on commit 1f19cbc (`signoff sim
+signoff/ilcm.toml loop --corner C`, the three corners side by side with
+other runs), on the final netlists with the loop deck's rshunt and
+nodesets (`doc/loop.md`, section 6). With the replica's clock gate at
+12 um the static phase error was 58.9, 33.0 and 64.0 ps
+(`doc/failures/pfdcp-replica-lag.md`).
 (j) pwinsync bench runs of 2026-12-23 at each corner and at ss, 1.71 V,
 -40 C, with the synchronised flag read two falling edges after each case
 (`doc/cosim.md`, section 6).

@@ -170,3 +170,33 @@ ss_hot its -40 C injection-pull run took far longer than its twins, because
 its operating point failed and ngspice fell back to a long transient
 (`doc/failures/model-pull-cold-op.md`). The single-temperature fit runs
 no -40 C pull.
+
+## 6. Final netlists
+
+The loop bench on the final netlists (replica clock gate 24.4 um, the
+divider's N = 14 clock load), with the loop deck's rshunt and the ring's
+and divider's nodesets (`doc/failures/loop-operating-point.md`), gave the
+figures below in single runs of 2026-12-23 (`signoff sim
+signoff/ilcm.toml loop --corner C`, schematic and model, commit 1f19cbc,
+three corners side by side with up to eleven other ngspice runs on the
+eight cores). The acquisition run now goes on beside the model fit.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_cycles | 26 | 26 | 24 |
+| acq_cycles_off | 53 | 51 | 80 |
+| phase_error_ps | 36.80 | 16.94 | 36.24 |
+| spur_dbc | -24.85 | -23.92 | -29.76 |
+| power_mw | 5.413 | 5.029 | 5.452 |
+| settled_edge_disp_ps | 28.13 | 30.96 | 29.05 |
+| settled_phase_drift_ps | -5.97 | -5.76 | -1.55 |
+| settled_lock_cycles | 22 | 21 | 24 |
+| step_error_pct | 7.51 | 15.81 | 29.77 |
+| model_fit_minutes, acq_minutes | 3.78, 6.89 | 3.61, 6.48 | 4.12, 10.43 |
+| bench minutes | 20.4 | 20.8 | 25.1 |
+
+A run at tt on commit b6e1e80, with rshunt but without the nodesets, gave
+the same settled figures to the last digit printed. A run at tt on commit
+ef06daa, before rshunt, converged by true gmin stepping into another
+start state: injection turned on after 40 cycles instead of 53, and the
+settled run gave 39.68 ps, -24.86 dBc and a drift of -23.51 ps.
