@@ -76,13 +76,13 @@ xwin  vdd 0 win_in vbcmp win_hi win_lo window
 .ic v(s1p)=0 v(s1n)={vdd} v(xring.s2p)={vdd} v(xring.s2n)=0
 +   v(outp)=0 v(outn)={vdd} v(xring.s4p)={vdd} v(xring.s4n)=0
 
-* rshunt puts 1 Tohm from every node to ground (at most 1.8 pA). Without
-* it one operating point at ss and -40 C failed and ngspice fell back to
-* a transient operating point that ran for over 29 minutes
-* (doc/failures/loop-operating-point.md).
-.options method=trap rshunt=1e12
+.options method=trap
 
 .control
+* An operating point that fails falls back to a transient of 20 ns instead
+* of ngspice's 10 us, in which the free ring ran for over 29 minutes at ss
+* and -40 C (doc/failures/loop-operating-point.md)
+optran 1 1 1 1n 20n 0
 op
 let vdd_now = v(vdd)
 set supply_text = "$&vdd_now"

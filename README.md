@@ -61,7 +61,7 @@ CI repeats every one of them at every corner, and its report
 |---|---|---|---|---|---|
 | band_cover (cover_margin_pct) | at least 0% | 5.54 | (a) | (a) | osc (schematic) |
 | band_cover_temperature, tt at -40 / 125 C | at least 0% | 6.68 (h) / 4.48 | | | osc (schematic) |
-| band_cover_slow_cold, ss at -40 C | at least 0% | | 5.96 (l) | | osc (schematic) |
+| band_cover_slow_cold, ss at -40 C | at least 0% | | 5.97 (l) | | osc (schematic) |
 | band_cover_fast_hot, ff at 125 C, 1.71 V | at least 0% | | | 4.62 | osc (schematic) |
 | ring_drift (drift_pct), -40 to 125 C | at most 6% | 3.03 | 2.46 | 5.23 | drift (schematic) |
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
@@ -89,8 +89,8 @@ operating point (`doc/failures/loop-operating-point.md`). The fixed trim
 nine points, so no trim register is built; the tightest, N = 14 at
 ss_hot, lies 2.58 ps inside the limit.
 (l) The osc deck that `signoff sim signoff/ilcm.toml osc --corner ss_hot`
-wrote at -40 C on commit 1f19cbc, run with the deck's rshunt of 1 Tohm
-(`doc/failures/loop-operating-point.md`).
+wrote at -40 C on commit 1f19cbc, run with the short transient fallback
+(`optran`) that the deck now has (`doc/failures/loop-operating-point.md`).
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the

@@ -34,9 +34,18 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
+| pfdcp, divider | align (align_12_ps, _14, _16) | -7.32, not finished, not finished (c) | -4.42, +7.49, +4.76 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
+(c) `signoff sim signoff/ilcm.toml align --corner ss_hot --at temp=-40`
+and `--corner ff_cold --at temp=125 --at vdd=1.71` on 2026-12-23,
+schematic of commit ef06daa. The sign-off corners carry the passives of
+their process, as the crossings slow_cold and fast_hot do. At ss and
+-40 C the align deck's operating point fell back to a transient in five
+runs, N = 12's window tuning among them, even with the divider's nodeset
+(`doc/failures/loop-operating-point.md`); the N = 14 and 16 runs were
+still in such fallbacks after about 30 minutes when they were stopped.
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215
 and 0.689 V, which the osc bench's cover takes into account.

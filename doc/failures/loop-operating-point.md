@@ -51,11 +51,20 @@ pwin, pwinsync and detector benches, found no other fallback.
   acquisition decks at ss_hot and the settled start-up decks at tt and
   ff_cold: all converged by true gmin stepping. `rshunt=1e9` alone also
   converged, and was not taken.
-- osc deck: `rshunt=1e12`. The whole deck at ss_hot and -40 C ran in
-  257 s with no fallback and gave cover_margin_pct 5.96249; with the
-  divider's nodesets in its place it fell back once, briefly, and gave
-  5.96247, against 6.0052 in the osc bench's run on the netlists of 2026-12-22
-  (`doc/failures/osc-bench-run-time.md`).
+- osc deck, first try: `rshunt=1e12`. The whole deck at ss_hot and -40 C
+  ran in 257 s with no fallback and gave cover_margin_pct 5.96249 (with
+  the divider's nodesets in its place it fell back once, briefly, and
+  gave 5.96247; 6.0052 in the osc bench's run on the netlists of
+  2026-12-22, `doc/failures/osc-bench-run-time.md`). But in the CI run of
+  commit 0e8b315 the same option made the ff_cold run fall back in its
+  window run and again in its band 0 pilot run, which was still in the
+  fallback after 39 minutes; rerun alone with `rshunt` and a short
+  fallback it fell back 37 times, while without `rshunt` it fell back
+  in none.
+- osc deck, as kept: no `rshunt`, and `optran 1 1 1 1n 20n 0`, so that a
+  failed operating point falls back to a transient of 20 ns instead of
+  ngspice's default 10 us. Run alone, the ss_hot deck at -40 C took 245 s
+  with no fallback and gave cover_margin_pct 5.9723, and the ff_cold deck of the CI run above took 396 s with no fallback and gave 6.2045.
 - `spicerun::finish` now writes a line to the bench's log whenever a run
   falls back to a transient operating point.
 
