@@ -1,10 +1,10 @@
-# Operating points that fell back to a transient at ss_hot
+# Operating points that fell back to a transient
 
 ## 1. Cause
 
 The CI run of the final netlists (commit 719c532) did not finish within
-its two hours. Single runs at one corner each, on 2026-12-23, found two
-decks whose operating point failed at ss_hot. In both, dynamic gmin
+its two hours. Single runs at one corner each, on 2026-12-23, found three
+decks whose operating point failed at slow corners. In each, dynamic gmin
 stepping, true gmin stepping and source stepping failed, and ngspice fell
 back to its transient operating point, which lets the ring run freely,
 drops the `.ic` on stage 1 and returns the circuit in whatever state the
@@ -19,7 +19,6 @@ transient reaches.
   10 minutes, when it was stopped. The runs at tt and ff_cold converged
   by true gmin stepping after dynamic gmin stepping failed, so their
   operating points were already near the edge.
-
 - The osc bench at ss_hot and -40 C (the band_cover_slow_cold row) fell
   back once, in the first transient after its 700 MHz search, and had run
   for 29 minutes (19 minutes of CPU) when it was stopped. Its other 70-odd
@@ -28,9 +27,12 @@ transient reaches.
   settled control voltages, fell back again with `rshunt` alone (below).
 
 The earlier fallback of the model fit's cold pull run is described in
-`doc/failures/model-pull-cold-op.md`. The same search at tt of every
-other bench, and at ss_hot and ff_cold of the model, divcount, inject,
-pwin, pwinsync and detector benches, found no other fallback.
+`doc/failures/model-pull-cold-op.md`. The same search of the logs of
+every bench at tt, of the model, divcount, inject, pwin, ringstart,
+drift, preset, thresholds and buffer benches at ss_hot and ff_cold, and
+of the detector, osc and pwinsync benches at ff_cold found no other
+fallback. The osc runs at ss_hot were stopped unfinished when the -40 C
+one was found in its fallback.
 
 ## 2. Fix
 
@@ -64,7 +66,8 @@ pwin, pwinsync and detector benches, found no other fallback.
 - osc deck, as kept: no `rshunt`, and `optran 1 1 1 1n 20n 0`, so that a
   failed operating point falls back to a transient of 20 ns instead of
   ngspice's default 10 us. Run alone, the ss_hot deck at -40 C took 245 s
-  with no fallback and gave cover_margin_pct 5.9723, and the ff_cold deck of the CI run above took 396 s with no fallback and gave 6.2045.
+  with no fallback and gave cover_margin_pct 5.9723, and the ff_cold
+  deck of that CI run took 396 s with no fallback and gave 6.2045.
 - `spicerun::finish` now writes a line to the bench's log whenever a run
   falls back to a transient operating point.
 
