@@ -61,7 +61,7 @@ CI repeats every one of them at every corner, and its report
 |---|---|---|---|---|---|
 | band_cover (cover_margin_pct) | at least 0% | 5.54 | (a) | (a) | osc (schematic) |
 | band_cover_temperature, tt at -40 / 125 C | at least 0% | 6.68 (h) / 4.48 | | | osc (schematic) |
-| band_cover_slow_cold, ss at -40 C | at least 0% | | 5.97 (l) | | osc (schematic) |
+| band_cover_slow_cold, ss at -40 C | at least 0% | | 6.02 (l) | | osc (schematic) |
 | band_cover_fast_hot, ff at 125 C, 1.71 V | at least 0% | | | 4.62 | osc (schematic) |
 | ring_drift (drift_pct), -40 to 125 C | at most 6% | 3.03 | 2.46 | 5.23 | drift (schematic) |
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
@@ -75,9 +75,9 @@ CI repeats every one of them at every corner, and its report
 | preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
 | lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (k) | 26 (k) | 24 (k) | loop, acquisition run (schematic) |
 | static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 36.8, -24.85, 5.41, 7.5 (k) | 16.9, -23.92, 5.03, 15.8 (k) | 36.2, -29.76, 5.45, 29.8 (k) | loop, settled run (schematic) and model |
-| cold_start (lock_time_us) | at most 40 us | 10.32 | 11.40 | 11.98 | model (model) |
-| temp_ramp (ramp_lol_events) | 0 | 0 | 0 | 0 | model (model) |
-| jitter (jitter_ps) | at most 10 ps | 47.9 | 47.6 | 52.9 | model (estimate from simulated sensitivities and device noise) |
+| cold_start (lock_time_us) | at most 40 us | 10.50 (m) | 11.40 (m) | 12.06 (m) | model (model) |
+| temp_ramp (ramp_lol_events) | 0 | 0 (m) | 0 (m) | 0 (m) | model (model) |
+| jitter (jitter_ps) | at most 10 ps | 48.0 (m) | 47.6 (m) | 52.7 (m) | model (estimate from simulated sensitivities and device noise) |
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
@@ -88,9 +88,15 @@ operating point (`doc/failures/loop-operating-point.md`). The fixed trim
 (the replica's clock gate and the divider's N = 14 clock load) holds all
 nine points, so no trim register is built; the tightest, N = 14 at
 ss_hot, lies 2.58 ps inside the limit.
-(l) The osc deck that `signoff sim signoff/ilcm.toml osc --corner ss_hot`
-wrote at -40 C on commit 1f19cbc, run with the short transient fallback
-(`optran`) that the deck now has (`doc/failures/loop-operating-point.md`).
+(l) Sign-off run on a clean clone of commit 64db748 (2026-12-23). One of
+the deck's transients there fell back to the deck's short transient
+operating point (`optran`), and the sign-off notes it; the same deck run
+alone on commit 1f19cbc's netlists fell back in none and gave 5.97
+(`doc/failures/loop-operating-point.md`).
+(m) Model bench in the sign-off run on a clean clone of commit 64db748
+(2026-12-23), the model fitted to the schematic at each corner; the runs
+of `doc/model.md` gave 10.32, 11.40 and 11.98 us and 47.9, 47.6 and
+52.9 ps on earlier netlists.
 (e) Sign-off run on a clean clone; on the earlier replica the threshold
 lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
