@@ -3,21 +3,23 @@
 # ----------------------------------------------------------------------
 
 CONFIG  := signoff/ilcm.toml
+DRAWN   := signoff/pfdcp.toml
 CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer preset thresholds align loop model logic
 DESIGN_BENCHES := pumpstep platecreep
 MODELS  := bias injgen ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
+.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
 
 all: check
 
-# Measurement tests, the whole sign-off, then the open items; fails if either fails
-check:
+# Measurement tests, both sign-offs, then the open items; fails if any fails
+check: layout
 	@tests=0; tclsh tests/run.tcl || tests=$$?; \
 	verdict=0; signoff run $(CONFIG) || verdict=$$?; \
+	drawn=0; signoff run $(DRAWN) || drawn=$$?; \
 	$(MAKE) --no-print-directory pending; \
-	test $$tests -eq 0 -a $$verdict -eq 0
+	test $$tests -eq 0 -a $$verdict -eq 0 -a $$drawn -eq 0
 
 test:
 	tclsh tests/run.tcl
@@ -36,6 +38,23 @@ $(BENCHES):
 # Design benches with no row of the sign-off
 $(DESIGN_BENCHES):
 	signoff sim benches/design.toml $@ --corner $(CORNER)
+
+# Detector and pump layout, and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/pfdcp.gds build/layout/pfdcp.png
+
+build/layout/pfdcp.gds: layout/pfdcp.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pfdcp.tcl \
+	    < /dev/null > pfdcp.log 2>&1 || true
+	@grep "^pfdcp:" build/layout/pfdcp.log
+	@test -s $@ || { tail -20 build/layout/pfdcp.log; exit 1; }
+
+build/layout/pfdcp.png: build/layout/pfdcp.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@
 
 # Verilog-A models for the behavioural loop
 VA   := $(wildcard model/*.va)

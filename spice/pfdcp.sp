@@ -57,20 +57,6 @@ xrp4 out   y     vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xrn4 out   vdd   m3  vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 xrn5 m3    y     vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
-* wire estimate, with the toggle flop clock on out
-cwrn    rn    vss 1f
-cwearly early vss 2f
-cwpn    pn    vss 2f
-cwa1    a1    vss 0.5f
-cwa2    a2    vss 0.5f
-cwgate  gate  vss 2f
-cwd1    d1    vss 1f
-cwhalf  half  vss 1f
-cwclk   clk   vss 3f
-cwy     y     vss 1f
-cwm2    m2    vss 0.5f
-cwm3    m3    vss 0.5f
-cwout   out   vss 6f
 .ends pfdcp_replica
 
 * ==================================================================
@@ -96,9 +82,6 @@ xi3 in b vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 xtn b vdd outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp b vss outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimate
-cwa a vss 1f
-cwb b vss 1f
 .ends pfdcp_split
 
 * Differential master or slave element with tail-biased cross-coupled
@@ -130,9 +113,6 @@ xn4 q r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps
 xp5 q vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 xn5 qb vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* wire estimate
-cwtp tp vss 2f
-cwtn tn vss 2f
 .ends pfdcp_latch
 
 * Differential buffer between master and slave
@@ -147,9 +127,6 @@ xnb outp inn tn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.9
 xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* wire estimate
-cwtp tp vss 2f
-cwtn tn vss 2f
 .ends pfdcp_buf
 
 * Differential AND/NAND cell. The tails set the reset delay and so the
@@ -171,11 +148,6 @@ xnd y bb tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps
 xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtp} l=1 ad={0.29*wtp} as={0.29*wtp} pd={2*(wtp+0.29)} ps={2*(wtp+0.29)}
 xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w={wtn} l=1 ad={0.29*wtn} as={0.29*wtn} pd={2*(wtn+0.29)} ps={2*(wtn+0.29)}
 
-* wire estimate
-cwx1 x1 vss 1f
-cwx2 x2 vss 1f
-cwtp tp vss 2f
-cwtn tn vss 2f
 .ends pfdcp_and
 
 * Positive-edge flip-flop with D held high
@@ -184,11 +156,6 @@ xmaster vdd vss m mb cn cp r rb vbn vbp vdd vss pfdcp_latch
 xbuffer m mb s sb vbn vbp vdd vss pfdcp_buf
 xslave s sb q qb cp cn r rb vbn vbp vdd vss pfdcp_latch
 
-* wire estimate
-cwm m vss 2f
-cwmb mb vss 2f
-cws s vss 2f
-cwsb sb vss 2f
 .ends pfdcp_dff
 
 * ==================================================================
@@ -329,8 +296,8 @@ xcdn dumpn vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * ------------------------------------------------------------------
 
 * vdd/2 reference, about 10 uA
-xrtop vdd vref vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrbot vref vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=100
+xrbot vref vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * One degenerated pair per side, so that the sum stays linear up to
 * about 0.25 V of differential control a side.
@@ -338,9 +305,9 @@ xcma cmhi vcp  cmta1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=3
 xcmb vpcm vref cmta2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcmc cmhi vcn  cmtb1 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcmd vpcm vref cmtb2 vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 10 kOhm degeneration
-xcmra cmta1 cmta2 vss sky130_fd_pr__res_high_po w=1 l=30
-xcmrb cmtb1 cmtb2 vss sky130_fd_pr__res_high_po w=1 l=30
+* 10 kOhm degeneration, at the generator's 1.41 um width
+xcmra cmta1 cmta2 vss sky130_fd_pr__res_high_po_1p41 l=42.27
+xcmrb cmtb1 cmtb2 vss sky130_fd_pr__res_high_po_1p41 l=42.27
 * tails 25 uA each, diodes at L = 1 um like the sources
 xcmta1 cmta1 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcmta2 cmta2 vbf vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -421,82 +388,4 @@ xws3 wa earlyb xwsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xws4 xwsp lateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwout wb pwin vdd vss pfdcp_inv wn=0.84 wp=1.68 l=0.15
 
-* ------------------------------------------------------------------
-* Wire estimate
-* ------------------------------------------------------------------
-
-cwref   ref   vss 3f
-cwfb    fb    vss 3f
-cwrefr  refr  vss 2f
-cwrefp  refp  vss 4f
-cwrefn  refn  vss 4f
-cwfbp   fbp   vss 4f
-cwfbn   fbn   vss 4f
-cwup    up    vss 4f
-cwupb   upb   vss 4f
-cwdn    dn    vss 4f
-cwdnb   dnb   vss 4f
-cwrst   rst   vss 4f
-cwrstb  rstb  vss 4f
-cwvbn   vbn   vss 5f
-cwvbp   vbp   vss 5f
-cwvbcp  vbcp  vss 2f
-cwcpen  cp_en vss 2f
-cwcphi  cp_hi vss 2f
-cwenb   cp_enb vss 1f
-cwnref  nref  vss 1f
-cwnhi   nhi   vss 1f
-cwvpr   vpr   vss 2f
-cwvnb   vnb   vss 3f
-cwvbf   vbf   vss 3f
-cwvbfs  vbfs  vss 1f
-cwhib   cp_hib vss 2f
-cwtsu8  tsu8  vss 3f
-cwtsd8  tsd8  vss 3f
-cwvpcm  vpcm  vss 3f
-cwupn   upn   vss 2f
-cwupbn  upbn  vss 2f
-cwdnn   dnn   vss 2f
-cwdnbn  dnbn  vss 2f
-cwupp   upp   vss 2f
-cwupbp  upbp  vss 2f
-cwdnp   dnp   vss 2f
-cwdnbp  dnbp  vss 2f
-cwtsu   tsu   vss 2f
-cwtsd   tsd   vss 2f
-cwtku   tku   vss 2f
-cwtkd   tkd   vss 2f
-cwdumpp dumpp vss 3f
-cwdumpn dumpn vss 3f
-cwfpd   fpd   vss 1f
-cwfpt   fpt   vss 1f
-cwfnd   fnd   vss 1f
-cwfnt   fnt   vss 1f
-cwfpt8  fpt8  vss 3f
-cwfnt8  fnt8  vss 3f
-cwcmhi  cmhi  vss 2f
-cwcmdn  cmdown vss 2f
-cwcmup  cmup  vss 2f
-cwcmupb cmupb vss 1f
-cwvcp   vcp   vss 5f
-cwvcn   vcn   vss 5f
-cwvref  vref  vss 2f
-cwcmta1 cmta1 vss 1f
-cwcmta2 cmta2 vss 1f
-cwcmtb1 cmtb1 vss 1f
-cwcmtb2 cmtb2 vss 1f
-cwearly early vss 2f
-cwxw1   xw1   vss 1f
-cwwd1   wd1   vss 1f
-cwwd2   wd2   vss 1f
-cwlateb lateb vss 1f
-cwlate  late  vss 1f
-cwwa    wa    vss 1f
-cwwb    wb    vss 1f
-cwxwc   xwc   vss 1f
-cwxws   xws   vss 1f
-cwearlyb earlyb vss 1f
-cwxwcp  xwcp  vss 0.5f
-cwxwsp  xwsp  vss 0.5f
-cwpwin  pwin  vss 3f
 .ends pfdcp

@@ -1,0 +1,23 @@
+# ------------------------------------------------------------------
+# picture.py  PNG of a GDS layout with the kit's layer colours
+# ------------------------------------------------------------------
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+if len(sys.argv) != 3:
+    sys.exit("usage: picture.py LAYOUT.gds PICTURE.png")
+gds, png = sys.argv[1:]
+
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+
+# aspect ratio of the cell, 1600 pixels on the long side
+box = view.active_cellview().cell.dbbox()
+scale = 1600.0 / max(box.width(), box.height())
+view.zoom_box(box)
+view.save_image(png, int(box.width() * scale), int(box.height() * scale))
