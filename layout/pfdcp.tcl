@@ -185,30 +185,19 @@ proc check_stubs {name stubs} {
     }
 }
 
-proc build {rows channels spines right_spines ports caps} {
+proc build {rows channels rails risers ports caps} {
     global track_pitch device_gap spine_pitch
 
-    # spine positions, left of every row
+    # rail spines, left of every row
     set xleft 1e9
-    set xright -1e9
     foreach row $rows {
-        set w [row_width [lindex $row 2]]
-        set xleft [expr {min($xleft, -$w / 2.0)}]
-        set xright [expr {max($xright, $w / 2.0)}]
+        set xleft [expr {min($xleft, -[row_width [lindex $row 2]] / 2.0)}]
     }
     set xs [expr {$xleft - 2.0}]
-    foreach net $spines {
+    foreach net $rails {
         set spine_x($net) $xs
-        set xs [expr {$xs - ([lsearch $ports $net] >= 0 ? 2 * $spine_pitch : $spine_pitch)}]
+        set xs [expr {$xs - 2 * $spine_pitch}]
     }
-    set xouter [expr {$xs - 1.0}]
-    set xs [expr {$xright + 2.0}]
-    foreach net $right_spines {
-        set spine_x($net) $xs
-        set xs [expr {$xs + ([lsearch $ports $net] >= 0 ? 2 * $spine_pitch : $spine_pitch)}]
-    }
-    set xright [expr {$xs + 1.0}]
-    set spines [concat $spines $right_spines]
 
     # channel and row heights, bottom up
     set y 0.0
@@ -231,8 +220,10 @@ proc build {rows channels spines right_spines ports caps} {
         set y [expr {$row_base($i) + $h + ($h > 12.0 ? 1.0 : 0.25)}]
     }
     set ytop $y
+    set ypin [expr {$ytop + 1.0}]
+    set ycap [expr {$ypin + 12.5}]
 
-    # devices
+    # devices, taps and wells
     for {set i 0} {$i < $nrows} {incr i} {
         lassign [lindex $rows $i] name type devices
         set x [expr {-[row_width $devices] / 2.0}]
@@ -259,10 +250,12 @@ proc build {rows channels spines right_spines ports caps} {
         set rail [expr {$type eq "p" ? "vdd" : "vss"}]
         set h [row_height $devices]
         tap_strip $kind [expr {$row_base($i) - 1.1}] -$half $half $spine_x($rail)
+        lappend spine_y($rail) [expr {$row_base($i) - 1.1}]
         set wtop [expr {$row_base($i) + $h + 0.5}]
         # tall rows get a second tap row above, for latch-up spacing
         if {$h > 12.0 && $type ne "r"} {
             tap_strip $kind [expr {$row_base($i) + $h + 0.6}] -$half $half $spine_x($rail)
+            lappend spine_y($rail) [expr {$row_base($i) + $h + 0.6}]
             set wtop [expr {$row_base($i) + $h + 1.0}]
         }
         if {$type eq "p"} {
@@ -278,11 +271,9 @@ proc build {rows channels spines right_spines ports caps} {
         }
     }
 
-    # channels
+    # stubs from the rows into their channels
     for {set i 0} {$i <= $nrows} {incr i} {
-        set nets [lindex $channels $i]
         set stubs {}
-        set reach {}
         if {$i > 0} {
             foreach term $terms([expr {$i - 1}]) {
                 lassign $term net x yt side
@@ -305,40 +296,87 @@ proc build {rows channels spines right_spines ports caps} {
             lassign $stub net x ya yb side
             rect m2 [expr {$x - 0.14}] [expr {$ya - 0.18}] [expr {$x + 0.14}] [expr {$yb + 0.18}]
             set yt [expr {$side eq "below" ? $yb : $ya}]
-            lappend span($net,$yt) $x
+            lappend span($i,$net,$yt) $x
+            lappend reach($net) $x
         }
-        # stubs of one net closer than a via pitch share one via
-        foreach key [array names span] {
-            set yt [lindex [split $key ,] end]
-            set prev -1e9
-            set last -1e9
-            foreach x [lsort -real $span($key)] {
-                if {$x - $prev < 0.7} {
-                    rect m2 [expr {$prev - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] [expr {$yt + 0.19}]
-                }
-                if {$x - $last >= 0.7} {
-                    via2 $x $yt
-                    set last $x
-                }
-                set prev $x
+    }
+
+    # Risers join a net's tracks in metal 4, at the middle of its
+    # terminals, moved aside in steps until clear of the risers before it.
+    foreach net $risers {
+        set ys {}
+        foreach key [array names track *,$net] {
+            lappend ys $track($key)
+            if {[info exists upper($key)]} {lappend ys $upper($key)}
+        }
+        if {[lsearch $ports $net] >= 0} {lappend ys $ypin}
+        foreach cap $caps {if {[lindex $cap 0] eq $net} {lappend ys $ycap}}
+        if {![info exists reach($net)]} {error "riser $net has no terminal"}
+        set ys [lsort -real $ys]
+        set y1 [lindex $ys 0]
+        set y2 [lindex $ys end]
+        set xm [lindex [lsort -real $reach($net)] [expr {[llength $reach($net)] / 2}]]
+        for {set step 0} {$step < 400} {incr step} {
+            set x [expr {$xm + (($step + 1) / 2) * 0.75 * ($step % 2 ? 1 : -1)}]
+            set clear 1
+            foreach other [array names riser_x] {
+                lassign $riser_span($other) o1 o2
+                if {$o2 + 0.5 < $y1 || $y2 + 0.5 < $o1} continue
+                set gap [expr {$o2 >= $ypin && $y2 >= $ypin ? 1.15 : 0.75}]
+                if {abs($riser_x($other) - $x) < $gap} {set clear 0; break}
             }
+            if {$clear} break
         }
+        set riser_x($net) $x
+        set riser_span($net) [list $y1 $y2]
+        rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.225}] [expr {$x + 0.15}] [expr {$y2 + 0.225}]
+    }
+
+    # tracks
+    for {set i 0} {$i <= $nrows} {incr i} {
         set drawn {}
-        foreach net [concat {*}$nets] {
+        foreach net [concat {*}[lindex $channels $i]] {
             set yt [expr {[lsearch $drawn $net] >= 0 ? $upper($i,$net) : $track($i,$net)}]
             lappend drawn $net
             set xs {}
-            if {[info exists span($net,$yt)]} {set xs $span($net,$yt); unset span($net,$yt)}
+            if {[info exists span($i,$net,$yt)]} {
+                set xs $span($i,$net,$yt)
+                set prev -1e9
+                set last -1e9
+                # stubs of one net closer than a via pitch share one via
+                foreach x [lsort -real $xs] {
+                    if {$x - $prev < 0.7} {
+                        rect m2 [expr {$prev - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] [expr {$yt + 0.19}]
+                    }
+                    if {$x - $last >= 0.7} {
+                        via2 $x $yt
+                        set last $x
+                    }
+                    set prev $x
+                }
+            }
             if {[info exists spine_x($net)]} {
                 lappend xs $spine_x($net)
                 via2 $spine_x($net) $yt
                 lappend spine_y($net) $yt
+            } elseif {[info exists riser_x($net)]} {
+                lappend xs $riser_x($net)
+                via3 $riser_x($net) $yt
+            } elseif {[llength [array names track *,$net]] > 1 || [info exists upper($i,$net)]} {
+                error "$net runs in more than one channel and has no riser"
             }
             if {[llength $xs] < 2} {error "channel $i: $net has one end only"}
             set xs [lsort -real $xs]
-            rect m3 [expr {[lindex $xs 0] - 0.19}] [expr {$yt - 0.165}] \
-                [expr {[lindex $xs end] + 0.19}] [expr {$yt + 0.165}]
-            lappend used($i,$yt) [list [lindex $xs 0] [lindex $xs end] $net]
+            set x1 [lindex $xs 0]
+            set x2 [lindex $xs end]
+            # short tracks grow to metal 3's minimum area
+            if {$x2 - $x1 < 0.4} {
+                set xc [expr {($x1 + $x2) / 2.0}]
+                set x1 [expr {$xc - 0.2}]
+                set x2 [expr {$xc + 0.2}]
+            }
+            rect m3 [expr {$x1 - 0.19}] [expr {$yt - 0.165}] [expr {$x2 + 0.19}] [expr {$yt + 0.165}]
+            lappend used($i,$yt) [list $x1 $x2 $net]
         }
         foreach key [array names used $i,*] {
             set spans [lsort -real -index 0 $used($key)]
@@ -350,45 +388,43 @@ proc build {rows channels spines right_spines ports caps} {
         }
     }
 
-    # spines, with the rails' tap rows
-    for {set i 0} {$i < $nrows} {incr i} {
-        set rail [expr {[lindex [lindex $rows $i] 1] eq "p" ? "vdd" : "vss"}]
-        lappend spine_y($rail) [expr {$row_base($i) - 1.1}]
-        set h [row_height [lindex [lindex $rows $i] 2]]
-        if {$h > 12.0 && [lindex [lindex $rows $i] 1] ne "r"} {
-            lappend spine_y($rail) [expr {$row_base($i) + $h + 0.6}]
+    # Reservoirs above the pins, outside their risers, the bottom plates
+    # strapped in metal 3 to the ground spine
+    if {[llength $caps]} {
+        set order [lsort -real -index 1 [lmap cap $caps {list [lindex $cap 0] $riser_x([lindex $cap 0]) [lindex $cap 1]}]]
+        foreach item $order side {left right} {
+            lassign $item top xr bottom
+            set cx [expr {$side eq "left" ? $xr - 12.0 : $xr + 12.0}]
+            capacitor $cx $ycap [expr {$side eq "left"}]
+            set inner [expr {$side eq "left" ? $cx + 8.0 : $cx - 8.0}]
+            rect m4 [expr {min($inner, $xr)}] [expr {$ycap - 1.0}] [expr {max($inner, $xr)}] [expr {$ycap + 1.0}]
+            set yb [expr {$ycap - 9.5}]
+            rect m3 $spine_x($bottom) [expr {$yb - 0.5}] $cx [expr {$yb + 0.5}]
+            via2 $spine_x($bottom) $yb
+            lappend spine_y($bottom) $yb
         }
     }
-    set ypin [expr {$ytop + 1.0}]
-    set k 0
-    foreach cap $caps {
-        lassign $cap top bottom
-        set cx [expr {$xouter - 12.0}]
-        set cy [expr {$ypin + 13.0 + $k * 24.0}]
-        capacitor $cx $cy
-        lappend spine_y($top) $cy
-        lappend spine_y($bottom) [expr {$cy - 9.5}]
-        via2 $spine_x($top) $cy
-        rect m3 [expr {$spine_x($top) - 0.3}] [expr {$cy - 0.3}] [expr {$spine_x($top) + 0.3}] [expr {$cy + 0.3}]
-        via3 $spine_x($top) $cy
-        rect m4 [expr {$cx + 8.0}] [expr {$cy - 1.0}] [expr {$spine_x($top) + 0.3}] [expr {$cy + 1.0}]
-        via2 $spine_x($bottom) [expr {$cy - 9.5}]
-        rect m3 [expr {$cx + 10.0}] [expr {$cy - 10.0}] [expr {$spine_x($bottom) + 0.19}] [expr {$cy - 9.0}]
-        incr k
-    }
-    foreach net $spines {
+
+    # rail spines
+    foreach net $rails {
         if {[lsearch $ports $net] >= 0} {lappend spine_y($net) $ypin}
         set ys [lsort -real $spine_y($net)]
         set x $spine_x($net)
         rect m2 [expr {$x - 0.14}] [expr {[lindex $ys 0] - 0.19}] [expr {$x + 0.14}] [expr {[lindex $ys end] + 0.19}]
     }
 
-    # pins
+    # pins in metal 4, on the rail spines and the port risers
     foreach net $ports {
-        set x $spine_x($net)
-        via2 $x $ypin
-        rect m3 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] [expr {$ypin + 0.3}]
-        via3 $x $ypin
+        if {[info exists spine_x($net)]} {
+            set x $spine_x($net)
+            via2 $x $ypin
+            rect m3 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] [expr {$ypin + 0.3}]
+            via3 $x $ypin
+        } elseif {[info exists riser_x($net)]} {
+            set x $riser_x($net)
+        } else {
+            error "port $net has no riser"
+        }
         rect m4 [expr {$x - 0.4}] [expr {$ypin - 0.4}] [expr {$x + 0.4}] [expr {$ypin + 0.4}]
         box values [snap5 [expr {$x - 0.4}]]um [snap5 [expr {$ypin - 0.4}]]um \
             [snap5 [expr {$x + 0.4}]]um [snap5 [expr {$ypin + 0.4}]]um
@@ -397,15 +433,19 @@ proc build {rows channels spines right_spines ports caps} {
     }
 }
 
-# MIM reservoir centred at x, y, turned so that its bottom plate's
-# contact strip faces away from the spines
-proc capacitor {x y} {
+# MIM reservoir centred at x, y. Its bottom plate's contact strip faces
+# right as drawn, so the left one is turned to face away from its riser.
+proc capacitor {x y turned} {
     global cells
     if {![info exists cells(mim)]} {
         set cells(mim) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
     }
     box values 0 0 0 0
-    getcell $cells(mim) h child 0 0 parent [snap5 $x]um [snap5 $y]um
+    if {$turned} {
+        getcell $cells(mim) h child 0 0 parent [snap5 $x]um [snap5 $y]um
+    } else {
+        getcell $cells(mim) child 0 0 parent [snap5 $x]um [snap5 $y]um
+    }
 }
 
 # Substrate or well taps under a row, joined in local interconnect to
@@ -685,18 +725,17 @@ set channels {
 
 set ports {vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin}
 
-set spines {
-    vss vdd ref vbn vbp vbcp cp_en cp_hi vcp pwin vcn
-    cmdown cmhi cmup cmupb cp_enb cp_hib vbf vnb vpcm vpr vref
-    u.ct1 u.ct2 u.fd dumpp dumpn tsu tsu8 upn upbn upp upbp up upb
-    early earlyb late lateb w.d1 w.d2 wa wb
-    refr refp refn rst rstb u.a u.b u.m u.mb u.s u.sb
-    r.clk r.d1 r.early r.gate r.half r.pn r.rn r.y
-}
+set rails {vss vdd}
 
-set right_spines {
-    fb d.ct1 d.ct2 d.fd tsd tsd8 dnn dnbn dnp dnbp dn dnb
-    fbp fbn d.a d.b d.m d.mb d.s d.sb
+set risers {
+    ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
+    cmdown cmhi cmup cmupb cp_enb cp_hib vbf vnb vpcm vpr vref
+    u.ct1 u.ct2 d.ct1 d.ct2 u.fd d.fd dumpp dumpn tsu tsd tsu8 tsd8
+    upn dnn upbn dnbn upp dnp upbp dnbp up upb dn dnb
+    early earlyb late lateb w.d1 w.d2 wa wb
+    refr refp fbp refn fbn rst rstb
+    u.a d.a u.b d.b u.m d.m u.mb d.mb u.s d.s u.sb d.sb
+    r.clk r.d1 r.early r.gate r.half r.pn r.rn r.y
 }
 
 set caps {{dumpp vss} {dumpn vss}}
@@ -707,7 +746,7 @@ set caps {{dumpp vss} {dumpn vss}}
 
 cellname create pfdcp
 load pfdcp
-build $rows $channels $spines $right_spines $ports $caps
+build $rows $channels $rails $risers $ports $caps
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "pfdcp: %d rows, %.2f by %.2f um" [llength $rows] \
