@@ -14,7 +14,11 @@ snap internal
 
 proc snap5 {x} {expr {round($x * 200.0) / 200.0}}
 
+# With dry set, placement only reports terminals and draws nothing.
+set dry 0
+
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} return
     box values [snap5 $x1]um [snap5 $y1]um [snap5 $x2]um [snap5 $y2]um
     paint $layer
 }
@@ -73,7 +77,7 @@ proc resistor_place {kind x yb t1 t2} {
     }
     set xc [expr {$x + [dict get $r half]}]
     box values 0 0 0 0
-    getcell $cells($kind) child 0 0 parent [snap5 $xc]um [snap5 [expr {$yb - [dict get $r bottom]}]]um
+    if {!$::dry} {getcell $cells($kind) child 0 0 parent [snap5 $xc]um [snap5 [expr {$yb - [dict get $r bottom]}]]um}
     set terms {}
     set yt [expr {$yb + 0.5}]
     foreach net [list $t1 $t2] sign {-1 1} {
@@ -113,7 +117,7 @@ proc transistor {type w l nf x yb d g s} {
     set drop $gate_drop($type)
     set yo [expr {$yb + $w / 2.0 - ($drop + 0.035) / 2.0}]
     box values 0 0 0 0
-    getcell $cells($key) child 0 0 parent [snap5 $xc]um [snap5 $yo]um
+    if {!$::dry} {getcell $cells($key) child 0 0 parent [snap5 $xc]um [snap5 $yo]um}
 
     set terms {}
     set ysd [expr {$yb + $w - 0.13}]
@@ -135,7 +139,7 @@ proc transistor {type w l nf x yb d g s} {
 # Rows, channels and spines
 # ==================================================================
 
-set track_pitch 0.63
+set track_pitch 0.9
 set device_gap  0.34
 set spine_pitch 0.56
 
@@ -185,35 +189,219 @@ proc check_stubs {name stubs} {
     }
 }
 
-proc build {rows channels rails risers ports caps} {
-    global track_pitch device_gap spine_pitch
-
-    # rail spines, left of every row
-    set xleft 1e9
-    foreach row $rows {
-        set xleft [expr {min($xleft, -[row_width [lindex $row 2]] / 2.0)}]
+# Devices of one row from left to right, centred on the axis
+proc place_row {row yb} {
+    global device_gap resistor
+    lassign $row name type devices
+    set x [expr {-[row_width $devices] / 2.0}]
+    set terms {}
+    foreach dev $devices {
+        switch [lindex $dev 0] {
+            gap {
+                set x [expr {$x + [lindex $dev 1]}]
+            }
+            r {
+                lassign $dev t kind t1 t2
+                lappend terms {*}[resistor_place $kind $x $yb $t1 $t2]
+                set x [expr {$x + 2 * [dict get $resistor($kind) half] + $device_gap}]
+            }
+            default {
+                lassign $dev t w l nf d g s
+                if {$t ne $type} {error "row $name: a $t device in a $type row"}
+                lappend terms {*}[transistor $t $w $l $nf $x $yb $d $g $s]
+                set x [expr {$x + [device_width $l $nf] + $device_gap}]
+            }
+        }
     }
+    return $terms
+}
+
+# Channel i lies below row i. Its lower part takes the source and drain
+# stubs of the row below, its upper part the gate stubs of the row above,
+# so no stub crosses another. Tracks are packed from the bottom of each
+# part, in the order of the channel table. Nets in more than one part
+# join through a metal-4 riser, the rails through their spines.
+proc build {rows channels rails risers ports caps rings} {
+    global track_pitch spine_pitch
+    set nrows [llength $rows]
+
+    # terminals across, before any height is known
+    set ::dry 1
+    for {set i 0} {$i < $nrows} {incr i} {set terms($i) [place_row [lindex $rows $i] 0.0]}
+    set ::dry 0
+
+    set xleft 1e9
+    foreach row $rows {set xleft [expr {min($xleft, -[row_width [lindex $row 2]] / 2.0)}]}
     set xs [expr {$xleft - 2.0}]
     foreach net $rails {
         set spine_x($net) $xs
         set xs [expr {$xs - 2 * $spine_pitch}]
     }
 
-    # channel and row heights, bottom up
-    set y 0.0
-    set nrows [llength $rows]
+    # parts of every net
     for {set i 0} {$i <= $nrows} {incr i} {
-        set nets [lindex $channels $i]
-        set y [expr {$y + 0.6}]
-        set k 0
-        foreach item $nets {
-            foreach net $item {
-                set yt [expr {$y + $k * $track_pitch}]
-                if {[info exists track($i,$net)]} {set upper($i,$net) $yt} else {set track($i,$net) $yt}
+        foreach part {lo hi} {set members($i,$part) {}}
+        if {$i > 0} {
+            foreach term $terms([expr {$i - 1}]) {
+                lassign $term net x y side
+                if {$side eq "up"} {lappend members($i,lo) $net; lappend xs_of($i,lo,$net) $x}
             }
-            incr k
         }
-        set y [expr {$y + max(0, $k - 1) * $track_pitch + 0.6}]
+        if {$i < $nrows} {
+            foreach term $terms($i) {
+                lassign $term net x y side
+                if {$side eq "down"} {lappend members($i,hi) $net; lappend xs_of($i,hi,$net) $x}
+            }
+        }
+        foreach part {lo hi} {
+            set members($i,$part) [lsort -unique $members($i,$part)]
+            foreach net $members($i,$part) {
+                lappend parts($net) [expr {2 * $i + ($part eq "hi")}]
+                lappend reach($net) {*}$xs_of($i,$part,$net)
+            }
+        }
+    }
+
+    # the riser table must hold exactly the nets that need one
+    set need {}
+    foreach net [array names parts] {
+        if {$net in $rails} continue
+        if {[llength $parts($net)] > 1 || $net in $ports} {lappend need $net}
+    }
+    foreach net $need {if {$net ni $risers} {error "$net needs a riser"}}
+    foreach net $risers {if {$net ni $need} {error "$net is listed as a riser and needs none"}}
+
+    # Riser positions: the middle terminal of the net, moved aside in
+    # steps until clear of the risers before it. A net and its mirror in
+    # the other half are placed together, at mirrored positions.
+    set top [expr {2 * $nrows + 2}]
+    foreach net $risers {
+        if {[info exists riser_x($net)]} continue
+        set group [list $net]
+        set twin [rename $net]
+        if {$twin ne $net && $twin in $risers && ![info exists riser_x($twin)]} {lappend group $twin}
+        foreach member $group {
+            set ps [lsort -integer $parts($member)]
+            set p1 [lindex $ps 0]
+            set p2 [lindex $ps end]
+            if {$member in $ports} {
+                if {$p1 + $p2 < $top} {set p1 -1; set pin_side($member) bottom} else {set p2 $top; set pin_side($member) top}
+            }
+            set range($member) [list $p1 $p2]
+        }
+        set xm [lindex [lsort -real $reach($net)] [expr {[llength $reach($net)] / 2}]]
+        for {set step 0} {$step < 400} {incr step} {
+            set x [expr {$xm + (($step + 1) / 2) * 0.6 * ($step % 2 ? 1 : -1)}]
+            set trial($net) $x
+            if {[llength $group] > 1} {set trial($twin) [expr {-$x}]}
+            set clear 1
+            foreach member $group {
+                lassign $range($member) p1 p2
+                set others [array names riser_x]
+                if {[llength $group] > 1} {lappend others [lindex [lsearch -inline -all -not $group $member] 0]}
+                foreach other $others {
+                    if {$other eq $member} continue
+                    set ox [expr {[info exists riser_x($other)] ? $riser_x($other) : $trial($other)}]
+                    lassign $range($other) o1 o2
+                    if {$o2 + 1 < $p1 || $p2 + 1 < $o1} continue
+                    set pins [expr {($o2 >= $top && $p2 >= $top) || ($o1 < 0 && $p1 < 0)}]
+                    set gap [expr {$pins ? 1.5 : 1.2}]
+                    if {abs($ox - $trial($member)) < $gap} {set clear 0; break}
+                }
+                if {!$clear} break
+            }
+            if {$clear} break
+        }
+        foreach member $group {set riser_x($member) $trial($member)}
+    }
+
+    # Each reservoir sits left of the spines, on the track of its net in
+    # the channel that the table names
+    set cap_x [expr {$spine_x([lindex $rails end]) - 0.6}]
+    foreach cap $caps {
+        lassign $cap top bottom channel
+        set part [expr {$top in $members($channel,lo) ? "lo" : "hi"}]
+        if {$top ni $members($channel,$part)} {error "reservoir net $top is not in channel $channel"}
+        set cap_part($top) $channel,$part
+    }
+
+    # track packing
+    for {set i 0} {$i <= $nrows} {incr i} {
+        set order [lsort -unique [concat {*}[lindex $channels $i]]]
+        set order {}
+        foreach net [concat {*}[lindex $channels $i]] {if {$net ni $order} {lappend order $net}}
+        foreach part {lo hi} {
+            set slots($i,$part) {}
+            foreach net $members($i,$part) {
+                if {$net ni $order} {error "channel $i: $net is not in the channel table"}
+            }
+            # a net and its mirror take one slot, so the halves stay alike
+            foreach net $order {
+                if {$net ni $members($i,$part) || [info exists slot($i,$part,$net)]} continue
+                set group [list $net]
+                set twin [rename $net]
+                if {$twin ne $net && $twin in $members($i,$part)} {lappend group $twin}
+                set spans {}
+                foreach member $group {
+                    set xs $xs_of($i,$part,$member)
+                    if {[info exists spine_x($member)]} {lappend xs $spine_x($member)}
+                    if {[info exists cap_part($member)] && $cap_part($member) eq "$i,$part"} {lappend xs $cap_x}
+                    if {[info exists riser_x($member)]} {lappend xs $riser_x($member)}
+                    set xs [lsort -real $xs]
+                    set x1 [lindex $xs 0]
+                    set x2 [lindex $xs end]
+                    # short tracks grow to metal 3's minimum area
+                    if {$x2 - $x1 < 0.4} {
+                        set xc [expr {($x1 + $x2) / 2.0}]
+                        set x1 [expr {$xc - 0.2}]
+                        set x2 [expr {$xc + 0.2}]
+                    }
+                    lappend spans [list $x1 $x2 $member]
+                }
+                # twins whose tracks would meet take one slot each
+                if {[llength $spans] == 2} {
+                    lassign [lindex $spans 0] a1 b1
+                    lassign [lindex $spans 1] a2 b2
+                    if {$a1 < $b2 + 0.7 && $a2 < $b1 + 0.7} {set spans [lrange $spans 0 0]}
+                }
+                set k 0
+                while 1 {
+                    set free 1
+                    if {$k < [llength $slots($i,$part)]} {
+                        foreach used [lindex $slots($i,$part) $k] {
+                            lassign $used a b
+                            foreach span $spans {
+                                lassign $span x1 x2
+                                if {$x1 < $b + 0.7 && $a < $x2 + 0.7} {set free 0}
+                            }
+                        }
+                    }
+                    if {$free} break
+                    incr k
+                }
+                while {[llength $slots($i,$part)] <= $k} {lappend slots($i,$part) {}}
+                lset slots($i,$part) $k [concat [lindex $slots($i,$part) $k] $spans]
+                foreach span $spans {
+                    lassign $span x1 x2 member
+                    set slot($i,$part,$member) $k
+                    set extent($i,$part,$member) [list $x1 $x2]
+                }
+            }
+        }
+    }
+
+    # heights, bottom up
+    set y 0.0
+    for {set i 0} {$i <= $nrows} {incr i} {
+        set nlo [llength $slots($i,lo)]
+        set nhi [llength $slots($i,hi)]
+        set base [expr {$y + 0.6}]
+        foreach part {lo hi} offset [list 0 $nlo] {
+            foreach net $members($i,$part) {
+                set track($i,$part,$net) [expr {$base + ($offset + $slot($i,$part,$net)) * $track_pitch}]
+            }
+        }
+        set y [expr {$base + max(0, $nlo + $nhi - 1) * $track_pitch + 0.6}]
         if {$i == $nrows} break
         set row_base($i) [expr {$y + 1.6}]
         set h [row_height [lindex [lindex $rows $i] 2]]
@@ -221,30 +409,12 @@ proc build {rows channels rails risers ports caps} {
     }
     set ytop $y
     set ypin [expr {$ytop + 1.0}]
-    set ycap [expr {$ypin + 12.5}]
+    set ybottom -1.0
 
     # devices, taps and wells
     for {set i 0} {$i < $nrows} {incr i} {
         lassign [lindex $rows $i] name type devices
-        set x [expr {-[row_width $devices] / 2.0}]
-        set terms($i) {}
-        foreach dev $devices {
-            if {[lindex $dev 0] eq "gap"} {
-                set x [expr {$x + [lindex $dev 1]}]
-                continue
-            }
-            if {[lindex $dev 0] eq "r"} {
-                global resistor
-                lassign $dev t kind t1 t2
-                lappend terms($i) {*}[resistor_place $kind $x $row_base($i) $t1 $t2]
-                set x [expr {$x + 2 * [dict get $resistor($kind) half] + $device_gap}]
-                continue
-            }
-            lassign $dev t w l nf d g s
-            if {$t ne $type} {error "row $name: a $t device in a $type row"}
-            lappend terms($i) {*}[transistor $t $w $l $nf $x $row_base($i) $d $g $s]
-            set x [expr {$x + [device_width $l $nf] + $device_gap}]
-        }
+        set terms($i) [place_row [lindex $rows $i] $row_base($i)]
         set half [expr {[row_width $devices] / 2.0}]
         set kind [expr {$type eq "p" ? "p" : "n"}]
         set rail [expr {$type eq "p" ? "vdd" : "vss"}]
@@ -271,143 +441,97 @@ proc build {rows channels rails risers ports caps} {
         }
     }
 
-    # stubs from the rows into their channels
+    # guard rings
+    foreach ring $rings {
+        lassign $ring first last
+        set half 0.0
+        for {set i $first} {$i <= $last} {incr i} {
+            set half [expr {max($half, [row_width [lindex [lindex $rows $i] 2]] / 2.0)}]
+        }
+        set hl [row_height [lindex [lindex $rows $last] 2]]
+        set y1 [expr {$row_base($first) - 2.6}]
+        set y2 [expr {$row_base($last) + $hl + ($hl > 12.0 ? 2.0 : 1.4)}]
+        guard_ring [expr {-$half - 1.8}] $y1 [expr {$half + 1.8}] $y2 $spine_x(vss)
+        lappend spine_y(vss) [expr {$y1 + 0.205}]
+    }
+
+    # stubs
     for {set i 0} {$i <= $nrows} {incr i} {
         set stubs {}
         if {$i > 0} {
             foreach term $terms([expr {$i - 1}]) {
                 lassign $term net x yt side
-                if {$side ne "up"} continue
-                if {![info exists track($i,$net)]} {error "channel $i has no track for $net"}
-                lappend stubs [list $net $x $yt $track($i,$net) below]
+                if {$side eq "up"} {lappend stubs [list $net $x $yt $track($i,lo,$net) below]}
             }
         }
         if {$i < $nrows} {
             foreach term $terms($i) {
                 lassign $term net x yt side
-                if {$side ne "down"} continue
-                if {![info exists track($i,$net)]} {error "channel $i has no track for $net"}
-                set ya [expr {[info exists upper($i,$net)] ? $upper($i,$net) : $track($i,$net)}]
-                lappend stubs [list $net $x $ya $yt above]
+                if {$side eq "down"} {lappend stubs [list $net $x $track($i,hi,$net) $yt above]}
             }
         }
         check_stubs $i $stubs
         foreach stub $stubs {
             lassign $stub net x ya yb side
             rect m2 [expr {$x - 0.14}] [expr {$ya - 0.18}] [expr {$x + 0.14}] [expr {$yb + 0.18}]
-            set yt [expr {$side eq "below" ? $yb : $ya}]
-            lappend span($i,$net,$yt) $x
-            lappend reach($net) $x
         }
     }
 
-    # Risers join a net's tracks in metal 4, at the middle of its
-    # terminals, moved aside in steps until clear of the risers before it.
+    # tracks, with a via on each stub and at the net's riser or spine
+    foreach key [array names track] {
+        lassign [split $key ,] i part net
+        set yt $track($key)
+        set prev -1e9
+        set last -1e9
+        # stubs of one net closer than a via pitch share one via
+        foreach x [lsort -real $xs_of($i,$part,$net)] {
+            if {$x - $prev < 0.7} {
+                rect m2 [expr {$prev - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] [expr {$yt + 0.19}]
+            }
+            if {$x - $last >= 0.7} {
+                via2 $x $yt
+                set last $x
+            }
+            set prev $x
+        }
+        if {[info exists spine_x($net)]} {
+            via2 $spine_x($net) $yt
+            lappend spine_y($net) $yt
+        } elseif {[info exists riser_x($net)]} {
+            via3 $riser_x($net) $yt
+            lappend riser_y($net) $yt
+        }
+        lassign $extent($i,$part,$net) x1 x2
+        rect m3 [expr {$x1 - 0.19}] [expr {$yt - 0.165}] [expr {$x2 + 0.19}] [expr {$yt + 0.165}]
+    }
+
+    # risers
     foreach net $risers {
-        set ys {}
-        foreach key [array names track *,$net] {
-            lappend ys $track($key)
-            if {[info exists upper($key)]} {lappend ys $upper($key)}
-        }
-        if {[lsearch $ports $net] >= 0} {lappend ys $ypin}
-        foreach cap $caps {if {[lindex $cap 0] eq $net} {lappend ys $ycap}}
-        if {![info exists reach($net)]} {error "riser $net has no terminal"}
-        set ys [lsort -real $ys]
-        set y1 [lindex $ys 0]
-        set y2 [lindex $ys end]
-        set xm [lindex [lsort -real $reach($net)] [expr {[llength $reach($net)] / 2}]]
-        for {set step 0} {$step < 400} {incr step} {
-            set x [expr {$xm + (($step + 1) / 2) * 0.75 * ($step % 2 ? 1 : -1)}]
-            set clear 1
-            foreach other [array names riser_x] {
-                lassign $riser_span($other) o1 o2
-                if {$o2 + 0.5 < $y1 || $y2 + 0.5 < $o1} continue
-                set gap [expr {$o2 >= $ypin && $y2 >= $ypin ? 1.15 : 0.75}]
-                if {abs($riser_x($other) - $x) < $gap} {set clear 0; break}
-            }
-            if {$clear} break
-        }
-        set riser_x($net) $x
-        set riser_span($net) [list $y1 $y2]
-        rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.225}] [expr {$x + 0.15}] [expr {$y2 + 0.225}]
+        if {$net in $ports} {lappend riser_y($net) [expr {$pin_side($net) eq "top" ? $ypin : $ybottom}]}
+        set ys [lsort -real $riser_y($net)]
+        set x $riser_x($net)
+        rect m4 [expr {$x - 0.225}] [expr {[lindex $ys 0] - 0.225}] [expr {$x + 0.225}] [expr {[lindex $ys end] + 0.225}]
     }
 
-    # tracks
-    for {set i 0} {$i <= $nrows} {incr i} {
-        set drawn {}
-        foreach net [concat {*}[lindex $channels $i]] {
-            set yt [expr {[lsearch $drawn $net] >= 0 ? $upper($i,$net) : $track($i,$net)}]
-            lappend drawn $net
-            set xs {}
-            if {[info exists span($i,$net,$yt)]} {
-                set xs $span($i,$net,$yt)
-                set prev -1e9
-                set last -1e9
-                # stubs of one net closer than a via pitch share one via
-                foreach x [lsort -real $xs] {
-                    if {$x - $prev < 0.7} {
-                        rect m2 [expr {$prev - 0.14}] [expr {$yt - 0.19}] [expr {$x + 0.14}] [expr {$yt + 0.19}]
-                    }
-                    if {$x - $last >= 0.7} {
-                        via2 $x $yt
-                        set last $x
-                    }
-                    set prev $x
-                }
-            }
-            if {[info exists spine_x($net)]} {
-                lappend xs $spine_x($net)
-                via2 $spine_x($net) $yt
-                lappend spine_y($net) $yt
-            } elseif {[info exists riser_x($net)]} {
-                lappend xs $riser_x($net)
-                via3 $riser_x($net) $yt
-            } elseif {[llength [array names track *,$net]] > 1 || [info exists upper($i,$net)]} {
-                error "$net runs in more than one channel and has no riser"
-            }
-            if {[llength $xs] < 2} {error "channel $i: $net has one end only"}
-            set xs [lsort -real $xs]
-            set x1 [lindex $xs 0]
-            set x2 [lindex $xs end]
-            # short tracks grow to metal 3's minimum area
-            if {$x2 - $x1 < 0.4} {
-                set xc [expr {($x1 + $x2) / 2.0}]
-                set x1 [expr {$xc - 0.2}]
-                set x2 [expr {$xc + 0.2}]
-            }
-            rect m3 [expr {$x1 - 0.19}] [expr {$yt - 0.165}] [expr {$x2 + 0.19}] [expr {$yt + 0.165}]
-            lappend used($i,$yt) [list $x1 $x2 $net]
-        }
-        foreach key [array names used $i,*] {
-            set spans [lsort -real -index 0 $used($key)]
-            for {set k 1} {$k < [llength $spans]} {incr k} {
-                lassign [lindex $spans [expr {$k - 1}]] a1 b1 n1
-                lassign [lindex $spans $k] a2 b2 n2
-                if {$a2 - $b1 < 0.7} {error "channel $i: $n1 and $n2 overlap on their shared track"}
-            }
-        }
-    }
-
-    # Reservoirs above the pins, outside their risers, the bottom plates
-    # strapped in metal 3 to the ground spine
-    if {[llength $caps]} {
-        set order [lsort -real -index 1 [lmap cap $caps {list [lindex $cap 0] $riser_x([lindex $cap 0]) [lindex $cap 1]}]]
-        foreach item $order side {left right} {
-            lassign $item top xr bottom
-            set cx [expr {$side eq "left" ? $xr - 12.0 : $xr + 12.0}]
-            capacitor $cx $ycap [expr {$side eq "left"}]
-            set inner [expr {$side eq "left" ? $cx + 8.0 : $cx - 8.0}]
-            rect m4 [expr {min($inner, $xr)}] [expr {$ycap - 1.0}] [expr {max($inner, $xr)}] [expr {$ycap + 1.0}]
-            set yb [expr {$ycap - 9.5}]
-            rect m3 $spine_x($bottom) [expr {$yb - 0.5}] $cx [expr {$yb + 0.5}]
-            via2 $spine_x($bottom) $yb
-            lappend spine_y($bottom) $yb
-        }
+    # Reservoirs beside the pump: the net's track steps up to metal 4 onto
+    # the top plate, the bottom plate is strapped in metal 3 to its spine
+    foreach cap $caps {
+        lassign $cap top bottom channel
+        set yt $track($cap_part($top),$top)
+        # unrelated metal 3 keeps 1.34 um from the top plate's edge at cx + 10.73
+        set cx [expr {$cap_x - 12.3}]
+        capacitor $cx $yt 1
+        via3 $cap_x $yt
+        rect m4 [expr {$cx + 9.0}] [expr {$yt - 0.3}] [expr {$cap_x + 0.225}] [expr {$yt + 0.3}]
+        set yb [expr {$yt - 8.0}]
+        rect m3 [expr {$cx + 10.0}] [expr {$yb - 0.5}] [expr {$spine_x($bottom) + 0.19}] [expr {$yb + 0.5}]
+        via2 $spine_x($bottom) $yb
+        lappend spine_y($bottom) $yb
     }
 
     # rail spines
     foreach net $rails {
-        if {[lsearch $ports $net] >= 0} {lappend spine_y($net) $ypin}
+        if {$net in $ports} {lappend spine_y($net) $ypin}
         set ys [lsort -real $spine_y($net)]
         set x $spine_x($net)
         rect m2 [expr {$x - 0.14}] [expr {[lindex $ys 0] - 0.19}] [expr {$x + 0.14}] [expr {[lindex $ys end] + 0.19}]
@@ -420,14 +544,14 @@ proc build {rows channels rails risers ports caps} {
             via2 $x $ypin
             rect m3 [expr {$x - 0.3}] [expr {$ypin - 0.3}] [expr {$x + 0.3}] [expr {$ypin + 0.3}]
             via3 $x $ypin
-        } elseif {[info exists riser_x($net)]} {
-            set x $riser_x($net)
+            set yp $ypin
         } else {
-            error "port $net has no riser"
+            set x $riser_x($net)
+            set yp [expr {$pin_side($net) eq "top" ? $ypin : $ybottom}]
         }
-        rect m4 [expr {$x - 0.4}] [expr {$ypin - 0.4}] [expr {$x + 0.4}] [expr {$ypin + 0.4}]
-        box values [snap5 [expr {$x - 0.4}]]um [snap5 [expr {$ypin - 0.4}]]um \
-            [snap5 [expr {$x + 0.4}]]um [snap5 [expr {$ypin + 0.4}]]um
+        rect m4 [expr {$x - 0.4}] [expr {$yp - 0.4}] [expr {$x + 0.4}] [expr {$yp + 0.4}]
+        box values [snap5 [expr {$x - 0.4}]]um [snap5 [expr {$yp - 0.4}]]um \
+            [snap5 [expr {$x + 0.4}]]um [snap5 [expr {$yp + 0.4}]]um
         label $net FreeSans 0.3 0 0 0 c m4
         port make
     }
@@ -455,8 +579,24 @@ proc tap_strip {type yc x1 x2 xrail} {
     set cont [expr {$type eq "n" ? "psc" : "nsc"}]
     rect $diff $x1 [expr {$yc - 0.205}] $x2 [expr {$yc + 0.205}]
     rect $cont [expr {$x1 + 0.12}] [expr {$yc - 0.085}] [expr {$x2 - 0.12}] [expr {$yc + 0.085}]
-    rect li [expr {$xrail - 0.2}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
-    mcon $xrail $yc
+    rect li [expr {$x1 + 0.04}] [expr {$yc - 0.085}] [expr {$x2 - 0.04}] [expr {$yc + 0.085}]
+    # metal 1 out to the spine, over any guard ring on the way
+    mcon [expr {$x1 + 0.4}] $yc
+    rect m1 [expr {$xrail - 0.13}] [expr {$yc - 0.145}] [expr {$x1 + 0.545}] [expr {$yc + 0.145}]
+    via1 $xrail $yc ns
+}
+
+# Substrate ring around rows, joined in metal 1 to the ground spine
+proc guard_ring {x1 y1 x2 y2 xrail} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.41}] $x1 [expr {$y2 - 0.41}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 0.41}] $y2 [expr {$x2 - 0.41}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect psc [expr {$a + 0.12}] [expr {$b + 0.12}] [expr {$c - 0.12}] [expr {$d - 0.12}]
+        rect li [expr {$a + 0.04}] [expr {$b + 0.04}] [expr {$c - 0.04}] [expr {$d - 0.04}]
+    }
+    set yc [expr {$y1 + 0.205}]
+    mcon [expr {$x1 + 0.4}] $yc
+    rect m1 [expr {$xrail - 0.13}] [expr {$yc - 0.145}] [expr {$x1 + 0.545}] [expr {$yc + 0.145}]
     via1 $xrail $yc ns
 }
 
@@ -489,7 +629,7 @@ proc flip {devices {map 0}} {
         lassign $dev t w l nf d g s
         if {$nf % 2} {lassign [list $s $d] d s}
         if {$map} {set d [rename $d]; set g [rename $g]; set s [rename $s]}
-        lappend out [list $t $w $l $nf $d $g $s]
+        lappend out [list $t $w $l $nf $d $g $s {*}[lrange $dev 7 end]]
     }
     return $out
 }
@@ -497,6 +637,31 @@ proc flip {devices {map 0}} {
 proc mirror {devices} {flip $devices 1}
 
 proc units {n dev} {lrepeat $n $dev}
+
+# The logic is drawn k times the width of its first schematic, because
+# the drawn wiring loads each node with about 10 fF. Long devices take
+# more fingers, short ones more units of at most 6.2 um. Devices marked
+# keep stay as listed.
+proc widen {k devices} {
+    set out {}
+    foreach dev $devices {
+        if {[lindex $dev 0] in {gap r} || [lindex $dev 7] eq "keep"} {
+            lappend out [lrange $dev 0 6]
+            continue
+        }
+        lassign $dev t w l nf d g s
+        if {$l >= 0.26} {
+            lappend out [list $t $w $l [expr {$nf * $k}] $d $g $s]
+            continue
+        }
+        set total [expr {$w * $k}]
+        set n [expr {int(ceil($total / 6.2 - 1e-9))}]
+        while {abs(round($total / $n * 100) - $total / $n * 100) > 1e-6} {incr n}
+        set unit [expr {round($total / $n * 100) / 100.0}]
+        lappend out {*}[lrepeat $n [list $t $unit $l $nf $d $g $s]]
+    }
+    return $out
+}
 
 set dn {n 0.42 0.15 1 vss vss vss}
 set dp {p 0.84 0.15 1 vdd vdd vdd}
@@ -588,8 +753,8 @@ set driver_n {
 }
 set window_n {
     {n 0.84 0.15 1 early upb w.x1} {n 0.84 0.15 1 w.x1 dnb vss}
-    {n 0.42 0.38 1 w.d1 early vss} {n 0.42 0.38 1 w.d2 w.d1 vss}
-    {n 0.42 0.25 1 lateb w.d2 vss} {n 0.42 0.15 1 late lateb vss}
+    {n 0.42 0.15 1 w.d1 early vss} {n 0.42 0.15 1 w.d2 w.d1 vss}
+    {n 0.42 0.15 1 lateb w.d2 vss} {n 0.42 0.15 1 late lateb vss}
     {n 0.42 0.15 1 earlyb early vss}
     {n 0.42 0.15 1 wa wb vss} {n 0.42 0.15 1 wb wa vss}
     {n 1 0.15 1 wa early w.c} {n 1 0.15 1 w.c lateb vss}
@@ -604,8 +769,8 @@ set driver_p {
 }
 set window_p {
     {p 0.84 0.15 1 early upb vdd} {p 0.84 0.15 1 early dnb vdd}
-    {p 0.84 0.38 1 w.d1 early vdd} {p 0.84 0.38 1 w.d2 w.d1 vdd}
-    {p 0.84 0.25 1 lateb w.d2 vdd} {p 0.84 0.15 1 late lateb vdd}
+    {p 0.84 0.15 1 w.d1 early vdd} {p 0.84 0.15 1 w.d2 w.d1 vdd}
+    {p 0.84 0.15 1 lateb w.d2 vdd} {p 0.84 0.15 1 late lateb vdd}
     {p 0.84 0.15 1 earlyb early vdd}
     {p 0.42 0.15 1 wb wa vdd} {p 0.42 0.15 1 wa wb vdd}
     {p 2 0.15 1 wb earlyb w.cp} {p 2 0.15 1 w.cp late vdd}
@@ -619,8 +784,8 @@ set driver_p [concat [list $dp] $driver_p $window_p [mirror $driver_p] [list $dp
 # ------------------------------------------------------------------
 
 set core_n [list $dn \
-    {n 0.84 0.15 1 u.a refr vss} {n 1.26 0.15 1 refp u.a vss} \
-    {n 1.26 0.15 1 u.b refr vss} {n 1 0.15 1 u.b vdd refn} \
+    {n 0.84 0.15 1 u.a refr vss keep} {n 1.26 0.15 1 refp u.a vss} \
+    {n 1.26 0.15 1 u.b refr vss keep} {n 1 0.15 1 u.b vdd refn} \
     {n 1.68 0.15 1 vdd refn u.m} {n 1.68 0.15 1 vss refn u.mb} \
     {n 0.42 0.15 1 u.m u.mb u.mtn} {n 0.42 0.15 1 u.mb u.m u.mtn} \
     {n 2 1 2 u.mtn vbn vss} {n 1.68 0.15 1 u.m rst vss} {n 1.68 0.15 1 u.mb vss vss} \
@@ -637,8 +802,8 @@ set reset_n {
 set core_n [concat $core_n $reset_n [mirror $core_n]]
 
 set core_p [list $dp \
-    {p 1.68 0.15 1 u.a refr vdd} {p 2.52 0.15 1 refp u.a vdd} \
-    {p 2.52 0.15 1 u.b refr vdd} {p 2 0.15 1 u.b vss refn} \
+    {p 1.68 0.15 1 u.a refr vdd keep} {p 2.52 0.15 1 refp u.a vdd} \
+    {p 2.52 0.15 1 u.b refr vdd keep} {p 2 0.15 1 u.b vss refn} \
     {p 3.36 0.15 1 vdd refp u.m} {p 3.36 0.15 1 vss refp u.mb} \
     {p 0.84 0.15 1 u.m u.mb u.mtp} {p 0.84 0.15 1 u.mb u.m u.mtp} \
     {p 4 1 2 u.mtp vbp vdd} {p 3.36 0.15 1 u.mb rstb vdd} {p 3.36 0.15 1 u.m vdd vdd} \
@@ -662,7 +827,7 @@ set replica_n [list \
     {n 0.42 0.15 1 r.rn ref vss} {n 0.84 0.15 1 r.early r.rn vss} \
     {n 1.26 0.15 1 r.pn r.early r.a1} {n 1.26 0.15 1 r.a1 vdd r.a2} {n 1.26 0.15 1 r.a2 vdd vss} \
     {n 1 0.15 1 r.gate r.pn vss} {n 0.42 0.2 1 r.d1 r.pn vss} {n 0.42 0.2 1 r.half r.d1 vss} \
-    {n 1 0.15 1 r.clk r.half vss} {*}[units 4 {n 6.1 0.15 1 vss r.clk vss}] \
+    {n 1 0.15 1 r.clk r.half vss} {n 6.76 0.15 1 vss r.clk vss} \
     {n 0.84 0.15 1 r.y vdd r.m2} {n 0.84 0.15 1 r.m2 r.clk vss} \
     {n 1.4 0.15 1 refr vdd r.m3} {n 1.4 0.15 1 r.m3 r.y vss}]
 
@@ -685,12 +850,12 @@ set rows [list \
     [list pump_n    n $pump_n] \
     [list source    p $source] \
     [list steer_p   p $steer_p] \
-    [list driver_n  n $driver_n] \
-    [list driver_p  p $driver_p] \
-    [list core_n    n $core_n] \
-    [list core_p    p $core_p] \
-    [list replica_n n $replica_n] \
-    [list replica_p p $replica_p]]
+    [list driver_n  n [widen 3 $driver_n]] \
+    [list driver_p  p [widen 3 $driver_p]] \
+    [list core_n    n [widen 3 $core_n]] \
+    [list core_p    p [widen 3 $core_p]] \
+    [list replica_n n [widen 6 $replica_n]] \
+    [list replica_p p [widen 6 $replica_p]]]
 
 # ==================================================================
 # Straps: channel tracks bottom up, and spines outwards
@@ -725,7 +890,7 @@ set channels {
 
 set ports {vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin}
 
-set rails {vss vdd}
+set rails {vdd vss}
 
 set risers {
     ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
@@ -738,7 +903,10 @@ set risers {
     r.clk r.d1 r.early r.gate r.half r.pn r.rn r.y
 }
 
-set caps {{dumpp vss} {dumpn vss}}
+set caps {{dumpp vss 6} {dumpn vss 10}}
+
+# guard rings: first and last row of each, the bias and the pump
+set rings {{1 2} {5 9}}
 
 # ==================================================================
 # Build
@@ -746,7 +914,7 @@ set caps {{dumpp vss} {dumpn vss}}
 
 cellname create pfdcp
 load pfdcp
-build $rows $channels $rails $risers $ports $caps
+build $rows $channels $rails $risers $ports $caps $rings
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "pfdcp: %d rows, %.2f by %.2f um" [llength $rows] \

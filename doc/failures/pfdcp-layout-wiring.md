@@ -1,0 +1,50 @@
+# Detector and pump: drawn wiring loads
+
+## Symptom
+
+The first extractions of the drawn detector and pump ran far slower than
+the schematic. Detector bench at tt (`signoff sim signoff/pfdcp.toml
+detector --corner tt`, extracted pfdcp, schematic bias and filter):
+
+| Layout | Replica delay (ps) | UP/DN overlap (ps) | Gain error (%) | Offset (ps) |
+|---|---|---|---|---|
+| schematic, estimated wire loads (sign-off run of commit 64db748) | 425 | 215 | 8.74 | 9.7 |
+| spines for every net at the block's left edge | about 5300 (a) | | | |
+| metal-4 risers beside each net's terminals | 1354 | 830 | 9.15 | 96.6 |
+| risers 1.2 um apart, tracks 0.9 um apart, pins at the nearer edge, reset gate tails three times wider | 1172 | 708 | 8.99 | 74.9 |
+| logic three times wider | 734 | 380 | 12.60 | -44.7 |
+| replica six times wider, its clock gate at the load-matching 6.76 um times six | 514.5 | 380 | 13.77 | -58.9 |
+
+(a) From the edge times of the replica's nodes in one 24 ns run; the
+bench itself stopped at its calibration, which found no second edge.
+
+With the risers, the loop bench at tt stopped in its model fit: the
+phase window never read high up to 400 ps, because its evaluation delay
+had grown to 940 ps against the 700 ps of the UP/DN overlap.
+
+## Cause
+
+The schematic's wire estimates were 1 to 6 fF a node. The extraction of
+the row-and-channel layout gives 10 to 15 fF on the replica's nodes and
+55 to 70 fF on UP, DN and their complements, most of it in the metal-2
+stubs, metal-3 tracks and metal-4 risers and in their coupling to the
+neighbouring nets. Every node of the logic carries at least 2.5 fF of
+via stack and stub, however short the net. With far spines every net
+also ran the block's width, which gave the 5 ns replica.
+
+## Fix
+
+The spines were replaced by risers placed at the middle terminal of each
+net, the channels were split into a part for the row below and a part
+for the row above, so that tracks pack without stubs crossing, and the
+pins moved to the nearer edge. The logic (replica, splitters, flip-flops,
+reset gate, pump drivers and phase window) is drawn three times wider
+than its first schematic, tails included, and the replica six times, so
+the drawn wiring is a smaller part of each node. The phase window's two
+long inverters went from L = 0.38 um to 0.15 um and the third from
+0.25 um to 0.15 um, because the wider logic and its wiring had moved the
+threshold past 350 ps. The schematic carries the same sizes, because
+LVS holds the two together.
+
+What is still open after these steps is in the open items list and in
+section 2 of the README.
