@@ -83,6 +83,10 @@ proc measure {subckts name params} {
             if {![string match *=* $word]} { set model $word }
         }
         if {[string match sky130_fd_pr__* $model]} {
+            # fixed-width resistors carry their width in the model name
+            if {![dict exists $values w] && [regexp {_(\d+)p(\d+)$} $model -> whole fraction]} {
+                dict set values w $whole.$fraction
+            }
             set size [dict create]
             foreach key {w l} {
                 dict set size $key [resolve [dict get $values $key] $params]

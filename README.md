@@ -16,8 +16,10 @@ change it.
 
 Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, with junction areas and estimated wire loads.
-Nothing is drawn yet, so every transistor figure below comes from the
-schematic. The ring's unstarved current comes from a threshold-difference
+The detector and charge pump (pfdcp) is drawn in Magic from the kit's
+device generators (`layout/pfdcp.tcl`, `doc/layout.md`), and every bench
+and loop run that holds it simulates its capacitance extraction. The
+other blocks are simulated as schematics. The ring's unstarved current comes from a threshold-difference
 reference whose mirror into the ring falls with temperature, so the ring
 drifts by 2 to 6% over -40 to 125 C. The logic (`rtl/`) sequences the
 start-up, searches the band, detects lock and steps the band as the die
@@ -50,8 +52,9 @@ The transistor loop benches drive the logic's outputs as levels through
 ## 2. Results
 
 The table below gives the rows of the specification and the project's
-own rows. Transistor figures come from the schematic, model figures from
-the behavioural loop fitted at the corner. Each figure names its bench,
+own rows. Transistor figures come from the schematic, except that pfdcp
+is its extraction wherever a bench holds it (marked "extracted pfdcp"),
+and model figures come from the behavioural loop fitted at the corner. Each figure names its bench,
 and the runs are `signoff sim signoff/ilcm.toml BENCH --corner CORNER` on
 the netlists of 2026-12-22 unless a note says otherwise. The sign-off of
 CI repeats every one of them at every corner, and its report
@@ -67,20 +70,40 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| alignment_12, _14, _16 (ps) | within 20 ps | -1.19, -7.72, -9.34 (c) | -17.03, -17.42, -13.88 (c) | +17.28, +15.51, +10.50 (c) | align (schematic) |
-| pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | met | met | met | pwin (schematic) |
-| pwin at +-350 ps, ss at -40 C | 1 | | met (e) | | pwin (schematic) |
-| pwinsync rows at 0, +-200, +-350, +-400, +-700 ps and 0 ps again | 0 inside, 1 outside, 0 after | met (j) | met (j) | met (j) | pwinsync (schematic pfdcp into the RTL synchroniser) |
-| pwinsync at +-350 ps, ss at -40 C | 1 | | met (j) | | pwinsync (schematic pfdcp into the RTL synchroniser) |
-| preset_settling (ns) | at most 100 ns | 6.1 | 9.6 | 9.8 | preset (schematic) |
-| lock_typical, lock_corners (lock_cycles) | at least 20 | 26 (k) | 26 (k) | 24 (k) | loop, acquisition run (schematic) |
-| static_phase_error, ref_spur, power, model_agreement | 50 ps, -30 dBc, 12 mW, 20% | 36.8, -24.85, 5.41, 7.5 (k) | 16.9, -23.92, 5.03, 15.8 (k) | 36.2, -29.76, 5.45, 29.8 (k) | loop, settled run (schematic) and model |
-| cold_start (lock_time_us) | at most 40 us | 10.50 (m) | 11.40 (m) | 12.06 (m) | model (model) |
-| temp_ramp (ramp_lol_events) | 0 | 0 (m) | 0 (m) | 0 (m) | model (model) |
+| pd_gain (gain_error_pct) | at most 20% | 14.41 (n) | 25.97 (n) | 16.79 (n) | detector (extracted pfdcp) |
+| detector offset (offset_ps), UP/DN overlap (ps) | recorded | -32.5, 348 (n) | -38.4, 403 (n) | -27.4, 331 (n) | detector (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +15.83, +10.01, +83.77 (o) | +28.56, +37.08, +127.34 (o) | +48.02, +37.92, +71.17 (o) | align (extracted pfdcp) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | 1 at +200, others met (o) | 1 at +-200, others met (o) | met (o) | pwin (extracted pfdcp) |
+| pwin at +-350 ps, ss at -40 C | 1 | | met (o) | | pwin (extracted pfdcp) |
+| pwinsync rows at 0, +-200, +-350, +-400, +-700 ps and 0 ps again | 0 inside, 1 outside, 0 after | 1 at +200, others met (o) | 1 at +-200, others met (o) | met (o) | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| pwinsync at +-350 ps, ss at -40 C | 1 | | met (o) | | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| preset_settling (ns) | at most 100 ns | 6.1 (o) | 9.7 (o) | 6.3 (o) | preset (extracted pfdcp) |
+| lock_typical, lock_corners, static_phase_error, ref_spur, power, model_agreement | 20 cycles, 50 ps, -30 dBc, 12 mW, 20% | not measured (p) | not measured (p) | not measured (p) | loop (extracted pfdcp) |
+| the same rows on the schematic pfdcp before it was drawn | | 26, 36.8, -24.85, 5.41, 7.5 (k) | 26, 16.9, -23.92, 5.03, 15.8 (k) | 24, 36.2, -29.76, 5.45, 29.8 (k) | loop (schematic) and model |
+| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | no lock (q) | no lock (q) | no lock (q) | model fitted to the extracted pfdcp |
+| the same rows on the schematic pfdcp | | 10.50, 0 (m) | 11.40, 0 (m) | 12.06, 0 (m) | model (model) |
 | jitter (jitter_ps) | at most 10 ps | 48.0 (m) | 47.6 (m) | 52.7 (m) | model (estimate from simulated sensitivities and device noise) |
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
+(n) Detector bench of the pfdcp configuration (`signoff sim
+signoff/pfdcp.toml detector --corner C`), single runs of 2026-12-23 on the
+netlists of commit 07ded50. The schematic gave 8.74, 11.08 and 8.55% and
+an offset of 9.7 ps at tt with a 215 ps overlap
+(`doc/failures/pfdcp-layout-wiring.md`).
+(o) Single runs started 2026-12-23 on commit 07ded50 (`signoff sim
+signoff/ilcm.toml BENCH --corner C`).
+(p) The loop bench stops on the extracted pfdcp: at tt and ff_cold in the
+settling run of the model fitted to the extraction ("not a single
+decay"), at ss_hot in acquisition, where pwin was high before injection
+turned on. Its acquisition runs printed 11 lock cycles at tt and 18 at
+ff_cold before they stopped. Single runs started 2026-12-23 on commit
+07ded50.
+(q) The model fitted to the extraction reads a detector offset of
+246.5 ps and a window threshold of 125 ps at tt, against -21.7 and
+250 ps in `model/typical_params.txt`, and finds no lock within 60 us of
+power-up at any corner. Model bench, single runs started 2026-12-23 on
+commit 07ded50.
 (c) Align bench runs of 2026-12-23 on commit ef06daa, with the ring tuned
 within 0.02% by the local tuning line and the divider's nodeset in the
 deck. Before that nodeset, N = 16 at ss_hot read +63.42 ps from a failed
@@ -97,8 +120,6 @@ alone on commit 1f19cbc's netlists fell back in none and gave 5.97
 (2026-12-23), the model fitted to the schematic at each corner; the runs
 of `doc/model.md` gave 10.32, 11.40 and 11.98 us and 47.9, 47.6 and
 52.9 ps on earlier netlists.
-(e) Sign-off run on a clean clone; on the earlier replica the threshold
-lay between 375 and 400 ps there (`doc/failures/pfdcp-pwin-crossings.md`).
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
 (k) Loop bench runs of 2026-12-23 on commit 1f19cbc (`signoff sim
@@ -107,8 +128,6 @@ other runs), on the final netlists with the loop deck's rshunt and
 nodesets (`doc/loop.md`, section 6). With the replica's clock gate at
 12 um the static phase error was 58.9, 33.0 and 64.0 ps
 (`doc/failures/pfdcp-replica-lag.md`).
-(j) pwinsync bench runs of 2026-12-23 at each corner and at ss, 1.71 V,
--40 C, with the synchronised flag read two falling edges after each case
 (`doc/cosim.md`, section 6).
 (h) The first, five-cycle version of the shortened osc deck; the
 committed four-cycle deck was not run at tt, -40 C outside CI.
@@ -126,27 +145,35 @@ runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 ### 2.1 Area
 
-The area estimate of the whole IP is listed below. The analog figures
-are sums of drawn device areas (MIM plates and transistor gates with
-their diffusion), so routing and spacing are not included. The logic's
-figure is Yosys's cell area on sky130_fd_sc_hd at tt (`make logic-synth`).
+The area estimate of the whole IP is listed below. pfdcp's figure is the
+drawn cell's bounding box, which the sign-off reports as
+`pfdcp.area_um2` (`signoff run signoff/pfdcp.toml`, commit 07ded50,
+76478 um2, 205.9 by 371.5 um). The other analog figures are sums of
+device areas (MIM plates and transistor gates with their diffusion), so
+routing and spacing are not included. The logic's figure is Yosys's cell
+area on sky130_fd_sc_hd at tt (`make logic-synth`).
 
 | Block | Area (um2) |
 |---|---|
 | bias | 197 |
 | injgen | 23 |
 | ring | 2379 |
-| divider | 105 |
-| pfdcp | 7818 |
+| divider | 106 |
+| pfdcp, drawn | 76478 (device sum 9440) |
 | filter | 30306 |
 | window | 625 |
 | outbuf | 65 |
-| analog blocks | 41518 |
+| analog blocks | 110179 |
 | logic (848 cells, Yosys on the tt Liberty) | 8315 |
-| whole IP, devices and cells only | 49833 (0.050 mm2, against the plan's 0.08 mm2) |
+| whole IP | 118494 (0.118 mm2, against the plan's 0.08 mm2) |
 
-The analog rows of both tables are printed by `tclsh tcl/area.tcl` from
-the netlists.
+The device sums are printed by `tclsh tcl/area.tcl` from the netlists.
+The drawn pfdcp is eight times its device sum. Most of it is channel and
+spine area left by the row-and-channel style, which a compacted layout
+would recover (`doc/layout.md`). Its picture below is drawn by
+`layout/picture.py` from the GDS that `make layout` builds.
+
+![pfdcp layout](doc/pfdcp_layout.png)
 
 ### 2.2 Device counts
 
@@ -157,7 +184,7 @@ Device counts against the plan's budgets are listed below.
 | bias | 24 |  |
 | injgen | 19 |  |
 | ring | 175 | 130 |
-| divider | 90 | 70 |
+| divider | 92 | 70 |
 | pfdcp | 236 | 160 |
 | filter | 7 |  |
 | window | 29 |  |
@@ -165,7 +192,9 @@ Device counts against the plan's budgets are listed below.
 
 The ring, the divider and pfdcp are over their budgets. The ring's plate
 clamps add 40 devices and the divider's held toggle 5; pfdcp has not
-been reduced since its common-mode and phase-window rework.
+been reduced since its common-mode and phase-window rework. The counts
+are of the schematic; the drawn pfdcp splits its wide short devices into
+units that LVS merges back.
 
 ## 3. Commands
 
@@ -175,7 +204,10 @@ open items:
 
     bash .ci/setup && make check
 
-`make BENCH CORNER=ss_hot` runs one bench at one corner (benches are listed
+`make layout` draws pfdcp into `build/layout/pfdcp.gds` with its picture,
+and `signoff run signoff/pfdcp.toml` signs off the drawn block alone (DRC,
+LVS, extraction and the detector gain row). `make check` runs both
+sign-offs. `make BENCH CORNER=ss_hot` runs one bench at one corner (benches are listed
 in section 6). `make osdi` compiles the model's Verilog-A with OpenVAF,
 `make cosim` builds the logic and the pwin synchroniser alone for ngspice's d_cosim, `make logic-reset`,
 `make logic-synth` and `make logic-unit` run the logic's Icarus reset test,
@@ -187,7 +219,8 @@ figures in `doc/`.
 ## 4. Tools
 
 The project needs ngspice 45 with its vlnggen script, Verilator 5, Icarus
-Verilog, OpenVAF, Yosys, Tcl 8.6, GNU make, g++, gnuplot, Python 3 with
+Verilog, OpenVAF, Yosys, Magic 8.3 with the kit's sky130A set-up, KLayout's
+Python module (for the layout picture), Tcl 8.6, GNU make, g++, gnuplot, Python 3 with
 numpy, scipy and matplotlib, and `signoff`, the sign-off command installed
 on the design machines, which simulates every bench at the corners of the
 specification and judges each row. Its last line is the verdict, and only
@@ -283,13 +316,21 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 Every figure not yet met, and every part of the specification not built
 yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
-flow, the layout of pfdcp with its fault, and the datasheet. The measured
-misses are the reference spur, the jitter estimate, the model agreement
-at ff_cold, with the band cover at slow devices with low passives. The
-ring's band lines have no low-pass for the logic's fade yet. The design review and the cases that cover it are in
+flow and the datasheet. pfdcp is drawn, DRC clean and LVS matched, but
+its drawn wiring has moved the replica delay, the detector's offset and
+overlap and the phase window's threshold, so the detector gain at
+ss_hot, the alignment, two phase-window cases and the window's
+synchronised flag miss on the extraction, and the loop and the model
+fitted to it do not yet lock; those rows are listed as not measured.
+The other measured misses are the reference spur and the jitter
+estimate on the schematic pfdcp, with the band cover at slow devices
+with low passives. The ring's band lines have no low-pass for the
+logic's fade yet. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
-Three faults are planted, each a patch in `tests/faults/` that the
+Four faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the
-band search's comparison (logic bench's search-fail row), and the ring's
-bias diode length (the model's fitted parameters at tt).
+band search's comparison (logic bench's search-fail row), the ring's
+bias diode length (the model's fitted parameters at tt), and in the
+layout one finger of a common-mode input pair strapped to the other
+input (LVS of `signoff/pfdcp.toml`).

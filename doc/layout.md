@@ -68,3 +68,21 @@ fault (`tests/faults/cmamp-finger-swapped.patch`) straps one finger of a
 common-mode input pair to the other input, and LVS fails on it.
 `signoff/ilcm.toml` names the same GDS as pfdcp's layout, so every bench
 and loop run of the whole IP that holds pfdcp simulates the extraction.
+
+## 4. Figures
+
+The drawn block's figures are listed below. They come from `signoff run
+signoff/pfdcp.toml --only drc,lvs,pex` on the netlists of commit 07ded50
+(2026-12-24), and the sign-off of CI repeats them.
+
+| Figure | Value |
+|---|---|
+| DRC (KLayout deck and Magic's full rules) | no violation |
+| LVS (Magic and netgen) | 236 devices and 12 ports match |
+| Extracted wiring capacitance | 4360 fF |
+| Area (bounding box) | 76478 um2, 205.9 by 371.5 um |
+
+The detector and loop figures on the extraction are in section 2 of the
+README. The extraction has moved the replica delay, the detector's offset
+and overlap and the phase window's threshold, and the loop does not yet
+lock on it (`doc/failures/pfdcp-layout-wiring.md`).

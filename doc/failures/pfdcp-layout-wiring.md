@@ -46,5 +46,30 @@ long inverters went from L = 0.38 um to 0.15 um and the third from
 threshold past 350 ps. The schematic carries the same sizes, because
 LVS holds the two together.
 
-What is still open after these steps is in the open items list and in
-section 2 of the README.
+## Records at the three corners
+
+Detector bench of the pfdcp configuration, single runs of 2026-12-23,
+extracted pfdcp. The limit on the gain error is 20%.
+
+| Netlists | Gain error tt / ss_hot / ff_cold (%) | Offset tt / ss_hot / ff_cold (ps) | Overlap tt / ss_hot / ff_cold (ps) |
+|---|---|---|---|
+| tracks and risers paired by mirror | 12.11 / 26.44 / 16.65 | -46.5 / -55.2 / -35.4 | 364 / 429 / 340 |
+| splitter input stages back at their first size (commit 07ded50) | 14.41 / 25.97 / 16.79 | -32.5 / -38.4 / -27.4 | 348 / 403 / 331 |
+
+The remaining offset comes from the UP and DN paths, which the mirrored
+layout does not yet make alike. On the second netlists the align bench
+gives +15.83, +10.01 and +83.77 ps at tt, the phase window trips below
+200 ps on one side at tt and ss_hot, and the loop bench stops at every
+corner before its settled run, because the model fitted to the
+extraction (detector offset 246.5 ps at tt) does not settle and, at
+ss_hot, pwin is still high when injection turns on.
+
+## Still open
+
+The replica must be brought back to the injection path's delay on the
+extraction (the fixed trim was set on the schematic), the UP/DN offset
+and the overlap must come down, and the window threshold must be set
+again over the corners. A denser layout of the logic, with each
+complementary pair's gates and drains joined next to the devices, would
+remove much of the wiring that these steps work against. These rows are
+in the open items list and in section 2 of the README.
