@@ -72,6 +72,7 @@ CI repeats every one of them at every corner, and its report
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
 | pd_gain (gain_error_pct) | at most 20% | 14.41 (n) | 25.97 (n) | 16.79 (n) | detector (extracted pfdcp) |
 | detector offset (offset_ps), UP/DN overlap (ps) | recorded | -32.5, 348 (n) | -38.4, 403 (n) | -27.4, 331 (n) | detector (extracted pfdcp) |
+| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean -32.2, sigma 18.5, 3 sigma -87.9 / +23.4, worst sample -59.3 (r) | | | detector (extracted pfdcp) |
 | alignment_12, _14, _16 (ps) | within 20 ps | +15.83, +10.01, +83.77 (o) | +28.56, +37.08, +127.34 (o) | +48.02, +37.92, +71.17 (o) | align (extracted pfdcp) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | 1 at +200, others met (o) | 1 at +-200, others met (o) | met (o) | pwin (extracted pfdcp) |
 | pwin at +-350 ps, ss at -40 C | 1 | | met (o) | | pwin (extracted pfdcp) |
@@ -91,6 +92,10 @@ signoff/pfdcp.toml detector --corner C`), single runs of 2026-12-23 on the
 netlists of commit 07ded50. The schematic gave 8.74, 11.08 and 8.55% and
 an offset of 9.7 ps at tt with a 215 ps overlap
 (`doc/failures/pfdcp-layout-wiring.md`).
+(r) Sign-off run of CI on a clean clone of commit 590c730 (2026-12-24).
+The worst sample's offset alone would put the loop's static phase error
+at about 59 ps before trim, over the 50 ps limit; the loop itself does
+not yet run on the extraction.
 (o) Single runs started 2026-12-23 on commit 07ded50 (`signoff sim
 signoff/ilcm.toml BENCH --corner C`).
 (p) The loop bench stops on the extracted pfdcp: at tt and ff_cold in the
