@@ -174,7 +174,8 @@ proc row_height {devices} {
     return $h
 }
 
-# Terminals of a channel, from the row below (up) and the row above (down)
+# Stubs of one channel must not meet. The split into lower and upper parts
+# already keeps them apart, so this stays as a guard only.
 proc check_stubs {name stubs} {
     set n [llength $stubs]
     for {set i 0} {$i < $n} {incr i} {
@@ -327,7 +328,6 @@ proc build {rows channels rails risers ports caps rings} {
 
     # track packing
     for {set i 0} {$i <= $nrows} {incr i} {
-        set order [lsort -unique [concat {*}[lindex $channels $i]]]
         set order {}
         foreach net [concat {*}[lindex $channels $i]] {if {$net ni $order} {lappend order $net}}
         foreach part {lo hi} {
@@ -572,8 +572,8 @@ proc capacitor {x y turned} {
     }
 }
 
-# Substrate or well taps under a row, joined in local interconnect to
-# the rail's spine
+# Substrate or well taps under a row, joined in metal 1 to the rail's
+# spine
 proc tap_strip {type yc x1 x2 xrail} {
     set diff [expr {$type eq "n" ? "psd" : "nsd"}]
     set cont [expr {$type eq "n" ? "psc" : "nsc"}]
@@ -861,7 +861,8 @@ set rows [list \
 # Straps: channel tracks bottom up, and spines outwards
 # ==================================================================
 
-# Nets in one braced group share a track.
+# Track order of each channel, bottom up. Braces and repeats are of no
+# account: packing takes each net once, in order, with its mirror.
 set channels {
     {{u.ct1 d.ct1} {u.ct2 d.ct2} vref vdd vss}
     {cmdown cmup cp_en cp_enb cp_hi vbcp vbf vnb}

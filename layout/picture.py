@@ -4,7 +4,6 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 if len(sys.argv) != 3:

@@ -14,7 +14,8 @@
 * corners. They take the NAND's output, so the driver copy is only a load.
 * The flop's output pull-down is gated by its own precharged node, so refr
 * falls with the clock instead of waiting for a second edge. delay_length
-* must equal the generator's own.
+* must equal the generator's own. Every device is six times its first
+* width, because the drawn wiring loads each node with about 10 fF.
 .subckt pfdcp_replica in out vdd vss delay_length=0.2
 
 * reference buffer and early inverter
@@ -41,10 +42,10 @@ xh2n half  d1    vss vss sky130_fd_pr__nfet_01v8 w=2.52 l={delay_length} ad=0.73
 
 * stage-1 inverter and the clock gates it drives
 * One gate stands in for the divider's other six clock devices (6.76 um),
-* to hold the replica's device count. It is widened to 24.4 um as a fixed
-* trim of about 76 ps at tt, because the injected ring crosses later than
-* the pulse that pulls it and no gate copy holds that lag. The width
-* centres the align bench's figures over corners and N.
+* to hold the replica's device count, at six times that width. It carries
+* no trim yet: the 24.4 um that centred the align bench on the schematic
+* was dropped when the replica was widened, and the trim has not been set
+* again on the extraction.
 xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58
 xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58  ps=12.58
 xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=40.56 l=0.15 ad=11.76 as=11.76 pd=81.7 ps=81.7
@@ -70,13 +71,14 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp}
 
 * Single-to-differential splitter. The complement leg has an always-on
 * transmission gate in place of the second inverter so that both legs
-* see two stages of delay.
+* see two stages of delay. The input stages keep their first size, so
+* refr and fb keep their first load, and the rest is three times wider.
 .subckt pfdcp_split in outp outn vdd vss
 * true leg, output stage sized for four clocked gates
 xi1 in a vdd vss pfdcp_inv wn=0.84 wp=1.68 l=0.15
 xi2 a outp vdd vss pfdcp_inv wn=3.78 wp=7.56 l=0.15
 
-* complement leg, first stage as strong as the true output stage
+* complement leg
 xi3 in b vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 * pass gate matched to one inverter delay
 xtn b vdd outn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -94,13 +96,13 @@ xt1p d ckb q vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74
 xt2n db ck qb vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 xt2p db ckb qb vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
 
-* cross-coupled pair, minimum size
+* cross-coupled pair, three times minimum
 xp1 q qb tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xn1 q qb tn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xp2 qb q tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xn2 qb q tn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
-* tails, 20 uA each
+* tails, 60 uA each
 xp3 tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xn3 tn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -122,8 +124,8 @@ xna outn inp tn vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.
 xpb outp inn tp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
 xnb outp inn tn vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 
-* short tails, several hundred uA, so that the slave charges its
-* pump and reset loads in about 100 ps
+* short tails, so that the slave charges its pump and reset loads in
+* about 100 ps on the schematic
 xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8 pd=240.58 ps=240.58
 xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
@@ -184,7 +186,8 @@ xdfffb fbp fbn dn dnb rst rstb vbn vbp vdd vss pfdcp_dff
 * and 4.2, asks for a linear characteristic without dead zone. The
 * reset path is kept no longer than that, because its delay also sets
 * the blind zone near a full period ("A phase frequency detector with
-* low blind and dead zone", section II).
+* low blind and dead zone", section II). On the drawn block the overlap
+* is 330 to 400 ps, against 215 ps on the schematic at tt.
 xreset up upb dn dnb rst rstb vbn vbp vdd vss pfdcp_and wtn=120 wtp=240
 
 * ------------------------------------------------------------------
@@ -345,26 +348,27 @@ xcmpu2 vcn cmupb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * pwin is cleared when the first of UP or DN rises and is set about
 * 300 ps past the overlap if that pulse is still high. It then holds
 * until the next cycle, so the falling reference edge samples the last
-* evaluation. It trips between 250 and 275 ps of offset at tt, between
-* 275 and 325 ps at ss_hot and between 225 and 275 ps at ff_cold.
+* evaluation. On the drawn block it trips below 200 ps on one side at tt
+* and ss_hot, with the detector's offset of -30 to -40 ps, and between
+* 200 and 350 ps at ff_cold.
 
-* first of UP or DN (early), minimum NAND
+* first of UP or DN (early)
 xpwa early upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xpwb early dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xnwa early upb xw1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xnwb xw1 dnb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 
-* evaluation delay, long devices
+* evaluation delay, at minimum length since the widened logic and its
+* wiring moved the threshold past 350 ps
 xwd1 early wd1 vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 xwd2 wd1 wd2 vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
-* shorter, to hold the threshold under 350 ps at ss_hot
 xwd3 wd2 lateb vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 xwd4 lateb late vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 
 * early inverted, for the p-type stacks
 xwd5 early earlyb vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 
-* set-clear latch, minimum pair so that either stack wins
+* set-clear latch, the smallest pair so that either stack wins
 xwlp1 wa wb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xwln1 wa wb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xwlp2 wb wa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
