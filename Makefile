@@ -7,7 +7,7 @@ DRAWN   := signoff/pfdcp.toml
 CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer preset thresholds align loop model logic
 DESIGN_BENCHES := pumpstep platecreep
-MODELS  := bias injgen ring divider pfdcp filter window outbuf
+MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
 .PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
 
@@ -72,7 +72,7 @@ loop-model:
 
 # Behavioural loop, then one more block on transistors at each step; each
 # step's figures go to build/swaps/BLOCK.txt
-SWAPS := filter window outbuf bias pfdcp divider injgen ring
+SWAPS := filter window outbuf bias pfdcp replica divider injgen ring
 
 swaps:
 	@mkdir -p build/swaps; models="$(MODELS)"; \

@@ -17,9 +17,8 @@ vpfd  vddd 0 {vdd}
 * Reference and feedback sources
 * ------------------------------------------------------------------
 
-* The offsets are those of the fb edge against the replica output
-* (refr), so skew is found in a first short run and then added to
-* every fb edge. Cycles 0 to 2 settle at zero offset, and cycles 3 to
+* The offsets are those of the fb edge against refr, so skew is found
+* in a first short run and then added to every fb edge. Cycles 0 to 2 settle at zero offset, and cycles 3 to
 * 21 carry the offsets of the table. The points beyond 500 ps only
 * bracket the zero crossing of a mismatch sample with a large offset.
 vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {half-edge} {period})
@@ -73,8 +72,8 @@ vfb  fb_src  0 pwl(0 0
 * drivers, two small logic inverters each
 xrn1 ref_b ref_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xrp1 ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn2 ref   ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xrp2 ref   ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 refr  ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xrp2 refr  ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfn1 fb_b  fb_src  0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xfp1 fb_b  fb_src  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn2 fb    fb_b    0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
@@ -85,7 +84,7 @@ xfp2 fb    fb_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58
 * ------------------------------------------------------------------
 
 xbias vdd 0 vdd vbn vbp vbcp vbcmp vbring bias
-xd vddd 0 ref fb vbn vbp vbcp vdd 0 pump_p pump_n pwin pfdcp
+xd vddd 0 refr fb vbn vbp vbcp vdd 0 pump_p pump_n pwin pfdcp
 
 * pump currents into the filter are read here
 vmp pump_p vcp 0
@@ -108,13 +107,12 @@ cpwin pwin 0 5f
 * Skew calibration
 * ------------------------------------------------------------------
 
-* Second edges, because the replica flop starts from a cold precharge
-* node and its first edge is about 1.4 ps early.
+* Second edges, clear of the start-up
 tran 100p 24n 0 100p
 let vh = v(vdd)[0]/2
 let trefr = -1
 let tfb = -1
-meas tran trefr when v(xd.refr)=$&vh rise=2
+meas tran trefr when v(refr)=$&vh rise=2
 meas tran tfb when v(fb)=$&vh rise=2
 if trefr lt 0 or tfb lt 0
   echo "detector: calibration edges not found"
@@ -132,20 +130,16 @@ tran 100p 442n 0 100p
 let vh = v(vdd)[0]/2
 let failed = 0
 
-* replica delay and overlap at zero offset, cycle 2
-let tref = -1
-let trefr = -1
+* overlap at zero offset, cycle 2
 let tuprise = -1
 let tupfall = -1
 let tdnrise = -1
 let tdnfall = -1
-meas tran tref when v(ref)=$&vh rise=1 td=41n
-meas tran trefr when v(xd.refr)=$&vh rise=1 td=41n
 meas tran tuprise when v(xd.up)=$&vh rise=1 td=41n
 meas tran tupfall when v(xd.up)=$&vh fall=1 td=41n
 meas tran tdnrise when v(xd.dn)=$&vh rise=1 td=41n
 meas tran tdnfall when v(xd.dn)=$&vh fall=1 td=41n
-if tref lt 0 or trefr lt 0 or tuprise lt 0 or tupfall lt 0 or tdnrise lt 0 or tdnfall lt 0
+if tuprise lt 0 or tupfall lt 0 or tdnrise lt 0 or tdnfall lt 0
   let failed = 1
 end
 
@@ -161,7 +155,7 @@ while k < 19
   let tf = -1
   let qp = 1
   let qn = 1
-  meas tran tr when v(xd.refr)=$&vh rise=1 td=$&tlo
+  meas tran tr when v(refr)=$&vh rise=1 td=$&tlo
   meas tran tf when v(fb)=$&vh rise=1 td=$&tlo
   meas tran qp integ i(vmp) from=$&tlo to=$&thi
   meas tran qn integ i(vmn) from=$&tlo to=$&thi
@@ -183,11 +177,10 @@ if ipfd eq 1
 end
 
 if failed eq 0
-  let replica_ps = (trefr - tref)*1e12
   let overlap_ps = ((tupfall - tuprise) + (tdnfall - tdnrise))*0.5e12
   let updn_skew_ps = (tuprise - tdnrise)*1e12
   let pfdcp_power_uw = -ipfd*v(vdd)[0]*1e6
-  print replica_ps overlap_ps updn_skew_ps pfdcp_power_uw
+  print overlap_ps updn_skew_ps pfdcp_power_uw
 else
   echo "detector: a measure failed, no figures"
   quit 1

@@ -28,7 +28,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 vref  ref_src 0 pwl(0 0 {tref} 0 {tref+100p} {vdd} {2*tref} {vdd}
 + {2*tref+100p} 0 {3*tref} 0 {3*tref+100p} {vdd})
 xri1  vdd 0 ref_src ref_b  preset_inv
-xri2  vdd 0 ref_b   ref    preset_inv wn=1.3 wp=2
+xri2  vdd 0 ref_b   refr   preset_inv wn=1.3 wp=2
 vfb   fb_src  0 pulse(0 {vdd} {trelease} 100p 100p 1 2)
 xfi1  vdd 0 fb_src  fb_b   preset_inv
 xfi2  vdd 0 fb_b    fb     preset_inv wn=1.3 wp=2
@@ -53,7 +53,7 @@ xren  en_src enable 0 sky130_fd_pr__res_high_po w=1 l=3
 * Bias, pump and device under test
 * ----------------------------------------------------------------------
 xbias   vdd 0 enable vbn vbp vbcp vbcmp vbring bias
-xpfd    vdd 0 ref fb vbn vbp vbcp enable cp_hi vcp vcn pwin pfdcp
+xpfd    vdd 0 refr fb vbn vbp vbcp enable cp_hi vcp vcn pwin pfdcp
 xfilter 0 vcp vcn preset filter
 
 * ----------------------------------------------------------------------

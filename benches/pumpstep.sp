@@ -18,7 +18,7 @@ vsup vdd 0 {vdd}
 * Reference, feedback and controls
 * ------------------------------------------------------------------
 
-* The offset is that of the fb edge against the replica output (refr).
+* The offset is that of the fb edge against refr.
 * skew is found in a first short run and added to every fb edge.
 vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {half-edge} {period})
 vfb  fb_src  0 pulse(0 {vdd} {start+skew+offset} {edge} {edge} {half-edge} {period})
@@ -26,8 +26,8 @@ vfb  fb_src  0 pulse(0 {vdd} {start+skew+offset} {edge} {edge} {half-edge} {peri
 * drivers, two small logic inverters each
 xrn1 ref_b ref_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xrp1 ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn2 ref   ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xrp2 ref   ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 refr  ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xrp2 refr  ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfn1 fb_b  fb_src  0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xfp1 fb_b  fb_src  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn2 fb    fb_b    0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
@@ -45,7 +45,7 @@ rcphi cp_hi_src cp_hi 1k
 * ------------------------------------------------------------------
 
 xbias vdd 0 vdd vbn vbp vbcp vbcmp vbring bias
-xd vdd 0 ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin pfdcp
+xd vdd 0 refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin pfdcp
 xf 0 vcp vcn 0 filter
 
 * stand-ins for the ring's control gates and the window input
@@ -69,7 +69,7 @@ tran 5p 44n 0 5p
 let vh = v(vdd)[0]/2
 let trefr = -1
 let tfb = -1
-meas tran trefr when v(xd.refr)=$&vh rise=2
+meas tran trefr when v(refr)=$&vh rise=2
 meas tran tfb when v(fb)=$&vh rise=2
 if trefr lt 0 or tfb lt 0
   echo "pumpstep: calibration edges not found"

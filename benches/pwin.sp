@@ -16,7 +16,7 @@ vsup vdd 0 {vdd}
 * Reference and feedback sources
 * ------------------------------------------------------------------
 
-* Offsets are taken against the replica output (refr), as in the
+* Offsets are taken against refr, as in the
 * detector bench. Cycles 0 and 1 settle at zero offset, and each later
 * cycle carries one case.
 vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {half-edge} {period})
@@ -50,8 +50,8 @@ vfb  fb_src  0 pwl(0 0
 * drivers, two small logic inverters each
 xrn1 ref_b ref_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xrp1 ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn2 ref   ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xrp2 ref   ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 refr  ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xrp2 refr  ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfn1 fb_b  fb_src  0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xfp1 fb_b  fb_src  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfn2 fb    fb_b    0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
@@ -63,7 +63,7 @@ xfp2 fb    fb_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58
 
 * pump at x8, as when injection is on
 xbias vdd 0 vdd vbn vbp vbcp vbcmp vbring bias
-xd vdd 0 ref fb vbn vbp vbcp vdd vdd vcp vcn pwin pfdcp
+xd vdd 0 refr fb vbn vbp vbcp vdd vdd vcp vcn pwin pfdcp
 xf 0 vcp vcn 0 filter
 
 * stand-in for the logic's synchroniser input
@@ -87,7 +87,7 @@ tran 100p 5n 0 100p
 let vh = v(vdd)[0]/2
 let trefr = -1
 let tfb = -1
-meas tran trefr when v(xd.refr)=$&vh rise=1
+meas tran trefr when v(refr)=$&vh rise=1
 meas tran tfb when v(fb)=$&vh rise=1
 if trefr lt 0 or tfb lt 0
   echo "pwin: calibration edges not found"

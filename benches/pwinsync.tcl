@@ -120,10 +120,10 @@ proc deck {skew t_stop logic} {
         # Only the first replica edge is read
         set vh [number [expr {$vdd / 2}]]
         lappend lines \
-            ".save v(xd.refr) v(fb)" \
+            ".save v(ref) v(fb)" \
             ".control" \
             "tran 100p 5n 0 100p" \
-            "meas tran trefr when v(xd.refr)=$vh rise=1" \
+            "meas tran trefr when v(ref)=$vh rise=1" \
             "meas tran tfb when v(fb)=$vh rise=1" \
             "print trefr tfb" \
             ".endc"

@@ -7,10 +7,11 @@
 
 xbias   vdd vss bias_en vbn vbp vbcp vbcmp vbring                     bias
 xinj    vdd vss ref inj_en s1p s1n                                    injgen
+xrep    vdd vss ref refr                                              replica
 xring   vdd vss vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n
 +       outp outn                                                     ring
 xdiv    vdd vss s1p s1n nsel1 nsel0 fb fbt                            divider
-xpfd    vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin          pfdcp
+xpfd    vdd vss refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin          pfdcp
 xfilter vss vcp vcn preset                                            filter
 xwindow vdd vss vcp vbcmp win_hi win_lo                               window
 xout    vdd vss outp outn clk_out                                     outbuf

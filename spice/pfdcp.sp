@@ -3,64 +3,6 @@
 * ------------------------------------------------------------------
 
 * ==================================================================
-* Replica delay
-* ==================================================================
-
-* Copies of the injection generator's buffer, NAND and gate driver, the
-* first two stages of its delay line, then the divider's stage-1 inverter
-* and the back half of its retime flop. The two delay-line stages stand in
-* for the gate driver and half the pulse width, and because they are the
-* line's own devices and loads they follow the pulse width over the
-* corners. They take the NAND's output, so the driver copy is only a load.
-* The flop's output pull-down is gated by its own precharged node, so refr
-* falls with the clock instead of waiting for a second edge. delay_length
-* must equal the generator's own. Every device is six times its first
-* width, because the drawn wiring loads each node with about 10 fF.
-.subckt pfdcp_replica in out vdd vss delay_length=0.2
-
-* reference buffer and early inverter
-xb1p rn    in    vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xb1n rn    in    vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xb2p early rn    vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xb2n early rn    vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-
-* NAND3 with its late and enable inputs held high
-xnap pn    early vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xna1 pn    early a1  vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.19 as=2.19 pd=15.7 ps=15.7
-xna2 a1    vdd   a2  vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.19 as=2.19 pd=15.7 ps=15.7
-xna3 a2    vdd   vss vss sky130_fd_pr__nfet_01v8 w=7.56 l=0.15 ad=2.19 as=2.19 pd=15.7 ps=15.7
-
-* gate driver, load on pn only
-xdrp gate  pn    vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xdrn gate  pn    vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* delay-line stages
-xh1p d1    pn    vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l={delay_length} ad=1.46 as=1.46 pd=10.66 ps=10.66
-xh1n d1    pn    vss vss sky130_fd_pr__nfet_01v8 w=2.52 l={delay_length} ad=0.73 as=0.73 pd=5.62 ps=5.62
-xh2p half  d1    vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l={delay_length} ad=1.46 as=1.46 pd=10.66 ps=10.66
-xh2n half  d1    vss vss sky130_fd_pr__nfet_01v8 w=2.52 l={delay_length} ad=0.73 as=0.73 pd=5.62 ps=5.62
-
-* stage-1 inverter and the clock gates it drives
-* One gate stands in for the divider's other six clock devices (6.76 um),
-* to hold the replica's device count, at six times that width. It carries
-* no trim yet: the 24.4 um that centred the align bench on the schematic
-* was dropped when the replica was widened, and the trim has not been set
-* again on the extraction.
-xckp clk   half  vdd vdd sky130_fd_pr__pfet_01v8 w=12    l=0.15 ad=3.48 as=3.48 pd=24.58  ps=24.58
-xckn clk   half  vss vss sky130_fd_pr__nfet_01v8 w=6    l=0.15 ad=1.74 as=1.74 pd=12.58  ps=12.58
-xcl  vss   clk   vss vss sky130_fd_pr__nfet_01v8 w=40.56 l=0.15 ad=11.76 as=11.76 pd=81.7 ps=81.7
-
-* retime flop back half
-xrp3 y     clk   vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xrn2 y     vdd   m2  vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xrn3 m2    clk   vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xrp4 out   y     vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrn4 out   vdd   m3  vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
-xrn5 m3    y     vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.38 ps=17.38
-
-.ends pfdcp_replica
-
-* ==================================================================
 * Logic cells
 * ==================================================================
 
@@ -71,18 +13,17 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={l} ad={0.29*wp} as={0.29*wp}
 
 * Single-to-differential splitter. The complement leg has an always-on
 * transmission gate in place of the second inverter so that both legs
-* see two stages of delay. The input stages keep their first size, so
-* refr and fb keep their first load, and the rest is three times wider.
+* see two stages of delay.
 .subckt pfdcp_split in outp outn vdd vss
 * true leg, output stage sized for four clocked gates
 xi1 in a vdd vss pfdcp_inv wn=0.84 wp=1.68 l=0.15
-xi2 a outp vdd vss pfdcp_inv wn=3.78 wp=7.56 l=0.15
+xi2 a outp vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 
-* complement leg
+* complement leg, first stage as strong as the true output stage
 xi3 in b vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
 * pass gate matched to one inverter delay
-xtn b vdd outn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtp b vss outn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtn b vdd outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtp b vss outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends pfdcp_split
 
@@ -91,43 +32,43 @@ xtp b vss outn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 * fully symmetrical phase-frequency detector (fd-PFD)", section 3.
 .subckt pfdcp_latch d db q qb ck ckb r rb vbn vbp vdd vss
 * clocked gates, stronger than the tail-limited pair
-xt1n d ck q vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xt1p d ckb q vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xt2n db ck qb vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xt2p db ckb qb vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
+xt1n d ck q vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xt1p d ckb q vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xt2n db ck qb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xt2p db ckb qb vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 
-* cross-coupled pair, three times minimum
-xp1 q qb tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xn1 q qb tn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xp2 qb q tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xn2 qb q tn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* cross-coupled pair, minimum size
+xp1 q qb tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn1 q qb tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2 qb q tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xn2 qb q tn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tails, 60 uA each
-xp3 tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xn3 tn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* tails, 20 uA each
+xp3 tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3 tn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * reset, wide because in the slave it overpowers the open clocked
 * gate until the master reset has passed the buffer
-xp4 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xn4 q r vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xp4 qb rb vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xn4 q r vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * dummy replicas of the reset devices, held off
-xp5 q vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xn5 qb vss vss vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xp5 q vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xn5 qb vss vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 .ends pfdcp_latch
 
 * Differential buffer between master and slave
 .subckt pfdcp_buf inp inn outp outn vbn vbp vdd vss
-xpa outn inp tp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xna outn inp tn vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
-xpb outp inn tp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xnb outp inn tn vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
+xpa outn inp tp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xna outn inp tn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xpb outp inn tp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xnb outp inn tn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* short tails, so that the slave charges its pump and reset loads in
-* about 100 ps on the schematic
-xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.25 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* short tails, several hundred uA, so that the slave charges its
+* pump and reset loads in about 100 ps
+xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends pfdcp_buf
 
@@ -135,16 +76,16 @@ xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58
 * overlap of UP and DN.
 .subckt pfdcp_and a ab b bb y yb vbn vbp vdd vss wtn=2 wtp=4
 * NAND of a, b
-xpa yb a tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xpb yb b tp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xna yb a x1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xnb x1 b tn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpa yb a tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpb yb b tp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xna yb a x1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnb x1 b tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * NOR of ab, bb
-xpc x2 ab tp vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xpd y bb x2 vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.92 as=2.92 pd=20.74 ps=20.74
-xnc y ab tn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xnd y bb tn vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xpc x2 ab tp vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xpd y bb x2 vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xnc y ab tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnd y bb tn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * tails
 xpt tp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={wtp} l=1 ad={0.29*wtp} as={0.29*wtp} pd={2*(wtp+0.29)} ps={2*(wtp+0.29)}
@@ -164,13 +105,12 @@ xslave s sb q qb cp cn r rb vbn vbp vdd vss pfdcp_latch
 * pfdcp
 * ==================================================================
 
-.subckt pfdcp vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
+.subckt pfdcp vdd vss refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin
 
 * ------------------------------------------------------------------
 * Input paths
 * ------------------------------------------------------------------
 
-xreplica ref refr vdd vss pfdcp_replica
 xsplitref refr refp refn vdd vss pfdcp_split
 xsplitfb fb fbp fbn vdd vss pfdcp_split
 
@@ -186,9 +126,8 @@ xdfffb fbp fbn dn dnb rst rstb vbn vbp vdd vss pfdcp_dff
 * and 4.2, asks for a linear characteristic without dead zone. The
 * reset path is kept no longer than that, because its delay also sets
 * the blind zone near a full period ("A phase frequency detector with
-* low blind and dead zone", section II). On the drawn block the overlap
-* is 330 to 400 ps, against 215 ps on the schematic at tt.
-xreset up upb dn dnb rst rstb vbn vbp vdd vss pfdcp_and wtn=120 wtp=240
+* low blind and dead zone", section II).
+xreset up upb dn dnb rst rstb vbn vbp vdd vss pfdcp_and wtn=40 wtp=80
 
 * ------------------------------------------------------------------
 * Pump bias, x1 or x8
@@ -231,16 +170,16 @@ xpdnb vnb cp_enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 p
 * switch nodes do not move when the pulse starts.
 
 * drivers of the NMOS pairs, fast rise, so that a pair crosses high
-xdrupn upb upn vdd vss pfdcp_inv wn=1.26 wp=7.56 l=0.15
-xdrupbn up upbn vdd vss pfdcp_inv wn=1.26 wp=7.56 l=0.15
-xdrdnn dnb dnn vdd vss pfdcp_inv wn=1.26 wp=7.56 l=0.15
-xdrdnbn dn dnbn vdd vss pfdcp_inv wn=1.26 wp=7.56 l=0.15
+xdrupn upb upn vdd vss pfdcp_inv wn=0.42 wp=2.52 l=0.15
+xdrupbn up upbn vdd vss pfdcp_inv wn=0.42 wp=2.52 l=0.15
+xdrdnn dnb dnn vdd vss pfdcp_inv wn=0.42 wp=2.52 l=0.15
+xdrdnbn dn dnbn vdd vss pfdcp_inv wn=0.42 wp=2.52 l=0.15
 
 * drivers of the PMOS pairs, fast fall, so that a pair crosses low
-xdrupp upb upp vdd vss pfdcp_inv wn=3.78 wp=2.52 l=0.15
-xdrupbp up upbp vdd vss pfdcp_inv wn=3.78 wp=2.52 l=0.15
-xdrdnp dnb dnp vdd vss pfdcp_inv wn=3.78 wp=2.52 l=0.15
-xdrdnbp dn dnbp vdd vss pfdcp_inv wn=3.78 wp=2.52 l=0.15
+xdrupp upb upp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
+xdrupbp up upbp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
+xdrdnp dnb dnp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
+xdrdnbp dn dnbp vdd vss pfdcp_inv wn=1.26 wp=0.84 l=0.15
 
 * Sources, 20% above the sinks at balance. The pulses deliver 10 to 30%
 * less charge from the sources than from the sinks, so the common-mode
@@ -348,31 +287,30 @@ xcmpu2 vcn cmupb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * pwin is cleared when the first of UP or DN rises and is set about
 * 300 ps past the overlap if that pulse is still high. It then holds
 * until the next cycle, so the falling reference edge samples the last
-* evaluation. On the drawn block it trips below 200 ps on one side at tt
-* and ss_hot, with the detector's offset of -30 to -40 ps, and between
-* 200 and 350 ps at ff_cold.
+* evaluation. It trips between 250 and 275 ps of offset at tt, between
+* 275 and 325 ps at ss_hot and between 225 and 275 ps at ff_cold.
 
-* first of UP or DN (early)
-xpwa early upb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xpwb early dnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xnwa early upb xw1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
-xnwb xw1 dnb vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+* first of UP or DN (early), minimum NAND
+xpwa early upb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpwb early dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnwa early upb xw1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xnwb xw1 dnb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* evaluation delay, at minimum length since the widened logic and its
-* wiring moved the threshold past 350 ps
-xwd1 early wd1 vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
-xwd2 wd1 wd2 vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
-xwd3 wd2 lateb vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
-xwd4 lateb late vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
+* evaluation delay, long devices
+xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
+xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
+* shorter, to hold the threshold under 350 ps at ss_hot
+xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.25
+xwd4 lateb late vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 
 * early inverted, for the p-type stacks
-xwd5 early earlyb vdd vss pfdcp_inv wn=1.26 wp=2.52 l=0.15
+xwd5 early earlyb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
 
-* set-clear latch, the smallest pair so that either stack wins
-xwlp1 wa wb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xwln1 wa wb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xwlp2 wb wa vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xwln2 wb wa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* set-clear latch, minimum pair so that either stack wins
+xwlp1 wa wb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwln1 wa wb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwlp2 wb wa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwln2 wb wa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Each condition drives both latch nodes, an n-type stack pulling one
 * down and a p-type stack pulling the other up. With the n-type stacks
@@ -380,16 +318,16 @@ xwln2 wb wa vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1
 * the threshold moved past 400 ps.
 
 * clear while early is high and late is not yet
-xwc1 wa early xwc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xwc2 xwc lateb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xwc3 wb earlyb xwcp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xwc4 xwcp late vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xwc1 wa early xwc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwc2 xwc lateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwc3 wb earlyb xwcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwc4 xwcp late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * set while early and late overlap
-xws1 wb early xws vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xws2 xws late vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xws3 wa earlyb xwsp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xws4 xwsp lateb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xwout wb pwin vdd vss pfdcp_inv wn=2.52 wp=5.04 l=0.15
+xws1 wb early xws vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xws2 xws late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xws3 wa earlyb xwsp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xws4 xwsp lateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwout wb pwin vdd vss pfdcp_inv wn=0.84 wp=1.68 l=0.15
 
 .ends pfdcp

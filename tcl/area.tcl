@@ -7,7 +7,7 @@
 # poly resistor bodies. Routing and spacing are not included.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set blocks {bias injgen ring divider pfdcp filter window outbuf}
+set blocks {bias injgen replica ring divider pfdcp filter window outbuf}
 set budgets {ring 130 divider 70 pfdcp 160}
 
 # Subcircuit bodies of a file, continuation lines joined

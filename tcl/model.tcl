@@ -348,7 +348,8 @@ proc model::pump_deck {vdd temp offsets hi_from} {
         [format "vcp_hi cp_hi_src 0 pwl(0 0 %.6g 0 %.6g %.6g)" $hi_at [expr {$hi_at + 100e-12}] $vdd] \
         "rcp_hi cp_hi_src cp_hi 1k" \
         "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring bias" \
-        "xpfd vdd 0 ref fb vbn vbp vbcp cp_en cp_hi pump_p pump_n pwin pfdcp" \
+        "xrep vdd 0 ref refr replica" \
+        "xpfd vdd 0 refr fb vbn vbp vbcp cp_en cp_hi pump_p pump_n pwin pfdcp" \
         "vmp pump_p vcp 0" \
         "vmn pump_n vcn 0" \
         "xf 0 vcp vcn 0 filter" \
@@ -356,9 +357,9 @@ proc model::pump_deck {vdd temp offsets hi_from} {
         ".ic v(vcp)=[expr {$vdd / 2}] v(vcn)=[expr {$vdd / 2}] v(xf.plate_p)=[expr {$vdd / 2}] v(xf.plate_n)=[expr {$vdd / 2}]" \
         ".options method=trap" \
         ".control" \
-        "save v(xpfd.refr) v(fb) v(ref) v(pwin) i(vmp) i(vmn)" \
+        "save v(refr) v(fb) v(ref) v(pwin) i(vmp) i(vmn)" \
         [format "tran 10p %.6g 0 10p" $stop] \
-        "let refr = v(xpfd.refr)" \
+        "let refr = v(refr)" \
         "let fbin = v(fb)" \
         "let refin = v(ref)" \
         "let pwin = v(pwin)" \

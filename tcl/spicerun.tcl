@@ -4,12 +4,10 @@
 
 namespace eval spicerun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable blocks {bias injgen ring divider pfdcp filter window outbuf}
+    variable blocks {bias injgen replica ring divider pfdcp filter window outbuf}
 
     # Probe nets inside the blocks, by the netlist that is simulated
     variable probes {
-        pfdcp       {refpfd xpfd.refr}
-        pfdcp_model {refpfd xpfd.refra}
         filter       {plates {xfilter.plate_p xfilter.plate_n}}
         filter_model {plates {xfilter.zp xfilter.zn}}
     }
@@ -265,7 +263,6 @@ proc spicerun::loop_deck {setting} {
     set pwl [join [lmap value $points {format %.6g $value}] " "]
 
     set plates [probe filter $models plates]
-    set refpfd [probe pfdcp $models refpfd]
     set ramp {{name at} {
         upvar vdd vdd edge edge
         if {$at <= 0} {
@@ -278,7 +275,7 @@ proc spicerun::loop_deck {setting} {
 
     # Only the vectors read afterwards are kept, because the whole deck
     # holds about 2 GB of node data per simulated microsecond
-    set kept [list v(xdut.$refpfd) v(xdut.fb) v(clk_out) i(vsupply) v(xdut.vcp) v(xdut.vcn) \
+    set kept [list v(xdut.refr) v(xdut.fb) v(clk_out) i(vsupply) v(xdut.vcp) v(xdut.vcn) \
         v(pwin) v(ref) v(xdut.[lindex $plates 0]) v(xdut.[lindex $plates 1])]
 
     # rshunt puts 1 Tohm from every node to ground: at most 1.8 pA, which
@@ -318,7 +315,7 @@ proc spicerun::loop_deck {setting} {
         "set wr_singlescale" \
         "set wr_vecnames" \
         {*}[transient $setting] \
-        "let refpfd = v(xdut.$refpfd)" \
+        "let refpfd = v(xdut.refr)" \
         "let fb = v(xdut.fb)" \
         "let isupply = -i(vsupply)" \
         "let vcp = v(xdut.vcp)" \
@@ -450,7 +447,6 @@ proc spicerun::align_deck {setting} {
         lappend points [expr {$fall - $edge / 2}] $vdd [expr {$fall + $edge / 2}] 0
     }
     set pwl [join [lmap value $points {format %.6g $value}] " "]
-    set refpfd [probe pfdcp $models refpfd]
     return [join [list \
         "* alignment, N = $n, band $band, vcp $vcp" \
         [includes $models] \
@@ -472,18 +468,19 @@ proc spicerun::align_deck {setting} {
         "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn [cell ring $models]" \
         "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt [cell divider $models]" \
         "xinj vdd 0 ref inj_en s1p s1n [cell injgen $models]" \
-        "xpfd vdd 0 ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin [cell pfdcp $models]" \
+        "xrep vdd 0 ref refr [cell replica $models]" \
+        "xpfd vdd 0 refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin [cell pfdcp $models]" \
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
         [ring_nodeset $models $vdd] \
         [divider_nodeset $models $vdd] \
-        ".save v(xpfd.[lindex [split $refpfd .] end]) v(fb) v(ref) v(clk_out)" \
+        ".save v(refr) v(fb) v(ref) v(clk_out)" \
         ".control" \
         "set wr_singlescale" \
         "set wr_vecnames" \
         "tran 10p [format %.6g [expr {$t_first + ($cycles - 0.25) * $tref}]] 0 [format %.6g $tmax]" \
-        "let refpfd = v(xpfd.[lindex [split $refpfd .] end])" \
+        "let refpfd = v(refr)" \
         "let fbout = v(fb)" \
         "let refin = v(ref)" \
         "let clkout = v(clk_out)" \
