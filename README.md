@@ -9,8 +9,9 @@ per period. A charge-pump tracking loop, built around a fully differential,
 fully symmetrical three-state phase-frequency detector, holds the ring's
 free-running frequency at N times the reference, so each injection has
 little to correct. The detector's reference input passes through a replica
-of the injection path and of the divider's delay, so the counted ring edge
-and the injection instant align at every N. A 5-bit MIM bank sets the band,
+of the injection path and of the divider's delay, a schematic block of its
+own beside the injection generator, so the counted ring edge and the
+injection instant align at every N. A 5-bit MIM bank sets the band,
 and a two-comparator window on the control voltage tells the logic when to
 change it.
 
@@ -31,19 +32,19 @@ in it through d_cosim.
 ## 1. Block diagram
 
 ```
- ref ─┬────────────────────────────────► injgen ──► NMOS switches across ring stage 1 (s1p, s1n)
-      │                                                             │
-      │  ┌──────────────────────────┐  up/dn   ┌──────────┐ vcp,vcn  ▼   ┌──────────────┐
-      └─►│ pfdcp: ref replica delay │────────► │ filter + │────────────►│ ring, 4 stages│─ outp,outn ─► outbuf ─► clk_out
-   fb ──►│ PFD, pump (x1 / x8), pwin│          │ presets  │──┐          │ 5-bit bands   │                     (200 fF)
-      │  └──────────────────────────┘          └──────────┘  ▼          └──────┬───────┘
-      │        ▲ vbn vbp vbcp                          ┌──────────┐           │ s1p, s1n
-      │    ┌────────┐                                  │ window   │─ win_hi, win_lo ─┐
-      │    │ bias   │─ vbring ─► ring                  └──────────┘                  ▼
-      │    └────────┘                                                  logic (SV, ref clock, 8-bit bus)
-      │                  ┌───────────────────────────────┐   fbt, pwin ──►  band[4:0] nsel[1:0] inj_en
-      └──────────────────│ divider: TSPC /2, /6,7,8      │◄── s1p, s1n     cp_en cp_hi preset bias_en
-                         └───────────────────────────────┘
+ ref ─┬──────────────────────────────────────► injgen ──► NMOS switches across ring stage 1 (s1p, s1n)
+      │                                                                 │
+      │  ┌─────────┐ refr ┌──────────────────┐ up/dn ┌──────────┐ vcp,vcn ▼  ┌───────────────┐
+      └─►│ replica │─────►│ pfdcp: PFD, pump │──────►│ filter + │──────────►│ ring, 4 stages │─ outp,outn ─► outbuf ─► clk_out
+         └─────────┘ fb ─►│ (x1 / x8), pwin  │       │ presets  │──┐        │ 5-bit bands    │                     (200 fF)
+                      │   └──────────────────┘       └──────────┘  ▼        └──────┬────────┘
+                      │        ▲ vbn vbp vbcp               ┌──────────┐          │ s1p, s1n
+                      │    ┌────────┐                       │ window   │─ win_hi, win_lo ─┐
+                      │    │ bias   │─ vbring ─► ring       └──────────┘                  ▼
+                      │    └────────┘                             logic (SV, ref clock, 8-bit bus)
+                      │              ┌───────────────────────────┐  fbt, pwin ──►  band[4:0] nsel[1:0] inj_en
+                      └──────────────│ divider: TSPC /2, /6,7,8  │◄── s1p, s1n     cp_en cp_hi preset bias_en
+                                     └───────────────────────────┘
 ```
 
 The transistor loop benches drive the logic's outputs as levels through
@@ -286,7 +287,8 @@ SPICE order.
 | injgen | spice/injgen.sp | vdd vss ref inj_en s1p s1n |
 | ring | spice/ring.sp | vdd vss vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn |
 | divider | spice/divider.sp | vdd vss s1p s1n nsel1 nsel0 fb fbt |
-| pfdcp | spice/pfdcp.sp | vdd vss ref fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin |
+| replica | spice/replica.sp | vdd vss ref refr |
+| pfdcp | spice/pfdcp.sp | vdd vss refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin |
 | filter | spice/filter.sp | vss vcp vcn preset |
 | window | spice/window.sp | vdd vss vcp vbcmp win_hi win_lo |
 | outbuf | spice/outbuf.sp | vdd vss outp outn clk_out |
