@@ -3,7 +3,9 @@
 * divcount.sp  divider ratio, delay, fbt and power
 *******************************************************************************
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* signoff expands $PDK_ROOT and passes on only the cells instanced here, so
+* plain ngspice can't read this line.
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param fin=800e6 sel1=1 sel0=0 tedge=80p
 
