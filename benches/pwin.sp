@@ -16,9 +16,10 @@ vsup vdd 0 {vdd}
 * Reference and feedback sources
 * ------------------------------------------------------------------
 
-* Offsets are taken against refr, as in the
-* detector bench. Cycles 0 and 1 settle at zero offset, and each later
-* cycle carries one case.
+* Offsets are taken against refr, as in the detector bench. Cycles 0 and 1
+* settle at zero offset, and cycles 2 to 11 carry one case each. Cycles 12
+* and 13 lie past this bench's stop time and serve the pwinsync bench, which
+* takes this circuit and reads its synchronised flag two falling edges late.
 vref ref_src 0 pulse(0 {vdd} {start} {edge} {edge} {half-edge} {period})
 vfb  fb_src  0 pwl(0 0
 + {start+0*period+skew}           0     {start+0*period+skew+edge}           {vdd}
@@ -45,6 +46,10 @@ vfb  fb_src  0 pwl(0 0
 + {start+10*period+half+skew-700p} {vdd} {start+10*period+half+skew-700p+edge} 0
 + {start+11*period+skew}          0     {start+11*period+skew+edge}          {vdd}
 + {start+11*period+half+skew}     {vdd} {start+11*period+half+skew+edge}     0
++ {start+12*period+skew}          0     {start+12*period+skew+edge}          {vdd}
++ {start+12*period+half+skew}     {vdd} {start+12*period+half+skew+edge}     0
++ {start+13*period+skew}          0     {start+13*period+skew+edge}          {vdd}
++ {start+13*period+half+skew}     {vdd} {start+13*period+half+skew+edge}     0
 + )
 
 * drivers, two small logic inverters each
@@ -104,103 +109,29 @@ reset
 * pwin is read where the reference falls, 10 ns after its rising edge
 tran 100p 242n 0 100p
 let vh = v(vdd)[0]/2
-let failed = 0
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=42n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
+let flags = vector(10)
+let index = 0
+repeat 10
+  let cycle_start = 2n + (index + 2)*20n
+  let tfall = -1
+  let level = -100
+  meas tran tfall when v(refr)=$&vh fall=1 td=$&cycle_start
+  meas tran level find v(pwin) at=$&tfall
+  if tfall lt 0 or level lt -50
+    echo "pwin: a measure failed, no figures"
+    quit 1
+  end
+  let flags[index] = level gt vh
+  let index = index + 1
 end
-let pwin_0ps = level gt vh
 
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=62n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_200ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=82n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_m200ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=102n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_350ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=122n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_m350ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=142n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_400ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=162n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_m400ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=182n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_700ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=202n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_m700ps = level gt vh
-
-let tfall = -1
-let level = -100
-meas tran tfall when v(ref)=$&vh fall=1 td=222n
-meas tran level find v(pwin) at=$&tfall
-if tfall lt 0 or level lt -50
-  let failed = 1
-end
-let pwin_0ps_again = level gt vh
-
-if failed eq 0
-  print pwin_0ps pwin_200ps pwin_m200ps pwin_350ps pwin_m350ps pwin_400ps pwin_m400ps pwin_700ps pwin_m700ps pwin_0ps_again
-else
-  echo "pwin: a measure failed, no figures"
-  quit 1
+* Cases in cycle order from cycle 2. The pwinsync bench reads its case
+* names from this line.
+let index = 0
+foreach label 0ps 200ps m200ps 350ps m350ps 400ps m400ps 700ps m700ps 0ps_again
+  let flag = flags[index]
+  echo "pwin_$label = $&flag"
+  let index = index + 1
 end
 quit 0
 .endc

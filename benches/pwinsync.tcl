@@ -19,29 +19,71 @@ set temp $::env(SIGNOFF_TEMP)
 set ::env(OMP_NUM_THREADS) 1
 
 # ======================================================================
-# Settings
+# Circuit from the pwin bench
 # ======================================================================
 
-set period 20e-9
-set start  2e-9
-set edge   80e-12
-
-# Offsets in ps, one cycle each after two settling cycles at zero
-set cases {
-    0ps         0
-    200ps       200
-    m200ps     -200
-    350ps       350
-    m350ps     -350
-    400ps       400
-    m400ps     -400
-    700ps       700
-    m700ps     -700
-    0ps_again   0
+# Sources, drivers, pfdcp, filter and loads come from benches/pwin.sp, with
+# only its skew, its title and its control section replaced
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]
+        || ![string is double -strict $value]} {
+        error "cannot read the number \"$text\""
+    }
+    if {$suffix eq ""} { return $value }
+    expr {$value * [dict get $scale [string tolower $suffix]]}
 }
+
+proc read_pwin_bench {path} {
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+
+    set control [lsearch -regexp $lines {^\.control\s*$}]
+    if {$control < 0} { error "$path has no .control line" }
+    set circuit [lrange $lines 1 [expr {$control - 1}]]
+    set analysis [lrange $lines $control end]
+
+    set params {}
+    foreach line $circuit {
+        if {[regexp {^\.param\s+(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set params $name $value
+        }
+    }
+    foreach name {period start edge skew} {
+        if {![dict exists $params $name]} { error "$path sets no .param $name" }
+    }
+    if {[llength [lsearch -all -regexp $circuit {^\.param\s+skew\s*=}]] != 1} {
+        error "$path sets .param skew more than once"
+    }
+
+    set names [lsearch -all -inline -regexp $analysis {^\s*foreach\s+label\s}]
+    if {[llength $names] != 1} {
+        error "$path needs exactly one foreach line of case names"
+    }
+    set cases [lrange [lindex $names 0] 2 end]
+    if {[llength $cases] == 0} { error "$path lists no cases" }
+
+    dict create circuit $circuit cases $cases \
+        period [spice_number [dict get $params period]] \
+        start [spice_number [dict get $params start]] \
+        edge [spice_number [dict get $params edge]]
+}
+
+if {[catch {read_pwin_bench [file join $root benches pwin.sp]} bench]} {
+    puts stderr "pwinsync: $bench"
+    exit 1
+}
+set cases  [dict get $bench cases]
+set period [dict get $bench period]
+set start  [dict get $bench start]
+set edge   [dict get $bench edge]
+
+# The pwin bench's cases start at cycle 2, and the synchronised copy of the
+# last case is read two falling edges later
 set settle 2
-set after  2                ;# falling edges to the synchroniser's output
-set cycles [expr {$settle + [dict size $cases] + $after}]
+set after  2
+set cycles [expr {$settle + [llength $cases] + $after}]
 
 # The library is remade here when a source is newer, so the bench never
 # runs a stale build of the RTL
@@ -56,50 +98,21 @@ if {[catch {exec make -C $root --no-print-directory cosim 2>@1} message]} {
 
 proc number {value} { format %.6g $value }
 
-# fb edges at the given offset from the replica output in each cycle
-proc fb_points {skew} {
-    global cases settle cycles period start edge vdd
-    set offsets [concat [lrepeat $settle 0] [dict values $cases]]
-    while {[llength $offsets] < $cycles} { lappend offsets 0 }
-    set points {0 0}
-    set cycle 0
-    foreach offset $offsets {
-        set rise [expr {$start + $cycle * $period + $skew + $offset * 1e-12}]
-        set fall [expr {$rise + $period / 2}]
-        lappend points [number $rise] 0 [number [expr {$rise + $edge}]] $vdd
-        lappend points [number $fall] $vdd [number [expr {$fall + $edge}]] 0
-        incr cycle
-    }
-    join $points " "
-}
-
-# Sources, drivers, pfdcp and its filter as in the pwin bench, with the
-# synchroniser on pwin when logic is set
+# The pwin circuit at the given skew, with the synchroniser on pwin when
+# logic is set. The synchroniser is clocked from refr through its bridge
+# and adds no load there, because on the chip the logic's clock hangs on
+# ref ahead of the replica.
 proc deck {skew t_stop logic} {
-    global vdd temp period start edge
-    set half [expr {$period / 2}]
+    global vdd temp bench edge
+    set circuit [lmap line [dict get $bench circuit] {
+        regsub {^\.param\s+skew\s*=.*$} $line ".param skew = [number $skew]"
+    }]
     set lines [list \
         "* pwin through the synchroniser, skew [number $skew]" \
         [spicerun::includes {}] \
+        ".param vdd = $vdd" \
         ".temp $temp" \
-        "vsup vdd 0 $vdd" \
-        "vref ref_src 0 pulse(0 $vdd [number $start] [number $edge] [number $edge] [number [expr {$half - $edge}]] [number $period])" \
-        "vfb fb_src 0 pwl([fb_points $skew])" \
-        "xrn1 ref_b ref_src 0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88" \
-        "xrp1 ref_b ref_src vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
-        "xrn2 ref   ref_b   0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18" \
-        "xrp2 ref   ref_b   vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-        "xfn1 fb_b  fb_src  0   0   sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88" \
-        "xfp1 fb_b  fb_src  vdd vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58" \
-        "xfn2 fb    fb_b    0   0   sky130_fd_pr__nfet_01v8 w=1.3  l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18" \
-        "xfp2 fb    fb_b    vdd vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
-        "xbias vdd 0 vdd vbn vbp vbcp vbcmp vbring bias" \
-        "xd vdd 0 ref fb vbn vbp vbcp vdd vdd vcp vcn pwin pfdcp" \
-        "xf 0 vcp vcn 0 filter" \
-        "cpwin pwin 0 5f" \
-        "cclk ref 0 3f" \
-        ".ic v(vcp)=[number [expr {$vdd / 2}]] v(vcn)=[number [expr {$vdd / 2}]] v(xf.plate_p)=[number [expr {$vdd / 2}]] v(xf.plate_n)=[number [expr {$vdd / 2}]]" \
-        ".options method=trap trtol=0.05"]
+        {*}$circuit]
 
     if {$logic} {
         # Reset is released between the first rising and falling edges
@@ -108,22 +121,22 @@ proc deck {skew t_stop logic} {
             "rrst rst_src rst_n 1k" \
             "crst rst_n 0 2f" \
             "cpwin_s pwin_s 0 3f" \
-            [cosim::instance pwin_sync_cosim {ref rst_n pwin} 0 {pwin_s} "" $vdd] \
-            ".save v(ref) v(pwin) v(pwin_s)" \
+            [cosim::instance pwin_sync_cosim {refr rst_n pwin} 0 {pwin_s} "" $vdd] \
+            ".save v(refr) v(fb) v(pwin) v(pwin_s)" \
             ".control" \
             "set wr_singlescale" \
             "set wr_vecnames" \
             "tran 100p [number $t_stop] 0 100p" \
-            "wrdata pwinsync.txt v(ref) v(pwin) v(pwin_s)" \
+            "wrdata pwinsync.txt v(refr) v(fb) v(pwin) v(pwin_s)" \
             ".endc"
     } else {
         # Only the first replica edge is read
         set vh [number [expr {$vdd / 2}]]
         lappend lines \
-            ".save v(ref) v(fb)" \
+            ".save v(refr) v(fb)" \
             ".control" \
             "tran 100p 5n 0 100p" \
-            "meas tran trefr when v(ref)=$vh rise=1" \
+            "meas tran trefr when v(refr)=$vh rise=1" \
             "meas tran tfb when v(fb)=$vh rise=1" \
             "print trefr tfb" \
             ".endc"
@@ -161,14 +174,21 @@ if {[catch {
     cosim::read_log [file join $dir cases.log]
     set columns [measure::read_columns [file join $dir pwinsync.txt]]
     set times [dict get $columns time]
-    set ref   [dict get $columns v(ref)]
+    set ref   [dict get $columns v(refr)]
+
+    # The pwin bench's fb source must run on through the synchroniser's
+    # reading of the last case
+    set fb_edges [measure::crossings $times [dict get $columns v(fb)] [expr {$vdd / 2.0}] rise]
+    if {[llength $fb_edges] < $cycles} {
+        error "[llength $fb_edges] fb edges in the cases run, $cycles needed: extend the fb source of benches/pwin.sp"
+    }
 
     # pwin at the cycle's own falling edge, its synchronised copy two
     # falling edges later
     set own {}
     set later {}
     set cycle $settle
-    foreach name [dict keys $cases] {
+    foreach name $cases {
         lappend own   [expr {$start + $cycle * $period}]
         lappend later [expr {$start + ($cycle + $after) * $period}]
         incr cycle
@@ -181,9 +201,9 @@ if {[catch {
 }
 
 puts "skew_ps = [format %.2f [expr {$skew * 1e12}]]"
-foreach name [dict keys $cases] flag $pwin {
+foreach name $cases flag $pwin {
     puts "pwin_$name = $flag"
 }
-foreach name [dict keys $cases] flag $sync {
+foreach name $cases flag $sync {
     puts "sync_$name = $flag"
 }
