@@ -224,3 +224,247 @@ table of the README and name their runs there.
        correction per injection.
      - ``loop`` bench figure edge_disp_ps in settled lock, ``align`` bench
        edge displacement per N.
+
+4. Review of the drawn detector, the model and the logic
+========================================================
+
+The drawn pfdcp, the behavioural model with its jitter estimate, and the
+logic were reviewed as layout script, extraction, netlists, decks and RTL,
+with short runs outside the sign-off. Findings 4.1 to 4.6, 4.9 and 4.19
+are fixed in the present design, and the table below names the runs that
+cover them. The other findings are later work, and for each of them the
+table names that work and the run that will cover the finding. Findings
+4.7, 4.8, 4.16 and 4.17 belong to the ring bias, its filter and the noise
+budget. Findings 4.18 and 4.20 to 4.24 belong to the spur budget and the
+calibrated injection timing. Findings 4.10 to 4.15 belong to the band step
+through a thermometer bank and the repairs of the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - The row-and-channel floorplan put 50 to 70 fF of wiring on each
+       logic node (4360 fF in all) against 1 to 6 fF estimated. The logic
+       and the replica were widened to swamp it, and the detector still
+       missed pd_gain at ss_hot (25.97%) with an offset of -32 to -38 ps.
+     - serious
+     - Compact cell-based layout of pfdcp. Each gate is a local cell, the
+       cells abut in signal order and the halves are mirrored. The logic
+       is back at its first widths.
+     - Wiring tables of the extraction in ``doc/layout.md``. DRC and LVS
+       in the drawn block's sign-off (``signoff/pfdcp.toml``).
+       ``detector`` bench at every corner.
+   * - 4.2
+     - UP and DN were not wired alike. refr carried 45.8 fF against fb's
+       16.6 fF, vcp 53.7 fF against vcn's 47.5 fF with a bias riser beside
+       vcp, and up and dn drove different devices of the reset stack.
+     - serious
+     - Reset and window stacks mirrored, each pair's nets routed as mirror
+       images, and bias risers kept off the control lines.
+     - As 4.1, with the detector offset at every corner.
+   * - 4.3
+     - The replica sat inside the drawn block while the path it copies
+       kept estimated loads, so every layout change moved the alignment
+       (+28.6 to +127.3 ps on the extraction).
+     - serious
+     - Replica as its own schematic block (``replica``) beside injgen,
+       built as the stages it copies. pfdcp takes refr.
+     - ``align`` bench at every corner and at both crossings of the
+       ranges.
+   * - 4.4
+     - The layout script held a router (292 of its 924 lines). Dummies
+       were minimum size beside devices 4 to 21.5 um wide, taps and guard
+       rings were tied by single contacts (3.7 to 13.4 kOhm), and the MIM
+       reservoirs sat 95 um from the pump outside its guard ring.
+     - serious
+     - Straps given as a table with no search, dummies of the same size
+       as their devices, taps contacted along their length, and the
+       reservoirs inside the pump's guard ring.
+     - As 4.1.
+   * - 4.5
+     - The model fit placed each fb edge at an assumed 500 ps replica
+       delay against about 320 ps, so its zero sat at +181.6 ps. The
+       window threshold came from folding two points and the offset from
+       one cycle that held the cp_hi edge. On the extraction the fit read
+       a 246.5 ps offset and the model found no lock at any corner.
+     - serious
+     - The fit measures the replica delay at the corner. Offsets are taken
+       about the measured zero, the offset cycle is kept clear of the
+       cp_hi edge, and the window is found on each side.
+     - ``model`` bench at every corner, ``tests/test_model.tcl`` and row
+       model_typical.
+   * - 4.6
+     - The injection correction was fitted as the slope of a sinusoid
+       through a pull curve that is not one. It gave 0.528 against 0.680
+       from the local slope at tt, so the model's injection was 21% weak.
+     - serious
+     - Correction per injection taken as the local slope of the pull
+       curve at the stable point.
+     - As 4.5.
+   * - 4.7
+     - The jitter budget took the error just before each injection, the
+       largest in the period, although the converter samples every edge.
+       The two terms driven by vbring were added as powers (about 8% low).
+     - serious
+     - rms over all N edges of the period, and correlated sources added
+       as amplitudes.
+     - Later work on the noise budget. Closed-form cases in
+       ``tests/test_noise.tcl`` and the jitter row from the ``noise``
+       bench.
+   * - 4.8
+     - vbring is unfiltered (about 15 fF), and 61% of its noise comes from
+       the bias core's diode, mostly flicker. A 10 kHz filter alone leaves
+       9.4 ps of jitter, and its 16 us time constant delays the cold start past
+       40 us without a bypass.
+     - serious
+     - Quieter bias core, and a filter near 10 kHz on vbring with a bypass
+       under bias_fast until tracking starts.
+     - Later work on the ring bias and its filter. ``noise`` bench at
+       every corner and cold start in the ``model`` bench.
+   * - 4.9
+     - The step comparison placed the 200 ps step three quarters into a
+       reference cycle, compared the model's detector error with the
+       transistors' output edges, and started only the model settled. That
+       alone gives 10 to 40% of mismatch.
+     - serious
+     - Step just after a reference edge, both runs compared on output edge
+       phase, and the transistor run settled first.
+     - ``loop`` bench step_error_pct at every corner.
+   * - 4.10
+     - A fade masks the four-cycle rule and the fbt check, so with a dead
+       divider lock stays declared for up to 1.3 ms.
+     - serious
+     - fbt check kept active through a fade, and a fade that outlasts its
+       length plus a margin is a loss of lock.
+     - Later work on the logic. Logic bench case with a dead divider
+       during a fade.
+   * - 4.11
+     - With the band override set, a trip in lock runs a search against
+       lines it cannot move and fails after 790 cycles. Releasing the
+       override in lock moves the lines by 4 bands in one cycle.
+     - serious
+     - No search or drift step while the override is set, and a trip is
+       a loss of lock. Release restarts from the lines' band.
+     - Later work on the logic. Logic bench case of an override and its
+       release.
+   * - 4.12
+     - A write of N in lock changes nsel at once and stays locked with
+       injection on, 25% off frequency.
+     - serious
+     - An N write past idle restarts the sequence.
+     - Later work on the logic. Logic bench case of an N change in lock.
+   * - 4.13
+     - lol_count counts cycles with pwin high rather than losses, so three
+       isolated out-of-window cycles read 3 and one fade saturates it.
+     - serious
+     - Count entries into loss of lock.
+     - Later work on the logic. Unit case of the logic.
+   * - 4.14
+     - Between a band that is too slow and one that is too fast, drift
+       tracking steps back and forth without end (18 changes in 40,000
+       cycles) with lock held and no flag.
+     - serious
+     - A trip back within the resettle after a step sets a band-gap flag
+       and holds the newer band.
+     - Later work on the logic. Logic bench case with a band gap.
+   * - 4.15
+     - A fade on the binary bank behind filtered band lines overshoots.
+       Halfway from code 15 to 16 all five lines sit near 0.9 V, and the
+       bank acts as code 28 to 31.
+     - serious
+     - Band step through a thermometer bank of 31 equal units with
+       filtered lines, so a step moves one line. The model's fade follows
+       the measured frequency against that line's gate voltage.
+     - Later work on the band bank. Ring bench of a faded band step
+       under injection.
+   * - 4.16
+     - The ring moves 0.84% per mV of vbring, so a 16 us filter on vbring
+       lags the specified ramp by 13 K (3 to 6% of f). The model's ring
+       follows temperature with no lag.
+     - serious
+     - Lighter starving to cut the ring's pull from vbring, the ramp lag
+       held under 1% of f, and the lag carried in the model.
+     - Later work on the ring bias. temp_ramp in the ``model`` bench with
+       the filter's lag, ``osc`` and ``drift`` benches.
+   * - 4.17
+     - Filtering alone cannot reach the jitter budget. The present core
+       through a filter gives 8.3 ps at tt and 10.0 ps at ss_hot, and a
+       20 pF filter leaves 3.3 and 4.5 ps of kT/C noise whatever its
+       resistor.
+     - serious
+     - Ring's pull from vbring cut, every device feeding vbring quietened,
+       and kT/C and the ring's own noise carried in the budget with the
+       tracking loop's shaping.
+     - Later work on the noise budget. ``noise`` bench at every corner.
+   * - 4.18
+     - The spur budget left out the pulse's own displacement of the
+       injected edge (up to 20 ps), which with the 37 ps sawtooth sum gives
+       about -26.8 dBc.
+     - serious
+     - Sawtooth terms cut to 28 ps, and the pulse's term counted by its
+       component at the reference.
+     - Later work on the spur. ``loop`` bench in settled lock at every
+       corner.
+   * - 4.19
+     - The short transistor run of the two-run form started at the model's
+       settled state and measured its own start transient (36.80 ps and
+       -24.85 dBc at tt), while the same loop carried on to 225
+       injection-on cycles reached 3.35 ps and -29.06 dBc.
+     - serious
+     - The short run starts from the transistor loop's own settled
+       control, and its offset drifts by less than 2 ps over the measured
+       cycles.
+     - ``loop`` bench at every corner, with the offset drift held under
+       2 ps by a project row.
+   * - 4.20
+     - The alignment rows do not bound the spur. Settled at ss_hot on the
+       schematic, the output edges show a 54 ps sawtooth (-24.82 dBc)
+       while the ``align`` bench reads -13.9 ps, inside its 20 ps.
+     - serious
+     - Injection timing calibrated at each acquisition through a 6-bit
+       trim of the replica, set by successive approximation, with the spur
+       measured at the calibrated code.
+     - Later work on the calibrated injection timing. ``loop`` bench in
+       settled lock at every corner with the trim code printed, and a
+       bench of the latch's zero against a known mistuning.
+   * - 4.21
+     - A latch clocked by the pulse's leading edge with injection on has
+       no zero at zero sawtooth. Its apparent zero sits 40 to 100 ps early.
+     - serious
+     - Calibration with injection off, the latch clocked at the pull
+       curve's zero by a tap of the pulse generator's delay line while
+       the tracking loop holds fb on refr.
+     - Later work on the calibrated injection timing. Latch bench against
+       a known offset and ``loop`` bench at the calibrated code.
+   * - 4.22
+     - A trim of 3 to 5 bits over +-60 ps steps by 17 to 3.9 ps, and each
+       step moves the sawtooth about four times as far, so the code
+       dithers between states 16 to 60 ps apart.
+     - serious
+     - 6 bits, with a step of at most 2 ps.
+     - Later work on the calibrated injection timing. Trim sweep on a
+       bench of the replica.
+   * - 4.23
+     - A bang-bang trim loop under 1 kHz takes 160 us or more to converge,
+       so either lock is declared on the reset code or the 40 us cold
+       start fails.
+     - serious
+     - Successive approximation in six trials of 1.5 to 2 us during the
+       injection-off tracking phase, with the code held in lock.
+     - Later work on the calibrated injection timing. Cold start in the
+       ``model`` bench with the calibration.
+   * - 4.24
+     - No transistor run reaches a converged trim, and a model without the
+       latch's zero converges to another code.
+     - serious
+     - The model fits the latch's zero. Its code is run once on
+       transistors at each corner, with the latch's sign shown to flip at
+       the neighbouring code.
+     - Later work on the calibrated injection timing. ``loop`` bench at
+       the model's code.
