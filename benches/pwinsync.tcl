@@ -22,8 +22,7 @@ set ::env(OMP_NUM_THREADS) 1
 # Circuit from the pwin bench
 # ======================================================================
 
-# Sources, drivers, pfdcp, filter and loads come from benches/pwin.sp, with
-# only its skew, its title and its control section replaced
+# number with a SPICE scale suffix
 proc spice_number {text} {
     set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> value suffix]
@@ -34,6 +33,8 @@ proc spice_number {text} {
     expr {$value * [dict get $scale [string tolower $suffix]]}
 }
 
+# Sources, drivers, pfdcp, filter and loads come from benches/pwin.sp, with
+# only its skew, its title and its control section replaced
 proc read_pwin_bench {path} {
     set in [open $path]
     set lines [split [read $in] \n]
