@@ -171,14 +171,15 @@ vector carries the reference (bit 0), rst_n (bit 1) and pwin (bit 2),
 and its output vector the synchronised flag. The bridges are those of
 section 2.
 
-The deck holds the pwin bench's reference and feedback drivers, the bias,
-pfdcp with the pump at x8 and the filter. The synchroniser's clock input
-sits on the reference net that drives pfdcp, with 3 fF for its pin, and
-its data input on pwin with the pwin bench's 5 fF. Reset is released 3 ns
+The deck is the pwin bench's own circuit, read from `benches/pwin.sp`
+(reference and feedback drivers, the bias, pfdcp with the pump at x8 and
+the filter). The synchroniser is clocked from refr through its bridge
+with no added load, because on the chip its clock hangs on ref ahead of
+the replica, and its data input sits on pwin with the pwin bench's 5 fF. Reset is released 3 ns
 after the first rising edge. Two cycles at zero offset are followed by
 one cycle for each case, in the order 0, +200, -200, +350, -350, +400,
 -400, +700, -700 and 0 ps, and by two more cycles at zero offset. The
-replica skew is calibrated in a separate 5 ns run without the logic,
+input skew is calibrated in a separate 5 ns run without the logic,
 because the library keeps its state across a reset of the transient
 within one ngspice session. The transient runs 275 ns with a 100 ps
 largest step and trtol = 0.05, as in the pwin bench.
