@@ -113,7 +113,7 @@ proc fet_cell {type w l nf} {
     return $cells($key)
 }
 
-# One device of a logic row: gate pads face the gap between the n and p
+# One device of a row: gate pads face the gap between the n and p
 # diffusions. Strips alternate a, b, a from the left. A strip on the
 # device's own rail is tied to the rail in metal 1. The gate mode is L or
 # R (a via beside the pad, or on the outer pad of a fingered device),
@@ -194,8 +194,8 @@ proc via1h {x y} {
 
 # A cell is a device table and a strap table in its own coordinates,
 # x from its origin and y from its row base. A device is
-# {type w l nf x gate a b mode}; a strap is {net layer x1 y1 x2 y2} or
-# {net v1|v2|v3 x y}, and poly joins the gates of an inverter.
+# {type w l nf x gate a b mode}. Placed turned (dir -1), a single finger
+# exchanges its strips.
 proc place {cell ox dir nets} {
     global cells_table lv
     set yb $lv(yb)
@@ -219,7 +219,22 @@ proc net_of {role nets} {
     return $role
 }
 
-proc via1g {x y} {via1h $x $y}
+# A strap is {net layer x1 y1 x2 y2}, {net box layer x1 y1 x2 y2} or
+# {net v1|v2|v3|v23|vg x y}, in row coordinates, turned by dir about ox.
+proc draw_strap {strap dir {ox 0.0}} {
+    set yb $::lv(yb)
+    set kind [lindex $strap 1]
+    if {$kind eq "box"} {
+        lassign $strap net kind layer x1 y1 x2 y2
+        rect $layer [expr {$ox + $dir * $x1}] [expr {$yb + $y1}] [expr {$ox + $dir * $x2}] [expr {$yb + $y2}]
+    } elseif {$kind in {v1 v2 v3 vg v23}} {
+        lassign $strap net kind x y
+        via[string map {v23 23 v1 1 v2 2 v3 3 vg 1h} $kind] [expr {$ox + $dir * $x}] [expr {$yb + $y}]
+    } else {
+        lassign $strap net layer x1 y1 x2 y2
+        line $layer [expr {$ox + $dir * $x1}] [expr {$yb + $y1}] [expr {$ox + $dir * $x2}] [expr {$yb + $y2}]
+    }
+}
 
 # ------------------------------------------------------------------
 # Splitter: refr to refp (two inverters) and refn (inverter and an
@@ -616,12 +631,12 @@ set front_crossing {
 
 set cells_table(window) {
     {
-        {n 0.42 0.15 1 29.5 early vss   earlyb L}
-        {p 0.84 0.15 1 29.5 early vdd   earlyb none}
-        {n 0.42 0.38 1 30.9 early vss   wd1    L}
-        {p 0.84 0.38 1 30.9 early vdd   wd1    none}
-        {n 0.42 0.38 1 32.6 wd1   vss   wd2    L}
-        {p 0.84 0.38 1 32.6 wd1   vdd   wd2    none}
+        {n 0.42 0.15 1 29.2 early vss   earlyb L}
+        {p 0.84 0.15 1 29.2 early vdd   earlyb none}
+        {n 0.42 0.53 1 30.9 early vss   wd1    L}
+        {p 0.84 0.53 1 30.9 early vdd   wd1    none}
+        {n 0.42 0.53 1 32.6 wd1   vss   wd2    L}
+        {p 0.84 0.53 1 32.6 wd1   vdd   wd2    none}
         {n 0.42 0.25 1 34.2 wd2   vss   lateb  L}
         {p 0.84 0.25 1 34.2 wd2   vdd   lateb  none}
         {n 0.42 0.15 1 35.6 lateb vss   late   L}
@@ -641,7 +656,7 @@ set cells_table(window) {
         {n 0.84 0.15 1 48.4 wb    vss   pwin   L}
         {p 1.68 0.15 1 48.4 wb    vdd   pwin   none}
     } {
-        {early  poly 29.5 3.075 29.5 3.68}
+        {early  poly 29.2 3.075 29.2 3.68}
         {early  poly 30.9 3.075 30.9 3.68}
         {wd1    poly 32.6 3.075 32.6 3.68}
         {wd2    poly 34.2 3.075 34.2 3.68}
@@ -654,33 +669,33 @@ set cells_table(window) {
         {early  m2 0.0 2.62 0.0 0.32}
         {early  v2 0.0 0.32}
         {early  m3 0.0 0.32 41.55 0.32}
-        {early  m2 28.85 3.075 28.85 0.32}
-        {early  v2 28.85 0.32}
-        {early  m2 30.25 3.075 30.25 0.32}
-        {early  v2 30.25 0.32}
+        {early  m2 28.55 3.075 28.55 0.32}
+        {early  v2 28.55 0.32}
+        {early  m2 30.06 3.075 30.06 0.32}
+        {early  v2 30.06 0.32}
         {early  m2 41.05 3.075 41.05 0.32}
         {early  v2 41.05 0.32}
         {early  m2 41.55 3.075 41.55 0.32}
         {early  v2 41.55 0.32}
-        {earlyb v1 29.72 2.62}
-        {earlyb v1 29.72 4.18}
-        {earlyb m2 29.72 2.62 29.72 7.36}
-        {earlyb v2 29.72 7.36}
+        {earlyb v1 29.42 2.62}
+        {earlyb v1 29.42 4.18}
+        {earlyb m2 29.42 2.62 29.42 7.36}
+        {earlyb v2 29.42 7.36}
         {earlyb m2 41.05 3.68 41.05 7.36}
         {earlyb v2 41.05 7.36}
         {earlyb m2 41.55 3.68 41.55 7.36}
         {earlyb v2 41.55 7.36}
-        {earlyb m3 29.72 7.36 41.55 7.36}
+        {earlyb m3 29.42 7.36 41.55 7.36}
         {earlyb box m3 40.86 7.195 41.74 7.525}
         {early  box m3 40.86 0.155 41.74 0.485}
-        {wd1    v1 31.235 2.62}
-        {wd1    v1 31.235 4.18}
-        {wd1    m2 31.235 2.62 31.235 4.18}
-        {wd1    m2 31.235 3.075 31.95 3.075}
-        {wd2    v1 32.935 2.62}
-        {wd2    v1 32.935 4.18}
-        {wd2    m2 32.935 2.62 32.935 4.18}
-        {wd2    m2 32.935 3.075 33.55 3.075}
+        {wd1    v1 31.31 2.62}
+        {wd1    v1 31.31 4.18}
+        {wd1    m2 31.31 2.62 31.31 4.18}
+        {wd1    box m2 31.18 2.895 31.89 3.255}
+        {wd2    v1 33.01 2.62}
+        {wd2    v1 33.01 4.18}
+        {wd2    m2 33.01 2.62 33.01 4.18}
+        {wd2    m2 33.01 3.075 33.55 3.075}
         {lateb  v1 34.47 2.62}
         {lateb  v1 34.47 4.18}
         {lateb  m2 34.47 2.62 34.47 4.80}
@@ -1008,7 +1023,7 @@ proc draw_sinks {} {
 }
 
 # ------------------------------------------------------------------
-# Follower row: each dump node's follower under its reservoir's half
+# Follower row: each half's dump follower, its x1 tail and x8 switch
 # ------------------------------------------------------------------
 
 set devices {
@@ -1455,6 +1470,11 @@ proc draw_bias {} {
 }
 
 # Long risers, absolute
+set array_drops {
+    {tsu8 m4 -19.7 -12.08 -19.7 -43.6}
+    {tsu  m4 -19.0 -12.72 -19.0 -39.6}
+    {tku  m4 -9.13 -18.48 -9.13 -63.0}
+}
 set risers {
     {vcp   m4 -13.6 -80.425 -13.6 -96.9}
     {vcp   v3 -13.6 -96.9}
@@ -1480,6 +1500,16 @@ set risers {
     {vbp   m4 27.5 -139.5 27.5 2.24}
     {vbp   v3 27.5 2.24}
     {vbp   m3 27.5 2.24 40.455 2.24}
+}
+
+proc draw_risers {} {
+    global array_drops risers
+    row 0.0 2.0 4.0
+    foreach strap $array_drops {
+        draw_strap $strap 1
+        draw_strap $strap -1
+    }
+    foreach strap $risers {draw_strap $strap 1}
 }
 
 # ------------------------------------------------------------------
@@ -1558,27 +1588,6 @@ proc pins {} {
     }
 }
 
-# Array drops, absolute
-set array_drops {
-    {tsu8 m4 -19.7 -12.08 -19.7 -43.6}
-    {tsu  m4 -19.0 -12.72 -19.0 -39.6}
-    {tku  m4 -9.13 -18.48 -9.13 -63.0}
-}
-
-proc draw_strap {strap dir {ox 0.0}} {
-    set yb $::lv(yb)
-    set kind [lindex $strap 1]
-    if {$kind eq "box"} {
-        lassign $strap net kind layer x1 y1 x2 y2
-        rect $layer [expr {$ox + $dir * $x1}] [expr {$yb + $y1}] [expr {$ox + $dir * $x2}] [expr {$yb + $y2}]
-    } elseif {$kind in {v1 v2 v3 vg v23}} {
-        lassign $strap net kind x y
-        via[string map {v23 23 v1 1 v2 2 v3 3 vg 1g} $kind] [expr {$ox + $dir * $x}] [expr {$yb + $y}]
-    } else {
-        lassign $strap net layer x1 y1 x2 y2
-        line $layer [expr {$ox + $dir * $x1}] [expr {$yb + $y1}] [expr {$ox + $dir * $x2}] [expr {$yb + $y2}]
-    }
-}
 
 proc draw_detector {} {
     global detector detector_straps crossing
@@ -1612,15 +1621,10 @@ draw_sinks
 draw_pump_core
 draw_cmfb
 draw_bias
-row 0.0 2.0 4.0
-foreach strap $risers {draw_strap $strap 1}
+draw_risers
 supplies
 guard_ring
 pins
-foreach strap $array_drops {
-    draw_strap $strap 1
-    draw_strap $strap -1
-}
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "pfdcp: %.2f by %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]

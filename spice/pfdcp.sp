@@ -305,9 +305,11 @@ xnwb1 xw1a dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xnwa2 early dnb xw1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnwb2 xw1b upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* evaluation delay, long devices
-xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
-xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.38
+* evaluation delay, long devices. They are longer than first drawn
+* because the drawn reset lines hold UP and DN together for about
+* 450 ps at tt, where the schematic gave 176 ps.
+xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.53
+xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.53
 * shorter, to hold the threshold under 350 ps at ss_hot
 xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.25
 xwd4 lateb late vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15
