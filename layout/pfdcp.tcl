@@ -1269,7 +1269,7 @@ proc draw_cmfb {} {
     foreach strap $comparator_straps {draw_strap $strap 1}
 }
 
-# cp_hi inverter beside the UP x8 switches; cp_hib crosses to the DN ones
+# cp_hi inverter beside the UP x8 switches. cp_hib crosses to the DN ones.
 set hi_inverter {
     {n 0.42 0.15 1 -21.6 cp_hi vss cp_hib L}
     {p 0.84 0.15 1 -21.6 cp_hi vdd cp_hib none}

@@ -72,7 +72,8 @@ xnt tn vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 ad=5.8 as=5.8 pd=40.58 ps
 
 .ends pfdcp_buf
 
-* Differential AND/NAND cell. The tails set the reset delay and so the
+* Differential AND/NAND cell. The tails, and on the drawn block the
+* stacks' drive of the long reset lines, set the reset delay and so the
 * overlap of UP and DN.
 .subckt pfdcp_and a ab b bb y yb vbn vbp vdd vss wtn=2 wtp=4
 * NAND of a, b. Each series stack is split in two at half width, one
@@ -293,8 +294,10 @@ xcmpu2 vcn cmupb  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 * pwin is cleared when the first of UP or DN rises and is set about
 * 300 ps past the overlap if that pulse is still high. It then holds
 * until the next cycle, so the falling reference edge samples the last
-* evaluation. It trips between 250 and 275 ps of offset at tt, between
-* 275 and 325 ps at ss_hot and between 225 and 275 ps at ff_cold.
+* evaluation. On the drawn block it trips between 200 and 350 ps of
+* offset at tt, ss_hot and ff_cold and at ss and -40 C. The delay is set
+* for the drawn overlap (390 to 550 ps), so on this schematic alone,
+* whose overlap is shorter, the window is wider.
 
 * first of UP or DN (early), minimum NAND, its n stack split as in the
 * reset gate

@@ -51,12 +51,22 @@ The rst and rstb lines reach the reset devices of all four latches, about
 charge them slowly. No change within the floorplan's room brings the
 overlap under the 250 ps that the window's first delay needs.
 
-Attempts on the window instead, each a single run of the pwin deck at
-the corner on the extraction of the attempt's netlist:
+The window's two long delay inverters (wd1, wd2) were lengthened
+instead, in `spice/pfdcp.sp` and in the layout together. Each attempt
+below is a single run of the pwin deck at each corner on the extraction
+of that attempt's netlist. A row lists the offsets whose reading missed
+(0 expected at 0 and +-200 ps, 1 at +-350, +-400 and +-700 ps).
 
-| Attempt | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| first sizes (wd1, wd2 at L = 0.38 um) | 1 at +-200 ps | 1 at every offset | not run |
+| wd1, wd2 length | tt | ss_hot | ff_cold | ss at -40 C |
+|---|---|---|---|---|
+| 0.38 um (first sizes, commit c96b125) | +200, -200 | every offset | not run | every offset |
+| 0.6 um | +350, -350 | not run | not run | not run |
+| 0.55 um | none | none | -350 | none |
+| 0.53 um (commit ec0ffd8) | none | none | none | none |
+
+The overlap itself stays at about 445 ps at tt. It is an open item: the
+reset lines would need a local driver or a shorter span to bring it back
+near the schematic's 176 ps.
 
 ## Bench note
 
