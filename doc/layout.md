@@ -11,7 +11,9 @@ floorplan places the cells and lists the straps between them as
 coordinates (net, layer, start, end). The procedures read these tables,
 call the generator for each device and paint each strap, so no place or
 track is searched for. `make layout` writes `build/layout/pfdcp.gds`
-and its picture, of which `doc/pfdcp_layout.png` is a copy.
+and its picture, and `doc/pfdcp_layout.png` is drawn from the same GDS
+by `$PYTHON_EXE layout/picture.py build/layout/pfdcp.gds
+doc/pfdcp_layout.png 900`.
 
 Every row has the same section. A ground rail lies over a substrate tap
 strip that is contacted along its whole length, the n devices stand
