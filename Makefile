@@ -9,7 +9,7 @@ BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer pre
 DESIGN_BENCHES := pumpstep platecreep
 MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi
+.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
 
 all: check
 
@@ -65,6 +65,19 @@ osdi: $(OSDI)
 build/osdi/%.osdi: model/%.va
 	@mkdir -p build/osdi
 	openvaf $< -o $@
+
+# Typical model parameters, fitted by the model bench at tt on the netlists
+# that CI simulates. SCHEMATIC=--schematic fits the schematic pfdcp instead
+# of its extraction. The bench's own verdict is not the point here, since a
+# stale file is what it reports, so only its written file is checked.
+TYPICAL_RUN := build/model-typical
+
+model-typical:
+	-signoff sim $(CONFIG) model --corner tt --samples 0 $(SCHEMATIC) --out $(TYPICAL_RUN)
+	@test -s $(TYPICAL_RUN)/spec/model/tt/typical_params.txt || \
+	    { echo "model-typical: the model bench wrote no typical_params.txt" >&2; exit 1; }
+	{ echo "# Netlists: $(if $(SCHEMATIC),schematic pfdcp,drawn pfdcp as extracted) (make model-typical$(if $(SCHEMATIC), SCHEMATIC=$(SCHEMATIC)))"; \
+	    cat $(TYPICAL_RUN)/spec/model/tt/typical_params.txt; } > model/typical_params.txt
 
 # Closed loop with every block behavioural
 loop-model:

@@ -14,21 +14,26 @@ set temp $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
-set offsets {-100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12}
-set pulls [inject::pull $dir $vdd $temp $models $offsets]
-set figures $inject::last_figures
+set offsets $inject::offsets
+set result [inject::stable_pull $dir $vdd $temp $models $offsets]
 
-# Figures
 proc label {offset} {
     set ps [expr {round($offset * 1e12)}]
     expr {$ps < 0 ? "m[expr {-$ps}]" : $ps}
 }
 
-puts "inj_width_ps = [format %.2f [expr {[dict get $figures width] * 1e12}]]"
-puts "inj_delay_ps = [format %.2f [expr {[dict get $figures delay] * 1e12}]]"
-puts "correction_pct = [format %.1f [inject::correction_pct $pulls]]"
-dict for {offset pulled} $pulls {
-    puts "pull_[label $offset]_ps = [format %.2f [expr {$pulled * 1e12}]]"
+# Figures
+puts "inj_width_ps = [format %.2f [expr {[dict get $result width] * 1e12}]]"
+puts "inj_delay_ps = [format %.2f [expr {[dict get $result delay] * 1e12}]]"
+puts "correction_pct = [format %.1f [expr {[dict get $result slope] * 100}]]"
+puts "stable_offset_ps = [format %.2f [expr {[dict get $result zero] * 1e12}]]"
+set pulls [dict get $result pulls]
+foreach offset $offsets {
+    puts "pull_[label $offset]_ps = [format %.2f [expr {[dict get $pulls $offset] * 1e12}]]"
 }
-puts "inject_band = [dict get $figures band]"
-puts "inject_vcp_v = [format %.4f [dict get $figures vcp]]"
+foreach offset [dict get $result refined] side {below above} {
+    puts "pull_stable_${side}_offset_ps = [format %.2f [expr {$offset * 1e12}]]"
+    puts "pull_stable_${side}_ps = [format %.2f [expr {[dict get $pulls $offset] * 1e12}]]"
+}
+puts "inject_band = [dict get $result band]"
+puts "inject_vcp_v = [format %.4f [dict get $result vcp]]"

@@ -14,7 +14,9 @@ parameter real fref         = 50e6;
 parameter real icp_x1       = 25e-6;
 parameter real icp_x8       = 200e-6;
 parameter real det_offset   = 0.0;
-parameter real pwin_thresh  = 300e-12;
+parameter real pwin_early   = 300e-12;
+parameter real pwin_late    = 300e-12;
+parameter real rep_delay    = 500e-12;
 parameter real gcm          = 200e-6;
 
 real n, te, x, icp, s, fbphase, room_p, room_n;
@@ -43,11 +45,13 @@ analog begin
     I(vcp) <+ -gcm * logic(V(cp_en), vdd) * (vdd / 2 - (V(vcp) + V(vcn)) / 2);
     I(vcn) <+ -gcm * logic(V(cp_en), vdd) * (vdd / 2 - (V(vcp) + V(vcn)) / 2);
 
-    // phase window flag
-    V(pwin) <+ vdd * 0.5 * (1 + tanh((abs(te) - pwin_thresh) / 5e-12));
+    // phase window flag, each side with its own threshold
+    V(pwin) <+ vdd * 0.5 * (1 + tanh((te - pwin_early) / 5e-12))
+             + vdd * 0.5 * (1 + tanh((-te - pwin_late) / 5e-12));
 
-    // fbt toggles on each fb edge, so it runs at half the reference
-    fbphase = `M_PI * V(psi) / n;
+    // fbt toggles on each fb edge, so it runs at half the reference. fb
+    // meets refr, which trails the reference by the replica's delay.
+    fbphase = `M_PI * (V(psi) / n - rep_delay * fref);
     s = V(hsin) * cos(fbphase) + V(hcos) * sin(fbphase);
     V(fbt) <+ vdd * 0.5 * (1 + tanh(s / 0.05));
 end

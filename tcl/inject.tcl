@@ -9,6 +9,8 @@ namespace eval inject {
     variable span     6e-9
     variable tmax     4e-12
     variable ref_edge 100e-12
+    variable reach    150e-12
+    variable offsets  {-100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12}
 }
 
 # ======================================================================
@@ -54,6 +56,8 @@ proc inject::deck {band vcp vdd temp models t_ref t_stop} {
         "xout vdd 0 outp outn clk_out [spicerun::cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        [spicerun::ring_nodeset $models $vdd] \
+        [spicerun::divider_nodeset $models $vdd] \
         ".save v(s1p) v(s1n) v(ref) v(xinj.gate)" \
         ".control" \
         "set wr_singlescale" \
@@ -130,43 +134,86 @@ proc inject::crossings {wave} {
         fall [list [measure::crossings $time [dict get $wave diff] 0.0 fall]]
 }
 
-# Pulled phase over offset by a line through the points within the
-# given span of zero, in percent
-proc inject::correction_pct {pulls {span 25e-12}} {
+# Stable point of the pull curve and the local slope there. Offsets are
+# the injection instant less the ring's crossing, so the pull rises
+# through zero where it draws the ring towards the injection (its slope
+# against the ring's own lead is negative there). The slope is the line
+# through the points within span of the interpolated zero.
+proc inject::stable_point {pulls {span 15e-12}} {
+    set zero [stable_zero $pulls]
     set xs {}
     set ys {}
     dict for {offset pulled} $pulls {
-        measure::check_numbers "pulled phase" [list $offset $pulled]
-        if {abs($offset) <= $span * 1.001} {
+        if {abs($offset - $zero) <= $span} {
             lappend xs $offset
             lappend ys $pulled
         }
     }
-    if {[llength [lsort -unique -real $xs]] < 2} {
-        error "inject: fewer than two offsets within [expr {$span * 1e12}] ps of zero"
+    if {[llength $xs] < 2} {
+        error "inject: fewer than two offsets within [expr {$span * 1e12}] ps of the stable point"
     }
-    expr {[lindex [measure::line_fit $xs $ys] 1] * 100.0}
+    set slope [lindex [measure::line_fit $xs $ys] 1]
+    if {$slope <= 0 || $slope >= 2} {
+        error "inject: local slope $slope at the stable point, outside (0, 2) where injection converges"
+    }
+    dict create zero $zero slope $slope
+}
+
+# Offset where the pull rises through zero, interpolated between the two
+# measured points either side of it
+proc inject::stable_zero {pulls} {
+    set points {}
+    dict for {offset pulled} $pulls {
+        measure::check_numbers "pulled phase" [list $offset $pulled]
+        lappend points [list $offset $pulled]
+    }
+    set points [lsort -real -index 0 $points]
+    if {[llength $points] < 3} {
+        error "inject: [llength $points] points, at least 3 needed for the stable point"
+    }
+
+    set zeros {}
+    foreach left [lrange $points 0 end-1] right [lrange $points 1 end] {
+        lassign $left x0 y0
+        lassign $right x1 y1
+        if {$x1 == $x0} { error "inject: offset [expr {$x0 * 1e12}] ps given twice" }
+        if {$y0 <= 0 && $y1 > 0} {
+            lappend zeros [expr {$x0 - $y0 * ($x1 - $x0) / ($y1 - $y0)}]
+        }
+    }
+    if {[llength $zeros] != 1} {
+        error "inject: the pull rises through zero [llength $zeros] times, one stable point expected"
+    }
+    lindex $zeros 0
+}
+
+# Offsets a given step either side of the zero of the coarse curve
+proc inject::refined {pulls {step 10e-12}} {
+    set zero [stable_zero $pulls]
+    list [expr {$zero - $step}] [expr {$zero + $step}]
 }
 
 # ======================================================================
 # Measurement
 # ======================================================================
 
-# Offsets are the injection instant (middle of the gate pulse) minus the
-# free ring's rising differential crossing at stage 1. The result maps
-# each offset to the shift of the ring's later crossings, so a full
-# correction returns the offset itself.
-proc inject::pull {dir vdd temp models offsets} {
+# Free run and pulse timing at the 800 MHz setting, or at a given
+# {band vcp}. Runs are named from prefix, so several temperatures can
+# share a folder.
+proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
     variable target
     variable nsel
     variable settle
     variable span
-    set last [expr {[tcl::mathfunc::max {*}[lmap o $offsets {expr {abs($o)}}]]}]
-    lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
+    if {$preset eq {}} {
+        lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp
+    } else {
+        lassign $preset band vcp
+    }
 
     # free-running ring
     set t_stop [expr {$settle + $span + 2e-9}]
-    set free [waves $dir inject_free [deck $band $vcp $vdd $temp $models -1 $t_stop]]
+    set free [waves $dir ${prefix}_free [deck $band $vcp $vdd $temp $models -1 $t_stop]]
     set edges [crossings $free]
     set t_cross {}
     foreach edge [lindex [dict get $edges rise] 0] {
@@ -181,29 +228,60 @@ proc inject::pull {dir vdd temp models offsets} {
 
     # source edge to injection instant, from a pulse well after t_cross
     set t_probe [expr {$t_cross + 1e-9}]
-    set wave [waves $dir inject_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}]]]
+    set wave [waves $dir ${prefix}_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}]]]
     lassign [pulse $wave $vdd] t_ref rise fall
-    set lead [expr {($rise + $fall) / 2.0 - $t_probe}]
-    set delay [expr {($rise + $fall) / 2.0 - $t_ref}]
-    set width [expr {$fall - $rise}]
 
-    set pulls [dict create]
-    set index 0
+    dict create dir $dir vdd $vdd temp $temp models $models prefix $prefix \
+        band $band vcp $vcp edges $edges t_cross $t_cross t_stop $t_stop runs 0 \
+        lead [expr {($rise + $fall) / 2.0 - $t_probe}] \
+        delay [expr {($rise + $fall) / 2.0 - $t_ref}] \
+        width [expr {$fall - $rise}] \
+        period [expr {1.0 / $target}]
+}
+
+# Shift of the ring's later crossings for each offset, added to pulls.
+# Offsets are the injection instant (middle of the gate pulse) minus the
+# free ring's rising crossing at stage 1, so a full correction returns the
+# offset itself.
+proc inject::add_pulls {state_name pulls offsets} {
+    variable reach
+    upvar 1 $state_name state
+    dict with state {}
     foreach offset $offsets {
+        measure::check_numbers offset [list $offset]
+        if {abs($offset) > $reach} {
+            error "inject: offset [expr {$offset * 1e12}] ps beyond [expr {$reach * 1e12}] ps"
+        }
+        dict incr state runs
         set t_edge [expr {$t_cross + $offset - $lead}]
-        set wave [waves $dir inject_[incr index] [deck $band $vcp $vdd $temp $models $t_edge $t_stop]]
+        set wave [waves $dir ${prefix}_[dict get $state runs] \
+            [deck $band $vcp $vdd $temp $models $t_edge $t_stop]]
         lassign [pulse $wave $vdd] t_ref rise fall
         set instant [expr {($rise + $fall) / 2.0}]
         if {abs($instant - $t_cross - $offset) > 3e-12} {
             error "inject: injection landed [expr {($instant - $t_cross) * 1e12}] ps from the crossing,\
                 [expr {$offset * 1e12}] ps asked"
         }
-        dict set pulls $offset [shift $edges [crossings $wave] [expr {$t_cross + $last + 2e-9}]]
+        # crossings from 2 ns after the latest injection allowed
+        dict set pulls $offset [shift $edges [crossings $wave] [expr {$t_cross + $reach + 2e-9}]]
     }
-
-    variable last_figures [dict create band $band vcp $vcp width $width delay $delay \
-        period [expr {1.0 / $target}]]
     return $pulls
+}
+
+proc inject::pull {dir vdd temp models offsets {preset {}} {prefix inject}} {
+    set state [setup $dir $vdd $temp $models $preset $prefix]
+    add_pulls state [dict create] $offsets
+}
+
+# The coarse curve, two more offsets either side of its zero, and the
+# stable point with its local slope from all of them
+proc inject::stable_pull {dir vdd temp models offsets {preset {}} {prefix inject}} {
+    set state [setup $dir $vdd $temp $models $preset $prefix]
+    set pulls [add_pulls state [dict create] $offsets]
+    set extra [refined $pulls]
+    set pulls [add_pulls state $pulls $extra]
+    dict merge [dict filter $state key band vcp width delay period] \
+        [stable_point $pulls] [dict create pulls $pulls refined $extra]
 }
 
 # ======================================================================

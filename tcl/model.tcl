@@ -13,17 +13,36 @@ namespace eval model {
                        bank_bit0 bank_bit1 bank_bit2 bank_bit3 bank_bit4 kv1 kv2
                        kt1_band0 kt2_band0 kt1_band15 kt2_band15 kt1_band31 kt2_band31
                        inj_cold inj_room inj_hot inj_delay inj_width align}
-        ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_thresh gcm}
+        ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_early pwin_late rep_delay gcm}
         ilcm_filter   {vdd r c1 c2}
         ilcm_window   {vdd hi_up hi_down lo_up lo_down}
     }
 
-    # Fitted values that the loop does not use, kept for the record
-    variable extras {div_delay tuning_error_pct}
+    # Fitted values that the loop does not use, kept for the record.
+    # pwin_thresh is the wider side of the phase window, which the logic
+    # bench's lock check reads.
+    variable extras {div_delay tuning_error_pct pwin_thresh}
 
     # Bands of the tuning runs at vcp = vdd/2, in rising order: the bank's
     # bits and its ends
     variable anchors {0 1 2 4 8 15 16 31}
+
+    # Pump deck cycles, as fb's offset from refr and the pump current:
+    # a start-up cycle, the x1 cycles, two guard cycles around the cp_hi
+    # edge, the x8 cycles, then the phase window on each side at x8
+    variable pump_cycles {
+        0 start  400e-12 x1  -400e-12 x1  0 x1  0 x1  0 x1
+        0 guard  0 guard
+        400e-12 x8  -400e-12 x8  0 x8  0 x8  0 x8
+        150e-12 x8  -150e-12 x8  200e-12 x8  -200e-12 x8  225e-12 x8  -225e-12 x8
+        250e-12 x8  -250e-12 x8  275e-12 x8  -275e-12 x8  300e-12 x8  -300e-12 x8
+        325e-12 x8  -325e-12 x8  350e-12 x8  -350e-12 x8  375e-12 x8  -375e-12 x8
+        450e-12 x8  -450e-12 x8
+    }
+}
+
+if {![namespace exists ::inject]} {
+    source [file join $model::root tcl inject.tcl]
 }
 
 # ======================================================================
@@ -293,42 +312,39 @@ proc model::clock_source {name times vdd width {edge 100e-12}} {
         "x${name}2 ${name}_mid $name vbench 0 benchinv"] \n
 }
 
-# The loaded ring of the tuning runs, with injgen fed from the reference
-proc model::inject_deck {band vcp vdd temp refs} {
-    set vcn [expr {$vdd - $vcp}]
+# Replica from bench inverters into pfdcp's refr input, fb held low
+proc model::replica_deck {vdd temp} {
+    set refs [lmap k {0 1 2 3 4 5} {expr {2e-9 + $k * 20e-9}}]
     join [list \
-        [header "injection pull, band $band, vcp $vcp" $temp $vdd] \
-        "vcp vcp 0 $vcp" \
-        "vcn vcn 0 $vcn" \
-        [spicerun::level bias_en $vdd] [spicerun::level nsel1 $vdd] [spicerun::level nsel0 0] \
-        [spicerun::level inj_en $vdd] \
-        [spicerun::band_levels $band $vdd] \
-        [clock_source ref $refs $vdd 2e-9] \
+        [header "replica delay" $temp $vdd] \
+        [clock_source ref $refs $vdd 10e-9] \
+        [spicerun::level bias_en $vdd] [spicerun::level cp_en $vdd] [spicerun::level cp_hi 0] \
+        [spicerun::level fb 0] \
         "xbias vdd 0 bias_en vbn vbp vbcp vbcmp vbring bias" \
-        "xring vdd 0 vbring vcp vcn band4 band3 band2 band1 band0 s1p s1n outp outn ring" \
-        "xdiv vdd 0 s1p s1n nsel1 nsel0 fb fbt divider" \
-        "xinj vdd 0 ref inj_en s1p s1n injgen" \
-        "xout vdd 0 outp outn clk_out outbuf" \
-        "cload clk_out 0 220f" \
-        ".ic v(s1p)=$vdd v(s1n)=0" \
-        [spicerun::ring_nodeset {} $vdd] \
+        "xrep vdd 0 ref refr replica" \
+        "xpfd vdd 0 refr fb vbn vbp vbcp cp_en cp_hi vcp vcn pwin pfdcp" \
+        "xf 0 vcp vcn 0 filter" \
+        "cpwin pwin 0 5f" \
+        ".ic v(vcp)=[expr {$vdd / 2}] v(vcn)=[expr {$vdd / 2}] v(xf.plate_p)=[expr {$vdd / 2}] v(xf.plate_n)=[expr {$vdd / 2}]" \
         ".options method=trap" \
         ".control" \
-        "save v(s1p) v(s1n) v(ref)" \
-        [format "tran 5p %.6g 0 10p" [expr {[lindex $refs end] + 5e-9}]] \
-        "let s1 = v(s1p) - v(s1n)" \
+        "save v(ref) v(refr)" \
+        "tran 5p 122n 0 5p" \
         "let refin = v(ref)" \
+        "let refr = v(refr)" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata pull.txt s1 refin" \
+        "wrdata replica.txt refin refr" \
         ".endc" ".end"] \n
 }
 
-# pfdcp into the filter. Each cycle's fb edge is placed at the nominal
-# replica delay plus the offset, and the real offset is measured.
-proc model::pump_deck {vdd temp offsets hi_from} {
+# pfdcp into the filter behind the replica. Each cycle's fb edge is placed
+# at the measured replica delay plus the cycle's offset, and the offset
+# that the detector sees is read from refr and fb. The step is held to
+# 5 ps, because at 10 ps the run at tt stopped at a reference edge with
+# its time step too small.
+proc model::pump_deck {vdd temp offsets hi_at replica} {
     set period 20e-9
     set start 2e-9
-    set replica 500e-12
     set refs {}
     set fbs {}
     set index 0
@@ -338,7 +354,6 @@ proc model::pump_deck {vdd temp offsets hi_from} {
         lappend fbs [expr {$t0 + $replica + $offset}]
         incr index
     }
-    set hi_at [expr {$start + $hi_from * $period - $period / 2}]
     set stop [expr {$start + [llength $offsets] * $period}]
     join [list \
         [header "pump charge and phase window" $temp $vdd] \
@@ -358,7 +373,7 @@ proc model::pump_deck {vdd temp offsets hi_from} {
         ".options method=trap" \
         ".control" \
         "save v(refr) v(fb) v(ref) v(pwin) i(vmp) i(vmn)" \
-        [format "tran 10p %.6g 0 10p" $stop] \
+        [format "tran 5p %.6g 0 5p" $stop] \
         "let refr = v(refr)" \
         "let fbin = v(fb)" \
         "let refin = v(ref)" \
@@ -453,101 +468,94 @@ proc model::temperature_law {f_cold f_room f_hot} {
     list $k1 $k2
 }
 
-# Fraction of a small phase error removed by one injection. Each
-# injection's shift of the ring's zero crossings is taken against the
-# line through the crossings before it, and the shifts against the
-# reference's offset from the half-period grid are fitted with
-# a sin(4 pi f o) + b cos(4 pi f o) + d. The fraction is the slope at
-# the stable zero of that curve.
-proc model::pull_fraction {crossings refs {before 3} {guard 0.8e-9}} {
-    if {[llength $refs] < 4} { error "model: pull fit needs at least 4 injections" }
-    set samples {}
-    foreach ref $refs previous [concat -1 [lrange $refs 0 end-1]] next [concat [lrange $refs 1 end] 1] {
-        set early {}
-        set late {}
-        set index 0
-        foreach time $crossings {
-            if {$time < $ref && ($previous < 0 || $time > $previous + $guard)} {
-                lappend early [list $index $time]
-            }
-            if {$time > $ref + $guard && $time < $next && [llength $late] < $before} {
-                lappend late [list $index $time]
-            }
-            incr index
+# Mean delay from each reference edge to the first refr edge after it,
+# leaving out the first skip edges
+proc model::replica_delay {refs refrs {skip 1}} {
+    measure::check_edges "reference edges" $refs [expr {$skip + 2}]
+    measure::check_edges "refr edges" $refrs 1
+    set delays {}
+    set nexts [concat [lrange $refs 1 end] Inf]
+    foreach ref [lrange $refs $skip end] next [lrange $nexts $skip end] {
+        set index [measure::count_before $refrs $ref]
+        set refr [lindex $refrs $index]
+        if {$refr eq {} || ($next ne "Inf" && $refr >= $next)} {
+            error "model: no refr edge follows the reference edge at $ref s"
         }
-        set early [lrange $early end-[expr {$before - 1}] end]
-        if {[llength $early] < $before || [llength $late] < $before} {
-            error "model: too few ring crossings around the injection at $ref s"
-        }
-        lassign [measure::line_fit [lmap pair $early {lindex $pair 0}] [lmap pair $early {lindex $pair 1}]] a0 half_early
-        lassign [measure::line_fit [lmap pair $late {lindex $pair 0}] [lmap pair $late {lindex $pair 1}]] a1 half_late
-        set half [expr {($half_early + $half_late) / 2}]
-        if {$half <= 0} { error "model: ring crossings do not advance" }
-        # shift at the first late crossing, both lines with the mean half period
-        set last [lindex $early end]
-        set k [lindex $late 0 0]
-        set predicted [expr {[lindex $last 1] + ($k - [lindex $last 0]) * $half}]
-        set shift 0.0
-        foreach pair $late {
-            set shift [expr {$shift + [lindex $pair 1] - ([lindex $last 1] + ([lindex $pair 0] - [lindex $last 0]) * $half)}]
-        }
-        set shift [expr {$shift / [llength $late]}]
-        set lag [expr {$ref - [lindex $last 1]}]
-        set offset [expr {$lag - round($lag / $half) * $half}]
-        lappend samples [list $offset $shift $half]
+        lappend delays [expr {$refr - $ref}]
     }
-
-    # least squares for a, b, d
-    set half [expr {[tcl::mathop::+ {*}[lmap s $samples {lindex $s 2}]] / [llength $samples]}]
-    set w [expr {2 * acos(-1) / $half}]
-    set m [lrepeat 3 [lrepeat 3 0.0]]
-    set v [lrepeat 3 0.0]
-    foreach sample $samples {
-        lassign $sample offset shift
-        set row [list [expr {sin($w * $offset)}] [expr {cos($w * $offset)}] 1.0]
-        for {set i 0} {$i < 3} {incr i} {
-            lset v $i [expr {[lindex $v $i] + [lindex $row $i] * $shift}]
-            for {set j 0} {$j < 3} {incr j} {
-                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i] * [lindex $row $j]}]
-            }
-        }
+    set low [tcl::mathfunc::min {*}$delays]
+    set high [tcl::mathfunc::max {*}$delays]
+    if {$high - $low > 10e-12} {
+        error "model: replica delay not steady, [expr {$low * 1e12}] to [expr {$high * 1e12}] ps"
     }
-    lassign [solve3 $m $v] a b d
-    set amplitude [expr {hypot($a, $b)}]
-    if {$amplitude <= abs($d)} {
-        error "model: injection shift has no stable zero (a $a, b $b, d $d)"
-    }
-    # a sin u + b cos u = A sin(u + p); zero with positive slope
-    set p [expr {atan2($b, $a)}]
-    set u [expr {asin(-$d / $amplitude) - $p}]
-    set slope [expr {$w * $amplitude * cos($u + $p)}]
-    if {$slope < 0} {
-        set u [expr {acos(-1) - asin(-$d / $amplitude) - $p}]
-        set slope [expr {$w * $amplitude * cos($u + $p)}]
-    }
-    dict create fraction $slope null [expr {atan2(sin($u), cos($u)) / $w}] samples $samples
+    expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}
 }
 
-proc model::solve3 {m v} {
-    for {set col 0} {$col < 3} {incr col} {
-        set pivot $col
-        for {set row [expr {$col + 1}]} {$row < 3} {incr row} {
-            if {abs([lindex $m $row $col]) > abs([lindex $m $pivot $col])} { set pivot $row }
+# Indices of the cycles whose charge window [refr - before, refr + after]
+# is clear of the instant at
+proc model::clear_cycles {refrs at {before 5e-9} {after 15e-9}} {
+    measure::check_edges "refr edges" $refrs 1
+    measure::check_numbers "cp_hi edge" [list $at]
+    set clear {}
+    set index 0
+    foreach refr $refrs {
+        if {$at < $refr - $before || $at > $refr + $after} {
+            lappend clear $index
         }
-        if {abs([lindex $m $pivot $col]) < 1e-30} { error "model: singular fit (offsets too few or alike)" }
-        set swap [lindex $m $col]; lset m $col [lindex $m $pivot]; lset m $pivot $swap
-        set swap [lindex $v $col]; lset v $col [lindex $v $pivot]; lset v $pivot $swap
-        for {set row 0} {$row < 3} {incr row} {
-            if {$row == $col} { continue }
-            set factor [expr {[lindex $m $row $col] / [lindex $m $col $col]}]
-            for {set j 0} {$j < 3} {incr j} {
-                lset m $row $j [expr {[lindex $m $row $j] - $factor * [lindex $m $col $j]}]
-            }
-            lset v $row [expr {[lindex $v $row] - $factor * [lindex $v $col]}]
+        incr index
+    }
+    return $clear
+}
+
+# fb's lead over refr at zero pump charge, the mean over cycles near zero,
+# each taken on the line of slope icp through its own offset and charge
+proc model::detector_offset {offsets charges icp} {
+    measure::check_numbers "pump offsets" $offsets
+    measure::check_numbers "pump charges" $charges
+    measure::check_positive "pump current" $icp
+    if {[llength $offsets] != [llength $charges]} {
+        error "model: [llength $offsets] offsets against [llength $charges] charges"
+    }
+    if {[llength $offsets] < 2} {
+        error "model: detector offset needs at least 2 cycles, got [llength $offsets]"
+    }
+    set nulls [lmap offset $offsets charge $charges {expr {$offset - $charge / $icp}}]
+    expr {-[tcl::mathop::+ {*}$nulls] / double([llength $nulls])}
+}
+
+# Phase window threshold on each side, as {early late}: fb ahead of refr
+# (negative offsets) and behind it (positive). Each is the midpoint
+# between the largest offset read low and the smallest read high on its
+# side.
+proc model::window_thresholds {offsets levels} {
+    measure::check_numbers "window offsets" $offsets
+    if {[llength $offsets] != [llength $levels]} {
+        error "model: [llength $offsets] offsets against [llength $levels] pwin levels"
+    }
+    foreach side {early late} {
+        set low($side) {}
+        set high($side) {}
+    }
+    foreach offset $offsets level $levels {
+        if {$level ni {0 1}} { error "model: pwin level must be 0 or 1, got $level" }
+        set side [expr {$offset < 0 ? "early" : "late"}]
+        set size [expr {abs($offset)}]
+        if {$level} {
+            if {$high($side) eq {} || $size < $high($side)} { set high($side) $size }
+        } elseif {$low($side) eq {} || $size > $low($side)} {
+            set low($side) $size
         }
     }
-    list [expr {[lindex $v 0] / [lindex $m 0 0]}] [expr {[lindex $v 1] / [lindex $m 1 1]}] \
-         [expr {[lindex $v 2] / [lindex $m 2 2]}]
+    set result {}
+    foreach side {early late} {
+        if {$high($side) eq {}} { error "model: pwin never high with fb $side, no threshold" }
+        if {$low($side) eq {}} { error "model: pwin never low with fb $side, no threshold" }
+        if {$high($side) <= $low($side)} {
+            error "model: pwin with fb $side high at [expr {$high($side) * 1e12}] ps but low at [expr {$low($side) * 1e12}] ps"
+        }
+        lappend result [expr {($low($side) + $high($side)) / 2}]
+    }
+    return $result
 }
 
 # Pump current from the charge at two offsets of opposite sign, and the
@@ -558,25 +566,6 @@ proc model::pump_current {offset_a charge_a offset_b charge_b} {
     set current [expr {($charge_a - $charge_b) / ($offset_a - $offset_b)}]
     if {$current <= 0} { error "model: pump charge does not rise with offset ($current A)" }
     return $current
-}
-
-# Midpoint between the largest offset read low and the smallest read high
-proc model::window_threshold {offsets levels} {
-    set low 0.0
-    set high {}
-    foreach offset $offsets level $levels {
-        check_number offset $offset
-        if {$level ni {0 1}} { error "model: pwin level must be 0 or 1, got $level" }
-        set size [expr {abs($offset)}]
-        if {$level} {
-            if {$high eq {} || $size < $high} { set high $size }
-        } elseif {$size > $low} {
-            set low $size
-        }
-    }
-    if {$high eq {}} { error "model: pwin never high, no threshold" }
-    if {$high <= $low} { error "model: pwin high at [expr {$high * 1e12}] ps but low at [expr {$low * 1e12}] ps" }
-    expr {($low + $high) / 2}
 }
 
 # R, C1 and C2 from the admittance at a low, a middle and a high frequency
@@ -759,50 +748,26 @@ proc model::fit {dir vdd temp {mode full}} {
 
     # injection pull at three temperatures, or at the corner's own
     if {$mode eq "single"} {
-        lassign [fit_pull $dir $params $vdd $temp inj_single] fraction null line
-        set params [even_pull $params $fraction $null]
+        lassign [fit_pull $dir $params $vdd $temp inj_single] pull line
+        set params [even_pull $params [dict get $pull slope] [pull_delay $pull]]
+        dict set params inj_width [dict get $pull width]
         lappend log $line
     } else {
         foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
-            lassign [fit_pull $dir $params $vdd $t $name] fraction null line
-            dict set params $name $fraction
+            lassign [fit_pull $dir $params $vdd $t $name] pull line
+            dict set params $name [dict get $pull slope]
             lappend log $line
             if {$name eq "inj_room"} {
-                dict set params inj_delay [pull_delay $null $fref]
+                dict set params inj_delay [pull_delay $pull]
+                dict set params inj_width [dict get $pull width]
             }
         }
     }
 
-    # The pulse width is the inject bench's figure at tt, used only by
-    # the pulsed injection
-    dict set params inj_width 210e-12
-
-    # pump at x1 and x8, its null and the phase window
-    set offsets {0 400e-12 -400e-12 0 0 400e-12 -400e-12 250e-12 -250e-12 350e-12 -350e-12}
-    spicerun::run $dir pump [pump_deck $vdd $temp $offsets 4]
-    set wave [measure::read_columns [file join $dir pump.txt]]
-    set time [dict get $wave time]
-    set refrs [measure::crossings $time [dict get $wave refr] $vm rise]
-    set fbs   [measure::crossings $time [dict get $wave fbin] $vm rise]
-    set falls [measure::crossings $time [dict get $wave refin] $vm fall]
-    if {[llength $refrs] != [llength $offsets] || [llength $fbs] != [llength $offsets]} {
-        error "model: pump run gave [llength $refrs] refr and [llength $fbs] fb edges, [llength $offsets] expected"
-    }
-    set measured {}
-    set charges {}
-    set levels {}
-    foreach refr $refrs fb $fbs fall $falls {
-        lappend measured [expr {$fb - $refr}]
-        lappend charges [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]]
-        lappend levels [expr {[measure::value_at $time [dict get $wave pwin] $fall] > $vm}]
-    }
-    set icp_x1 [pump_current [lindex $measured 1] [lindex $charges 1] [lindex $measured 2] [lindex $charges 2]]
-    set icp_x8 [pump_current [lindex $measured 5] [lindex $charges 5] [lindex $measured 6] [lindex $charges 6]]
-    dict set params icp_x1 $icp_x1
-    dict set params icp_x8 $icp_x8
-    # the offset is fb's lead at zero charge, as the loop's phase error
-    dict set params det_offset [expr {-([lindex $measured 3] - [lindex $charges 3] / $icp_x1)}]
-    dict set params pwin_thresh [window_threshold [lrange $measured 1 end] [lrange $levels 1 end]]
+    # replica, pump and phase window
+    lassign [fit_detector $dir $vdd $temp] values line
+    set params [dict merge $params $values]
+    lappend log $line
 
     # filter
     set values [spicerun::run $dir filter [filter_deck $vdd $temp]]
@@ -843,6 +808,82 @@ proc model::fit {dir vdd temp {mode full}} {
     return $params
 }
 
+# Replica delay, then pfdcp behind the replica with fb placed about that
+# delay: pump currents, the null at x8 and the phase window on each side
+proc model::fit_detector {dir vdd temp} {
+    variable pump_cycles
+    set vm [expr {$vdd / 2.0}]
+    set values [dict create]
+
+    # replica delay, with pfdcp as its load
+    spicerun::run $dir replica [replica_deck $vdd $temp]
+    set wave [measure::read_columns [file join $dir replica.txt]]
+    set time [dict get $wave time]
+    set replica [replica_delay [measure::crossings $time [dict get $wave refin] $vm rise] \
+        [measure::crossings $time [dict get $wave refr] $vm rise]]
+    dict set values rep_delay $replica
+
+    # pump at x1 and x8, its null and the phase window. cp_hi rises 12 ns
+    # into the first guard cycle, after that cycle's pwin sample.
+    set offsets {}
+    set kinds {}
+    foreach {offset kind} $pump_cycles {
+        lappend offsets $offset
+        lappend kinds $kind
+    }
+    set hi_at [expr {2e-9 + [lsearch $kinds guard] * 20e-9 + 12e-9}]
+    spicerun::run $dir pump [pump_deck $vdd $temp $offsets $hi_at $replica]
+    set wave [measure::read_columns [file join $dir pump.txt]]
+    set time [dict get $wave time]
+    set refrs [measure::crossings $time [dict get $wave refr] $vm rise]
+    set fbs   [measure::crossings $time [dict get $wave fbin] $vm rise]
+    set falls [measure::crossings $time [dict get $wave refin] $vm fall]
+    if {[llength $refrs] != [llength $offsets] || [llength $fbs] != [llength $offsets]
+            || [llength $falls] != [llength $offsets]} {
+        error "model: pump run gave [llength $refrs] refr, [llength $fbs] fb and [llength $falls]\
+            falling reference edges, [llength $offsets] expected"
+    }
+    set clear [clear_cycles $refrs $hi_at]
+    foreach mode {x1 x8} {
+        foreach list {measured nominal charges levels} { set ${list}($mode) {} }
+    }
+    set index 0
+    foreach refr $refrs fb $fbs fall $falls offset $offsets kind $kinds {
+        if {$kind in {x1 x8}} {
+            if {$index ni $clear} {
+                error "model: pump cycle $index holds the cp_hi edge"
+            }
+            lappend measured($kind) [expr {$fb - $refr}]
+            lappend nominal($kind) $offset
+            lappend charges($kind) [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]]
+            lappend levels($kind) [expr {[measure::value_at $time [dict get $wave pwin] $fall] > $vm}]
+        }
+        incr index
+    }
+    foreach mode {x1 x8} {
+        set plus  [lsearch -exact -real $nominal($mode) 400e-12]
+        set minus [lsearch -exact -real $nominal($mode) -400e-12]
+        set icp($mode) [pump_current [lindex $measured($mode) $plus] [lindex $charges($mode) $plus] \
+            [lindex $measured($mode) $minus] [lindex $charges($mode) $minus]]
+        set zeros [lsearch -all -exact -real $nominal($mode) 0.0]
+        set null($mode) [detector_offset [lmap k $zeros {lindex $measured($mode) $k}] \
+            [lmap k $zeros {lindex $charges($mode) $k}] $icp($mode)]
+    }
+    dict set values icp_x1 $icp(x1)
+    dict set values icp_x8 $icp(x8)
+
+    # The null at x8 is the one the loop holds in lock
+    dict set values det_offset $null(x8)
+    lassign [window_thresholds [concat $measured(x1) $measured(x8)] [concat $levels(x1) $levels(x8)]] early late
+    dict set values pwin_early $early
+    dict set values pwin_late $late
+    dict set values pwin_thresh [expr {max($early, $late)}]
+    set line [format "replica %.1f ps, detector offset %.1f ps at x8 and %.1f ps at x1, window %.1f ps early and %.1f ps late" \
+        [expr {$replica * 1e12}] [expr {$null(x8) * 1e12}] [expr {$null(x1) * 1e12}] \
+        [expr {$early * 1e12}] [expr {$late * 1e12}]]
+    list $values $line
+}
+
 # No drift at any of the three bands, so the law gives the anchors'
 # frequencies at every temperature
 proc model::flat_drift {params} {
@@ -854,47 +895,40 @@ proc model::flat_drift {params} {
 }
 
 # One measured pull used at every temperature
-proc model::even_pull {params fraction null} {
+proc model::even_pull {params fraction delay} {
     check_number fraction $fraction
+    check_number delay $delay
     foreach name {inj_cold inj_room inj_hot} {
         dict set params $name $fraction
     }
-    dict set params inj_delay [pull_delay $null [dict get $params fref]]
+    dict set params inj_delay $delay
     return $params
 }
 
-# Delay from the reference edge to the injection's null, folded onto one
-# half period at 16 fref
-proc model::pull_delay {null fref} {
-    check_number null $null
-    set half [expr {0.5 / (16 * $fref)}]
-    expr {-$null - floor(-$null / $half) * $half}
+# Delay from the reference edge to the ring's crossing at the stable
+# point, which lies the stable offset before the injection instant
+proc model::pull_delay {pull} {
+    foreach key {delay zero} {
+        if {![dict exists $pull $key]} { error "model: pull result lacks $key" }
+        check_number $key [dict get $pull $key]
+    }
+    set delay [expr {[dict get $pull delay] - [dict get $pull zero]}]
+    if {$delay <= 0} {
+        error "model: the ring's stable crossing precedes the reference edge ([expr {$delay * 1e12}] ps)"
+    }
+    return $delay
 }
 
-# Injections four ring periods apart, each moved by a few tens of
-# picoseconds from the last, so that the offsets spread around the point
-# that the injection pulls the ring to
+# The inject bench's pull curve on the ring set by the fitted law, and the
+# local slope at its stable point
 proc model::fit_pull {dir params vdd temp name} {
     set target [expr {16 * [dict get $params fref]}]
     lassign [tune $params $target $temp] band vcp
-    set half [expr {0.5 / [law $params $band [expr {$vcp - $vdd / 2.0}] $temp]}]
-    set refs {}
-    set time 25e-9
-    foreach move {0 0 150 -150 100 -100 200 -200 50 -50 0 250} {
-        set time [expr {$time + 8 * $half + $move * 1e-12}]
-        lappend refs $time
-    }
-    spicerun::run $dir pull_$name [inject_deck $band $vcp $vdd $temp $refs]
-    file rename -force [file join $dir pull.txt] [file join $dir pull_$name.txt]
-    set wave [measure::read_columns [file join $dir pull_$name.txt]]
-    set time [dict get $wave time]
-    set crossings [lsort -real [concat \
-        [measure::crossings $time [dict get $wave s1] 0 rise] \
-        [measure::crossings $time [dict get $wave s1] 0 fall]]]
-    set edges [measure::crossings $time [dict get $wave refin] [expr {$vdd / 2.0}] rise]
-    set pull [pull_fraction [lrange $crossings 0 end] [lrange $edges 1 end]]
-    list [dict get $pull fraction] [dict get $pull null] \
-        "$name: band $band, vcp [format %.4f $vcp], null [format %.1f [expr {[dict get $pull null] * 1e12}]] ps"
+    set pull [inject::stable_pull $dir $vdd $temp {} $inject::offsets [list $band $vcp] pull_$name]
+    set line [format "%s: band %d, vcp %.4f, stable point %.1f ps, local slope %.4f, pulse %.1f ps wide" \
+        $name $band $vcp [expr {[dict get $pull zero] * 1e12}] [dict get $pull slope] \
+        [expr {[dict get $pull width] * 1e12}]]
+    list $pull $line
 }
 
 proc model::integral {times values from to} {

@@ -69,35 +69,103 @@ test inject_shift_garbled {
 }
 
 # ----------------------------------------------------------------------
-# Correction per injection
+# Stable point and local slope
 # ----------------------------------------------------------------------
 
-test inject_correction_known {
+# A pull curve that is not a sinusoid: slope 0.68 at its zero, -20 ps,
+# saturating at 50 ps on the late side and 25 ps on the early side
+proc skewed {offset} {
+    set x [expr {0.68 * ($offset - -20e-12)}]
+    set limit [expr {$x > 0 ? 50e-12 : 25e-12}]
+    expr {$limit * tanh($x / $limit)}
+}
+
+proc skewed_pulls {offsets} {
     set pulls [dict create]
-    foreach offset {-100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12} {
-        # slope 0.6 near zero, flattening outside 25 ps
-        set pulled [expr {abs($offset) <= 25e-12 ? 0.6 * $offset + 5e-12 : 0.2 * $offset}]
-        dict set pulls $offset $pulled
+    foreach offset $offsets { dict set pulls $offset [skewed $offset] }
+    return $pulls
+}
+
+# Slope at the rising zero of a sin(w o) + b cos(w o) + d fitted through
+# the points, with w set by the 625 ps half period
+proc sinusoid_slope {pulls} {
+    set w [expr {2 * acos(-1) / 625e-12}]
+    set m [lrepeat 3 [lrepeat 3 0.0]]
+    set v [lrepeat 3 0.0]
+    dict for {offset pulled} $pulls {
+        set row [list [expr {sin($w * $offset)}] [expr {cos($w * $offset)}] 1.0]
+        for {set i 0} {$i < 3} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $row $i] * $pulled}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $row $i] * [lindex $row $j]}]
+            }
+        }
     }
-    near correction [inject::correction_pct $pulls] 60.0 1e-9
+    for {set col 0} {$col < 3} {incr col} {
+        for {set row 0} {$row < 3} {incr row} {
+            if {$row == $col} { continue }
+            set factor [expr {[lindex $m $row $col] / [lindex $m $col $col]}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset m $row $j [expr {[lindex $m $row $j] - $factor * [lindex $m $col $j]}]
+            }
+            lset v $row [expr {[lindex $v $row] - $factor * [lindex $v $col]}]
+        }
+    }
+    lassign [lmap i {0 1 2} {expr {[lindex $v $i] / [lindex $m $i $i]}}] a b d
+    set amplitude [expr {hypot($a, $b)}]
+    set u [expr {asin(-$d / $amplitude)}]
+    expr {$w * $amplitude * cos($u)}
 }
 
-test inject_correction_sign {
-    set pulls [dict create -25e-12 10e-12 0 0 25e-12 -10e-12]
-    near correction [inject::correction_pct $pulls] -40.0 1e-9
+test inject_stable_point_known {
+    set offsets [concat $inject::offsets -30e-12 -10e-12]
+    set result [inject::stable_point [skewed_pulls $offsets]]
+    near zero [dict get $result zero] -20e-12 0.5e-12
+    near slope [dict get $result slope] 0.68 0.015
 }
 
-test inject_correction_order {
-    set pulls [dict create 25e-12 30e-12 0 10e-12 -25e-12 -10e-12]
-    near correction [inject::correction_pct $pulls] 80.0 1e-9
+test inject_stable_point_not_sinusoid {
+    # the sinusoid through the same curve is about a third shallower
+    set offsets [concat $inject::offsets -30e-12 -10e-12]
+    set pulls [skewed_pulls $offsets]
+    set local [dict get [inject::stable_point $pulls] slope]
+    set fitted [sinusoid_slope $pulls]
+    if {$fitted > 0.75 * $local} {
+        error "sinusoid slope $fitted within 25% of the local slope $local"
+    }
 }
 
-test inject_correction_one_point {
-    raises {*fewer than two*} {inject::correction_pct [dict create 0 1e-12 100e-12 50e-12]}
+test inject_stable_point_refined {
+    lassign [inject::refined [skewed_pulls $inject::offsets]] below above
+    near below $below -30e-12 1.5e-12
+    near above $above -10e-12 1.5e-12
 }
 
-test inject_correction_garbled {
-    raises {*not a number*} {inject::correction_pct [dict create -25e-12 nan 0 0 25e-12 1e-12]}
+test inject_stable_point_order {
+    # the rising zero is the stable one, the falling zero is not
+    set pulls [dict create 50e-12 -5e-12 0 5e-12 -30e-12 3e-12 -40e-12 -3e-12 -50e-12 -9e-12 -60e-12 -15e-12]
+    set result [inject::stable_point $pulls]
+    near zero [dict get $result zero] -35e-12 1e-15
+    near slope [dict get $result slope] 0.6 1e-9
+}
+
+test inject_stable_point_coarse {
+    raises {*fewer than two offsets*} {inject::stable_point [skewed_pulls $inject::offsets] 4e-12}
+}
+
+test inject_stable_point_none {
+    raises {*0 times*} {inject::stable_point [dict create -50e-12 5e-12 0 20e-12 50e-12 40e-12]}
+    raises {*2 times*} {inject::stable_point [dict create -60e-12 -1e-12 -50e-12 1e-12 -40e-12 -1e-12 -30e-12 1e-12]}
+}
+
+test inject_stable_point_diverges {
+    raises {*outside (0, 2)*} {inject::stable_point [dict create -10e-12 -25e-12 0 0 10e-12 25e-12]}
+}
+
+test inject_stable_point_garbled {
+    raises {*not a number*} {inject::stable_point [dict create -25e-12 nan 0 0 25e-12 1e-12]}
+    raises {*at least 3*} {inject::stable_point [dict create 0 1e-12 10e-12 5e-12]}
+    raises {*given twice*} {inject::stable_point [dict create -10e-12 -5e-12 0 1e-12 0.0 1e-12 10e-12 5e-12]}
 }
 
 # ----------------------------------------------------------------------

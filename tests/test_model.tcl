@@ -135,13 +135,24 @@ test single_law_holds_anchors {
 }
 
 test single_pull_values {
-    set params [model::even_pull [model::read_params [file join $::root model typical_params.txt]] 0.55 -232.5e-12]
+    set params [model::even_pull [model::read_params [file join $::root model typical_params.txt]] 0.68 287e-12]
     foreach name {inj_cold inj_room inj_hot} {
-        near $name [dict get $params $name] 0.55 1e-12
+        near $name [dict get $params $name] 0.68 1e-12
     }
-    near inj_delay [dict get $params inj_delay] 232.5e-12 1e-15
-    near "inj_delay, null late" [model::pull_delay 100e-12 50e6] 525e-12 1e-15
+    near inj_delay [dict get $params inj_delay] 287e-12 1e-15
     raises "*not a number*" { model::even_pull $params {} 0 }
+}
+
+test pull_delay_known {
+    # the ring settles 23 ps after the middle of a pulse 264 ps late
+    near "stable point early" [model::pull_delay {delay 264e-12 zero -23e-12}] 287e-12 1e-15
+    near "stable point late" [model::pull_delay {delay 264e-12 zero 40e-12}] 224e-12 1e-15
+}
+
+test pull_delay_garbled {
+    raises "*lacks zero*" { model::pull_delay {delay 264e-12} }
+    raises "*not a number*" { model::pull_delay {delay 264e-12 zero x} }
+    raises "*precedes the reference*" { model::pull_delay {delay 100e-12 zero 150e-12} }
 }
 
 test fit_mode_garbled {
@@ -149,62 +160,90 @@ test fit_mode_garbled {
 }
 
 # ----------------------------------------------------------------------
-# Injection pull
+# Replica delay
 # ----------------------------------------------------------------------
 
-# Crossings of a ring with half period half, and a shift at each
-# reference edge of amplitude sin(pi (o - null) / half) with o the
-# edge's offset from the last crossing, folded to the half-period grid
-proc pulled_ring {half fraction null refs} {
-    set pi [expr {acos(-1)}]
-    set w [expr {2 * $pi / $half}]
-    set crossings {}
-    set next 0.1e-9
-    set index 0
-    set stop [expr {[lindex $refs end] + 5e-9}]
-    while {$next < $stop} {
-        if {$index < [llength $refs] && $next > [lindex $refs $index]} {
-            set ref [lindex $refs $index]
-            set last [lindex $crossings end]
-            set lag [expr {$ref - $last}]
-            set offset [expr {$lag - round($lag / $half) * $half}]
-            set shift [expr {$fraction / $w * sin($w * ($offset - $null))}]
-            set next [expr {$next + $shift}]
-            incr index
-        }
-        lappend crossings $next
-        set next [expr {$next + $half}]
-    }
-    return $crossings
-}
-
-proc references {} {
+# Reference edges every 20 ns from 2 ns, refr edges delay later, the
+# first of them start late
+proc replica_edges {delay {start 0.0}} {
     set refs {}
-    for {set k 0} {$k < 10} {incr k} { lappend refs [expr {25e-9 + $k * 5.29e-9}] }
-    return $refs
+    set refrs {}
+    for {set k 0} {$k < 6} {incr k} {
+        set ref [expr {2e-9 + $k * 20e-9}]
+        lappend refs $ref
+        lappend refrs [expr {$ref + $delay + ($k == 0 ? $start : 0.0) + ($k % 2 ? 0.5e-12 : -0.5e-12)}]
+    }
+    list $refs $refrs
 }
 
-test pull_fraction_known {
-    set refs [references]
-    set result [model::pull_fraction [pulled_ring 625e-12 0.6 -300e-12 $refs] $refs]
-    near fraction [dict get $result fraction] 0.6 0.02
-    near null [dict get $result null] -300e-12 5e-12
+test replica_delay_known {
+    near delay [model::replica_delay {*}[replica_edges 498e-12]] 498e-12 0.2e-12
+    near delay [model::replica_delay {*}[replica_edges 320e-12]] 320e-12 0.2e-12
 }
 
-test pull_fraction_weak {
-    set refs [references]
-    set result [model::pull_fraction [pulled_ring 625e-12 0.25 100e-12 $refs] $refs]
-    near fraction [dict get $result fraction] 0.25 0.01
-    near null [dict get $result null] 100e-12 5e-12
+test replica_delay_skips_start {
+    # the first edge comes 40 ps late and is left out
+    near delay [model::replica_delay {*}[replica_edges 498e-12 40e-12]] 498e-12 0.2e-12
 }
 
-test pull_fraction_too_few {
-    set refs [lrange [references] 0 2]
-    raises "*at least 4*" { model::pull_fraction [pulled_ring 625e-12 0.6 0 $refs] $refs }
+test replica_delay_missing {
+    lassign [replica_edges 498e-12] refs refrs
+    raises "*no refr edge follows*" { model::replica_delay $refs [lreplace $refrs 3 3] }
+    raises "*no refr edge follows*" { model::replica_delay $refs [lrange $refrs 0 end-1] }
+    raises "*at least 1 needed*" { model::replica_delay $refs {} }
+    raises "*at least 3 needed*" { model::replica_delay [lrange $refs 0 1] $refrs }
 }
 
-test pull_fraction_no_crossings {
-    raises "*too few ring crossings*" { model::pull_fraction {1e-9 2e-9 3e-9} [references] }
+test replica_delay_garbled {
+    lassign [replica_edges 498e-12] refs refrs
+    raises "*not a number*" { model::replica_delay $refs [lreplace $refrs 2 2 x] }
+    raises "*not steady*" { model::replica_delay $refs [lreplace $refrs 4 4 [expr {[lindex $refrs 4] + 30e-12}]] }
+}
+
+# ----------------------------------------------------------------------
+# Detector offset clear of the cp_hi edge
+# ----------------------------------------------------------------------
+
+test clear_cycles_known {
+    set refrs [lmap k {0 1 2 3 4 5 6 7} {expr {2.5e-9 + $k * 20e-9}}]
+    same clear [model::clear_cycles $refrs [expr {[lindex $refrs 3] + 12e-9}]] {0 1 2 4 5 6 7}
+    same clear [model::clear_cycles $refrs [expr {[lindex $refrs 4] - 4e-9}]] {0 1 2 3 5 6 7}
+    same clear [model::clear_cycles $refrs 1e-6] {0 1 2 3 4 5 6 7}
+    raises "*not a number*" { model::clear_cycles $refrs abc }
+    raises "*not a number*" { model::clear_cycles {1e-9 x} 1e-6 }
+}
+
+test detector_offset_known {
+    # fb 20 ps late at zero charge, so fb's lead is -20 ps
+    set icp 200e-6
+    set offsets {1.2e-12 -0.8e-12 0.5e-12}
+    set charges [lmap offset $offsets {expr {$icp * ($offset - 20e-12)}}]
+    near offset [model::detector_offset $offsets $charges $icp] -20e-12 1e-16
+}
+
+test detector_offset_clear_of_cp_hi {
+    # Zero-offset cycles at x8, the second holding the cp_hi edge with
+    # 30 fC of switching charge. Only the clear cycles give the null.
+    set icp 200e-6
+    set refrs [lmap k {0 1 2 3} {expr {2.5e-9 + $k * 20e-9}}]
+    set hi_at [expr {[lindex $refrs 1] + 12e-9}]
+    set offsets {0.4e-12 -0.3e-12 0.2e-12 0.1e-12}
+    set charges [lmap offset $offsets {expr {$icp * ($offset + 15e-12)}}]
+    lset charges 1 [expr {[lindex $charges 1] + 30e-15}]
+    set clear [model::clear_cycles $refrs $hi_at]
+    set kept [model::detector_offset [lmap k $clear {lindex $offsets $k}] [lmap k $clear {lindex $charges $k}] $icp]
+    near offset $kept 15e-12 1e-16
+    set all [model::detector_offset $offsets $charges $icp]
+    if {abs($all - 15e-12) < 20e-12} {
+        error "the held edge moved the null by only [expr {($all - 15e-12) * 1e12}] ps"
+    }
+}
+
+test detector_offset_garbled {
+    raises "*at least 2 cycles*" { model::detector_offset {0} {1e-15} 25e-6 }
+    raises "*offsets against*" { model::detector_offset {0 1e-12} {1e-15} 25e-6 }
+    raises "*not a number*" { model::detector_offset {0 nan} {1e-15 2e-15} 25e-6 }
+    raises "*must be positive*" { model::detector_offset {0 1e-12} {1e-15 2e-15} 0 }
 }
 
 # ----------------------------------------------------------------------
@@ -221,15 +260,41 @@ test pump_current_swapped_sign {
     raises "*equal*" { model::pump_current 400e-12 1e-15 400e-12 2e-15 }
 }
 
-test window_threshold_known {
-    near threshold [model::window_threshold {264e-12 -236e-12 364e-12 -336e-12 400e-12} {0 0 1 1 1}] 300e-12 1e-15
-    near threshold [model::window_threshold {-336e-12 364e-12 -236e-12 264e-12} {1 1 0 0}] 300e-12 1e-15
+# pwin levels for a window 260 ps wide with fb early and 310 ps with fb
+# late, at the pump deck's offsets
+proc window_levels {offsets} {
+    lmap offset $offsets {expr {$offset < 0 ? -$offset > 260e-12 : $offset > 310e-12}}
 }
 
-test window_threshold_garbled {
-    raises "*never high*" { model::window_threshold {100e-12 200e-12} {0 0} }
-    raises "*high at*" { model::window_threshold {100e-12 300e-12} {1 0} }
-    raises "*0 or 1*" { model::window_threshold {100e-12} {0.9} }
+proc window_offsets {} {
+    set offsets {400e-12 -400e-12 0.3e-12 -0.2e-12}
+    foreach size {150 200 225 250 275 300 325 350 375 450} {
+        lappend offsets [expr {$size * 1e-12}] [expr {-$size * 1e-12}]
+    }
+    return $offsets
+}
+
+test window_thresholds_each_side {
+    set offsets [window_offsets]
+    lassign [model::window_thresholds $offsets [window_levels $offsets]] early late
+    near early $early 262.5e-12 1e-16
+    near late $late 312.5e-12 1e-16
+}
+
+test window_thresholds_order {
+    set offsets [lreverse [window_offsets]]
+    lassign [model::window_thresholds $offsets [window_levels $offsets]] early late
+    near early $early 262.5e-12 1e-16
+    near late $late 312.5e-12 1e-16
+}
+
+test window_thresholds_garbled {
+    raises "*never high with fb early*" { model::window_thresholds {-100e-12 -200e-12 300e-12 100e-12} {0 0 1 0} }
+    raises "*never low with fb late*" { model::window_thresholds {-100e-12 -300e-12 300e-12 400e-12} {0 1 1 1} }
+    raises "*fb late high at*" { model::window_thresholds {-100e-12 -300e-12 100e-12 300e-12} {0 1 1 0} }
+    raises "*0 or 1*" { model::window_thresholds {100e-12} {0.9} }
+    raises "*not a number*" { model::window_thresholds {100e-12 x} {0 1} }
+    raises "*pwin levels*" { model::window_thresholds {100e-12 200e-12} {0} }
 }
 
 proc admittance {r c1 c2 frequency} {
