@@ -38,7 +38,7 @@ psi is the ring's phase lead over N times the reference, in output cycles.
 | ilcm_osc, injection | lambda = -ln(1 - c), c quadratic in T through inj_cold, inj_room and inj_hot, psi' = psi - align N fref |
 | ilcm_detector, error | te = psi / (N fref), positive with fb early |
 | ilcm_detector, pump | i = Icp clip((te - det_offset) fref, -1, 1) out of vcp and into vcn, Icp = icp_x1 or icp_x8 by cp_hi, zero with cp_en low, fading out within 0.1 V of either rail |
-| ilcm_detector, flags | pwin high for abs(te) > pwin_thresh, fbt toggling at each fb edge |
+| ilcm_detector, flags | pwin high for te > pwin_early or te < -pwin_late, fbt toggling at each fb edge, rep_delay after the reference edge less te |
 | ilcm_filter | R from each control to its plate, C1/2 across the plates, C2 from each control to ground, presets of 5 mS across both pairs |
 | ilcm_window | win_hi and win_lo with the fitted trip points in each direction, 20 ns response |
 
@@ -57,9 +57,10 @@ detects frequency.
 ## 3. Fit
 
 `model::fit` in `tcl/model.tcl` runs the transistor decks below at the
-corner and writes `model_params.txt` into the run folder. The whole fit
-took 12.5 minutes at tt on one core of the shared machine (model bench,
-2026-12-23).
+corner and writes `model_params.txt` into the run folder. The fit
+measures every delay that the model needs on the netlists it is given,
+so a drawn block that moves the replica, the detector's null or the
+phase window moves the model with it.
 
 | Parameters | Run |
 |---|---|
@@ -67,8 +68,9 @@ took 12.5 minutes at tt on one core of the shared machine (model bench,
 | kv1, kv2 | band 15 with vcp at vdd/2 and 0.25 V either side (scaled with vdd), 27 C |
 | kt1_bandK, kt2_bandK | bands 0, 15 and 31 with vcp at vdd/2 at -40, 27 and 125 C |
 | tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature, on the nearest band that is not one of the eight above |
-| inj_cold, inj_room, inj_hot, inj_delay | loaded ring with injgen, twelve injections four ring periods apart at -40, 27 and 125 C |
-| icp_x1, icp_x8, det_offset, pwin_thresh | pfdcp into the filter for eleven reference cycles, cp_hi raised at the fifth |
+| inj_cold, inj_room, inj_hot, inj_delay, inj_width | the inject bench's pull curve (`inject::stable_pull`) at -40, 27 and 125 C on the band and vcp that the law gives for 800 MHz |
+| rep_delay | replica from bench inverters into pfdcp's refr input, five reference edges after the first |
+| icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 33 reference cycles, fb placed at rep_delay plus each cycle's offset |
 | r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
 | hi_up, hi_down, lo_up, lo_down | the thresholds bench's slow ramp |
 | div_delay | divider from bench inverters at 800 MHz, N = 16 |
@@ -89,25 +91,63 @@ the gain and the injection pull are then measured at the corner
 temperature, every kt term is zero, and inj_cold, inj_room and inj_hot
 all hold the one measured correction, so the model gives the measured
 frequencies at that temperature. The temperature runs and two of the
-three pull runs are left out. Called from a Tcl script with the kit
-header and netlist of the model bench's runs of 2026-12-23, the single
-fit took 478 s at ff_cold and 411 s at ss_hot, against 722 and 711 s for
-the full fit, with tuning errors of -0.06% (band 17) and -0.32% (band
-28).
+three pull curves are left out.
 
-The injection fit takes the shift of the ring's zero crossings across
-each injection against the line through the crossings before it, and
-fits the shift against the reference's offset from the half-period grid
-as a sin(4 pi f o) + b cos(4 pi f o) + d. The correction c is the slope
-at the zero that the injection pulls the ring to, and that zero gives
-inj_delay. The injections are spaced by four periods of the fitted law,
-each moved by up to 250 ps, so that the offsets spread around that
-point. This deck is the model's own, and not the inject bench's pull
-measurement, because the latter tunes the ring with a band search and a
-run per offset, which at three temperatures would take the fit past ten
-minutes. The injection pulse width is the inject bench's figure at tt
-(210 ps) and is used by the pulsed form only. align is left at zero,
-because the alignment bench measures it.
+### 3.1 Injection
+
+The correction per injection is the local slope of the measured pull
+curve at its stable point. The inject bench's procedure places one
+injection at -100, -50, -25, 0, 25, 50 and 100 ps from the free ring's
+rising crossing of stage 1 (offset = injection instant less crossing)
+and reads the shift of the ring's later crossings. The stable point is
+the offset where the pull rises through zero, because there the
+injection draws the ring towards it (the pull falls through zero against
+the ring's own lead). Two more injections are placed 10 ps either side
+of that zero, and the slope is the line through the points within 15 ps
+of it. The pull curve is not a sinusoid. At tt it reaches +74 ps at
++100 ps and -34 ps at -100 ps, so a sinusoid fitted through it gives a
+shallower slope than the curve has where the loop sits. The procedure
+fails when the curve rises through zero other than once, when fewer
+than two points lie within 15 ps of the zero, or when the slope lies
+outside 0 to 2, where injection no longer converges.
+
+inj_delay is the time from the reference edge to the ring's crossing at
+the stable point, the injection's delay less the stable offset, and
+inj_width is the gate pulse at 27 C. Both are used by the pulsed form
+only. align is left at zero, because the alignment bench measures it.
+
+### 3.2 Replica, pump and phase window
+
+The replica's delay is measured first, from the reference pin to refr
+with pfdcp as the load and fb held low. The pump deck then instances the
+replica in front of pfdcp and places each fb edge at the reference edge
+plus rep_delay plus the cycle's offset, so the offsets are those that
+the detector sees. Every offset is still read from the refr and fb
+edges of the run itself. The cycles are listed below.
+
+| Cycles | Pump | fb offsets against refr (ps) | Used for |
+|---|---|---|---|
+| 0 | x1 | 0 | none, bias start-up |
+| 1 to 5 | x1 | +400, -400, 0, 0, 0 | icp_x1, null at x1 (log only), window |
+| 6, 7 | x1, then x8 | 0, 0 | none, cp_hi rises 12 ns into cycle 6 |
+| 8 to 12 | x8 | +400, -400, 0, 0, 0 | icp_x8, det_offset, window |
+| 13 to 32 | x8 | +-150, +-200, +-225, +-250, +-275, +-300, +-325, +-350, +-375, +-450 | window |
+
+The charge of a cycle is the pump's differential current integrated
+from 5 ns before its refr edge to 15 ns after it, and a cycle whose
+window holds the cp_hi edge is never used. The pump current is the
+slope of charge between +400 and -400 ps, and det_offset is fb's lead
+over refr at zero charge, the mean over the three zero cycles at x8 of
+each cycle's offset less its charge over icp_x8. The x8 null is the one
+the loop holds in lock. pwin is read at each falling reference edge.
+The threshold on each side is the midpoint between the largest offset
+read low and the smallest read high on that side (fb early for
+pwin_early, fb late for pwin_late), and the fit fails when a side is
+never high, never low, or high below an offset read low. pwin_thresh,
+the wider of the two, is kept for the logic bench's lock check.
+
+The deck runs at a 5 ps step. At 10 ps the run at tt stopped at a
+reference edge with its time step too small.
 
 ## 4. Runs
 
@@ -145,41 +185,72 @@ read in the middle of each cycle. The peak injection phase error is the
 error just before an injection, found from the averaged error through
 c and lambda, and the band steps are counted on codes held for 100
 cycles, because a fade dithers the code. The jitter figure comes from
-the noise budget, with the fitted correction at the corner temperature.
+the noise budget, which takes the correction at the corner temperature
+as fitted (jitter_correction). The averaged pull folds a correction above
+one, and the budget's injection shaping does not need that fold.
 
-The figures of the runs of 2026-12-23 (`signoff sim signoff/ilcm.toml
-model --corner CORNER`, model fitted to the schematic, one core of the
-shared machine) are given below. The whole bench took 19.3 minutes at
-tt, 20.6 at ff_cold and 19.4 at ss_hot.
+The figures below come from single runs of 2026-12-24 (`signoff sim
+signoff/ilcm.toml model --corner CORNER --schematic --samples 0`, on the
+schematic netlists of commit c8efaa1 with the fit of commit 5280051, one
+core each). The tt run is the one that `make model-typical
+SCHEMATIC=--schematic` made. The whole bench took 13.5 minutes at tt,
+14.5 at ff_cold and 13.7 at ss_hot.
 
 | Figure | tt | ff_cold | ss_hot | Limit |
 |---|---|---|---|---|
-| lock_time_us | 10.32 us, band 24 | 11.98 us, band 20 | 11.40 us, band 28 | at most 40 us |
+| lock_time_us | 10.74 us, band 24 | 12.08 us, band 20 | 11.64 us, band 28 | at most 40 us |
 | ramp_lol_events | 0 | 0 | 0 | 0 |
-| ramp_inj_error_peak_ps | 65.9 ps | 36.2 ps | 297.7 ps | under 100 ps |
-| ramp_pfd_error_peak_ns | 0.026 ns | 0.024 ns | 0.084 ns | under 3 ns |
+| ramp_inj_error_peak_ps | 85.75 ps | 59.38 ps | 108.59 ps | under 100 ps |
+| ramp_pfd_error_peak_ns | 0.024 ns | 0.028 ns | 0.033 ns | under 3 ns |
 | ramp_band_steps | 0 | 2 | 0 | |
-| jitter_ps | 47.9 ps | 52.9 ps | 47.6 ps | at most 10 ps |
-| acquire_error_ps | -17.2 ps | -7.0 ps | -69.6 ps | |
+| jitter_ps | 36.60 ps | 45.29 ps | 39.77 ps | at most 10 ps |
+| jitter_correction | 0.748 | 0.897 | 0.529 | |
+| acquire_error_ps | -14.84 ps | -9.63 ps | -21.82 ps | |
 | tuning_error_pct | -0.04% (band 22) | -0.08% (band 17) | -0.21% (band 28) | within 1% |
-| fit_seconds | 747 s | 722 s | 711 s | |
-| acquire, cold start, ramp, jitter | 1.9, 13.1, 77.0, 290 s | 2.0, 14.8, 101.9, 389 s | 2.0, 12.1, 96.9, 336 s | |
+| fit_seconds | 695 s | 717 s | 696 s | |
 
-At ss_hot the ramp now starts in lock at -40 C on band 30 (vcp 0.648 V),
-and the peak injection phase error of the ramp is 297.7 ps, three times
-the design review's 100 ps target, with no loss-of-lock event.
+The fitted delays and corrections of the same runs are listed below.
+The stable point is the injection instant less the ring's crossing where
+one injection pulls the ring by zero.
+
+| Parameter | tt | ff_cold | ss_hot |
+|---|---|---|---|
+| rep_delay | 530.0 ps | 415.3 ps | 697.4 ps |
+| det_offset at x8 (at x1, log only) | -16.0 ps (-17.8) | -11.9 ps (-13.4) | -22.5 ps (-29.5) |
+| pwin_early, pwin_late | 203.7, 221.3 ps | 205.3, 219.7 ps | 227.7, 272.3 ps |
+| inj_cold, inj_room, inj_hot | 1.033, 0.748, 0.495 | 59.38 psS | 1.087, 0.752, 0.529 |
+| stable point at -40, 27, 125 C | -32.5, -22.7, -10.9 ps | -21.2, -14.9, -6.4 ps | -53.7, -43.0, -24.8 ps |
+| inj_delay, inj_width at 27 C | 286.9, 213.9 ps | 221.8, 165.2 ps | 396.9, 286.2 ps |
+
+The earlier fit, with the sinusoid and the assumed replica delay, gave
+inj_room 0.528 and a jitter estimate of 47.9 ps at tt and 297.7 ps of
+peak injection error in the ramp at ss_hot. The stronger correction
+alone brings the jitter estimate to 36.6 ps at tt. The ramp's peak
+injection error at ss_hot remains above the design review's 100 ps
+target, without a loss-of-lock event.
 
 The loss of lock that the ramp once showed at tt, before the low-drift
+ring bias, is described with its cause in the failure note on the ramp.
+The fit's earlier faults are described in the failure note on the
+detector fit.
+
+ss of lock that the ramp once showed at tt, before the low-drift
 ring bias, is described with its cause in the failure note on the ramp.
 
 ## 6. Fitted values at tt
 
-The values below were fitted by the model bench at tt on 2026-12-23
-(schematic netlists), and are committed in `model/typical_params.txt`. The
-bench fails at tt when a fresh fit differs from that file by more than
-2% of the value, plus an absolute floor of 0.02 /V^2 for kv2, 2e-7 /C^2
-for each kt2, 2 ps for det_offset, 1 ps for align and 0.1 point for
-tuning_error_pct.
+The values below were fitted by the model bench at tt on the schematic
+(`make model-typical SCHEMATIC=--schematic`, commit 5280051) and are
+committed in `model/typical_params.txt`, which the logic bench reads.
+The bench fails its model_typical row at tt when a fresh fit differs
+from that file by more than 2% of the value, plus an absolute floor of
+0.02 /V^2 for kv2, 2e-7 /C^2 for each kt2, 2 ps for det_offset, 1 ps for
+align and 0.1 point for tuning_error_pct. The file must be regenerated
+with `make model-typical` on the netlists that CI simulates whenever a
+block that the fit measures changes, and without SCHEMATIC once pfdcp
+has a drawn layout. A second run of the model bench at tt with the
+committed file (`signoff sim signoff/ilcm.toml model --corner tt
+--schematic --samples 0`, commit 5280051) read typical_mismatches = 0.
 
 | Parameter | Value at tt | Unit |
 |---|---|---|
@@ -190,21 +261,21 @@ tuning_error_pct.
 | kv1 | 0.305 | 1/V |
 | kv2 | -0.650 | 1/V^2 |
 | kt1_band0, kt1_band15, kt1_band31 | 9.6e-5, 2.6e-5, -1.13e-4 | 1/C |
-| kt2_band0, kt2_band15, kt2_band31 | -3.33e-6, -3.29e-6, -3.17e-6 | 1/C^2 |
-| inj_cold | 0.960 | |
-| inj_room | 0.527 | |
-| inj_hot | 0.248 | |
-| inj_delay | 287 | ps |
+| kt2_band0, kt2_band15, kt2_band31 | -3.33e-6, -3.29e-6, -3.18e-6 | 1/C^2 |
+| inj_cold, inj_room, inj_hot | 1.033, 0.748, 0.495 | |
+| inj_delay | 286.9 | ps |
+| inj_width | 213.9 | ps |
+| rep_delay | 530.0 | ps |
 | icp_x1 | 27.9 | uA |
-| icp_x8 | 265 | uA |
-| det_offset | -17.7 | ps |
-| pwin_thresh | 300 | ps |
+| icp_x8 | 267 | uA |
+| det_offset | -16.0 | ps |
+| pwin_early, pwin_late | 203.7, 221.3 | ps |
 | r | 13.05 | kOhm |
 | c1 | 95.3 | pF |
 | c2 | 6.05 | pF |
 | hi_up, hi_down | 1.157, 1.144 | V |
 | lo_up, lo_down | 0.656, 0.643 | V |
-| div_delay | 202 | ps |
+| div_delay | 202.8 | ps |
 | tuning_error_pct | -0.04 (band 22) | % |
 
 The bit shares add to 1.0009, so the period is linear in the bits within
