@@ -70,7 +70,7 @@ phase window moves the model with it.
 | tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature, on the nearest band that is not one of the eight above |
 | inj_cold, inj_room, inj_hot, inj_delay, inj_width | the inject bench's pull curve (`inject::stable_pull`) at -40, 27 and 125 C on the band and vcp that the law gives for 800 MHz |
 | rep_delay | replica from bench inverters into pfdcp's refr input, five reference edges after the first |
-| icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 33 reference cycles, fb placed at rep_delay plus each cycle's offset |
+| icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 37 reference cycles, fb placed at rep_delay plus each cycle's offset |
 | r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
 | hi_up, hi_down, lo_up, lo_down | the thresholds bench's slow ramp |
 | div_delay | divider from bench inverters at 800 MHz, N = 16 |
@@ -131,7 +131,7 @@ edges of the run itself. The cycles are listed below.
 | 1 to 5 | x1 | +400, -400, 0, 0, 0 | icp_x1, null at x1 (log only), window |
 | 6, 7 | x1, then x8 | 0, 0 | none, cp_hi rises 12 ns into cycle 6 |
 | 8 to 12 | x8 | +400, -400, 0, 0, 0 | icp_x8, det_offset, window |
-| 13 to 32 | x8 | +-150, +-200, +-225, +-250, +-275, +-300, +-325, +-350, +-375, +-450 | window |
+| 13 to 36 | x8 | +-150, +-200, +-225, +-250, +-275, +-300, +-325, +-350, +-375, +-450, +-100, +-600 | window |
 
 The charge of a cycle is the pump's differential current integrated
 from 5 ns before its refr edge to 15 ns after it, and a cycle whose
@@ -193,7 +193,8 @@ The figures below come from single runs of 2026-12-24 (`signoff sim
 signoff/ilcm.toml model --corner CORNER --schematic --samples 0`, on the
 schematic netlists of commit c8efaa1 with the fit of commit 5280051, one
 core each). The tt run is the one that `make model-typical
-SCHEMATIC=--schematic` made. The whole bench took 13.5 minutes at tt,
+SCHEMATIC=--schematic` made. Those fits ran 33 pump cycles, without the
+offsets of 100 and 600 ps, which gave the same values at tt when added. The whole bench took 13.5 minutes at tt,
 14.5 at ff_cold and 13.7 at ss_hot.
 
 | Figure | tt | ff_cold | ss_hot | Limit |

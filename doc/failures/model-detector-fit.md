@@ -39,8 +39,8 @@ review, finding 4.6).
 - The detector offset is the mean over three zero cycles at x8, each
   clear of the cp_hi edge, with two guard cycles around that edge.
 - The phase window has a threshold on each side (pwin_early with fb
-  early, pwin_late with fb late), from twenty offsets between 150 and
-  450 ps, and the detector model uses both.
+  early, pwin_late with fb late), from twelve offsets between 100 and
+  600 ps on each side, and the detector model uses both.
 - The correction per injection is the local slope of the inject bench's
   pull curve at its stable point, with two injections 10 ps either side
   of the zero, at -40, 27 and 125 C. The jitter budget takes that slope
@@ -48,8 +48,8 @@ review, finding 4.6).
 - The detector model's fbt follows fb at rep_delay after the reference
   edge.
 
-The pump deck of 33 cycles stopped at 512 ns at tt with its time step too
-small (1.25e-23 s) at a reference edge, with trap, damped trap
+The pump deck, then of 33 cycles, stopped at 512 ns at tt with its time
+step too small (1.25e-23 s) at a reference edge, with trap, damped trap
 (xmu = 0.4) and gear alike, while the flag latch and every monitored
 node sat at a rail. With a 5 ps step in place of 10 ps it runs through,
 in about 2 minutes.
@@ -58,7 +58,7 @@ in about 2 minutes.
 
 The fit of the model bench (`signoff sim signoff/ilcm.toml model --corner
 C --schematic --samples 0`, schematic netlists of commit c8efaa1 with
-this fit, 2026-12-24) gave the values below. The stable point is the
+the fit of commit 5280051, 2026-12-24) gave the values below. The stable point is the
 injection instant less the ring's crossing where the pull is zero.
 
 | Parameter | tt | ss_hot | ff_cold |
@@ -73,3 +73,9 @@ The old fit on the schematic before the replica left pfdcp gave
 det_offset -21.7 ps and pwin_thresh 250 ps at tt. The model's figures
 on these fits are in `doc/model.md`, section 5. The fit was not run on
 the extraction, because the drawn pfdcp is being redrawn.
+
+The runs above used 33 pump cycles. Offsets of 100 and 600 ps either
+side were appended after them, so that a window narrower than 150 ps or
+wider than 450 ps is still bracketed. The replica and pump decks of the
+fit, called from a Tcl script with the kit header and schematic
+netlists of the tt runs, gave the same values with the 37 cycles.
