@@ -68,8 +68,9 @@ build/osdi/%.osdi: model/%.va
 
 # Typical model parameters, fitted by the model bench at tt on the netlists
 # that CI simulates. SCHEMATIC=--schematic fits the schematic pfdcp instead
-# of its extraction. The bench's own verdict is not the point here, since a
-# stale file is what it reports, so only its written file is checked.
+# of its extraction. The run's exit status is ignored, because any missed
+# row fails it, the old file's mismatches among them, and the written file
+# is checked instead.
 TYPICAL_RUN := build/model-typical
 
 model-typical:

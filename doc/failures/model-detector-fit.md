@@ -57,9 +57,10 @@ in about 2 minutes.
 ## 3. Runs
 
 The fit of the model bench (`signoff sim signoff/ilcm.toml model --corner
-C --schematic --samples 0`, schematic netlists of commit c8efaa1 with
-the fit of commit 5280051, 2026-12-24) gave the values below. The stable point is the
-injection instant less the ring's crossing where the pull is zero.
+C --schematic --samples 0`, schematic netlists of commit c8efaa1 with the
+fit of commit 5280051, 2026-12-24) gave the values below. The stable
+point is the injection instant less the ring's crossing where the pull
+is zero.
 
 | Parameter | tt | ss_hot | ff_cold |
 |---|---|---|---|
