@@ -194,7 +194,8 @@ signoff/ilcm.toml model --corner CORNER --schematic --samples 0`, on the
 schematic netlists of commit c8efaa1 with the fit of commit 5280051, one
 core each). The tt run is the one that `make model-typical
 SCHEMATIC=--schematic` made. Those fits ran 33 pump cycles, without the
-offsets of 100 and 600 ps, which gave the same values at tt when added. The whole bench took 13.5 minutes at tt,
+offsets of 100 and 600 ps. With them (commit cd9c698 at tt, commit
+320e55f at ff_cold) every figure below came out the same. The whole bench took 13.5 minutes at tt,
 14.5 at ff_cold and 13.7 at ss_hot.
 
 | Figure | tt | ff_cold | ss_hot | Limit |
@@ -249,9 +250,10 @@ from that file by more than 2% of the value, plus an absolute floor of
 align and 0.1 point for tuning_error_pct. The file must be regenerated
 with `make model-typical` on the netlists that CI simulates whenever a
 block that the fit measures changes, and without SCHEMATIC once pfdcp
-has a drawn layout. A second run of the model bench at tt with the
+has a drawn layout. Later runs of the model bench at tt with the
 committed file (`signoff sim signoff/ilcm.toml model --corner tt
---schematic --samples 0`, commit 5280051) read typical_mismatches = 0.
+--schematic --samples 0`, commits 5280051 and cd9c698) read
+typical_mismatches = 0.
 
 | Parameter | Value at tt | Unit |
 |---|---|---|

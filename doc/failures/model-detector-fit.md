@@ -77,6 +77,6 @@ the extraction, because the drawn pfdcp is being redrawn.
 
 The runs above used 33 pump cycles. Offsets of 100 and 600 ps either
 side were appended after them, so that a window narrower than 150 ps or
-wider than 450 ps is still bracketed. The replica and pump decks of the
-fit, called from a Tcl script with the kit header and schematic
-netlists of the tt runs, gave the same values with the 37 cycles.
+wider than 450 ps is still bracketed. The model bench with the 37
+cycles gave the same values and figures at tt (commit cd9c698) and at
+ff_cold (commit 320e55f).
