@@ -106,9 +106,14 @@ foreach {n nsel} $settings {
     set outs [measure::crossings $time [dict get $wave clkout] $level rise]
     set displacement [inject::edge_displacement $inputs $outs $n $tref]
 
+    # Replica delay, reference pin to refr
+    set delays [lrange [measure::phase_offsets $inputs $refs] 1 end]
+    set delay [expr {[tcl::mathop::+ {*}$delays] / double([llength $delays])}]
+
     puts "align_${n}_ps = [format %.2f [expr {$mean * 1e12}]]"
     puts "align_${n}_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
     puts "align_${n}_edge_disp_ps = [format %.2f [expr {[inject::largest $displacement] * 1e12}]]"
     puts "align_${n}_tuning_pct = [format %.3f [expr {($f_tuned / $target - 1.0) * 100.0}]]"
     puts "align_${n}_band = $band"
+    puts "align_${n}_replica_ps = [format %.2f [expr {$delay * 1e12}]]"
 }
