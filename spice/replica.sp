@@ -51,20 +51,21 @@ xh2n  half  d1    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.
 xckp  clk   half  vdd  vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xckn  clk   half  vss  vss sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* other clock gates and the N = 14 switch
+* other clock gates
 * The divide-by-2 flop's and the retime flop's clock gates outside this
 * back half are summed by type (0.84 um p in each flop, 0.84 um p in the
 * divide-by-2 back half, 0.84 and 2 um n there, 1.4 um n in the retime
-* output stage). The N = 14 switch is copied off, as at N = 12 and 16.
+* output stage). The N = 14 switch is left out, because the floating
+* source of its off copy made the align deck's operating point fail at
+* ss_hot, N = 16. Its drain junction is about 0.3 fF of the clock's load.
 xclp  vdd   clk   vdd  vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xcln  vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23 pd=9.06 ps=9.06
-xk14  clk   vss   k14  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * fixed trim
 * The injected ring crosses later than the middle of the pulse that pulls
 * it, by a time that no copied stage holds. This gate adds that delay on
 * the clock, and its width centres the align bench over corners and N.
-xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=17.6 l=0.15 ad=5.10 as=5.10 pd=35.78 ps=35.78
+xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=16.4 l=0.15 ad=4.76 as=4.76 pd=33.38 ps=33.38
 
 * retime flop back half
 * The output pull-down is gated by the precharged node in place of the
@@ -94,7 +95,6 @@ cwgate  gate  vss 2f
 cwd1    d1    vss 1f
 cwhalf  half  vss 1f
 cwclk   clk   vss 3f
-cwk14   k14   vss 0.5f
 cwy     y     vss 1f
 cwm2    m2    vss 0.5f
 cwm3    m3    vss 0.5f
