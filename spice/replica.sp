@@ -25,9 +25,10 @@ xe1p  eload early vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l={delay_length} ad=0.
 xe1n  eload early vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l={delay_length} ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * NAND3, late and enable inputs high
-xnap1 pn    early vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnap2 pn    vdd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnap3 pn    vdd   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The two pull-ups that are off are left out. With their copies, gate
+* and source at vdd, the align deck's operating point failed at ss and
+* -40 C (N = 12) and needed true gmin stepping elsewhere.
+xnap  pn    early vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xna1  pn    early a1   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 xna2  a1    vdd   a2   vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
 xna3  a2    vdd   vss  vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10
@@ -65,7 +66,7 @@ xcln  vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23
 * The injected ring crosses later than the middle of the pulse that pulls
 * it, by a time that no copied stage holds. This gate adds that delay on
 * the clock, and its width centres the align bench over corners and N.
-xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=16.4 l=0.15 ad=4.76 as=4.76 pd=33.38 ps=33.38
+xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=17.9 l=0.15 ad=5.19 as=5.19 pd=36.38 ps=36.38
 
 * retime flop back half
 * The output pull-down is gated by the precharged node in place of the
