@@ -66,7 +66,7 @@ xcln  vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23
 * The injected ring crosses later than the middle of the pulse that pulls
 * it, by a time that no copied stage holds. This gate adds that delay on
 * the clock, and its width centres the align bench over corners and N.
-xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=17.9 l=0.15 ad=5.19 as=5.19 pd=36.38 ps=36.38
+xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=18.75 l=0.15 ad=5.44 as=5.44 pd=38.08 ps=38.08
 
 * retime flop back half
 * The output pull-down is gated by the precharged node in place of the
