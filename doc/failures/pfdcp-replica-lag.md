@@ -72,3 +72,114 @@ The align deck now carries that nodeset beside the ring's (`spicerun::divider_no
 | ff_cold | +17.28 | +15.51 | +10.50 |
 
 The ss_hot align run took 9 minutes with its three N side by side. The fallback had made it the longest run of the sign-off, and it was the likely cause of the CI run that did not finish within its two hours.
+
+## 7. Replica as its own block
+
+The replica left pfdcp and became the block `replica` beside injgen
+(commit c8efaa1), and pfdcp's reference input takes its output refr. Run
+unchanged there, with its clock gate at 24.4 um, it read +3.39 ps at
+N = 12 and -6.33 ps at N = 16 at tt, 3 to 5 ps above the figures of
+section 6, because refr no longer carries pfdcp's internal wiring.
+
+### 7.1 Stage check
+
+Each stage was checked against the stage that it copies in injgen and in
+the divider, by device kind, width, length and load. The table below
+lists what was found and how it was mended.
+
+| Stage | Copied from | Found | Mend |
+|---|---|---|---|
+| Reference buffer | injgen xbufp, xbufn | same devices and load | none |
+| Early inverter | injgen xfastp, xfastn | early lacked the first delay-line stage's gates (0.84/0.42 um at delay_length) and carried 2 fF of wire for 1 fF | first delay-line stage copied as a load, wire 1 fF |
+| NAND3 | injgen xandp1 to 3, xandn1 to 3 | one pull-up of three, pn wire 2 fF for 1 fF | wire 1 fF, the two off pull-ups left out (section 7.2) |
+| Gate driver | injgen xdrvp, xdrvn | its output carried 2 fF and no switch gate | switch gate copied (switch_width, source and drain at vss) |
+| Delay-line stages | injgen xdel1, xdel2 | same devices, d1 load the same | none. The second stage drives the clock inverter copy in place of the third stage, one of the two joins that cannot match |
+| Clock inverter | divider xinclk | same devices | none |
+| Clock load | the divider's clk | the six clock gates outside the copied back half (2.52 um p-type and 4.24 um n-type) stood as one n-type gate of 6.76 um, widened to 24.4 um as the trim, and the N = 14 switch was missing | p-type and n-type gates of those summed widths, the trim as a gate of its own, the N = 14 switch left out (section 7.2) |
+| Retime back half | divider_back of xretime | same devices and loads | none |
+| refr load | the divider's fb | 6 fF of wire for the fb buffer's first inverter (2.24/1.12 um) and 3 fF | that inverter copied, wire 3 fF |
+
+### 7.2 Operating point
+
+The first mended replica (commit f7a0975) made the align deck's
+operating point fail at ss_hot, N = 16. Dynamic gmin, true gmin and
+source stepping failed, and ngspice fell back to a transient operating
+point, in which the run was stopped after 7 minutes. Operating points of
+that deck alone (20 ps transients) converged by source stepping with the
+replica of commit c8efaa1, and by true gmin stepping without the copy of
+the off N = 14 switch, whose source floats. Without that copy the deck
+of ss at -40 C, N = 12 still fell back. Without the NAND's two off
+pull-ups as well (gate and source at vdd) every deck tried converged:
+tt, N = 12, 14 and 16, ss_hot, N = 12, 14 and 16, ff_cold, N = 12, and
+ss at -40 C, N = 12. Both copies are therefore left out. The pull-ups'
+drain junctions on pn were worth 8.5 ps of replica delay at ss_hot and
+2.9 ps at ff_cold, which the trim takes up. With `.options rshunt=1e12`
+(as in the loop deck) the failing decks converged with the copies in
+place (ss_hot, N = 16, with both, and ss at -40 C, N = 12, with the
+pull-ups), so the align deck's own operating point is fragile.
+
+### 7.3 Trim placement
+
+The trim stays a gate on the clock node. Short runs of the replica alone
+(reference through two bench inverters, pfdcp on refr, schematic) gave
+the delay that each micrometre of gate adds at each node, listed below.
+The ring's lag that the trim stands for is about constant in time, so the
+node whose delay grows least from ff_cold to ss_hot was kept.
+
+| Node (gate type) | tt (ps/um) | ss_hot (ps/um) | ff_cold (ps/um) |
+|---|---|---|---|
+| clk (n) | 4.54 | 5.31 | 3.93 |
+| clk (p) | 4.64 | 5.48 | 4.05 |
+| half (n) | 12.86 | 18.36 | 9.29 |
+| half (p) | 9.40 | 13.88 | 6.53 |
+| y (n) | 9.05 | 12.98 | 6.52 |
+| d1 (p) | 17.39 | 21.10 | 13.58 |
+
+On the clock node a gate adds 5.93 ps/um at ss and -40 C and 3.96 ps/um
+at ff, 125 C and 1.71 V. The clock gate's spread over the corners, 1.17
+and 0.87 of tt, against a lag that does not scale, limits how far the
+alignment can be centred.
+
+### 7.4 Trim attempts
+
+Each attempt below was run with the align bench on the schematic, one N
+at a time (`ALIGN_N=N signoff sim signoff/ilcm.toml align --corner C
+--schematic --samples 0`). Because refr does not feed back into the ring
+or the divider, each run's fb timing also predicts the figure for any
+other replica delay at that corner and N, and the next trim was set that
+way.
+
+| Attempt | Commit | Trim gate | Runs and figures (ps) |
+|---|---|---|---|
+| 1, replica as moved | c8efaa1 | 24.4 um, old stages | tt: +3.39 (N = 12), -6.33 (N = 16) |
+| 2, mended stages | f7a0975 | 17.6 um | tt: -10.59 (N = 14). ss_hot: -22.17 (N = 12), N = 16 stopped in a failed operating point |
+| 3, no N = 14 switch copy | 403753a | 16.4 um | ss_hot: -14.92 (N = 14), -16.93 (N = 16). ff_cold: +17.93 (N = 12) |
+| 4, no off NAND pull-ups | 273e879 | 17.9 um | section 7.5 |
+| 5, trim for fast devices hot | 365464f | 18.75 um | section 7.6 |
+
+### 7.5 Runs at 17.9 um
+
+The align bench on commit 273e879 gave the figures below. The replica
+delay is the bench's align_N_replica_ps, the same within 0.5 ps at every
+N. Every point at the three corners is within 20 ps, with 3.7 ps to
+spare at ff_cold, N = 12.
+
+| Corner | align_12_ps | align_14_ps | align_16_ps | Replica delay (ps) |
+|---|---|---|---|---|
+| tt | +0.89 | -4.91 | -9.08 | 534.0 |
+| ss_hot | -13.27 | -13.29 | -15.29 | 700.4 |
+| ff_cold | +16.29 | +15.63 | +10.01 | 419.7 |
+| ss, -40 C (deck run by hand, below) | -4.86 | | | 699.1 |
+| ff, 125 C, 1.71 V, 16 cycles | +1.68 (spread 35.02) | +10.68 (spread 16.42) | +2.73 (spread 6.80) | 512.3 |
+
+At ss and -40 C the bench's own run of N = 12 spent its time in
+fallbacks (section 7.7), so its align deck, at the band and control that
+its tuning had found (band 15, vcp 0.8661 V), was run by hand on these
+netlists. It is the bench's deck line for line.
+
+At ff, 125 C and 1.71 V the bench's 16 cycles do not settle. The ring
+starts 270 to 360 ps off the grid and closes about a quarter of the
+distance each reference cycle, so the five averaged cycles still rise by
+2 to 10 ps a cycle. The N = 14 deck, run by hand to 28 cycles at the same
+band and control, settled at +22.82 ps (its last five cycles within
+0.33 ps), 2.8 ps over the limit.
