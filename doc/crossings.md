@@ -17,8 +17,9 @@ shortest bench was run once at them, outside CI, with the configuration
 
 ## 2. Results
 
-Every run below is a `signoff sim benches/crossings.toml BENCH --corner
-CROSSING` on the schematic of 2026-12-22. The osc crossings slow_cold
+Every run below except the align row (note (c)) is a `signoff sim
+benches/crossings.toml BENCH --corner CROSSING` on the schematic of
+2026-12-22. The osc crossings slow_cold
 and fast_hot are also rows of the sign-off (band_cover_slow_cold and
 band_cover_fast_hot), and so are the divider and pwin cases marked as
 rows. The table gives each bench's figures against its rows.
@@ -34,18 +35,28 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
-| pfdcp, divider | align (align_12_ps, _14, _16) | -7.32, not finished, not finished (c) | -4.42, +7.49, +4.76 (c) | not run | not run |
+| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, SC16 (c) | +35.27, +22.82, +5.4 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
-(c) `signoff sim signoff/ilcm.toml align --corner ss_hot --at temp=-40`
-and `--corner ff_cold --at temp=125 --at vdd=1.71` on 2026-12-23,
-schematic of commit ef06daa. The sign-off corners carry the passives of
-their process, as the crossings slow_cold and fast_hot do. At ss and
--40 C the align deck's operating point fell back to a transient in five
-runs, N = 12's window tuning among them, even with the divider's nodeset
-(`doc/failures/loop-operating-point.md`); the N = 14 and 16 runs were
-still in such fallbacks after about 30 minutes when they were stopped.
+(c) Align bench on the schematic of commit 273e879 (replica trim gate
+17.9 um), one N at a time (`ALIGN_N=N signoff sim signoff/ilcm.toml
+align --corner ss_hot --at temp=-40 --schematic --samples 0`, and
+`--corner ff_cold --at temp=125 --at vdd=1.71` for fast_hot), because
+`benches/crossings.toml` does not hold the align bench. The sign-off
+corners carry the passives of their process, as the crossings slow_cold
+and fast_hot do. At fast_hot the bench's 16 cycles do not settle (it
+read +1.68, +10.68 and +2.73 ps, with spreads of 35.02, 16.42 and
+6.80 ps), so the figures are its decks run by hand to settling at the
+bands and controls that its tuning found (N = 12 to 44 cycles, N = 14 to
+28). N = 16 was run to 28 cycles at a trim gate of 18.75 um (+2.05 ps),
+and its figure here adds the 3.37 ps by which the replica was slower
+there. At slow_cold the bench's tuning runs fall
+back to a transient operating point (section 3), so N = 12 is its align
+deck run by hand at the band and control that an earlier run's tuning
+found. At N = 14 the align deck fell back as well, and it was run by
+hand with `.options rshunt=1e12` added. SCNOTE The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
+section 7.
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215
 and 0.689 V, which the osc bench's cover takes into account.
@@ -77,6 +88,19 @@ line-placed band search of the tuning preset it found band 27 at
 ring is pulled past the injection instant (b). The pull at zero offset
 is 62 ps there, against 13.8 to 20.1 ps at the three sign-off corners in
 the sign-off run of 2026-12-23 (commit 458e4f6).
+
+The alignment misses at fast_hot, where N = 12 settles +35.27 ps and N = 14
++22.82 ps from the half-period grid. The injection is weak there, so the
+ring closes only a fifth to a third of its distance to the grid each reference
+cycle and locks further behind the pulse, which a replica of gate delays
+cannot follow. A trim late enough for N = 12 would put ss_hot, N = 16,
+near -35 ps, so the trim is centred on the sign-off corners and the case
+stands as crossing-align-fast-hot in `signoff/pending`. At slow_cold
+the bench's window tuning runs fall back to a transient operating point.
+A 20 ps transient of such a deck converged without stepping with
+`.options rshunt=1e12`, and by true gmin stepping with the ring's and
+divider's nodesets that the align deck carries, but the tuning decks
+carry neither yet.
 
 The ringstart runs at slow_cold and slow_low_passives and the osc run at
 fast_high_passives were stopped unfinished, after the ringstart run at

@@ -111,7 +111,9 @@ the off N = 14 switch, whose source floats. Without that copy the deck
 of ss at -40 C, N = 12 still fell back. Without the NAND's two off
 pull-ups as well (gate and source at vdd) every deck tried converged:
 tt, N = 12, 14 and 16, ss_hot, N = 12, 14 and 16, ff_cold, N = 12, and
-ss at -40 C, N = 12. Both copies are therefore left out. The pull-ups'
+ss at -40 C, N = 12. Both copies are therefore left out. At the final
+trim each of those decks still needs true gmin stepping after dynamic
+gmin stepping fails, so the margin is small. The pull-ups'
 drain junctions on pn were worth 8.5 ps of replica delay at ss_hot and
 2.9 ps at ff_cold, which the trim takes up. With `.options rshunt=1e12`
 (as in the loop deck) the failing decks converged with the copies in
@@ -156,6 +158,7 @@ way.
 | 3, no N = 14 switch copy | 403753a | 16.4 um | ss_hot: -14.92 (N = 14), -16.93 (N = 16). ff_cold: +17.93 (N = 12) |
 | 4, no off NAND pull-ups | 273e879 | 17.9 um | section 7.5 |
 | 5, trim for fast devices hot | 365464f | 18.75 um | section 7.6 |
+| 6, trim of attempt 4 | 7b33d36 | 17.9 um | the circuit of 273e879, so section 7.5 holds (sections 7.6 and 7.7) |
 
 ### 7.5 Runs at 17.9 um
 
@@ -169,17 +172,63 @@ spare at ff_cold, N = 12.
 | tt | +0.89 | -4.91 | -9.08 | 534.0 |
 | ss_hot | -13.27 | -13.29 | -15.29 | 700.4 |
 | ff_cold | +16.29 | +15.63 | +10.01 | 419.7 |
-| ss, -40 C (deck run by hand, below) | -4.86 | | | 699.1 |
+| ss, -40 C (decks run by hand, below) | -4.86 | +18.44 | not run | 699.1 |
 | ff, 125 C, 1.71 V, 16 cycles | +1.68 (spread 35.02) | +10.68 (spread 16.42) | +2.73 (spread 6.80) | 512.3 |
 
-At ss and -40 C the bench's own run of N = 12 spent its time in
-fallbacks (section 7.7), so its align deck, at the band and control that
-its tuning had found (band 15, vcp 0.8661 V), was run by hand on these
-netlists. It is the bench's deck line for line.
+At ss and -40 C the bench's own runs spent their time in fallbacks
+(section 7.7), so the align decks, at the bands and controls that their
+tuning had found (band 15, vcp 0.8661 V at N = 12, band 22, vcp
+0.8597 V at N = 14), were run by hand on these netlists. The N = 12 deck
+is the bench's deck line for line, and the N = 14 deck adds
+`.options rshunt=1e12`.
 
 At ff, 125 C and 1.71 V the bench's 16 cycles do not settle. The ring
-starts 270 to 360 ps off the grid and closes about a quarter of the
+starts 270 to 360 ps off the grid and closes a fifth to a third of the
 distance each reference cycle, so the five averaged cycles still rise by
 2 to 10 ps a cycle. The N = 14 deck, run by hand to 28 cycles at the same
 band and control, settled at +22.82 ps (its last five cycles within
 0.33 ps), 2.8 ps over the limit.
+
+### 7.6 Fast devices hot
+
+From the fb timing of the runs at 17.9 um, a trim gate of 18.75 um
+(commit 365464f) was predicted to put ff, 125 C and 1.71 V at N = 14 and
+ss_hot at N = 16 both 19.5 ps from the grid. The bench at ss_hot, N = 16,
+read -19.32 ps. The decks at ff, 125 C and 1.71 V, run by hand to
+settling at the bands and controls of section 7.5, gave the figures
+below.
+
+| N | Cycles | Settled alignment at 18.75 um (ps) | Last five cycles |
+|---|---|---|---|
+| 12 | 44 | +32.44 | within 0.01 ps |
+| 14 | 28 | +19.84 | rising 0.1 ps a cycle |
+| 16 | 28 | +2.05 | within 0.51 ps |
+
+N = 12 there settles 30 ps above N = 16 and 12 ps over the limit. The
+ring closes only a fifth to a third of its distance to the grid each reference
+cycle, against most of it within five cycles at tt, so the injection is
+weak at that crossing and the locked crossing lags the pulse further. A
+chain of copied gates cannot follow that, and a trim that brought N = 12
+to 20 ps would put ss_hot, N = 16, near -35 ps. The trim was therefore
+set back to 17.9 um (commit 7b33d36), centred on the three corners and on
+slow devices cold, and the fast-hot points stay open. At 17.9 um the
+N = 12 deck settled at +35.27 ps (44 cycles), and N = 14 at +22.82 ps
+(section 7.5).
+
+### 7.7 Slow devices cold
+
+At ss and -40 C the bench's own runs stall in transient operating
+points. The tuning decks carry no nodesets, and their operating point
+failed in a window run at N = 12 (band 15, f7a0975's run, 15 minutes in
+the fallback), in the first window run at N = 14 (band 22, 12 minutes)
+and in a short run at N = 16 (band 27). A 20 ps transient of the N = 14
+window deck fell back as it stands, converged without stepping with
+`.options rshunt=1e12`, and converged by true gmin stepping with the
+ring's and divider's nodesets of the align deck. On commit 7b33d36 the
+N = 14 run finished its tuning, and then its align deck fell back too,
+where the N = 12 align deck converges by true gmin stepping. That run
+was stopped, and its align deck was run by hand with
+`.options rshunt=1e12` added, whose operating point converged without
+stepping. It read +18.44 ps (spread 0.73 ps, still falling 0.2 ps a
+cycle), against -4.86 ps at N = 12, so slow devices cold hold the
+limit with 1.6 ps to spare at N = 14. SC16RESULT
