@@ -35,7 +35,7 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
-| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, SC16 (c) | +35.27, +22.82, +5.4 (c) | not run | not run |
+| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, SC16 (c) | +35.27, +22.82, +5.06 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
@@ -48,10 +48,8 @@ corners carry the passives of their process, as the crossings slow_cold
 and fast_hot do. At fast_hot the bench's 16 cycles do not settle (it
 read +1.68, +10.68 and +2.73 ps, with spreads of 35.02, 16.42 and
 6.80 ps), so the figures are its decks run by hand to settling at the
-bands and controls that its tuning found (N = 12 to 44 cycles, N = 14 to
-28). N = 16 was run to 28 cycles at a trim gate of 18.75 um (+2.05 ps),
-and its figure here adds the 3.37 ps by which the replica was slower
-there. At slow_cold the bench's tuning runs fall
+bands and controls that its tuning found (N = 12 to 44 cycles, N = 14
+and 16 to 28). At slow_cold the bench's tuning runs fall
 back to a transient operating point (section 3), so N = 12 is its align
 deck run by hand at the band and control that an earlier run's tuning
 found. At N = 14 the align deck fell back as well, and it was run by

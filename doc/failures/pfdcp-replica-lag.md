@@ -212,8 +212,9 @@ chain of copied gates cannot follow that, and a trim that brought N = 12
 to 20 ps would put ss_hot, N = 16, near -35 ps. The trim was therefore
 set back to 17.9 um (commit 7b33d36), centred on the three corners and on
 slow devices cold, and the fast-hot points stay open. At 17.9 um the
-N = 12 deck settled at +35.27 ps (44 cycles), and N = 14 at +22.82 ps
-(section 7.5).
+N = 12 deck settled at +35.27 ps (44 cycles), N = 14 at +22.82 ps
+(section 7.5) and N = 16 at +5.06 ps (28 cycles, still falling 0.2 ps a
+cycle).
 
 ### 7.7 Slow devices cold
 
