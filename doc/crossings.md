@@ -35,7 +35,7 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
-| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, SC16 (c) | +35.27, +22.82, +5.06 (c) | not run | not run |
+| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, not finished (c) | +35.27, +22.82, +5.06 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
@@ -53,7 +53,8 @@ and 16 to 28). At slow_cold the bench's tuning runs fall
 back to a transient operating point (section 3), so N = 12 is its align
 deck run by hand at the band and control that an earlier run's tuning
 found. At N = 14 the align deck fell back as well, and it was run by
-hand with `.options rshunt=1e12` added. SCNOTE The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
+hand with `.options rshunt=1e12` added. The N = 16 run was stopped in a
+tuning run's fallback after 27 minutes. The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
 section 7.
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215

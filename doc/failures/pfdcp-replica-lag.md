@@ -232,4 +232,8 @@ was stopped, and its align deck was run by hand with
 `.options rshunt=1e12` added, whose operating point converged without
 stepping. It read +18.44 ps (spread 0.73 ps, still falling 0.2 ps a
 cycle), against -4.86 ps at N = 12, so slow devices cold hold the
-limit with 1.6 ps to spare at N = 14. SC16RESULT
+limit with 1.6 ps to spare at N = 14. The N = 16 run on commit 7b33d36
+spent 11 minutes in the fallback of a short tuning run at band 27, then
+fell back again in a window run at band 27 and 0.8724 V, where it was
+stopped after 8 minutes, so N = 16 at slow devices cold was not
+measured.
