@@ -54,7 +54,7 @@ back to a transient operating point (section 3), so N = 12 is its align
 deck run by hand at the band and control that an earlier run's tuning
 found. At N = 14 the align deck fell back as well, and it was run by
 hand with `.options rshunt=1e12` added. The N = 16 run was stopped in a
-tuning run's fallback after 27 minutes. The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
+tuning run's fallback after 23 minutes. The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
 section 7.
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215
