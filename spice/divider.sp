@@ -160,8 +160,8 @@ xretime vdd vss o4 clk fb divider_flop wp=2 wn=1.4
 * fb toggle behind its own buffer
 * The toggle's clock load changes with its state, which moved alternate fb
 * edges by up to 4 ps. The buffer gives fb a constant load. Its first stage
-* has the 3.36 um of clock gate width that fb drove in the former toggle, the
-* load that the detector's reference replica copies on its output.
+* has the 3.36 um of clock gate width that fb drove in the former toggle, and
+* the replica block carries a copy of it on refr.
 xfbbuf1 vdd vss fb     fbbuf  divider_inv wp=2.24 wn=1.12
 xfbbuf2 vdd vss fbbuf  fbclk  divider_inv
 xtoggle vdd vss fbclk  fbt    divider_toggle

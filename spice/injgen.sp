@@ -9,8 +9,9 @@
 *------------------------------------------------------------------------------
 * Pulse width follows the delay inverters' length, about 75 ps per 0.1 um
 * near 0.2 um at tt. Both values are set against the ring's injection strength.
-* The detector's replica copies two delay-line stages, so its delay_length
-* must change with this one, and the ring's dummy switches with switch_width.
+* The replica block copies two delay-line stages and the switch gate, so
+* its delay_length and switch_width must change with these, and the ring's
+* dummy switches with switch_width.
 .param delay_length = 0.2
 .param switch_width = 3
 
