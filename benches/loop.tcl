@@ -48,27 +48,50 @@ set acq_needed     32      ;# consecutive in-window cycles before injection
 set acq_off_limit  80      ;# injection off, tracking loop alone, at most
 set acq_on         26      ;# complete injection-on cycles counted for lock
 
+set model_off      $acq_off_limit
 set model_on       300     ;# four time constants of about 75 cycles
 set model_tries    3
 set model_needed   3.0     ;# injection-on time constants before the state is taken
 set model_sample   1e-9
 
-# Started from the model's state, the transistor loop rings for about 12
-# cycles at tt before its detector error settles (doc/loop.md), so the
-# measured cycles start after 14
-set settled_lead   14      ;# cycles left out after the start from the model state
+# Settled control on transistors. The error is the net pump charge per
+# cycle over the x8 current, which reads as the detector's distance from
+# its null in seconds.
+set solve_lead     3
+set solve_cycles   5
+set solve_runs     4
+set solve_limit    2e-12
+set solve_move     0.05    ;# largest change of the differential control, V
+
+# Measured run, and the model's pulsed run for the step
+set settled_lead   3
 set settled_cycles 10
 set after_cycles   25
+set drift_ends     3
+set step_delay     1e-9    ;# after the reference edge that precedes the step
+set model_lead     4
+set model_edge_sample 20e-12
 
 set bench_started [clock milliseconds]
+set acq_run {}
 
 proc minutes_since {started} {
     expr {([clock milliseconds] - $started) / 60000.0}
 }
 
+# The acquisition run goes on in its own process, so a failure stops it
 proc fail {message} {
+    if {$::acq_run ne {}} {
+        catch {spicerun::stop $::acq_run}
+    }
     puts stderr "loop: $message"
     exit 1
+}
+
+# Wall time of one run, for the log only
+proc log_time {name cycles seconds} {
+    puts [format "time: %-16s %7.2f reference cycles in %7.1f s, %6.2f s a cycle" \
+        $name $cycles $seconds [expr {$seconds / $cycles}]]
 }
 
 proc edges_of {wave column} {
@@ -83,10 +106,32 @@ proc replica_delay {wave} {
     expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
 }
 
+# Reference-to-feedback offsets at the detector in count cycles from 'from'
+proc offsets_from {wave from count} {
+    set refs  [edges_of $wave refpfd]
+    set first [measure::count_before $refs $from]
+    set chosen [lrange $refs $first [expr {$first + $count - 1}]]
+    if {[llength $chosen] < $count} {
+        fail "[llength $chosen] reference edges from $from s, $count needed"
+    }
+    measure::phase_offsets $chosen [edges_of $wave fb]
+}
+
+proc mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc control_state {common differential} {
+    set vcp [expr {$common + $differential / 2.0}]
+    set vcn [expr {$common - $differential / 2.0}]
+    dict create vcp $vcp vcn $vcn plate_p $vcp plate_n $vcn
+}
+
 # Loop deck from a control state. The reference is placed so that its
-# replica output meets the first fb edge after 12 ns at the given phase,
-# and the step follows the leading and measured cycles with one whole cycle
-# to spare.
+# replica output meets the first fb edge after 12 ns at the given phase.
+# The run holds lead cycles and then the measured cycles. With a step it
+# goes on through the cycle in which the step is applied and 'after'
+# cycles more.
 #
 # Each start-up edge of the divider sets DN until the next reference
 # edge, and at x8 a held DN would move the control by about 0.1 V before
@@ -96,11 +141,12 @@ proc replica_delay {wave} {
 # cp_en low its common-mode feedback stops and both control lines fall.
 # The start-up run is made twice, the second time with the clearing
 # pulses, so that its first fb edge sees the same control as the run.
-proc run_from_state {name blocks state phase delay lead cycles after} {
-    global dir band vdd temp nsel tref tmax step
+proc run_from_state {name state phase delay lead cycles after} {
+    global dir band vdd temp nsel tref tmax step step_delay models
+    set started [clock milliseconds]
     set clear {}
     for {set pass 0} {$pass < 2} {incr pass} {
-        set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $blocks $nsel \
+        set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $models $nsel \
             [dict merge $state [dict create clear $clear tmax $tmax]] ${name}_first]
         set first_fb {}
         set early {}
@@ -116,32 +162,43 @@ proc run_from_state {name blocks state phase delay lead cycles after} {
         }
         set clear [lmap edge $early {expr {$edge + 0.5e-9}}]
     }
+    log_time ${name}_first [expr {2 * 40e-9 / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
+
     set t_first  [expr {$first_fb - $phase - $delay}]
     set t_enable [expr {$t_first - 4e-9}]
     if {[llength $clear] && [lindex $clear end] + 2e-9 > $t_enable} {
         fail "the last start-up fb edge leaves no time to clear the detector"
     }
-    set t_step  [expr {$t_first + ($lead + $cycles + 1) * $tref - $tref / 4.0}]
-    set t_stop  [expr {$t_step + ($after + 0.5) * $tref}]
+    set from [expr {$t_first + $lead * $tref}]
+    if {$after > 0} {
+        set t_step [expr {$from + $cycles * $tref + $step_delay}]
+        set t_stop [expr {$from + ($cycles + 1 + $after + 0.25) * $tref}]
+        set shift  $step
+    } else {
+        set t_stop [expr {$from + ($cycles + 0.25) * $tref}]
+        set t_step [expr {2 * $t_stop}]
+        set shift  0
+    }
     set setting [dict merge $state [dict create \
-        band $band vdd $vdd temp $temp models $blocks nsel $nsel wave $name \
+        band $band vdd $vdd temp $temp models $models nsel $nsel wave $name \
         t_first $t_first t_on $t_enable clear $clear \
-        t_step $t_step step $step t_stop $t_stop tref $tref tmax $tmax]]
+        t_step $t_step step $shift t_stop $t_stop tref $tref tmax $tmax]]
     set started [clock milliseconds]
     spicerun::run $dir $name [spicerun::loop_deck $setting]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    log_time $name [expr {$t_stop / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
     set wave [measure::read_columns [file join $dir $name.txt]]
-    dict create wave $wave t_first $t_first t_step $t_step t_stop $t_stop seconds $seconds \
-        cycles [expr {($t_stop - $t_first) / $tref}]
+    dict create wave $wave t_first $t_first from $from t_step $t_step t_stop $t_stop
 }
 
-# Output phase per reference cycle, the measured cycles before the step
-# and those after it
-proc step_response {run} {
-    global fref n tref settled_cycles after_cycles
-    set from [expr {[dict get $run t_step] - $settled_cycles * $tref}]
-    measure::output_phase [edges_of [dict get $run wave] clk_out] $fref $n $from \
-        [expr {$settled_cycles + $after_cycles}]
+# Net pump charge per cycle over the measured cycles of a run, as a time
+# at the x8 current
+proc charge_error {run cycles} {
+    global tref params
+    set wave [dict get $run wave]
+    set rate [measure::charge_per_cycle [dict get $wave time] [dict get $wave vcp] [dict get $wave vcn] \
+        [dict get $wave plate_p] [dict get $wave plate_n] [dict get $run from] $tref $cycles \
+        [dict get $params c1] [dict get $params c2]]
+    expr {$rate / [dict get $params icp_x8]}
 }
 
 set out [open [file join $dir models.txt] w]
@@ -173,83 +230,49 @@ set t_first  [expr {$first_fb + $start_error}]
 set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
 
 # The acquisition run counts output periods and a 100 ps offset, so it
-# takes 50 steps a cycle. The settled run, which gives the phase error
-# and the spur, keeps 200.
+# takes 50 steps a cycle. The settled runs, which give the phase error
+# and the spur, keep 200.
 set deck [spicerun::loop_deck [dict create \
     band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
     t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
     inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
     tref $tref tmax $tmax_acq wave acq]]
-# The model fit below needs nothing from this run, so the run goes on in
-# its own process while the fit runs, and the bench takes two cores for
-# that time. The model's Verilog-A is built first.
 if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
     fail "make osdi failed: $message"
 }
+
+# Nothing after this needs the acquisition run until its own figures, so
+# it goes on in its own process beside the fit, the model and the settled
+# runs, and the bench takes two cores for that time
 set acq_started [clock seconds]
 set acq_run [spicerun::start $dir acq $deck]
 set acq_minutes_before [minutes_since $started]
 
+if {[catch {
+
 # ======================================================================
-# Model fitted at this corner, beside the acquisition run
+# Model fitted at this corner
 # ======================================================================
 
 set started [clock milliseconds]
-if {[catch {model::fit $dir $vdd $temp single} params]} {
-    catch {exec kill {*}[pid [lindex $acq_run 2]]}
-    fail "model fit: $params"
-}
-puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
-
-# ======================================================================
-# Acquisition run's figures
-# ======================================================================
-
-set started [clock milliseconds]
-set printed [spicerun::finish $acq_run]
-# The run's own time ends at the last write of its log
-set acq_seconds [expr {[file mtime [file join $dir acq.log]] - $acq_started}]
-foreach key {acq_off_cycles acq_t_on acq_t_stop} {
-    if {![dict exists $printed $key]} {
-        fail "the acquisition run printed no $key"
+set params [model::fit $dir $vdd $temp single]
+foreach key {c1 c2 icp_x8 det_offset} {
+    if {![dict exists $params $key]} {
+        error "the model fit gave no $key"
     }
 }
-set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
-set t_on    [dict get $printed acq_t_on]
-set t_stop  [dict get $printed acq_t_stop]
-
-set wave  [measure::read_columns [file join $dir acq.txt]]
-set time  [dict get $wave time]
-set refs  [edges_of $wave refpfd]
-set fbs   [edges_of $wave fb]
-set outs  [edges_of $wave clk_out]
-set falls [measure::crossings $time [dict get $wave refin] $level fall]
-
-# Lock is counted over injection-on cycles only
-set window [measure::window_cycles $time [dict get $wave pwin] $falls $level $t_on]
-set refs_on [lrange $refs [measure::count_before $refs $t_on] end]
-set lock [measure::lock_cycles $refs_on $fbs $outs $n $t_stop]
-set acq_delay [replica_delay $wave]
-
-puts "lock_cycles = $lock"
-puts "acq_window_cycles = $window"
-puts "acq_cycles_off = $acq_off"
-puts "acq_cycles_on = $acq_on"
-puts "acq_seconds_per_cycle = [format %.2f [expr {$acq_seconds / ($t_stop / $tref)}]]"
-puts "acq_minutes = [format %.2f [expr {$acq_minutes_before + $acq_seconds / 60.0}]]"
-puts "acq_wait_minutes = [format %.2f [minutes_since $started]]"
-if {$window < 1} {
-    fail "pwin was high at the last falling reference edge before injection turned on"
-}
+puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
 
 # ======================================================================
 # Model settling from the same presets
 # ======================================================================
 
 # The model's reference rises at t = 0, and its phase error is positive
-# with fb early, the opposite sign to the transistor offsets here
+# with fb early, the opposite sign to the transistor offsets here.
+# Injection turns on at the acquisition's latest turn-on, because the
+# acquisition run has not finished yet.
 set started [clock milliseconds]
-set m_on [expr {($acq_off + 0.5) * $tref}]
+set m_on [expr {($model_off + 0.5) * $tref}]
 set constants 0.0
 for {set try 0} {$try < $model_tries && $constants < $model_needed} {incr try} {
     set m_end  [expr {$m_on + ($model_on + 1) * $tref}]
@@ -269,24 +292,24 @@ for {set try 0} {$try < $model_tries && $constants < $model_needed} {incr try} {
     }
 }
 if {$constants < $model_needed} {
-    fail "the model ran [format %.2f $constants] injection-on time constants, $model_needed needed"
+    error "the model ran [format %.2f $constants] injection-on time constants, $model_needed needed"
 }
 
 # Settled state. With no mean current through R the plates sit at the
 # mean control voltages.
-set state [dict create]
+set model_state [dict create]
 foreach column {vcp vcn} {
-    set value [measure::window_mean $mtime [dict get $mwave $column] [expr {$m_end - $tref}] $m_end]
-    dict set state $column $value
-    dict set state [dict get {vcp plate_p vcn plate_n} $column] $value
+    dict set model_state $column \
+        [measure::window_mean $mtime [dict get $mwave $column] [expr {$m_end - $tref}] $m_end]
 }
 set model_error [measure::window_mean $mtime [dict get $mwave perr] \
     [expr {$m_end - $settled_cycles * $tref}] $m_end]
 set model_phase [expr {-$model_error}]
+set model_vd [expr {[dict get $model_state vcp] - [dict get $model_state vcn]}]
+set common   [expr {([dict get $model_state vcp] + [dict get $model_state vcn]) / 2.0}]
 
-puts "model_settled_band = $band"
-puts "model_settled_vcp_v = [format %.4f [dict get $state vcp]]"
-puts "model_settled_vcn_v = [format %.4f [dict get $state vcn]]"
+puts "model_settled_vcp_v = [format %.4f [dict get $model_state vcp]]"
+puts "model_settled_vcn_v = [format %.4f [dict get $model_state vcn]]"
 puts "model_settled_phase_ps = [format %.2f [expr {$model_phase * 1e12}]]"
 puts "model_tau_cycles = [format %.1f $tau]"
 puts "model_control_change_mv = [format %.2f [expr {([lindex $samples end] - [lindex $samples 0]) * 1e3}]]"
@@ -294,66 +317,176 @@ puts "model_time_constants = [format %.2f $constants]"
 puts "model_minutes = [format %.2f [minutes_since $started]]"
 
 # ======================================================================
-# Settled run on transistors from the model state, then the step
+# Settled control of the transistor loop
+# ======================================================================
+
+# Short runs with injection on from the model's state, each started with
+# the offset and replica delay that the run before it measured. The first
+# move follows the drift for one model time constant and the later ones
+# are secant steps on the differential control. The first run's replica
+# delay is a guess, which the injection takes out within its lead cycles.
+set started [clock milliseconds]
+set vd      $model_vd
+set phase   $model_phase
+set delay   0.35e-9
+set points  {}
+set solved  0
+for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
+    set run [run_from_state solve_$k [control_state $common $vd] $phase $delay \
+        $solve_lead $solve_cycles 0]
+    set wave    [dict get $run wave]
+    set error   [charge_error $run $solve_cycles]
+    set offsets [offsets_from $wave [dict get $run from] $solve_cycles]
+    set delay   [replica_delay $wave]
+    set phase   [mean [lrange $offsets end-[expr {$drift_ends - 1}] end]]
+    puts [format "solve: run %d, differential control %.3f mV, charge error %+.2f ps, offset %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$error * 1e12}] [expr {$phase * 1e12}]]
+    lappend points [list $vd $error]
+    if {abs($error) < $solve_limit} {
+        set solved 1
+        break
+    }
+
+    # one model time constant of drift, then secant steps
+    if {$k == 0} {
+        set c_total [expr {[dict get $params c1] + [dict get $params c2]}]
+        set next [expr {$vd + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
+    } else {
+        lassign [lindex $points end-1] x0 e0
+        set next [measure::secant $x0 $e0 $vd $error]
+    }
+    set vd [expr {min(max($next, $vd - $solve_move), $vd + $solve_move)}]
+}
+puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
+puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
+puts "settled_solve_runs = [llength $points]"
+puts "settled_solve_error_ps = [format %.2f [expr {[lindex $points end 1] * 1e12}]]"
+puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
+if {!$solved} {
+    puts stderr "loop: the control did not settle within [format %.1f [expr {$solve_limit * 1e12}]] ps in $solve_runs runs, the measured run starts from the last estimate"
+}
+
+# ======================================================================
+# Settled run on transistors, then the step
 # ======================================================================
 
 set started [clock milliseconds]
-set run [run_from_state settled $models $state $model_phase $acq_delay \
+set run [run_from_state settled [control_state $common $vd] $phase $delay \
     $settled_lead $settled_cycles $after_cycles]
 set wave   [dict get $run wave]
+set from   [dict get $run from]
 set t_step [dict get $run t_step]
 set refs   [edges_of $wave refpfd]
 set fbs    [edges_of $wave fb]
 set outs   [edges_of $wave clk_out]
 
-set before [measure::count_before $refs $t_step]
-set from   [lindex $refs [expr {$before - 1 - $settled_cycles}]]
-set to     [lindex $refs [expr {$before - 1}]]
-set error  [measure::phase_error $refs $fbs $t_step $settled_cycles]
-set spur   [measure::spur_dbc $outs $fref $from $to]
-set power  [spicerun::mean_power [dict get $wave time] [dict get $wave isupply] $vdd $from $to]
-set disp   [measure::edge_displacement $outs $fref $n $from $settled_cycles]
-set drift  [measure::phase_drift $refs $fbs $t_step $settled_cycles]
+set before  [measure::count_before $refs $t_step]
+set from_r  [lindex $refs [expr {$before - 1 - $settled_cycles}]]
+set to_r    [lindex $refs [expr {$before - 1}]]
+set error   [measure::phase_error $refs $fbs $t_step $settled_cycles]
+set spur    [measure::spur_dbc $outs $fref $from_r $to_r]
+set power   [spicerun::mean_power [dict get $wave time] [dict get $wave isupply] $vdd $from_r $to_r]
+set disp    [measure::edge_displacement $outs $fref $n $from_r $settled_cycles]
+set offsets [offsets_from $wave $from $settled_cycles]
+set drift   [measure::offset_drift $offsets $drift_ends]
+set charge  [charge_error $run $settled_cycles]
 set settled_lock [measure::lock_cycles $refs $fbs $outs $n $t_step]
+set response [measure::output_phase $outs $fref $n $from [expr {$settled_cycles + 1 + $after_cycles}]]
 
 puts "phase_error_ps = [format %.2f [expr {[dict get $error magnitude] * 1e12}]]"
 puts "settled_phase_error_signed_ps = [format %.2f [expr {[dict get $error mean] * 1e12}]]"
 puts "spur_dbc = [format %.2f $spur]"
 puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
+puts "offset_drift_ps = [format %.2f [expr {$drift * 1e12}]]"
+puts "settled_charge_error_ps = [format %.2f [expr {$charge * 1e12}]]"
 puts "settled_edge_disp_ps = [format %.2f [expr {[dict get $disp magnitude] * 1e12}]]"
 puts "settled_edge_disp_index = [dict get $disp index]"
-puts "settled_phase_drift_ps = [format %.2f [expr {[dict get $drift total] * 1e12}]]"
 puts "settled_lock_cycles = $settled_lock"
-puts "settled_cycles = [format %.2f [dict get $run cycles]]"
-puts "settled_seconds_per_cycle = [format %.2f [expr {[dict get $run seconds] / [dict get $run cycles]}]]"
 puts "settled_minutes = [format %.2f [minutes_since $started]]"
 
 # ======================================================================
-# Step response: model from the same state against the transistors
+# Step response: the model's settled state, pulsed injection
 # ======================================================================
 
-# model::run starts its detector at phase_s less det_offset, so the
-# offset is added back to start from the settled error
+# The averaged detector acts on the reference phase at once, where the
+# transistors' pump waits for the delayed edge, so the model's step is
+# placed 0.5 ns before the first delayed edge. The model's step source
+# ramps over 100 ps. Its output edges are the half-cycle crossings of
+# the ring phase, which keeps them clear of the reference grid.
 set started [clock milliseconds]
-set m_step [expr {($settled_lead + $settled_cycles + 1) * $tref - $tref / 4.0}]
+set m_from [expr {$model_lead * $tref}]
+set m_step [expr {$m_from + ($settled_cycles + 1) * $tref - 0.5e-9}]
+set m_stop [expr {$m_from + ($settled_cycles + 1 + $after_cycles + 0.25) * $tref}]
 set swave [model::run $dir model_step $params [dict create n $n band $band \
-    vcp [dict get $state vcp] vcn [dict get $state vcn] \
-    phase_s [expr {$model_error + [dict get $params det_offset]}] inj_on_s 1e-12 \
-    step_s $step step_at_s $m_step t_stop_s [expr {$m_step + ($after_cycles + 0.5) * $tref}] \
-    temp $temp logic 0 sample_s $model_sample]]
+    vcp [dict get $model_state vcp] vcn [dict get $model_state vcn] \
+    phase_s $model_error inj_on_s 1e-12 pulsed 1 \
+    step_s $step step_at_s $m_step t_stop_s $m_stop \
+    temp $temp logic 0 sample_s $model_edge_sample]]
+set ramp 100e-12
+set ring_phase [lmap t [dict get $swave time] psi [dict get $swave psi] {
+    set shift [expr {$step * min(1.0, max(0.0, ($t - $m_step) / $ramp))}]
+    expr {$n * $fref * ($t - $shift) + $psi}
+}]
+set model_edges [measure::phase_edges [dict get $swave time] $ring_phase 0.5]
+set model_response [measure::output_phase $model_edges $fref $n $m_from \
+    [expr {$settled_cycles + 1 + $after_cycles}]]
+set compared [measure::step_error_pct $model_response $response [expr {$settled_cycles + 1}] $step]
 
-# Output phase against the unstepped grid is the step less the error
-set errors [measure::cycle_means [dict get $swave time] [dict get $swave perr] \
-    [expr {$m_step - $settled_cycles * $tref}] $tref [expr {$settled_cycles + $after_cycles}]]
-set model_response {}
+set base_model [mean [lrange $model_response 0 $settled_cycles]]
+set base_ring  [mean [lrange $response 0 $settled_cycles]]
 set k 0
-foreach value $errors {
-    lappend model_response [expr {($k >= $settled_cycles ? $step : 0.0) - $value}]
+foreach m $model_response t $response {
+    puts [format "response: cycle %2d  model %+8.2f ps  transistors %+8.2f ps" \
+        [expr {$k - $settled_cycles}] [expr {($m - $base_model) * 1e12}] [expr {($t - $base_ring) * 1e12}]]
     incr k
 }
-set compared [measure::step_error_pct $model_response [step_response $run] $settled_cycles $step]
-
 puts "step_error_pct = [format %.2f [dict get $compared pct]]"
 puts "step_error_cycle = [dict get $compared cycle]"
 puts "model_step_minutes = [format %.2f [minutes_since $started]]"
+
+} message]} {
+    fail $message
+}
+
+# ======================================================================
+# Acquisition run's figures
+# ======================================================================
+
+set started [clock milliseconds]
+set handle  $acq_run
+set acq_run {}
+set printed [spicerun::finish $handle]
+# The run's own time ends at the last write of its log
+set acq_seconds [expr {[file mtime [file join $dir acq.log]] - $acq_started}]
+foreach key {acq_off_cycles acq_t_on acq_t_stop} {
+    if {![dict exists $printed $key]} {
+        fail "the acquisition run printed no $key"
+    }
+}
+set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
+set t_on    [dict get $printed acq_t_on]
+set t_stop  [dict get $printed acq_t_stop]
+log_time acq [expr {$t_stop / $tref}] $acq_seconds
+
+set wave  [measure::read_columns [file join $dir acq.txt]]
+set time  [dict get $wave time]
+set refs  [edges_of $wave refpfd]
+set fbs   [edges_of $wave fb]
+set outs  [edges_of $wave clk_out]
+set falls [measure::crossings $time [dict get $wave refin] $level fall]
+
+# Lock is counted over injection-on cycles only
+set window [measure::window_cycles $time [dict get $wave pwin] $falls $level $t_on]
+set refs_on [lrange $refs [measure::count_before $refs $t_on] end]
+set lock [measure::lock_cycles $refs_on $fbs $outs $n $t_stop]
+
+puts "lock_cycles = $lock"
+puts "acq_window_cycles = $window"
+puts "acq_cycles_off = $acq_off"
+puts "acq_cycles_on = $acq_on"
+puts "acq_minutes = [format %.2f [expr {$acq_minutes_before + $acq_seconds / 60.0}]]"
+puts "acq_wait_minutes = [format %.2f [minutes_since $started]]"
 puts "bench_minutes = [format %.2f [minutes_since $bench_started]]"
+if {$window < 1} {
+    fail "pwin was high at the last falling reference edge before injection turned on"
+}

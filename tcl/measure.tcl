@@ -8,7 +8,8 @@ namespace eval measure {
     namespace export read_columns crossings phase_offsets lock_cycles \
         phase_error spur_dbc pump_figures window_mean window_cycles \
         cycle_means phase_drift settling_cycles edge_displacement \
-        output_phase step_error_pct flags_at_falls
+        output_phase step_error_pct flags_at_falls charge_per_cycle \
+        secant offset_drift phase_edges
 
     variable pi 3.14159265358979323846
 }
@@ -704,6 +705,109 @@ proc measure::step_error_pct {first second before step} {
         incr k
     }
     dict create pct [expr {100.0 * $worst / abs($step)}] cycle $worst_cycle
+}
+
+# ----------------------------------------------------------------------
+# Settled control and drift
+# ----------------------------------------------------------------------
+
+# Net pump charge per reference cycle, from the filter's state. The
+# charge held by the filter is c2/2 times the differential control plus
+# c1/2 times the differential plate voltage (c1 single-ended, so C1 across
+# the plates is c1/2), taken as a mean over each of count cycles from
+# 'from'. The result is the least-squares slope of that charge, in C a
+# cycle, positive while vcp rises against vcn. Charge moving from the
+# controls to the plates through R leaves the sum unchanged, so the figure
+# needs no settled R current.
+proc measure::charge_per_cycle {times vcp vcn plate_p plate_n from period count c1 c2} {
+    foreach {name values} [list vcp $vcp vcn $vcn plate_p $plate_p plate_n $plate_n] {
+        if {[llength $values] != [llength $times]} {
+            error "measure: [llength $times] times but [llength $values] $name values"
+        }
+        check_numbers $name $values
+    }
+    check_positive c1 $c1
+    check_positive c2 $c2
+    check_count count $count
+    if {$count < 3} {
+        error "measure: a charge rate needs at least three cycles, got $count"
+    }
+    set control [lmap p $vcp m $vcn {expr {$p - $m}}]
+    set plates  [lmap p $plate_p m $plate_n {expr {$p - $m}}]
+    set control_means [cycle_means $times $control $from $period $count]
+    set plate_means   [cycle_means $times $plates $from $period $count]
+
+    set indices {}
+    set charges {}
+    set k 0
+    foreach vd $control_means vz $plate_means {
+        lappend indices $k
+        lappend charges [expr {$c2 / 2.0 * $vd + $c1 / 2.0 * $vz}]
+        incr k
+    }
+    lindex [line_fit $indices $charges] 1
+}
+
+# Zero of the line through (x0, e0) and (x1, e1)
+proc measure::secant {x0 e0 x1 e1} {
+    check_numbers point [list $x0 $e0 $x1 $e1]
+    if {$x0 == $x1} {
+        error "measure: the secant needs two different points, both at $x0"
+    }
+    if {$e0 == $e1} {
+        error "measure: the error is $e0 at both $x0 and $x1, so the secant has no zero"
+    }
+    expr {$x1 - $e1 * ($x1 - $x0) / ($e1 - $e0)}
+}
+
+# Mean of the last 'ends' offsets less the mean of the first 'ends'
+proc measure::offset_drift {offsets {ends 3}} {
+    check_numbers offset $offsets
+    check_count ends $ends
+    if {[llength $offsets] < 2 * $ends} {
+        error "measure: a drift over two ends of $ends needs [expr {2 * $ends}] offsets, got [llength $offsets]"
+    }
+    set first [lrange $offsets 0 [expr {$ends - 1}]]
+    set last  [lrange $offsets end-[expr {$ends - 1}] end]
+    expr {([tcl::mathop::+ {*}$last] - [tcl::mathop::+ {*}$first]) / double($ends)}
+}
+
+# Times at which a phase in cycles first reaches k + fraction, for each
+# whole k above its first sample. A phase that falls back does not give
+# the same edge twice.
+proc measure::phase_edges {times phase {fraction 0.5}} {
+    if {[llength $times] != [llength $phase]} {
+        error "measure: [llength $times] times but [llength $phase] phase values"
+    }
+    if {[llength $times] < 2} {
+        error "measure: a phase needs at least two samples"
+    }
+    check_numbers time $times
+    check_numbers phase $phase
+    check_numbers fraction [list $fraction]
+    if {$fraction < 0 || $fraction >= 1} {
+        error "measure: fraction must lie in \[0, 1), got $fraction"
+    }
+
+    set edges {}
+    set t0 [lindex $times 0]
+    set p0 [lindex $phase 0]
+    set next [expr {floor($p0 - $fraction) + 1 + $fraction}]
+    foreach t1 [lrange $times 1 end] p1 [lrange $phase 1 end] {
+        if {$t1 < $t0} {
+            error "measure: times do not increase at $t1 s"
+        }
+        while {$p1 >= $next && $p1 > $p0} {
+            lappend edges [expr {$t1 == $t0 ? $t1 : $t0 + ($next - $p0) / ($p1 - $p0) * ($t1 - $t0)}]
+            set next [expr {$next + 1}]
+        }
+        set t0 $t1
+        set p0 $p1
+    }
+    if {[llength $edges] < 2} {
+        error "measure: the phase gives [llength $edges] edges"
+    }
+    return $edges
 }
 
 # ----------------------------------------------------------------------

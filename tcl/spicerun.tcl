@@ -77,6 +77,23 @@ proc spicerun::finish {handle} {
     return $values
 }
 
+# Ends a run that spicerun::start began, without reading its results, and
+# waits until its process has gone
+proc spicerun::stop {handle} {
+    if {[llength $handle] != 3} {
+        error "spicerun: \"$handle\" is not a run handle"
+    }
+    lassign $handle dir name channel
+    if {[catch {pid $channel} processes]} {
+        error "spicerun: run $name has no open channel"
+    }
+    foreach process $processes {
+        catch {exec kill $process}
+    }
+    catch {close $channel}
+    return $name
+}
+
 proc spicerun::cell {block models} {
     expr {$block in $models ? "${block}_model" : $block}
 }

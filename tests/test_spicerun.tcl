@@ -28,3 +28,18 @@ test spicerun_failed_run {
     set handle [spicerun::start $dir broken "* broken\nx1 a b nosuch\n.control\nop\n.endc\n.end"]
     raises {ngspice*broken*} {spicerun::finish $handle}
 }
+
+# A long transient, stopped well before its end
+test spicerun_stop {
+    set dir [file join [pwd] build tests spicerun]
+    file mkdir $dir
+    set deck [join [list "* long run" "v1 a 0 sin(0 1 1g)" "r1 a b 1k" "c1 b 0 1p" \
+        ".control" "tran 1p 10u" "echo done = 1" ".endc" ".end"] \n]
+    set handle [spicerun::start $dir long $deck]
+    set process [pid [lindex $handle 2]]
+    after 500
+    same stopped [spicerun::stop $handle] long
+    raises {*} {exec kill -0 $process}
+    raises {*not a run handle*} {spicerun::stop {a b}}
+    raises {*no open channel*} {spicerun::stop $handle}
+}

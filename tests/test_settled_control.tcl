@@ -1,0 +1,173 @@
+# ----------------------------------------------------------------------
+# test_settled_control.tcl  Charge rate, secant, drift and model edges
+# ----------------------------------------------------------------------
+
+set tref 20e-9
+set c1   95e-12
+set c2   6e-12
+
+proc indices {count} {
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend result $k
+    }
+    return $result
+}
+
+# Filter state sampled every 0.5 ns over cycles of 20 ns. The differential
+# control and plates each ramp at a rate per cycle, and the control carries
+# a ripple that repeats every cycle.
+proc filter_state {cycles control_rate plate_rate {ripple 0.0}} {
+    set times {}
+    set vcp {}
+    set vcn {}
+    set zp {}
+    set zn {}
+    foreach i [indices [expr {$cycles * 40 + 1}]] {
+        set t [expr {$i * 0.5e-9}]
+        set k [expr {$t / $::tref}]
+        set wiggle [expr {$ripple * sin(2 * 3.14159265358979 * $k)}]
+        set vd [expr {0.02 + $control_rate * $k + $wiggle}]
+        set zd [expr {0.02 + $plate_rate * $k}]
+        lappend times $t
+        lappend vcp [expr {0.9 + $vd / 2}]
+        lappend vcn [expr {0.9 - $vd / 2}]
+        lappend zp [expr {0.9 + $zd / 2}]
+        lappend zn [expr {0.9 - $zd / 2}]
+    }
+    list $times $vcp $vcn $zp $zn
+}
+
+# ----------------------------------------------------------------------
+# charge_per_cycle
+# ----------------------------------------------------------------------
+
+# 0.2 mV a cycle on the plates and 1 mV on the control: c1/2 x 0.2 mV
+# plus c2/2 x 1 mV
+test charge_per_cycle_known {
+    lassign [filter_state 8 1e-3 0.2e-3 5e-3] times vcp vcn zp zn
+    set expected [expr {$::c1 / 2 * 0.2e-3 + $::c2 / 2 * 1e-3}]
+    set rate [measure::charge_per_cycle $times $vcp $vcn $zp $zn 2e-9 $::tref 6 $::c1 $::c2]
+    near rate $rate $expected 1e-19
+    set falling [measure::charge_per_cycle $times $vcn $vcp $zn $zp 2e-9 $::tref 6 $::c1 $::c2]
+    near falling $falling [expr {-$expected}] 1e-19
+}
+
+# Charge moving from the controls onto the plates leaves the rate at zero
+test charge_per_cycle_transfer {
+    set share [expr {-$::c1 / $::c2 * 0.1e-3}]
+    lassign [filter_state 8 $share 0.1e-3] times vcp vcn zp zn
+    near held [measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 8 $::c1 $::c2] 0 1e-21
+}
+
+test charge_per_cycle_errors {
+    lassign [filter_state 4 1e-3 0.2e-3] times vcp vcn zp zn
+    raises {*at least three cycles*} {
+        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 2 $::c1 $::c2
+    }
+    raises {*c1 must be positive*} {
+        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 3 -1e-12 $::c2
+    }
+    raises {*do not span*} {
+        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 5 $::c1 $::c2
+    }
+    raises {*plate_n values*} {
+        measure::charge_per_cycle $times $vcp $vcn $zp [lrange $zn 1 end] 0 $::tref 3 $::c1 $::c2
+    }
+    raises {*vcn holds "nan"*} {
+        measure::charge_per_cycle $times $vcp [lreplace $vcn 7 7 nan] $zp $zn 0 $::tref 3 $::c1 $::c2
+    }
+}
+
+# ----------------------------------------------------------------------
+# secant
+# ----------------------------------------------------------------------
+
+# e = 3 (x - 0.2) from either pair order, and e = -3 (x - 0.2)
+test secant_known {
+    near rising [measure::secant 0 -0.6 1 2.4] 0.2 1e-12
+    near swapped [measure::secant 1 2.4 0 -0.6] 0.2 1e-12
+    near falling [measure::secant 0 0.6 1 -2.4] 0.2 1e-12
+    near outside [measure::secant 0.5 0.9 0.6 1.2] 0.2 1e-12
+}
+
+test secant_errors {
+    raises {*no zero*} {measure::secant 0 1 1 1}
+    raises {*two different points*} {measure::secant 1 1 1 2}
+    raises {*not a number*} {measure::secant 0 1 x 2}
+    raises {*not a number*} {measure::secant 0 1 1 {}}
+}
+
+# ----------------------------------------------------------------------
+# offset_drift
+# ----------------------------------------------------------------------
+
+test offset_drift_known {
+    set ramp [lmap k [indices 10] {expr {$k * 1e-12 + 3e-12}}]
+    near rising [measure::offset_drift $ramp 3] 7e-12 1e-18
+    near falling [measure::offset_drift [lreverse $ramp] 3] -7e-12 1e-18
+    near ends_of_two [measure::offset_drift $ramp 2] 8e-12 1e-18
+    near flat [measure::offset_drift {5e-12 5e-12 5e-12 5e-12 5e-12 5e-12} 3] 0 1e-18
+}
+
+test offset_drift_errors {
+    raises {*needs 6 offsets, got 5*} {measure::offset_drift {1 2 3 4 5} 3}
+    raises {*not a number*} {measure::offset_drift {1 2 nan 4 5 6} 3}
+    raises {*ends must be a positive integer*} {measure::offset_drift {1 2 3 4} 0}
+}
+
+# ----------------------------------------------------------------------
+# phase_edges
+# ----------------------------------------------------------------------
+
+test phase_edges_ramp {
+    set times [lmap i [indices 101] {expr {$i * 0.1}}]
+    set phase [lmap t $times {expr {2.0 * $t + 0.1}}]
+    set edges [measure::phase_edges $times $phase 0.5]
+    same count [llength $edges] 20
+    near first [lindex $edges 0] 0.2 1e-12
+    near second [lindex $edges 1] 0.7 1e-12
+    near last [lindex $edges end] 9.7 1e-12
+    set whole [measure::phase_edges $times $phase 0.0]
+    near whole [lindex $whole 0] 0.45 1e-12
+}
+
+# A phase that falls back by 0.3 gives each edge once
+test phase_edges_fall_back {
+    set times {0 1 2 3 4}
+    set phase {0 1.0 0.7 1.9 2.8}
+    set edges [measure::phase_edges $times $phase 0.5]
+    same count [llength $edges] 3
+    near first [lindex $edges 0] 0.5 1e-12
+    near second [lindex $edges 1] [expr {2 + 0.8 / 1.2}] 1e-12
+    near third [lindex $edges 2] [expr {3 + 0.6 / 0.9}] 1e-12
+}
+
+test phase_edges_errors {
+    raises {*2 times but 3 phase values*} {measure::phase_edges {0 1} {0 1 2}}
+    raises {*at least two samples*} {measure::phase_edges {0} {0}}
+    raises {*not a number*} {measure::phase_edges {0 1 2} {0 inf 2}}
+    raises {*fraction must lie*} {measure::phase_edges {0 1 2} {0 1 2} 1.0}
+    raises {*gives 0 edges*} {measure::phase_edges {0 1 2} {0 0.1 0.2}}
+    raises {*times do not increase*} {measure::phase_edges {0 2 1 3} {0 1 2 3}}
+}
+
+# Edges from a phase held late by d(k) in cycle k give d(k) back as the
+# output phase, with the sign of a late edge
+test phase_edges_output_phase {
+    set n 16
+    set fref 50e6
+    set times {}
+    set phase {}
+    foreach i [indices 6001] {
+        set t [expr {$i * 20e-12}]
+        set k [expr {int(floor($t * $fref))}]
+        set delay [expr {$k < 3 ? 0.0 : 150e-12}]
+        lappend times $t
+        lappend phase [expr {$n * $fref * ($t - $delay)}]
+    }
+    set edges [measure::phase_edges $times $phase 0.5]
+    set phases [measure::output_phase $edges $fref $n 0 5]
+    near before [expr {[lindex $phases 2] - [lindex $phases 0]}] 0 1e-15
+    near after [expr {[lindex $phases 4] - [lindex $phases 0]}] 150e-12 1e-15
+}
