@@ -57,7 +57,7 @@ set model_sample   1e-9
 # Settled control on transistors. The error is the net pump charge per
 # cycle over the x8 current, which reads as the detector's distance from
 # its null in seconds.
-set solve_lead     3
+set solve_lead     4
 set solve_cycles   5
 set solve_runs     4
 set solve_limit    2e-12
@@ -98,14 +98,6 @@ proc edges_of {wave column} {
     measure::crossings [dict get $wave time] [dict get $wave $column] $::level rise
 }
 
-# Mean delay from the reference pin to the detector's replica output,
-# leaving out the two edges that come while the bias starts
-proc replica_delay {wave} {
-    set offsets [measure::phase_offsets [edges_of $wave refin] [edges_of $wave refpfd]]
-    set offsets [lrange $offsets 2 end]
-    expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}
-}
-
 # Reference-to-feedback offsets at the detector in count cycles from 'from'
 proc offsets_from {wave from count} {
     set refs  [edges_of $wave refpfd]
@@ -115,6 +107,13 @@ proc offsets_from {wave from count} {
         fail "[llength $chosen] reference edges from $from s, $count needed"
     }
     measure::phase_offsets $chosen [edges_of $wave fb]
+}
+
+# Fall of the differential control from t0 to t1
+proc start_fall {wave t0 t1} {
+    set time [dict get $wave time]
+    set vd [lmap p [dict get $wave vcp] m [dict get $wave vcn] {expr {$p - $m}}]
+    expr {[measure::value_at $time $vd $t0] - [measure::value_at $time $vd $t1]}
 }
 
 proc mean {values} {
@@ -127,27 +126,54 @@ proc control_state {common differential} {
     dict create vcp $vcp vcn $vcn plate_p $vcp plate_n $vcn
 }
 
-# Loop deck from a control state. The reference is placed so that its
-# replica output meets the first fb edge after 12 ns at the given phase.
-# The run holds lead cycles and then the measured cycles. With a step it
-# goes on through the cycle in which the step is applied and 'after'
-# cycles more.
-#
-# Each start-up edge of the divider sets DN until the next reference
-# edge, and at x8 a held DN would move the control by about 0.1 V before
-# the first comparison. A short reference pulse 0.5 ns after each start-up
-# edge clears the detector, and cp_hi and injection turn on 4 ns before
-# the first real edge. The pump stays enabled throughout, because with
-# cp_en low its common-mode feedback stops and both control lines fall.
-# The start-up run is made twice, the second time with the clearing
-# pulses, so that its first fb edge sees the same control as the run.
-proc run_from_state {name state phase delay lead cycles after} {
-    global dir band vdd temp nsel tref tmax step step_delay models
+# Start-up runs, 40 ns with the reference held low, that place the
+# reference of a loop run. Each start-up edge of the divider sets DN until
+# the next reference edge, and at x8 a held DN would move the control by
+# about 0.1 V before the first comparison. A short reference pulse whose
+# replica output meets each start-up edge clears the detector with no net
+# charge. The operating point can also leave DN set with fb high from the
+# start: at tt that held DN at x1 until the first fb edge at 5.4 ns and
+# moved the differential control by 50 mV, so a start-up run whose
+# control falls by more than 5 mV before its first fb edge gets one more
+# pulse at 0.1 ns. The start-up run is repeated with its pulses until the
+# pulses that it asks for are those it ran with, so that its first fb edge
+# after 12 ns sees the same control as the loop run. What a run learns
+# (the held DN, the replica delay and the start-up edges) starts the next.
+set start_known [dict create held {} delay {} early {}]
+
+# Each pulse lasts 1 ns, so pulses closer than 1.2 ns cannot be made
+proc clear_times {held early delay} {
+    set clear [expr {$held eq {1} ? {0.1e-9} : {}}]
+    foreach edge $early {
+        set at [expr {$delay eq {} ? $edge + 0.5e-9 : $edge - $delay}]
+        if {[llength $clear] ? $at < [lindex $clear end] + 1.2e-9 : $at < 0.1e-9} {
+            fail [format "a start-up fb edge at %.3f ns leaves no room for its clearing pulse" [expr {$edge * 1e9}]]
+        }
+        lappend clear $at
+    }
+    return $clear
+}
+
+proc same_times {first second} {
+    if {[llength $first] != [llength $second]} {
+        return 0
+    }
+    foreach a $first b $second {
+        if {abs($a - $b) > 20e-12} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc start_up {name state} {
+    global dir band vdd temp nsel tmax models start_known
     set started [clock milliseconds]
-    set clear {}
-    for {set pass 0} {$pass < 2} {incr pass} {
+    dict with start_known {}
+    set used [expr {$early eq {} ? {} : [clear_times $held $early $delay]}]
+    for {set pass 0} {$pass < 3} {incr pass} {
         set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $models $nsel \
-            [dict merge $state [dict create clear $clear tmax $tmax]] ${name}_first]
+            [dict merge $state [dict create clear $used tmax $tmax]] ${name}_first]
         set first_fb {}
         set early {}
         foreach edge $edges {
@@ -160,9 +186,57 @@ proc run_from_state {name state phase delay lead cycles after} {
         if {$first_fb eq {}} {
             fail "no fb edge after 12 ns in the start-up run ${name}_first"
         }
-        set clear [lmap edge $early {expr {$edge + 0.5e-9}}]
+        set wave [measure::read_columns [file join $dir ${name}_first.txt]]
+        set until [expr {[llength $early] ? [lindex $early 0] : $first_fb}]
+        if {$held eq {} && $until > 1.0e-9} {
+            set held [expr {[start_fall $wave 0.2e-9 $until] > 5e-3}]
+        }
+
+        # From the reference source's edge to the replica output, on the
+        # last pulse
+        if {$delay eq {} && [llength $used]} {
+            set pulse  [lindex $used end]
+            set refrs  [edges_of $wave refpfd]
+            set output [lindex $refrs [measure::count_before $refrs $pulse]]
+            if {$output eq {} || $output - $pulse > 2e-9} {
+                fail "no replica output within 2 ns of the pulse at $pulse s in ${name}_first"
+            }
+            set delay [expr {$output - $pulse}]
+        }
+
+        set wanted [clear_times $held $early $delay]
+        if {[same_times $wanted $used]} {
+            break
+        }
+        if {$pass < 2} {
+            set used $wanted
+        }
     }
-    log_time ${name}_first [expr {2 * 40e-9 / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {$delay eq {}} {
+        fail "no clearing pulse in the start-up run ${name}_first to measure the replica delay on"
+    }
+    set start_known [dict create held $held delay $delay early $early]
+    log_time ${name}_first [expr {($pass + ($pass < 3)) * 40e-9 / $::tref}] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]
+    dict create first_fb $first_fb clear $used delay $delay wave $wave
+}
+
+# Loop deck from a control state. The reference is placed so that its
+# replica output meets the first fb edge after 12 ns at the given phase,
+# and cp_hi and injection turn on 4 ns before the first real edge. The
+# pump stays enabled throughout, because with cp_en low its common-mode
+# feedback stops and both control lines fall. The run holds lead cycles
+# and then the measured cycles. With a step it goes on through the cycle
+# in which the step is applied and 'after' cycles more.
+proc run_from_state {name state phase lead cycles after} {
+    global dir band vdd temp nsel tref tmax step step_delay models
+    set start    [start_up $name $state]
+    set first_fb [dict get $start first_fb]
+    set clear    [dict get $start clear]
+    set delay    [dict get $start delay]
+    set moved [expr {-[start_fall [dict get $start wave] 0.2e-9 [expr {$first_fb - $phase - $delay - 1e-9}]]}]
+    puts [format "start: %s, %d pulses, replica delay %.1f ps, differential control moved %+.2f mV before the first edge" \
+        $name [llength $clear] [expr {$delay * 1e12}] [expr {$moved * 1e3}]]
 
     set t_first  [expr {$first_fb - $phase - $delay}]
     set t_enable [expr {$t_first - 4e-9}]
@@ -321,23 +395,20 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # ======================================================================
 
 # Short runs with injection on from the model's state, each started with
-# the offset and replica delay that the run before it measured. The first
-# move follows the drift for one model time constant and the later ones
-# are secant steps on the differential control. The first run's replica
-# delay is a guess, which the injection takes out within its lead cycles.
+# the offset that the run before it measured. The first move follows the
+# drift for one model time constant and the later ones are secant steps on
+# the differential control.
 set started [clock milliseconds]
 set vd      $model_vd
 set phase   $model_phase
-set delay   0.35e-9
 set points  {}
 set solved  0
 for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
-    set run [run_from_state solve_$k [control_state $common $vd] $phase $delay \
+    set run [run_from_state solve_$k [control_state $common $vd] $phase \
         $solve_lead $solve_cycles 0]
     set wave    [dict get $run wave]
     set error   [charge_error $run $solve_cycles]
     set offsets [offsets_from $wave [dict get $run from] $solve_cycles]
-    set delay   [replica_delay $wave]
     set phase   [mean [lrange $offsets end-[expr {$drift_ends - 1}] end]]
     puts [format "solve: run %d, differential control %.3f mV, charge error %+.2f ps, offset %+.2f ps" \
         $k [expr {$vd * 1e3}] [expr {$error * 1e12}] [expr {$phase * 1e12}]]
@@ -371,7 +442,7 @@ if {!$solved} {
 # ======================================================================
 
 set started [clock milliseconds]
-set run [run_from_state settled [control_state $common $vd] $phase $delay \
+set run [run_from_state settled [control_state $common $vd] $phase \
     $settled_lead $settled_cycles $after_cycles]
 set wave   [dict get $run wave]
 set from   [dict get $run from]
