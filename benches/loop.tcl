@@ -62,9 +62,10 @@ set solve_cycles   5
 set solve_runs     4
 set solve_limit    2e-12
 set solve_move     0.05    ;# largest change of the differential control, V
+set start_passes   5
 
 # Measured run, and the model's pulsed run for the step
-set settled_lead   3
+set settled_lead   4
 set settled_cycles 10
 set after_cycles   25
 set drift_ends     3
@@ -109,13 +110,6 @@ proc offsets_from {wave from count} {
     measure::phase_offsets $chosen [edges_of $wave fb]
 }
 
-# Fall of the differential control from t0 to t1
-proc start_fall {wave t0 t1} {
-    set time [dict get $wave time]
-    set vd [lmap p [dict get $wave vcp] m [dict get $wave vcn] {expr {$p - $m}}]
-    expr {[measure::value_at $time $vd $t0] - [measure::value_at $time $vd $t1]}
-}
-
 proc mean {values} {
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
@@ -130,16 +124,21 @@ proc control_state {common differential} {
 # reference of a loop run. Each start-up edge of the divider sets DN until
 # the next reference edge, and at x8 a held DN would move the control by
 # about 0.1 V before the first comparison. A short reference pulse whose
-# replica output meets each start-up edge clears the detector with no net
-# charge. The operating point can also leave DN set with fb high from the
-# start: at tt that held DN at x1 until the first fb edge at 5.4 ns and
-# moved the differential control by 50 mV, so a start-up run whose
-# control falls by more than 5 mV before its first fb edge gets one more
-# pulse at 0.1 ns. The start-up run is repeated with its pulses until the
-# pulses that it asks for are those it ran with, so that its first fb edge
-# after 12 ns sees the same control as the loop run. What a run learns
-# (the held DN, the replica delay and the start-up edges) starts the next.
-set start_known [dict create held {} delay {} early {}]
+# replica output meets each start-up edge clears the detector. The
+# operating point can also leave DN set with fb high from the start: at tt
+# that held DN at x1 until the first fb edge at 5.4 ns and moved the
+# differential control by 50 mV, so a start-up run whose control falls by
+# more than 5 mV before its first fb edge gets one more pulse at 0.1 ns.
+#
+# What the pulses still move lands on C2 and would ring through the loop
+# for about ten cycles (6 mV at tt gave offsets swinging by 75 ps), so the
+# controls start that much the other way, with the plates at the state.
+# The start-up run is repeated until the pulses and the start of the
+# controls that it asks for are those it ran with, so that its first fb
+# edge after 12 ns sees the same control as the loop run. What a run
+# learns (the held DN, the replica delay, the start-up edges and the
+# controls' move) starts the next.
+set start_known [dict create held {} delay {} early {} kick 0.0]
 
 # Each pulse lasts 1 ns, so pulses closer than 1.2 ns cannot be made
 proc clear_times {held early delay} {
@@ -166,14 +165,23 @@ proc same_times {first second} {
     return 1
 }
 
-proc start_up {name state} {
-    global dir band vdd temp nsel tmax models start_known
+proc differential_at {wave t} {
+    set time [dict get $wave time]
+    expr {[measure::value_at $time [dict get $wave vcp] $t] - [measure::value_at $time [dict get $wave vcn] $t]}
+}
+
+proc start_up {name state phase} {
+    global dir band vdd temp nsel tmax models start_known start_passes
     set started [clock milliseconds]
     dict with start_known {}
     set used [expr {$early eq {} ? {} : [clear_times $held $early $delay]}]
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set edges [spicerun::start_edges $dir $band [dict get $state vcp] $vdd $temp $models $nsel \
-            [dict merge $state [dict create clear $used tmax $tmax]] ${name}_first]
+    set target [expr {[dict get $state vcp] - [dict get $state vcn]}]
+    for {set pass 0} {$pass < $start_passes} {incr pass} {
+        set begin [dict merge $state [dict create \
+            vcp [expr {[dict get $state vcp] - $kick / 2.0}] \
+            vcn [expr {[dict get $state vcn] + $kick / 2.0}]]]
+        set edges [spicerun::start_edges $dir $band [dict get $begin vcp] $vdd $temp $models $nsel \
+            [dict merge $begin [dict create clear $used tmax $tmax]] ${name}_first]
         set first_fb {}
         set early {}
         foreach edge $edges {
@@ -189,7 +197,7 @@ proc start_up {name state} {
         set wave [measure::read_columns [file join $dir ${name}_first.txt]]
         set until [expr {[llength $early] ? [lindex $early 0] : $first_fb}]
         if {$held eq {} && $until > 1.0e-9} {
-            set held [expr {[start_fall $wave 0.2e-9 $until] > 5e-3}]
+            set held [expr {[differential_at $wave 0.2e-9] - [differential_at $wave $until] > 5e-3}]
         }
 
         # From the reference source's edge to the replica output, on the
@@ -204,21 +212,30 @@ proc start_up {name state} {
             set delay [expr {$output - $pulse}]
         }
 
+        # the controls' move up to 1 ns before the first real edge
+        set moved 0.0
+        if {$delay ne {}} {
+            set moved [expr {[differential_at $wave [expr {$first_fb - $phase - $delay - 1e-9}]] - $target}]
+        }
+
         set wanted [clear_times $held $early $delay]
-        if {[same_times $wanted $used]} {
+        if {[same_times $wanted $used] && abs($moved) < 0.3e-3} {
             break
         }
-        if {$pass < 2} {
+        if {$pass < $start_passes - 1} {
             set used $wanted
+            set kick [expr {$kick + $moved}]
         }
     }
     if {$delay eq {}} {
         fail "no clearing pulse in the start-up run ${name}_first to measure the replica delay on"
     }
-    set start_known [dict create held $held delay $delay early $early]
-    log_time ${name}_first [expr {($pass + ($pass < 3)) * 40e-9 / $::tref}] \
-        [expr {([clock milliseconds] - $started) / 1000.0}]
-    dict create first_fb $first_fb clear $used delay $delay wave $wave
+    set passes [expr {min($pass + 1, $start_passes)}]
+    set start_known [dict create held $held delay $delay early $early kick $kick]
+    log_time ${name}_first [expr {$passes * 40e-9 / $::tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
+    puts [format "start: %s, %d passes, %d pulses, replica delay %.1f ps, controls started %+.2f mV off, %+.2f mV left" \
+        $name $passes [llength $used] [expr {$delay * 1e12}] [expr {-$kick * 1e3}] [expr {$moved * 1e3}]]
+    dict create first_fb $first_fb clear $used delay $delay state $begin
 }
 
 # Loop deck from a control state. The reference is placed so that its
@@ -230,13 +247,11 @@ proc start_up {name state} {
 # in which the step is applied and 'after' cycles more.
 proc run_from_state {name state phase lead cycles after} {
     global dir band vdd temp nsel tref tmax step step_delay models
-    set start    [start_up $name $state]
+    set start    [start_up $name $state $phase]
     set first_fb [dict get $start first_fb]
     set clear    [dict get $start clear]
     set delay    [dict get $start delay]
-    set moved [expr {-[start_fall [dict get $start wave] 0.2e-9 [expr {$first_fb - $phase - $delay - 1e-9}]]}]
-    puts [format "start: %s, %d pulses, replica delay %.1f ps, differential control moved %+.2f mV before the first edge" \
-        $name [llength $clear] [expr {$delay * 1e12}] [expr {$moved * 1e3}]]
+    set state    [dict get $start state]
 
     set t_first  [expr {$first_fb - $phase - $delay}]
     set t_enable [expr {$t_first - 4e-9}]
