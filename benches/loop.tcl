@@ -57,12 +57,12 @@ set model_sample   1e-9
 # Settled control on transistors. The error is the net pump charge per
 # cycle over the x8 current, which reads as the detector's distance from
 # its null in seconds.
-set solve_lead     4
-set solve_cycles   5
-set solve_runs     4
-set solve_limit    2e-12
-set solve_move     0.05    ;# largest change of the differential control, V
-set start_passes   5
+set solve_cycles   3
+set solve_runs     5
+set solve_limit    0.5e-12
+set solve_slope    8e-9    ;# offset per volt of differential control, first move only
+set solve_move     0.02    ;# largest change of the differential control, V
+set start_passes   4
 
 # Measured run, and the model's pulsed run for the step
 set settled_lead   4
@@ -130,15 +130,16 @@ proc control_state {common differential} {
 # differential control by 50 mV, so a start-up run whose control falls by
 # more than 5 mV before its first fb edge gets one more pulse at 0.1 ns.
 #
-# What the pulses still move lands on C2 and would ring through the loop
-# for about ten cycles (6 mV at tt gave offsets swinging by 75 ps), so the
-# controls start that much the other way, with the plates at the state.
+# What the pulses and the turn-on of cp_hi still move lands on C2 and
+# would ring through the loop, so the controls start that much the other
+# way, with the plates at the state. Once the start is known, the
+# start-up run turns cp_hi and injection on where the loop run will.
 # The start-up run is repeated until the pulses and the start of the
 # controls that it asks for are those it ran with, so that its first fb
 # edge after 12 ns sees the same control as the loop run. What a run
 # learns (the held DN, the replica delay, the start-up edges and the
 # controls' move) starts the next.
-set start_known [dict create held {} delay {} early {} kick 0.0]
+set start_known [dict create held {} delay {} early {} first {} kick 0.0]
 
 # Each pulse lasts 1 ns, so pulses closer than 1.2 ns cannot be made
 proc clear_times {held early delay} {
@@ -165,6 +166,12 @@ proc same_times {first second} {
     return 1
 }
 
+# cp_hi and injection turn on 4 ns before the first real edge, or never
+# while the start is not known
+proc enable_time {first phase delay} {
+    expr {$first eq {} || $delay eq {} ? 1 : $first - $phase - $delay - 4e-9}
+}
+
 proc differential_at {wave t} {
     set time [dict get $wave time]
     expr {[measure::value_at $time [dict get $wave vcp] $t] - [measure::value_at $time [dict get $wave vcn] $t]}
@@ -174,28 +181,29 @@ proc start_up {name state phase} {
     global dir band vdd temp nsel tmax models start_known start_passes
     set started [clock milliseconds]
     dict with start_known {}
-    set used [expr {$early eq {} ? {} : [clear_times $held $early $delay]}]
+    set used   [expr {$early eq {} ? {} : [clear_times $held $early $delay]}]
+    set enable [enable_time $first $phase $delay]
     set target [expr {[dict get $state vcp] - [dict get $state vcn]}]
     for {set pass 0} {$pass < $start_passes} {incr pass} {
         set begin [dict merge $state [dict create \
             vcp [expr {[dict get $state vcp] - $kick / 2.0}] \
-            vcn [expr {[dict get $state vcn] + $kick / 2.0}]]]
+            vcn [expr {[dict get $state vcn] + $kick / 2.0}] t_on $enable]]
         set edges [spicerun::start_edges $dir $band [dict get $begin vcp] $vdd $temp $models $nsel \
             [dict merge $begin [dict create clear $used tmax $tmax]] ${name}_first]
-        set first_fb {}
+        set first {}
         set early {}
         foreach edge $edges {
             if {$edge > 12e-9} {
-                set first_fb $edge
+                set first $edge
                 break
             }
             lappend early $edge
         }
-        if {$first_fb eq {}} {
+        if {$first eq {}} {
             fail "no fb edge after 12 ns in the start-up run ${name}_first"
         }
         set wave [measure::read_columns [file join $dir ${name}_first.txt]]
-        set until [expr {[llength $early] ? [lindex $early 0] : $first_fb}]
+        set until [expr {[llength $early] ? [lindex $early 0] : $first}]
         if {$held eq {} && $until > 1.0e-9} {
             set held [expr {[differential_at $wave 0.2e-9] - [differential_at $wave $until] > 5e-3}]
         }
@@ -215,27 +223,29 @@ proc start_up {name state phase} {
         # the controls' move up to 1 ns before the first real edge
         set moved 0.0
         if {$delay ne {}} {
-            set moved [expr {[differential_at $wave [expr {$first_fb - $phase - $delay - 1e-9}]] - $target}]
+            set moved [expr {[differential_at $wave [expr {$first - $phase - $delay - 1e-9}]] - $target}]
         }
 
         set wanted [clear_times $held $early $delay]
-        if {[same_times $wanted $used] && abs($moved) < 0.3e-3} {
+        set later  [enable_time $first $phase $delay]
+        if {[same_times $wanted $used] && [same_times $later $enable] && abs($moved) < 0.5e-3} {
             break
         }
         if {$pass < $start_passes - 1} {
-            set used $wanted
-            set kick [expr {$kick + $moved}]
+            set used   $wanted
+            set enable $later
+            set kick   [expr {$kick + $moved}]
         }
     }
     if {$delay eq {}} {
         fail "no clearing pulse in the start-up run ${name}_first to measure the replica delay on"
     }
     set passes [expr {min($pass + 1, $start_passes)}]
-    set start_known [dict create held $held delay $delay early $early kick $kick]
+    set start_known [dict create held $held delay $delay early $early first $first kick $kick]
     log_time ${name}_first [expr {$passes * 40e-9 / $::tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "start: %s, %d passes, %d pulses, replica delay %.1f ps, controls started %+.2f mV off, %+.2f mV left" \
         $name $passes [llength $used] [expr {$delay * 1e12}] [expr {-$kick * 1e3}] [expr {$moved * 1e3}]]
-    dict create first_fb $first_fb clear $used delay $delay state $begin
+    dict create first_fb $first clear $used delay $delay state $begin
 }
 
 # Loop deck from a control state. The reference is placed so that its
@@ -279,15 +289,15 @@ proc run_from_state {name state phase lead cycles after} {
     dict create wave $wave t_first $t_first from $from t_step $t_step t_stop $t_stop
 }
 
-# Net pump charge per cycle over the measured cycles of a run, as a time
-# at the x8 current
-proc charge_error {run cycles} {
+# Net pump charge at each reference edge after the first of the count
+# cycles from 'from', as a time at the x8 current
+proc edge_charges {run from count} {
     global tref params
     set wave [dict get $run wave]
-    set rate [measure::charge_per_cycle [dict get $wave time] [dict get $wave vcp] [dict get $wave vcn] \
-        [dict get $wave plate_p] [dict get $wave plate_n] [dict get $run from] $tref $cycles \
+    set charges [measure::cycle_charges [dict get $wave time] [dict get $wave vcp] [dict get $wave vcn] \
+        [dict get $wave plate_p] [dict get $wave plate_n] $from $tref $count \
         [dict get $params c1] [dict get $params c2]]
-    expr {$rate / [dict get $params icp_x8]}
+    lmap charge $charges {expr {$charge / [dict get $params icp_x8]}}
 }
 
 set out [open [file join $dir models.txt] w]
@@ -409,34 +419,36 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Settled control of the transistor loop
 # ======================================================================
 
-# Short runs with injection on from the model's state, each started with
-# the offset that the run before it measured. The first move follows the
-# drift for one model time constant and the later ones are secant steps on
-# the differential control.
+# Started off its settled control, the transistor loop rings with a
+# period of about 12 cycles (offsets from +25 to -45 ps at tt), so the
+# error is read at the first two edges after the first one, before the
+# ring turns: their mean net pump charge over the x8 current. Each run
+# starts at the detector's null that the run before it read (the offset
+# less the charge over the current), with plates and controls at the same
+# differential control. The first move takes an offset slope of about
+# 8 ps/mV and the later ones are secant steps.
 set started [clock milliseconds]
 set vd      $model_vd
 set phase   $model_phase
 set points  {}
 set solved  0
 for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
-    set run [run_from_state solve_$k [control_state $common $vd] $phase \
-        $solve_lead $solve_cycles 0]
+    set run [run_from_state solve_$k [control_state $common $vd] $phase 0 $solve_cycles 0]
     set wave    [dict get $run wave]
-    set error   [charge_error $run $solve_cycles]
-    set offsets [offsets_from $wave [dict get $run from] $solve_cycles]
-    set phase   [mean [lrange $offsets end-[expr {$drift_ends - 1}] end]]
-    puts [format "solve: run %d, differential control %.3f mV, charge error %+.2f ps, offset %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$error * 1e12}] [expr {$phase * 1e12}]]
+    set charges [edge_charges $run [dict get $run from] $solve_cycles]
+    set offsets [offsets_from $wave [expr {[dict get $run from] + $tref}] [llength $charges]]
+    set error   [mean $charges]
+    set phase   [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
+    puts [format "solve: run %d, differential control %.3f mV, charge error %+.2f ps, offsets %s ps, null %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$error * 1e12}] \
+        [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] [expr {$phase * 1e12}]]
     lappend points [list $vd $error]
     if {abs($error) < $solve_limit} {
         set solved 1
         break
     }
-
-    # one model time constant of drift, then secant steps
     if {$k == 0} {
-        set c_total [expr {[dict get $params c1] + [dict get $params c2]}]
-        set next [expr {$vd + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
+        set next [expr {$vd + $error / $solve_slope}]
     } else {
         lassign [lindex $points end-1] x0 e0
         set next [measure::secant $x0 $e0 $vd $error]
@@ -445,6 +457,7 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
 }
 puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
 puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
+puts "settled_null_ps = [format %.2f [expr {$phase * 1e12}]]"
 puts "settled_solve_runs = [llength $points]"
 puts "settled_solve_error_ps = [format %.2f [expr {[lindex $points end 1] * 1e12}]]"
 puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
@@ -475,7 +488,7 @@ set power   [spicerun::mean_power [dict get $wave time] [dict get $wave isupply]
 set disp    [measure::edge_displacement $outs $fref $n $from_r $settled_cycles]
 set offsets [offsets_from $wave $from $settled_cycles]
 set drift   [measure::offset_drift $offsets $drift_ends]
-set charge  [charge_error $run $settled_cycles]
+set charge  [mean [edge_charges $run $from $settled_cycles]]
 set settled_lock [measure::lock_cycles $refs $fbs $outs $n $t_step]
 set response [measure::output_phase $outs $fref $n $from [expr {$settled_cycles + 1 + $after_cycles}]]
 

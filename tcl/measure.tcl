@@ -8,7 +8,7 @@ namespace eval measure {
     namespace export read_columns crossings phase_offsets lock_cycles \
         phase_error spur_dbc pump_figures window_mean window_cycles \
         cycle_means phase_drift settling_cycles edge_displacement \
-        output_phase step_error_pct flags_at_falls charge_per_cycle \
+        output_phase step_error_pct flags_at_falls cycle_charges \
         secant offset_drift phase_edges
 
     variable pi 3.14159265358979323846
@@ -711,15 +711,15 @@ proc measure::step_error_pct {first second before step} {
 # Settled control and drift
 # ----------------------------------------------------------------------
 
-# Net pump charge per reference cycle, from the filter's state. The
+# Net pump charge in each reference cycle, from the filter's state. The
 # charge held by the filter is c2/2 times the differential control plus
 # c1/2 times the differential plate voltage (c1 single-ended, so C1 across
 # the plates is c1/2), taken as a mean over each of count cycles from
-# 'from'. The result is the least-squares slope of that charge, in C a
-# cycle, positive while vcp rises against vcn. Charge moving from the
-# controls to the plates through R leaves the sum unchanged, so the figure
-# needs no settled R current.
-proc measure::charge_per_cycle {times vcp vcn plate_p plate_n from period count c1 c2} {
+# 'from'. The result holds the count - 1 changes between consecutive
+# cycles, in C, positive while vcp rises against vcn. Charge moving from
+# the controls to the plates through R leaves the sum unchanged, so the
+# figure needs no settled R current.
+proc measure::cycle_charges {times vcp vcn plate_p plate_n from period count c1 c2} {
     foreach {name values} [list vcp $vcp vcn $vcn plate_p $plate_p plate_n $plate_n] {
         if {[llength $values] != [llength $times]} {
             error "measure: [llength $times] times but [llength $values] $name values"
@@ -729,23 +729,16 @@ proc measure::charge_per_cycle {times vcp vcn plate_p plate_n from period count 
     check_positive c1 $c1
     check_positive c2 $c2
     check_count count $count
-    if {$count < 3} {
-        error "measure: a charge rate needs at least three cycles, got $count"
+    if {$count < 2} {
+        error "measure: a charge needs at least two cycles, got $count"
     }
     set control [lmap p $vcp m $vcn {expr {$p - $m}}]
     set plates  [lmap p $plate_p m $plate_n {expr {$p - $m}}]
     set control_means [cycle_means $times $control $from $period $count]
     set plate_means   [cycle_means $times $plates $from $period $count]
 
-    set indices {}
-    set charges {}
-    set k 0
-    foreach vd $control_means vz $plate_means {
-        lappend indices $k
-        lappend charges [expr {$c2 / 2.0 * $vd + $c1 / 2.0 * $vz}]
-        incr k
-    }
-    lindex [line_fit $indices $charges] 1
+    set held [lmap vd $control_means vz $plate_means {expr {$c2 / 2.0 * $vd + $c1 / 2.0 * $vz}}]
+    lmap before [lrange $held 0 end-1] after [lrange $held 1 end] {expr {$after - $before}}
 }
 
 # Zero of the line through (x0, e0) and (x1, e1)

@@ -39,43 +39,48 @@ proc filter_state {cycles control_rate plate_rate {ripple 0.0}} {
 }
 
 # ----------------------------------------------------------------------
-# charge_per_cycle
+# cycle_charges
 # ----------------------------------------------------------------------
 
 # 0.2 mV a cycle on the plates and 1 mV on the control: c1/2 x 0.2 mV
-# plus c2/2 x 1 mV
-test charge_per_cycle_known {
+# plus c2/2 x 1 mV in every cycle
+test cycle_charges_known {
     lassign [filter_state 8 1e-3 0.2e-3 5e-3] times vcp vcn zp zn
     set expected [expr {$::c1 / 2 * 0.2e-3 + $::c2 / 2 * 1e-3}]
-    set rate [measure::charge_per_cycle $times $vcp $vcn $zp $zn 2e-9 $::tref 6 $::c1 $::c2]
-    near rate $rate $expected 1e-19
-    set falling [measure::charge_per_cycle $times $vcn $vcp $zn $zp 2e-9 $::tref 6 $::c1 $::c2]
-    near falling $falling [expr {-$expected}] 1e-19
+    set charges [measure::cycle_charges $times $vcp $vcn $zp $zn 2e-9 $::tref 6 $::c1 $::c2]
+    same count [llength $charges] 5
+    foreach charge $charges {
+        near rising $charge $expected 1e-19
+    }
+    set falling [measure::cycle_charges $times $vcn $vcp $zn $zp 2e-9 $::tref 6 $::c1 $::c2]
+    near falling [lindex $falling 2] [expr {-$expected}] 1e-19
 }
 
-# Charge moving from the controls onto the plates leaves the rate at zero
-test charge_per_cycle_transfer {
+# Charge moving from the controls onto the plates counts as none
+test cycle_charges_transfer {
     set share [expr {-$::c1 / $::c2 * 0.1e-3}]
     lassign [filter_state 8 $share 0.1e-3] times vcp vcn zp zn
-    near held [measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 8 $::c1 $::c2] 0 1e-21
+    foreach charge [measure::cycle_charges $times $vcp $vcn $zp $zn 0 $::tref 8 $::c1 $::c2] {
+        near held $charge 0 1e-21
+    }
 }
 
-test charge_per_cycle_errors {
+test cycle_charges_errors {
     lassign [filter_state 4 1e-3 0.2e-3] times vcp vcn zp zn
-    raises {*at least three cycles*} {
-        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 2 $::c1 $::c2
+    raises {*at least two cycles*} {
+        measure::cycle_charges $times $vcp $vcn $zp $zn 0 $::tref 1 $::c1 $::c2
     }
     raises {*c1 must be positive*} {
-        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 3 -1e-12 $::c2
+        measure::cycle_charges $times $vcp $vcn $zp $zn 0 $::tref 3 -1e-12 $::c2
     }
     raises {*do not span*} {
-        measure::charge_per_cycle $times $vcp $vcn $zp $zn 0 $::tref 5 $::c1 $::c2
+        measure::cycle_charges $times $vcp $vcn $zp $zn 0 $::tref 5 $::c1 $::c2
     }
     raises {*plate_n values*} {
-        measure::charge_per_cycle $times $vcp $vcn $zp [lrange $zn 1 end] 0 $::tref 3 $::c1 $::c2
+        measure::cycle_charges $times $vcp $vcn $zp [lrange $zn 1 end] 0 $::tref 3 $::c1 $::c2
     }
     raises {*vcn holds "nan"*} {
-        measure::charge_per_cycle $times $vcp [lreplace $vcn 7 7 nan] $zp $zn 0 $::tref 3 $::c1 $::c2
+        measure::cycle_charges $times $vcp [lreplace $vcn 7 7 nan] $zp $zn 0 $::tref 3 $::c1 $::c2
     }
 }
 
