@@ -58,11 +58,11 @@ set model_sample   1e-9
 # cycle over the x8 current, which reads as the detector's distance from
 # its null in seconds.
 set solve_cycles   3
-set solve_runs     5
-set solve_limit    0.5e-12
+set solve_runs     6
+set solve_limit    1e-12
 set solve_slope    8e-9    ;# offset per volt of differential control, first move only
 set solve_move     0.02    ;# largest change of the differential control, V
-set start_passes   4
+set start_passes   5
 
 # Measured run, and the model's pulsed run for the step
 set settled_lead   4
@@ -355,7 +355,7 @@ if {[catch {
 
 set started [clock milliseconds]
 set params [model::fit $dir $vdd $temp single]
-foreach key {c1 c2 icp_x8 det_offset} {
+foreach key {c1 c2 icp_x8 det_offset inj_room} {
     if {![dict exists $params $key]} {
         error "the model fit gave no $key"
     }
@@ -419,15 +419,23 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Settled control of the transistor loop
 # ======================================================================
 
-# Started off its settled control, the transistor loop rings with a
-# period of about 12 cycles (offsets from +25 to -45 ps at tt), so the
-# error is read at the first two edges after the first one, before the
-# ring turns: their mean net pump charge over the x8 current. Each run
-# starts at the detector's null that the run before it read (the offset
-# less the charge over the current), with plates and controls at the same
-# differential control. The first move takes an offset slope of about
-# 8 ps/mV and the later ones are secant steps.
+# Started off its settled state, the transistor loop rings with a period
+# of about 12 cycles (offsets from +25 to -45 ps at tt). Two things start
+# it. The first injection pulls the ring, because in settled lock the ring
+# runs early or late between injections and is pulled back at each one,
+# so fb must be placed where it would be before that pull, off the
+# detector's null. At tt fb moved by +11 ps at the first edge when placed
+# at the null. And a control off its settled value makes the pump kick C2
+# from the first edges on.
+#
+# Each short run therefore reads the detector's null (offset less charge
+# over the x8 current, at the second and third edges), the miss of the
+# first edge against it, and the mean charge at the second and third
+# edges as the control's error. The placement moves by the miss over
+# 1 - c, with c the model's correction per injection, and the control by
+# an offset slope of about 8 ps/mV first and by secant steps after.
 set started [clock milliseconds]
+set follow  [expr {1.0 - min(0.8, max(0.2, [dict get $params inj_room]))}]
 set vd      $model_vd
 set phase   $model_phase
 set points  {}
@@ -436,14 +444,18 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
     set run [run_from_state solve_$k [control_state $common $vd] $phase 0 $solve_cycles 0]
     set wave    [dict get $run wave]
     set charges [edge_charges $run [dict get $run from] $solve_cycles]
-    set offsets [offsets_from $wave [expr {[dict get $run from] + $tref}] [llength $charges]]
+    set offsets [offsets_from $wave [dict get $run from] $solve_cycles]
+    set later   [lrange $offsets 1 end]
     set error   [mean $charges]
-    set phase   [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
-    puts [format "solve: run %d, differential control %.3f mV, charge error %+.2f ps, offsets %s ps, null %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$error * 1e12}] \
-        [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] [expr {$phase * 1e12}]]
+    set null    [mean [lmap offset $later charge $charges {expr {$offset - $charge}}]]
+    set miss    [expr {[lindex $offsets 0] - $null}]
+    puts [format "solve: run %d, control %.3f mV, placed %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$phase * 1e12}] \
+        [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] \
+        [expr {$null * 1e12}] [expr {$miss * 1e12}] [expr {$error * 1e12}]]
     lappend points [list $vd $error]
-    if {abs($error) < $solve_limit} {
+    set phase [expr {$phase - $miss / $follow}]
+    if {abs($error) < $solve_limit && abs($miss) < $solve_limit} {
         set solved 1
         break
     }
@@ -457,7 +469,8 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
 }
 puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
 puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
-puts "settled_null_ps = [format %.2f [expr {$phase * 1e12}]]"
+puts "settled_null_ps = [format %.2f [expr {$null * 1e12}]]"
+puts "settled_placed_ps = [format %.2f [expr {$phase * 1e12}]]"
 puts "settled_solve_runs = [llength $points]"
 puts "settled_solve_error_ps = [format %.2f [expr {[lindex $points end 1] * 1e12}]]"
 puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
