@@ -57,15 +57,16 @@ set model_sample   1e-9
 # Settled control on transistors. The error is the net pump charge per
 # cycle over the x8 current, which reads as the detector's distance from
 # its null in seconds.
-set solve_cycles   3
-set solve_runs     6
+set solve_lead     14
+set solve_cycles   5
+set solve_runs     5
 set solve_limit    1e-12
-set solve_slope    8e-9    ;# offset per volt of differential control, first move only
-set solve_move     0.02    ;# largest change of the differential control, V
+set solve_miss     2e-12
+set solve_move     0.04    ;# largest change of the differential control, V
 set start_passes   5
 
 # Measured run, and the model's pulsed run for the step
-set settled_lead   4
+set settled_lead   5
 set settled_cycles 10
 set after_cycles   25
 set drift_ends     3
@@ -108,6 +109,14 @@ proc offsets_from {wave from count} {
         fail "[llength $chosen] reference edges from $from s, $count needed"
     }
     measure::phase_offsets $chosen [edges_of $wave fb]
+}
+
+# A secant step, or the fallback where the two points give none
+proc secant_or {x0 e0 x1 e1 fallback} {
+    if {$x0 == $x1 || $e0 == $e1} {
+        return $fallback
+    }
+    measure::secant $x0 $e0 $x1 $e1
 }
 
 proc mean {values} {
@@ -419,53 +428,59 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Settled control of the transistor loop
 # ======================================================================
 
-# Started off its settled state, the transistor loop rings with a period
-# of about 12 cycles (offsets from +25 to -45 ps at tt). Two things start
-# it. The first injection pulls the ring, because in settled lock the ring
-# runs early or late between injections and is pulled back at each one,
-# so fb must be placed where it would be before that pull, off the
-# detector's null. At tt fb moved by +11 ps at the first edge when placed
-# at the null. And a control off its settled value makes the pump kick C2
-# from the first edges on.
+# Started off its settled state, the transistor loop rings for about 15
+# cycles and then drifts with the slow time constant. Two things start
+# the ringing. The first injection pulls the ring, because in settled lock
+# the ring runs early or late between injections and is pulled back at
+# each one, so fb must be placed where it would be before that pull, off
+# the detector's null (at tt fb moved by +11 ps at the first edge when
+# placed at the null). And a control off its settled value makes the
+# pump kick C2 from the first edges on.
 #
-# Each short run therefore reads the detector's null (offset less charge
-# over the x8 current, at the second and third edges), the miss of the
-# first edge against it, and the mean charge at the second and third
-# edges as the control's error. The placement moves by the miss over
-# 1 - c, with c the model's correction per injection, and the control by
-# an offset slope of about 8 ps/mV first and by secant steps after.
+# Each short run therefore gets past the ringing and reads, over its
+# measured cycles, the mean net pump charge over the x8 current as the
+# control's error and the detector's null (offset less that charge). The
+# miss of its first edge against the null measures the placement. The
+# control first moves by the drift over one model time constant and the
+# placement by the miss over 1 - c, with c the model's correction per
+# injection. Later moves of both are secant steps.
 set started [clock milliseconds]
 set follow  [expr {1.0 - min(0.8, max(0.2, [dict get $params inj_room]))}]
+set c_total [expr {[dict get $params c1] + [dict get $params c2]}]
 set vd      $model_vd
 set phase   $model_phase
 set points  {}
 set solved  0
 for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
-    set run [run_from_state solve_$k [control_state $common $vd] $phase 0 $solve_cycles 0]
+    set run [run_from_state solve_$k [control_state $common $vd] $phase $solve_lead $solve_cycles 0]
     set wave    [dict get $run wave]
-    set charges [edge_charges $run [dict get $run from] $solve_cycles]
-    set offsets [offsets_from $wave [dict get $run from] $solve_cycles]
-    set later   [lrange $offsets 1 end]
+    set from    [dict get $run from]
+    set charges [edge_charges $run $from $solve_cycles]
+    set offsets [lrange [offsets_from $wave $from $solve_cycles] 1 end]
     set error   [mean $charges]
-    set null    [mean [lmap offset $later charge $charges {expr {$offset - $charge}}]]
-    set miss    [expr {[lindex $offsets 0] - $null}]
-    puts [format "solve: run %d, control %.3f mV, placed %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$phase * 1e12}] \
+    set null    [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
+    set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
+    set miss    [expr {$first - $null}]
+    puts [format "solve: run %d, control %.3f mV, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$phase * 1e12}] [expr {$first * 1e12}] \
         [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] \
         [expr {$null * 1e12}] [expr {$miss * 1e12}] [expr {$error * 1e12}]]
-    lappend points [list $vd $error]
-    set phase [expr {$phase - $miss / $follow}]
-    if {abs($error) < $solve_limit && abs($miss) < $solve_limit} {
+    lappend points [list $vd $error $phase $miss]
+    if {abs($error) < $solve_limit && abs($miss) < $solve_miss} {
         set solved 1
         break
     }
-    if {$k == 0} {
-        set next [expr {$vd + $error / $solve_slope}]
-    } else {
-        lassign [lindex $points end-1] x0 e0
-        set next [measure::secant $x0 $e0 $vd $error]
+
+    # drift over one time constant and the miss over 1 - c, then secants
+    set step_v [expr {$vd + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
+    set step_p [expr {$phase - $miss / $follow}]
+    if {$k > 0} {
+        lassign [lindex $points end-1] x0 e0 p0 m0
+        set step_v [secant_or $x0 $e0 $vd $error $step_v]
+        set step_p [secant_or $p0 $m0 $phase $miss $step_p]
     }
-    set vd [expr {min(max($next, $vd - $solve_move), $vd + $solve_move)}]
+    set vd    [expr {min(max($step_v, $vd - $solve_move), $vd + $solve_move)}]
+    set phase $step_p
 }
 puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
 puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
