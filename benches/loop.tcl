@@ -440,7 +440,10 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # Each short run therefore gets past the ringing and reads, over its
 # measured cycles, the mean net pump charge over the x8 current as the
 # control's error and the detector's null (offset less that charge). The
-# miss of its first edge against the null measures the placement. The
+# ringing moves the plates by several millivolts, at tt from 25.3 to
+# 20.4 mV, so the error is taken against the plates' mean over the same
+# cycles, and the next run starts at the control solved for zero error.
+# The miss of the first edge against the null measures the placement. The
 # control first moves by the drift over one model time constant and the
 # placement by the miss over 1 - c, with c the model's correction per
 # injection. Later moves of both are secant steps.
@@ -461,22 +464,24 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
     set null    [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
     set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
     set miss    [expr {$first - $null}]
-    puts [format "solve: run %d, control %.3f mV, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$phase * 1e12}] [expr {$first * 1e12}] \
+    set plates  [lmap p [dict get $wave plate_p] m [dict get $wave plate_n] {expr {$p - $m}}]
+    set held    [measure::window_mean [dict get $wave time] $plates $from [expr {$from + $solve_cycles * $tref}]]
+    puts [format "solve: run %d, control %.3f mV, plates read %.3f mV, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$held * 1e3}] [expr {$phase * 1e12}] [expr {$first * 1e12}] \
         [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] \
         [expr {$null * 1e12}] [expr {$miss * 1e12}] [expr {$error * 1e12}]]
-    lappend points [list $vd $error $phase $miss]
+    lappend points [list $held $error $phase $miss]
     if {abs($error) < $solve_limit && abs($miss) < $solve_miss} {
         set solved 1
         break
     }
 
     # drift over one time constant and the miss over 1 - c, then secants
-    set step_v [expr {$vd + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
+    set step_v [expr {$held + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
     set step_p [expr {$phase - $miss / $follow}]
     if {$k > 0} {
         lassign [lindex $points end-1] x0 e0 p0 m0
-        set step_v [secant_or $x0 $e0 $vd $error $step_v]
+        set step_v [secant_or $x0 $e0 $held $error $step_v]
         set step_p [secant_or $p0 $m0 $phase $miss $step_p]
     }
     set vd    [expr {min(max($step_v, $vd - $solve_move), $vd + $solve_move)}]

@@ -1,0 +1,55 @@
+# Loop settled run measured its own start transient
+
+## Failure
+
+The design review's finding 4.19 found that the loop bench's short
+transistor run, started at the model's settled state, gave 36.80 ps and
+-24.85 dBc at tt, while the same loop carried on to 225 injection-on
+cycles settled to 3.35 ps and -29.06 dBc. The settled figures were those
+of the run's own start.
+
+## Cause
+
+Three things start the transistor loop away from its settled state, and
+each was measured at tt on the schematic (`signoff sim signoff/ilcm.toml
+loop --corner tt --schematic --samples 0`).
+
+1. The model's settled control is not the transistors'. At commit 8a978f4
+   the model settled at a differential control of 1.0 mV, while the
+   acquisition run, 26 cycles after injection turned on, had reached
+   16 mV with its offset at 37 ps and its control still rising by
+   0.2 mV a cycle.
+2. The start-up left charge on C2. The operating point left DN set with
+   fb high, and DN held at x1 until the first fb edge at 5.4 ns moved the
+   differential control by -50 mV before the first comparison (commit
+   e651993). The clearing pulses 0.5 ns after each start-up edge, and the
+   turn-on of cp_hi, each moved it by a few millivolts more.
+3. The first injection pulls the ring. Placed at the detector's null, fb
+   moved by +11 ps at the first edge, nearly the same at a control of
+   0.2, 0.6 and 2.5 mV (commit 8a978f4), because in settled lock the ring
+   runs early or late between injections and each injection pulls it back.
+
+Any of these makes the loop ring with a period of about 12 cycles before
+it drifts with its slow time constant. At commit e651993 the offsets of
+the run that the bench then took as settled swung from +25 to -45 ps, and
+offset_drift_ps was 15.39 ps.
+
+A first form of the settled-control search read the pump's charge two to
+five cycles into each short run (commits 3b67fbf and 8a978f4). There the
+ringing, not the control, set the charge, so its sign followed the ring's
+phase, and the error changed by less than 1 ps for 0.4 mV of control.
+
+## Fix
+
+The start-up pulses meet each start-up fb edge at the detector, a DN
+left set by the operating point gets its own pulse at 0.1 ns, the
+start-up run turns cp_hi on where the loop run does, and the controls
+start against what the start-up still moves. The settled control is
+found by short transistor runs that skip 14 cycles of ringing and read
+the pump's charge and the detector's null over the next five. The control
+and the placement of the first edge are solved for zero charge and zero
+miss of the first edge (doc/loop.md, section 3).
+
+## Runs
+
+RUNS
