@@ -443,6 +443,10 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # ringing moves the plates by several millivolts, at tt from 25.3 to
 # 20.4 mV, so the error is taken against the plates' mean over the same
 # cycles, and the next run starts at the control solved for zero error.
+# The pump's common-mode feedback holds the controls' common mode below
+# the model's (0.893 V against 0.900 V at tt), and a start at the model's
+# swung it by 16 mV over 20 cycles and the ring's phase with it, so each
+# run starts at the common mode that the run before it read.
 # The miss of the first edge against the null measures the placement. The
 # control first moves by the drift over one model time constant and the
 # placement by the miss over 1 - c, with c the model's correction per
@@ -464,10 +468,13 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
     set null    [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
     set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
     set miss    [expr {$first - $null}]
+    set to      [expr {$from + $solve_cycles * $tref}]
     set plates  [lmap p [dict get $wave plate_p] m [dict get $wave plate_n] {expr {$p - $m}}]
-    set held    [measure::window_mean [dict get $wave time] $plates $from [expr {$from + $solve_cycles * $tref}]]
-    puts [format "solve: run %d, control %.3f mV, plates read %.3f mV, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$held * 1e3}] [expr {$phase * 1e12}] [expr {$first * 1e12}] \
+    set held    [measure::window_mean [dict get $wave time] $plates $from $to]
+    set middle  [lmap p [dict get $wave vcp] m [dict get $wave vcn] {expr {($p + $m) / 2.0}}]
+    set common  [measure::window_mean [dict get $wave time] $middle $from $to]
+    puts [format "solve: run %d, control %.3f mV, plates read %.3f mV, common mode read %.4f V, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
+        $k [expr {$vd * 1e3}] [expr {$held * 1e3}] $common [expr {$phase * 1e12}] [expr {$first * 1e12}] \
         [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] \
         [expr {$null * 1e12}] [expr {$miss * 1e12}] [expr {$error * 1e12}]]
     lappend points [list $held $error $phase $miss]
@@ -488,6 +495,7 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
     set phase $step_p
 }
 puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
+puts "settled_common_v = [format %.4f $common]"
 puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
 puts "settled_null_ps = [format %.2f [expr {$null * 1e12}]]"
 puts "settled_placed_ps = [format %.2f [expr {$phase * 1e12}]]"

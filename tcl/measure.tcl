@@ -7,7 +7,7 @@ package require Tcl 8.6
 namespace eval measure {
     namespace export read_columns crossings phase_offsets lock_cycles \
         phase_error spur_dbc pump_figures window_mean window_cycles \
-        cycle_means phase_drift settling_cycles edge_displacement \
+        cycle_means settling_cycles edge_displacement \
         output_phase step_error_pct flags_at_falls cycle_charges \
         secant offset_drift phase_edges
 
@@ -544,30 +544,6 @@ proc measure::window_cycles {times values samples level t_end} {
         incr count
     }
     return $count
-}
-
-# Slope of the reference-to-feedback offset over the cycles before tstep,
-# per cycle and over the whole window
-proc measure::phase_drift {ref fb tstep {cycles 10}} {
-    check_edges ref $ref 2
-    check_edges fb $fb
-    check_numbers tstep [list $tstep]
-    check_count cycles $cycles
-    if {$cycles < 2} {
-        error "measure: a drift needs at least two cycles"
-    }
-    set available [expr {[count_before $ref $tstep] - 1}]
-    if {$available < $cycles} {
-        error "measure: $cycles reference cycles needed before $tstep s, $available available"
-    }
-    set first [expr {$available - $cycles}]
-    set offsets [phase_offsets [lrange $ref $first [expr {$available - 1}]] $fb]
-    set indices {}
-    for {set k 0} {$k < $cycles} {incr k} {
-        lappend indices $k
-    }
-    set slope [lindex [line_fit $indices $offsets] 1]
-    dict create per_cycle $slope total [expr {$slope * ($cycles - 1)}]
 }
 
 # Time constant, in samples, of the slowest decay in a settling record,

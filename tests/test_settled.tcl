@@ -85,26 +85,6 @@ test window_cycles_errors {
 }
 
 # ----------------------------------------------------------------------
-# phase_drift
-# ----------------------------------------------------------------------
-
-test phase_drift_slope {
-    set ref [lmap k [indices 21] {expr {$k * $::tref}}]
-    set fb [lmap k [indices 21] {expr {$k * $::tref + 5e-12 + $k * 2e-12}}]
-    set drift [measure::phase_drift $ref $fb 401e-9 10]
-    near per_cycle [dict get $drift per_cycle] 2e-12 1e-16
-    near total [dict get $drift total] 18e-12 1e-16
-    set back [measure::phase_drift $fb $ref 401e-9 10]
-    near swapped [dict get $back per_cycle] -2e-12 1e-16
-}
-
-test phase_drift_errors {
-    set ref [lmap k [indices 5] {expr {$k * $::tref}}]
-    raises {*10 reference cycles needed*} {measure::phase_drift $ref $ref 90e-9 10}
-    raises {*at least two cycles*} {measure::phase_drift $ref $ref 90e-9 1}
-}
-
-# ----------------------------------------------------------------------
 # settling_cycles
 # ----------------------------------------------------------------------
 

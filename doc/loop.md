@@ -77,13 +77,14 @@ early or late between injections and is pulled back at each one, so fb
 must be placed where it would be before that pull. Placed at the
 detector's null at tt, fb moved by +11 ps at the first edge.
 
-The settled control runs therefore skip 14 cycles and read the next five,
-as listed below.
+The settled control runs therefore skip 14 cycles and read the next five.
+The quantities read are listed below.
 
 | Quantity | Definition |
 |---|---|
 | charge error | mean net pump charge at the four edges read, over the fitted x8 current, in ps |
 | null | mean, over the same edges, of the reference-to-feedback offset less the charge error at that edge |
+| plates read | mean differential plate voltage over the five cycles read |
 | miss | offset at the first reference edge less the null |
 
 The net charge at an edge is the change, from one cycle to the next, of
@@ -91,15 +92,19 @@ the charge that the filter holds, taken as c2/2 times the mean
 differential control plus c1/2 times the mean differential plate voltage
 over each cycle (`measure::cycle_charges`, with c1 and c2 from the
 model's fit at the corner). Charge that moves between the controls and
-the plates through R leaves the sum unchanged. The first run starts at
-the model's settled control and phase. The control then moves by the
-drift over one model time constant (the charge per cycle times 2/(c1 + c2)
-times the time constant), and the placement by the miss over 1 - c, with
-c the model's correction per injection. Later moves of both are secant
-steps (`measure::secant`) on the last two runs, and the control moves by
-at most 40 mV a run. The runs stop when the charge error is under 1 ps
-and the miss under 2 ps, or after five runs, and the settled run starts
-from the last control and placement.
+the plates through R leaves the sum unchanged. The ringing moves the
+plates by several millivolts (at tt from 25.3 to 20.4 mV in one run), so
+the charge error is taken against the plates read, not against the
+run's start. The first run starts at the model's settled control and
+phase. The next control is the plates read plus the drift over one model
+time constant (the charge per cycle times 2/(c1 + c2) times the time
+constant), and the placement moves by the miss over 1 - c, with c the
+model's correction per injection. Later moves of both are secant steps
+(`measure::secant`) on the last two runs, and the control moves by at
+most 40 mV a run. Plates and controls start at the same differential
+control. The runs stop when the charge error is under 1 ps and the miss
+under 2 ps, or after five runs, and the settled run starts from the last
+control and placement.
 
 ## 4. Step
 
