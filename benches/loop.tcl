@@ -65,8 +65,10 @@ set solve_miss     2e-12
 set solve_move     0.04    ;# largest change of the differential control, V
 set start_passes   5
 
-# Measured run, and the model's pulsed run for the step
-set settled_lead   5
+# Measured run, and the model's pulsed run for the step. The common mode
+# still swings by about 14 mV after cp_hi turns on, and the ring's phase
+# with it, so the measured run skips as many cycles as the solve runs.
+set settled_lead   14
 set settled_cycles 10
 set after_cycles   25
 set drift_ends     3

@@ -85,6 +85,7 @@ The quantities read are listed below.
 | charge error | mean net pump charge at the four edges read, over the fitted x8 current, in ps |
 | null | mean, over the same edges, of the reference-to-feedback offset less the charge error at that edge |
 | plates read | mean differential plate voltage over the five cycles read |
+| common mode read | mean of (vcp + vcn)/2 over the five cycles read |
 | miss | offset at the first reference edge less the null |
 
 The net charge at an edge is the change, from one cycle to the next, of
@@ -102,7 +103,10 @@ constant), and the placement moves by the miss over 1 - c, with c the
 model's correction per injection. Later moves of both are secant steps
 (`measure::secant`) on the last two runs, and the control moves by at
 most 40 mV a run. Plates and controls start at the same differential
-control. The runs stop when the charge error is under 1 ps and the miss
+control, and at the common mode that the run before read, because the
+pump's common-mode feedback holds the controls below the model's common
+mode (0.893 V against 0.900 V at tt) and a start at the model's swung it
+by 16 mV over 20 cycles, and the ring's phase with it. The runs stop when the charge error is under 1 ps and the miss
 under 2 ps, or after five runs, and the settled run starts from the last
 control and placement.
 

@@ -29,6 +29,11 @@ loop --corner tt --schematic --samples 0`).
    0.2, 0.6 and 2.5 mV (commit 8a978f4), because in settled lock the ring
    runs early or late between injections and each injection pulls it back.
 
+4. The pump's common-mode feedback holds the controls' common mode near
+   0.893 V, and the runs started at the model's 0.900 V. The common mode
+   then rose to 0.910 V and fell to 0.894 V over 20 cycles (commit
+   c6afd0e), and the ring's phase swung with it.
+
 Any of these makes the loop ring with a period of about 12 cycles before
 it drifts with its slow time constant. At commit e651993 the offsets of
 the run that the bench then took as settled swung from +25 to -45 ps, and
@@ -37,7 +42,11 @@ offset_drift_ps was 15.39 ps.
 A first form of the settled-control search read the pump's charge two to
 five cycles into each short run (commits 3b67fbf and 8a978f4). There the
 ringing, not the control, set the charge, so its sign followed the ring's
-phase, and the error changed by less than 1 ps for 0.4 mV of control.
+phase, and the error changed by less than 1 ps for 0.4 mV of control. A
+second form read it after 14 cycles against the control that the run
+started at (commit 4ae2924), and converged to 25.3 mV with a charge error
+of -0.02 ps, but the run from there swung to -207 ps within five cycles
+and its plates fell to 20.4 mV before the cycles read.
 
 ## Fix
 
