@@ -444,7 +444,8 @@ puts "model_minutes = [format %.2f [minutes_since $started]]"
 # control's error and the detector's null (offset less that charge). The
 # ringing moves the plates by several millivolts, at tt from 25.3 to
 # 20.4 mV, so the error is taken against the plates' mean over the same
-# cycles, and the next run starts at the control solved for zero error.
+# cycles. The next run starts at the control solved for zero error plus
+# what the plates lost in the run before.
 # The pump's common-mode feedback holds the controls' common mode below
 # the model's (0.893 V against 0.900 V at tt), and a start at the model's
 # swung it by 16 mV over 20 cycles and the ring's phase with it, so each
@@ -493,6 +494,7 @@ for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
         set step_v [secant_or $x0 $e0 $held $error $step_v]
         set step_p [secant_or $p0 $m0 $phase $miss $step_p]
     }
+    set step_v [expr {$step_v + $vd - $held}]
     set vd    [expr {min(max($step_v, $vd - $solve_move), $vd + $solve_move)}]
     set phase $step_p
 }
