@@ -34,7 +34,7 @@ and a failure on the way stops it with `spicerun::stop`.
 | acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 32 consecutive falling edges with pwin low, at the latest after 80 cycles | up to 80 cycles off, 26 whole cycles on |
 | model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit ... single`) | the same presets and 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
 | settled control (`solve_0` to `solve_4`) | whole transistor deck, 200 steps a cycle | the model's settled state, then each run's correction | on 4 ns before the first reference edge | 14 cycles, then 5 read |
-| settled (`settled`) | whole transistor deck, 200 steps a cycle | the solved control and placement | on 4 ns before the first reference edge | 5 cycles, 10 measured, the step's cycle, 25 after |
+| settled (`settled`) | whole transistor deck, 200 steps a cycle | the solved control and placement | on 4 ns before the first reference edge | 14 cycles, 10 measured, the step's cycle, 25 after |
 | model step (`model_step`) | fitted behavioural loop, pulsed injection | the model's settled state | on from the start | 4 cycles, then as the settled run |
 
 The acquisition run turns injection and cp_hi on by itself, as the
@@ -97,12 +97,13 @@ the plates through R leaves the sum unchanged. The ringing moves the
 plates by several millivolts (at tt from 25.3 to 20.4 mV in one run), so
 the charge error is taken against the plates read, not against the
 run's start. The first run starts at the model's settled control and
-phase. The next control is the plates read plus the drift over one model
-time constant (the charge per cycle times 2/(c1 + c2) times the time
-constant), and the placement moves by the miss over 1 - c, with c the
-model's correction per injection. Later moves of both are secant steps
-(`measure::secant`) on the last two runs, and the control moves by at
-most 40 mV a run. Plates and controls start at the same differential
+phase. The control that should be read next is the plates read plus the
+drift over one model time constant (the charge per cycle times
+2/(c1 + c2) times the time constant), and the placement moves by the
+miss over 1 - c, with c the model's correction per injection. Later
+moves of both are secant steps (`measure::secant`) on the last two runs.
+The next run starts above that control by what the plates lost in the
+run before, and the control moves by at most 40 mV a run. Plates and controls start at the same differential
 control, and at the common mode that the run before read, because the
 pump's common-mode feedback holds the controls below the model's common
 mode (0.893 V against 0.900 V at tt) and a start at the model's swung it
@@ -164,8 +165,66 @@ figures.
 
 ## 6. Results
 
-RESULTS
+The figures below come from one run, `signoff sim signoff/ilcm.toml loop
+--corner tt --schematic --samples 0` on commit f531dfb, with every block
+on its schematic and pfdcp too, on a machine with a load average near 5
+on 8 cores. ss_hot and ff_cold have not been run in this form.
+
+| Figure | Run | tt |
+|---|---|---|
+| preset_band, preset_vcp_v | tuning | 22, 0.9040 |
+| lock_cycles | acquisition | 26 |
+| acq_window_cycles, acq_cycles_off | acquisition | 32, 53 |
+| model_settled_vcp_v, _vcn_v, _phase_ps | model settling | 0.9005, 0.8995, 20.02 |
+| model_tau_cycles | model settling | 106.1 |
+| settled_vd_mv, settled_common_v | settled control | 23.880, 0.8956 |
+| settled_null_ps, settled_placed_ps | settled control | -1.97, -17.09 |
+| settled_solve_runs, _error_ps | settled control | 4, 0.38 |
+| phase_error_ps (signed) | settled | 0.77 (-0.77) |
+| spur_dbc | settled | -33.25 |
+| power_mw | settled | 5.402 |
+| offset_drift_ps | settled | 4.53 |
+| settled_charge_error_ps | settled | 1.65 |
+| settled_edge_disp_ps (index) | settled | 37.80 (1) |
+| settled_lock_cycles | settled | 16 |
+| step_error_pct (cycle) | settled and model step | 22.01 (0) |
+
+The time of each part, in minutes, is given below.
+
+| Part | Minutes | Seconds a reference cycle |
+|---|---|---|
+| tuning | 0.42 | |
+| acquisition, beside the fit and the settled control | 4.84 | 3.42 |
+| model fit | 2.35 | |
+| settled control, four runs with their start-up runs | 17.12 | 8.7 to 10.7 |
+| settled run with its start-up run | 7.74 | 8.45 |
+| whole bench | 27.92 | |
+
+The offsets of the measured cycles ran from -5.4 to +1.0 ps, the tail of
+the ringing after cp_hi turned on, and lay within 1 ps of each other from
+the fifth measured cycle on. After the step the transistors' output
+phase rose by 47 ps in the first cycle against the model's 91 ps, and by
+141 and 218 ps in the next two against 166 and 204 ps.
 
 ## 7. Open points
 
-OPEN
+The drift row is missed at tt (4.53 ps against 2 ps). The controls'
+common mode still swings by about 14 mV after cp_hi turns on, and the
+ring's phase with it, because the pump's common-mode loop starts at x1
+and its own state cannot be preset. Starting the start-up runs with cp_hi
+already on, or skipping about 18 cycles instead of 14, would remove the
+tail. Neither has been run.
+
+The model settles at a differential control of 1.0 mV and a detector
+phase of +20 ps, while the transistors settle at 23.9 mV with their null
+at -2.0 ps. The model has no alignment term (align = 0), so its ring
+needs no mistuning, and its detector offset is fitted at x1 while the
+settled loop runs at x8. A model fit of the injection's alignment at the
+corner and of the x8 null would bring its state close enough to save one
+or two of the four settled-control runs, which take 17 of the bench's 28
+minutes.
+
+step_error_pct (22.01%) is set by the first cycle after the step, where
+the pulsed model moves by nearly twice the transistors' 47 ps. The
+earlier bench's 7.51% at tt came from a run whose transistor start
+transient was larger than the step's difference.

@@ -61,4 +61,20 @@ miss of the first edge (doc/loop.md, section 3).
 
 ## Runs
 
-RUNS
+All runs were `signoff sim signoff/ilcm.toml loop --corner tt --schematic
+--samples 0` on the schematic netlists, one at a time.
+
+| Commit | End | Settled control | offset_drift_ps | Other figures |
+|---|---|---|---|---|
+| e651993 | whole bench | model's state, 1 run | 15.39 | 2.94 ps, -33.31 dBc, 5.401 mW, step 28.10%, lock 26, 12.94 min |
+| 3b67fbf | stopped in the settled control | | | first edge at +25 ps, offsets to -45 ps |
+| f6452e2 | stopped in the settled control | | | ringing with the start-up move removed |
+| 8a978f4 | stopped in the settled control | | | error under 1 ps change for 0.4 mV |
+| 96b80b4 | stopped in the settled control | | | first-edge miss read |
+| 4ae2924 | stopped in the settled run | 25.27 mV, error -0.02 ps | | the run from there swung to -207 ps |
+| c6afd0e | stopped in the settled control | | | common mode from 0.902 to 0.910 and 0.894 V |
+| 18b6a72 | stopped in the settled control | | | plates lost 3.5 mV each run |
+| f531dfb | whole bench | 23.88 mV, error 0.38 ps, miss 0.37 ps | 4.53 | 0.77 ps, -33.25 dBc, 5.402 mW, step 22.01%, lock 26, 27.92 min |
+
+The row settled_offset_drift is still missed at tt (doc/loop.md,
+section 7).
