@@ -1,0 +1,80 @@
+# Loop settled run measured its own start transient
+
+## Failure
+
+The design review's finding 4.19 found that the loop bench's short
+transistor run, started at the model's settled state, gave 36.80 ps and
+-24.85 dBc at tt, while the same loop carried on to 225 injection-on
+cycles settled to 3.35 ps and -29.06 dBc. The settled figures were those
+of the run's own start.
+
+## Cause
+
+Three things start the transistor loop away from its settled state, and
+each was measured at tt on the schematic (`signoff sim signoff/ilcm.toml
+loop --corner tt --schematic --samples 0`).
+
+1. The model's settled control is not the transistors'. At commit 8a978f4
+   the model settled at a differential control of 1.0 mV, while the
+   acquisition run, 26 cycles after injection turned on, had reached
+   16 mV with its offset at 37 ps and its control still rising by
+   0.2 mV a cycle.
+2. The start-up left charge on C2. The operating point left DN set with
+   fb high, and DN held at x1 until the first fb edge at 5.4 ns moved the
+   differential control by -50 mV before the first comparison (commit
+   e651993). The clearing pulses 0.5 ns after each start-up edge, and the
+   turn-on of cp_hi, each moved it by a few millivolts more.
+3. The first injection pulls the ring. Placed at the detector's null, fb
+   moved by +11 ps at the first edge, nearly the same at a control of
+   0.2, 0.6 and 2.5 mV (commit 8a978f4), because in settled lock the ring
+   runs early or late between injections and each injection pulls it back.
+
+4. The pump's common-mode feedback holds the controls' common mode near
+   0.893 V, and the runs started at the model's 0.900 V. The common mode
+   then rose to 0.910 V and fell to 0.894 V over 20 cycles (commit
+   c6afd0e), and the ring's phase swung with it.
+
+Any of these makes the loop ring with a period of about 12 cycles before
+it drifts with its slow time constant. At commit e651993 the offsets of
+the run that the bench then took as settled swung from +25 to -45 ps, and
+offset_drift_ps was 15.39 ps.
+
+A first form of the settled-control search read the pump's charge two to
+five cycles into each short run (commits 3b67fbf and 8a978f4). There the
+ringing, not the control, set the charge, so its sign followed the ring's
+phase, and the error changed by less than 1 ps for 0.4 mV of control. A
+second form read it after 14 cycles against the control that the run
+started at (commit 4ae2924), and converged to 25.3 mV with a charge error
+of -0.02 ps, but the run from there swung to -207 ps within five cycles
+and its plates fell to 20.4 mV before the cycles read.
+
+## Fix
+
+The start-up pulses meet each start-up fb edge at the detector, a DN
+left set by the operating point gets its own pulse at 0.1 ns, the
+start-up run turns cp_hi on where the loop run does, and the controls
+start against what the start-up still moves. The settled control is
+found by short transistor runs that skip 14 cycles of ringing and read
+the pump's charge and the detector's null over the next five. The control
+and the placement of the first edge are solved for zero charge and zero
+miss of the first edge (doc/loop.md, section 3).
+
+## Runs
+
+All runs were `signoff sim signoff/ilcm.toml loop --corner tt --schematic
+--samples 0` on the schematic netlists, one at a time.
+
+| Commit | End | Settled control | offset_drift_ps | Other figures |
+|---|---|---|---|---|
+| e651993 | whole bench | model's state, 1 run | 15.39 | 2.94 ps, -33.31 dBc, 5.401 mW, step 28.10%, lock 26, 12.94 min |
+| 3b67fbf | stopped in the settled control | | | first edge at +25 ps, offsets to -45 ps |
+| f6452e2 | stopped in the settled control | | | ringing with the start-up move removed |
+| 8a978f4 | stopped in the settled control | | | error under 1 ps change for 0.4 mV |
+| 96b80b4 | stopped in the settled control | | | first-edge miss read |
+| 4ae2924 | stopped in the settled run | 25.27 mV, error -0.02 ps | | the run from there swung to -207 ps |
+| c6afd0e | stopped in the settled control | | | common mode from 0.902 to 0.910 and 0.894 V |
+| 18b6a72 | stopped in the settled control | | | plates lost 3.5 mV each run |
+| f531dfb | whole bench | 23.88 mV, error 0.38 ps, miss 0.37 ps | 4.53 | 0.77 ps, -33.25 dBc, 5.402 mW, step 22.01%, lock 26, 27.92 min |
+
+The row settled_offset_drift is still missed at tt (doc/loop.md,
+section 7).
