@@ -153,31 +153,33 @@ runs at the crossings of the specification's ranges in `doc/crossings.md`.
 
 The area estimate of the whole IP is listed below. pfdcp's figure is the
 drawn cell's bounding box, which the sign-off reports as
-`pfdcp.area_um2` (`signoff run signoff/pfdcp.toml`, commit 07ded50,
-76478 um2, 205.9 by 371.5 um). The other analog figures are sums of
-device areas (MIM plates and transistor gates with their diffusion), so
-routing and spacing are not included. The logic's figure is Yosys's cell
-area on sky130_fd_sc_hd at tt (`make logic-synth`).
+`pfdcp.area_um2` (18331 um2, 111.4 by 164.5 um, `signoff run
+signoff/pfdcp.toml` in CI on a clean clone of commit be1ada1). The other
+analog figures are sums of device areas (MIM plates and transistor gates
+with their diffusion), so routing and spacing are not included. The
+logic's figure is Yosys's cell area on sky130_fd_sc_hd at tt (`make
+logic-synth`).
 
 | Block | Area (um2) |
 |---|---|
 | bias | 197 |
 | injgen | 23 |
+| replica | 65 |
 | ring | 2379 |
 | divider | 106 |
-| pfdcp, drawn | 76478 (device sum 9440) |
+| pfdcp, drawn | 18331 (device sum 7836) |
 | filter | 30306 |
 | window | 625 |
 | outbuf | 65 |
-| analog blocks | 110179 |
+| analog blocks | 52097 |
 | logic (848 cells, Yosys on the tt Liberty) | 8315 |
-| whole IP | 118494 (0.118 mm2, against the plan's 0.08 mm2) |
+| whole IP | 60412 (0.060 mm2, against the plan's 0.08 mm2) |
 
 The device sums are printed by `tclsh tcl/area.tcl` from the netlists.
-The drawn pfdcp is eight times its device sum. Most of it is channel and
-spine area left by the row-and-channel style, which a compacted layout
-would recover (`doc/layout.md`). Its picture below is drawn by
-`layout/picture.py` from the GDS that `make layout` builds.
+The drawn pfdcp is 2.3 times its device sum, against eight times for its
+first, row-and-channel drawing (206 by 372 um). Its floorplan, matching
+and wiring are described in `doc/layout.md`. The picture below is drawn
+by `layout/picture.py` from the GDS that `make layout` builds.
 
 ![pfdcp layout](doc/pfdcp_layout.png)
 
@@ -189,18 +191,20 @@ Device counts against the plan's budgets are listed below.
 |---|---|---|
 | bias | 24 |  |
 | injgen | 19 |  |
+| replica | 30 |  |
 | ring | 175 | 130 |
 | divider | 92 | 70 |
-| pfdcp | 236 | 160 |
+| pfdcp | 219 | 160 |
 | filter | 7 |  |
 | window | 29 |  |
 | outbuf | 14 |  |
 
 The ring, the divider and pfdcp are over their budgets. The ring's plate
-clamps add 40 devices and the divider's held toggle 5; pfdcp has not
-been reduced since its common-mode and phase-window rework. The counts
-are of the schematic; the drawn pfdcp splits its wide short devices into
-units that LVS merges back.
+clamps add 40 devices and the divider's held toggle 5. pfdcp has not
+been reduced since its common-mode and phase-window rework, and its
+reset and window stacks are split in two so that up and dn load them
+alike. The counts are of the schematic; the drawn pfdcp splits its wide
+devices into units that LVS merges back.
 
 ## 3. Commands
 
@@ -313,9 +317,9 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 | buffer | deck | outbuf into 220 fF at 800 MHz | duty_pct, rise_ps, fall_ps, outbuf_mw |
 | preset | deck | filter preset from a rail with the real pump | preset_settle_ns |
 | thresholds | deck | window trip points on a slow ramp | vth_hi_up_v and the other trip points |
-| align | Tcl command | ring, injgen, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_N_ps, edge displacement and tuning error per N |
+| align | Tcl command | ring, injgen, replica, divider and pfdcp at zero mistuning, N = 12, 14, 16 | align_N_ps, align_N_replica_ps, edge displacement and tuning error per N |
 | model | Tcl command | fit of the behavioural loop at the corner, then its runs with the logic in d_cosim | lock_time_us, ramp_lol_events, jitter_ps, typical_mismatches |
-| loop | Tcl command | whole transistor deck: acquisition run, model settling, settled run and model step | lock_cycles, phase_error_ps, spur_dbc, power_mw, step_error_pct, settled_edge_disp_ps |
+| loop | Tcl command | whole transistor deck: acquisition run, model settling, short runs that solve the transistor loop's settled control, the measured run and the step against the model | lock_cycles, phase_error_ps, spur_dbc, power_mw, step_error_pct, offset_drift_ps, settled_edge_disp_ps |
 | logic | Tcl command | RTL around the typical model, and the Icarus reset test | failures, cases, search_fail_reported, reset_unknowns |
 
 ## 7. Open items

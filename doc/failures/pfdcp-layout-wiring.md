@@ -64,12 +64,13 @@ corner before its settled run, because the model fitted to the
 extraction (detector offset 246.5 ps at tt) does not settle and, at
 ss_hot, pwin is still high when injection turns on.
 
-## Still open
+## Fix
 
-The replica must be brought back to the injection path's delay on the
-extraction (the fixed trim was set on the schematic), the UP/DN offset
-and the overlap must come down, and the window threshold must be set
-again over the corners. A denser layout of the logic, with each
-complementary pair's gates and drains joined next to the devices, would
-remove much of the wiring that these steps work against. These rows are
-in the open items list and in section 2 of the README.
+The block was drawn again as abutted local cells with its straps in a
+table, and the replica left it for a schematic block of its own beside
+the injection generator, so pfdcp's two inputs now pass through
+identical drawn paths. The logic went back to its first widths. The new
+drawing carries 2471 fF of wiring in 111.4 by 164.5 um, and its
+detector gain error is 2.92, 4.32 and 1.89% at tt, ss_hot and ff_cold
+with offsets of +2.3 to +2.4 ps (`doc/failures/pfdcp-layout-redraw.md`,
+`doc/layout.md`).
