@@ -71,70 +71,49 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| pd_gain (gain_error_pct) | at most 20% | 14.41 (n) | 25.97 (n) | 16.79 (n) | detector (extracted pfdcp) |
-| detector offset (offset_ps), UP/DN overlap (ps) | recorded | -32.5, 348 (n) | -38.4, 403 (n) | -27.4, 331 (n) | detector (extracted pfdcp) |
-| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean -32.2, sigma 18.5, 3 sigma -87.9 / +23.4, worst sample -59.3 (r) | | | detector (extracted pfdcp) |
-| alignment_12, _14, _16 (ps) | within 20 ps | +15.83, +10.01, +83.77 (o) | +28.56, +37.08, +127.34 (o) | +48.02, +37.92, +71.17 (o) | align (extracted pfdcp) |
-| pwin rows at 0, +-200, +-350, +-400, +-700 ps | 0 inside, 1 outside | 1 at +200, others met (o) | 1 at +-200, others met (o) | met (o) | pwin (extracted pfdcp) |
-| pwin at +-350 ps, ss at -40 C | 1 | | met (o) | | pwin (extracted pfdcp) |
-| pwinsync rows at 0, +-200, +-350, +-400, +-700 ps and 0 ps again | 0 inside, 1 outside, 0 after | 1 at +200, others met (o) | 1 at +-200, others met (o) | met (o) | pwinsync (extracted pfdcp into the RTL synchroniser) |
-| pwinsync at +-350 ps, ss at -40 C | 1 | | met (o) | | pwinsync (extracted pfdcp into the RTL synchroniser) |
-| preset_settling (ns) | at most 100 ns | 6.1 (o) | 9.7 (o) | 6.3 (o) | preset (extracted pfdcp) |
-| lock_typical, lock_corners, static_phase_error, ref_spur, power, model_agreement | 20 cycles, 50 ps, -30 dBc, 12 mW, 20% | not measured (p) | not measured (p) | not measured (p) | loop (extracted pfdcp) |
-| the same rows on the schematic pfdcp before it was drawn | | 26, 36.8, -24.85, 5.41, 7.5 (k) | 26, 16.9, -23.92, 5.03, 15.8 (k) | 24, 36.2, -29.76, 5.45, 29.8 (k) | loop (schematic) and model |
-| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | no lock (q) | no lock (q) | no lock (q) | model fitted to the extracted pfdcp |
-| the same rows on the schematic pfdcp | | 10.50, 0 (m) | 11.40, 0 (m) | 12.06, 0 (m) | model (model) |
-| jitter (jitter_ps) | at most 10 ps | 48.0 (m) | 47.6 (m) | 52.7 (m) | model (estimate from simulated sensitivities and device noise) |
+| pd_gain (gain_error_pct) | at most 20% | 2.92 (v) | 4.32 (v) | 1.89 (v) | detector (extracted pfdcp) |
+| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.25, 445 (v) | +2.26, 550 (v) | +2.44, 386 (v) | detector (extracted pfdcp) |
+| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +3.4, sigma 15.7, 3 sigma -43.7 / +50.5, worst sample -31.6 (v) | | | detector (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
+| the same rows with the schematic pfdcp | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (o) | met (o) | met (o) | pwin (extracted pfdcp) |
+| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (o) | met (o) | met (o) | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| preset_settling (ns) | at most 100 ns | 6.07 (o) | 9.42 (o) | 9.86 (o) | preset (extracted pfdcp) |
+| lock_typical, lock_corners, static_phase_error, ref_spur, power, model_agreement, settled_offset_drift | 20 cycles, 50 ps, -30 dBc, 12 mW, 20%, 2 ps | not measured (p) | not measured (p) | not measured (p) | loop (extracted pfdcp) |
+| the same rows on the schematic pfdcp, settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
+| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.54, 0 (v) | 11.42, 0 (v) | 11.78, 0 (v) | model fitted to the extracted pfdcp |
+| jitter (jitter_ps) | at most 10 ps | 36.60 (v) | 39.77 (v) | 45.29 (v) | model (estimate from simulated sensitivities and device noise) |
+| model_typical (typical_mismatches) | 0 | 0 (v) | | | model fitted to the extracted pfdcp |
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
-(n) Detector bench of the pfdcp configuration (`signoff sim
-signoff/pfdcp.toml detector --corner C`), single runs of 2026-12-23 on the
-netlists of commit 07ded50. The schematic gave 8.74, 11.08 and 8.55% and
-an offset of 9.7 ps at tt with a 215 ps overlap
-(`doc/failures/pfdcp-layout-wiring.md`).
-(r) Sign-off run of CI on a clean clone of commit 590c730 (2026-12-24).
-The worst sample's offset alone would put the loop's static phase error
-at about 59 ps before trim, over the 50 ps limit; the loop itself does
-not yet run on the extraction.
-(o) Single runs started 2026-12-23 on commit 07ded50 (`signoff sim
-signoff/ilcm.toml BENCH --corner C`).
-(p) The loop bench stops on the extracted pfdcp: at tt and ff_cold in the
-settling run of the model fitted to the extraction ("not a single
-decay"), at ss_hot in acquisition, where pwin was high before injection
-turned on. Its acquisition runs printed 11 lock cycles at tt and 18 at
-ff_cold before they stopped. Single runs started 2026-12-23 on commit
-07ded50.
-(q) The model fitted to the extraction reads a detector offset of
-246.5 ps and a window threshold of 125 ps at tt, against -21.7 and
-250 ps in `model/typical_params.txt`, and finds no lock within 60 us of
-power-up at any corner. Model bench, single runs started 2026-12-23 on
-commit 07ded50.
-(c) Align bench runs of 2026-12-23 on commit ef06daa, with the ring tuned
-within 0.02% by the local tuning line and the divider's nodeset in the
-deck. Before that nodeset, N = 16 at ss_hot read +63.42 ps from a failed
-operating point (`doc/failures/loop-operating-point.md`). The fixed trim
-(the replica's clock gate and the divider's N = 14 clock load) holds all
-nine points, so no trim register is built; the tightest, N = 14 at
-ss_hot, lies 2.58 ps inside the limit.
+(v) Sign-off run of CI on a clean clone of commit be1ada1 (2026-12-24),
+read from its run folders; the run was still in the loop bench when
+this was written, so its verdict lines were not read. The detector
+figures equal those of `signoff run signoff/pfdcp.toml` on commit
+ec0ffd8's layout. The worst mismatch sample's offset alone would put
+the static phase error at about 32 ps before trim, inside the 50 ps
+limit (59 ps on the first drawing).
+(o) Single runs of 2026-12-24 on commit b0bcf7c (`signoff sim
+signoff/ilcm.toml BENCH --corner C --samples 0`), on the redrawn pfdcp.
+(p) The loop bench's settled-control runs take 22 to 38 s a reference
+cycle on the extraction, and the CI run of (v) had not finished them.
+(c) Align bench runs of 2026-12-24 on commit 273e879 with the schematic
+pfdcp, one N a run (`doc/failures/pfdcp-replica-lag.md`, section 7).
+On the extraction the same replica reads 40 to 70 ps early at N = 12
+and 14, although refr and fb carry the same 3.1 fF of wiring; the cause
+is not yet found.
+(k) Loop bench run of 2026-12-24 on commit f531dfb (`signoff sim
+signoff/ilcm.toml loop --corner tt --schematic --samples 0`), with the
+short run started from the transistor loop's own settled control
+(`doc/loop.md`).
 (l) Sign-off run on a clean clone of commit 64db748 (2026-12-23). One of
 the deck's transients there fell back to the deck's short transient
 operating point (`optran`), and the sign-off notes it; the same deck run
 alone on commit 1f19cbc's netlists fell back in none and gave 5.97
 (`doc/failures/loop-operating-point.md`).
-(m) Model bench in the sign-off run on a clean clone of commit 64db748
-(2026-12-23), the model fitted to the schematic at each corner; the runs
-of `doc/model.md` gave 10.32, 11.40 and 11.98 us and 47.9, 47.6 and
-52.9 ps on earlier netlists.
 (g) Logic bench run of 2026-12-23 with the typical parameters of the
 bank law in `model/typical_params.txt`.
-(k) Loop bench runs of 2026-12-23 on commit 1f19cbc (`signoff sim
-signoff/ilcm.toml loop --corner C`, the three corners side by side with
-other runs), on the final netlists with the loop deck's rshunt and
-nodesets (`doc/loop.md`, section 6). With the replica's clock gate at
-12 um the static phase error was 58.9, 33.0 and 64.0 ps
-(`doc/failures/pfdcp-replica-lag.md`).
-(`doc/cosim.md`, section 6).
 (h) The first, five-cycle version of the shortened osc deck; the
 committed four-cycle deck was not run at tt, -40 C outside CI.
 
@@ -327,16 +306,19 @@ at tt (27 C, 1.8 V), ss_hot (125 C, 1.71 V, high passives) and ff_cold
 Every figure not yet met, and every part of the specification not built
 yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
-flow and the datasheet. pfdcp is drawn, DRC clean and LVS matched, but
-its drawn wiring has moved the replica delay, the detector's offset and
-overlap and the phase window's threshold, so the detector gain at
-ss_hot, the alignment, two phase-window cases and the window's
-synchronised flag miss on the extraction, and the loop and the model
-fitted to it do not yet lock; those rows are listed as not measured.
-The other measured misses are the reference spur and the jitter
-estimate on the schematic pfdcp, with the band cover at slow devices
-with low passives. The ring's band lines have no low-pass for the
-logic's fade yet. The design review and the cases that cover it are in
+flow and the datasheet. pfdcp is redrawn compact (2471 fF of wiring in
+18331 um2), DRC clean and LVS matched, and its detector gain, phase
+window and preset rows are met on the extraction at every corner. The
+replica is its own schematic block, and its fixed trim holds the
+alignment on the schematic pfdcp at every corner, but on the extraction
+N = 12 and 14 read 50 to 80 ps early, for a reason not yet found. The
+model fitted to the extraction locks within 12 us at every corner and
+holds through the temperature ramp. The loop bench's settled start
+solves the transistor loop's own control in short runs, which take 22 to
+38 s a reference cycle on the extraction, so its rows are not yet
+measured there and CI runs well past its 30-minute aim. The jitter
+estimate, the band cover at slow devices with low passives and the
+ring's band lines without a low-pass remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
 Four faults are planted, each a patch in `tests/faults/` that the
