@@ -79,7 +79,7 @@ CI repeats every one of them at every corner, and its report
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (o) | met (o) | met (o) | pwin (extracted pfdcp) |
 | pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (o) | met (o) | met (o) | pwinsync (extracted pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.07 (o) | 9.42 (o) | 9.86 (o) | preset (extracted pfdcp) |
-| lock_typical, lock_corners, static_phase_error, ref_spur, power, model_agreement, settled_offset_drift | 20 cycles, 50 ps, -30 dBc, 12 mW, 20%, 2 ps | not measured (p) | not measured (p) | not measured (p) | loop (extracted pfdcp) |
+| lock_typical, lock_corners, static_phase_error, ref_spur, power, model_agreement, settled_offset_drift | 20 cycles, 50 ps, -30 dBc, 12 mW, 20%, 2 ps | 12, 9.81, -15.44, 5.41, 53.88, -69.65 (p) | not finished (p) | 26, 5.11, -11.63, 5.47, 102.03, -37.65 (p) | loop (extracted pfdcp) |
 | the same rows on the schematic pfdcp, settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
 | cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.54, 0 (v) | 11.42, 0 (v) | 11.78, 0 (v) | model fitted to the extracted pfdcp |
 | jitter (jitter_ps) | at most 10 ps | 36.60 (v) | 39.77 (v) | 45.29 (v) | model (estimate from simulated sensitivities and device noise) |
@@ -96,8 +96,11 @@ the static phase error at about 32 ps before trim, inside the 50 ps
 limit (59 ps on the first drawing).
 (o) Single runs of 2026-12-24 on commit b0bcf7c (`signoff sim
 signoff/ilcm.toml BENCH --corner C --samples 0`), on the redrawn pfdcp.
-(p) The loop bench's settled-control runs take 22 to 38 s a reference
-cycle on the extraction, and the CI run of (v) had not finished them.
+(p) Loop bench in the CI run of (v). Its settled-control runs take 22 to
+38 s a reference cycle on the extraction and did not converge in their
+five runs (charge error 13.4 ps at tt, 97.6 ps at ss_hot), so the
+measured run started unsettled. ss_hot had not finished when this was
+written.
 (c) Align bench runs of 2026-12-24 on commit 273e879 with the schematic
 pfdcp, one N a run (`doc/failures/pfdcp-replica-lag.md`, section 7).
 On the extraction the same replica reads 40 to 70 ps early at N = 12
@@ -315,8 +318,9 @@ N = 12 and 14 read 50 to 80 ps early, for a reason not yet found. The
 model fitted to the extraction locks within 12 us at every corner and
 holds through the temperature ramp. The loop bench's settled start
 solves the transistor loop's own control in short runs, which take 22 to
-38 s a reference cycle on the extraction, so its rows are not yet
-measured there and CI runs well past its 30-minute aim. The jitter
+38 s a reference cycle on the extraction and did not converge there, so
+the loop rows miss on the extraction and CI runs well past its
+30-minute aim. The jitter
 estimate, the band cover at slow devices with low passives and the
 ring's band lines without a low-pass remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
