@@ -9,7 +9,7 @@ BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer pre
 DESIGN_BENCHES := pumpstep platecreep
 MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
+.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
 
 all: check
 
@@ -79,6 +79,11 @@ model-typical:
 	    { echo "model-typical: the model bench wrote no typical_params.txt" >&2; exit 1; }
 	{ echo "# Netlists: $(if $(SCHEMATIC),schematic pfdcp,drawn pfdcp as extracted) (make model-typical$(if $(SCHEMATIC), SCHEMATIC=$(SCHEMATIC)))"; \
 	    cat $(TYPICAL_RUN)/spec/model/tt/typical_params.txt; } > model/typical_params.txt
+
+# Closed loop with the transistor acquisition run from the presets as
+# well (over 20 minutes a corner more than the bench in the sign-off)
+loop-acq:
+	ILCM_LOOP_ACQ=1 signoff sim $(CONFIG) loop --corner $(CORNER) --samples 0
 
 # Closed loop with every block behavioural
 loop-model:

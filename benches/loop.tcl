@@ -28,12 +28,25 @@ set temp   $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
+# The model's fit at this corner runs as a process of its own beside the
+# transistor runs, in the folder 'fit', and writes model_params.txt there
+if {[info exists ::env(LOOP_FIT)]} {
+    if {[catch {model::fit $dir $vdd $temp single} message]} {
+        puts stderr "loop: the model fit failed: $message"
+        exit 1
+    }
+    exit 0
+}
+
 set n              16
 set nsel           {1 0}
 set fref           50e6
 set tref           [expr {1.0 / $fref}]
 set fout           [expr {$n * $fref}]
-set tmax           [expr {1.0 / $fout / 200.0}]
+# 100 steps an output period: over 40 cycles of the same settled deck at
+# tt, fb's offsets read 1.1 to 1.2 ps later than at 200 steps, in every
+# cycle alike, in 60% of the time
+set tmax           [expr {1.0 / $fout / 100.0}]
 set tmax_acq       [expr {1.0 / $fout / 50.0}]
 set level          [expr {$vdd / 2.0}]
 set start_error    1e-9    ;# reference lags the first fb edge by this much
@@ -54,30 +67,55 @@ set model_tries    3
 set model_needed   3.0     ;# injection-on time constants before the state is taken
 set model_sample   1e-9
 
-# Settled control on transistors. The error is the net pump charge per
-# cycle over the x8 current, which reads as the detector's distance from
-# its null in seconds.
-set solve_lead     14
-set solve_cycles   5
-set solve_runs     5
-set solve_limit    1e-12
-set solve_miss     2e-12
-set solve_move     0.04    ;# largest change of the differential control, V
+# Settled control on transistors, found with the control held. A coarse
+# round of four short runs over the differential control finds a locked
+# start. Then four short runs go at once, each with vcp and vcn held by ideal sources so that
+# the loop is open at the control: the first at the preset, one with the
+# differential control moved, one with the common mode moved and one with
+# the reference placed later. Each reads the pump's differential and
+# common-mode charge per cycle into the held controls, fb's steady offset
+# and its offset at the first edge. The settled state is where both
+# charges are zero (a plane through the four runs), placed so that the
+# first edge meets the steady offset. A second round is centred on that
+# state when it lies beyond twice the moves of the first.
+set coarse_moves   {-36e-3 -24e-3 -12e-3 0 12e-3}
+set coarse_lead    5
+set coarse_cycles  3
+set solve_lead     6       ;# injection pulls the ring in within about 5 cycles
+set solve_cycles   4
+set solve_rounds   2
+set solve_dv       3e-3    ;# differential control move, V: 10 mV moved fb by 48 ps at tt
+set solve_dc       3e-3    ;# common-mode move, V: 30 mV slipped the ring at tt
+set solve_spread   25e-12  ;# largest spread of a held run's measured offsets
+set solve_dp       25e-12  ;# placement move
+set solve_move     0.08    ;# largest change of the differential control, V
 set start_passes   5
 
-# Measured run, and the model's pulsed run for the step. The common mode
-# still swings by about 14 mV after cp_hi turns on, and the ring's phase
-# with it, so the measured run skips as many cycles as the solve runs.
-set settled_lead   14
-set settled_cycles 10
-set after_cycles   25
+# Measured run, and the model's pulsed run for the step. The run starts
+# with the controls held at the solved state for its lead cycles, so that
+# injection, the pump's own state and its common-mode feedback settle as
+# in a held run, and the hold is released 10 ns before the first measured
+# reference edge. Lock is counted from the release, over the cycles
+# before the step whose output count is N and whose fb offset is within
+# 100 ps, so the measured cycles pass 20.
+set settled_lead   8
+set settled_cycles 21
+set after_cycles   12
+set release_before 10e-9
 set drift_ends     3
 set step_delay     1e-9    ;# after the reference edge that precedes the step
 set model_lead     4
 set model_edge_sample 20e-12
 
+# The transistor acquisition run from the presets (about 80 reference
+# cycles, over 20 minutes a corner) runs only when ILCM_LOOP_ACQ is 1
+# (make loop-acq); the loop's acquisition is otherwise the model's
+# (cold_start of the model bench)
+set with_acq [expr {[info exists ::env(ILCM_LOOP_ACQ)] && $::env(ILCM_LOOP_ACQ) eq "1"}]
+
 set bench_started [clock milliseconds]
 set acq_run {}
+set fit_pipe {}
 
 proc minutes_since {started} {
     expr {([clock milliseconds] - $started) / 60000.0}
@@ -87,6 +125,9 @@ proc minutes_since {started} {
 proc fail {message} {
     if {$::acq_run ne {}} {
         catch {spicerun::stop $::acq_run}
+    }
+    if {$::fit_pipe ne {}} {
+        catch {exec kill {*}[pid $::fit_pipe]}
     }
     puts stderr "loop: $message"
     exit 1
@@ -111,14 +152,6 @@ proc offsets_from {wave from count} {
         fail "[llength $chosen] reference edges from $from s, $count needed"
     }
     measure::phase_offsets $chosen [edges_of $wave fb]
-}
-
-# A secant step, or the fallback where the two points give none
-proc secant_or {x0 e0 x1 e1 fallback} {
-    if {$x0 == $x1 || $e0 == $e1} {
-        return $fallback
-    }
-    measure::secant $x0 $e0 $x1 $e1
 }
 
 proc mean {values} {
@@ -188,8 +221,9 @@ proc differential_at {wave t} {
     expr {[measure::value_at $time [dict get $wave vcp] $t] - [measure::value_at $time [dict get $wave vcn] $t]}
 }
 
-proc start_up {name state phase} {
-    global dir band vdd temp nsel tmax models start_known start_passes
+proc start_up {name state phase {start_passes {}}} {
+    global dir band vdd temp nsel tmax models start_known
+    if {$start_passes eq {}} { set start_passes $::start_passes }
     set started [clock milliseconds]
     dict with start_known {}
     set used   [expr {$early eq {} ? {} : [clear_times $held $early $delay]}]
@@ -265,10 +299,11 @@ proc start_up {name state phase} {
 # pump stays enabled throughout, because with cp_en low its common-mode
 # feedback stops and both control lines fall. The run holds lead cycles
 # and then the measured cycles. With a step it goes on through the cycle
-# in which the step is applied and 'after' cycles more.
-proc run_from_state {name state phase lead cycles after} {
-    global dir band vdd temp nsel tref tmax step step_delay models
-    set start    [start_up $name $state $phase]
+# in which the step is applied and 'after' cycles more. A start from
+# start_up places it; 'held' holds the controls until 'release'
+# (spicerun::loop_deck).
+proc loop_setting {name start phase lead cycles after {held 0} {release 0}} {
+    global band vdd temp nsel tref tmax step step_delay models
     set first_fb [dict get $start first_fb]
     set clear    [dict get $start clear]
     set delay    [dict get $start delay]
@@ -291,13 +326,25 @@ proc run_from_state {name state phase lead cycles after} {
     }
     set setting [dict merge $state [dict create \
         band $band vdd $vdd temp $temp models $models nsel $nsel wave $name \
-        t_first $t_first t_on $t_enable clear $clear \
+        t_first $t_first t_on $t_enable clear $clear held $held release $release \
         t_step $t_step step $shift t_stop $t_stop tref $tref tmax $tmax]]
-    set started [clock milliseconds]
-    spicerun::run $dir $name [spicerun::loop_deck $setting]
-    log_time $name [expr {$t_stop / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
-    set wave [measure::read_columns [file join $dir $name.txt]]
-    dict create wave $wave t_first $t_first from $from t_step $t_step t_stop $t_stop
+    dict create setting $setting t_first $t_first from $from t_step $t_step t_stop $t_stop
+}
+
+# Net charge of a held run's pump current column in each of count
+# reference cycles from 'from', from 5 ns before each delayed reference
+# edge to 15 ns after it
+proc held_charges {run column from count} {
+    set wave  [dict get $run wave]
+    set refs  [edges_of $wave refpfd]
+    set first [measure::count_before $refs $from]
+    set chosen [lrange $refs $first [expr {$first + $count - 1}]]
+    if {[llength $chosen] < $count} {
+        fail "[llength $chosen] reference edges from $from s in a held run, $count needed"
+    }
+    lmap edge $chosen {
+        model::integral [dict get $wave time] [dict get $wave $column] [expr {$edge - 5e-9}] [expr {$edge + 15e-9}]
+    }
 }
 
 # Net pump charge at each reference edge after the first of the count
@@ -326,61 +373,274 @@ puts "preset_vcp_v = [format %.4f $vcp_preset]"
 puts "tuning_gain_mhz_per_v = [format %.1f [expr {$gain / 1e6}]]"
 puts "tuning_minutes = [format %.2f [minutes_since $started]]"
 
-# ======================================================================
-# Acquisition run: presets, 1 ns error, injection after the window
-# ======================================================================
-
-set started  [clock milliseconds]
-# The start-up is sensitive to the solver's steps: at ff_cold a start-up run
-# at a 20 ps step put the second fb edge 2.4 ns before the 25 ps acquisition
-# run did, so the start-up run takes the acquisition's step
-set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel \
-    [dict create tmax $tmax_acq]]
-set t_first  [expr {$first_fb + $start_error}]
-set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
-
-# The acquisition run counts output periods and a 100 ps offset, so it
-# takes 50 steps a cycle. The settled runs, which give the phase error
-# and the spur, keep 200.
-set deck [spicerun::loop_deck [dict create \
-    band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
-    t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
-    inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
-    tref $tref tmax $tmax_acq wave acq]]
 if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
     fail "make osdi failed: $message"
 }
 
-# Nothing after this needs the acquisition run until its own figures, so
-# it goes on in its own process beside the fit, the model and the settled
-# runs, and the bench takes two cores for that time
+# ======================================================================
+# Model fitted at this corner, in its own process
+# ======================================================================
+
+set fit_started [clock milliseconds]
+set fit_dir [file join $dir fit]
+file mkdir $fit_dir
+set ::env(LOOP_FIT) 1
+set ::env(SIGNOFF_DIR) $fit_dir
+set fit_pipe [open |[list tclsh [file normalize [info script]] >& [file join $fit_dir fit.log]] w]
+unset ::env(LOOP_FIT)
+set ::env(SIGNOFF_DIR) $dir
+
+proc fit_join {} {
+    global fit_pipe fit_dir
+    if {$fit_pipe eq {}} { return }
+    set failed [catch {close $fit_pipe} message]
+    set fit_pipe {}
+    if {$failed} {
+        fail "the model fit's process failed (see [file join $fit_dir fit.log]): $message"
+    }
+}
+
+# ======================================================================
+# Acquisition run on transistors, only with ILCM_LOOP_ACQ=1
+# ======================================================================
+
 set acq_started [clock seconds]
-set acq_run [spicerun::start $dir acq $deck]
-set acq_minutes_before [minutes_since $started]
+set acq_minutes_before 0.0
+if {$with_acq} {
+    set started  [clock milliseconds]
+    # The start-up is sensitive to the solver's steps: at ff_cold a start-up
+    # run at a 20 ps step put the second fb edge 2.4 ns before the 25 ps
+    # acquisition run did, so the start-up run takes the acquisition's step
+    set first_fb [spicerun::first_fb $dir $band $vcp_preset $vdd $temp $models $nsel \
+        [dict create tmax $tmax_acq]]
+    set t_first  [expr {$first_fb + $start_error}]
+    set t_limit  [expr {$t_first + ($acq_off_limit + $acq_on + 1.25) * $tref}]
+    set deck [spicerun::loop_deck [dict create \
+        band $band vcp $vcp_preset vdd $vdd temp $temp models $models nsel $nsel \
+        t_first $t_first t_step [expr {2 * $t_limit}] step 0 t_stop $t_limit \
+        inject_after $acq_needed off_limit $acq_off_limit on_cycles $acq_on \
+        tref $tref tmax $tmax_acq wave acq]]
+    set acq_started [clock seconds]
+    set acq_run [spicerun::start $dir acq $deck]
+    set acq_minutes_before [minutes_since $started]
+}
 
 if {[catch {
 
 # ======================================================================
-# Model fitted at this corner
+# Settled control of the transistor loop, with the control held
+# ======================================================================
+
+# Started off its settled state, the closed transistor loop rings for
+# about 15 cycles and then drifts with its slow time constant of about 75
+# cycles, so the settled state is found with the loop open at the control
+# (see the settings). The pump's common-mode feedback holds the common
+# mode below vdd/2 (0.893 V at tt, 0.847 V at ss_hot), and the ring's
+# phase moves with it, so the common mode is solved for as well.
+set started [clock milliseconds]
+
+# Held runs from one start-up run, all at once. Each case is a key and its
+# differential control, common mode and placement; each result holds
+# those with the differential and common-mode charge a cycle, the first
+# edge's offset, the steady offset and the spread of the offsets read.
+proc held_round {tag cases lead cycles} {
+    global dir tref last_start
+    lassign [lindex $cases 1] vd common phase
+    set start [start_up ${tag} [control_state $common $vd] $phase 2]
+    set last_start $start
+    set handles {}
+    set runs [dict create]
+    set round_started [clock milliseconds]
+    foreach {key case} $cases {
+        lassign $case case_vd case_cm case_phase
+        set state [control_state $case_cm $case_vd]
+        set case_start [dict replace $start state [dict merge [dict get $start state] $state]]
+        set run [loop_setting ${tag}_$key $case_start $case_phase $lead $cycles 0 1]
+        dict set runs $key $run
+        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::loop_deck [dict get $run setting]]]
+    }
+    foreach handle $handles {
+        spicerun::finish $handle
+    }
+    log_time $tag [expr {[dict get $runs [lindex $cases 0] t_stop] / $tref}] \
+        [expr {([clock milliseconds] - $round_started) / 1000.0}]
+
+    set results [dict create]
+    foreach {key case} $cases {
+        lassign $case case_vd case_cm case_phase
+        set run  [dict get $runs $key]
+        dict set run wave [measure::read_columns [file join $dir ${tag}_$key.txt]]
+        set wave [dict get $run wave]
+        set from [dict get $run from]
+        set qd   [mean [held_charges $run ipump $from $cycles]]
+        set qc   [mean [held_charges $run icm $from $cycles]]
+        set offsets [offsets_from $wave $from $cycles]
+        set steady  [mean $offsets]
+        set spread  [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
+        set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
+        puts [format "held: %s run %s, control %.3f mV, common mode %.4f V, placed %+.2f ps, pump %+.3f fC differential and %+.3f fC common mode a cycle, first edge %+.2f ps, steady offset %+.2f ps, spread %.2f ps" \
+            $tag $key [expr {$case_vd * 1e3}] $case_cm [expr {$case_phase * 1e12}] \
+            [expr {$qd * 1e15}] [expr {$qc * 1e15}] [expr {$first * 1e12}] \
+            [expr {$steady * 1e12}] [expr {$spread * 1e12}]]
+        dict set results $key [dict create vd $case_vd cm $case_cm phase $case_phase \
+            qd $qd qc $qc first $first steady $steady spread $spread]
+    }
+    return $results
+}
+
+# Coarse round: the preset can lie outside the injection's hold range
+# with the detector running (at ss_hot the run at the preset was not
+# locked, and the state lay about 25 mV below it), so five short runs
+# spread over the differential control find a locked start. Between two locked runs whose charges differ in sign
+# the start is interpolated.
+set vd     [expr {2.0 * $vcp_preset - $vdd}]
+set common [expr {$vdd / 2.0}]
+set phase  0.0
+set cases  {}
+foreach key {a b c d e} move $coarse_moves {
+    lappend cases $key [list [expr {$vd + $move}] $common $phase]
+}
+set coarse [held_round held_coarse $cases $coarse_lead $coarse_cycles]
+set locked {}
+dict for {key result} $coarse {
+    if {[dict get $result spread] <= $solve_spread} {
+        lappend locked [list [dict get $result vd] [dict get $result qd]]
+    }
+}
+if {![llength $locked]} {
+    fail "none of the coarse held runs locked, over [join [lmap move $coarse_moves {format %+.0f [expr {$move * 1e3}]}] {, }] mV about the preset"
+}
+set locked [lsort -real -index 0 $locked]
+set best [lindex [lsort -real -command {apply {{x y} {expr {abs([lindex $x 1]) < abs([lindex $y 1]) ? -1 : 1}}}} $locked] 0]
+set vd [lindex $best 0]
+foreach low [lrange $locked 0 end-1] high [lrange $locked 1 end] {
+    lassign $low v0 q0
+    lassign $high v1 q1
+    if {$q0 * $q1 <= 0 && $q0 != $q1} {
+        set vd [expr {$v0 - $q0 * ($v1 - $v0) / ($q1 - $q0)}]
+    }
+}
+puts [format "held: coarse start at control %.3f mV, %d of %d runs locked" [expr {$vd * 1e3}] [llength $locked] [llength $coarse_moves]]
+
+# Fine rounds
+set rounds  0
+set solved  0
+while {$rounds < $solve_rounds && !$solved} {
+    set cases [list \
+        a [list $vd $common $phase] \
+        b [list [expr {$vd + $solve_dv}] $common $phase] \
+        c [list $vd [expr {$common + $solve_dc}] $phase] \
+        d [list $vd $common [expr {$phase + $solve_dp}]]]
+    set points [held_round held_$rounds $cases $solve_lead $solve_cycles]
+    dict for {key result} $points {
+        if {[dict get $result spread] > $solve_spread} {
+            fail [format "the held run held_%d_%s spread its offsets over %.1f ps, more than %.1f: the ring is not locked there" \
+                $rounds $key [expr {[dict get $result spread] * 1e12}] [expr {$solve_spread * 1e12}]]
+        }
+    }
+
+    # planes in (control, common mode) through a, b and c
+    set coeff {}
+    foreach quantity {qd qc first steady} {
+        lappend coeff [measure::plane [lmap key {a b c} {
+            list [dict get $points $key vd] [dict get $points $key cm] [dict get $points $key $quantity]
+        }]]
+    }
+    lassign $coeff cd cc cf cs
+    lassign $cd d0 d1 d2
+    lassign $cc c0 c1 c2
+    set det [expr {$d1 * $c2 - $d2 * $c1}]
+    if {$det == 0} { fail "the held runs' charges do not depend on the controls" }
+    set vd_new [expr {(-$d0 * $c2 + $c0 * $d2) / $det}]
+    set cm_new [expr {(-$c0 * $d1 + $d0 * $c1) / $det}]
+    set vd_new [expr {min(max($vd_new, $vd - $solve_move), $vd + $solve_move)}]
+    set cm_new [expr {min(max($cm_new, $common - $solve_move), $common + $solve_move)}]
+
+    # first edge against the steady offset: the placement moves the first
+    # edge by what a and d show
+    set slope [expr {([dict get $points d first] - [dict get $points a first]) / $solve_dp}]
+    if {$slope <= 0.05} {
+        fail [format "the first edge moved by %.2f of the placement's move in the held runs" $slope]
+    }
+    set first_new  [expr {[lindex $cf 0] + [lindex $cf 1] * $vd_new + [lindex $cf 2] * $cm_new}]
+    set steady_new [expr {[lindex $cs 0] + [lindex $cs 1] * $vd_new + [lindex $cs 2] * $cm_new}]
+    set phase_new  [expr {$phase + ($steady_new - $first_new) / $slope}]
+    puts [format "held: round %d solved control %.3f mV, common mode %.4f V, placed %+.2f ps, steady offset %+.2f ps, first edge moves %.3f of the placement" \
+        $rounds [expr {$vd_new * 1e3}] $cm_new [expr {$phase_new * 1e12}] [expr {$steady_new * 1e12}] $slope]
+    set solved [expr {abs($vd_new - $vd) <= 2 * abs($solve_dv) && abs($cm_new - $common) <= 2 * abs($solve_dc)}]
+    set vd $vd_new
+    set common $cm_new
+    set phase $phase_new
+    incr rounds
+}
+puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
+puts "settled_common_v = [format %.4f $common]"
+puts "settled_placed_ps = [format %.2f [expr {$phase * 1e12}]]"
+puts "settled_null_ps = [format %.2f [expr {$steady_new * 1e12}]]"
+puts "settled_solve_rounds = $rounds"
+puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
+if {!$solved} {
+    puts stderr "loop: the held runs' state moved by more than twice their moves in each of $solve_rounds rounds, the measured run starts from the last estimate"
+}
+
+# ======================================================================
+# Settled run on transistors, then the step
 # ======================================================================
 
 set started [clock milliseconds]
-set params [model::fit $dir $vdd $temp single]
-foreach key {c1 c2 icp_x8 det_offset inj_room} {
-    if {![dict exists $params $key]} {
-        error "the model fit gave no $key"
-    }
-}
-puts "model_fit_minutes = [format %.2f [minutes_since $started]]"
+set state [control_state $common $vd]
+set settled_start [dict replace $last_start state [dict merge [dict get $last_start state] $state]]
+set probe [loop_setting settled $settled_start $phase $settled_lead $settled_cycles $after_cycles]
+set release [expr {[dict get $probe from] - $release_before}]
+set run [loop_setting settled $settled_start $phase $settled_lead $settled_cycles $after_cycles 1 $release]
+spicerun::run $dir settled [spicerun::loop_deck [dict get $run setting]]
+log_time settled [expr {[dict get $run t_stop] / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
+dict set run wave [measure::read_columns [file join $dir settled.txt]]
+set wave   [dict get $run wave]
+set from   [dict get $run from]
+set t_step [dict get $run t_step]
+set refs   [edges_of $wave refpfd]
+set fbs    [edges_of $wave fb]
+set outs   [edges_of $wave clk_out]
+set closed [lrange $refs [measure::count_before $refs $release] end]
+
+set before  [measure::count_before $refs $t_step]
+set from_r  [lindex $refs [expr {$before - 1 - $settled_cycles}]]
+set to_r    [lindex $refs [expr {$before - 1}]]
+set error   [measure::phase_error $refs $fbs $t_step $settled_cycles]
+set spur    [measure::spur_dbc $outs $fref $from_r $to_r]
+set power   [spicerun::mean_power [dict get $wave time] [dict get $wave isupply] $vdd $from_r $to_r]
+set disp    [measure::edge_displacement $outs $fref $n $from_r $settled_cycles]
+set offsets [offsets_from $wave $from $settled_cycles]
+set drift   [measure::offset_drift $offsets $drift_ends]
+set lock    [measure::lock_cycles $closed $fbs $outs $n $t_step]
+set response [measure::output_phase $outs $fref $n $from [expr {$settled_cycles + 1 + $after_cycles}]]
+
+puts "lock_cycles = $lock"
+puts "phase_error_ps = [format %.2f [expr {[dict get $error magnitude] * 1e12}]]"
+puts "settled_phase_error_signed_ps = [format %.2f [expr {[dict get $error mean] * 1e12}]]"
+puts "spur_dbc = [format %.2f $spur]"
+puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
+puts "offset_drift_ps = [format %.2f [expr {$drift * 1e12}]]"
+puts "settled_offsets_ps = [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] { }]"
+puts "settled_edge_disp_ps = [format %.2f [expr {[dict get $disp magnitude] * 1e12}]]"
+puts "settled_edge_disp_index = [dict get $disp index]"
+puts "settled_minutes = [format %.2f [minutes_since $started]]"
 
 # ======================================================================
-# Model settling from the same presets
+# Model: its fit, its settling from the presets, and the step
 # ======================================================================
+
+set started [clock milliseconds]
+fit_join
+set params [model::read_params [file join $fit_dir model_params.txt]]
+puts "model_fit_minutes = [format %.2f [minutes_since $fit_started]]"
+puts "model_fit_wait_minutes = [format %.2f [minutes_since $started]]"
+set charge [mean [edge_charges $run $from $settled_cycles]]
+puts "settled_charge_error_ps = [format %.2f [expr {$charge * 1e12}]]"
 
 # The model's reference rises at t = 0, and its phase error is positive
 # with fb early, the opposite sign to the transistor offsets here.
-# Injection turns on at the acquisition's latest turn-on, because the
-# acquisition run has not finished yet.
 set started [clock milliseconds]
 set m_on [expr {($model_off + 0.5) * $tref}]
 set constants 0.0
@@ -414,143 +674,15 @@ foreach column {vcp vcn} {
 }
 set model_error [measure::window_mean $mtime [dict get $mwave perr] \
     [expr {$m_end - $settled_cycles * $tref}] $m_end]
-set model_phase [expr {-$model_error}]
 set model_vd [expr {[dict get $model_state vcp] - [dict get $model_state vcn]}]
-set common   [expr {([dict get $model_state vcp] + [dict get $model_state vcn]) / 2.0}]
 
 puts "model_settled_vcp_v = [format %.4f [dict get $model_state vcp]]"
 puts "model_settled_vcn_v = [format %.4f [dict get $model_state vcn]]"
-puts "model_settled_phase_ps = [format %.2f [expr {$model_phase * 1e12}]]"
+puts "model_settled_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
+puts "model_settled_phase_ps = [format %.2f [expr {-$model_error * 1e12}]]"
 puts "model_tau_cycles = [format %.1f $tau]"
-puts "model_control_change_mv = [format %.2f [expr {([lindex $samples end] - [lindex $samples 0]) * 1e3}]]"
 puts "model_time_constants = [format %.2f $constants]"
 puts "model_minutes = [format %.2f [minutes_since $started]]"
-
-# ======================================================================
-# Settled control of the transistor loop
-# ======================================================================
-
-# Started off its settled state, the transistor loop rings for about 15
-# cycles and then drifts with the slow time constant. Two things start
-# the ringing. The first injection pulls the ring, because in settled lock
-# the ring runs early or late between injections and is pulled back at
-# each one, so fb must be placed where it would be before that pull, off
-# the detector's null (at tt fb moved by +11 ps at the first edge when
-# placed at the null). And a control off its settled value makes the
-# pump kick C2 from the first edges on.
-#
-# Each short run therefore gets past the ringing and reads, over its
-# measured cycles, the mean net pump charge over the x8 current as the
-# control's error and the detector's null (offset less that charge). The
-# ringing moves the plates by several millivolts, at tt from 25.3 to
-# 20.4 mV, so the error is taken against the plates' mean over the same
-# cycles. The next run starts at the control solved for zero error plus
-# what the plates lost in the run before.
-# The pump's common-mode feedback holds the controls' common mode below
-# the model's (0.893 V against 0.900 V at tt), and a start at the model's
-# swung it by 16 mV over 20 cycles and the ring's phase with it, so each
-# run starts at the common mode that the run before it read.
-# The miss of the first edge against the null measures the placement. The
-# control first moves by the drift over one model time constant and the
-# placement by the miss over 1 - c, with c the model's correction per
-# injection. Later moves of both are secant steps.
-set started [clock milliseconds]
-set follow  [expr {1.0 - min(0.8, max(0.2, [dict get $params inj_room]))}]
-set c_total [expr {[dict get $params c1] + [dict get $params c2]}]
-set vd      $model_vd
-set phase   $model_phase
-set points  {}
-set solved  0
-for {set k 0} {$k < $solve_runs && !$solved} {incr k} {
-    set run [run_from_state solve_$k [control_state $common $vd] $phase $solve_lead $solve_cycles 0]
-    set wave    [dict get $run wave]
-    set from    [dict get $run from]
-    set charges [edge_charges $run $from $solve_cycles]
-    set offsets [lrange [offsets_from $wave $from $solve_cycles] 1 end]
-    set error   [mean $charges]
-    set null    [mean [lmap offset $offsets charge $charges {expr {$offset - $charge}}]]
-    set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
-    set miss    [expr {$first - $null}]
-    set to      [expr {$from + $solve_cycles * $tref}]
-    set plates  [lmap p [dict get $wave plate_p] m [dict get $wave plate_n] {expr {$p - $m}}]
-    set held    [measure::window_mean [dict get $wave time] $plates $from $to]
-    set middle  [lmap p [dict get $wave vcp] m [dict get $wave vcn] {expr {($p + $m) / 2.0}}]
-    set common  [measure::window_mean [dict get $wave time] $middle $from $to]
-    puts [format "solve: run %d, control %.3f mV, plates read %.3f mV, common mode read %.4f V, placed %+.2f ps, first edge %+.2f ps, offsets %s ps, null %+.2f ps, miss %+.2f ps, charge error %+.2f ps" \
-        $k [expr {$vd * 1e3}] [expr {$held * 1e3}] $common [expr {$phase * 1e12}] [expr {$first * 1e12}] \
-        [join [lmap offset $offsets {format %+.2f [expr {$offset * 1e12}]}] " "] \
-        [expr {$null * 1e12}] [expr {$miss * 1e12}] [expr {$error * 1e12}]]
-    lappend points [list $held $error $phase $miss]
-    if {abs($error) < $solve_limit && abs($miss) < $solve_miss} {
-        set solved 1
-        break
-    }
-
-    # drift over one time constant and the miss over 1 - c, then secants
-    set step_v [expr {$held + $tau * 2.0 * $error * [dict get $params icp_x8] / $c_total}]
-    set step_p [expr {$phase - $miss / $follow}]
-    if {$k > 0} {
-        lassign [lindex $points end-1] x0 e0 p0 m0
-        set step_v [secant_or $x0 $e0 $held $error $step_v]
-        set step_p [secant_or $p0 $m0 $phase $miss $step_p]
-    }
-    set step_v [expr {$step_v + $vd - $held}]
-    set vd    [expr {min(max($step_v, $vd - $solve_move), $vd + $solve_move)}]
-    set phase $step_p
-}
-puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
-puts "settled_common_v = [format %.4f $common]"
-puts "settled_model_vd_mv = [format %.3f [expr {$model_vd * 1e3}]]"
-puts "settled_null_ps = [format %.2f [expr {$null * 1e12}]]"
-puts "settled_placed_ps = [format %.2f [expr {$phase * 1e12}]]"
-puts "settled_solve_runs = [llength $points]"
-puts "settled_solve_error_ps = [format %.2f [expr {[lindex $points end 1] * 1e12}]]"
-puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
-if {!$solved} {
-    puts stderr "loop: the control did not settle within [format %.1f [expr {$solve_limit * 1e12}]] ps in $solve_runs runs, the measured run starts from the last estimate"
-}
-
-# ======================================================================
-# Settled run on transistors, then the step
-# ======================================================================
-
-set started [clock milliseconds]
-set run [run_from_state settled [control_state $common $vd] $phase \
-    $settled_lead $settled_cycles $after_cycles]
-set wave   [dict get $run wave]
-set from   [dict get $run from]
-set t_step [dict get $run t_step]
-set refs   [edges_of $wave refpfd]
-set fbs    [edges_of $wave fb]
-set outs   [edges_of $wave clk_out]
-
-set before  [measure::count_before $refs $t_step]
-set from_r  [lindex $refs [expr {$before - 1 - $settled_cycles}]]
-set to_r    [lindex $refs [expr {$before - 1}]]
-set error   [measure::phase_error $refs $fbs $t_step $settled_cycles]
-set spur    [measure::spur_dbc $outs $fref $from_r $to_r]
-set power   [spicerun::mean_power [dict get $wave time] [dict get $wave isupply] $vdd $from_r $to_r]
-set disp    [measure::edge_displacement $outs $fref $n $from_r $settled_cycles]
-set offsets [offsets_from $wave $from $settled_cycles]
-set drift   [measure::offset_drift $offsets $drift_ends]
-set charge  [mean [edge_charges $run $from $settled_cycles]]
-set settled_lock [measure::lock_cycles $refs $fbs $outs $n $t_step]
-set response [measure::output_phase $outs $fref $n $from [expr {$settled_cycles + 1 + $after_cycles}]]
-
-puts "phase_error_ps = [format %.2f [expr {[dict get $error magnitude] * 1e12}]]"
-puts "settled_phase_error_signed_ps = [format %.2f [expr {[dict get $error mean] * 1e12}]]"
-puts "spur_dbc = [format %.2f $spur]"
-puts "power_mw = [format %.3f [expr {$power * 1e3}]]"
-puts "offset_drift_ps = [format %.2f [expr {$drift * 1e12}]]"
-puts "settled_charge_error_ps = [format %.2f [expr {$charge * 1e12}]]"
-puts "settled_edge_disp_ps = [format %.2f [expr {[dict get $disp magnitude] * 1e12}]]"
-puts "settled_edge_disp_index = [dict get $disp index]"
-puts "settled_lock_cycles = $settled_lock"
-puts "settled_minutes = [format %.2f [minutes_since $started]]"
-
-# ======================================================================
-# Step response: the model's settled state, pulsed injection
-# ======================================================================
 
 # The averaged detector acts on the reference phase at once, where the
 # transistors' pump waits for the delayed edge, so the model's step is
@@ -593,44 +725,45 @@ puts "model_step_minutes = [format %.2f [minutes_since $started]]"
 }
 
 # ======================================================================
-# Acquisition run's figures
+# Acquisition run's figures, with ILCM_LOOP_ACQ=1
 # ======================================================================
 
-set started [clock milliseconds]
-set handle  $acq_run
-set acq_run {}
-set printed [spicerun::finish $handle]
-# The run's own time ends at the last write of its log
-set acq_seconds [expr {[file mtime [file join $dir acq.log]] - $acq_started}]
-foreach key {acq_off_cycles acq_t_on acq_t_stop} {
-    if {![dict exists $printed $key]} {
-        fail "the acquisition run printed no $key"
+if {$with_acq} {
+    set started [clock milliseconds]
+    set handle  $acq_run
+    set acq_run {}
+    set printed [spicerun::finish $handle]
+    # The run's own time ends at the last write of its log
+    set acq_seconds [expr {[file mtime [file join $dir acq.log]] - $acq_started}]
+    foreach key {acq_off_cycles acq_t_on acq_t_stop} {
+        if {![dict exists $printed $key]} {
+            fail "the acquisition run printed no $key"
+        }
+    }
+    set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
+    set t_on    [dict get $printed acq_t_on]
+    set t_stop  [dict get $printed acq_t_stop]
+    log_time acq [expr {$t_stop / $tref}] $acq_seconds
+
+    set wave  [measure::read_columns [file join $dir acq.txt]]
+    set time  [dict get $wave time]
+    set refs  [edges_of $wave refpfd]
+    set fbs   [edges_of $wave fb]
+    set outs  [edges_of $wave clk_out]
+    set falls [measure::crossings $time [dict get $wave refin] $level fall]
+
+    # Lock is counted over injection-on cycles only
+    set window [measure::window_cycles $time [dict get $wave pwin] $falls $level $t_on]
+    set refs_on [lrange $refs [measure::count_before $refs $t_on] end]
+    set lock [measure::lock_cycles $refs_on $fbs $outs $n $t_stop]
+
+    puts "acq_lock_cycles = $lock"
+    puts "acq_window_cycles = $window"
+    puts "acq_cycles_off = $acq_off"
+    puts "acq_cycles_on = $acq_on"
+    puts "acq_minutes = [format %.2f [expr {$acq_minutes_before + $acq_seconds / 60.0}]]"
+    if {$window < 1} {
+        fail "pwin was high at the last falling reference edge before injection turned on"
     }
 }
-set acq_off [expr {int(round([dict get $printed acq_off_cycles]))}]
-set t_on    [dict get $printed acq_t_on]
-set t_stop  [dict get $printed acq_t_stop]
-log_time acq [expr {$t_stop / $tref}] $acq_seconds
-
-set wave  [measure::read_columns [file join $dir acq.txt]]
-set time  [dict get $wave time]
-set refs  [edges_of $wave refpfd]
-set fbs   [edges_of $wave fb]
-set outs  [edges_of $wave clk_out]
-set falls [measure::crossings $time [dict get $wave refin] $level fall]
-
-# Lock is counted over injection-on cycles only
-set window [measure::window_cycles $time [dict get $wave pwin] $falls $level $t_on]
-set refs_on [lrange $refs [measure::count_before $refs $t_on] end]
-set lock [measure::lock_cycles $refs_on $fbs $outs $n $t_stop]
-
-puts "lock_cycles = $lock"
-puts "acq_window_cycles = $window"
-puts "acq_cycles_off = $acq_off"
-puts "acq_cycles_on = $acq_on"
-puts "acq_minutes = [format %.2f [expr {$acq_minutes_before + $acq_seconds / 60.0}]]"
-puts "acq_wait_minutes = [format %.2f [minutes_since $started]]"
 puts "bench_minutes = [format %.2f [minutes_since $bench_started]]"
-if {$window < 1} {
-    fail "pwin was high at the last falling reference edge before injection turned on"
-}

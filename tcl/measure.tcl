@@ -717,16 +717,28 @@ proc measure::cycle_charges {times vcp vcn plate_p plate_n from period count c1 
     lmap before [lrange $held 0 end-1] after [lrange $held 1 end] {expr {$after - $before}}
 }
 
-# Zero of the line through (x0, e0) and (x1, e1)
-proc measure::secant {x0 e0 x1 e1} {
-    check_numbers point [list $x0 $e0 $x1 $e1]
-    if {$x0 == $x1} {
-        error "measure: the secant needs two different points, both at $x0"
+# Plane z = a + b x + c y through three points {x y z}, as {a b c}
+proc measure::plane {points} {
+    if {[llength $points] != 3} {
+        error "measure: a plane needs three points, got [llength $points]"
     }
-    if {$e0 == $e1} {
-        error "measure: the error is $e0 at both $x0 and $x1, so the secant has no zero"
+    foreach point $points {
+        if {[llength $point] != 3} {
+            error "measure: a point of a plane needs x, y and z, got \"$point\""
+        }
+        check_numbers point $point
     }
-    expr {$x1 - $e1 * ($x1 - $x0) / ($e1 - $e0)}
+    lassign $points p0 p1 p2
+    lassign $p0 x0 y0 z0
+    lassign $p1 x1 y1 z1
+    lassign $p2 x2 y2 z2
+    set det [expr {double(($x1 - $x0) * ($y2 - $y0) - ($x2 - $x0) * ($y1 - $y0))}]
+    if {$det == 0} {
+        error "measure: the three points of a plane lie on one line"
+    }
+    set b [expr {(($z1 - $z0) * ($y2 - $y0) - ($z2 - $z0) * ($y1 - $y0)) / $det}]
+    set c [expr {(($x1 - $x0) * ($z2 - $z0) - ($x2 - $x0) * ($z1 - $z0)) / $det}]
+    list [expr {$z0 - $b * $x0 - $c * $y0}] $b $c
 }
 
 # Mean of the last 'ends' offsets less the mean of the first 'ends'

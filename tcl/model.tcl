@@ -704,6 +704,7 @@ proc model::fit {dir vdd temp {mode full}} {
     set at [expr {$mode eq "single" ? $temp : 27}]
     set params [dict create vdd $vdd fref $fref align 0.0 gcm 200e-6]
     set log [list "$mode fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C, ring law at $at C"]
+    set detector [detector_start $dir $vdd $temp]
 
     # Ring against band and vcp. Each code runs faster than the one
     # before, which bounds its run length.
@@ -724,6 +725,8 @@ proc model::fit {dir vdd temp {mode full}} {
     lassign [gain_law $f_low $f(15) $f_high $swing] kv1 kv2
     dict set params kv1 $kv1
     dict set params kv2 $kv2
+
+    set detector [detector_pump $detector]
 
     # ring against temperature at three of the bands
     if {$mode eq "single"} {
@@ -765,7 +768,7 @@ proc model::fit {dir vdd temp {mode full}} {
     }
 
     # replica, pump and phase window
-    lassign [fit_detector $dir $vdd $temp] values line
+    lassign [fit_detector $detector] values line
     set params [dict merge $params $values]
     lappend log $line
 
@@ -809,19 +812,26 @@ proc model::fit {dir vdd temp {mode full}} {
 }
 
 # Replica delay, then pfdcp behind the replica with fb placed about that
-# delay: pump currents, the null at x8 and the phase window on each side
-proc model::fit_detector {dir vdd temp} {
+# delay: pump currents, the null at x8 and the phase window on each side.
+# The two runs go on in processes of their own while the fit runs the
+# ring: detector_start starts the replica run, detector_pump waits for it
+# and starts the pump run, and fit_detector waits for that.
+proc model::detector_start {dir vdd temp} {
+    dict create dir $dir vdd $vdd temp $temp \
+        run [spicerun::start $dir replica [replica_deck $vdd $temp]]
+}
+
+proc model::detector_pump {detector} {
     variable pump_cycles
+    dict with detector {}
     set vm [expr {$vdd / 2.0}]
-    set values [dict create]
 
     # replica delay, with pfdcp as its load
-    spicerun::run $dir replica [replica_deck $vdd $temp]
+    spicerun::finish $run
     set wave [measure::read_columns [file join $dir replica.txt]]
     set time [dict get $wave time]
     set replica [replica_delay [measure::crossings $time [dict get $wave refin] $vm rise] \
         [measure::crossings $time [dict get $wave refr] $vm rise]]
-    dict set values rep_delay $replica
 
     # pump at x1 and x8, its null and the phase window. cp_hi rises 12 ns
     # into the first guard cycle, after that cycle's pwin sample.
@@ -832,7 +842,16 @@ proc model::fit_detector {dir vdd temp} {
         lappend kinds $kind
     }
     set hi_at [expr {2e-9 + [lsearch $kinds guard] * 20e-9 + 12e-9}]
-    spicerun::run $dir pump [pump_deck $vdd $temp $offsets $hi_at $replica]
+    dict create dir $dir vdd $vdd temp $temp replica $replica hi_at $hi_at \
+        offsets $offsets kinds $kinds \
+        run [spicerun::start $dir pump [pump_deck $vdd $temp $offsets $hi_at $replica]]
+}
+
+proc model::fit_detector {detector} {
+    dict with detector {}
+    set vm [expr {$vdd / 2.0}]
+    set values [dict create rep_delay $replica]
+    spicerun::finish $run
     set wave [measure::read_columns [file join $dir pump.txt]]
     set time [dict get $wave time]
     set refrs [measure::crossings $time [dict get $wave refr] $vm rise]

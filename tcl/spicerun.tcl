@@ -253,9 +253,15 @@ proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
 # consecutive falling edges with pwin low, as the sequencer does. It gives
 # up waiting after off_limit cycles, runs on_cycles more and prints
 # acq_off_cycles and acq_t_on. t_stop then only bounds the run.
+#
+# With held set, ideal sources hold vcp and vcn at their starting values,
+# so the loop is open at the control, and the pump's differential current
+# into them is written as ipump (positive while it would raise vcp against
+# vcn) and its common-mode current as icm. A release time above zero
+# opens the sources' switches there, and the loop closes.
 proc spicerun::loop_deck {setting} {
     set setting [dict merge [dict create vcn {} plate_p {} plate_n {} wave loop \
-        cp_en_at 0 clear {} inject_after 0 off_limit 0 on_cycles 0] $setting]
+        cp_en_at 0 clear {} inject_after 0 off_limit 0 on_cycles 0 held 0 release 0] $setting]
     dict with setting {}
     if {$inject_after > 0} { set t_on 1 }
     if {$vcn eq {}} { set vcn [expr {$vdd - $vcp}] }
@@ -294,6 +300,24 @@ proc spicerun::loop_deck {setting} {
     # holds about 2 GB of node data per simulated microsecond
     set kept [list v(xdut.refr) v(xdut.fb) v(clk_out) i(vsupply) v(xdut.vcp) v(xdut.vcn) \
         v(pwin) v(ref) v(xdut.[lindex $plates 0]) v(xdut.[lindex $plates 1])]
+    set columns {refpfd fb clk_out isupply vcp vcn plate_p plate_n pwin refin}
+    set holds {}
+    set currents {}
+    if {$held} {
+        set holds [list "vhold_p hold_p 0 dc $vcp" "vhold_n hold_n 0 dc $vcn"]
+        if {$release > 0} {
+            lappend holds [format "vrelease release 0 pwl(0 1 %.6g 1 %.6g 0)" $release [expr {$release + 100e-12}]] \
+                "shold_p hold_p xdut.vcp release 0 holdswitch" \
+                "shold_n hold_n xdut.vcn release 0 holdswitch" \
+                ".model holdswitch sw vt=0.5 vh=0 ron=1 roff=1e12"
+        } else {
+            lappend holds "rhold_p hold_p xdut.vcp 1" "rhold_n hold_n xdut.vcn 1"
+        }
+        lappend kept i(vhold_p) i(vhold_n)
+        lappend columns ipump icm
+        set currents [list "let ipump = (i(vhold_p) - i(vhold_n)) / 2" \
+            "let icm = (i(vhold_p) + i(vhold_n)) / 2"]
+    }
 
     # rshunt puts 1 Tohm from every node to ground: at most 1.8 pA, which
     # moves a 1 pF node by 1.8 uV in a microsecond. With it and the ring's
@@ -323,6 +347,7 @@ proc spicerun::loop_deck {setting} {
         "xdut vdd 0 ref bias_en band4 band3 band2 band1 band0 nsel1 nsel0 inj_en cp_en cp_hi preset" \
         "+ clk_out fbt pwin win_hi win_lo ilcm" \
         "cload clk_out 0 220f" \
+        {*}$holds \
         ".ic v(xdut.vcp)=$vcp v(xdut.vcn)=$vcn v(xdut.[lindex $plates 0])=$plate_p v(xdut.[lindex $plates 1])=$plate_n" \
         ".ic v(xdut.s1p)=$vdd v(xdut.s1n)=0" \
         [ring_nodeset $models $vdd xdut.] \
@@ -341,7 +366,8 @@ proc spicerun::loop_deck {setting} {
         "let plate_n = v(xdut.[lindex $plates 1])" \
         "let pwin = v(pwin)" \
         "let refin = v(ref)" \
-        "wrdata $wave.txt refpfd fb clk_out isupply vcp vcn plate_p plate_n pwin refin" \
+        {*}$currents \
+        "wrdata $wave.txt [join $columns { }]" \
         ".endc" \
         ".end"] \n]
 }

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_settled_control.tcl  Charge rate, secant, drift and model edges
+# test_settled_control.tcl  Charge rate, plane, drift and model edges
 # ----------------------------------------------------------------------
 
 set tref 20e-9
@@ -85,22 +85,27 @@ test cycle_charges_errors {
 }
 
 # ----------------------------------------------------------------------
-# secant
+# plane
 # ----------------------------------------------------------------------
 
-# e = 3 (x - 0.2) from either pair order, and e = -3 (x - 0.2)
-test secant_known {
-    near rising [measure::secant 0 -0.6 1 2.4] 0.2 1e-12
-    near swapped [measure::secant 1 2.4 0 -0.6] 0.2 1e-12
-    near falling [measure::secant 0 0.6 1 -2.4] 0.2 1e-12
-    near outside [measure::secant 0.5 0.9 0.6 1.2] 0.2 1e-12
+# z = 2 - 3 x + 0.5 y, from points in any order and off the origin
+test plane_known {
+    set points {{0 0 2} {1 0 -1} {0 2 3}}
+    lassign [measure::plane $points] a b c
+    near a $a 2.0 1e-12
+    near b $b -3.0 1e-12
+    near c $c 0.5 1e-12
+    lassign [measure::plane {{0.008 0.9 -0.4} {0.011 0.9 -9.4} {0.008 0.903 -0.25}}] a b c
+    near slope_x $b -3000.0 1e-6
+    near slope_y $c 50.0 1e-6
+    near value [expr {$a + $b * 0.01 + $c * 0.901}] -6.35 1e-9
 }
 
-test secant_errors {
-    raises {*no zero*} {measure::secant 0 1 1 1}
-    raises {*two different points*} {measure::secant 1 1 1 2}
-    raises {*not a number*} {measure::secant 0 1 x 2}
-    raises {*not a number*} {measure::secant 0 1 1 {}}
+test plane_errors {
+    raises {*one line*} {measure::plane {{0 0 1} {1 1 2} {2 2 3}}}
+    raises {*three points*} {measure::plane {{0 0 1} {1 0 2}}}
+    raises {*x, y and z*} {measure::plane {{0 0 1} {1 0} {0 1 2}}}
+    raises {*not a number*} {measure::plane {{0 0 1} {1 0 x} {0 1 2}}}
 }
 
 # ----------------------------------------------------------------------

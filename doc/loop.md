@@ -6,13 +6,17 @@ The loop bench (`benches/loop.tcl`) closes the whole multiplier at 800 MHz
 (N = 16) with every analog block on transistors, and takes its figures
 from transistor runs with the loop model beside them. Settling with
 injection on takes three time constants of about 75 to 110 reference
-cycles, and the whole transistor deck costs about 10 s a reference cycle
-at 200 steps a cycle, so a single run to settled lock would take over an
-hour a corner. The acquisition run therefore gives the lock count from
-the presets, and the settled figures come from a short transistor run
-that starts at the transistor loop's own settled state. That state is
-found by a few short transistor runs, with the fitted model's settled
-state as the first guess.
+cycles, and on the extracted pfdcp the whole transistor deck costs 25 to
+35 s a reference cycle at 200 steps an output period (about 60% of that
+at the 100 steps that the bench uses), so a run to settled lock
+would take hours a corner. The specification lets two runs serve in its
+place: the settling run of the model fitted at the corner (the model
+bench's cold_start, and the model settling below), and a short run on
+transistors alone, started in lock. This bench makes the short run. It
+starts at the transistor loop's own settled state, which a round of four
+short runs with the control held finds, and it holds over 20 settled
+cycles before the 200 ps step, so the lock count, the phase error, the
+spur, the power and the offset drift come from the same run.
 
 The logic's outputs are levels through 1 kOhm, the reference comes through
 two bench inverters with 100 ps edges, and clk_out drives 220 fF. Every
@@ -22,35 +26,26 @@ otherwise.
 
 ## 2. Runs
 
-The bench makes the runs below at each corner. The acquisition run is
-started with `spicerun::start` after the tuning and goes on in its own
-process beside the fit, the model runs and the settled runs, so the bench
-takes two cores for that time. `spicerun::finish` collects it at the end,
-and a failure on the way stops it with `spicerun::stop`.
+The bench makes the runs below at each corner. The model's fit goes on in
+a process of its own (the bench started again with LOOP_FIT set, in the
+folder `fit`) beside the transistor runs, and the model runs wait for it.
+The four runs of a held round go on at once, so the bench takes up to
+five cores for that time.
 
 | Run | Circuit | Start | Injection and cp_hi | Length |
 |---|---|---|---|---|
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
-| acquisition (`acq`) | whole transistor deck, 50 steps a cycle | preset band and vcp, reference 1 ns behind the first fb edge | on after 32 consecutive falling edges with pwin low, at the latest after 80 cycles | up to 80 cycles off, 26 whole cycles on |
-| model settling (`model_settle`) | behavioural loop fitted at the corner (`model::fit ... single`) | the same presets and 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
-| settled control (`solve_0` to `solve_4`) | whole transistor deck, 200 steps a cycle | the model's settled state, then each run's correction | on 4 ns before the first reference edge | 14 cycles, then 5 read |
-| settled (`settled`) | whole transistor deck, 200 steps a cycle | the solved control and placement | on 4 ns before the first reference edge | 14 cycles, 10 measured, the step's cycle, 25 after |
+| model fit (`fit/`) | block decks (`model::fit ... single`) | | | about 10 to 25 minutes |
+| coarse (`held_coarse_a` to `_e`) | whole transistor deck, vcp and vcn held by ideal sources, 100 steps an output period | the preset's differential control -36 to +12 mV in steps of 12 mV | on 4 ns before the first reference edge | 5 cycles, then 3 read |
+| held (`held_0_a` to `held_0_d`) | as the coarse runs | the coarse start, then the moves below | on 4 ns before the first reference edge | 6 cycles, then 4 read |
+| settled (`settled`) | whole transistor deck, 100 steps an output period, the controls held at the solution until 10 ns before the first measured edge | the held runs' solution | on 4 ns before the first reference edge | 8 cycles held, 21 measured, the step's cycle, 12 after |
+| model settling (`model_settle`) | behavioural loop fitted at the corner | preset band and vcp, 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
 | model step (`model_step`) | fitted behavioural loop, pulsed injection | the model's settled state | on from the start | 4 cycles, then as the settled run |
 
-The acquisition run turns injection and cp_hi on by itself, as the
-sequencer does after reset. Its ngspice script stops the transient half a
-nanosecond after each scheduled falling reference edge, reads pwin, and
-once pwin has been low 32 times in a row (the reset value of LOCK_COUNT)
-it moves both ramps to the next falling edge and runs 26.75 cycles more.
-At 80 cycles off it turns them on regardless, and the bench stops if pwin
-was high at the last falling edge before turn-on. Lock is counted over
-injection-on cycles only.
-
-The model run measures its own time constant from the differential
-control, once a reference cycle, and is repeated longer, up to three
-times, until it has run three time constants. Its injection turns on at
-the acquisition's latest turn-on, because the acquisition run has not
-finished when the model runs.
+The transistor acquisition run from the presets, which counted lock in
+earlier forms of the bench, runs with `make loop-acq` (ILCM_LOOP_ACQ=1)
+and adds over 20 minutes a corner on the extraction. It prints its
+figures with the prefix `acq_`.
 
 ## 3. Settled start
 
@@ -67,49 +62,45 @@ pulses and the turn-on of cp_hi still move lands on C2, and the controls
 start that much the other way, with the plates at the state. The
 start-up run is repeated until the pulses, the turn-on and the controls'
 start that it asks for are those it ran with, and what one run learns
-starts the next, so later runs need one start-up run.
+starts the next.
 
-Started off its settled state, the transistor loop rings for about 15
-cycles and then drifts with the slow time constant. A control off its
-settled value makes the pump kick C2 from the first edges on. The first
-injection also pulls the ring, because in settled lock the ring runs
-early or late between injections and is pulled back at each one, so fb
-must be placed where it would be before that pull. Placed at the
-detector's null at tt, fb moved by +11 ps at the first edge.
+Started off its settled state, the closed transistor loop rings for about
+15 cycles and then drifts with the slow time constant, and runs that
+solved for the settled control with the loop closed (five of about
+10 minutes a corner) did not converge on the extraction. The settled
+state is therefore found with the loop open at the control. In a held
+run, ideal sources hold vcp and vcn, injection pulls the ring within
+about five cycles, and the pump's differential and common-mode currents
+into the sources are read over four cycles. With the detector running,
+the tuning preset can lie outside the injection's hold range (at ss_hot
+the held run at the preset spread its offsets over 139 ps, and the
+settled state lay about 25 mV below it), so a coarse round of five short
+runs at the preset's differential control -36, -24, -12, 0 and +12 mV
+comes first. A run whose offsets spread over more than
+25 ps is not locked. The start is the locked run with the least charge,
+or the zero of the charge between two neighbouring locked runs of
+opposite sign. Then four held runs go at once from one start-up run, as
+listed below.
 
-The settled control runs therefore skip 14 cycles and read the next five.
-The quantities read are listed below.
+| Run | Differential control | Common mode | Placement |
+|---|---|---|---|
+| a | the coarse round's start | vdd/2 | 0 |
+| b | a + 3 mV | vdd/2 | 0 |
+| c | a | vdd/2 + 3 mV | 0 |
+| d | a | vdd/2 | +25 ps |
 
-| Quantity | Definition |
-|---|---|
-| charge error | mean net pump charge at the four edges read, over the fitted x8 current, in ps |
-| null | mean, over the same edges, of the reference-to-feedback offset less the charge error at that edge |
-| plates read | mean differential plate voltage over the five cycles read |
-| common mode read | mean of (vcp + vcn)/2 over the five cycles read |
-| miss | offset at the first reference edge less the null |
-
-The net charge at an edge is the change, from one cycle to the next, of
-the charge that the filter holds, taken as c2/2 times the mean
-differential control plus c1/2 times the mean differential plate voltage
-over each cycle (`measure::cycle_charges`, with c1 and c2 from the
-model's fit at the corner). Charge that moves between the controls and
-the plates through R leaves the sum unchanged. The ringing moves the
-plates by several millivolts (at tt from 25.3 to 20.4 mV in one run), so
-the charge error is taken against the plates read, not against the
-run's start. The first run starts at the model's settled control and
-phase. The control that should be read next is the plates read plus the
-drift over one model time constant (the charge per cycle times
-2/(c1 + c2) times the time constant), and the placement moves by the
-miss over 1 - c, with c the model's correction per injection. Later
-moves of both are secant steps (`measure::secant`) on the last two runs.
-The next run starts above that control by what the plates lost in the
-run before, and the control moves by at most 40 mV a run. Plates and controls start at the same differential
-control, and at the common mode that the run before read, because the
-pump's common-mode feedback holds the controls below the model's common
-mode (0.893 V against 0.900 V at tt) and a start at the model's swung it
-by 16 mV over 20 cycles, and the ring's phase with it. The runs stop when the charge error is under 1 ps and the miss
-under 2 ps, or after five runs, and the settled run starts from the last
-control and placement.
+The pump's common-mode feedback sets the common mode in closed loop, and
+the ring moves with it more than with the differential control (at tt,
+3 mV of common mode moved fb by 24 ps, 3 mV of differential control by
+11 ps, and 30 mV of common mode unlocked the ring), so both are solved
+for. Planes through a, b and c (`measure::plane`) give the differential
+and common-mode charge per cycle, the steady offset and the first edge's
+offset against the two controls, and the settled state is where both
+charges are zero. Runs a and d give how far the first edge moves with
+the placement, and the settled run is placed so that its first edge
+meets the steady offset. The bench stops when one of these runs is not
+locked. A second round is centred on the solution when it lies more
+than two moves from the first.
 
 ## 4. Step
 
@@ -138,29 +129,27 @@ run as a prefix.
 
 | Figure | Run | Definition |
 |---|---|---|
-| lock_cycles | acquisition | consecutive settled reference cycles after injection turned on, each with exactly 16 output periods and a reference-to-feedback offset under 100 ps at the detector |
-| acq_window_cycles | acquisition | consecutive falling reference edges with pwin low just before injection turned on |
-| phase_error_ps | settled | magnitude of the mean reference-to-feedback offset at the detector over the 10 measured cycles |
+| lock_cycles | settled | consecutive reference cycles before the step, counted back from it, each with exactly 16 output periods and a reference-to-feedback offset under 100 ps at the detector |
+| phase_error_ps | settled | magnitude of the mean reference-to-feedback offset at the detector over the 18 measured cycles |
 | spur_dbc | settled | reference sideband of clk_out from its edge times over the same cycles |
 | power_mw | settled | mean supply power over the same cycles |
 | offset_drift_ps | settled | mean offset of the last three measured cycles less that of the first three (`measure::offset_drift`) |
 | settled_charge_error_ps | settled | mean net pump charge over the measured cycles, over the x8 current |
 | settled_edge_disp_ps | settled | largest mean displacement of a clk_out edge, folded by its index within the reference period, from the least-squares uniform grid |
-| settled_lock_cycles | settled | lock count of the settled run before the step |
-| settled_vd_mv, _null_ps, _placed_ps | settled control | solved differential control, the detector's null and the placement of the first edge |
-| settled_solve_runs, _error_ps | settled control | runs made and the last run's charge error |
-| step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 25 cycles after the step, each taken from its mean over the 11 cycles before it, as a share of the step |
+| settled_offsets_ps | settled | the measured cycles' offsets |
+| settled_vd_mv, _common_v, _null_ps, _placed_ps | held | solved differential control and common mode, the steady offset there and the placement of the first edge |
+| settled_solve_rounds | held | rounds of four held runs made |
+| model_fit_minutes, model_fit_wait_minutes | model fit | the fit's time from its start, and the time the bench waited for it after the settled run |
+| step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 15 cycles after the step, each taken from its mean over the 19 cycles before it, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |
 | model_tau_cycles, model_time_constants | model settling | time constant in reference cycles, and the injection-on time in time constants |
 
 The project row `settled_offset_drift` holds offset_drift_ps within
-2 ps. The spur is taken over 10 reference periods, where the grid fit
-takes up about 0.08 dB of the sideband.
+2 ps. The spur is taken over the 18 measured reference periods.
 
 The log gives the time of each transistor run, with its reference cycles
-and seconds a cycle, on lines that begin with `time:`, the settled control
-runs on lines that begin with `solve:`, and both loops' output phase after
-the step on lines that begin with `response:`. These lines are not
+and seconds a cycle, on lines that begin with `time:`, the held runs on
+lines that begin with `held:`, and both loops' output phase after the step on lines that begin with `response:`. These lines are not
 figures.
 
 ## 6. Results
