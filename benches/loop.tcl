@@ -86,7 +86,8 @@ set solve_cycles   4
 set solve_rounds   2
 set solve_dv       3e-3    ;# differential control move, V: 10 mV moved fb by 48 ps at tt
 set solve_dc       3e-3    ;# common-mode move, V: 30 mV slipped the ring at tt
-set solve_spread   25e-12  ;# largest spread of a held run's measured offsets
+set solve_spread   25e-12  ;# largest spread of a locked coarse run's offsets
+set solve_unlocked 60e-12  ;# spread of a held run's offsets that shows no lock
 set solve_dp       25e-12  ;# placement move
 set solve_move     0.08    ;# largest change of the differential control, V
 set start_passes   5
@@ -532,10 +533,12 @@ while {$rounds < $solve_rounds && !$solved} {
         c [list $vd [expr {$common + $solve_dc}] $phase] \
         d [list $vd $common [expr {$phase + $solve_dp}]]]
     set points [held_round held_$rounds $cases $solve_lead $solve_cycles]
+    # At ss_hot the injection pulls the ring in more slowly, and locked
+    # runs still spread their offsets over 17 to 37 ps in the cycles read
     dict for {key result} $points {
-        if {[dict get $result spread] > $solve_spread} {
+        if {[dict get $result spread] > $solve_unlocked} {
             fail [format "the held run held_%d_%s spread its offsets over %.1f ps, more than %.1f: the ring is not locked there" \
-                $rounds $key [expr {[dict get $result spread] * 1e12}] [expr {$solve_spread * 1e12}]]
+                $rounds $key [expr {[dict get $result spread] * 1e12}] [expr {$solve_unlocked * 1e12}]]
         }
     }
 

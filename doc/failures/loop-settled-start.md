@@ -76,5 +76,40 @@ All runs were `signoff sim signoff/ilcm.toml loop --corner tt --schematic
 | 18b6a72 | stopped in the settled control | | | plates lost 3.5 mV each run |
 | f531dfb | whole bench | 23.88 mV, error 0.38 ps, miss 0.37 ps | 4.53 | 0.77 ps, -33.25 dBc, 5.402 mW, step 22.01%, lock 26, 27.92 min |
 
-The row settled_offset_drift is still missed at tt (doc/loop.md,
-section 7).
+## On the extracted pfdcp
+
+The same search did not converge on the extracted pfdcp. In the
+clean-clone CI run of commit be1ada1 its five runs at tt ended with a
+charge error of 13.4 ps, and at ss_hot the offsets of its first run swung
+from +96 to -24 ps within the cycles read and the bench stopped. On the
+extraction each run cost 22 to 38 s a reference cycle, so the five runs
+took about 50 minutes a corner, and the bench 110 minutes.
+
+The held runs explained it. With vcp and vcn held by ideal sources at
+tt (`signoff sim signoff/ilcm.toml loop --corner tt --samples 0`, commit
+6643d69's first form), 3 mV of common mode moved fb's steady offset by
+24 ps against 11 ps for 3 mV of differential control, and the pump's
+common-mode charge per cycle grew by about 0.55 fC for each picosecond of
+offset, while the common-mode feedback restored only about 2.2 fC a cycle
+for each millivolt. Phase and common mode therefore form a second loop
+through the controls' 11.5 pF of common-mode capacitance, with a
+loop gain near 2 at low frequency, and any start transient rings through
+it. Closed at the held runs' solution (6.09 mV, 0.9013 V), the settled
+run's offsets swung to -223 ps within eight cycles while the common mode
+rose from 0.9015 to 0.9217 V, and the run's last measured cycles were
+still settling (offset drift 118.45 ps).
+
+## Fix on the extraction
+
+The settled state is found with the loop open at the control, from a
+coarse round of five held runs and a round of four (doc/loop.md,
+section 3), and the settled run starts held at that state. Its lead
+cycles run with the controls held, so the injection, the pump's own
+nodes and its common-mode feedback settle as in a held run, and switches
+open the hold 10 ns before the first measured reference edge. Lock,
+phase error, spur, power and drift are read from the release on.
+
+| Run | Corner | Figures |
+|---|---|---|
+| closed start at the held solution, 6643d69's first form | tt | offsets -207 to +83 ps over the measured cycles, drift 118.45 ps, spur -14.27 dBc, lock 16 |
+
