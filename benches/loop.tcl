@@ -81,6 +81,9 @@ set model_sample   1e-9
 set coarse_moves   {-36e-3 -24e-3 -12e-3 0 12e-3}
 set coarse_lead    5
 set coarse_cycles  3
+set coarse_rounds  2
+set coarse_shift   60e-3   ;# the next coarse round's move, the way the charge points
+set coarse_offset  300e-12 ;# a steady offset near half an output period is the other polarity
 set solve_lead     6       ;# injection pulls the ring in within about 5 cycles
 set solve_cycles   4
 set solve_rounds   2
@@ -489,27 +492,38 @@ proc held_round {tag cases lead cycles} {
     return $results
 }
 
-# Coarse round: the preset can lie outside the injection's hold range
-# with the detector running (at ss_hot the run at the preset was not
-# locked, and the state lay about 25 mV below it), so five short runs
-# spread over the differential control find a locked start. Between two locked runs whose charges differ in sign
-# the start is interpolated.
+# Coarse rounds: the preset can lie outside the injection's hold range
+# with the detector running (at ss_hot the state lay about 14 mV below
+# it, at ff_cold about 25 mV above), so five short runs spread over the
+# differential control find a locked start. A run locked with fb near
+# half an output period from refr holds the ring's other polarity, and
+# at ff_cold three of the first round's runs did so. Between two locked
+# runs whose charges differ in sign the start is interpolated.
 set vd     [expr {2.0 * $vcp_preset - $vdd}]
 set common [expr {$vdd / 2.0}]
 set phase  0.0
-set cases  {}
-foreach key {a b c d e} move $coarse_moves {
-    lappend cases $key [list [expr {$vd + $move}] $common $phase]
-}
-set coarse [held_round held_coarse $cases $coarse_lead $coarse_cycles]
 set locked {}
-dict for {key result} $coarse {
-    if {[dict get $result spread] <= $solve_spread} {
-        lappend locked [list [dict get $result vd] [dict get $result qd]]
+set moves  $coarse_moves
+for {set coarse_round 0} {$coarse_round < $coarse_rounds && ![llength $locked]} {incr coarse_round} {
+    set cases {}
+    foreach key {a b c d e} move $moves {
+        lappend cases $key [list [expr {$vd + $move}] $common $phase]
     }
+    set coarse [held_round held_coarse_$coarse_round $cases $coarse_lead $coarse_cycles]
+    set total 0.0
+    dict for {key result} $coarse {
+        set total [expr {$total + [dict get $result qd]}]
+        if {[dict get $result spread] <= $solve_spread && abs([dict get $result steady]) <= $coarse_offset} {
+            lappend locked [list [dict get $result vd] [dict get $result qd]]
+        }
+    }
+
+    # none locked: the next round goes the way the charge points
+    set shift [expr {$coarse_shift * ($total > 0 ? 1 : -1)}]
+    set moves [lmap move $moves {expr {$move + $shift}}]
 }
 if {![llength $locked]} {
-    fail "none of the coarse held runs locked, over [join [lmap move $coarse_moves {format %+.0f [expr {$move * 1e3}]}] {, }] mV about the preset"
+    fail "none of the coarse held runs locked within $coarse_rounds rounds"
 }
 set locked [lsort -real -index 0 $locked]
 set best [lindex [lsort -real -command {apply {{x y} {expr {abs([lindex $x 1]) < abs([lindex $y 1]) ? -1 : 1}}}} $locked] 0]
@@ -521,7 +535,7 @@ foreach low [lrange $locked 0 end-1] high [lrange $locked 1 end] {
         set vd [expr {$v0 - $q0 * ($v1 - $v0) / ($q1 - $q0)}]
     }
 }
-puts [format "held: coarse start at control %.3f mV, %d of %d runs locked" [expr {$vd * 1e3}] [llength $locked] [llength $coarse_moves]]
+puts [format "held: coarse start at control %.3f mV after %d rounds, %d runs locked" [expr {$vd * 1e3}] $coarse_round [llength $locked]]
 
 # Fine rounds
 set rounds  0
