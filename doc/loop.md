@@ -154,66 +154,59 @@ figures.
 
 ## 6. Results
 
-The figures below come from one run, `signoff sim signoff/ilcm.toml loop
---corner tt --schematic --samples 0` on commit f531dfb, with every block
-on its schematic and pfdcp too, on a machine with a load average near 5
-on 8 cores. ss_hot and ff_cold have not been run in this form.
+The figures below come from `signoff sim signoff/ilcm.toml loop --corner
+C --samples 0` with pfdcp extracted and every other block on its
+schematic, run on 2026-12-24 beside other benches on a machine loaded to
+11 to 18 on 8 cores: tt on commit 6643d69, ss_hot on commit b77702b and
+ff_cold on commit b1234d5. The later commits change only what the bench
+does where a held run spreads over 25 ps or no coarse run locks, which
+did not happen at the earlier corners.
 
-| Figure | Run | tt |
-|---|---|---|
-| preset_band, preset_vcp_v | tuning | 22, 0.9040 |
-| lock_cycles | acquisition | 26 |
-| acq_window_cycles, acq_cycles_off | acquisition | 32, 53 |
-| model_settled_vcp_v, _vcn_v, _phase_ps | model settling | 0.9005, 0.8995, 20.02 |
-| model_tau_cycles | model settling | 106.1 |
-| settled_vd_mv, settled_common_v | settled control | 23.880, 0.8956 |
-| settled_null_ps, settled_placed_ps | settled control | -1.97, -17.09 |
-| settled_solve_runs, _error_ps | settled control | 4, 0.38 |
-| phase_error_ps (signed) | settled | 0.77 (-0.77) |
-| spur_dbc | settled | -33.25 |
-| power_mw | settled | 5.402 |
-| offset_drift_ps | settled | 4.53 |
-| settled_charge_error_ps | settled | 1.65 |
-| settled_edge_disp_ps (index) | settled | 37.80 (1) |
-| settled_lock_cycles | settled | 16 |
-| step_error_pct (cycle) | settled and model step | 22.01 (0) |
+The figures of each corner are given below.
 
-The time of each part, in minutes, is given below.
+| Figure | Run | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| preset_band, preset_vcp_v | tuning | 22, 0.9040 | 28, 0.8847 | 17, 0.9411 |
+| coarse start (mV), runs locked | coarse | 10.369, 2 of 5 | 47.333, 1 of 5 | none in two rounds |
+| settled_vd_mv, settled_common_v | held | 7.238, 0.9012 | 29.397, 0.8593 (two rounds) | |
+| settled_placed_ps, settled_null_ps | held | -57.90, -0.13 | -0.86, +0.12 | |
+| lock_cycles | settled | 21 | 21 | |
+| phase_error_ps (signed) | settled | 10.57 (+10.57) | 17.47 (+17.47) | |
+| spur_dbc | settled | -14.87 | -16.42 | |
+| power_mw | settled | 5.405 | 5.025 | |
+| offset_drift_ps | settled | 8.21 | 11.74 | |
+| settled_charge_error_ps | settled | 9.54 | 16.21 | |
+| settled_edge_disp_ps (index) | settled | 86.64 (3) | 78.57 (3) | |
+| step_error_pct (cycle) | settled and model step | 41.40 (0) | 9.02 (3) | |
+| model_settled_vd_mv, model_settled_phase_ps | model settling | -3.503, +20.99 | 50.234, +28.04 | |
+| bench_minutes, model_fit_minutes | | 61.27, 60.72 | 53.86, 51.69 | stopped |
 
-| Part | Minutes | Seconds a reference cycle |
-|---|---|---|
-| tuning | 0.42 | |
-| acquisition, beside the fit and the settled control | 4.84 | 3.42 |
-| model fit | 2.35 | |
-| settled control, four runs with their start-up runs | 17.12 | 8.7 to 10.7 |
-| settled run with its start-up run | 7.74 | 8.45 |
-| whole bench | 27.92 | |
+At ff_cold the first coarse round's runs at -43.9 to +4.1 mV either
+slipped or held fb near half an output period from refr (+426 to
++726 ps), and all five charges pointed up. The second round, 60 mV
+higher, held fb at -18 and -52 ps at 16.1 and 28.1 mV, but those runs
+still spread their offsets over 32.6 and 29.1 ps in the three cycles
+read, more than the 25 ps that the coarse rounds accept, so the bench
+stopped. At ss_hot the fine round's locked runs spread over 17 to 37 ps
+in the same way.
 
-The offsets of the measured cycles ran from -5.4 to +1.0 ps, the tail of
-the ringing after cp_hi turned on, and lay within 1 ps of each other from
-the fifth measured cycle on. After the step the transistors' output
-phase rose by 47 ps in the first cycle against the model's 91 ps, and by
-141 and 218 ps in the next two against 166 and 204 ps.
+The offsets of the measured cycles at tt rose from -0.3 to +16.5 ps over
+the first nine cycles after the release and fell back to +9.0 ps, while
+the common mode fell from 0.9012 to 0.8988 V, and at ss_hot they rose
+from +0.9 to +35.8 ps and fell back to +10.2 ps, so the held runs' plane
+leaves a few millivolts of common-mode error that the release turns
+into a slow swing. The largest output edge displacement, 86.6 ps at
+index 3 at tt, is the ring's own drift between injections, the same
+misplaced injection that the alignment rows show, and it sets the spur.
 
 ## 7. Open points
 
-The drift row is missed at tt (4.53 ps against 2 ps). The controls'
-common mode still swings by about 14 mV after cp_hi turns on, and the
-ring's phase with it, because the pump's common-mode loop starts at x1
-and its own state cannot be preset. Starting the start-up runs with cp_hi
-already on, or skipping about 18 cycles instead of 14, would remove the
-tail. Neither has been run.
-
-The model settles at a differential control of 1.0 mV and a detector
-phase of +20 ps, while the transistors settle at 23.9 mV with their null
-at -2.0 ps. The model has no alignment term (align = 0), so its ring
-needs no mistuning, and its detector offset is fitted at x1 while the
-settled loop runs at x8. A model fit of the injection's alignment at the
-corner and of the x8 null would bring its state close enough to save one
-or two of the four settled-control runs, which take 17 of the bench's 28
-minutes.
-
-step_error_pct (22.01%) is set by the first cycle after the step, where
-the pulsed model moves by nearly twice the transistors' 47 ps. The
-earlier bench's 7.51% at tt came from a run whose transistor start
-transient was larger than the step's difference.
+The spur follows the alignment, so it waits for the detector's bias to
+be separated from the ring's (`doc/failures/pfdcp-bias-kick.md`). The
+drift row needs a settled state closer than the held runs' plane gives,
+for example a second round of held runs at the solution at every
+corner, or the pump's common-mode feedback made stronger against the
+common-mode charge that each picosecond of offset brings
+(`doc/failures/loop-settled-start.md`). step_error_pct is set by the
+first cycle after the step, where the pulsed model moves by 141 ps and
+the transistors by 58 ps at tt.

@@ -123,7 +123,11 @@ with pfdcp as the load and fb held low. The pump deck then instances the
 replica in front of pfdcp and places each fb edge at the reference edge
 plus rep_delay plus the cycle's offset, so the offsets are those that
 the detector sees. Every offset is still read from the refr and fb
-edges of the run itself. The cycles are listed below.
+edges of the run itself. Both runs go on in processes of their own
+while the fit runs the ring and the injection's pull, because the pump
+run is the longest of the fit (37 cycles at a 5 ps step), and the fitted
+values are the same as when they ran after the ring's. The cycles are
+listed below.
 
 | Cycles | Pump | fb offsets against refr (ps) | Used for |
 |---|---|---|---|

@@ -86,8 +86,9 @@ extraction each run cost 22 to 38 s a reference cycle, so the five runs
 took about 50 minutes a corner, and the bench 110 minutes.
 
 The held runs explained it. With vcp and vcn held by ideal sources at
-tt (`signoff sim signoff/ilcm.toml loop --corner tt --samples 0`, commit
-6643d69's first form), 3 mV of common mode moved fb's steady offset by
+tt (`signoff sim signoff/ilcm.toml loop --corner tt --samples 0`, with a
+first form of commit 6643d69's bench that closed the loop at the start
+of the settled run), 3 mV of common mode moved fb's steady offset by
 24 ps against 11 ps for 3 mV of differential control, and the pump's
 common-mode charge per cycle grew by about 0.55 fC for each picosecond of
 offset, while the common-mode feedback restored only about 2.2 fC a cycle
@@ -111,5 +112,10 @@ phase error, spur, power and drift are read from the release on.
 
 | Run | Corner | Figures |
 |---|---|---|
-| closed start at the held solution, 6643d69's first form | tt | offsets -207 to +83 ps over the measured cycles, drift 118.45 ps, spur -14.27 dBc, lock 16 |
+| closed start at the held solution, first form of 6643d69 | tt | offsets -207 to +83 ps over the measured cycles, drift 118.45 ps, spur -14.27 dBc, lock 16 |
+| released from a held start, 6643d69 | tt | offsets -0.3 to +16.5 ps, drift 8.21 ps, phase error 10.57 ps, spur -14.87 dBc, lock 21 |
+| released from a held start, b77702b | ss_hot | offsets -3.1 to +35.8 ps, drift 11.74 ps, phase error 17.47 ps, spur -16.42 dBc, lock 21 |
+| the same bench, b1234d5 | ff_cold | stopped: no coarse held run counted as locked |
+
+The drift row is still missed (doc/loop.md, section 7).
 
