@@ -81,7 +81,11 @@ set model_sample   1e-9
 set coarse_moves   {-36e-3 -24e-3 -12e-3 0 12e-3}
 set coarse_lead    5
 set coarse_cycles  3
-set coarse_rounds  2
+# A second coarse round, 60 mV the way the charge pointed, locked none at
+# ff_cold either (its runs near the state still spread over 29 to 33 ps),
+# and cost about 15 minutes of five cores in the sign-off, so one round
+# is run until the coarse rounds' lock test is looser
+set coarse_rounds  1
 set coarse_shift   60e-3   ;# the next coarse round's move, the way the charge points
 set coarse_offset  300e-12 ;# a steady offset near half an output period is the other polarity
 set solve_lead     6       ;# injection pulls the ring in within about 5 cycles

@@ -105,7 +105,7 @@ found with the control held and the measured run is released from a
 held start (`doc/loop.md`). Each ran beside other benches on a machine
 loaded to 11 to 18 on 8 cores: tt took 61 minutes and ss_hot 54, each
 with its model fit beside it taking 61 and 52, and ff_cold stopped
-after its two coarse rounds. Power is a row at tt only. In the
+after its coarse rounds. Power is a row at tt only. In the
 clean-clone CI run of (v) the earlier form of the bench, which solved
 the control with the loop closed, gave 12 cycles, 9.81 ps, -15.44 dBc,
 5.41 mW, 53.88% and -69.65 ps at tt and did not finish ss_hot.

@@ -77,7 +77,8 @@ the held run at the preset spread its offsets over 139 ps, and the
 settled state lay about 25 mV below it), so a coarse round of five short
 runs at the preset's differential control -36, -24, -12, 0 and +12 mV
 comes first. A run whose offsets spread over more than
-25 ps is not locked. The start is the locked run with the least charge,
+25 ps, or whose steady offset lies more than 300 ps from refr (toward
+the ring's other polarity at half an output period), is not locked. The start is the locked run with the least charge,
 or the zero of the charge between two neighbouring locked runs of
 opposite sign. Then four held runs go at once from one start-up run, as
 listed below.
@@ -167,7 +168,7 @@ The figures of each corner are given below.
 | Figure | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | preset_band, preset_vcp_v | tuning | 22, 0.9040 | 28, 0.8847 | 17, 0.9411 |
-| coarse start (mV), runs locked | coarse | 10.369, 2 of 5 | 47.333, 1 of 5 | none in two rounds |
+| coarse start (mV), runs locked | coarse | 10.369, 2 of 5 | 47.333, 1 of 5 | none (two rounds on b1234d5) |
 | settled_vd_mv, settled_common_v | held | 7.238, 0.9012 | 29.397, 0.8593 (two rounds) | |
 | settled_placed_ps, settled_null_ps | held | -57.90, -0.13 | -0.86, +0.12 | |
 | lock_cycles | settled | 21 | 21 | |
@@ -187,7 +188,10 @@ slipped or held fb near half an output period from refr (+426 to
 higher, held fb at -18 and -52 ps at 16.1 and 28.1 mV, but those runs
 still spread their offsets over 32.6 and 29.1 ps in the three cycles
 read, more than the 25 ps that the coarse rounds accept, so the bench
-stopped. At ss_hot the fine round's locked runs spread over 17 to 37 ps
+stopped. The bench now makes one coarse round, because the second cost
+about 15 minutes of five cores in the sign-off and found no lock either,
+and it stops at ff_cold after that round until the rounds' lock test is
+looser. At ss_hot the fine round's locked runs spread over 17 to 37 ps
 in the same way.
 
 The offsets of the measured cycles at tt rose from -0.3 to +16.5 ps over
