@@ -335,8 +335,9 @@ measured run from a held start. On the extraction it meets the lock,
 phase error and power rows at tt and the lock and phase error at
 ss_hot, misses the spur (the same misplaced injection) and the drift at
 both, meets the model agreement at ss_hot only, and stops at ff_cold in
-its coarse search. The whole CI run is estimated at 90 to 100 minutes
-against its 30-minute aim. The jitter estimate, the band cover at slow
+its coarse search. The clean-clone CI run of commit 3cf161a took 91.5
+minutes against its 30-minute aim, and ended SIGNOFF OPEN for ilcm and
+SIGNOFF PASS for pfdcp. The jitter estimate, the band cover at slow
 devices with low passives and the ring's band lines without a low-pass
 remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
