@@ -67,7 +67,7 @@ xcln  vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=4.24 l=0.15 ad=1.23 as=1.23
 * The injected ring crosses later than the middle of the pulse that pulls
 * it, by a time that no copied stage holds. This gate adds that delay on
 * the clock, and its width centres the align bench over corners and N.
-xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=26.9 l=0.15 ad=7.80 as=7.80 pd=54.38 ps=54.38
+xtrim vss   clk   vss  vss sky130_fd_pr__nfet_01v8 w=26.55 l=0.15 ad=7.70 as=7.70 pd=53.68 ps=53.68
 
 * retime flop back half
 * The output pull-down is gated by the precharged node in place of the
