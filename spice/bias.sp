@@ -23,7 +23,7 @@ xr1   deg     vss     vss  sky130_fd_pr__res_high_po w=0.35 l=5.5
 *------------------------------------------------------------------------------
 * Reference outputs
 *------------------------------------------------------------------------------
-* 10 uA each into 2/1 diodes
+* 10 uA each into 2/1 diodes, vbn and vbcp for pfdcp, vbcmp for the window
 xm11  vbn     master  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm12  vbn     vbn     vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 xm5   vbcp    master  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -34,15 +34,18 @@ xm8   vbcmp   vbcmp   vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0
 *------------------------------------------------------------------------------
 * Detector gate line
 *------------------------------------------------------------------------------
-* vbp is pfdcp's own PMOS gate line, a 4/1 diode fed through an NMOS mirror.
-* The detector's tail gates kick it at every edge. On master those kicks
-* reached the ring through xm9 and moved the injected edge by 47 ps at tt
-* on the schematic and 110 ps on the extraction.
+* vbp is pfdcp's own PMOS gate line. The detector's tail gates kick it at
+* every edge, and on master those kicks reached the ring through xm9 and
+* moved the injected edge by 47 ps at tt on the schematic and by 110 ps on
+* the extraction.
+* 10 uA leg into a private diode, sized as the reference outputs
 xm13  sink    master  vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 xm14  sink    sink    vss  vss  sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+* 2.06 um makes up the 3% that the drain loses, 0.25 V below the diode's
 xm15  vbp     sink    vss  vss  sky130_fd_pr__nfet_01v8 w=2.06 l=1  ad=0.60 as=0.60 pd=4.70  ps=4.70
+* the size of xm4, so vbp sits within 1 mV of master at every corner
 xm16  vbp     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-* 60 um2 of gate, the core's and xm9's gates that vbp no longer carries
+* 60 um2 of gate, as much as the core and xm9 held on the shared line
 xc1   vdd     vbp     vdd  vdd  sky130_fd_pr__pfet_01v8 w=20 l=3    ad=5.8  as=5.8  pd=40.58 ps=40.58
 
 *------------------------------------------------------------------------------
