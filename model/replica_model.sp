@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------
 * replica_model.sp  behavioural replica delay
 * ----------------------------------------------------------------------
-* delay is the replica block's ref to refr delay at tt, 533.98 ps in the
-* align bench's N = 12 run on the schematic of commit 273e879
+* delay is the replica block's ref to refr delay at tt, 577.50 ps in the
+* align bench's N = 12 run on the extracted pfdcp of commit e6388a4
 * (align_12_replica_ps).
 
-.subckt replica_model vdd vss ref refr delay=534e-12
+.subckt replica_model vdd vss ref refr delay=577.5e-12
 
 ain [ref] [refd] rep_adc
 adelay refd refl rep_delay
