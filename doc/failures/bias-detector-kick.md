@@ -62,3 +62,70 @@ the ring's own vbringp agree to 0.01 mV.
 | ff_cold | 0.58221 | 0.58127 | 0.74280 | 0.77579 |
 
 ## 3. Runs
+
+The first check ran the align bench at tt on commit 7651e5a, with the
+new bias and the trim gate still at 17.9 um (`signoff sim
+signoff/ilcm.toml align --corner tt --samples 0`, extracted pfdcp). It
+read +40.96, +39.16 and +33.65 ps at N = 12, 14 and 16, with spreads of
+0.17 to 0.42 ps. N = 12 lies within 0.05 ps of the deck with a separate
+bias block, so the kick is gone. At N = 12 the tuning found the same
+band and control as before the change (band 6, 0.9092 V).
+
+A MOS capacitor on vbring was not added. The kick is gone without it,
+and the filtering that the jitter estimate asks of vbring (a corner
+below about 10 kHz, `doc/noise.md`) is far beyond any capacitor of
+reasonable area on the diode's low impedance.
+
+## 3. Trim
+
+Without the kick the replica was 35 to 41 ps early at tt, and the trim
+gate was widened. Because refr does not feed back into the ring or the
+divider once the kick is gone, each run's fb timing also gives the
+alignment at any other replica delay at that corner and N. Each row
+below is one align bench run on the extracted pfdcp (`signoff sim
+signoff/ilcm.toml align --corner C --samples 0`, one N a run with
+ALIGN_N where the table says so). The replica delay is the bench's
+align_N_replica_ps at N = 12.
+
+| Commit | Trim gate (um) | Corner | align_12_ps | align_14_ps | align_16_ps | Replica delay (ps) |
+|---|---|---|---|---|---|---|
+| 7651e5a | 17.9 | tt | +40.96 | +39.16 | +33.65 | 542.76 |
+| 2ce30cc | 26.9 | ss_hot | -12.25 | -9.29 | -19.32 | 752.79 |
+| 2ce30cc | 26.9 | ff_cold, one N a run | +13.15 | +16.16 | +11.82 | 458.17 |
+| e6388a4 | 26.55 | tt, one N a run | +6.22 | +4.43 | -1.11 | 577.50 |
+| e6388a4 | 26.55 | ss_hot, one N a run | -10.63 | -7.66 | -17.70 | 751.18 |
+| e6388a4 | 26.55 | ff_cold, one N a run | +14.33 | +17.35 | +13.01 | 456.98 |
+
+The runs at 26.55 um were made on commits e6388a4 to 53496f1, whose
+netlists are the same. Every point is within 20 ps. The trim gate at
+26.55 um sets ss_hot at N = 16 and ff_cold at N = 14 about the same
+distance inside the limit. The gate adds 4.0 ps/um of
+replica delay at tt, 4.6 at ss_hot and 3.4 at ff_cold on the extracted
+pfdcp, and the fb timing over the three corners spans 35 ps against
+the limit's 40 ps, so no width leaves more than about 2.5 ps to spare.
+The replica model's delay was set to the 577.50 ps of tt.
+
+The schematic pfdcp gave the figures below at the same trim (`ALIGN_N=N
+signoff sim signoff/ilcm.toml align --corner tt --schematic --samples 0`,
+commit 53496f1). ss_hot and ff_cold were not run on the schematic.
+
+| Corner | align_12_ps | align_14_ps | align_16_ps | Replica delay (ps) |
+|---|---|---|---|---|
+| tt | +6.31 | +4.48 | not finished | 568.69 |
+
+## 4. Other benches
+
+The detector bench at tt on the extracted pfdcp (`signoff sim
+signoff/ilcm.toml detector --corner tt --samples 0`, commit 2ce30cc)
+read a gain error of 2.80%, an offset of +2.23 ps, an UP and DN overlap
+of 445.6 ps and a pump current error of 2.55%, against 2.92%, +2.25 ps
+and 445 ps in the sign-off run of commit be1ada1. The osc bench at tt
+and 27 C (`signoff sim signoff/ilcm.toml osc --corner tt --at temp=27
+-j 1 --samples 0`, schematic, commit 2ce30cc) read a cover margin of
+5.54%, as before.
+
+The model bench was not run. Its fit measures the replica delay, which
+model/typical_params.txt holds as 541.3 ps and which now reads about
+577 ps at tt. That is beyond the bench's 2% tolerance, so the file must
+be regenerated (`make model-typical`) before the model_typical row can
+be met.
