@@ -237,3 +237,11 @@ spent 11 minutes in the fallback of a short tuning run at band 27, then
 fell back again in a window run at band 27 and 0.8724 V, where it was
 stopped after 8 minutes, so N = 16 at slow devices cold was not
 measured.
+
+### 7.8 Trim set against the detector's kick
+
+The figures of sections 7.5 to 7.7 included a kick that pfdcp's
+switching put on the ring's bias through the shared vbp line, about
+-47 ps at tt on the schematic and -110 ps on the extraction. Once pfdcp
+had its own gate line, the trim gate was set again at 26.55 um on the
+extracted pfdcp (`bias-detector-kick.md`).
