@@ -107,11 +107,13 @@ The replica model's delay was set to the 577.50 ps of tt.
 
 The schematic pfdcp gave the figures below at the same trim (`ALIGN_N=N
 signoff sim signoff/ilcm.toml align --corner tt --schematic --samples 0`,
-commit 53496f1). ss_hot and ff_cold were not run on the schematic.
+commit 53496f1). They lie within 0.1 ps of the extraction's, although
+the replica is 9 ps faster there, because pfdcp's input wiring loads
+refr and fb alike. ss_hot and ff_cold were not run on the schematic.
 
 | Corner | align_12_ps | align_14_ps | align_16_ps | Replica delay (ps) |
 |---|---|---|---|---|
-| tt | +6.31 | +4.48 | not finished | 568.69 |
+| tt | +6.31 | +4.48 | -1.10 | 568.69 |
 
 ## 4. Other benches
 
