@@ -5,8 +5,8 @@
 On the extracted pfdcp the align bench read -69.01, -64.94 and -19.08 ps
 at tt (N = 12, 14 and 16) in the sign-off run of commit be1ada1, against
 +0.89, -4.91 and -9.08 ps on the schematic pfdcp (commit 273e879), with
-the replica's trim gate at 17.9 um. refr and fb
-carry the same wiring in both, so the replica was not the cause.
+the replica's trim gate at 17.9 um. refr and fb carry the same wiring in
+both, so the replica was not the cause.
 
 pfdcp took its PMOS tail gates from vbp, which was also the beta
 multiplier's own gate line and the gate of xm9, the 40/1 um copy that
