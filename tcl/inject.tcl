@@ -18,8 +18,9 @@ namespace eval inject {
 # ======================================================================
 
 # Loaded ring at the 800 MHz setting with the generator fed by one
-# reference edge at t_ref (never, when t_ref is negative)
-proc inject::deck {band vcp vdd temp models t_ref t_stop} {
+# reference edge at t_ref (never, when t_ref is negative); the waves go
+# to wave.txt
+proc inject::deck {band vcp vdd temp models t_ref t_stop {wave inject}} {
     variable nsel
     variable tmax
     variable ref_edge
@@ -66,16 +67,15 @@ proc inject::deck {band vcp vdd temp models t_ref t_stop} {
         "let diff = v(s1p) - v(s1n)" \
         "let refin = v(ref)" \
         "let gate = v(xinj.gate)" \
-        "wrdata inject.txt diff refin gate" \
+        "wrdata $wave.txt diff refin gate" \
         ".endc" \
         ".end"] \n]
 }
 
+# A deck that writes name.txt, run in dir, and its waves
 proc inject::waves {dir name deck} {
     spicerun::run $dir $name $deck
-    set path [file join $dir $name.txt]
-    file rename -force [file join $dir inject.txt] $path
-    measure::read_columns $path
+    measure::read_columns [file join $dir $name.txt]
 }
 
 # ======================================================================
@@ -213,7 +213,7 @@ proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
 
     # free-running ring
     set t_stop [expr {$settle + $span + 2e-9}]
-    set free [waves $dir ${prefix}_free [deck $band $vcp $vdd $temp $models -1 $t_stop]]
+    set free [waves $dir ${prefix}_free [deck $band $vcp $vdd $temp $models -1 $t_stop ${prefix}_free]]
     set edges [crossings $free]
     set t_cross {}
     foreach edge [lindex [dict get $edges rise] 0] {
@@ -228,7 +228,7 @@ proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
 
     # source edge to injection instant, from a pulse well after t_cross
     set t_probe [expr {$t_cross + 1e-9}]
-    set wave [waves $dir ${prefix}_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}]]]
+    set wave [waves $dir ${prefix}_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}] ${prefix}_delay]]
     lassign [pulse $wave $vdd] t_ref rise fall
 
     dict create dir $dir vdd $vdd temp $temp models $models prefix $prefix \
@@ -247,24 +247,39 @@ proc inject::add_pulls {state_name pulls offsets} {
     variable reach
     upvar 1 $state_name state
     dict with state {}
+    # the runs are independent, so they go side by side
+    set runs_started {}
     foreach offset $offsets {
         measure::check_numbers offset [list $offset]
         if {abs($offset) > $reach} {
             error "inject: offset [expr {$offset * 1e12}] ps beyond [expr {$reach * 1e12}] ps"
         }
         dict incr state runs
+        set name ${prefix}_[dict get $state runs]
         set t_edge [expr {$t_cross + $offset - $lead}]
-        set wave [waves $dir ${prefix}_[dict get $state runs] \
-            [deck $band $vcp $vdd $temp $models $t_edge $t_stop]]
+        lappend runs_started $offset $name \
+            [spicerun::start $dir $name [deck $band $vcp $vdd $temp $models $t_edge $t_stop $name]]
+    }
+    set failure {}
+    foreach {offset name run} $runs_started {
+        # every run is waited for, so none is left running on a failure
+        if {[catch {spicerun::finish $run} message]} {
+            if {$failure eq {}} { set failure $message }
+            continue
+        }
+        if {$failure ne {}} continue
+        set wave [measure::read_columns [file join $dir $name.txt]]
         lassign [pulse $wave $vdd] t_ref rise fall
         set instant [expr {($rise + $fall) / 2.0}]
         if {abs($instant - $t_cross - $offset) > 3e-12} {
-            error "inject: injection landed [expr {($instant - $t_cross) * 1e12}] ps from the crossing,\
+            set failure "inject: injection landed [expr {($instant - $t_cross) * 1e12}] ps from the crossing,\
                 [expr {$offset * 1e12}] ps asked"
+            continue
         }
         # crossings from 2 ns after the latest injection allowed
         dict set pulls $offset [shift $edges [crossings $wave] [expr {$t_cross + $reach + 2e-9}]]
     }
+    if {$failure ne {}} { error $failure }
     return $pulls
 }
 

@@ -27,17 +27,23 @@ namespace eval model {
     # bits and its ends
     variable anchors {0 1 2 4 8 15 16 31}
 
-    # Pump deck cycles, as fb's offset from refr and the pump current:
-    # a start-up cycle, the x1 cycles, two guard cycles around the cp_hi
-    # edge, the x8 cycles, then the phase window on each side at x8
-    variable pump_cycles {
-        0 start  400e-12 x1  -400e-12 x1  0 x1  0 x1  0 x1
-        0 guard  0 guard
-        400e-12 x8  -400e-12 x8  0 x8  0 x8  0 x8
-        150e-12 x8  -150e-12 x8  200e-12 x8  -200e-12 x8  225e-12 x8  -225e-12 x8
-        250e-12 x8  -250e-12 x8  275e-12 x8  -275e-12 x8  300e-12 x8  -300e-12 x8
-        325e-12 x8  -325e-12 x8  350e-12 x8  -350e-12 x8  375e-12 x8  -375e-12 x8
-        450e-12 x8  -450e-12 x8  100e-12 x8  -100e-12 x8  600e-12 x8  -600e-12 x8
+    # Pump deck cycles, as fb's offset from refr and the pump current, in
+    # pieces that run side by side, each opening with a start-up cycle.
+    # The first holds the x1 cycles, two guard cycles around the cp_hi
+    # edge and the x8 cycles; the others hold the phase window on each
+    # side at x8, with cp_hi high from the start. A single deck of all
+    # the cycles ran 51 minutes at tt under the sign-off's load, longer
+    # than the rest of the fit together.
+    variable pump_pieces {
+        {0 start  400e-12 x1  -400e-12 x1  0 x1  0 x1  0 x1
+         0 guard  0 guard
+         400e-12 x8  -400e-12 x8  0 x8  0 x8  0 x8}
+        {0 start  150e-12 x8  -150e-12 x8  200e-12 x8  -200e-12 x8
+         225e-12 x8  -225e-12 x8  250e-12 x8  -250e-12 x8}
+        {0 start  275e-12 x8  -275e-12 x8  300e-12 x8  -300e-12 x8
+         325e-12 x8  -325e-12 x8  350e-12 x8  -350e-12 x8}
+        {0 start  375e-12 x8  -375e-12 x8  450e-12 x8  -450e-12 x8
+         100e-12 x8  -100e-12 x8  600e-12 x8  -600e-12 x8}
     }
 }
 
@@ -342,7 +348,7 @@ proc model::replica_deck {vdd temp} {
 # that the detector sees is read from refr and fb. The step is held to
 # 5 ps, because at 10 ps the run at tt stopped at a reference edge with
 # its time step too small.
-proc model::pump_deck {vdd temp offsets hi_at replica} {
+proc model::pump_deck {vdd temp offsets hi_at replica {name pump}} {
     set period 20e-9
     set start 2e-9
     set refs {}
@@ -380,7 +386,7 @@ proc model::pump_deck {vdd temp offsets hi_at replica} {
         "let pwin = v(pwin)" \
         "let ipump = (i(vmp) - i(vmn))/2" \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata pump.txt refr fbin refin pwin ipump" \
+        "wrdata $name.txt refr fbin refin pwin ipump" \
         ".endc" ".end"] \n
 }
 
@@ -813,16 +819,16 @@ proc model::fit {dir vdd temp {mode full}} {
 
 # Replica delay, then pfdcp behind the replica with fb placed about that
 # delay: pump currents, the null at x8 and the phase window on each side.
-# The two runs go on in processes of their own while the fit runs the
-# ring: detector_start starts the replica run, detector_pump waits for it
-# and starts the pump run, and fit_detector waits for that.
+# The runs go on in processes of their own while the fit runs the ring:
+# detector_start starts the replica run, detector_pump waits for it and
+# starts the pump pieces side by side, and fit_detector waits for them.
 proc model::detector_start {dir vdd temp} {
     dict create dir $dir vdd $vdd temp $temp \
         run [spicerun::start $dir replica [replica_deck $vdd $temp]]
 }
 
 proc model::detector_pump {detector} {
-    variable pump_cycles
+    variable pump_pieces
     dict with detector {}
     set vm [expr {$vdd / 2.0}]
 
@@ -833,55 +839,84 @@ proc model::detector_pump {detector} {
     set replica [replica_delay [measure::crossings $time [dict get $wave refin] $vm rise] \
         [measure::crossings $time [dict get $wave refr] $vm rise]]
 
-    # pump at x1 and x8, its null and the phase window. cp_hi rises 12 ns
-    # into the first guard cycle, after that cycle's pwin sample.
-    set offsets {}
-    set kinds {}
-    foreach {offset kind} $pump_cycles {
-        lappend offsets $offset
-        lappend kinds $kind
+    # pump at x1 and x8, its null and the phase window. In the piece with
+    # the guard cycles cp_hi rises 12 ns into the first of them, after
+    # that cycle's pwin sample; in the others it rises at 0.5 ns, before
+    # the start-up cycle's reference edge.
+    set pieces {}
+    set index 0
+    foreach cycles $pump_pieces {
+        set offsets {}
+        set kinds {}
+        foreach {offset kind} $cycles {
+            lappend offsets $offset
+            lappend kinds $kind
+        }
+        set guard [lsearch $kinds guard]
+        set hi_at [expr {$guard < 0 ? 0.5e-9 : 2e-9 + $guard * 20e-9 + 12e-9}]
+        set name pump_$index
+        lappend pieces [dict create name $name hi_at $hi_at offsets $offsets kinds $kinds \
+            run [spicerun::start $dir $name [pump_deck $vdd $temp $offsets $hi_at $replica $name]]]
+        incr index
     }
-    set hi_at [expr {2e-9 + [lsearch $kinds guard] * 20e-9 + 12e-9}]
-    dict create dir $dir vdd $vdd temp $temp replica $replica hi_at $hi_at \
-        offsets $offsets kinds $kinds \
-        run [spicerun::start $dir pump [pump_deck $vdd $temp $offsets $hi_at $replica]]
+    dict create dir $dir vdd $vdd temp $temp replica $replica pieces $pieces
 }
 
-proc model::fit_detector {detector} {
-    dict with detector {}
+# The cycles of one pump piece, as lists of the offset that the detector
+# saw, the pump charge and the pwin level at the falling reference edge,
+# by kind
+proc model::pump_piece {dir vdd piece} {
+    dict with piece {}
     set vm [expr {$vdd / 2.0}]
-    set values [dict create rep_delay $replica]
     spicerun::finish $run
-    set wave [measure::read_columns [file join $dir pump.txt]]
+    set wave [measure::read_columns [file join $dir $name.txt]]
     set time [dict get $wave time]
     set refrs [measure::crossings $time [dict get $wave refr] $vm rise]
     set fbs   [measure::crossings $time [dict get $wave fbin] $vm rise]
     set falls [measure::crossings $time [dict get $wave refin] $vm fall]
     if {[llength $refrs] != [llength $offsets] || [llength $fbs] != [llength $offsets]
             || [llength $falls] != [llength $offsets]} {
-        error "model: pump run gave [llength $refrs] refr, [llength $fbs] fb and [llength $falls]\
+        error "model: pump run $name gave [llength $refrs] refr, [llength $fbs] fb and [llength $falls]\
             falling reference edges, [llength $offsets] expected"
     }
     set clear [clear_cycles $refrs $hi_at]
-    foreach mode {x1 x8} {
-        foreach list {measured nominal charges levels} { set ${list}($mode) {} }
-    }
+    set cycles [dict create]
     set index 0
     foreach refr $refrs fb $fbs fall $falls offset $offsets kind $kinds {
         if {$kind in {x1 x8}} {
             if {$index ni $clear} {
-                error "model: pump cycle $index holds the cp_hi edge"
+                error "model: pump run $name, cycle $index holds the cp_hi edge"
             }
-            lappend measured($kind) [expr {$fb - $refr}]
-            lappend nominal($kind) $offset
-            lappend charges($kind) [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]]
-            lappend levels($kind) [expr {[measure::value_at $time [dict get $wave pwin] $fall] > $vm}]
+            dict lappend cycles $kind [list $offset [expr {$fb - $refr}] \
+                [integral $time [dict get $wave ipump] [expr {$refr - 5e-9}] [expr {$refr + 15e-9}]] \
+                [expr {[measure::value_at $time [dict get $wave pwin] $fall] > $vm}]]
         }
         incr index
+    }
+    return $cycles
+}
+
+proc model::fit_detector {detector} {
+    dict with detector {}
+    set values [dict create rep_delay $replica]
+    foreach mode {x1 x8} {
+        foreach list {measured nominal charges levels} { set ${list}($mode) {} }
+    }
+    foreach piece $pieces {
+        dict for {kind cycles} [pump_piece $dir $vdd $piece] {
+            foreach cycle $cycles {
+                lassign $cycle offset seen charge level
+                lappend nominal($kind) $offset
+                lappend measured($kind) $seen
+                lappend charges($kind) $charge
+                lappend levels($kind) $level
+            }
+        }
     }
     foreach mode {x1 x8} {
         set plus  [lsearch -exact -real $nominal($mode) 400e-12]
         set minus [lsearch -exact -real $nominal($mode) -400e-12]
+        if {$plus < 0 || $minus < 0} { error "model: no pump cycles at +-400 ps at $mode" }
         set icp($mode) [pump_current [lindex $measured($mode) $plus] [lindex $charges($mode) $plus] \
             [lindex $measured($mode) $minus] [lindex $charges($mode) $minus]]
         set zeros [lsearch -all -exact -real $nominal($mode) 0.0]

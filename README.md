@@ -155,18 +155,18 @@ logic-synth`).
 
 | Block | Area (um2) |
 |---|---|
-| bias | 197 |
+| bias | 303 |
 | injgen | 23 |
-| replica | 65 |
+| replica | 75 |
 | ring | 2379 |
 | divider | 106 |
 | pfdcp, drawn | 18331 (device sum 7836) |
 | filter | 30306 |
 | window | 625 |
 | outbuf | 65 |
-| analog blocks | 52097 |
+| analog blocks | 52213 |
 | logic (848 cells, Yosys on the tt Liberty) | 8315 |
-| whole IP | 60412 (0.060 mm2, against the plan's 0.08 mm2) |
+| whole IP | 60528 (0.061 mm2, against the plan's 0.08 mm2) |
 
 The device sums are printed by `tclsh tcl/area.tcl` from the netlists.
 The drawn pfdcp is 2.3 times its device sum, against eight times for its

@@ -70,7 +70,7 @@ phase window moves the model with it.
 | tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature, on the nearest band that is not one of the eight above |
 | inj_cold, inj_room, inj_hot, inj_delay, inj_width | the inject bench's pull curve (`inject::stable_pull`) at -40, 27 and 125 C on the band and vcp that the law gives for 800 MHz |
 | rep_delay | replica from bench inverters into pfdcp's refr input, five reference edges after the first |
-| icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 37 reference cycles, fb placed at rep_delay plus each cycle's offset |
+| icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 40 reference cycles in four decks, fb placed at rep_delay plus each cycle's offset |
 | r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
 | hi_up, hi_down, lo_up, lo_down | the thresholds bench's slow ramp |
 | div_delay | divider from bench inverters at 800 MHz, N = 16 |
@@ -123,19 +123,24 @@ with pfdcp as the load and fb held low. The pump deck then instances the
 replica in front of pfdcp and places each fb edge at the reference edge
 plus rep_delay plus the cycle's offset, so the offsets are those that
 the detector sees. Every offset is still read from the refr and fb
-edges of the run itself. Both runs go on in processes of their own
-while the fit runs the ring and the injection's pull, because the pump
-run is the longest of the fit (37 cycles at a 5 ps step), and the fitted
-values are the same as when they ran after the ring's. The cycles are
-listed below.
+edges of the run itself. The runs go on in processes of their own
+while the fit runs the ring and the injection's pull. The pump cycles
+are split into four decks at a 5 ps step that run side by side, each
+opening with a start-up cycle: as one deck of 37 cycles the pump run
+took 51 minutes at tt under the sign-off's load, longer than the rest
+of the fit, and pushed the model bench to 58 of its 60 minutes. The
+three window decks hold cp_hi high from 0.5 ns. The decks are listed
+below.
 
-| Cycles | Pump | fb offsets against refr (ps) | Used for |
-|---|---|---|---|
-| 0 | x1 | 0 | none, bias start-up |
-| 1 to 5 | x1 | +400, -400, 0, 0, 0 | icp_x1, null at x1 (log only), window |
-| 6, 7 | x1, then x8 | 0, 0 | none, cp_hi rises 12 ns into cycle 6 |
-| 8 to 12 | x8 | +400, -400, 0, 0, 0 | icp_x8, det_offset, window |
-| 13 to 36 | x8 | +-150, +-200, +-225, +-250, +-275, +-300, +-325, +-350, +-375, +-450, +-100, +-600 | window |
+| Deck | Cycles | Pump | fb offsets against refr (ps) | Used for |
+|---|---|---|---|---|
+| pump_0 | 0 | x1 | 0 | none, bias start-up |
+| pump_0 | 1 to 5 | x1 | +400, -400, 0, 0, 0 | icp_x1, null at x1 (log only), window |
+| pump_0 | 6, 7 | x1, then x8 | 0, 0 | none, cp_hi rises 12 ns into cycle 6 |
+| pump_0 | 8 to 12 | x8 | +400, -400, 0, 0, 0 | icp_x8, det_offset, window |
+| pump_1 | 0, then 1 to 8 | x8 | 0, then +-150, +-200, +-225, +-250 | none (start-up), then window |
+| pump_2 | 0, then 1 to 8 | x8 | 0, then +-275, +-300, +-325, +-350 | none (start-up), then window |
+| pump_3 | 0, then 1 to 8 | x8 | 0, then +-375, +-450, +-100, +-600 | none (start-up), then window |
 
 The charge of a cycle is the pump's differential current integrated
 from 5 ns before its refr edge to 15 ns after it, and a cycle whose
