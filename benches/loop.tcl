@@ -129,13 +129,18 @@ proc minutes_since {started} {
     expr {([clock milliseconds] - $started) / 60000.0}
 }
 
-# The acquisition run goes on in its own process, so a failure stops it
+# The acquisition run and the fit go on in processes of their own, so a
+# failure stops them
 proc fail {message} {
     if {$::acq_run ne {}} {
         catch {spicerun::stop $::acq_run}
     }
     if {$::fit_pipe ne {}} {
-        catch {exec kill {*}[pid $::fit_pipe]}
+        # the fit's process and the runs below it
+        catch {
+            set processes [pid $::fit_pipe]
+            exec kill {*}[spicerun::descendants $processes] {*}$processes
+        }
     }
     puts stderr "loop: $message"
     exit 1

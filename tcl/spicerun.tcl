@@ -6,6 +6,26 @@ namespace eval spicerun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable blocks {bias injgen replica ring divider pfdcp filter window outbuf}
 
+    # Every ngspice run of the project's benches takes one of a few slots,
+    # files under build/run_slots locked while it runs, so that the benches
+    # of a sign-off run side by side cannot run the machine out of memory:
+    # a loop deck holds about 1 GB and a ring deck about 0.3 GB, and with
+    # the runs of three corners unbounded the kernel killed loop runs on a
+    # 23 GB machine. A run tries each slot, then waits on one.
+    variable slot_script {
+        slots=$1; count=$2; shift 2
+        i=0
+        while [ $i -lt $count ]; do
+            flock -n -E 200 "$slots/slot$i" "$@"
+            rc=$?
+            [ $rc -ne 200 ] && exit $rc
+            i=$((i + 1))
+        done
+        exec flock "$slots/slot$(($$ % count))" "$@"
+    }
+    variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
+    variable slot_most 16             ;# twice the cores of the machine the benches were timed on
+
     # Probe nets inside the blocks, by the netlist that is simulated
     variable probes {
         filter       {plates {xfilter.plate_p xfilter.plate_n}}
@@ -39,12 +59,37 @@ proc spicerun::start {dir name deck} {
     # is the channel, which finish closes.
     set here [pwd]
     cd $dir
-    set failed [catch {open |[list ngspice -b $name.sp >& $name.log] w} channel]
+    set failed [catch {open |[list {*}[slotted] ngspice -b $name.sp >& $name.log] w} channel]
     cd $here
     if {$failed} {
         error "ngspice did not start on $name.sp: $channel"
     }
     list $dir $name $channel
+}
+
+# Number of run slots: one for each slot_memory_kb of the machine's
+# memory, at least 2 and at most slot_most
+proc spicerun::slot_count {{meminfo /proc/meminfo}} {
+    variable slot_memory_kb
+    variable slot_most
+    if {[catch {open $meminfo} in]} {
+        error "spicerun: $meminfo cannot be read, so the run slots cannot be counted"
+    }
+    set text [read $in]
+    close $in
+    if {![regexp -line {^MemTotal:\s+([0-9]+)\s+kB} $text -> total]} {
+        error "spicerun: no MemTotal line in $meminfo"
+    }
+    expr {max(2, min($slot_most, $total / $slot_memory_kb))}
+}
+
+# The command prefix that runs a command in a free slot
+proc spicerun::slotted {} {
+    variable root
+    variable slot_script
+    set slots [file join $root build run_slots]
+    file mkdir $slots
+    list sh -c $slot_script sh $slots [slot_count]
 }
 
 # Starts one deck as spicerun::start does, but shares its results with
@@ -87,20 +132,22 @@ proc spicerun::start_shared {dir name deck} {
     puts $init "set num_threads=1"
     close $init
     set script {
-        kept=$1; name=$2; shift 2
+        kept=$1; name=$2; slot_script=$3; slots=$4; count=$5; shift 5
         if [ -f "$kept/done" ]; then
             for file in "$@"; do cp "$kept/$file" . || exit 1; done
             echo "$kept" > "$name.shared"
             exit 0
         fi
-        ngspice -b "$name.sp" > "$name.log" 2>&1 || exit $?
+        sh -c "$slot_script" sh "$slots" "$count" ngspice -b "$name.sp" > "$name.log" 2>&1 || exit $?
         rm -rf "$kept.part" && mkdir "$kept.part" || exit 1
         for file in "$@"; do cp "$file" "$kept.part/" || exit 1; done
         touch "$kept.part/done" && mv "$kept.part" "$kept"
     }
     set here [pwd]
     cd $dir
-    set failed [catch {open |[list flock $kept.lock sh -c $script sh $kept $name {*}$outputs 2>@ stderr] w} channel]
+    lassign [slotted] - - slot_script - slots count
+    set failed [catch {open |[list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $count \
+        {*}$outputs 2>@ stderr] w} channel]
     cd $here
     if {$failed} {
         error "ngspice did not start on $name.sp: $channel"
@@ -163,11 +210,33 @@ proc spicerun::stop {handle} {
     if {[catch {pid $channel} processes]} {
         error "spicerun: run $name has no open channel"
     }
-    foreach process $processes {
+    # the run's ngspice is a child of its slot's flock and shell
+    foreach process [concat [descendants $processes] $processes] {
         catch {exec kill $process}
     }
     catch {close $channel}
     return $name
+}
+
+# Every process below the given ones, deepest first
+proc spicerun::descendants {processes} {
+    set children [dict create]
+    foreach {process parent} [exec ps -eo pid=,ppid=] {
+        dict lappend children $parent $process
+    }
+    set found {}
+    set level $processes
+    while {[llength $level]} {
+        set next {}
+        foreach process $level {
+            if {[dict exists $children $process]} {
+                lappend next {*}[dict get $children $process]
+            }
+        }
+        set found [concat $next $found]
+        set level $next
+    }
+    return $found
 }
 
 proc spicerun::cell {block models} {

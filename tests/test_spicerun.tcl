@@ -73,6 +73,23 @@ test spicerun_shared_runs {
     raises {*outside its folder*} {spicerun::start_shared $base bad "* x\n.control\nwrdata ../x.txt a\n.endc\n.end"}
 }
 
+test spicerun_slot_count {
+    set dir [file join [pwd] build tests spicerun]
+    file mkdir $dir
+    set path [file join $dir meminfo]
+    foreach {kb slots} {24000000 16 4000000 3 1000000 2} {
+        set out [open $path w]
+        puts $out "MemFree:         1000 kB\nMemTotal:       $kb kB"
+        close $out
+        same slots_$kb [spicerun::slot_count $path] $slots
+    }
+    set out [open $path w]
+    puts $out "MemFree: 1000 kB"
+    close $out
+    raises {*no MemTotal*} {spicerun::slot_count $path}
+    raises {*cannot be read*} {spicerun::slot_count [file join $dir nosuch]}
+}
+
 test spicerun_failed_run {
     set dir [file join [pwd] build tests spicerun]
     file mkdir $dir
@@ -89,8 +106,14 @@ test spicerun_stop {
     set handle [spicerun::start $dir long $deck]
     set process [pid [lindex $handle 2]]
     after 500
+    # the slot's shell, its flock and ngspice below it
+    set below [spicerun::descendants $process]
+    if {![llength $below]} { error "no process below the run's shell" }
     same stopped [spicerun::stop $handle] long
     raises {*} {exec kill -0 $process}
+    foreach child $below {
+        raises {*} [list exec kill -0 $child]
+    }
     raises {*not a run handle*} {spicerun::stop {a b}}
     raises {*no open channel*} {spicerun::stop $handle}
 }
