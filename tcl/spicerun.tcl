@@ -11,17 +11,29 @@ namespace eval spicerun {
     # of a sign-off run side by side cannot run the machine out of memory:
     # a loop deck holds about 1 GB and a ring deck about 0.3 GB, and with
     # the runs of three corners unbounded the kernel killed loop runs on a
-    # 23 GB machine. A run tries each slot, then waits on one.
+    # 23 GB machine. Waiting runs take turns on a queue lock; the one at
+    # its head tries every slot, looks again a second later while all are
+    # taken, and leaves the queue once it holds one. Its ngspice keeps the
+    # slot's lock open until it ends. A run that waited on one chosen slot
+    # instead sat 20 minutes behind a loop deck while other slots freed.
     variable slot_script {
         slots=$1; count=$2; shift 2
-        i=0
-        while [ $i -lt $count ]; do
-            flock -n -E 200 "$slots/slot$i" "$@"
-            rc=$?
-            [ $rc -ne 200 ] && exit $rc
-            i=$((i + 1))
+        exec 9> "$slots/queue"
+        flock 9 || exit 1
+        while :; do
+            i=0
+            while [ $i -lt $count ]; do
+                exec 8> "$slots/slot$i"
+                if flock -n 8; then
+                    flock -u 9
+                    exec 9>&-
+                    exec "$@"
+                fi
+                exec 8>&-
+                i=$((i + 1))
+            done
+            sleep 1
         done
-        exec flock "$slots/slot$(($$ % count))" "$@"
     }
     variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
     variable slot_most 16             ;# twice the cores of the machine the benches were timed on

@@ -73,6 +73,42 @@ test spicerun_shared_runs {
     raises {*outside its folder*} {spicerun::start_shared $base bad "* x\n.control\nwrdata ../x.txt a\n.endc\n.end"}
 }
 
+# A shell with a sleeping child, found below it and gone after stop
+test spicerun_descendants {
+    set channel [open |[list sh -c {sleep 30; true}] w]
+    set shell [pid $channel]
+    after 300
+    set below [spicerun::descendants $shell]
+    same children [llength $below] 1
+    same stopped [spicerun::stop [list [pwd] shell $channel]] shell
+    raises {*} [list exec kill -0 [lindex $below 0]]
+}
+
+# Three commands on two slots: never more than two run at once, and the
+# third starts as soon as one of the first two ends
+test spicerun_slots_bound_runs {
+    set dir [file join [pwd] build tests slots]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir log]
+    set channels {}
+    foreach k {1 2 3} {
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir 2 \
+            sh -c "echo start >> $log; sleep 1; echo end >> $log"] w]
+    }
+    foreach channel $channels { close $channel }
+    set running 0
+    set most 0
+    set in [open $log]
+    foreach line [split [string trim [read $in]] \n] {
+        incr running [expr {$line eq "start" ? 1 : -1}]
+        set most [expr {max($most, $running)}]
+    }
+    close $in
+    same most $most 2
+    same ended $running 0
+}
+
 test spicerun_slot_count {
     set dir [file join [pwd] build tests spicerun]
     file mkdir $dir
@@ -106,9 +142,7 @@ test spicerun_stop {
     set handle [spicerun::start $dir long $deck]
     set process [pid [lindex $handle 2]]
     after 500
-    # the slot's shell, its flock and ngspice below it
     set below [spicerun::descendants $process]
-    if {![llength $below]} { error "no process below the run's shell" }
     same stopped [spicerun::stop $handle] long
     raises {*} {exec kill -0 $process}
     foreach child $below {
