@@ -762,8 +762,20 @@ proc model::fit {dir vdd temp {mode full}} {
         dict set params inj_width [dict get $pull width]
         lappend log $line
     } else {
+        # the three temperatures in processes of their own, side by side
         foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
-            lassign [fit_pull $dir $params $vdd $t $name] pull line
+            set result($name) [pull_start $dir $params $vdd $t $name]
+        }
+        set failure {}
+        foreach name {inj_cold inj_room inj_hot} {
+            # each is waited for, so none is left running on a failure
+            if {[catch {pull_finish {*}$result($name)} result($name)] && $failure eq {}} {
+                set failure $result($name)
+            }
+        }
+        if {$failure ne {}} { error $failure }
+        foreach name {inj_cold inj_room inj_hot} {
+            lassign $result($name) pull line
             dict set params $name [dict get $pull slope]
             lappend log $line
             if {$name eq "inj_room"} {
@@ -978,6 +990,39 @@ proc model::pull_delay {pull} {
 
 # The inject bench's pull curve on the ring set by the fitted law, and the
 # local slope at its stable point
+# fit_pull in a process of its own (tcl/pull_child.tcl): pull_start
+# returns what pull_finish takes, which waits for it and returns
+# fit_pull's {pull line}
+proc model::pull_start {dir params vdd temp name} {
+    variable root
+    set params_path [file join $dir $name.params]
+    set out [open $params_path w]
+    puts $out $params
+    close $out
+    set result_path [file join $dir $name.result]
+    file delete -force $result_path
+    set log [file join $dir $name.child.log]
+    set channel [open |[list tclsh [file join $root tcl pull_child.tcl] $dir $vdd $temp $name \
+        $params_path $result_path >& $log] w]
+    list $channel $result_path $log $name
+}
+
+proc model::pull_finish {channel result_path log name} {
+    if {[catch {close $channel} message]} {
+        error "model: the injection pull $name failed (see $log): $message"
+    }
+    if {![file exists $result_path]} {
+        error "model: the injection pull $name wrote no result (see $log)"
+    }
+    set in [open $result_path]
+    set result [read $in]
+    close $in
+    if {[catch {llength $result} count] || $count != 2} {
+        error "model: the injection pull $name wrote no {pull line} pair to $result_path"
+    }
+    return $result
+}
+
 proc model::fit_pull {dir params vdd temp name} {
     set target [expr {16 * [dict get $params fref]}]
     lassign [tune $params $target $temp] band vcp

@@ -219,6 +219,15 @@ benches at the crossings of the ranges, `make loop-model` and `make swaps`
 repeat the bring-up of the first loop, and `make plots` redraws the
 figures in `doc/`.
 
+Every ngspice run of the project's Tcl benches takes one of a few run
+slots (`spicerun::slotted`), locks under `build/run_slots`, one for each
+1.3 GB of the machine's memory and at most 16, because a loop deck holds
+about 1 GB and the benches of three corners side by side ran a 23 GB
+machine out of memory. The model fit's replica and pump decks are
+shared runs (`spicerun::start_shared`, kept under `build/shared_runs`),
+so the model bench and the loop bench's own fit run each of them once a
+corner.
+
 ## 4. Tools
 
 The project needs ngspice 45 with its vlnggen script, Verilator 5, Icarus
