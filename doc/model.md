@@ -109,7 +109,11 @@ of it. The pull curve is not a sinusoid. At tt it reaches +74 ps at
 shallower slope than the curve has where the loop sits. The procedure
 fails when the curve rises through zero other than once, when fewer
 than two points lie within 15 ps of the zero, or when the slope lies
-outside 0 to 2, where injection no longer converges.
+outside 0 to 2, where injection no longer converges. The seven
+injections of the first set run side by side, then the two beside the
+zero, and the fit's three temperatures run side by side in processes of
+their own (`tcl/pull_child.tcl`); each run is the same deck as when they
+ran one after another.
 
 inj_delay is the time from the reference edge to the ring's crossing at
 the stable point, the injection's delay less the stable offset, and
