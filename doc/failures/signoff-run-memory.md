@@ -1,0 +1,49 @@
+# Sign-off runs out of time and memory
+
+## 1. Cause
+
+The project's CI run of commit d1bb63b failed (exit 2 after 5531 s). Its
+printed tail holds only the open items and make's error, so the failing
+item was not read. In the clean-clone CI run of commit 3cf161a, which
+passed, the model bench at tt took 58 of its 60 minutes: its pump deck
+(37 cycles at a 5 ps step, 742 ns) ran from 17:09 to 18:00 under the
+sign-off's load, while the rest of the fit was done by 17:43. Any slower
+run of that deck times the bench out, and model_typical, cold_start and
+temp_ramp then have no figure at tt. That is the likely cause of the
+failure, not a proven one.
+
+Splitting the pump deck into four decks and running the injection pulls
+side by side (commit 39773c4) then ran the machine out of memory in the
+next sign-off run (clean clone of commit 39773c4, 2026-12-24): with three corners of the
+model bench, three loop benches and their fits side by side, up to 35
+ngspice runs went at once. A loop deck holds about 1 GB and a ring deck
+about 0.3 GB, and the kernel killed three loop runs (held_coarse_0_a at
+ss_hot, held_coarse_0_first at ff_cold) on the 23 GB machine.
+
+A first bound, where a run that found every slot taken waited on one
+chosen slot, left the model bench at ss_hot 20 minutes behind a loop
+deck while other slots freed (clean-clone run of commit 2fa6ace, 22:09
+to 22:29).
+
+## 2. Fix
+
+- Every ngspice run of the Tcl benches takes one of a few run slots
+  (`spicerun::slotted`): one for each 1.3 GB of the machine's memory, at
+  most 16. Waiting runs take turns on a queue lock, and the one at its
+  head tries every slot. Tests: spicerun_slots_bound_runs (three
+  commands on two slots never run three at once), spicerun_slot_count.
+- The pump cycles run as four decks side by side, the seven injections
+  of a pull curve side by side, and the fit's three temperatures in
+  processes of their own (`tcl/pull_child.tcl`).
+- The replica and pump decks are shared runs (`spicerun::start_shared`):
+  the model bench and the loop bench's fit run the same decks at a
+  corner, and the second copies the first's results under a lock keyed
+  on the deck and the content of its included files. Test:
+  spicerun_shared_runs. A replica deck run through the model bench's and
+  the loop bench's netlists gave byte-identical waves, and the same as
+  the sign-off's own run.
+
+With the slots the sign-off run of commit 2fa6ace held the machine at 9 to
+16 GB in use. Unloaded, the model bench's fit at tt took 744 s with the
+split pump (make model-typical on commit 39773c4), against 3314 s in the
+loaded CI run of commit 3cf161a.
