@@ -274,9 +274,14 @@ through a thermometer bank and the repairs of the logic.
        (+28.6 to +127.3 ps on the extraction).
      - serious
      - Replica as its own schematic block (``replica``) beside injgen,
-       built as the stages it copies. pfdcp takes refr.
-     - ``align`` bench at every corner and at both crossings of the
-       ranges.
+       built as the stages it copies. pfdcp takes refr. On the extraction
+       the detector's switching kicked the bias line that the ring's
+       vbring is mirrored from, so pfdcp's vbp is now a diode line of its
+       own and the trim was set again (26.55 um).
+     - ``align`` bench at every corner: all nine points within 20 ps on
+       the extraction (sign-off run of commit 2fa6ace). The crossings of
+       the ranges were run on the schematic pfdcp before the bias change
+       and are open items.
    * - 4.4
      - The layout script held a router (292 of its 924 lines). Dummies
        were minimum size beside devices 4 to 21.5 um wide, taps and guard

@@ -44,9 +44,10 @@ the schematic against that kick.
 
 The detector and pump need bias lines that the ring's mirror does not
 share, and the replica's trim is then set again against the undisturbed
-alignment. One such fix has been simulated but is not yet in the design
-here, because the loop, the model's typical parameters and the jitter
-estimate must be run again on it at every corner first. In it the bias
+alignment. That fix is in the design from commit 3db4c7f on (the
+failure note on the detector's switching on the ring's bias gives its
+sizes and runs), and the model's typical parameters were fitted again
+on it (make model-typical, commit 39773c4). In it the bias
 block's beta-multiplier gate line becomes an internal node that feeds
 the core and the ring's mirror, and pfdcp's vbp is a diode line of its
 own (a PMOS 4/1 into an NMOS diode 2/1, mirrored by an NMOS 2.06/1 into a
@@ -54,7 +55,8 @@ PMOS diode 4/1, with a PMOS 20/3 capacitor for the gate area the line
 had), at 20 uA more current and about 106 um2 more area. The replica's
 trim gate then goes from 17.9 to 26.55 um. Align bench runs of
 2026-12-24 on that design (commit e6388a4, extracted pfdcp, one N a run)
-gave the figures below.
+gave the figures below, and the align bench in the sign-off run of a
+clean clone of commit 2fa6ace gave the same nine figures to 0.01 ps.
 
 | Corner | alignment_12 (ps) | alignment_14 (ps) | alignment_16 (ps) | Replica delay (ps) |
 |---|---|---|---|---|
@@ -69,6 +71,8 @@ spans 35 ps over the three corners against the rows' 40 ps, so about
 2.5 ps is all that any trim can leave at the tightest points (ss_hot at
 N = 16 and ff_cold at N = 14). Ideal 5 pF on vbn, vbp and vbcp with the
 bias still shared read +22.6 ps at tt and still moved by about 1 ps a
-cycle, so decoupling alone does not remove the kick. The same kick is
-a candidate for part of the reference spur and of the ring term of the
-jitter estimate, which both come through vbring; that has not been run.
+cycle, so decoupling alone does not remove the kick. The kick was also
+the reference spur's cause at tt: the loop bench on the extraction read
+-14.87 dBc with the shared line (commit 6643d69) and -36.29 dBc with
+pfdcp's own line (sign-off run of commit 2fa6ace), against the row's
+-30 dBc.
