@@ -71,22 +71,36 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| pd_gain (gain_error_pct) | at most 20% | 2.92 (v) | 4.32 (v) | 1.89 (v) | detector (extracted pfdcp) |
-| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.25, 445 (v) | +2.26, 550 (v) | +2.44, 386 (v) | detector (extracted pfdcp) |
-| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +3.4, sigma 15.7, 3 sigma -43.7 / +50.5, worst sample -31.6 (v) | | | detector (extracted pfdcp) |
-| alignment_12, _14, _16 (ps) | within 20 ps | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
-| the same rows with the schematic pfdcp | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
-| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (o) | met (o) | met (o) | pwin (extracted pfdcp) |
-| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (o) | met (o) | met (o) | pwinsync (extracted pfdcp into the RTL synchroniser) |
-| preset_settling (ns) | at most 100 ns | 6.07 (o) | 9.42 (o) | 9.86 (o) | preset (extracted pfdcp) |
-| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
+| pd_gain (gain_error_pct) | at most 20% | 2.80 (w) | 4.64 (w) | 2.25 (w) | detector (extracted pfdcp) |
+| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.23, 446 (w) | +2.58, 550 (w) | +2.51, 388 (w) | detector (extracted pfdcp) |
+| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (w) | -10.63, -7.66, -17.70 (w) | +14.33, +17.35, +13.01 (w) | align (extracted pfdcp) |
+| the same rows before pfdcp's own bias line | | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
+| the same rows with the schematic pfdcp, shared bias and old trim | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (w) | met (w) | missed at -350 ps (reads 0), the rest met (w) | pwin (extracted pfdcp) |
+| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (w) | met (w) | met (w) | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| preset_settling (ns) | at most 100 ns | 6.07 (w) | 9.41 (w) | 9.85 (w) | preset (extracted pfdcp) |
+| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
+| the same rows before pfdcp's own bias line | | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
 | the same rows on the schematic pfdcp, an earlier settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
-| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.54, 0 (v) | 11.42, 0 (v) | 11.78, 0 (v) | model fitted to the extracted pfdcp |
-| jitter (jitter_ps) | at most 10 ps | 36.60 (v) | 39.77 (v) | 45.29 (v) | model (estimate from simulated sensitivities and device noise) |
-| model_typical (typical_mismatches) | 0 | 0 (v) | | | model fitted to the extracted pfdcp |
+| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.38, 0 (w) | 11.44, 0 (x) | 11.78, 0 (w) | model fitted to the extracted pfdcp |
+| jitter (jitter_ps) | at most 10 ps | 36.48 (w) | 39.68 (x) | 45.08 (w) | model (estimate from simulated sensitivities and device noise) |
+| model_typical (typical_mismatches) | 0 | 0 (w) | | | model fitted to the extracted pfdcp |
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
+(w) Sign-off run on a clean clone of commit 2fa6ace (`CI=true bash
+.ci/run`, 2026-12-24), with pfdcp's vbp on a diode line of its own and
+the replica's trim at 26.55 um, read from its run folders and its
+report. That run ended SIGNOFF FAIL, for causes mended in the commits
+after it: the model bench at ss_hot was stopped there by hand while it
+waited on one run slot, the ring-diode fault's patch no longer applied
+to the bias block, and pwin_outside_m350 was not yet on the open list.
+(x) Model bench at ss_hot in the sign-off run on a clean clone of commit
+39773c4 (2026-12-24), the same design as (w); that run was stopped
+after the kernel killed three loop decks for want of memory
+(`doc/failures/signoff-run-memory.md`), but its model bench at ss_hot
+had finished.
 (v) Sign-off run of CI on a clean clone of commit be1ada1 (2026-12-24),
 read from its run folders; the run was still in the loop bench when
 this was written, so its verdict lines were not read. The detector
@@ -331,21 +345,24 @@ yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
 flow and the datasheet. pfdcp is redrawn compact (2471 fF of wiring in
 18331 um2), DRC clean and LVS matched, and its detector gain, phase
-window and preset rows are met on the extraction at every corner. The
-replica is its own schematic block. On the extraction its alignment
-reads 50 to 80 ps early at N = 12 and 14, because the detector's edges
-kick the bias line that the ring's vbring is mirrored from. A bias line
-of pfdcp's own with the trim set again met all nine alignment points in
-align runs, but is not yet in the design (`doc/failures/pfdcp-bias-kick.md`).
-The model fitted to the extraction locks within 12 us at every corner
-and holds through the temperature ramp. The loop bench finds the
-transistor loop's settled state with the control held and releases the
-measured run from a held start. On the extraction it meets the lock,
-phase error and power rows at tt and the lock and phase error at
-ss_hot, misses the spur (the same misplaced injection) and the drift at
-both, meets the model agreement at ss_hot only, and stops at ff_cold in
-its coarse search. The clean-clone CI run of commit 3cf161a took 91.5
-minutes against its 30-minute aim, and ended SIGNOFF OPEN for ilcm and
+window and preset rows are met on the extraction at every corner except
+the window's late side at ff_cold (pwin_outside_m350 reads 0 there, as
+the late threshold sits at the row's 350 ps). The replica is its own
+schematic block. pfdcp's vbp is a diode line of its own, because the
+detector's edges kicked the shared line that the ring's vbring is
+mirrored from; with it and the trim set again the alignment is met at
+all nine points on the extraction, and the reference spur fell from
+-14.87 to -36.29 dBc at tt (`doc/failures/pfdcp-bias-kick.md`). The
+model fitted to the extraction locks within 12 us at every corner and
+holds through the temperature ramp. The loop bench finds the transistor
+loop's settled state with the control held and releases the measured
+run from a held start. On the extraction it meets lock, static phase
+error, spur and power at every corner where they are rows, and misses
+the settled offset drift at all three corners (5.85 to 11.59 ps against
+2 ps) and the model agreement at ss_hot and ff_cold (20.96% and 53.83%).
+The sign-off run on a clean clone of commit 2fa6ace took 87 minutes
+against the 30-minute aim; the clean-clone CI run of commit 3cf161a
+took 91.5 minutes and ended SIGNOFF OPEN for ilcm and
 SIGNOFF PASS for pfdcp. The jitter estimate, the band cover at slow
 devices with low passives and the ring's band lines without a low-pass
 remain from before. The design review and the cases that cover it are in

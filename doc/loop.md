@@ -155,62 +155,53 @@ figures.
 
 ## 6. Results
 
-The figures below come from `signoff sim signoff/ilcm.toml loop --corner
-C --samples 0` with pfdcp extracted and every other block on its
-schematic, run on 2026-12-24 beside other benches on a machine loaded to
-11 to 18 on 8 cores: tt on commit 6643d69, ss_hot on commit b77702b and
-ff_cold on commit b1234d5. The later commits change only what the bench
-does where a held run spreads over 25 ps or no coarse run locks, which
-did not happen at the earlier corners.
-
-The figures of each corner are given below.
+The figures below come from the loop bench in the sign-off run on a
+clean clone of commit 2fa6ace (`CI=true bash .ci/run`, 2026-12-24), with
+pfdcp extracted, pfdcp's vbp on a diode line of its own, and every other
+block on its schematic. The machine ran the benches of all three corners
+side by side within 16 run slots, at a load of 12 to 17 on 8 cores.
 
 | Figure | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | preset_band, preset_vcp_v | tuning | 22, 0.9040 | 28, 0.8847 | 17, 0.9411 |
-| coarse start (mV), runs locked | coarse | 10.369, 2 of 5 | 47.333, 1 of 5 | none (two rounds on b1234d5) |
-| settled_vd_mv, settled_common_v | held | 7.238, 0.9012 | 29.397, 0.8593 (two rounds) | |
-| settled_placed_ps, settled_null_ps | held | -57.90, -0.13 | -0.86, +0.12 | |
-| lock_cycles | settled | 21 | 21 | |
-| phase_error_ps (signed) | settled | 10.57 (+10.57) | 17.47 (+17.47) | |
-| spur_dbc | settled | -14.87 | -16.42 | |
-| power_mw | settled | 5.405 | 5.025 | |
-| offset_drift_ps | settled | 8.21 | 11.74 | |
-| settled_charge_error_ps | settled | 9.54 | 16.21 | |
-| settled_edge_disp_ps (index) | settled | 86.64 (3) | 78.57 (3) | |
-| step_error_pct (cycle) | settled and model step | 41.40 (0) | 9.02 (3) | |
-| model_settled_vd_mv, model_settled_phase_ps | model settling | -3.503, +20.99 | 50.234, +28.04 | |
-| bench_minutes, model_fit_minutes | | 61.27, 60.72 | 53.86, 51.69 | stopped |
+| coarse start (mV), runs locked | coarse | -3.201, 2 of 5 | 35.333, 2 of 5 | -20.418, 5 of 5 |
+| settled_vd_mv, settled_common_v | held | -7.578, 0.9022 | 19.398, 0.8598 (two rounds) | -24.768, 0.9471 |
+| settled_placed_ps, settled_null_ps | held | -35.30, -0.26 | +55.52, +0.16 | -42.34, +0.06 |
+| lock_cycles | settled | 21 | 21 | 21 |
+| phase_error_ps (signed) | settled | 12.99 (+12.99) | 27.71 (+27.71) | 7.57 (+7.57) |
+| spur_dbc | settled | -36.29 | -33.58 | -42.59 |
+| power_mw | settled | 5.440 | 5.062 | 5.499 |
+| offset_drift_ps | settled | 9.61 | 11.59 | 5.85 |
+| settled_charge_error_ps | settled | 11.54 | 25.53 | 6.33 |
+| settled_edge_disp_ps (index) | settled | 9.18 (0) | 13.75 (0) | 4.43 (1) |
+| step_error_pct (cycle) | settled and model step | 19.67 (0) | 20.96 (5) | 53.83 (0) |
+| model_settled_vd_mv, model_settled_phase_ps | model settling | -3.454, +20.88 | 50.236, +27.98 | -23.048, +16.14 |
+| bench_minutes, model_fit_minutes | | 61.00, 60.32 | 78.74, 77.94 | 71.71, 70.46 |
 
-At ff_cold the first coarse round's runs at -43.9 to +4.1 mV either
-slipped or held fb near half an output period from refr (+426 to
-+726 ps), and all five charges pointed up. The second round, 60 mV
-higher, held fb at -18 and -52 ps at 16.1 and 28.1 mV, but those runs
-still spread their offsets over 32.6 and 29.1 ps in the three cycles
-read, more than the 25 ps that the coarse rounds accept, so the bench
-stopped. The bench now makes one coarse round, because the second cost
-about 15 minutes of five cores in the sign-off and found no lock either,
-and it stops at ff_cold after that round until the rounds' lock test is
-looser. At ss_hot the fine round's locked runs spread over 17 to 37 ps
-in the same way.
+Before pfdcp had its own bias line (tt on commit 6643d69, ss_hot on
+commit b77702b, single runs) the same bench read 10.57 and 17.47 ps of
+phase error, -14.87 and -16.42 dBc, 8.21 and 11.74 ps of drift, 41.40%
+and 9.02% of step error, and an output edge displacement of 86.64 ps at
+tt, and stopped at ff_cold in its coarse round. The detector's kick on
+the ring's bias had misplaced the injected edge; with the line
+separated the largest displacement is 9.18 ps at tt and the spur is met
+at every corner.
 
-The offsets of the measured cycles at tt rose from -0.3 to +16.5 ps over
-the first nine cycles after the release and fell back to +9.0 ps, while
-the common mode fell from 0.9012 to 0.8988 V, and at ss_hot they rose
-from +0.9 to +35.8 ps and fell back to +10.2 ps, so the held runs' plane
-leaves a few millivolts of common-mode error that the release turns
-into a slow swing. The largest output edge displacement, 86.6 ps at
-index 3 at tt, is the ring's own drift between injections, the same
-misplaced injection that the alignment rows show, and it sets the spur.
+The offsets of the measured cycles rose after the release and fell back:
+at tt from -1.2 to +22.9 ps and back to +10.0 ps, at ss_hot from -0.1 to
++79.5 ps and back to about 0 before rising again to +17.1 ps, and at
+ff_cold from -0.4 to +11.0 ps and back to +7.2 ps. The held runs' plane
+leaves a common-mode error that the release turns into this slow swing,
+and it sets the drift row.
 
 ## 7. Open points
 
-The spur follows the alignment, so it waits for the detector's bias to
-be separated from the ring's (`doc/failures/pfdcp-bias-kick.md`). The
-drift row needs a settled state closer than the held runs' plane gives,
-for example a second round of held runs at the solution at every
+The drift row needs a settled state closer than the held runs' plane
+gives, for example a second round of held runs at the solution at every
 corner, or the pump's common-mode feedback made stronger against the
 common-mode charge that each picosecond of offset brings
-(`doc/failures/loop-settled-start.md`). step_error_pct is set by the
-first cycle after the step, where the pulsed model moves by 141 ps and
-the transistors by 58 ps at tt.
+(`doc/failures/loop-settled-start.md`). step_error_pct is set at tt and
+ff_cold by the first cycle after the step, where the pulsed model moves
+by 141 ps and the transistors by 102 ps at tt, and at ss_hot by the
+fifth, where the transistors' swing after the release is still under
+way.
