@@ -347,7 +347,7 @@ flow and the datasheet. pfdcp is redrawn compact (2471 fF of wiring in
 18331 um2), DRC clean and LVS matched, and its detector gain, phase
 window and preset rows are met on the extraction at every corner except
 the window's late side at ff_cold (pwin_outside_m350 reads 0 there, as
-the late threshold sits at the row's 350 ps). The replica is its own
+the late threshold sits at the row's 350 ps; `doc/failures/pfdcp-pwin-late-margin.md`). The replica is its own
 schematic block. pfdcp's vbp is a diode line of its own, because the
 detector's edges kicked the shared line that the ring's vbring is
 mirrored from; with it and the trim set again the alignment is met at
