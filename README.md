@@ -360,10 +360,11 @@ run from a held start. On the extraction it meets lock, static phase
 error, spur and power at every corner where they are rows, and misses
 the settled offset drift at all three corners (5.85 to 11.59 ps against
 2 ps) and the model agreement at ss_hot and ff_cold (20.96% and 53.83%).
-The sign-off run on a clean clone of commit 2fa6ace took 87 minutes
-against the 30-minute aim; the clean-clone CI run of commit 3cf161a
-took 91.5 minutes and ended SIGNOFF OPEN for ilcm and
-SIGNOFF PASS for pfdcp. The jitter estimate, the band cover at slow
+The clean-clone CI run of commit 4b0f055 (`CI=true bash .ci/run`,
+2026-12-24) passed in 89 minutes against the 30-minute aim, with 219
+tests passed, SIGNOFF OPEN for ilcm (every failing row on the open list,
+faults 3 of 3) and SIGNOFF PASS for pfdcp; its loop and model figures
+equal those of (w) to the last digit. The jitter estimate, the band cover at slow
 devices with low passives and the ring's band lines without a low-pass
 remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
