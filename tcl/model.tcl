@@ -988,8 +988,6 @@ proc model::pull_delay {pull} {
     return $delay
 }
 
-# The inject bench's pull curve on the ring set by the fitted law, and the
-# local slope at its stable point
 # fit_pull in a process of its own (tcl/pull_child.tcl): pull_start
 # returns what pull_finish takes, which waits for it and returns
 # fit_pull's {pull line}
@@ -1023,6 +1021,8 @@ proc model::pull_finish {channel result_path log name} {
     return $result
 }
 
+# The inject bench's pull curve on the ring set by the fitted law, and the
+# local slope at its stable point
 proc model::fit_pull {dir params vdd temp name} {
     set target [expr {16 * [dict get $params fref]}]
     lassign [tune $params $target $temp] band vcp

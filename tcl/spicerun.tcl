@@ -58,20 +58,29 @@ proc spicerun::run {dir name deck} {
 # that spicerun::finish takes. A bench that starts a run and goes on with
 # other runs uses one core more until it finishes.
 proc spicerun::start {dir name deck} {
-    set path [file join $dir $name.sp]
-    set out [open $path w]
+    write_deck $dir $name $deck
+    launch $dir $name [list {*}[slotted] ngspice -b $name.sp >& $name.log]
+}
+
+# Writes name.sp and the run folder's .spiceinit, which holds ngspice to
+# one thread
+proc spicerun::write_deck {dir name deck} {
+    set out [open [file join $dir $name.sp] w]
     puts $out $deck
     close $out
-
     set ::env(OMP_NUM_THREADS) 1
     set init [open [file join $dir .spiceinit] w]
     puts $init "set num_threads=1"
     close $init
-    # ngspice writes its data files into the run folder. Its standard input
-    # is the channel, which finish closes.
+}
+
+# Opens the command as a process in dir, for spicerun::finish. ngspice
+# writes its data files into the run folder. Its standard input is the
+# channel, which finish closes.
+proc spicerun::launch {dir name command} {
     set here [pwd]
     cd $dir
-    set failed [catch {open |[list {*}[slotted] ngspice -b $name.sp >& $name.log] w} channel]
+    set failed [catch {open |$command w} channel]
     cd $here
     if {$failed} {
         error "ngspice did not start on $name.sp: $channel"
@@ -116,10 +125,6 @@ proc spicerun::slotted {} {
 # failed run keeps nothing, and the next one runs the deck again.
 proc spicerun::start_shared {dir name deck} {
     variable root
-    set path [file join $dir $name.sp]
-    set out [open $path w]
-    puts $out $deck
-    close $out
     set outputs [list $name.log]
     set keyed {}
     foreach line [split $deck \n] {
@@ -138,11 +143,7 @@ proc spicerun::start_shared {dir name deck} {
     set store [file join $root build shared_runs]
     file mkdir $store
     set kept [file join $store $key]
-
-    set ::env(OMP_NUM_THREADS) 1
-    set init [open [file join $dir .spiceinit] w]
-    puts $init "set num_threads=1"
-    close $init
+    write_deck $dir $name $deck
     set script {
         kept=$1; name=$2; slot_script=$3; slots=$4; count=$5; shift 5
         if [ -f "$kept/done" ]; then
@@ -155,16 +156,9 @@ proc spicerun::start_shared {dir name deck} {
         for file in "$@"; do cp "$file" "$kept.part/" || exit 1; done
         touch "$kept.part/done" && mv "$kept.part" "$kept"
     }
-    set here [pwd]
-    cd $dir
     lassign [slotted] - - slot_script - slots count
-    set failed [catch {open |[list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $count \
-        {*}$outputs 2>@ stderr] w} channel]
-    cd $here
-    if {$failed} {
-        error "ngspice did not start on $name.sp: $channel"
-    }
-    list $dir $name $channel
+    launch $dir $name [list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $count \
+        {*}$outputs 2>@ stderr]
 }
 
 # Hash of a file's lines outside comments, for the key of a shared run
@@ -222,7 +216,7 @@ proc spicerun::stop {handle} {
     if {[catch {pid $channel} processes]} {
         error "spicerun: run $name has no open channel"
     }
-    # the run's ngspice is a child of its slot's flock and shell
+    # a shared run's ngspice is a child of the shell under its key's flock
     foreach process [concat [descendants $processes] $processes] {
         catch {exec kill $process}
     }
