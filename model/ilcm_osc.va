@@ -37,6 +37,9 @@ parameter real inj_room  = 0.6;
 parameter real inj_hot   = 0.6;
 parameter real inj_delay = 270e-12;
 parameter real inj_width = 210e-12;
+// width of the pull curve with the ring leading and lagging the injection
+parameter real inj_lead  = 1e-6;
+parameter real inj_lag   = 1e-6;
 parameter real align     = 0.0;
 parameter real pulsed = 0;
 
@@ -44,7 +47,7 @@ parameter real pulsed = 0;
 parameter real band_tau  = 1e-6;
 parameter real band_fast = 2e-9;
 
-real code, band, on, vd, dt, lnf, f, n, c, lambda, gate, power, phase, shift, rate, pull, level;
+real code, band, on, vd, dt, lnf, f, n, c, lambda, gate, power, phase, shift, rate, pull, level, span;
 real drift0, drift15, drift31;
 
 analog function real logic;
@@ -124,8 +127,16 @@ analog begin
         gate = fref * sqrt(power * `M_PI) * pow(max(level, 0), power);
     end else
         gate = fref;
+    // The measured pull flattens beyond about 100 ps on either side, far
+    // sooner than a sinusoid, so the sinusoid is narrowed by a window of
+    // the fitted width on each side. Wide spans leave the sinusoid.
     shift = V(psi) - align * n * fref;
-    pull = on * lambda * gate * sin(2 * `M_TWO_PI * shift) / (2 * `M_TWO_PI);
+    if (sin(2 * `M_TWO_PI * shift) >= 0)
+        span = inj_lead * n * fref;
+    else
+        span = inj_lag * n * fref;
+    pull = on * lambda * gate * sin(2 * `M_TWO_PI * shift) / (2 * `M_TWO_PI)
+         * exp(-(1 - cos(2 * `M_TWO_PI * shift)) / pow(2 * `M_TWO_PI * span, 2));
 
     // The detector saturates beyond one reference cycle, so the phase is
     // held there while the ring slips further, as a PFD forgets the cycles

@@ -9,8 +9,8 @@ namespace eval inject {
     variable span     6e-9
     variable tmax     4e-12
     variable ref_edge 100e-12
-    variable reach    150e-12
-    variable offsets  {-100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12}
+    variable reach    200e-12
+    variable offsets  {-150e-12 -100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12 150e-12 200e-12}
 }
 
 # ======================================================================

@@ -12,7 +12,7 @@ namespace eval model {
         ilcm_osc      {vdd fref f_band0 f_band15 f_band31
                        bank_bit0 bank_bit1 bank_bit2 bank_bit3 bank_bit4 kv1 kv2
                        kt1_band0 kt2_band0 kt1_band15 kt2_band15 kt1_band31 kt2_band31
-                       inj_cold inj_room inj_hot inj_delay inj_width align}
+                       inj_cold inj_room inj_hot inj_delay inj_width inj_lead inj_lag align}
         ilcm_detector {vdd fref icp_x1 icp_x8 det_offset pwin_early pwin_late rep_delay gcm}
         ilcm_filter   {vdd r c1 c2}
         ilcm_window   {vdd hi_up hi_down lo_up lo_down}
@@ -760,7 +760,8 @@ proc model::fit {dir vdd temp {mode full}} {
         lassign [fit_pull $dir $params $vdd $temp inj_single] pull line
         set params [even_pull $params [dict get $pull slope] [pull_delay $pull]]
         dict set params inj_width [dict get $pull width]
-        lappend log $line
+        set params [dict merge $params [pull_spans $pull [expr {16 * $fref}]]]
+        lappend log $line [span_line $params]
     } else {
         # the three temperatures in processes of their own, side by side
         foreach {name t} {inj_cold -40 inj_room 27 inj_hot 125} {
@@ -781,6 +782,8 @@ proc model::fit {dir vdd temp {mode full}} {
             if {$name eq "inj_room"} {
                 dict set params inj_delay [pull_delay $pull]
                 dict set params inj_width [dict get $pull width]
+                set params [dict merge $params [pull_spans $pull [expr {16 * $fref}]]]
+                lappend log [span_line $params]
             }
         }
     }
@@ -972,6 +975,95 @@ proc model::even_pull {params fraction delay} {
     }
     dict set params inj_delay $delay
     return $params
+}
+
+# Correction rate of the ring's error at the injection, as in the ring
+# model: the sinusoid of half the output period, narrowed by a window
+proc model::pull_rate {error span frequency} {
+    set a [expr {8 * atan(1) * 2 * $frequency}]
+    expr {sin($a * $error) / $a * exp(-(1 - cos($a * $error)) / pow($a * $span, 2))}
+}
+
+# Error left after one injection pulse of unit area: the error follows
+# de/dtau = -lambda rate(e) for tau from 0 to lambda
+proc model::pull_after {error lambda span frequency {steps 200}} {
+    set h [expr {$lambda / double($steps)}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set k1 [expr {-[pull_rate $error $span $frequency]}]
+        set k2 [expr {-[pull_rate [expr {$error + $h / 2 * $k1}] $span $frequency]}]
+        set k3 [expr {-[pull_rate [expr {$error + $h / 2 * $k2}] $span $frequency]}]
+        set k4 [expr {-[pull_rate [expr {$error + $h * $k3}] $span $frequency]}]
+        set error [expr {$error + $h / 6 * ($k1 + 2 * $k2 + 2 * $k3 + $k4)}]
+    }
+    return $error
+}
+
+# Rate constant of the local correction, limited as in the ring model
+proc model::pull_lambda {slope} {
+    check_number slope $slope
+    set c [expr {min($slope, 2 - $slope)}]
+    set c [expr {min(max($c, 0.01), 0.99)}]
+    expr {-log(1 - $c)}
+}
+
+# Width of the pull curve on each side of its stable point, by least
+# squares of the model's one-pulse correction against the measured one.
+# Points beyond the unstable zero, where the pull has turned, are left
+# out.
+proc model::pull_spans {pull frequency {low 20e-12} {high 2e-6}} {
+    foreach key {zero slope pulls} {
+        if {![dict exists $pull $key]} { error "model: pull result lacks $key" }
+    }
+    set zero [dict get $pull zero]
+    set lambda [pull_lambda [dict get $pull slope]]
+    set spans {}
+    foreach {name sign} {inj_lead 1 inj_lag -1} {
+        set errors {}
+        set pulls {}
+        dict for {offset pulled} [dict get $pull pulls] {
+            check_number offset $offset
+            check_number pulled $pulled
+            set error [expr {$offset - $zero}]
+            if {$sign * $error > 5e-12 && $sign * $pulled > 0} {
+                lappend errors $error
+                lappend pulls $pulled
+            }
+        }
+        if {[llength $errors] < 2} {
+            error "model: [llength $errors] pull points on the [string range $name 4 end] side, 2 needed"
+        }
+
+        # golden section on the logarithm of the span
+        set ratio [expr {(sqrt(5) - 1) / 2}]
+        set a [expr {log($low)}]
+        set b [expr {log($high)}]
+        for {set k 0} {$k < 60} {incr k} {
+            set x1 [expr {$b - $ratio * ($b - $a)}]
+            set x2 [expr {$a + $ratio * ($b - $a)}]
+            if {[pull_misfit $errors $pulls $lambda [expr {exp($x1)}] $frequency]
+                    <= [pull_misfit $errors $pulls $lambda [expr {exp($x2)}] $frequency]} {
+                set b $x2
+            } else {
+                set a $x1
+            }
+        }
+        dict set spans $name [expr {exp(($a + $b) / 2)}]
+    }
+    return $spans
+}
+
+proc model::span_line {params} {
+    format "pull curve width %.1f ps leading and %.1f ps lagging" \
+        [expr {[dict get $params inj_lead] * 1e12}] [expr {[dict get $params inj_lag] * 1e12}]
+}
+
+proc model::pull_misfit {errors pulls lambda span frequency} {
+    set sum 0.0
+    foreach error $errors pulled $pulls {
+        set model [expr {$error - [pull_after $error $lambda $span $frequency]}]
+        set sum [expr {$sum + ($model - $pulled) ** 2}]
+    }
+    return $sum
 }
 
 # Delay from the reference edge to the ring's crossing at the stable

@@ -155,6 +155,49 @@ test pull_delay_garbled {
     raises "*precedes the reference*" { model::pull_delay {delay 100e-12 zero 150e-12} }
 }
 
+# Pull curve drawn by the model's own one-pulse law, zero at -20 ps
+proc law_pulls {lead lag slope} {
+    set lambda [model::pull_lambda $slope]
+    set pulls [dict create]
+    foreach offset {-150e-12 -100e-12 -50e-12 -25e-12 0 25e-12 50e-12 100e-12 150e-12 200e-12} {
+        set error [expr {$offset + 20e-12}]
+        set span [expr {$error >= 0 ? $lead : $lag}]
+        dict set pulls $offset [expr {$error - [model::pull_after $error $lambda $span 800e6]}]
+    }
+    dict create zero -20e-12 slope $slope pulls $pulls
+}
+
+test pull_spans_known {
+    set spans [model::pull_spans [law_pulls 140e-12 70e-12 0.74] 800e6]
+    near lead [dict get $spans inj_lead] 140e-12 1e-12
+    near lag [dict get $spans inj_lag] 70e-12 1e-12
+}
+
+test pull_spans_sides_apart {
+    # a narrow lagging side leaves the leading side as it is
+    set spans [model::pull_spans [law_pulls 140e-12 45e-12 0.9] 800e6]
+    near lead [dict get $spans inj_lead] 140e-12 1e-12
+    near lag [dict get $spans inj_lag] 45e-12 1e-12
+}
+
+test pull_after_sinusoid {
+    # a wide window leaves the sinusoid, whose tangent shrinks by e^-lambda
+    set lambda [model::pull_lambda 0.7]
+    set a [expr {8 * atan(1) * 2 * 800e6}]
+    set after [model::pull_after 150e-12 $lambda 1e-6 800e6]
+    set expected [expr {2 * atan(tan($a * 150e-12 / 2) * exp(-$lambda)) / $a}]
+    near after $after $expected 0.05e-12
+    near "small error" [model::pull_after 1e-12 $lambda 1e-6 800e6] 0.3e-12 0.002e-12
+}
+
+test pull_spans_garbled {
+    raises "*lacks pulls*" { model::pull_spans {zero 0 slope 0.7} 800e6 }
+    raises "*not a number*" { model::pull_spans {zero 0 slope 0.7 pulls {25e-12 x 50e-12 1e-12}} 800e6 }
+    raises "*1 pull points on the lag side*" {
+        model::pull_spans {zero 0 slope 0.7 pulls {-50e-12 -30e-12 25e-12 20e-12 50e-12 35e-12}} 800e6
+    }
+}
+
 test fit_mode_garbled {
     raises "*full or single*" { model::fit /tmp 1.8 27 double }
 }
