@@ -101,7 +101,7 @@ charges are zero. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
 meets the steady offset. The bench stops when one of these runs is not
 locked. A second round is centred on the solution when it lies more
-than two moves from the first.
+than one move from the first.
 
 ## 4. Step
 
