@@ -34,8 +34,8 @@ psi is the ring's phase lead over N times the reference, in output cycles.
 | ilcm_osc, bands | L = -ln P(b) + Q(b, T), P(b) = 1/f_band0 + (1/f_band31 - 1/f_band0) S(b), S(b) the sum of bank_bitI over the set bits of b divided by the sum of all five, taken on the straight line between codes for a fractional b |
 | ilcm_osc, drift | Q quadratic in b through ln(1 + kt1_bandK dT + kt2_bandK dT^2) at K = 0 and 31 and that term plus ln(f_band15 P(15)) at K = 15 |
 | ilcm_osc, band lines | b follows the code through a 1 us low-pass while inj_en is high and within 2 ns while it is low |
-| ilcm_osc, phase | dpsi/dt = f - N fref + N fref ds/dt - inj lambda G(t) sin(4 pi psi')/(4 pi) |
-| ilcm_osc, injection | lambda = -ln(1 - c), c quadratic in T through inj_cold, inj_room and inj_hot, psi' = psi - align N fref |
+| ilcm_osc, phase | dpsi/dt = f - N fref + N fref ds/dt - inj lambda G(t) W(psi') sin(4 pi psi')/(4 pi) |
+| ilcm_osc, injection | lambda = -ln(1 - c), c quadratic in T through inj_cold, inj_room and inj_hot, psi' = psi - align N fref, W = exp(-(1 - cos(4 pi psi')) / (4 pi w N fref)^2) with w = inj_lead where sin(4 pi psi') is positive (ring leading) and inj_lag elsewhere |
 | ilcm_detector, error | te = psi / (N fref), positive with fb early |
 | ilcm_detector, pump | i = Icp clip((te - det_offset) fref, -1, 1) out of vcp and into vcn, Icp = icp_x1 or icp_x8 by cp_hi, zero with cp_en low, fading out within 0.1 V of either rail |
 | ilcm_detector, flags | pwin high for te > pwin_early or te < -pwin_late, fbt toggling at each fb edge, rep_delay after the reference edge less te |
@@ -46,6 +46,9 @@ The reference step s enters through a source in seconds. G(t) is fref in
 the averaged form, which long runs use, and a pulse of unit area
 inj_width wide at inj_delay after each reference edge in the pulsed form.
 A small error therefore shrinks by 1 - c per reference period in both.
+The window W leaves the slope at the stable point alone and narrows the
+sinusoid to the measured pull curve, which flattens beyond about 100 ps
+on either side (section 3.1).
 The pulsed form needs eight steps a pulse and suits runs of a few
 microseconds. A fitted c above one means that the injection overshoots,
 leaving a part 1 - c of the error with its sign reversed, and the model
@@ -68,7 +71,7 @@ phase window moves the model with it.
 | kv1, kv2 | band 15 with vcp at vdd/2 and 0.25 V either side (scaled with vdd), 27 C |
 | kt1_bandK, kt2_bandK | bands 0, 15 and 31 with vcp at vdd/2 at -40, 27 and 125 C |
 | tuning_error_pct | law against the ring at the fitted 800 MHz setting of the corner temperature, on the nearest band that is not one of the eight above |
-| inj_cold, inj_room, inj_hot, inj_delay, inj_width | the inject bench's pull curve (`inject::stable_pull`) at -40, 27 and 125 C on the band and vcp that the law gives for 800 MHz |
+| inj_cold, inj_room, inj_hot, inj_delay, inj_width, inj_lead, inj_lag | the inject bench's pull curve (`inject::stable_pull`) at -40, 27 and 125 C on the band and vcp that the law gives for 800 MHz, the widths from the curve at 27 C |
 | rep_delay | replica from bench inverters into pfdcp's refr input, five reference edges after the first |
 | icp_x1, icp_x8, det_offset, pwin_early, pwin_late | pfdcp into the filter behind the replica for 40 reference cycles in four decks, fb placed at rep_delay plus each cycle's offset |
 | r, c1, c2 | filter admittance at 100 Hz, 1 MHz and 10 GHz, driven differentially |
@@ -97,7 +100,7 @@ three pull curves are left out.
 
 The correction per injection is the local slope of the measured pull
 curve at its stable point. The inject bench's procedure places one
-injection at -100, -50, -25, 0, 25, 50 and 100 ps from the free ring's
+injection at -150, -100, -50, -25, 0, 25, 50, 100, 150 and 200 ps from the free ring's
 rising crossing of stage 1 (offset = injection instant less crossing)
 and reads the shift of the ring's later crossings. The stable point is
 the offset where the pull rises through zero, because there the
@@ -109,11 +112,34 @@ of it. The pull curve is not a sinusoid. At tt it reaches +74 ps at
 shallower slope than the curve has where the loop sits. The procedure
 fails when the curve rises through zero other than once, when fewer
 than two points lie within 15 ps of the zero, or when the slope lies
-outside 0 to 2, where injection no longer converges. The seven
+outside 0 to 2, where injection no longer converges. The ten
 injections of the first set run side by side, then the two beside the
 zero, and the fit's three temperatures run side by side in processes of
 their own (`tcl/pull_child.tcl`); each run is the same deck as when they
 ran one after another.
+
+The widths inj_lead and inj_lag come from the same curve. With the
+error e taken from the stable point, the model's one-pulse correction is
+e less the end of de/dtau = -lambda W(e) sin(4 pi f e)/(4 pi f) over tau
+from 0 to 1 (f = 16 fref), and each width is the least-squares fit of
+that correction to the measured points on its side (`model::pull_spans`).
+Points beyond the unstable zero, where the pull has turned, are left
+out. The points out to 200 ps matter for the 200 ps step of the loop
+bench. The curves of the sign-off run of commit 2fa6ace, with the
+outer points added by hand-run decks of the same fit folders, gave
+the widths below. With the sinusoid the model moved the ring in the
+step's first cycle by 176 ps at ff_cold, where the transistors moved by
+68 ps, about what one injection pulls at that error.
+
+| Corner | inj_lead | inj_lag | e near +175 ps | One pull there: measured, fitted, sinusoid |
+|---|---|---|---|
+| tt | 142.8 ps | 67.6 ps | 173.6 ps | 75.7, 86.6, 113.6 ps |
+| ss_hot | 1435 ps | 73.6 ps | 175.4 ps | 69.6, 70.6, 70.8 ps |
+| ff_cold | 98.9 ps | 63.0 ps | 171.9 ps | 68.2, 95.4, 145.5 ps |
+
+A width above a few hundred picoseconds leaves the sinusoid, and the
+fit finds such widths only to within the flat bottom of its misfit
+(ss_hot's leading side).
 
 inj_delay is the time from the reference edge to the ring's crossing at
 the stable point, the injection's delay less the stable offset, and
