@@ -6,7 +6,7 @@ CONFIG  := signoff/ilcm.toml
 DRAWN   := signoff/pfdcp.toml
 CORNER  ?= tt
 BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer preset thresholds align loop model logic
-DESIGN_BENCHES := pumpstep platecreep
+DESIGN_BENCHES := pumpstep platecreep pwinedge
 MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
 .PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
