@@ -69,6 +69,8 @@ The cell stays DRC clean and LVS matched, and its area (18331 um2) and
 wiring (2471 fF) are unchanged. `signoff run signoff/pfdcp.toml` ends
 SIGNOFF PASS on commit da8f758. Every pwin and pwinsync row is then met
 on the extraction at tt, ss_hot and ff_cold, and at ss and -40 C. The
+pwin bench on the schematic pfdcp also reads every case as the rows want
+at the four crossings of `benches/crossings.toml`. The
 behavioural model's window thresholds come from its own fit, which is
 not rerun here.
 
@@ -105,3 +107,4 @@ the same thresholds (346.29 and 342.77 ps).
 | `signoff sim signoff/ilcm.toml pwin` | tt, ss_hot (with ss at -40 C), ff_cold | da8f758 | every case met |
 | `signoff sim signoff/ilcm.toml pwinsync` | tt, ss_hot (with ss at -40 C), ff_cold | da8f758 | every case met |
 | `signoff sim signoff/ilcm.toml detector` | tt, ss_hot, ff_cold | da8f758 | detector table, after |
+| `signoff sim benches/crossings.toml pwin`, schematic pfdcp | slow_cold, fast_hot, slow_low_passives, fast_high_passives | da8f758 | every case met |
