@@ -99,6 +99,7 @@ set solve_spread   25e-12  ;# largest spread of a locked coarse run's offsets
 set solve_unlocked 60e-12  ;# spread of a held run's offsets that shows no lock
 set solve_dp       25e-12  ;# placement move
 set solve_move     0.08    ;# largest change of the differential control, V
+set limit_cycles   6       ;# last cycles of a held run whose settling gives the charges
 set start_passes   5
 
 # Measured run, and the model's pulsed run for the step. The run starts
@@ -107,8 +108,10 @@ set start_passes   5
 # in a held run, and the hold is released 10 ns before the first measured
 # reference edge. Lock is counted from the release, over the cycles
 # before the step whose output count is N and whose fb offset is within
-# 100 ps, so the measured cycles pass 20.
-set settled_lead   8
+# 100 ps, so the measured cycles pass 20. The common-mode feedback
+# settles by 0.73 to 0.8 a cycle, and 16 lead cycles leave under 3% of
+# its start for the release.
+set settled_lead   16
 set settled_cycles 21
 set after_cycles   12
 set release_before 10e-9
@@ -458,8 +461,8 @@ set started [clock milliseconds]
 # differential control, common mode and placement; each result holds
 # those with the differential and common-mode charge a cycle, the first
 # edge's offset, the steady offset and the spread of the offsets read.
-proc held_round {tag cases lead cycles} {
-    global dir tref last_start
+proc held_round {tag cases lead cycles {limit 0}} {
+    global dir tref last_start limit_cycles
     lassign [lindex $cases 1] vd common phase
     set start [start_up ${tag} [control_state $common $vd] $phase 2]
     set last_start $start
@@ -489,13 +492,25 @@ proc held_round {tag cases lead cycles} {
         set from [dict get $run from]
         set qd   [mean [held_charges $run ipump $from $cycles]]
         set qc   [mean [held_charges $run icm $from $cycles]]
+        set read [format "%+.3f and %+.3f fC read" [expr {$qd * 1e15}] [expr {$qc * 1e15}]]
+
+        # The pump's common-mode feedback settles by a fixed ratio a
+        # cycle, about 0.73 at tt and 0.8 at ss_hot, and its charge is
+        # still some fC from its limit in the cycles read, so both charges
+        # are taken at the limit of that settling
+        if {$limit} {
+            set tail [expr {[dict get $run t_first] + ($lead + $cycles - $limit_cycles - 0.5) * $tref}]
+            lassign [measure::geometric_limit [held_charges $run icm $tail $limit_cycles]] qc ratio
+            lassign [measure::geometric_limit [held_charges $run ipump $tail $limit_cycles] $ratio] qd
+            append read [format ", limits at ratio %.3f" $ratio]
+        }
         set offsets [offsets_from $wave $from $cycles]
         set steady  [mean $offsets]
         set spread  [expr {[tcl::mathfunc::max {*}$offsets] - [tcl::mathfunc::min {*}$offsets]}]
         set first   [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
-        puts [format "held: %s run %s, control %.3f mV, common mode %.4f V, placed %+.2f ps, pump %+.3f fC differential and %+.3f fC common mode a cycle, first edge %+.2f ps, steady offset %+.2f ps, spread %.2f ps" \
+        puts [format "held: %s run %s, control %.3f mV, common mode %.4f V, placed %+.2f ps, pump %+.3f fC differential and %+.3f fC common mode a cycle (%s), first edge %+.2f ps, steady offset %+.2f ps, spread %.2f ps" \
             $tag $key [expr {$case_vd * 1e3}] $case_cm [expr {$case_phase * 1e12}] \
-            [expr {$qd * 1e15}] [expr {$qc * 1e15}] [expr {$first * 1e12}] \
+            [expr {$qd * 1e15}] [expr {$qc * 1e15}] $read [expr {$first * 1e12}] \
             [expr {$steady * 1e12}] [expr {$spread * 1e12}]]
         dict set results $key [dict create vd $case_vd cm $case_cm phase $case_phase \
             qd $qd qc $qc first $first steady $steady spread $spread]
@@ -557,7 +572,7 @@ while {$rounds < $solve_rounds && !$solved} {
         b [list [expr {$vd + $solve_dv}] $common $phase] \
         c [list $vd [expr {$common + $solve_dc}] $phase] \
         d [list $vd $common [expr {$phase + $solve_dp}]]]
-    set points [held_round held_$rounds $cases $solve_lead $solve_cycles]
+    set points [held_round held_$rounds $cases $solve_lead $solve_cycles 1]
     # At ss_hot the injection pulls the ring in more slowly, and locked
     # runs still spread their offsets over 17 to 37 ps in the cycles read
     dict for {key result} $points {

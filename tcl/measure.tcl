@@ -570,6 +570,81 @@ proc measure::settling_cycles {values} {
     expr {-$spacing / log($ratio)}
 }
 
+# Limit of a record that settles geometrically, a + b r^k, by least
+# squares over a grid of ratios from 0 to top, or at a given ratio.
+# Returns {limit ratio}.
+# When the decay leaves more than a quarter of the record's spread about
+# its mean unexplained, the mean is the limit and the ratio zero. A best
+# ratio at the grid's end means the record has not settled enough for
+# its limit to be read, and fails.
+proc measure::geometric_limit {values {ratio {}} {top 0.9} {step 0.005}} {
+    check_numbers value $values
+    set count [llength $values]
+    if {$count < 4} {
+        error "measure: a geometric limit needs at least four samples, got $count"
+    }
+    if {$ratio ne {}} {
+        check_numbers ratio [list $ratio]
+        if {$ratio < 0 || $ratio >= 1} {
+            error "measure: a geometric ratio lies in \[0, 1), got $ratio"
+        }
+        set ratios [list $ratio]
+    } else {
+        set ratios {}
+        for {set i 0} {$i * $step <= $top + 1e-12} {incr i} {
+            lappend ratios [expr {$i * $step}]
+        }
+    }
+    set best {}
+    foreach r $ratios {
+        set s1 0.0; set sp 0.0; set spp 0.0; set sy 0.0; set spy 0.0
+        set k 0
+        foreach y $values {
+            set p [expr {$r ** $k}]
+            set s1  [expr {$s1 + 1}]
+            set sp  [expr {$sp + $p}]
+            set spp [expr {$spp + $p * $p}]
+            set sy  [expr {$sy + $y}]
+            set spy [expr {$spy + $p * $y}]
+            incr k
+        }
+        set det [expr {$s1 * $spp - $sp * $sp}]
+        if {abs($det) < 1e-12 * $s1 * $spp} {
+            set a [expr {$sy / $s1}]
+            set b 0.0
+        } else {
+            set a [expr {($spp * $sy - $sp * $spy) / $det}]
+            set b [expr {($s1 * $spy - $sp * $sy) / $det}]
+        }
+        set residual 0.0
+        set k 0
+        foreach y $values {
+            set residual [expr {$residual + ($y - $a - $b * $r ** $k) ** 2}]
+            incr k
+        }
+        if {$best eq {} || $residual < [lindex $best 0]} {
+            set best [list $residual $a $r]
+        }
+    }
+    lassign $best residual limit found
+    if {$ratio ne {}} {
+        return [list $limit $ratio]
+    }
+    set ratio $found
+
+    # no decay that a + b r^k explains well: the mean stands
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set flat 0.0
+    foreach y $values { set flat [expr {$flat + ($y - $mean) ** 2}] }
+    if {$residual > 0.25 * $flat} {
+        return [list $mean 0.0]
+    }
+    if {$ratio >= $top - $step / 2} {
+        error [format "measure: the record is still settling at ratio %.3f a sample, its limit cannot be read" $ratio]
+    }
+    list $limit $ratio
+}
+
 # Output edges within [from, from + cycles/fref), with their grid slots
 # counted from the edge spacing so that a missed or extra edge keeps the
 # count right

@@ -110,6 +110,39 @@ test settling_errors {
 }
 
 # ----------------------------------------------------------------------
+# geometric_limit
+# ----------------------------------------------------------------------
+
+test geometric_limit_known {
+    # a held run's common-mode charge, in fC, settling by 0.73 a cycle
+    set values [lmap k [indices 6] {expr {-8.8 + 25.0 * 0.73 ** $k}}]
+    lassign [measure::geometric_limit $values] limit ratio
+    near limit $limit -8.8 1e-6
+    near ratio $ratio 0.73 1e-9
+}
+
+test geometric_limit_given_ratio {
+    set values [lmap k [indices 6] {expr {-4.4 + 0.1 * 0.73 ** $k}}]
+    lassign [measure::geometric_limit $values 0.73] limit ratio
+    near limit $limit -4.4 1e-9
+    near ratio $ratio 0.73 0
+}
+
+test geometric_limit_flat {
+    # scatter with no decay reads as its mean
+    lassign [measure::geometric_limit {-0.25 -0.26 -0.24 -0.25 -0.25}] limit ratio
+    near limit $limit -0.25 1e-9
+    near ratio $ratio 0.0 0
+}
+
+test geometric_limit_errors {
+    raises {*still settling*} {measure::geometric_limit [lmap k [indices 6] {expr {1.0 + 0.97 ** $k}}]}
+    raises {*at least four*} {measure::geometric_limit {1 2 3}}
+    raises {*not a number*} {measure::geometric_limit {1 x 2 3}}
+    raises {*lies in*} {measure::geometric_limit {4 3 2 1} 1.2}
+}
+
+# ----------------------------------------------------------------------
 # edge_displacement
 # ----------------------------------------------------------------------
 
