@@ -97,7 +97,15 @@ the ring moves with it more than with the differential control (at tt,
 for. Planes through a, b and c (`measure::plane`) give the differential
 and common-mode charge per cycle, the steady offset and the first edge's
 offset against the two controls, and the settled state is where both
-charges are zero. Runs a and d give how far the first edge moves with
+charges are zero. The common-mode charge of a held run settles by a
+fixed ratio a cycle as the pump's common-mode feedback settles (about
+0.73 at tt and 0.8 at ss_hot), and in the cycles read it was still
+9 fC a cycle from its limit at tt and 13 fC at ss_hot. The charges of
+these rounds are therefore the limits of that settling, fitted over the
+run's last six cycles (`measure::geometric_limit`), with the
+differential charge taken at the ratio that the common-mode charge
+gives. The coarse round reads the mean of its cycles, which is enough
+to choose a start. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
 meets the steady offset. The bench stops when one of these runs is not
 locked. A second round is centred on the solution when it lies more

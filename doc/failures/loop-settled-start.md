@@ -119,3 +119,31 @@ phase error, spur, power and drift are read from the release on.
 
 The drift row is still missed (doc/loop.md, section 7).
 
+## Common-mode charge read before it settled
+
+The per-cycle charges of the held runs of the loop bench at tt (commit
+be7f9ac with a second held round, `signoff sim signoff/ilcm.toml loop
+--corner tt --samples 0`) showed why the released run still swung. The
+common-mode charge of every held run fell from about +55 fC in the first
+cycle by a ratio of 0.73 a cycle, so the four cycles read after six
+lead cycles gave their mean near zero (+0.02 fC at the second round's
+solution), while the limit of that settling was -8.7 fC. Against the
+2.2 fC a cycle that each millivolt of common mode restores, the solved
+common mode was 4 mV high. After the release the common mode fell from
+0.9022 to 0.8974 V within ten cycles and the offset rose from 0 to
++23.9 ps before it fell back towards +10.6 ps. The ss_hot runs of the
+sign-off run of commit 2fa6ace settle by about 0.8 a cycle, with the
+limit 13 fC below the reading.
+
+A second held round alone changed little (tt, same run):
+
+| Run | Corner | offset_drift_ps | phase_error_ps | Solution |
+|---|---|---|---|---|
+| one held round, sign-off run of commit 2fa6ace | tt | 9.61 | 12.99 | -7.578 mV, 0.9022 V, placed -35.30 ps |
+| second held round at every solution beyond one move | tt | 9.11 | 13.80 | -7.933 mV, 0.9022 V, placed -9.08 ps |
+
+The held rounds now take both charges at the limit of the common-mode
+settling, and the settled run holds its controls for 16 lead cycles
+before the release, so that under 3% of that settling is left
+(doc/loop.md, section 3).
+

@@ -52,6 +52,7 @@ the same in each.
 | the same step deck rerun offline, sinusoid | 19.67 (0) | | |
 | pull window below, with the pump's charge as one pulse at the refr edge in place of the averaged current, offline | 15.70 (0) | 18.21 (10) | 45.66 (0) |
 | pull window fitted on each side (inj_lead, inj_lag), offline | 12.42 (3) | 18.38 (10) | 36.07 (0) |
+| pull window, loop bench of commit be7f9ac (second held round as well) | 12.30 (3) | | |
 
 The pulsed pump moved the model's first cycle further, not less, and
 was dropped. The pull window is kept (doc/model.md, section 3.1).
