@@ -104,7 +104,7 @@ swaps:
 
 # Each block's shortest bench at the crossings of the specification's
 # ranges, outside the sign-off; outputs in build/crossings/BENCH.CROSSING.txt
-CROSSING_BENCHES := osc ringstart inject divcount pwin preset thresholds buffer
+CROSSING_BENCHES := osc ringstart inject divcount pwin preset thresholds buffer align
 CROSSINGS        := slow_cold fast_hot slow_low_passives fast_high_passives
 
 crossings:
