@@ -41,17 +41,27 @@ if {![info exists ::env(ALIGN_N)]} {
 set only $::env(ALIGN_N)
 
 # Run length
-set fref    50e6
-set tref    [expr {1.0 / $fref}]
-set t_first 40e-9
-set cycles  16
-set settled 5
+# Where the injection is weak (ff, 1.71 V and 125 C) the ring closes only a
+# fifth to a third of its distance to the grid each reference cycle, and
+# after 16 cycles the settled cycles still move by several picoseconds a
+# cycle. A run whose settled cycles drift by more than drift_most is run
+# again to cycles_most, with its tuning checked over the later window.
+set fref        50e6
+set tref        [expr {1.0 / $fref}]
+set t_first     40e-9
+set cycles      16
+set cycles_most 48
+set settled     5
+set drift_most  1e-12
 
 # The loaded ring creeps for a few hundred nanoseconds after start-up, so
 # the tuning is refined and checked over the same window as the settled
 # cycles, at the same largest step as the locked run.
-set t_stop [expr {$t_first + ($cycles - 0.25) * $tref}]
-set from   [expr {$t_first + ($cycles - $settled - 1) * $tref}]
+proc tuning_window {cycles tmax} {
+    global t_first tref settled
+    list [expr {$t_first + ($cycles - $settled - 1) * $tref}] \
+        [expr {$t_first + ($cycles - 0.25) * $tref}] $tmax
+}
 
 # Local tuning line
 # The preset's gain is a chord over 150 mV at a 20 ps step. At tt, N = 12
@@ -66,7 +76,6 @@ foreach {n nsel} $settings {
     if {$n != $only} continue
     set target [expr {$n * $fref}]
     set tmax   [expr {1.0 / $target / 200.0}]
-    set window [list $from $t_stop $tmax]
     lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp gain
 
     set vcps [list [expr {$vcp - $span}] [expr {$vcp + $span}]]
@@ -77,26 +86,39 @@ foreach {n nsel} $settings {
         error "ring frequency does not rise with vcp at band $band"
     }
     set vcp [expr {$vcp + ($target - ($f_low + $f_high) / 2.0) / $gain}]
-    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 $window] \
-        vcp f_tuned
+    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 \
+        [tuning_window $cycles $tmax]] vcp f_tuned
 
-    set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \
-        vdd $vdd temp $temp models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]]
-    spicerun::run $dir align_$n $deck
-    file rename -force [file join $dir align.txt] [file join $dir align_$n.txt]
-    set wave [measure::read_columns [file join $dir align_$n.txt]]
-    set time [dict get $wave time]
     set level [expr {$vdd / 2.0}]
-    set refs [measure::crossings $time [dict get $wave refpfd] $level rise]
-    set fbs  [measure::crossings $time [dict get $wave fbout] $level rise]
-    set offsets [lrange [measure::phase_offsets $refs $fbs] end-[expr {$settled - 1}] end]
+    set half  [expr {0.5 / $target}]
+    while 1 {
+        set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \
+            vdd $vdd temp $temp models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]]
+        set name align_${n}_$cycles
+        spicerun::run $dir $name $deck
+        file rename -force [file join $dir align.txt] [file join $dir $name.txt]
+        set wave [measure::read_columns [file join $dir $name.txt]]
+        set time [dict get $wave time]
+        set refs [measure::crossings $time [dict get $wave refpfd] $level rise]
+        set fbs  [measure::crossings $time [dict get $wave fbout] $level rise]
+        set offsets [lrange [measure::phase_offsets $refs $fbs] end-[expr {$settled - 1}] end]
 
-    # Distance from the half-period grid
-    # The divider may count any injected edge, and a differential short pulls
-    # either polarity. Each cycle is folded on its own, so that a slip inside
-    # the window shows as spread rather than averaging to a false offset.
-    set half [expr {0.5 / $target}]
-    set residuals [lmap offset $offsets {expr {$offset - round($offset / $half) * $half}}]
+        # Distance from the half-period grid
+        # The divider may count any injected edge, and a differential short
+        # pulls either polarity. Each cycle is folded on its own, so that a
+        # slip inside the window shows as spread rather than averaging to a
+        # false offset.
+        set residuals [lmap offset $offsets {expr {$offset - round($offset / $half) * $half}}]
+        set drift [measure::offset_drift $residuals 2]
+        if {abs($drift) <= $drift_most || $cycles >= $cycles_most} break
+        set mean [expr {[tcl::mathop::+ {*}$residuals] / double([llength $residuals])}]
+        puts stderr "align: N = $n reads [format %.2f [expr {$mean * 1e12}]] ps and drifts\
+            [format %.2f [expr {$drift * 1e12}]] ps over its settled cycles at $cycles cycles,\
+            run again to $cycles_most"
+        set cycles $cycles_most
+        lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 \
+            [tuning_window $cycles $tmax]] vcp f_tuned
+    }
     set mean [expr {[tcl::mathop::+ {*}$residuals] / double([llength $residuals])}]
     set spread [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]
 
@@ -112,8 +134,16 @@ foreach {n nsel} $settings {
 
     puts "align_${n}_ps = [format %.2f [expr {$mean * 1e12}]]"
     puts "align_${n}_spread_ps = [format %.2f [expr {$spread * 1e12}]]"
+    puts "align_${n}_drift_ps = [format %.2f [expr {$drift * 1e12}]]"
+    puts "align_${n}_cycles = $cycles"
     puts "align_${n}_edge_disp_ps = [format %.2f [expr {[inject::largest $displacement] * 1e12}]]"
     puts "align_${n}_tuning_pct = [format %.3f [expr {($f_tuned / $target - 1.0) * 100.0}]]"
     puts "align_${n}_band = $band"
     puts "align_${n}_replica_ps = [format %.2f [expr {$delay * 1e12}]]"
+
+    # An unsettled figure is no measurement
+    if {abs($drift) > $drift_most} {
+        error "align: N = $n still drifts [format %.2f [expr {$drift * 1e12}]] ps over its settled\
+            cycles after $cycles cycles"
+    }
 }

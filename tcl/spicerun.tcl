@@ -330,6 +330,7 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
         "* tuning run, band $band, vcp $vcp" \
         [includes $models] \
         ".temp $temp" \
+        ".options rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         "vcp vcp 0 $vcp" \
         "vcn vcn 0 $vcn" \
@@ -343,6 +344,8 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        [ring_nodeset $models $vdd] \
+        [divider_nodeset $models $vdd] \
         ".save v(s1p)" \
         ".control" \
         {*}$analysis \
@@ -369,7 +372,9 @@ proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
             "xinj_$k vdd 0 ref inj_en s1p_$k s1n_$k [cell injgen $models]" \
             "xout_$k vdd 0 outp_$k outn_$k clk_out_$k [cell outbuf $models]" \
             "cload_$k clk_out_$k 0 220f" \
-            ".ic v(s1p_$k)=$vdd v(s1n_$k)=0"
+            ".ic v(s1p_$k)=$vdd v(s1n_$k)=0" \
+            [ring_nodeset $models $vdd {} _$k] \
+            [divider_nodeset $models $vdd {} _$k]
         lappend saved v(s1p_$k)
         lappend kept "let stage1_$k = v(s1p_$k)"
         incr k
@@ -378,6 +383,7 @@ proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
         "* tuning sweep, band $band, vcp [join $vcps {, }]" \
         [includes $models] \
         ".temp $temp" \
+        ".options rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level ref 0] [level inj_en 0] \
@@ -608,20 +614,23 @@ proc spicerun::mean_power {times currents vdd from to} {
 # The ring's other stages start from the state that stage 1's .ic implies.
 # From zero, gmin and source stepping fail at ss and -40 C, and ngspice
 # falls back to a 10 us transient of the free-running ring that drops the .ic.
-# A prefix names the instance that holds the blocks (xdut. in the loop deck).
-proc spicerun::ring_nodeset {models vdd {prefix {}}} {
+# A prefix names the instance that holds the blocks (xdut. in the loop deck),
+# and a suffix the copy of a tuning sweep (_0, _1).
+proc spicerun::ring_nodeset {models vdd {prefix {}} {suffix {}}} {
     if {"ring" in $models} { return "" }
     set p $prefix
-    return ".nodeset v(${p}xring.s2p)=0 v(${p}xring.s2n)=$vdd v(${p}outp)=$vdd v(${p}outn)=0 v(${p}xring.s4p)=0 v(${p}xring.s4n)=$vdd"
+    set r ${p}xring$suffix
+    return ".nodeset v($r.s2p)=0 v($r.s2n)=$vdd v(${p}outp$suffix)=$vdd v(${p}outn$suffix)=0 v($r.s4p)=0 v($r.s4n)=$vdd"
 }
 
 # The divider's input inverters start from the state that stage 1's .ic
 # implies. Without it, gmin and source stepping failed at ss_hot with the
 # N = 16 selection, and ngspice fell back to a transient operating point
 # that ran for over 20 minutes and started the ring elsewhere.
-proc spicerun::divider_nodeset {models vdd {prefix {}}} {
+proc spicerun::divider_nodeset {models vdd {prefix {}} {suffix {}}} {
     if {"divider" in $models} { return "" }
-    return ".nodeset v(${prefix}xdiv.clk)=0 v(${prefix}xdiv.dummy)=$vdd"
+    set d ${prefix}xdiv$suffix
+    return ".nodeset v($d.clk)=0 v($d.dummy)=$vdd"
 }
 
 # Injection against the replica path at zero mistuning: the loop's blocks
@@ -646,7 +655,7 @@ proc spicerun::align_deck {setting} {
         [includes $models] \
         [inverter] \
         ".temp $temp" \
-        ".options method=trap xmu=0.4" \
+        ".options method=trap xmu=0.4 rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         "vbench vbench 0 $vdd" \
         "vcp vcp 0 $vcp" \
