@@ -72,6 +72,12 @@ set span      0.02
 set line_from 50e-9
 set line_to   100e-9
 
+# Seeded operating points
+# At ss and -40 C the tuning and align decks failed gmin and source
+# stepping and fell back to a transient operating point, which drops the
+# stage-1 .ic.
+set tuning::seeded 1
+
 foreach {n nsel} $settings {
     if {$n != $only} continue
     set target [expr {$n * $fref}]
@@ -95,7 +101,7 @@ foreach {n nsel} $settings {
         set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \
             vdd $vdd temp $temp models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]]
         set name align_${n}_$cycles
-        spicerun::run $dir $name $deck
+        spicerun::run_seeded $dir $name $deck
         file rename -force [file join $dir align.txt] [file join $dir $name.txt]
         set wave [measure::read_columns [file join $dir $name.txt]]
         set time [dict get $wave time]

@@ -206,6 +206,88 @@ proc spicerun::finish {handle} {
     return $values
 }
 
+# Runs a deck whose operating point is seeded. A copy of the deck with
+# rshunt (1 TOhm from every node to ground) runs one transient step, and
+# the deck itself then runs with a nodeset on every node at that copy's
+# operating point, in place of its own nodesets. At ss and -40 C the
+# tuning and align decks failed gmin and source stepping without rshunt
+# and fell back to a transient operating point, while rshunt left in the
+# measured run moved the alignment at ff_cold, N = 14, by +3.0 ps.
+proc spicerun::run_seeded {dir name deck} {
+    set seed {}
+    set inside 0
+    foreach line [split $deck \n] {
+        if {[regexp {^\s*\.control} $line]} {
+            lappend seed .control "set filetype=ascii" "tran 1p 1p" "write ${name}_seed.raw" .endc
+            set inside 1
+        }
+        if {$inside} {
+            if {[regexp {^\s*\.endc} $line]} { set inside 0 }
+            continue
+        }
+        if {[regexp {^\s*\.save\s} $line]} continue
+        lappend seed $line
+        if {[regexp {^\s*\.temp\s} $line]} { lappend seed ".options rshunt=1e12" }
+    }
+    if {".options rshunt=1e12" ni $seed || ".control" ni $seed} {
+        error "spicerun: deck $name has no .temp or no .control line to seed from"
+    }
+    run $dir ${name}_seed [join $seed \n]
+    set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
+
+    set lines {}
+    set kept [lmap line [split $deck \n] {
+        if {[regexp {^\s*\.nodeset\s} $line]} continue
+        set line
+    }]
+    set row {}
+    dict for {node value} $voltages {
+        lappend row "v($node)=[format %.6g $value]"
+        if {[llength $row] == 8} {
+            lappend lines ".nodeset [join $row { }]"
+            set row {}
+        }
+    }
+    if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
+    set at [lsearch -regexp $kept {^\s*\.control}]
+    run $dir $name [join [linsert $kept $at {*}$lines] \n]
+}
+
+# Node voltages at the first point of an ASCII raw file, as a dict by
+# node name. Device nodes (names with #) are left out.
+proc spicerun::raw_voltages {path} {
+    if {[catch {open $path} in]} {
+        error "spicerun: raw file $path cannot be read"
+    }
+    set lines [split [read $in] \n]
+    close $in
+    set at [lsearch -regexp $lines {^No\. Variables:}]
+    if {$at < 0 || ![regexp {^No\. Variables:\s*([0-9]+)} [lindex $lines $at] -> count]} {
+        error "spicerun: $path has no variable count"
+    }
+    set names [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {$names < 0 || $values < 0 || $values + $count >= [llength $lines]} {
+        error "spicerun: $path is not an ASCII raw file of $count variables"
+    }
+    set result [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set fields [split [string trim [lindex $lines [expr {$names + 1 + $k}]]] \t]
+        lassign $fields index name kind
+        set value [lindex [string trim [lindex $lines [expr {$values + 1 + $k}]]] end]
+        if {$index != $k || ![string is double -strict $value]} {
+            error "spicerun: $path is garbled at variable $k"
+        }
+        if {$kind eq "voltage" && [regexp {^v\(([^#]+)\)$} $name -> node]} {
+            dict set result $node $value
+        }
+    }
+    if {![dict size $result]} {
+        error "spicerun: $path holds no node voltage"
+    }
+    return $result
+}
+
 # Ends a run that spicerun::start began, without reading its results, and
 # waits until its process has gone
 proc spicerun::stop {handle} {
@@ -330,7 +412,6 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
         "* tuning run, band $band, vcp $vcp" \
         [includes $models] \
         ".temp $temp" \
-        ".options rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         "vcp vcp 0 $vcp" \
         "vcn vcn 0 $vcn" \
@@ -383,7 +464,6 @@ proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
         "* tuning sweep, band $band, vcp [join $vcps {, }]" \
         [includes $models] \
         ".temp $temp" \
-        ".options rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         [level bias_en $vdd] [level nsel1 [expr {[lindex $nsel 0] ? $vdd : 0}]] \
         [level nsel0 [expr {[lindex $nsel 1] ? $vdd : 0}]] [level ref 0] [level inj_en 0] \
@@ -655,7 +735,7 @@ proc spicerun::align_deck {setting} {
         [includes $models] \
         [inverter] \
         ".temp $temp" \
-        ".options method=trap xmu=0.4 rshunt=1e12" \
+        ".options method=trap xmu=0.4" \
         "vsupply vdd 0 $vdd" \
         "vbench vbench 0 $vdd" \
         "vcp vcp 0 $vcp" \

@@ -2,21 +2,32 @@
 # tuning.tcl  band and control preset from the loaded ring
 # ----------------------------------------------------------------------
 
-namespace eval tuning {}
+namespace eval tuning {
+    # 1 seeds every run's operating point (spicerun::run_seeded)
+    variable seeded 0
+}
+
+proc tuning::run {dir name deck} {
+    variable seeded
+    if {$seeded} {
+        return [spicerun::run_seeded $dir $name $deck]
+    }
+    spicerun::run $dir $name $deck
+}
 
 # Free-running frequency, over the window {from to step} when one is given
 proc tuning::frequency {dir band vcp vdd temp models nsel {window {}}} {
     set name tune_${band}_[format %.4f $vcp]
     set deck [spicerun::tuning_deck $band $vcp $vdd $temp $models $nsel $window]
     if {$window eq {}} {
-        set result [spicerun::run $dir $name $deck]
+        set result [run $dir $name $deck]
         if {![dict exists $result freq]} {
             error "tuning run $name gave no frequency"
         }
         return [dict get $result freq]
     }
     append name _window
-    spicerun::run $dir $name $deck
+    run $dir $name $deck
     set path [file join $dir $name.txt]
     file rename -force [file join $dir tuning.txt] $path
     set wave [measure::read_columns $path]
@@ -150,7 +161,7 @@ proc tuning::refine {dir target band vcp gain vdd temp models nsel {tolerance 2e
 proc tuning::sweep {dir band vcps vdd temp models nsel window} {
     lassign $window from to step
     set name sweep_${band}_[format %.4f [lindex $vcps 0]]
-    spicerun::run $dir $name [spicerun::tuning_sweep_deck $band $vcps $vdd $temp $models $nsel \
+    run $dir $name [spicerun::tuning_sweep_deck $band $vcps $vdd $temp $models $nsel \
         [expr {$to + 1e-9}] $step]
     set path [file join $dir $name.txt]
     file rename -force [file join $dir sweep.txt] $path

@@ -151,3 +151,40 @@ test spicerun_stop {
     raises {*not a run handle*} {spicerun::stop {a b}}
     raises {*no open channel*} {spicerun::stop $handle}
 }
+
+# Seeded operating point: the seed copy carries rshunt, the deck itself
+# takes a nodeset on every node at the seed's values
+test spicerun_seeded_divider {
+    set dir [file join [pwd] build tests seeded]
+    file delete -force $dir
+    file mkdir $dir
+    set deck [join [list "* divider" ".temp 27" "v1 a 0 3.0" "r1 a b 1k" "r2 b 0 1k" \
+        ".nodeset v(b)=2.9" ".control" "op" "echo tap = \$&v(b)" ".endc" ".end"] \n]
+    near tap [dict get [spicerun::run_seeded $dir divider $deck] tap] 1.5 1e-9
+    set voltages [spicerun::raw_voltages [file join $dir divider_seed.raw]]
+    near seed_a [dict get $voltages a] 3.0 1e-9
+    near seed_b [dict get $voltages b] 1.5 1e-9
+    set in [open [file join $dir divider_seed.sp]]
+    set seed [read $in]
+    close $in
+    if {![string match "*rshunt=1e12*" $seed]} { error "seed deck has no rshunt" }
+    set in [open [file join $dir divider.sp]]
+    set text [read $in]
+    close $in
+    if {[string match "*rshunt*" $text] || [string match "*v(b)=2.9*" $text]} {
+        error "seeded deck kept rshunt or its own nodeset"
+    }
+    if {![string match "*.nodeset v(a)=3 v(b)=1.5*" $text]} { error "seeded deck lacks the seed's nodesets" }
+}
+
+test spicerun_seeded_errors {
+    set dir [file join [pwd] build tests seeded_bad]
+    file delete -force $dir
+    file mkdir $dir
+    raises {*no .temp*} {spicerun::run_seeded $dir bare [join {"* bare" "v1 a 0 1" "r1 a 0 1k" ".control" "op" ".endc" ".end"} \n]}
+    set out [open [file join $dir garbled.raw] w]
+    puts $out "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\tnot_a_number"
+    close $out
+    raises {*garbled at variable 1*} {spicerun::raw_voltages [file join $dir garbled.raw]}
+    raises {*cannot be read*} {spicerun::raw_voltages [file join $dir missing.raw]}
+}
