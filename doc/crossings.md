@@ -17,9 +17,9 @@ shortest bench was run once at them, outside CI, with the configuration
 
 ## 2. Results
 
-Every run below except the align row (note (c)) is a `signoff sim
-benches/crossings.toml BENCH --corner CROSSING` on the schematic of
-2026-12-22. The osc crossings slow_cold
+Every run below is a `signoff sim benches/crossings.toml BENCH --corner
+CROSSING` on the schematic, of 2026-12-22 unless a note names another
+run. The osc crossings slow_cold
 and fast_hot are also rows of the sign-off (band_cover_slow_cold and
 band_cover_fast_hot), and so are the divider and pwin cases marked as
 rows. The table gives each bench's figures against its rows.
@@ -35,27 +35,13 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
-| replica, divider | align (align_12_ps, _14, _16), settled | -4.86, +18.44, not finished (c) | +35.27, +22.82, +5.06 (c) | not run | not run |
+| replica, divider | align (align_12_ps, _14, _16, limit 20 ps) | -21.56, -10.68, not finished (c) | +40.69, +33.25, +11.58 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
-(c) Align bench on the schematic of commit 273e879 (replica trim gate
-17.9 um), one N at a time (`ALIGN_N=N signoff sim signoff/ilcm.toml
-align --corner ss_hot --at temp=-40 --schematic --samples 0`, and
-`--corner ff_cold --at temp=125 --at vdd=1.71` for fast_hot), because
-`benches/crossings.toml` does not hold the align bench. The sign-off
-corners carry the passives of their process, as the crossings slow_cold
-and fast_hot do. At fast_hot the bench's 16 cycles do not settle (it
-read +1.68, +10.68 and +2.73 ps, with spreads of 35.02, 16.42 and
-6.80 ps), so the figures are its decks run by hand to settling at the
-bands and controls that its tuning found (N = 12 to 44 cycles, N = 14
-and 16 to 28). At slow_cold the bench's tuning runs fall
-back to a transient operating point (section 3), so N = 12 is its align
-deck run by hand at the band and control that an earlier run's tuning
-found. At N = 14 the align deck fell back as well, and it was run by
-hand with `.options rshunt=1e12` added. The N = 16 run was stopped in a
-tuning run's fallback after 23 minutes. The runs are recorded in `doc/failures/pfdcp-replica-lag.md`,
-section 7.
+(c) Align bench of 2026-12-25 on the schematic of commit bc077f2, with
+pfdcp's own bias line and the replica's trim gate at 26.55 um (section
+4).
 
 The window thresholds follow the supply, so at 1.89 V they sit at 1.215
 and 0.689 V, which the osc bench's cover takes into account.
@@ -88,20 +74,98 @@ ring is pulled past the injection instant (b). The pull at zero offset
 is 62 ps there, against 13.8 to 20.1 ps at the three sign-off corners in
 the sign-off run of 2026-12-23 (commit 458e4f6).
 
-The alignment misses at fast_hot, where N = 12 settles +35.27 ps and N = 14
-+22.82 ps from the half-period grid. The injection is weak there, so the
-ring closes only a fifth to a third of its distance to the grid each reference
-cycle and locks further behind the pulse, which a replica of gate delays
-cannot follow. A trim late enough for N = 12 would put ss_hot, N = 16,
-near -35 ps, so the trim is centred on the sign-off corners and the case
-stands as crossing-align-fast-hot in `signoff/pending`. At slow_cold
-the bench's window tuning runs fall back to a transient operating point.
-A 20 ps transient of such a deck converged without stepping with
-`.options rshunt=1e12`, and by true gmin stepping with the ring's and
-divider's nodesets that the align deck carries, but the tuning decks
-carry neither yet.
+The alignment misses at fast_hot at N = 12 and 14, by up to 20.7 ps,
+and at slow_cold at N = 12 by 1.6 ps on the other side of the grid.
+N = 16 at slow_cold did not finish, because a tuning run's operating
+point still fell back to a transient (section 4). The cases stand as
+crossing-align-fast-hot and crossing-align-slow-cold in
+`signoff/pending`.
 
 The ringstart runs at slow_cold and slow_low_passives and the osc run at
 fast_high_passives were stopped unfinished, after the ringstart run at
 slow_cold had passed its 15-minute time-out on a loaded machine. They,
 and the inject runs at the other three crossings, were not run again.
+
+## 4. Alignment
+
+The align bench belongs to the crossing configuration since commit
+f1fb132, and `make crossings` runs it with the other benches. Its three
+N run as separate processes. The runs of section 4.2 were made one N a
+run (`ALIGN_N=N signoff sim benches/crossings.toml align --corner
+CROSSING --out ...`), so that they could fill three ngspice processes
+between both crossings. Each N is the same process as in the bench's
+own run of all three. pfdcp is the schematic.
+
+### 4.1 Bench mends
+
+The bench as it stood (commit f1fb132) did not finish at slow_cold.
+Every N fell back to a transient operating point in a tuning deck:
+N = 12 in its window run at band 15 and 0.8666 V, N = 14 in its second
+window run at band 22 and 0.8596 V, and N = 16 in its tuning sweep at
+band 27. Every other tuning deck of that run needed source or true
+gmin stepping. The run was stopped after 6 minutes. The align deck at
+slow_cold, N = 16 (band 27, 0.878 V), run alone for 20 ps, fell back
+as well. The attempts are listed below.
+
+| Attempt | Commit | Change | Result |
+|---|---|---|---|
+| 1 | 7052000 | ring and divider nodesets and `.options rshunt=1e12` in the tuning decks, rshunt in the align deck | every operating point converged, but rshunt moved the figures (below) |
+| 2 | bc077f2 | operating points seeded: a copy of each deck with rshunt runs one 1 ps step, and the deck itself runs without rshunt, with a nodeset on every node at the copy's values | N = 12 and 14 converged by source or true gmin stepping in every deck. N = 16 fell back in its second window run (band 27, 0.8724 V), after the first (0.8733 V) had converged by source stepping, and was stopped after 9 minutes in the fallback |
+
+rshunt puts 1 TOhm from every node to ground. At -40 C that is far
+more than the devices' own leakage on the nodes that only weak devices
+hold, and with it in the measured decks slow_cold read -40.02 ps at
+N = 12 and -30.84 ps at N = 14, against -21.56 and -10.68 ps with
+seeded operating points. At ff_cold, N = 14 (`ALIGN_N=14 signoff sim
+signoff/ilcm.toml align --corner ff_cold --schematic --samples 0`) it
+read +20.41 ps, against +17.37 ps with the bench of commit 7523b12 and
+with the seeded bench alike. The align deck of attempt 1 without its
+rshunt read +17.23 ps, so the align deck's rshunt made the difference.
+At tt attempt 1 read +6.31 and +4.43 ps at N = 12 and 14 (`signoff sim
+signoff/ilcm.toml align --corner tt --schematic --samples 0`, one N a
+run), against +6.31 and +4.48 ps with the bench of commit 53496f1, so
+rshunt matters in the cold and not at 27 C. The figures of attempt 1
+at the crossings are void and are not used.
+
+At fast_hot the bench's 16 cycles do not settle. The ring starts 270
+to 330 ps off the grid and closes only a fifth to a third of the
+distance each reference cycle. A run whose five settled cycles drift by
+more than 1 ps (mean of the last two less the mean of the first two) is
+therefore run again to 48 cycles, with the tuning checked over the later
+window, and a run still drifting after 48 cycles fails. The bench
+prints the drift (align_N_drift_ps) and the number of cycles run
+(align_N_cycles).
+
+### 4.2 Runs
+
+The figures of both crossings on commit bc077f2 are listed below. The
+run time is that of the N's own run, from its start to its figure.
+
+| Crossing | N | Alignment (ps) | Drift (ps) | Cycles | Band | Replica delay (ps) | Run time (min) |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 12 | -21.56 | -0.08 | 16 | 15 | 749.13 | 7.6 |
+| slow_cold | 14 | -10.68 | -0.10 | 16 | 22 | 749.46 | 8.4 |
+| slow_cold | 16 | not finished | | | 27 | | stopped after 14.1 |
+| fast_hot | 12 | +40.69 | -0.00 | 48 | 1 | 545.69 | FH12 |
+| fast_hot | 14 | +33.25 | +0.26 | 48 | 13 | 545.81 | FH14 |
+| fast_hot | 16 | +11.58 | +0.78 | 16 | 21 | 545.91 | FH16 |
+
+At slow_cold the injection is strong, so the ring comes within 2 ps of
+its final offset in three cycles and then creeps away from the grid by
+less than 0.05 ps a cycle. At fast_hot the first 16 cycles read
++23.63 ps at N = 12 and +27.65 ps at N = 14, still drifting 13.75 and
+4.68 ps over their settled cycles. After 48 cycles N = 12 is flat to
+0.02 ps over its last 15 cycles, and N = 14 still creeps by 0.08 ps a
+cycle. FHNOTE
+
+### 4.3 Cause
+
+At the slow corner the replica is 749 ps on the schematic at -40 C and
+751 ps on the extraction at ss_hot, where the alignment reads -10.63 to
+-17.70 ps, so the replica barely moves with temperature there while the
+ring's locked edge comes earlier in the cold. At the fast corner the
+replica grows by 96 ps from ff_cold (449 ps on the schematic) to
+fast_hot, and the alignment at N = 14 still rises from +17.37 to
++33.25 ps. The two crossings lie 62 ps apart at N = 12, against the
+limit's 40 ps window, so no trim gate holds both
+(`doc/failures/pfdcp-replica-lag.md`, section 8).

@@ -245,3 +245,51 @@ switching put on the ring's bias through the shared vbp line, about
 -47 ps at tt on the schematic and -110 ps on the extraction. Once pfdcp
 had its own gate line, the trim gate was set again at 26.55 um on the
 extracted pfdcp (`bias-detector-kick.md`).
+
+## 8. Crossings with pfdcp's own bias line
+
+The align bench was run again at the crossings slow_cold (ss, high
+passives, 1.71 V, -40 C) and fast_hot (ff, low passives, 1.71 V,
+125 C) on commit bc077f2, with pfdcp's own vbp line and the trim gate
+at 26.55 um, schematic pfdcp, from the crossing configuration
+(`doc/crossings.md`, section 4, which gives the runs, their figures and
+the bench's mends). The bench now seeds its operating points from a
+copy of each deck with rshunt, because without that every N at
+slow_cold fell back to a transient operating point, and rshunt left in
+the measured decks moved the alignment by about -20 ps at slow_cold and
++3 ps at ff_cold. It also runs to 48 cycles where the settled cycles
+still drift, which fast_hot needs at N = 12 and 14.
+
+Sections 7.5 to 7.7 no longer describe the crossings. The figures on
+commit bc077f2 are listed below against those of section 7.5 (17.9 um,
+shared bias line).
+
+| Crossing | align_12_ps | align_14_ps | align_16_ps | Replica delay (ps) |
+|---|---|---|---|---|
+| slow_cold, 26.55 um, own bias line | -21.56 | -10.68 | not finished | 749.1 |
+| slow_cold, section 7.5 | -4.86 | +18.44 | not run | 699.1 |
+| fast_hot, 26.55 um, own bias line | +40.69 | +33.25 | +11.58 | 545.7 |
+| fast_hot, section 7.5, settled by hand | +35.27 | +22.82 | +5.06 | 512.3 |
+
+The wider trim (8.65 um at 5.93 ps/um at slow_cold) makes the replica
+50 ps longer there, and removing the detector's kick on the ring's bias
+(section 7.8) moves the ring's edge later by about 33 ps at N = 12. At
+fast_hot the replica is 33 ps longer and the kick was worth about 39 ps.
+
+The two crossings now lie 62 ps apart at N = 12 and on opposite sides
+of the grid, so no trim gate can hold both. At the clock gate's 3.96 and
+5.93 ps/um of section 7.3, a trim that brought fast_hot, N = 12, within
+20 ps would put slow_cold, N = 12, near -52 ps. The
+replica delay is nearly the same at ss_hot and slow_cold (751 ps
+extracted, 749 ps on the schematic), while the alignment moves from
+-10.63 ps (ss_hot, N = 12, extracted) to -21.56 ps, so the ring's locked
+edge comes earlier at -40 C with the same gates. At the fast corner the
+replica grows by 96 ps from ff_cold to fast_hot on the schematic (449
+to 546 ps), and at N = 14 the alignment still rises from +17.37 to
++33.25 ps. The part that moves is the ring's lag behind the injection
+pulse, which follows the injection's strength (a correction of 116% a
+cycle at slow_cold, a fifth to a third at fast_hot). Meeting the
+crossings needs a replica delay that follows that strength, for example
+a replica stage built from a loaded ring stage with a copy of the
+injection switch on the ring's own bias, or a trim that the logic sets
+by temperature. Neither has been tried.
