@@ -212,7 +212,8 @@ proc spicerun::finish {handle} {
 # operating point, in place of its own nodesets. At ss and -40 C the
 # tuning and align decks failed gmin and source stepping without rshunt
 # and fell back to a transient operating point, while rshunt left in the
-# measured run moved the alignment at ff_cold, N = 14, by +3.0 ps.
+# measured run moved the alignment by about -20 ps at ss and -40 C and
+# by +3 ps at ff_cold.
 proc spicerun::run_seeded {dir name deck} {
     set seed {}
     set inside 0

@@ -35,7 +35,7 @@ rows. The table gives each bench's figures against its rows.
 | ring, bias | osc (cover_margin_pct) | +6.00 (row) | +4.62 (row) | -0.33 | not finished |
 | ring | ringstart (cycles from both common-mode states and from rest) | not finished | 10, 10, 11 | not finished | not run |
 | injgen | inject (correction_pct, pulse width) | 116%, 291 ps (b) | not run | not run | not run |
-| replica, divider | align (align_12_ps, _14, _16, limit 20 ps) | -21.56, -10.68, not finished (c) | +40.69, +33.25, +11.58 (c) | not run | not run |
+| replica, divider | align (align_12_ps, _14, _16, limit 20 ps) | -21.56, -10.68, not finished (c) | +40.68, +33.22, +11.58 (c) | not run | not run |
 
 (b) `signoff sim signoff/ilcm.toml inject --corner ss_hot --at temp=-40`
 on 2026-12-23, schematic of commit 70b1877.
@@ -112,14 +112,16 @@ as well. The attempts are listed below.
 | 1 | 7052000 | ring and divider nodesets and `.options rshunt=1e12` in the tuning decks, rshunt in the align deck | every operating point converged, but rshunt moved the figures (below) |
 | 2 | bc077f2 | operating points seeded: a copy of each deck with rshunt runs one 1 ps step, and the deck itself runs without rshunt, with a nodeset on every node at the copy's values | N = 12 and 14 converged by source or true gmin stepping in every deck. N = 16 fell back in its second window run (band 27, 0.8724 V), after the first (0.8733 V) had converged by source stepping, and was stopped after 9 minutes in the fallback |
 
-rshunt puts 1 TOhm from every node to ground. At -40 C that is far
-more than the devices' own leakage on the nodes that only weak devices
-hold, and with it in the measured decks slow_cold read -40.02 ps at
+rshunt puts 1 TOhm from every node to ground. At -40 C its picoamperes
+are likely more than the devices' own leakage on nodes that only weak
+devices hold, such as the open band plates and their clamps, though the
+node was not traced. With it in the measured decks slow_cold read -40.02 ps at
 N = 12 and -30.84 ps at N = 14, against -21.56 and -10.68 ps with
 seeded operating points. At ff_cold, N = 14 (`ALIGN_N=14 signoff sim
 signoff/ilcm.toml align --corner ff_cold --schematic --samples 0`) it
-read +20.41 ps, against +17.37 ps with the bench of commit 7523b12 and
-with the seeded bench alike. The align deck of attempt 1 without its
+read +20.41 ps, against +17.37 ps with the bench of commit 7523b12 (run
+from a copy of that commit) and with the seeded bench of commit bc077f2
+alike. The align deck of attempt 1 without its
 rshunt read +17.23 ps, so the align deck's rshunt made the difference.
 At tt attempt 1 read +6.31 and +4.43 ps at N = 12 and 14 (`signoff sim
 signoff/ilcm.toml align --corner tt --schematic --samples 0`, one N a
@@ -146,9 +148,9 @@ run time is that of the N's own run, from its start to its figure.
 | slow_cold | 12 | -21.56 | -0.08 | 16 | 15 | 749.13 | 7.6 |
 | slow_cold | 14 | -10.68 | -0.10 | 16 | 22 | 749.46 | 8.4 |
 | slow_cold | 16 | not finished | | | 27 | | stopped after 14.1 |
-| fast_hot | 12 | +40.69 | -0.00 | 48 | 1 | 545.69 | FH12 |
-| fast_hot | 14 | +33.25 | +0.26 | 48 | 13 | 545.81 | FH14 |
-| fast_hot | 16 | +11.58 | +0.78 | 16 | 21 | 545.91 | FH16 |
+| fast_hot | 12 | +40.68 | -0.00 | 48 | 1 | 545.69 | 21.4 |
+| fast_hot | 14 | +33.22 | +0.26 | 48 | 13 | 545.81 | 24.2 |
+| fast_hot | 16 | +11.58 | +0.78 | 16 | 21 | 545.91 | 9.8 |
 
 At slow_cold the injection is strong, so the ring comes within 2 ps of
 its final offset in three cycles and then creeps away from the grid by
@@ -156,7 +158,11 @@ less than 0.05 ps a cycle. At fast_hot the first 16 cycles read
 +23.63 ps at N = 12 and +27.65 ps at N = 14, still drifting 13.75 and
 4.68 ps over their settled cycles. After 48 cycles N = 12 is flat to
 0.02 ps over its last 15 cycles, and N = 14 still creeps by 0.08 ps a
-cycle. FHNOTE
+cycle. The whole bench of attempt 1 at fast_hot, run as the crossings
+target runs it (`signoff sim benches/crossings.toml align --corner
+fast_hot`, commit 7052000, 23.4 minutes with the three N side by side),
+read +40.69, +33.25 and +11.58 ps, so rshunt made no difference at
+125 C.
 
 ### 4.3 Cause
 
@@ -166,6 +172,6 @@ At the slow corner the replica is 749 ps on the schematic at -40 C and
 ring's locked edge comes earlier in the cold. At the fast corner the
 replica grows by 96 ps from ff_cold (449 ps on the schematic) to
 fast_hot, and the alignment at N = 14 still rises from +17.37 to
-+33.25 ps. The two crossings lie 62 ps apart at N = 12, against the
++33.22 ps. The two crossings lie 62 ps apart at N = 12, against the
 limit's 40 ps window, so no trim gate holds both
 (`doc/failures/pfdcp-replica-lag.md`, section 8).

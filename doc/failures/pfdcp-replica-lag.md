@@ -268,7 +268,7 @@ shared bias line).
 |---|---|---|---|---|
 | slow_cold, 26.55 um, own bias line | -21.56 | -10.68 | not finished | 749.1 |
 | slow_cold, section 7.5 | -4.86 | +18.44 | not run | 699.1 |
-| fast_hot, 26.55 um, own bias line | +40.69 | +33.25 | +11.58 | 545.7 |
+| fast_hot, 26.55 um, own bias line | +40.68 | +33.22 | +11.58 | 545.7 |
 | fast_hot, section 7.5, settled by hand | +35.27 | +22.82 | +5.06 | 512.3 |
 
 The wider trim (8.65 um at 5.93 ps/um at slow_cold) makes the replica
@@ -286,7 +286,7 @@ extracted, 749 ps on the schematic), while the alignment moves from
 edge comes earlier at -40 C with the same gates. At the fast corner the
 replica grows by 96 ps from ff_cold to fast_hot on the schematic (449
 to 546 ps), and at N = 14 the alignment still rises from +17.37 to
-+33.25 ps. The part that moves is the ring's lag behind the injection
++33.22 ps. The part that moves is the ring's lag behind the injection
 pulse, which follows the injection's strength (a correction of 116% a
 cycle at slow_cold, a fifth to a third at fast_hot). Meeting the
 crossings needs a replica delay that follows that strength, for example
