@@ -206,6 +206,89 @@ proc spicerun::finish {handle} {
     return $values
 }
 
+# Runs a deck whose operating point is seeded. A copy of the deck with
+# rshunt (1 TOhm from every node to ground) runs one transient step, and
+# the deck itself then runs with a nodeset on every node at that copy's
+# operating point, in place of its own nodesets. At ss and -40 C the
+# tuning and align decks failed gmin and source stepping without rshunt
+# and fell back to a transient operating point, while rshunt left in the
+# measured run moved the alignment by about -20 ps at ss and -40 C and
+# by +3 ps at ff_cold.
+proc spicerun::run_seeded {dir name deck} {
+    set seed {}
+    set inside 0
+    foreach line [split $deck \n] {
+        if {[regexp {^\s*\.control} $line]} {
+            lappend seed .control "set filetype=ascii" "tran 1p 1p" "write ${name}_seed.raw" .endc
+            set inside 1
+        }
+        if {$inside} {
+            if {[regexp {^\s*\.endc} $line]} { set inside 0 }
+            continue
+        }
+        if {[regexp {^\s*\.save\s} $line]} continue
+        lappend seed $line
+        if {[regexp {^\s*\.temp\s} $line]} { lappend seed ".options rshunt=1e12" }
+    }
+    if {".options rshunt=1e12" ni $seed || ".control" ni $seed} {
+        error "spicerun: deck $name has no .temp or no .control line to seed from"
+    }
+    run $dir ${name}_seed [join $seed \n]
+    set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
+
+    set lines {}
+    set kept [lmap line [split $deck \n] {
+        if {[regexp {^\s*\.nodeset\s} $line]} continue
+        set line
+    }]
+    set row {}
+    dict for {node value} $voltages {
+        lappend row "v($node)=[format %.6g $value]"
+        if {[llength $row] == 8} {
+            lappend lines ".nodeset [join $row { }]"
+            set row {}
+        }
+    }
+    if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
+    set at [lsearch -regexp $kept {^\s*\.control}]
+    run $dir $name [join [linsert $kept $at {*}$lines] \n]
+}
+
+# Node voltages at the first point of an ASCII raw file, as a dict by
+# node name. Device nodes (names with #) are left out.
+proc spicerun::raw_voltages {path} {
+    if {[catch {open $path} in]} {
+        error "spicerun: raw file $path cannot be read"
+    }
+    set lines [split [read $in] \n]
+    close $in
+    set at [lsearch -regexp $lines {^No\. Variables:}]
+    if {$at < 0 || ![regexp {^No\. Variables:\s*([0-9]+)} [lindex $lines $at] -> count]} {
+        error "spicerun: $path has no variable count"
+    }
+    set names [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {$names < 0 || $values < 0 || $values + $count >= [llength $lines]} {
+        error "spicerun: $path is not an ASCII raw file of $count variables"
+    }
+    set result [dict create]
+    for {set k 0} {$k < $count} {incr k} {
+        set fields [split [string trim [lindex $lines [expr {$names + 1 + $k}]]] \t]
+        lassign $fields index name kind
+        set value [lindex [string trim [lindex $lines [expr {$values + 1 + $k}]]] end]
+        if {$index != $k || ![string is double -strict $value]} {
+            error "spicerun: $path is garbled at variable $k"
+        }
+        if {$kind eq "voltage" && [regexp {^v\(([^#]+)\)$} $name -> node]} {
+            dict set result $node $value
+        }
+    }
+    if {![dict size $result]} {
+        error "spicerun: $path holds no node voltage"
+    }
+    return $result
+}
+
 # Ends a run that spicerun::start began, without reading its results, and
 # waits until its process has gone
 proc spicerun::stop {handle} {
@@ -343,6 +426,8 @@ proc spicerun::tuning_deck {band vcp vdd temp models nsel {window {}}} {
         "xout vdd 0 outp outn clk_out [cell outbuf $models]" \
         "cload clk_out 0 220f" \
         ".ic v(s1p)=$vdd v(s1n)=0" \
+        [ring_nodeset $models $vdd] \
+        [divider_nodeset $models $vdd] \
         ".save v(s1p)" \
         ".control" \
         {*}$analysis \
@@ -369,7 +454,9 @@ proc spicerun::tuning_sweep_deck {band vcps vdd temp models nsel to step} {
             "xinj_$k vdd 0 ref inj_en s1p_$k s1n_$k [cell injgen $models]" \
             "xout_$k vdd 0 outp_$k outn_$k clk_out_$k [cell outbuf $models]" \
             "cload_$k clk_out_$k 0 220f" \
-            ".ic v(s1p_$k)=$vdd v(s1n_$k)=0"
+            ".ic v(s1p_$k)=$vdd v(s1n_$k)=0" \
+            [ring_nodeset $models $vdd {} _$k] \
+            [divider_nodeset $models $vdd {} _$k]
         lappend saved v(s1p_$k)
         lappend kept "let stage1_$k = v(s1p_$k)"
         incr k
@@ -608,20 +695,23 @@ proc spicerun::mean_power {times currents vdd from to} {
 # The ring's other stages start from the state that stage 1's .ic implies.
 # From zero, gmin and source stepping fail at ss and -40 C, and ngspice
 # falls back to a 10 us transient of the free-running ring that drops the .ic.
-# A prefix names the instance that holds the blocks (xdut. in the loop deck).
-proc spicerun::ring_nodeset {models vdd {prefix {}}} {
+# A prefix names the instance that holds the blocks (xdut. in the loop deck),
+# and a suffix the copy of a tuning sweep (_0, _1).
+proc spicerun::ring_nodeset {models vdd {prefix {}} {suffix {}}} {
     if {"ring" in $models} { return "" }
     set p $prefix
-    return ".nodeset v(${p}xring.s2p)=0 v(${p}xring.s2n)=$vdd v(${p}outp)=$vdd v(${p}outn)=0 v(${p}xring.s4p)=0 v(${p}xring.s4n)=$vdd"
+    set r ${p}xring$suffix
+    return ".nodeset v($r.s2p)=0 v($r.s2n)=$vdd v(${p}outp$suffix)=$vdd v(${p}outn$suffix)=0 v($r.s4p)=0 v($r.s4n)=$vdd"
 }
 
 # The divider's input inverters start from the state that stage 1's .ic
 # implies. Without it, gmin and source stepping failed at ss_hot with the
 # N = 16 selection, and ngspice fell back to a transient operating point
 # that ran for over 20 minutes and started the ring elsewhere.
-proc spicerun::divider_nodeset {models vdd {prefix {}}} {
+proc spicerun::divider_nodeset {models vdd {prefix {}} {suffix {}}} {
     if {"divider" in $models} { return "" }
-    return ".nodeset v(${prefix}xdiv.clk)=0 v(${prefix}xdiv.dummy)=$vdd"
+    set d ${prefix}xdiv$suffix
+    return ".nodeset v($d.clk)=0 v($d.dummy)=$vdd"
 }
 
 # Injection against the replica path at zero mistuning: the loop's blocks
