@@ -293,3 +293,122 @@ crossings needs a replica delay that follows that strength, for example
 a replica stage built from a loaded ring stage with a copy of the
 injection switch on the ring's own bias, or a trim that the logic sets
 by temperature. Neither has been tried.
+
+## 9. Off copies back with rshunt, not taken
+
+The two copies that section 7.2 left out were put back in the replica
+on a branch (commit 4131944): the divider's N = 14 switch on the clock node, held
+off, with its 0.5 fF stub, and the NAND's two off pull-ups with gate and
+source at vdd. Every stage now copies the kind, width, length and load of
+the stage it stands for, apart from the two joins of section 7.1. The
+replica has 33 devices and 76 um2 of device area (30 and 75 before).
+
+### 9.1 Operating point
+
+The align deck carries `.options rshunt=1e12`, as the loop deck does,
+which puts 1 Tohm from every node to ground (at most 1.9 pA at 1.89 V).
+With it the operating point of every align deck listed in section 9.3
+converged without the transient fallback. Dynamic gmin stepping
+converged at ss_hot, N = 12, and at tt, N = 14. Every other align deck
+needed true gmin stepping after dynamic gmin stepping failed, as did
+every tuning deck of the same runs, which holds neither the replica nor
+rshunt.
+
+Two more decks hold the replica: the model fit's replica deck and its
+pump decks (`tcl/model.tcl`), both with pfdcp, the bias block and the
+filter. With the copies in place and without rshunt their operating
+points converged at the three corners (without stepping at tt and
+ss_hot, by dynamic gmin stepping at ff_cold), so they were left as they
+are. The loop deck already carries rshunt.
+
+### 9.2 Trim
+
+The copies made the replica slower by 10.5 ps at ss_hot and 4.6 ps at
+ff_cold in the align bench (align_N_replica_ps at 26.55 um, against the
+sign-off run of commit 2fa6ace). Because refr does not feed back into
+the ring or the divider, the fb timing of a run (its alignment plus its
+replica delay) holds for any trim, and the trim was aimed from it. The
+model fit's replica deck, run at 26.55 and 24.0 um with the copies in
+place, gave the delay that each micrometre of trim gate adds, listed
+below.
+
+| Corner | Replica deck at 26.55 um (ps) | Trim gate (ps/um) | Align decks at 26.55 and 24.4 um (ps/um) |
+|---|---|---|---|
+| tt | 582.97 | 3.96 | not run |
+| ss_hot | 759.92 | 4.66 | 4.65 (N = 16) |
+| ff_cold | 461.67 | 3.37 | 3.37 (N = 14) |
+
+The align decks of ss_hot, N = 16, and ff_cold, N = 14, were run again
+with only the trim gate changed, and their fb timing stayed the same
+within 0.01 ps. These two points remain the tightest. At 26.55 um they
+read -28.08 and +15.96 ps, 44.04 ps apart against the rows' 40 ps. At
+ss_hot, N = 16, the fb timing moved by 0.1 ps with the copies and
+rshunt. At ff_cold it moved 3.6 ps later at N = 12 and 3.2 ps at
+N = 14 (477.93 against 474.73 ps from the reference pin), but 0.1 ps at
+N = 16, with the same bands, controls and tuning decks as the sign-off
+run. Only rshunt and the copies differ between those decks, and the
+copies change nothing but refr, which the trim runs show does not move
+fb. rshunt moves the ring of ff_cold, N = 14, by -0.0017% (a tuning
+window deck at band 9 and the align deck's control, 700.0172 MHz
+without and 700.0059 MHz with it), while its tuning decks run without
+rshunt. The sign-off run's own align deck of ff_cold, N = 14 (commit
+2fa6ace, no copies, 26.55 um), run again with rshunt added, read
++20.56 ps against +17.35 ps, with its fb timing at 477.93 ps, the same
+as with the copies. rshunt therefore makes the whole 3.2 ps shift at
+that point. Tuning decks that carry the same rshunt as the align deck
+would remove the mismatch between them, and were not run here. Without
+the shift the two tightest points would balance at about 19.4 ps.
+
+A narrower trim gate closes the gap between the two points by only
+1.28 ps/um, since the gate's delay grows from ff_cold to ss_hot as the
+copied stages' does (3.37 against 4.65 ps/um). The gate was set at
+25.04 um (commit 6f4ed42), where the two points read -21.05 and
++21.06 ps, 1.05 ps outside the rows on both sides. No width of this gate
+meets both rows. Meeting them needs a trim whose delay grows less from
+ff_cold to ss_hot than a gate load on the clock does, or fb timing that
+spans less over the corners.
+
+### 9.3 Runs
+
+The runs are listed below, all on the extracted pfdcp with the schematic
+replica. A bench run is `ALIGN_N=N signoff sim signoff/ilcm.toml align
+--corner C --samples 0 --out DIR`. A deck run is that run's own align
+deck, with the tuning it found, run again by hand with only the trim
+gate changed. The deck at 25.04 um equals the one the bench writes on
+commit 6f4ed42, since the tuning decks do not hold the replica.
+
+| Run | Commit | Trim (um) | Corner | N | Alignment (ps) | Spread (ps) | Replica delay (ps) | Minutes |
+|---|---|---|---|---|---|---|---|---|
+| bench | 4131944 | 26.55 | ss_hot | 16 | -28.08 | 2.39 | 762.17 | 16 |
+| bench | 4131944 | 26.55 | ff_cold | 14 | +15.96 | 0.05 | 461.97 | 15 |
+| deck of the sign-off run, rshunt added | 2fa6ace | 26.55, no copies | ff_cold | 14 | +20.56 | 0.05 | 457.37 | 12 |
+| deck | 4131944 | 24.4 | ss_hot | 16 | -18.07 | 2.39 | 752.17 | 13 |
+| deck | 4131944 | 24.4 | ff_cold | 14 | +23.21 | 0.05 | 454.73 | 11 |
+| deck | 6f4ed42 | 25.04 | ss_hot | 16 | -21.05 | 2.39 | 755.14 | 14 |
+| deck | 6f4ed42 | 25.04 | ff_cold | 14 | +21.06 | 0.05 | 456.87 | 13 |
+| bench | 6f4ed42 | 25.04 | tt | 12 | +5.54 | 0.17 | 578.45 | 12 |
+| bench | 6f4ed42 | 25.04 | tt | 14 | +3.93 | 0.33 | 578.56 | 14 |
+| bench | 6f4ed42 | 25.04 | tt | 16 | -1.41 | 0.43 | 578.69 | 18 |
+| bench | 6f4ed42 | 25.04 | ss_hot | 12 | -14.05 | 0.96 | 754.62 | 12 |
+| bench | 6f4ed42 | 25.04 | ss_hot | 14 | -11.01 | 1.72 | 754.99 | 16 |
+| bench | 6f4ed42 | 25.04 | ff_cold | 12 | +18.40 | 0.00 | 456.51 | 14 |
+| bench | 6f4ed42 | 25.04 | ff_cold | 16 | +13.63 | 0.06 | 457.13 | 18 |
+
+The bench runs of tt and ss_hot at N = 12 on commit 4131944 were
+stopped after 3 minutes, once the trim could be aimed from the two runs
+above. Every run shared the machine with other benches at a load of 11
+to 14 on 8 cores, which sets the minutes. At ss_hot, N = 16, the last
+five cycles still fall by 0.6 ps a cycle, as in the sign-off run of
+commit 2fa6ace.
+
+### 9.4 Outcome
+
+The branch was not taken, because at its best trim two alignment rows
+miss where the design without the copies meets them, and because the
+shift that rshunt brings at -40 C (section 8) makes the align deck with
+rshunt the wrong measure. The align bench's seeded operating point of
+section 8 runs the measured deck without rshunt. With it the ff_cold,
+N = 14 point would lose its 3.2 ps, and a trim of about 24.65 um would
+place the two tightest points near -19.2 and +19.2 ps, inside the rows
+by under 1 ps. That run has not been made, and the copies stay out.
+
