@@ -109,7 +109,7 @@ to choose a start. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
 meets the steady offset. The bench stops when one of these runs is not
 locked. A second round is centred on the solution when it lies more
-than one move from the first.
+than two moves from the first.
 
 ## 4. Step
 

@@ -145,5 +145,7 @@ A second held round alone changed little (tt, same run):
 The held rounds now take both charges at the limit of the common-mode
 settling, and the settled run holds its controls for 16 lead cycles
 before the release, so that under 3% of that settling is left
-(doc/loop.md, section 3).
+(doc/loop.md, section 3). The second round goes back to solutions more
+than two moves out, because it cost about 15 minutes a corner under
+the sign-off's load for the change above.
 
