@@ -76,3 +76,16 @@ one was found in its fallback.
 Align bench after the fix (commit ef06daa, schematic): every point within
 20 ps at the three corners (replica lag note, section 6). Loop bench
 after the fix: the figures are in `doc/loop.md`, section 6.
+
+## KLU and the redrawn window delay
+
+With the window's evaluation delay at 0.5 um the extracted pfdcp lists
+its devices in another order, and the loop deck's start-up run at ss_hot
+(`held_coarse_0_first` in the clean-clone CI run of commit e5ca304)
+failed dynamic gmin, true gmin and source stepping with KLU and fell
+back to a transient operating point, which had run 25 minutes when the
+run was stopped. The same deck converged with the default sparse solver
+(no stepping), and with KLU it still failed with more gmin and source
+steps, with itl1=1000, with looser abstol and vntol, with gmin=1e-10 and
+without rshunt. The loop deck therefore runs without KLU. The tt
+start-up deck took 59.8 s without KLU and 51.1 s with it, run alone.
