@@ -360,22 +360,32 @@ between 234 and 320 ps at the corners and at ss and -40 C
 (`doc/failures/pfdcp-pwin-late-margin.md`). The replica is its own
 schematic block. pfdcp's vbp is a diode line of its own, because the
 detector's edges kicked the shared line that the ring's vbring is
-mirrored from; with it and the trim set again the alignment is met at
-all nine points on the extraction, and the reference spur fell from
+mirrored from; with it and the trim set again the alignment was met at
+all nine points on the extraction in (w), and the reference spur fell from
 -14.87 to -36.29 dBc at tt (`doc/failures/pfdcp-bias-kick.md`). The
 model fitted to the extraction locks within 12 us at every corner and
 holds through the temperature ramp. The loop bench finds the transistor
 loop's settled state with the control held and releases the measured
-run from a held start. On the extraction it meets lock, static phase
-error, spur and power at every corner where they are rows, and misses
+run from a held start. In the sign-off run (w) it met lock, static phase
+error, spur and power at every corner where they are rows, and missed
 the settled offset drift at all three corners (5.85 to 11.59 ps against
 2 ps) and the model agreement at ss_hot and ff_cold (20.96% and 53.83%).
-The clean-clone CI run of commit 4b0f055 (`CI=true bash .ci/run`,
-2026-12-24) passed in 89 minutes against the 30-minute aim, with 219
-tests passed, SIGNOFF OPEN for ilcm (every failing row on the open list,
-faults 3 of 3) and SIGNOFF PASS for pfdcp; its loop and model figures
-equal those of (w) to the last digit. The jitter estimate, the band cover at slow
-devices with low passives and the ring's band lines without a low-pass
+The drift came from the held runs' common-mode charge, read before the
+pump's common-mode feedback had settled; the held rounds now take the
+limit of that settling (`doc/failures/loop-settled-start.md`). The
+model's injection pull is now narrowed to the measured pull curve, which
+took the step agreement at tt to 12.30% (commit be7f9ac) and, rerun
+offline on the step decks of (w), to 18.38% at ss_hot and 36.07% at
+ff_cold (`doc/failures/loop-step-agreement.md`). The align bench now
+lets a point that still drifts run to 48 cycles, and at ss_hot N = 16
+was still falling by 0.5 ps a cycle at -18.84 ps after 16 cycles. The
+alignment at the crossings of the ranges misses on both sides of the
+grid (-21.56 ps at ss, 1.71 V and -40 C, +40.68 ps at ff, 1.71 V and
+125 C, N = 12), which the calibrated injection timing of the work that
+follows is to take up (`doc/crossings.md`). The loop deck runs without
+KLU, whose ordering failed the operating point at ss_hot with the
+redrawn window delay (`doc/failures/loop-operating-point.md`). The
+jitter estimate, the band cover at slow devices with low passives and the ring's band lines without a low-pass
 remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in
 `doc/loop_bringup.md`, and each design failure met in `doc/failures/`.
