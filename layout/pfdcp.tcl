@@ -633,10 +633,10 @@ set cells_table(window) {
     {
         {n 0.42 0.15 1 29.2 early vss   earlyb L}
         {p 0.84 0.15 1 29.2 early vdd   earlyb none}
-        {n 0.42 0.5 1 30.9 early vss   wd1    L}
-        {p 0.84 0.5 1 30.9 early vdd   wd1    none}
-        {n 0.42 0.5 1 32.6 wd1   vss   wd2    L}
-        {p 0.84 0.5 1 32.6 wd1   vdd   wd2    none}
+        {n 0.42 0.53 1 30.9 early vss   wd1    L}
+        {p 0.84 0.53 1 30.9 early vdd   wd1    none}
+        {n 0.42 0.53 1 32.6 wd1   vss   wd2    L}
+        {p 0.84 0.53 1 32.6 wd1   vdd   wd2    none}
         {n 0.42 0.25 1 34.2 wd2   vss   lateb  L}
         {p 0.84 0.25 1 34.2 wd2   vdd   lateb  none}
         {n 0.42 0.15 1 35.6 lateb vss   late   L}
@@ -671,8 +671,8 @@ set cells_table(window) {
         {early  m3 0.0 0.32 41.55 0.32}
         {early  m2 28.55 3.075 28.55 0.32}
         {early  v2 28.55 0.32}
-        {early  m2 30.075 3.075 30.075 0.32}
-        {early  v2 30.075 0.32}
+        {early  m2 30.06 3.075 30.06 0.32}
+        {early  v2 30.06 0.32}
         {early  m2 41.05 3.075 41.05 0.32}
         {early  v2 41.05 0.32}
         {early  m2 41.55 3.075 41.55 0.32}
@@ -688,14 +688,14 @@ set cells_table(window) {
         {earlyb m3 29.42 7.36 41.55 7.36}
         {earlyb box m3 40.86 7.195 41.74 7.525}
         {early  box m3 40.86 0.155 41.74 0.485}
-        {wd1    v1 31.295 2.62}
-        {wd1    v1 31.295 4.18}
-        {wd1    m2 31.295 2.62 31.295 4.18}
-        {wd1    box m2 31.165 2.895 31.905 3.255}
-        {wd2    v1 32.995 2.62}
-        {wd2    v1 32.995 4.18}
-        {wd2    m2 32.995 2.62 32.995 4.18}
-        {wd2    m2 32.995 3.075 33.55 3.075}
+        {wd1    v1 31.31 2.62}
+        {wd1    v1 31.31 4.18}
+        {wd1    m2 31.31 2.62 31.31 4.18}
+        {wd1    box m2 31.18 2.895 31.89 3.255}
+        {wd2    v1 33.01 2.62}
+        {wd2    v1 33.01 4.18}
+        {wd2    m2 33.01 2.62 33.01 4.18}
+        {wd2    m2 33.01 3.075 33.55 3.075}
         {lateb  v1 34.47 2.62}
         {lateb  v1 34.47 4.18}
         {lateb  m2 34.47 2.62 34.47 4.80}

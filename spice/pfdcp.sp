@@ -308,13 +308,11 @@ xnwb1 xw1a dnb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xnwa2 early dnb xw1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xnwb2 xw1b upb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Evaluation delay, long devices, because the drawn reset lines hold UP
-* and DN together for about 450 ps at tt (176 ps on the schematic). At
-* 0.5 um the drawn block's thresholds lie between 234 and 320 ps over
-* the corners. At 0.53 um they reached 346 ps at ff_cold, with no
-* margin to the 350 ps rows.
-xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.5
-xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.5
+* evaluation delay, long devices. They are longer than first drawn
+* because the drawn reset lines hold UP and DN together for about
+* 450 ps at tt, where the schematic gave 176 ps.
+xwd1 early wd1 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.53
+xwd2 wd1 wd2 vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.53
 * shorter, to hold the threshold under 350 ps at ss_hot
 xwd3 wd2 lateb vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.25
 xwd4 lateb late vdd vss pfdcp_inv wn=0.42 wp=0.84 l=0.15

@@ -563,17 +563,14 @@ proc spicerun::loop_deck {setting} {
     # the final netlists; without them gmin and source stepping failed,
     # and ngspice fell back to a transient operating point that took 19
     # minutes in a 40 ns start-up run and dropped the .ic state
-    # (doc/failures/loop-operating-point.md). KLU is left out, because
-    # with the pfdcp extraction of the 0.5 um window delay its ordering
-    # failed every stepping at ss_hot, where the default solver converges
-    # at about 17% more time a run.
+    # (doc/failures/loop-operating-point.md).
     return [join [list \
         "* closed loop, band $band, vcp preset $vcp" \
         [includes $models] \
         [top_level $models] \
         [inverter] \
         ".temp $temp" \
-        ".options method=trap xmu=0.4 rshunt=1e12" \
+        ".options method=trap xmu=0.4 klu rshunt=1e12" \
         "vsupply vdd 0 $vdd" \
         "vbench vbench 0 $vdd" \
         "vref ref_src 0 pwl($pwl)" \

@@ -71,15 +71,15 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| pd_gain (gain_error_pct) | at most 20% | 2.99 (y) | 4.71 (y) | 2.25 (y) | detector (extracted pfdcp) |
-| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.29, 446 (y) | +2.57, 550 (y) | +2.52, 388 (y) | detector (extracted pfdcp) |
+| pd_gain (gain_error_pct) | at most 20% | 2.80 (w) | 4.64 (w) | 2.25 (w) | detector (extracted pfdcp) |
+| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.23, 446 (w) | +2.58, 550 (w) | +2.51, 388 (w) | detector (extracted pfdcp) |
 | mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
 | alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (w) | -10.63, -7.66, -17.70 (w) | +14.33, +17.35, +13.01 (w) | align (extracted pfdcp) |
 | the same rows before pfdcp's own bias line | | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
 | the same rows with the schematic pfdcp, shared bias and old trim | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
-| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (y) | met (y) | met (y) | pwin (extracted pfdcp) |
-| window thresholds, fb early / late (ps) | inside 200 to 350 ps | 280.7 / 283.0 (y) | 250.2 / 251.4 (y) | 319.3 / 317.0 (y) | pwinedge (extracted pfdcp; 233.8 / 242.0 at ss, -40 C) |
-| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (y) | met (y) | met (y) | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (w) | met (w) | missed at -350 ps (reads 0), the rest met (w) | pwin (extracted pfdcp) |
+| window thresholds, fb early / late (ps) | inside 200 to 350 ps | 318.2 / 319.3 (y) | 302.9 / 304.1 (y) | 346.3 / 342.8 (y) | pwinedge (extracted pfdcp; 288.9 / 294.7 at ss, -40 C) |
+| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (w) | met (w) | met (w) | pwinsync (extracted pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.07 (w) | 9.41 (w) | 9.85 (w) | preset (extracted pfdcp) |
 | lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
 | the same rows before pfdcp's own bias line | | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
@@ -90,10 +90,11 @@ CI repeats every one of them at every corner, and its report
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
-(y) Single-bench runs on the extracted pfdcp with the window's evaluation
-delay at 0.5 um (`signoff sim signoff/ilcm.toml BENCH --corner C
---samples 0`, commit da8f758, 2026-12-25), one bench at one corner; the
-thresholds come from the design bench pwinedge (`make pwinedge`).
+(y) The design bench pwinedge (`make pwinedge`) on the extracted pfdcp
+of commit 7523b12 (2026-12-25), one corner at a time. A 0.5 um
+evaluation delay put the thresholds between 234 and 320 ps and met every
+pwin case, but was taken back because the loop deck's operating points
+failed with its extraction (`doc/failures/pfdcp-pwin-late-margin.md`).
 The loop bench at tt on commit be7f9ac (the model with its pull window,
 a second held round) read 13.80 ps of phase error, 9.11 ps of drift and
 12.30% of model agreement (doc/failures/loop-step-agreement.md).
@@ -354,10 +355,12 @@ yet, is a row of `signoff/pending`, which `make check` prints after the
 sign-off. The parts still to build are the bring-up code, the logic's
 flow and the datasheet. pfdcp is redrawn compact (2471 fF of wiring in
 18331 um2), DRC clean and LVS matched, and its detector gain, phase
-window and preset rows are met on the extraction at every corner. The
-window's evaluation delay is 0.5 um long, which puts both thresholds
-between 234 and 320 ps at the corners and at ss and -40 C
-(`doc/failures/pfdcp-pwin-late-margin.md`). The replica is its own
+window and preset rows are met on the extraction at every corner except
+the window's early side at ff_cold (pwin_outside_m350 reads 0 there, with
+the threshold at 346.3 ps). A 0.5 um evaluation delay met it but was
+taken back, because the loop deck's operating points failed at ss_hot
+and ff_cold on its extraction (`doc/failures/pfdcp-pwin-late-margin.md`).
+The replica is its own
 schematic block. pfdcp's vbp is a diode line of its own, because the
 detector's edges kicked the shared line that the ring's vbring is
 mirrored from; with it and the trim set again the alignment was met at
@@ -382,9 +385,7 @@ was still falling by 0.5 ps a cycle at -18.84 ps after 16 cycles. The
 alignment at the crossings of the ranges misses on both sides of the
 grid (-21.56 ps at ss, 1.71 V and -40 C, +40.68 ps at ff, 1.71 V and
 125 C, N = 12), which the calibrated injection timing of the work that
-follows is to take up (`doc/crossings.md`). The loop deck runs without
-KLU, whose ordering failed the operating point at ss_hot with the
-redrawn window delay (`doc/failures/loop-operating-point.md`). The
+follows is to take up (`doc/crossings.md`). The
 jitter estimate, the band cover at slow devices with low passives and the ring's band lines without a low-pass
 remain from before. The design review and the cases that cover it are in
 `doc/design_review.rst`, the first loop's bring-up in

@@ -104,7 +104,7 @@ The pins are metal-4 squares named as the ports, listed below.
 ## 5. Wiring
 
 The wiring figures come from the capacitance extraction of the sign-off
-run `signoff run signoff/pfdcp.toml` on commit da8f758, read by
+run `signoff run signoff/pfdcp.toml` on commit ec0ffd8, read by
 `tclsh layout/wiring.tcl` from `build/signoff/pfdcp/netlists/pfdcp.spice`
 (the netlist that the sign-off leaves there) and the size line of
 `build/layout/pfdcp.log`. A net's figure is the sum of every extracted
@@ -178,7 +178,7 @@ and they hold UP and DN together longer than the schematic did
 kit's KLayout deck and Magic's full rules, an LVS match by Magic and
 netgen, a capacitance-only extraction, and the specification's pd_gain
 row on the detector bench with the extracted block (bias generator and
-filter schematic as fixtures). The run on commit da8f758 gave the
+filter schematic as fixtures). The run on commit ec0ffd8 gave the
 results below.
 
 | Check | Result |
@@ -194,29 +194,19 @@ corner (same run). The limit on the gain error is 20%.
 
 | Corner | Gain error (%) | Offset (ps) | UP/DN overlap (ps) | UP/DN skew (ps) | Pump current error (%) | Power (uW) |
 |---|---|---|---|---|---|---|
-| tt | 2.99 | +2.29 | 446 | 1.30 | 4.66 | 593 |
-| ss_hot | 4.71 | +2.57 | 550 | 1.50 | 12.31 | 597 |
-| ff_cold | 2.25 | +2.52 | 388 | 1.17 | 11.16 | 564 |
+| tt | 2.92 | +2.25 | 445 | 1.30 | 5.92 | 592 |
+| ss_hot | 4.32 | +2.26 | 550 | 1.50 | 11.52 | 597 |
+| ff_cold | 1.89 | +2.44 | 386 | 1.14 | 9.60 | 561 |
 
 The overlap is two and a half times the schematic's 176 ps at tt,
 because rst and rstb reach all four latches (section 5). The phase
-window's two long delay inverters are therefore drawn at L = 0.5 um in
-place of the first 0.38 um, which puts both of its thresholds between
-234 and 320 ps (`doc/failures/pfdcp-layout-redraw.md` and
-`doc/failures/pfdcp-pwin-late-margin.md`). The thresholds found by the
-design bench pwinedge on the extraction of commit da8f758 are listed
-below, fb ahead of refr (early) and behind it (late).
-
-| Corner | Early (ps) | Late (ps) |
-|---|---|---|
-| tt | 280.7 | 283.0 |
-| ss_hot | 250.2 | 251.4 |
-| ff_cold | 319.3 | 317.0 |
-| ss, 1.71 V, -40 C | 233.8 | 242.0 |
-
-The pwin bench reads the flag as listed below on the same extraction
-(`signoff sim signoff/ilcm.toml pwin --corner C --samples 0`, one run at
-each corner, the ss_hot run holding the row at ss and -40 C).
+window's two long delay inverters are therefore drawn at L = 0.53 um in
+place of 0.38 um, which puts its threshold back between 200 and 350 ps
+(`doc/failures/pfdcp-layout-redraw.md`). The pwin readings on the
+extraction of commit ec0ffd8 are listed below, from single runs of the
+pwin deck at each corner. The deck as committed stops on a missing node
+(`v(ref)`), so these runs used copies of the sign-off's generated decks
+with that node named `ref_src`.
 
 | Offset (ps) | 0 | +-200 | +-350 | +-400 | +-700 | 0 again |
 |---|---|---|---|---|---|---|

@@ -77,15 +77,22 @@ Align bench after the fix (commit ef06daa, schematic): every point within
 20 ps at the three corners (replica lag note, section 6). Loop bench
 after the fix: the figures are in `doc/loop.md`, section 6.
 
-## KLU and the redrawn window delay
+## Operating point and the redrawn window delay
 
 With the window's evaluation delay at 0.5 um the extracted pfdcp lists
-its devices in another order, and the loop deck's start-up run at ss_hot
-(`held_coarse_0_first` in the clean-clone CI run of commit e5ca304)
-failed dynamic gmin, true gmin and source stepping with KLU and fell
+its devices in another order. In the clean-clone CI run of commit
+e5ca304 the loop deck's start-up run at ss_hot (`held_coarse_0_first`)
+failed dynamic gmin, true gmin and source stepping under KLU and fell
 back to a transient operating point, which had run 25 minutes when the
-run was stopped. The same deck converged with the default sparse solver
-(no stepping), and with KLU it still failed with more gmin and source
-steps, with itl1=1000, with looser abstol and vntol, with gmin=1e-10 and
-without rshunt. The loop deck therefore runs without KLU. The tt
-start-up deck took 59.8 s without KLU and 51.1 s with it, run alone.
+run was stopped. Run alone, the same deck still failed under KLU with
+gminsteps and srcsteps at 100, with itl1=1000, with abstol=1e-10 and
+vntol=1e-5, with gmin=1e-10 and without rshunt, and converged with the
+default sparse solver without stepping (its tt start-up took 59.8 s
+against 51.1 s with KLU). In the clean-clone CI run of commit 0e8bbd3,
+with the sparse solver in the loop deck, the start-up runs converged
+but three of the five coarse held runs at ss_hot and one at ff_cold fell
+back, each for over 20 minutes, and the run was stopped. The window
+change was taken back and KLU restored
+(doc/failures/pfdcp-pwin-late-margin.md, section 4). An operating
+point that does not hang on the device order, for example one seeded
+from a converged start-up run of the same corner, is still to be found.

@@ -108,3 +108,21 @@ the same thresholds (346.29 and 342.77 ps).
 | `signoff sim signoff/ilcm.toml pwinsync` | tt, ss_hot (with ss at -40 C), ff_cold | da8f758 | every case met |
 | `signoff sim signoff/ilcm.toml detector` | tt, ss_hot, ff_cold | da8f758 | detector table, after |
 | `signoff sim benches/crossings.toml pwin`, schematic pfdcp | slow_cold, fast_hot, slow_low_passives, fast_high_passives | da8f758 | every case met |
+
+## 4. Taken back
+
+The 0.5 um evaluation delay was taken back out of the schematic and the
+layout script (both as on commit 7523b12, with l = 0.53 um), together
+with the typical parameters fitted on it. With the extraction of that
+drawing the loop bench's operating points failed at ss_hot and ff_cold.
+In the clean-clone CI run of commit e5ca304 the first start-up run at
+ss_hot failed dynamic gmin, true gmin and source stepping under KLU and
+fell back to a transient operating point. In the clean-clone CI run of
+commit 0e8bbd3, which ran the loop deck with the default sparse solver,
+the start-up run converged, but three of the five coarse held runs at
+ss_hot and one at ff_cold fell back in the same way, and each ran over
+20 minutes in that fallback. Both runs were stopped by hand. The
+extracted netlist of the new drawing lists its devices in another order,
+which is the only difference from the drawing that converged. The
+window's late margin therefore stays open until the loop deck's
+operating point no longer depends on the order (doc/failures/loop-operating-point.md).
