@@ -597,25 +597,9 @@ proc measure::geometric_limit {values {ratio {}} {top 0.9} {step 0.005}} {
     }
     set best {}
     foreach r $ratios {
-        set s1 0.0; set sp 0.0; set spp 0.0; set sy 0.0; set spy 0.0
-        set k 0
-        foreach y $values {
-            set p [expr {$r ** $k}]
-            set s1  [expr {$s1 + 1}]
-            set sp  [expr {$sp + $p}]
-            set spp [expr {$spp + $p * $p}]
-            set sy  [expr {$sy + $y}]
-            set spy [expr {$spy + $p * $y}]
-            incr k
-        }
-        set det [expr {$s1 * $spp - $sp * $sp}]
-        if {abs($det) < 1e-12 * $s1 * $spp} {
-            set a [expr {$sy / $s1}]
-            set b 0.0
-        } else {
-            set a [expr {($spp * $sy - $sp * $spy) / $det}]
-            set b [expr {($s1 * $spy - $sp * $sy) / $det}]
-        }
+        set powers {}
+        for {set k 0} {$k < $count} {incr k} { lappend powers [expr {$r ** $k}] }
+        lassign [line_fit $powers $values] a b
         set residual 0.0
         set k 0
         foreach y $values {
