@@ -43,7 +43,7 @@ $(DESIGN_BENCHES):
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/pfdcp.gds build/layout/pfdcp.png
+layout: build/layout/pfdcp.gds build/layout/pfdcp.png build/layout/pfdcp_folded.spice
 
 build/layout/pfdcp.gds: layout/pfdcp.tcl
 	@mkdir -p build/layout
@@ -55,6 +55,13 @@ build/layout/pfdcp.gds: layout/pfdcp.tcl
 
 build/layout/pfdcp.png: build/layout/pfdcp.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@
+
+# The extraction that the benches simulate: Magic's, through signoff
+# extract, with each transistor's parallel fingers folded into one
+# instance (tcl/fold.tcl)
+build/layout/pfdcp_folded.spice: build/layout/pfdcp.gds tcl/fold.tcl signoff/pfdcp.toml
+	signoff extract $(DRAWN) pfdcp
+	tclsh tcl/fold.tcl build/extracted/pfdcp.spice $@
 
 # Verilog-A models for the behavioural loop
 VA   := $(wildcard model/*.va)

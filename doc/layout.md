@@ -232,3 +232,57 @@ within 50 ps.
 The band's upper edge lies 0.52 ps outside the stretch limit. The first
 drawing gave a mean of -32.2 ps, a sigma of 18.5 ps and a worst sample
 of -59.3 ps in the same run.
+
+## 7. Simulated netlist
+
+Magic writes every finger of a transistor as an instance of its own, so
+the extraction of pfdcp holds 615 transistors where the schematic has
+221 distinct devices, and ngspice evaluates each. The benches simulate
+the same extraction with the fingers folded: `make layout` runs
+`signoff extract signoff/pfdcp.toml pfdcp` (Magic's capacitance-only
+extraction, the netlist that `signoff run` simulates) and
+`tcl/fold.tcl` writes `build/layout/pfdcp_folded.spice`, in which the
+fingers of one transistor with the same nets, width and length are one
+instance with `m` (ngspice's multiplier of a subcircuit instance) and
+`mult` (the kit's finger count, which scales a sample's mismatch as the
+average of that many fingers). Each junction area and perimeter is the
+mean over the fingers, so the totals are kept, and every capacitance
+and net is Magic's. `signoff/ilcm.toml` and `benches/design.toml` name
+it as the cell's `extracted` netlist, and the sign-off matches it to the
+schematic by netgen before it simulates it. The drawn block's own
+sign-off (`signoff/pfdcp.toml`) keeps Magic's netlist as it is.
+
+The check below ran the first 45 ns of the held loop deck
+`held_coarse_0_a` at tt, as the clean-clone sign-off run of commit
+bd28097 wrote it, once with Magic's netlist and once with the folded
+one, side by side on the same machine.
+
+| Netlist | Transistors in pfdcp | CPU time (s) | Peak memory (MB) |
+|---|---|---|---|
+| Magic's | 615 | 88.0 | 1020 |
+| folded | 221 | 27.1 | 605 |
+
+Over the 3669 points the largest differences were 0.12 mV on fb and
+pwin, 0.3 uV on the controls, 0.16 uA on the pump currents, and 0.003 ps
+on the edges of fb and clk_out. The loop bench's first start-up run at
+ss_hot on the folded netlist gave the figures of the clean-clone run of
+commit bd28097 on Magic's (replica delay 816.2 ps, -16.98 mV left), and
+its coarse round the start of the sign-off run of commit 2fa6ace
+(35.333 mV), at 9 to 12 s a reference cycle, where the clean-clone run
+took 56 to 67 s under its load.
+
+The multiplier was checked with mismatch on: 40 fixed seeds of eight
+fingers of an nfet (W 1 um, L 0.15 um, VGS 0.7 V, VDS 1.8 V) gave a
+drain current spread (sigma over mean) of 11.5% as eight instances,
+13.3% as one instance with m and mult, and 36.2% with m alone, so the
+folded instance carries the mismatch of the average of its fingers.
+The draws of a sample differ from those of Magic's netlist, so the
+ten fixed-seed samples of the detector bench are ten other samples of
+the same spread: on the folded netlist at tt (`signoff sim
+signoff/ilcm.toml detector --corner tt`, 2026-12-25) the nominal offset
+read +2.31 ps and the gain error 2.86%, the samples' offsets lay between
+-29.11 and +40.76 ps, and their sigma was 21.3 ps, so the mean plus or
+minus three sigma reached -60.90 and +66.70 ps against the stretch
+row's 50 ps. The same row read a sigma of 15.70 ps on commit ec0ffd8's
+netlist and 12.0 ps on the run of (w) in the README; ten samples give a
+sigma to within about 25%.
