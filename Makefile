@@ -9,12 +9,12 @@ BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer pre
 DESIGN_BENCHES := pumpstep platecreep pwinedge
 MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending layout $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
+.PHONY: all check test signoff pending layout extracted $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
 
 all: check
 
 # Measurement tests, both sign-offs, then the open items; fails if any fails
-check: layout
+check: layout extracted
 	@tests=0; tclsh tests/run.tcl || tests=$$?; \
 	verdict=0; signoff run $(CONFIG) || verdict=$$?; \
 	drawn=0; signoff run $(DRAWN) || drawn=$$?; \
@@ -43,7 +43,7 @@ $(DESIGN_BENCHES):
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/layout/pfdcp.gds build/layout/pfdcp.png build/layout/pfdcp_folded.spice
+layout: build/layout/pfdcp.gds build/layout/pfdcp.png
 
 build/layout/pfdcp.gds: layout/pfdcp.tcl
 	@mkdir -p build/layout
@@ -58,7 +58,14 @@ build/layout/pfdcp.png: build/layout/pfdcp.gds layout/picture.py
 
 # The extraction that the benches simulate: Magic's, through signoff
 # extract, with each transistor's parallel fingers folded into one
-# instance (tcl/fold.tcl)
+# instance (tcl/fold.tcl). signoff extract stops where the layout does not
+# match the schematic, so this is a target of its own, apart from the
+# drawing that the layout fault of signoff/pfdcp.toml builds.
+extracted: build/layout/pfdcp_folded.spice
+
+# Every sign-off simulation of the drawn pfdcp reads it
+$(BENCHES) $(DESIGN_BENCHES) model-typical loop-acq loop-model swaps: extracted
+
 build/layout/pfdcp_folded.spice: build/layout/pfdcp.gds tcl/fold.tcl signoff/pfdcp.toml
 	signoff extract $(DRAWN) pfdcp
 	tclsh tcl/fold.tcl build/extracted/pfdcp.spice $@

@@ -238,7 +238,8 @@ of -59.3 ps in the same run.
 Magic writes every finger of a transistor as an instance of its own, so
 the extraction of pfdcp holds 615 transistors where the schematic has
 221 distinct devices, and ngspice evaluates each. The benches simulate
-the same extraction with the fingers folded: `make layout` runs
+the same extraction with the fingers folded: `make extracted` (which
+`make check` runs after `make layout`) runs
 `signoff extract signoff/pfdcp.toml pfdcp` (Magic's capacitance-only
 extraction, the netlist that `signoff run` simulates) and
 `tcl/fold.tcl` writes `build/layout/pfdcp_folded.spice`, in which the
