@@ -213,8 +213,30 @@ proc spicerun::finish {handle} {
 # tuning and align decks failed gmin and source stepping without rshunt
 # and fell back to a transient operating point, while rshunt left in the
 # measured run moved the alignment by about -20 ps at ss and -40 C and
-# by +3 ps at ff_cold.
+# by +3 ps at ff_cold. The seed copy takes the deck's .ic lines as
+# nodesets: at ss_hot the align decks' seed copies, with the ring's first
+# stage held at the rails by .ic, failed gmin and source stepping at
+# N = 12 and 14 and sat over 20 minutes in the transient operating point,
+# where with a nodeset there they converged at once. The deck itself
+# keeps its .ic.
 proc spicerun::run_seeded {dir name deck} {
+    run $dir ${name}_seed [seed_copy $name $deck]
+    run $dir $name [with_seed $dir $name $deck]
+}
+
+# The same, started: the seed copy runs at once, and the deck is started
+# and returns its handle for spicerun::finish. Several seeded decks that
+# go side by side start their seed copies with seed_copy, finish them,
+# and start with_seed of each.
+proc spicerun::start_seeded {dir name deck} {
+    run $dir ${name}_seed [seed_copy $name $deck]
+    start $dir $name [with_seed $dir $name $deck]
+}
+
+# The seed copy of a deck: rshunt after its .temp, its .ic lines as
+# nodesets, no .save, and a control block that runs one transient step
+# and writes NAME_seed.raw
+proc spicerun::seed_copy {name deck} {
     set seed {}
     set inside 0
     foreach line [split $deck \n] {
@@ -227,15 +249,20 @@ proc spicerun::run_seeded {dir name deck} {
             continue
         }
         if {[regexp {^\s*\.save\s} $line]} continue
+        regsub {^(\s*)\.ic(\s)} $line {\1.nodeset\2} line
         lappend seed $line
         if {[regexp {^\s*\.temp\s} $line]} { lappend seed ".options rshunt=1e12" }
     }
     if {".options rshunt=1e12" ni $seed || ".control" ni $seed} {
         error "spicerun: deck $name has no .temp or no .control line to seed from"
     }
-    run $dir ${name}_seed [join $seed \n]
-    set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
+    join $seed \n
+}
 
+# The deck with a nodeset on every node at its seed copy's operating
+# point (NAME_seed.raw in dir), in place of its own nodesets
+proc spicerun::with_seed {dir name deck} {
+    set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
     set lines {}
     set kept [lmap line [split $deck \n] {
         if {[regexp {^\s*\.nodeset\s} $line]} continue
@@ -251,7 +278,7 @@ proc spicerun::run_seeded {dir name deck} {
     }
     if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
     set at [lsearch -regexp $kept {^\s*\.control}]
-    run $dir $name [join [linsert $kept $at {*}$lines] \n]
+    join [linsert $kept $at {*}$lines] \n
 }
 
 # Node voltages at the first point of an ASCII raw file, as a dict by
@@ -655,11 +682,13 @@ proc spicerun::transient {setting} {
         "print acq_off_cycles acq_t_on acq_t_stop"]
 }
 
-# The fb edges of a start-up run, 40 ns with the reference held low
+# The fb edges of a start-up run, 40 ns with the reference held low. Its
+# operating point is seeded (spicerun::run_seeded), as the loop bench's
+# other runs are.
 proc spicerun::start_edges {dir band vcp vdd temp models nsel {state {}} {name first}} {
     set setting [dict create band $band vcp $vcp vdd $vdd temp $temp models $models \
         nsel $nsel t_first 1 t_on 1 t_step 1 step 0 t_stop 40e-9 tref 20e-9 tmax 20e-12 wave $name]
-    run $dir $name [loop_deck [dict merge $setting $state]]
+    run_seeded $dir $name [loop_deck [dict merge $setting $state]]
     set wave [measure::read_columns [file join $dir $name.txt]]
     measure::crossings [dict get $wave time] [dict get $wave fb] [expr {$vdd / 2.0}] rise
 }

@@ -152,14 +152,15 @@ test spicerun_stop {
     raises {*no open channel*} {spicerun::stop $handle}
 }
 
-# Seeded operating point: the seed copy carries rshunt, the deck itself
-# takes a nodeset on every node at the seed's values
+# Seeded operating point: the seed copy carries rshunt and takes the
+# deck's .ic as nodesets, the deck itself keeps its .ic and takes a
+# nodeset on every node at the seed's values
 test spicerun_seeded_divider {
     set dir [file join [pwd] build tests seeded]
     file delete -force $dir
     file mkdir $dir
     set deck [join [list "* divider" ".temp 27" "v1 a 0 3.0" "r1 a b 1k" "r2 b 0 1k" \
-        ".nodeset v(b)=2.9" ".control" "op" "echo tap = \$&v(b)" ".endc" ".end"] \n]
+        "c1 b 0 1p" ".nodeset v(b)=2.9" ".ic v(b)=2.8" ".control" "op" "echo tap = \$&v(b)" ".endc" ".end"] \n]
     near tap [dict get [spicerun::run_seeded $dir divider $deck] tap] 1.5 1e-9
     set voltages [spicerun::raw_voltages [file join $dir divider_seed.raw]]
     near seed_a [dict get $voltages a] 3.0 1e-9
@@ -168,6 +169,9 @@ test spicerun_seeded_divider {
     set seed [read $in]
     close $in
     if {![string match "*rshunt=1e12*" $seed]} { error "seed deck has no rshunt" }
+    if {[string match "*.ic *" $seed] || ![string match "*.nodeset v(b)=2.8*" $seed]} {
+        error "seed deck kept the .ic or did not take it as a nodeset"
+    }
     set in [open [file join $dir divider.sp]]
     set text [read $in]
     close $in
@@ -175,6 +179,7 @@ test spicerun_seeded_divider {
         error "seeded deck kept rshunt or its own nodeset"
     }
     if {![string match "*.nodeset v(a)=3 v(b)=1.5*" $text]} { error "seeded deck lacks the seed's nodesets" }
+    if {![string match "*.ic v(b)=2.8*" $text]} { error "seeded deck lost its .ic" }
 }
 
 test spicerun_seeded_errors {
