@@ -88,15 +88,37 @@ set coarse_cycles  3
 set coarse_rounds  1
 set coarse_shift   60e-3   ;# the next coarse round's move, the way the charge points
 set coarse_offset  300e-12 ;# a steady offset near half an output period is the other polarity
-set solve_lead     6       ;# injection pulls the ring in within about 5 cycles
+# Injection pulls the ring in within about 5 cycles, but the pump's
+# common-mode charge rises and falls for about 10 cycles after the start
+# (at ss_hot from +45 fC in the second cycle to +4 fC in the tenth) before
+# it settles by a fixed ratio. After 6 lead cycles the limit was read on
+# that bend, -13 fC where the settling itself pointed to about -4, and the
+# solved common mode, 10.7 mV low, left the next held run unlocked. After
+# 14 the last cycles lie on the geometric part.
+set solve_lead     14
 set solve_cycles   4
-set solve_rounds   2
+# The charge is not linear in the control over the hold range: at ss_hot
+# a 3 mV move on the far side gave -0.96 fC/mV where the middle of the
+# range gave about -3.5, so the plane's solution, 8.8 mV away, lay beyond
+# the range and its held run did not lock (fb walked from -28 to +672 ps).
+# A round therefore holds the control a move either side of its centre,
+# and each charge is a parabola in the control through the three. A round
+# moves the state by at most two moves of each control, the rounds end
+# when the zero lies within half a move, and a round whose runs at the
+# centre and the common mode's move do not lock, or neither run beside
+# them, goes back halfway to the last round that locked.
+set solve_rounds   4
 set solve_dv       3e-3    ;# differential control move, V: 10 mV moved fb by 48 ps at tt
 set solve_dc       3e-3    ;# common-mode move, V: 30 mV slipped the ring at tt
-set solve_spread   25e-12  ;# largest spread of a locked coarse run's offsets
-set solve_unlocked 60e-12  ;# spread of a held run's offsets that shows no lock
+set solve_spread   25e-12  ;# largest spread of a locked run's offsets
 set solve_dp       25e-12  ;# placement move
-set solve_move     0.08    ;# largest change of the differential control, V
+set solve_move     2       ;# largest step of a round, in moves of each control
+# The rounds end when the zero lies within half a move of the centre. At
+# ss_hot a round whose zero lay 2.35 mV (within one move) from its
+# centre predicted a steady offset of +1.54 ps by its line through the
+# centre and the run 3 mV up, where the released run started at
+# -12.34 ps and drifted by 6.99 ps
+set solve_near     0.5
 set limit_cycles   6       ;# last cycles of a held run whose settling gives the charges
 set start_passes   5
 
@@ -466,6 +488,7 @@ proc held_round {tag cases lead cycles {limit 0}} {
     set last_start $start
     set handles {}
     set runs [dict create]
+    set decks [dict create]
     set round_started [clock milliseconds]
     foreach {key case} $cases {
         lassign $case case_vd case_cm case_phase
@@ -473,7 +496,21 @@ proc held_round {tag cases lead cycles {limit 0}} {
         set case_start [dict replace $start state [dict merge [dict get $start state] $state]]
         set run [loop_setting ${tag}_$key $case_start $case_phase $lead $cycles 0 1]
         dict set runs $key $run
-        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::loop_deck [dict get $run setting]]]
+        dict set decks $key [spicerun::loop_deck [dict get $run setting]]
+    }
+    # Operating points seeded, the seed copies side by side first: at
+    # ff_cold two coarse decks on the folded extraction failed gmin and
+    # source stepping with the ring's first stage held by .ic, and sat
+    # over 15 minutes in the transient operating point
+    set seeds [dict create]
+    dict for {key deck} $decks {
+        dict set seeds $key [spicerun::start $dir ${tag}_${key}_seed [spicerun::seed_copy ${tag}_$key $deck]]
+    }
+    dict for {key seed} $seeds {
+        spicerun::finish $seed
+    }
+    dict for {key deck} $decks {
+        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::with_seed $dir ${tag}_$key $deck]]
     }
     foreach handle $handles {
         spicerun::finish $handle
@@ -564,51 +601,80 @@ puts [format "held: coarse start at control %.3f mV after %d rounds, %d runs loc
 # Fine rounds
 set rounds  0
 set solved  0
+set good    {}
+set slope   {}
+set steady_new 0.0
 while {$rounds < $solve_rounds && !$solved} {
     set cases [list \
         a [list $vd $common $phase] \
         b [list [expr {$vd + $solve_dv}] $common $phase] \
+        e [list [expr {$vd - $solve_dv}] $common $phase] \
         c [list $vd [expr {$common + $solve_dc}] $phase] \
         d [list $vd $common [expr {$phase + $solve_dp}]]]
     set points [held_round held_$rounds $cases $solve_lead $solve_cycles 1]
-    # At ss_hot the injection pulls the ring in more slowly, and locked
-    # runs still spread their offsets over 17 to 37 ps in the cycles read
-    dict for {key result} $points {
-        if {[dict get $result spread] > $solve_unlocked} {
-            fail [format "the held run held_%d_%s spread its offsets over %.1f ps, more than %.1f: the ring is not locked there" \
-                $rounds $key [expr {[dict get $result spread] * 1e12}] [expr {$solve_unlocked * 1e12}]]
-        }
-    }
 
-    # planes in (control, common mode) through a, b and c
-    set coeff {}
-    foreach quantity {qd qc first steady} {
-        lappend coeff [measure::plane [lmap key {a b c} {
-            list [dict get $points $key vd] [dict get $points $key cm] [dict get $points $key $quantity]
-        }]]
+    # A run is locked when its offsets stay within solve_spread over the
+    # cycles read and near refr, not near the other polarity
+    set locked [dict create]
+    dict for {key result} $points {
+        dict set locked $key [expr {[dict get $result spread] <= $solve_spread
+            && abs([dict get $result steady]) <= $coarse_offset}]
     }
-    lassign $coeff cd cc cf cs
-    lassign $cd d0 d1 d2
-    lassign $cc c0 c1 c2
-    set det [expr {$d1 * $c2 - $d2 * $c1}]
-    if {$det == 0} { fail "the held runs' charges do not depend on the controls" }
-    set vd_new [expr {(-$d0 * $c2 + $c0 * $d2) / $det}]
-    set cm_new [expr {(-$c0 * $d1 + $d0 * $c1) / $det}]
-    set vd_new [expr {min(max($vd_new, $vd - $solve_move), $vd + $solve_move)}]
-    set cm_new [expr {min(max($cm_new, $common - $solve_move), $common + $solve_move)}]
+    set sides [lmap key {b e} { if {![dict get $locked $key]} continue; set key }]
+    if {![dict get $locked a] || ![dict get $locked c] || ![llength $sides]} {
+        set names [join [lmap key {a b e c} {
+            if {[dict get $locked $key]} continue
+            format held_%d_%s $rounds $key
+        }] {, }]
+        if {$good eq {}} {
+            fail "the held runs $names did not lock at the coarse start"
+        }
+        lassign $good vd_good cm_good phase_good
+        puts [format "held: round %d: %s did not lock, back halfway to the last locked round" $rounds $names]
+        set vd     [expr {($vd + $vd_good) / 2.0}]
+        set common [expr {($common + $cm_good) / 2.0}]
+        set phase  $phase_good
+        incr rounds
+        continue
+    }
+    set good [list $vd $common $phase]
+
+    # Each quantity about a: a parabola in the control through a, b and e
+    # (a line where one of them is not locked), and a line in the common
+    # mode through a and c (measure::held_surface)
+    foreach quantity {qd qc first steady} {
+        set run_a [list $vd $common [dict get $points a $quantity]]
+        set run_c [list $vd [dict get $points c cm] [dict get $points c $quantity]]
+        set beside [lmap key $sides {
+            list [dict get $points $key vd] $common [dict get $points $key $quantity]
+        }]
+        set surface($quantity) [measure::held_surface $run_a $beside $run_c]
+    }
+    lassign [measure::held_zero $surface(qd) $surface(qc)] vd_zero cm_zero
+    set reach_vd [expr {$solve_move * abs($solve_dv)}]
+    set reach_cm [expr {$solve_move * abs($solve_dc)}]
+    set solved [expr {abs($vd_zero - $vd) <= $solve_near * abs($solve_dv)
+        && abs($cm_zero - $common) <= $solve_near * abs($solve_dc)}]
+    set vd_new [expr {min(max($vd_zero, $vd - $reach_vd), $vd + $reach_vd)}]
+    set cm_new [expr {min(max($cm_zero, $common - $reach_cm), $common + $reach_cm)}]
 
     # first edge against the steady offset: the placement moves the first
-    # edge by what a and d show
-    set slope [expr {([dict get $points d first] - [dict get $points a first]) / $solve_dp}]
-    if {$slope <= 0.05} {
-        fail [format "the first edge moved by %.2f of the placement's move in the held runs" $slope]
+    # edge by what a and d show, or by the last locked round's slope where
+    # d did not lock
+    if {[dict get $locked d]} {
+        set slope [expr {([dict get $points d first] - [dict get $points a first]) / $solve_dp}]
+        if {$slope <= 0.05} {
+            fail [format "the first edge moved by %.2f of the placement's move in the held runs" $slope]
+        }
+    } elseif {$slope eq {}} {
+        fail "the held run held_${rounds}_d did not lock, and no earlier round gave the placement's slope"
     }
-    set first_new  [expr {[lindex $cf 0] + [lindex $cf 1] * $vd_new + [lindex $cf 2] * $cm_new}]
-    set steady_new [expr {[lindex $cs 0] + [lindex $cs 1] * $vd_new + [lindex $cs 2] * $cm_new}]
+    set first_new  [measure::held_value $surface(first) $vd_new $cm_new]
+    set steady_new [measure::held_value $surface(steady) $vd_new $cm_new]
     set phase_new  [expr {$phase + ($steady_new - $first_new) / $slope}]
-    puts [format "held: round %d solved control %.3f mV, common mode %.4f V, placed %+.2f ps, steady offset %+.2f ps, first edge moves %.3f of the placement" \
-        $rounds [expr {$vd_new * 1e3}] $cm_new [expr {$phase_new * 1e12}] [expr {$steady_new * 1e12}] $slope]
-    set solved [expr {abs($vd_new - $vd) <= 2 * abs($solve_dv) && abs($cm_new - $common) <= 2 * abs($solve_dc)}]
+    puts [format "held: round %d solved control %.3f mV, common mode %.4f V (zero at %.3f mV, %.4f V, through %s), placed %+.2f ps, steady offset %+.2f ps, first edge moves %.3f of the placement" \
+        $rounds [expr {$vd_new * 1e3}] $cm_new [expr {$vd_zero * 1e3}] $cm_zero \
+        [join [concat a $sides c] {, }] [expr {$phase_new * 1e12}] [expr {$steady_new * 1e12}] $slope]
     set vd $vd_new
     set common $cm_new
     set phase $phase_new
@@ -621,7 +687,7 @@ puts "settled_null_ps = [format %.2f [expr {$steady_new * 1e12}]]"
 puts "settled_solve_rounds = $rounds"
 puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
 if {!$solved} {
-    puts stderr "loop: the held runs' state moved by more than twice their moves in each of $solve_rounds rounds, the measured run starts from the last estimate"
+    puts stderr "loop: the held runs' zero lay beyond $solve_near of a move, or the runs did not lock, in each of $solve_rounds rounds; the measured run starts from the last estimate"
 }
 
 # ======================================================================
@@ -634,7 +700,7 @@ set settled_start [dict replace $last_start state [dict merge [dict get $last_st
 set probe [loop_setting settled $settled_start $phase $settled_lead $settled_cycles $after_cycles]
 set release [expr {[dict get $probe from] - $release_before}]
 set run [loop_setting settled $settled_start $phase $settled_lead $settled_cycles $after_cycles 1 $release]
-spicerun::run $dir settled [spicerun::loop_deck [dict get $run setting]]
+spicerun::run_seeded $dir settled [spicerun::loop_deck [dict get $run setting]]
 log_time settled [expr {[dict get $run t_stop] / $tref}] [expr {([clock milliseconds] - $started) / 1000.0}]
 dict set run wave [measure::read_columns [file join $dir settled.txt]]
 set wave   [dict get $run wave]

@@ -800,6 +800,85 @@ proc measure::plane {points} {
     list [expr {$z0 - $b * $x0 - $c * $y0}] $b $c
 }
 
+# A held round's quantity about its centre run a: z = z0 + s1 x + s2 x^2
+# + k y, with x the differential control and y the common mode less a's.
+# sides are one or two runs at a's common mode with the control moved
+# either way, and c is a's control at another common mode; each run is
+# {x y z} in absolute values. With two sides the control's term is the
+# parabola through the three runs, with one the line. Returns
+# {x0 y0 z0 s1 s2 k}.
+proc measure::held_surface {a sides c} {
+    foreach point [list $a {*}$sides $c] {
+        if {[llength $point] != 3} {
+            error "measure: a held run needs x, y and z, got \"$point\""
+        }
+        check_numbers point $point
+    }
+    if {[llength $sides] ni {1 2}} {
+        error "measure: a held surface needs one or two runs beside a, got [llength $sides]"
+    }
+    lassign $a x0 y0 z0
+    set dx {}
+    set dz {}
+    foreach side $sides {
+        lassign $side x y z
+        if {$y != $y0} { error "measure: a run beside a is at another common mode" }
+        if {$x == $x0} { error "measure: a run beside a is at a's control" }
+        lappend dx [expr {double($x - $x0)}]
+        lappend dz [expr {double($z - $z0)}]
+    }
+    if {[llength $sides] == 1} {
+        set s1 [expr {[lindex $dz 0] / [lindex $dx 0]}]
+        set s2 0.0
+    } else {
+        lassign $dx h1 h2
+        lassign $dz g1 g2
+        if {$h1 == $h2} { error "measure: the two runs beside a are at one control" }
+        # z = s1 h + s2 h^2 through both
+        set s2 [expr {($g1 / $h1 - $g2 / $h2) / ($h1 - $h2)}]
+        set s1 [expr {$g1 / $h1 - $s2 * $h1}]
+    }
+    lassign $c xc yc zc
+    if {$xc != $x0 || $yc == $y0} { error "measure: run c must hold a's control at another common mode" }
+    set k [expr {($zc - $z0) / double($yc - $y0)}]
+    list $x0 $y0 $z0 $s1 $s2 $k
+}
+
+# The surface's value at control x and common mode y
+proc measure::held_value {surface x y} {
+    lassign $surface x0 y0 z0 s1 s2 k
+    set u [expr {$x - $x0}]
+    expr {$z0 + $s1 * $u + $s2 * $u * $u + $k * ($y - $y0)}
+}
+
+# Control and common mode where two held surfaces (the differential and
+# the common-mode charge, with one centre) are both zero: the common mode
+# from the second, then the root of the first nearest the centre, or the
+# line's root where the parabola has none. Returns {x y}.
+proc measure::held_zero {qd qc} {
+    lassign $qd x0 y0 d0 d1 d2 dk
+    lassign $qc cx0 cy0 c0 c1 c2 ck
+    if {$cx0 != $x0 || $cy0 != $y0} { error "measure: the two held surfaces have other centres" }
+    if {$ck == 0} { error "measure: the common-mode charge does not depend on the common mode" }
+    set qa [expr {$d2 - $dk * $c2 / $ck}]
+    set qb [expr {$d1 - $dk * $c1 / $ck}]
+    set qz [expr {$d0 - $dk * $c0 / $ck}]
+    if {$qb == 0 && $qa == 0} { error "measure: the differential charge does not depend on the control" }
+    set u {}
+    set disc [expr {$qb * $qb - 4.0 * $qa * $qz}]
+    if {$qa != 0 && $disc >= 0} {
+        set r [expr {sqrt($disc)}]
+        set roots [list [expr {(-$qb + $r) / (2.0 * $qa)}] [expr {(-$qb - $r) / (2.0 * $qa)}]]
+        set u [lindex [lsort -real -command {apply {{p q} {expr {abs($p) < abs($q) ? -1 : (abs($p) > abs($q))}}}} $roots] 0]
+    }
+    if {$u eq {}} {
+        if {$qb == 0} { error "measure: the differential charge has no zero near the held runs" }
+        set u [expr {-$qz / $qb}]
+    }
+    set v [expr {-($c0 + $c1 * $u + $c2 * $u * $u) / $ck}]
+    list [expr {$x0 + $u}] [expr {$y0 + $v}]
+}
+
 # Mean of the last 'ends' offsets less the mean of the first 'ends'
 proc measure::offset_drift {offsets {ends 3}} {
     check_numbers offset $offsets

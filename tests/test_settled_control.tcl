@@ -181,3 +181,64 @@ test phase_edges_output_phase {
     near before [expr {[lindex $phases 2] - [lindex $phases 0]}] 0 1e-15
     near after [expr {[lindex $phases 4] - [lindex $phases 0]}] 150e-12 1e-15
 }
+
+# Held surfaces: charges quadratic in the control and linear in the
+# common mode, as at ss_hot, where the charge fell by about 7.8 fC/mV
+# below the middle of the hold range and 1.1 fC/mV above it
+proc held_qd {x y} { expr {5.0 - 2000.0 * ($x - 0.03) + 1.0e5 * ($x - 0.03) ** 2 - 1800.0 * ($y - 0.855)} }
+proc held_qc {x y} { expr {1.0 - 100.0 * ($x - 0.03) - 2000.0 * ($y - 0.855)} }
+proc held_points {proc} {
+    set points {}
+    foreach {x y} {0.032 0.855 0.035 0.855 0.029 0.855 0.032 0.858} {
+        lappend points [list $x $y [$proc $x $y]]
+    }
+    return $points
+}
+
+test held_surface_parabola_exact {
+    lassign [held_points held_qd] a b e c
+    set surface [measure::held_surface $a [list $b $e] $c]
+    foreach {x y} {0.027 0.850 0.031 0.857 0.04 0.86} {
+        near "qd at $x, $y" [measure::held_value $surface $x $y] [held_qd $x $y] 1e-9
+    }
+}
+
+test held_zero_nearest_root {
+    lassign [held_points held_qd] a b e c
+    set qd [measure::held_surface $a [list $b $e] $c]
+    lassign [held_points held_qc] a b e c
+    set qc [measure::held_surface $a [list $b $e] $c]
+    lassign [measure::held_zero $qd $qc] x y
+    near "qd there" [held_qd $x $y] 0.0 1e-9
+    near "qc there" [held_qc $x $y] 0.0 1e-9
+    # the parabola's other root lies 14.6 mV away; the nearer one is taken
+    near "control" $x 0.03246 1e-4
+}
+
+test held_zero_one_side_is_the_plane {
+    lassign [held_points held_qd] a b e c
+    set qd [measure::held_surface $a [list $b] $c]
+    lassign [held_points held_qc] a b e c
+    set qc [measure::held_surface $a [list $b] $c]
+    lassign [measure::held_zero $qd $qc] x y
+    # the same answer as the planes through a, b and c
+    set pd [measure::plane [list {*}[lrange [held_points held_qd] 0 1] [lindex [held_points held_qd] 3]]]
+    set pc [measure::plane [list {*}[lrange [held_points held_qc] 0 1] [lindex [held_points held_qc] 3]]]
+    lassign $pd d0 d1 d2
+    lassign $pc c0 c1 c2
+    near "plane qd" [expr {$d0 + $d1 * $x + $d2 * $y}] 0.0 1e-9
+    near "plane qc" [expr {$c0 + $c1 * $x + $c2 * $y}] 0.0 1e-9
+}
+
+test held_surface_bad_runs {
+    raises {*one or two runs*} { measure::held_surface {0 0 1} {} {0 1 2} }
+    raises {*another common mode*} { measure::held_surface {0 0 1} {{1 0.1 2}} {0 1 2} }
+    raises {*at a's control*} { measure::held_surface {0 0 1} {{0 0 2}} {0 1 2} }
+    raises {*run c must hold*} { measure::held_surface {0 0 1} {{1 0 2}} {1 1 2} }
+    raises {*one control*} { measure::held_surface {0 0 1} {{1 0 2} {1 0 3}} {0 1 2} }
+    raises {*not a number*} { measure::held_surface {0 0 x} {{1 0 2}} {0 1 2} }
+    raises {*does not depend on the common mode*} {
+        measure::held_zero {0 0 1 1 0 0} {0 0 1 1 0 0}
+    }
+    raises {*other centres*} { measure::held_zero {0 0 1 1 0 1} {1 0 1 1 0 1} }
+}

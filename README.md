@@ -19,7 +19,9 @@ Every analog block is hand-written SPICE on the kit's nfet_01v8, pfet_01v8,
 res_high_po and cap_mim_m3_1, with junction areas and estimated wire loads.
 The detector and charge pump (pfdcp) is drawn in Magic from the kit's
 device generators (`layout/pfdcp.tcl`, `doc/layout.md`), and every bench
-and loop run that holds it simulates its capacitance extraction. The
+and loop run that holds it simulates its capacitance extraction, with
+each transistor's parallel fingers folded into one instance
+(`tcl/fold.tcl`, `doc/layout.md`, section 7). The
 other blocks are simulated as schematics. The ring's unstarved current comes from a threshold-difference
 reference whose mirror into the ring falls with temperature, so the ring
 drifts by 2 to 6% over -40 to 125 C. The logic (`rtl/`) sequences the
@@ -231,6 +233,8 @@ open items:
     bash .ci/setup && make check
 
 `make layout` draws pfdcp into `build/layout/pfdcp.gds` with its picture,
+`make extracted` writes the netlist that the benches simulate (Magic's
+extraction through `signoff extract`, with parallel fingers folded),
 and `signoff run signoff/pfdcp.toml` signs off the drawn block alone (DRC,
 LVS, extraction and the detector gain row). `make check` runs both
 sign-offs. `make BENCH CORNER=ss_hot` runs one bench at one corner (benches are listed

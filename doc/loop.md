@@ -29,16 +29,16 @@ otherwise.
 The bench makes the runs below at each corner. The model's fit goes on in
 a process of its own (the bench started again with LOOP_FIT set, in the
 folder `fit`) beside the transistor runs, and the model runs wait for it.
-The four runs of a held round go on at once, so the bench takes up to
-five cores for that time.
+The five runs of a held round go on at once, so the bench takes up to
+six cores for that time.
 
 | Run | Circuit | Start | Injection and cp_hi | Length |
 |---|---|---|---|---|
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
 | model fit (`fit/`) | block decks (`model::fit ... single`) | | | about 10 to 25 minutes |
 | coarse (`held_coarse_a` to `_e`) | whole transistor deck, vcp and vcn held by ideal sources, 100 steps an output period | the preset's differential control -36 to +12 mV in steps of 12 mV | on 4 ns before the first reference edge | 5 cycles, then 3 read |
-| held (`held_0_a` to `held_0_d`) | as the coarse runs | the coarse start, then the moves below | on 4 ns before the first reference edge | 6 cycles, then 4 read |
-| settled (`settled`) | whole transistor deck, 100 steps an output period, the controls held at the solution until 10 ns before the first measured edge | the held runs' solution | on 4 ns before the first reference edge | 8 cycles held, 21 measured, the step's cycle, 12 after |
+| held (`held_0_a` to `held_0_e`, up to four rounds) | as the coarse runs | the coarse start, then the moves below | on 4 ns before the first reference edge | 14 cycles, then 4 read |
+| settled (`settled`) | whole transistor deck, 100 steps an output period, the controls held at the solution until 10 ns before the first measured edge | the held runs' solution | on 4 ns before the first reference edge | 16 cycles held, 21 measured, the step's cycle, 12 after |
 | model settling (`model_settle`) | behavioural loop fitted at the corner | preset band and vcp, 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
 | model step (`model_step`) | fitted behavioural loop, pulsed injection | the model's settled state | on from the start | 4 cycles, then as the settled run |
 
@@ -80,24 +80,33 @@ comes first. A run whose offsets spread over more than
 25 ps, or whose steady offset lies more than 300 ps from refr (toward
 the ring's other polarity at half an output period), is not locked. The start is the locked run with the least charge,
 or the zero of the charge between two neighbouring locked runs of
-opposite sign. Then four held runs go at once from one start-up run, as
+opposite sign. Then five held runs go at once from one start-up run, as
 listed below.
 
 | Run | Differential control | Common mode | Placement |
 |---|---|---|---|
 | a | the coarse round's start | vdd/2 | 0 |
-| b | a + 3 mV | vdd/2 | 0 |
-| c | a | vdd/2 + 3 mV | 0 |
-| d | a | vdd/2 | +25 ps |
+| b | a + 3 mV | a's | 0 |
+| e | a - 3 mV | a's | 0 |
+| c | a | a's + 3 mV | 0 |
+| d | a | a's | +25 ps |
+
+Each of these runs holds 14 lead cycles and reads 4. The common-mode
+charge rises and falls for about ten cycles after the start (at ss_hot
+from +45 fC in the second cycle to +4 fC in the tenth) before it settles
+by a fixed ratio, and after the 6 lead cycles first used its limit was
+read on that bend (`doc/failures/loop-settled-start.md`).
 
 The pump's common-mode feedback sets the common mode in closed loop, and
 the ring moves with it more than with the differential control (at tt,
 3 mV of common mode moved fb by 24 ps, 3 mV of differential control by
 11 ps, and 30 mV of common mode unlocked the ring), so both are solved
-for. Planes through a, b and c (`measure::plane`) give the differential
-and common-mode charge per cycle, the steady offset and the first edge's
-offset against the two controls, and the settled state is where both
-charges are zero. The common-mode charge of a held run settles by a
+for. Each of the differential and common-mode charge per cycle, the
+steady offset and the first edge's offset is taken about run a as a
+parabola in the differential control through a, b and e and a line in
+the common mode through a and c (`measure::held_surface`), and the
+settled state is where both charges are zero, at the root nearest a
+(`measure::held_zero`). The common-mode charge of a held run settles by a
 fixed ratio a cycle as the pump's common-mode feedback settles (about
 0.73 at tt and 0.8 at ss_hot), and in the cycles read it was still
 9 fC a cycle from its limit at tt and 13 fC at ss_hot. The charges of
@@ -107,9 +116,24 @@ differential charge taken at the ratio that the common-mode charge
 gives. The coarse round reads the mean of its cycles, which is enough
 to choose a start. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
-meets the steady offset. The bench stops when one of these runs is not
-locked. A second round is centred on the solution when it lies more
-than two moves from the first.
+meets the steady offset. A run whose offsets spread over more than
+25 ps in the cycles read, or lie more than 300 ps from refr, is not
+locked.
+
+The charges are not linear in the controls over the hold range: at
+ss_hot a 3 mV move on the far side of the range gave -0.96 fC/mV of
+differential charge where its middle gave about -3.5 fC/mV, so the
+plane's solution lay 8.8 mV away, beyond the range, and the held run
+there did not lock (fb walked from -28 to +672 ps over its cycles). A
+round therefore holds the control a move either side of a, so that the
+parabola follows the bend, and moves the state by at most two moves of
+each control; the next round is centred where it moved to, and the
+rounds end when the zero lies within half a move of a, after four
+rounds at most. Where only one of b and e locks, the control's term is the line
+through a and that run. A round in which a, c or both of b and e do not
+lock goes back halfway to the last round that locked, and the bench
+stops if the first round does not lock. Where d does not lock, the
+placement's slope is the last round's.
 
 ## 4. Step
 
@@ -147,7 +171,7 @@ run as a prefix.
 | settled_edge_disp_ps | settled | largest mean displacement of a clk_out edge, folded by its index within the reference period, from the least-squares uniform grid |
 | settled_offsets_ps | settled | the measured cycles' offsets |
 | settled_vd_mv, _common_v, _null_ps, _placed_ps | held | solved differential control and common mode, the steady offset there and the placement of the first edge |
-| settled_solve_rounds | held | rounds of four held runs made |
+| settled_solve_rounds | held | rounds of five held runs made |
 | model_fit_minutes, model_fit_wait_minutes | model fit | the fit's time from its start, and the time the bench waited for it after the settled run |
 | step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 15 cycles after the step, each taken from its mean over the 19 cycles before it, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |

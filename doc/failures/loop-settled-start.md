@@ -149,3 +149,62 @@ before the release, so that under 3% of that settling is left
 than two moves out, because it cost about 15 minutes a corner under
 the sign-off's load for the change above.
 
+
+## Limit read on the bend, and a plane beyond the hold range
+
+The first loop bench run with the limit of the common-mode settling
+(ss_hot, `signoff sim signoff/ilcm.toml loop --corner ss_hot --samples 0`
+on the folded extraction, 2026-12-25) stopped in its second fine
+round. Its per-cycle common-mode charges at the coarse start (run
+held_0_a) were +25.6, +45.1, +40.2, +34.7, +28.7, +22.9, +17.6, +13.0,
++9.2, +6.2 and +3.9 fC: the charge rises and falls for about ten
+cycles after the start, and only then settles by a fixed ratio. The
+six lead cycles and four read cycles put the last six cycles on that
+bend, where the fitted ratio (0.855) and limit (-13.1 fC) were those of
+the bend, while the geometric tail pointed to about -4 fC. The plane
+moved the common mode 10.7 mV down, and the held run there was not
+locked: its offsets spread over 138.7 ps, past the bench's unlocked
+test of 60 ps, and the run was ended there by hand. The partial
+clean-clone run of commit ea3a099 had solved the same 0.8443 V.
+
+With 14 lead cycles (the same corner and netlist), every run of the
+first fine round read a ratio of 0.750 and spread its offsets over 1.3
+to 1.6 ps, and the limits lay 1.6 fC from the readings. The plane then
+solved 26.561 mV against the coarse start's 35.333 mV, but the charge
+is not linear over the hold range: b, 3 mV above a on the range's far
+side, gave -0.96 fC/mV, while the second round's b at 29.561 mV read
++8.998 fC against the first round's -11.350 fC at 35.333 mV, about
+-3.5 fC/mV. The second round's a, at the plane's solution, was not
+locked: fb walked from -28 to +672 ps over its cycles, which the spread
+test of 60 ps did not catch, and the plane through it gave 30.031 mV.
+
+A round that moved the state by at most two moves (6 mV) met the same
+bend: from 35.333 mV it went to 29.333 mV, where a locked (+19.0 fC,
+steady offset +77.5 ps) but d, placed 25 ps later, did not, and the
+plane through the next round's runs at 32.333 and 35.333 mV (-6.5 and
+-9.9 fC) put the zero at 27.900 mV, again beyond the range. Over
+29.333, 32.333 and 35.333 mV the charge was +19.0, -4.4 and -9.9 fC:
+-7.8 fC/mV below the middle and -1.1 fC/mV above it, with its zero near
+31.8 mV.
+
+Each fine round now holds the control a move either side of its centre
+and takes each charge as the parabola through the three, moves the
+state by at most two moves, ends when the zero lies within half a move,
+takes a run as locked only when its offsets spread over 25 ps or less
+and lie within 300 ps of refr, goes back halfway to the last locked
+round when its centre or common-mode run does not lock, and makes up to
+four rounds (doc/loop.md, section 3).
+
+With the parabola and rounds that ended within one move, the loop bench
+at ss_hot (same command and netlist, 2026-12-25) went from 35.333 mV to
+29.333 mV (the parabola's zero at 27.492 mV, beyond two moves), then to
+31.681 mV by the line through the second round's a and b (its e, at
+26.333 mV, did not lock). The settled run from there locked for 21
+cycles with a static phase error of 5.78 ps, a spur of -35.96 dBc, a
+power of 5.064 mW and a step error of 14.36%, but its offsets started at
+-12.34 ps against the +1.54 ps that the line gave, rose to -3.12 ps and
+fell back to -5.08 ps, a drift of 6.99 ps. At tt (same date) one round
+solved -0.982 mV and 0.8982 V, and the settled run drifted by -1.08 ps
+with a phase error of 0.30 ps, a spur of -44.86 dBc and a step error of
+11.57%. The rounds now end only when the zero lies within half a move of
+the centre, so that the last surface is taken about the state itself.
