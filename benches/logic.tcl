@@ -24,7 +24,11 @@ set fref      50e6
 set tref      [expr {1.0 / $fref}]
 set params    [model::read_params [file join $root model typical_params.txt]]
 set vdd       [dict get $params vdd]
-set window    [dict get $params pwin_thresh]
+# The window's threshold on each side of zero, as the model bench fits
+# them: a positive detector error (fb early) against pwin_early, a
+# negative one against pwin_late
+set win_early [dict get $params pwin_early]
+set win_late  [dict get $params pwin_late]
 set lock_wait 2000                    ;# cycles from start to lock, 40 us
 
 set failures  0
@@ -99,7 +103,7 @@ proc run_case {name setting script} {
 
 # Lock never rises while the detector error is outside the window
 proc check_lock_rise {name result} {
-    global vdd window
+    global vdd win_early win_late
     set columns [dict get $result columns]
     set times [dict get $columns time]
     set lock  [dict get $columns lock]
@@ -108,8 +112,10 @@ proc check_lock_rise {name result} {
     set rises 0
     while {[set index [checks::rise $lock $vdd $index]] >= 0} {
         incr rises
-        set error [expr {abs([lindex $perr $index])}]
-        if {$error > $window} {
+        set signed [lindex $perr $index]
+        set error [expr {abs($signed)}]
+        set limit [expr {$signed >= 0 ? $win_early : $win_late}]
+        if {$error > $limit} {
             fail $name "lock rose at [format %.2f [expr {[lindex $times $index] * 1e6}]] us with [format %.0f [expr {$error * 1e12}]] ps of error"
         }
         incr index

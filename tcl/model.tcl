@@ -19,8 +19,8 @@ namespace eval model {
     }
 
     # Fitted values that the loop does not use, kept for the record.
-    # pwin_thresh is the wider side of the phase window, which the logic
-    # bench's lock check reads.
+    # pwin_thresh is the wider side of the phase window; the logic bench's
+    # lock check reads pwin_early and pwin_late by the error's sign.
     variable extras {div_delay tuning_error_pct pwin_thresh}
 
     # Bands of the tuning runs at vcp = vdd/2, in rising order: the bank's

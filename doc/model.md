@@ -188,7 +188,9 @@ The threshold on each side is the midpoint between the largest offset
 read low and the smallest read high on that side (fb early for
 pwin_early, fb late for pwin_late), and the fit fails when a side is
 never high, never low, or high below an offset read low. pwin_thresh,
-the wider of the two, is kept for the logic bench's lock check.
+the wider of the two, is kept for the record; the logic bench's lock
+check reads pwin_early for a positive detector error (fb early) and
+pwin_late for a negative one.
 
 The deck runs at a 5 ps step. At 10 ps the run at tt stopped at a
 reference edge with its time step too small.
