@@ -208,8 +208,9 @@ proc spicerun::finish {handle} {
 
 # Runs a deck whose operating point is seeded. A copy of the deck with
 # rshunt (1 TOhm from every node to ground) runs one transient step, and
-# the deck itself then runs with a nodeset on every node at that copy's
-# operating point, in place of its own nodesets. At ss and -40 C the
+# the deck itself then runs with a nodeset at that copy's operating point
+# on every node outside the ring that its own lines leave free
+# (with_seed). At ss and -40 C the
 # tuning and align decks failed gmin and source stepping without rshunt
 # and fell back to a transient operating point, while rshunt left in the
 # measured run moved the alignment by about -20 ps at ss and -40 C and
@@ -259,17 +260,30 @@ proc spicerun::seed_copy {name deck} {
     join $seed \n
 }
 
-# The deck with a nodeset on every node at its seed copy's operating
-# point (NAME_seed.raw in dir), in place of its own nodesets
+# The deck with its own .ic and nodesets, and a nodeset at its seed copy's
+# operating point (NAME_seed.raw in dir) on every other node but those of
+# the ring and the injection generator. The deck's .ic holds the ring's
+# first stage at the rails, and its own nodesets put the other stages in
+# the state that this implies, while the seed copy's ring sits at its
+# balanced point near vdd/2. With the seed's values on the ring as well,
+# the fifth coarse held deck at ff_cold (control +4.1 mV, common mode
+# 0.945 V) failed gmin and source stepping and sat over 20 minutes in the
+# transient operating point; without them it converged in true gmin
+# stepping, and a held deck at tt that converged either way reached the
+# same operating point within 1 uV.
 proc spicerun::with_seed {dir name deck} {
     set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
+    set named {}
+    foreach line [split $deck \n] {
+        if {[regexp {^\s*\.(ic|nodeset)\s} $line]} {
+            foreach {- node} [regexp -all -inline {v\(([^)]+)\)=} $line] { lappend named $node }
+        }
+    }
+    set ring {(^|\.)x(ring|inj)(_[0-9]+)?\.|(^|\.)(s1p|s1n|outp|outn)(_[0-9]+)?$}
     set lines {}
-    set kept [lmap line [split $deck \n] {
-        if {[regexp {^\s*\.nodeset\s} $line]} continue
-        set line
-    }]
     set row {}
     dict for {node value} $voltages {
+        if {$node in $named || [regexp $ring $node]} continue
         lappend row "v($node)=[format %.6g $value]"
         if {[llength $row] == 8} {
             lappend lines ".nodeset [join $row { }]"
@@ -277,6 +291,7 @@ proc spicerun::with_seed {dir name deck} {
         }
     }
     if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
+    set kept [split $deck \n]
     set at [lsearch -regexp $kept {^\s*\.control}]
     join [linsert $kept $at {*}$lines] \n
 }

@@ -153,18 +153,21 @@ test spicerun_stop {
 }
 
 # Seeded operating point: the seed copy carries rshunt and takes the
-# deck's .ic as nodesets, the deck itself keeps its .ic and takes a
-# nodeset on every node at the seed's values
+# deck's .ic as nodesets; the deck itself keeps its .ic and its own
+# nodesets, and takes a nodeset at the seed's values on every other node
+# but the ring's (s1p here)
 test spicerun_seeded_divider {
     set dir [file join [pwd] build tests seeded]
     file delete -force $dir
     file mkdir $dir
     set deck [join [list "* divider" ".temp 27" "v1 a 0 3.0" "r1 a b 1k" "r2 b 0 1k" \
-        "c1 b 0 1p" ".nodeset v(b)=2.9" ".ic v(b)=2.8" ".control" "op" "echo tap = \$&v(b)" ".endc" ".end"] \n]
+        "r3 a s1p 1k" "r4 s1p 0 2k" "c1 b 0 1p" ".nodeset v(b)=2.9" ".ic v(b)=2.8" \
+        ".control" "op" "echo tap = \$&v(b)" ".endc" ".end"] \n]
     near tap [dict get [spicerun::run_seeded $dir divider $deck] tap] 1.5 1e-9
     set voltages [spicerun::raw_voltages [file join $dir divider_seed.raw]]
     near seed_a [dict get $voltages a] 3.0 1e-9
     near seed_b [dict get $voltages b] 1.5 1e-9
+    near seed_s1p [dict get $voltages s1p] 2.0 1e-6
     set in [open [file join $dir divider_seed.sp]]
     set seed [read $in]
     close $in
@@ -175,11 +178,13 @@ test spicerun_seeded_divider {
     set in [open [file join $dir divider.sp]]
     set text [read $in]
     close $in
-    if {[string match "*rshunt*" $text] || [string match "*v(b)=2.9*" $text]} {
-        error "seeded deck kept rshunt or its own nodeset"
-    }
-    if {![string match "*.nodeset v(a)=3 v(b)=1.5*" $text]} { error "seeded deck lacks the seed's nodesets" }
+    if {[string match "*rshunt*" $text]} { error "seeded deck kept rshunt" }
+    if {![string match "*.nodeset v(b)=2.9*" $text]} { error "seeded deck lost its own nodeset" }
     if {![string match "*.ic v(b)=2.8*" $text]} { error "seeded deck lost its .ic" }
+    if {![regexp {(?n)^\.nodeset v\(a\)=3$} $text]} { error "seeded deck lacks the seed's nodeset on a" }
+    if {[string match "*v(b)=1.5*" $text] || [string match "*v(s1p)=*" $text]} {
+        error "seeded deck took the seed's value on a node of its own lines or of the ring"
+    }
 }
 
 test spicerun_seeded_errors {
