@@ -533,11 +533,21 @@ proc held_round {tag cases lead cycles {limit 0}} {
         # cycle, about 0.73 at tt and 0.8 at ss_hot, and its charge is
         # still some fC from its limit in the cycles read, so both charges
         # are taken at the limit of that settling
+        # A run whose common-mode charge is still settling at the top
+        # ratio has no limit to read (at ss_hot a held run 3 mV inside the
+        # hold range's edge), and counts as not locked
+        set settled 1
         if {$limit} {
             set tail [expr {[dict get $run t_first] + ($lead + $cycles - $limit_cycles - 0.5) * $tref}]
-            lassign [measure::geometric_limit [held_charges $run icm $tail $limit_cycles]] qc ratio
-            lassign [measure::geometric_limit [held_charges $run ipump $tail $limit_cycles] $ratio] qd
-            append read [format ", limits at ratio %.3f" $ratio]
+            if {[catch {measure::geometric_limit [held_charges $run icm $tail $limit_cycles]} found]} {
+                if {![string match "*still settling*" $found]} { error $found }
+                set settled 0
+                append read ", still settling, no limit"
+            } else {
+                lassign $found qc ratio
+                lassign [measure::geometric_limit [held_charges $run ipump $tail $limit_cycles] $ratio] qd
+                append read [format ", limits at ratio %.3f" $ratio]
+            }
         }
         set offsets [offsets_from $wave $from $cycles]
         set steady  [mean $offsets]
@@ -548,7 +558,7 @@ proc held_round {tag cases lead cycles {limit 0}} {
             [expr {$qd * 1e15}] [expr {$qc * 1e15}] $read [expr {$first * 1e12}] \
             [expr {$steady * 1e12}] [expr {$spread * 1e12}]]
         dict set results $key [dict create vd $case_vd cm $case_cm phase $case_phase \
-            qd $qd qc $qc first $first steady $steady spread $spread]
+            qd $qd qc $qc first $first steady $steady spread $spread settled $settled]
     }
     return $results
 }
@@ -614,11 +624,13 @@ while {$rounds < $solve_rounds && !$solved} {
     set points [held_round held_$rounds $cases $solve_lead $solve_cycles 1]
 
     # A run is locked when its offsets stay within solve_spread over the
-    # cycles read and near refr, not near the other polarity
+    # cycles read and near refr, not near the other polarity, and its
+    # charges have a limit
     set locked [dict create]
     dict for {key result} $points {
         dict set locked $key [expr {[dict get $result spread] <= $solve_spread
-            && abs([dict get $result steady]) <= $coarse_offset}]
+            && abs([dict get $result steady]) <= $coarse_offset
+            && [dict get $result settled]}]
     }
     set sides [lmap key {b e} { if {![dict get $locked $key]} continue; set key }]
     if {![dict get $locked a] || ![dict get $locked c] || ![llength $sides]} {

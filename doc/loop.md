@@ -118,7 +118,10 @@ to choose a start. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
 meets the steady offset. A run whose offsets spread over more than
 25 ps in the cycles read, or lie more than 300 ps from refr, is not
-locked.
+locked, nor is a run whose common-mode charge is still settling at the
+top ratio of 0.9 a cycle, which has no limit to read (at ss_hot a held
+run 3 mV inside the edge of the hold range stopped the bench before
+this rule).
 
 The charges are not linear in the controls over the hold range: at
 ss_hot a 3 mV move on the far side of the range gave -0.96 fC/mV of
