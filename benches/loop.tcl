@@ -501,7 +501,9 @@ proc held_round {tag cases lead cycles {limit 0}} {
     # Operating points seeded, the seed copies side by side first: at
     # ff_cold two coarse decks on the folded extraction failed gmin and
     # source stepping with the ring's first stage held by .ic, and sat
-    # over 15 minutes in the transient operating point
+    # over 15 minutes in the transient operating point. A deck whose
+    # operating point fails the first way runs again the other way
+    # (spicerun::finish_seeded).
     set seeds [dict create]
     dict for {key deck} $decks {
         dict set seeds $key [spicerun::start $dir ${tag}_${key}_seed [spicerun::seed_copy ${tag}_$key $deck]]
@@ -510,10 +512,10 @@ proc held_round {tag cases lead cycles {limit 0}} {
         spicerun::finish $seed
     }
     dict for {key deck} $decks {
-        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::with_seed $dir ${tag}_$key $deck]]
+        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::with_seed $dir ${tag}_$key $deck]] $deck
     }
-    foreach handle $handles {
-        spicerun::finish $handle
+    foreach {handle deck} $handles {
+        spicerun::finish_seeded $handle $deck
     }
     log_time $tag [expr {[dict get $runs [lindex $cases 0] t_stop] / $tref}] \
         [expr {([clock milliseconds] - $round_started) / 1000.0}]

@@ -208,30 +208,55 @@ proc spicerun::finish {handle} {
 
 # Runs a deck whose operating point is seeded. A copy of the deck with
 # rshunt (1 TOhm from every node to ground) runs one transient step, and
-# the deck itself then runs with a nodeset at that copy's operating point
-# on every node outside the ring that its own lines leave free
-# (with_seed). At ss and -40 C the
-# tuning and align decks failed gmin and source stepping without rshunt
-# and fell back to a transient operating point, while rshunt left in the
-# measured run moved the alignment by about -20 ps at ss and -40 C and
-# by +3 ps at ff_cold. The seed copy takes the deck's .ic lines as
-# nodesets: at ss_hot the align decks' seed copies, with the ring's first
-# stage held at the rails by .ic, failed gmin and source stepping at
-# N = 12 and 14 and sat over 20 minutes in the transient operating point,
-# where with a nodeset there they converged at once. The deck itself
-# keeps its .ic.
+# the deck itself then runs with nodesets at that copy's operating point
+# (with_seed). At ss and -40 C the tuning and align decks failed gmin and
+# source stepping without rshunt and fell back to a transient operating
+# point, while rshunt left in the measured run moved the alignment by
+# about -20 ps at ss and -40 C and by +3 ps at ff_cold. The seed copy
+# takes the deck's .ic lines as nodesets: at ss_hot the align decks' seed
+# copies, with the ring's first stage held at the rails by .ic, failed
+# gmin and source stepping at N = 12 and 14 and sat over 20 minutes in
+# the transient operating point, where with a nodeset there they
+# converged at once. The deck itself keeps its .ic. Its operating point
+# is tried first with the ring and what it drives left free of the seed,
+# then with the seed on every node (finish_seeded).
 proc spicerun::run_seeded {dir name deck} {
     run $dir ${name}_seed [seed_copy $name $deck]
-    run $dir $name [with_seed $dir $name $deck]
+    finish_seeded [start $dir $name [with_seed $dir $name $deck]] $deck
 }
 
 # The same, started: the seed copy runs at once, and the deck is started
-# and returns its handle for spicerun::finish. Several seeded decks that
-# go side by side start their seed copies with seed_copy, finish them,
-# and start with_seed of each.
+# and returns its handle for spicerun::finish_seeded. Several seeded
+# decks that go side by side start their seed copies with seed_copy,
+# finish them, and start with_seed of each.
 proc spicerun::start_seeded {dir name deck} {
     run $dir ${name}_seed [seed_copy $name $deck]
     start $dir $name [with_seed $dir $name $deck]
+}
+
+# Finishes a seeded run that with_seed's first way started. Where its
+# operating point failed, the run is made again with the seed on every
+# node, and the first try's log is kept as NAME_ring_free.log. Of two
+# coarse held decks at ff_cold, one converged only the first way and the
+# other only the second.
+proc spicerun::finish_seeded {handle deck} {
+    lassign $handle dir name
+    if {![catch {finish $handle} values options]} {
+        return $values
+    }
+    set log [file join $dir $name.log]
+    set text ""
+    if {[file readable $log]} {
+        set in [open $log]
+        set text [read $in]
+        close $in
+    }
+    if {![string match "*operating point could not be simulated*" $text]} {
+        return -options $options $values
+    }
+    file rename -force $log [file join $dir ${name}_ring_free.log]
+    puts stderr "spicerun: $name: the operating point failed with the ring left free of the seed, so the deck runs again with the seed on every node (see ${name}_ring_free.log)"
+    run $dir $name [with_seed $dir $name $deck every]
 }
 
 # The seed copy of a deck: rshunt after its .temp, its .ic lines as
@@ -260,30 +285,46 @@ proc spicerun::seed_copy {name deck} {
     join $seed \n
 }
 
-# The deck with its own .ic and nodesets, and a nodeset at its seed copy's
-# operating point (NAME_seed.raw in dir) on every other node but those of
-# the ring and the injection generator. The deck's .ic holds the ring's
-# first stage at the rails, and its own nodesets put the other stages in
-# the state that this implies, while the seed copy's ring sits at its
-# balanced point near vdd/2. With the seed's values on the ring as well,
-# the fifth coarse held deck at ff_cold (control +4.1 mV, common mode
-# 0.945 V) failed gmin and source stepping and sat over 20 minutes in the
-# transient operating point; without them it converged in true gmin
-# stepping, and a held deck at tt that converged either way reached the
-# same operating point within 1 uV.
-proc spicerun::with_seed {dir name deck} {
+# The deck with nodesets at its seed copy's operating point (NAME_seed.raw
+# in dir), in one of two ways. "ring" keeps the deck's own .ic and
+# nodesets and seeds every other node but those of the ring and of the
+# blocks that it drives (injection generator, divider, output buffer),
+# because the deck's .ic holds the ring's first stage at the rails and its
+# own nodesets put the other stages in the state that this implies, while
+# the seed copy's ring sits at its balanced point near vdd/2. "every"
+# seeds every node in place of the deck's own nodesets and keeps its .ic,
+# as the seed was first used.
+# With the seed on every node, the fifth coarse held deck at ff_cold
+# (control +4.1 mV, common mode 0.945 V) failed gmin and source stepping;
+# the first way converged there, and a held deck at tt that converged
+# either way reached the same operating point within 1 uV. Either way the
+# deck's control block first turns ngspice's transient operating point
+# off (optran 1 1 1 0 0 0): after failed gmin and source stepping it runs
+# 10 us of the free ring, drops the .ic state and took over 20 minutes,
+# where an error lets finish_seeded try the other way.
+proc spicerun::with_seed {dir name deck {way ring}} {
+    if {$way ni {ring every}} {
+        error "spicerun: with_seed takes the way ring or every, not $way"
+    }
     set voltages [raw_voltages [file join $dir ${name}_seed.raw]]
+    set kept [split $deck \n]
     set named {}
-    foreach line [split $deck \n] {
-        if {[regexp {^\s*\.(ic|nodeset)\s} $line]} {
+    if {$way eq "every"} {
+        set kept [lmap line $kept {
+            if {[regexp {^\s*\.nodeset\s} $line]} continue
+            set line
+        }]
+    }
+    foreach line $kept {
+        if {$way eq "ring" && [regexp {^\s*\.(ic|nodeset)\s} $line]} {
             foreach {- node} [regexp -all -inline {v\(([^)]+)\)=} $line] { lappend named $node }
         }
     }
-    set ring {(^|\.)x(ring|inj)(_[0-9]+)?\.|(^|\.)(s1p|s1n|outp|outn)(_[0-9]+)?$}
+    set free {(^|\.)x(ring|inj|div|out)(_[0-9]+)?\.|(^|\.)(s1p|s1n|outp|outn|fb|fbt|clk_out)(_[0-9]+)?$}
     set lines {}
     set row {}
     dict for {node value} $voltages {
-        if {$node in $named || [regexp $ring $node]} continue
+        if {$node in $named || ($way eq "ring" && [regexp $free $node])} continue
         lappend row "v($node)=[format %.6g $value]"
         if {[llength $row] == 8} {
             lappend lines ".nodeset [join $row { }]"
@@ -291,8 +332,11 @@ proc spicerun::with_seed {dir name deck} {
         }
     }
     if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
-    set kept [split $deck \n]
     set at [lsearch -regexp $kept {^\s*\.control}]
+    if {$at < 0} {
+        error "spicerun: deck $name has no .control line"
+    }
+    set kept [linsert $kept [expr {$at + 1}] "optran 1 1 1 0 0 0"]
     join [linsert $kept $at {*}$lines] \n
 }
 

@@ -154,8 +154,9 @@ test spicerun_stop {
 
 # Seeded operating point: the seed copy carries rshunt and takes the
 # deck's .ic as nodesets; the deck itself keeps its .ic and its own
-# nodesets, and takes a nodeset at the seed's values on every other node
-# but the ring's (s1p here)
+# nodesets, takes a nodeset at the seed's values on every other node but
+# the ring's (s1p here), and turns the transient operating point off. The
+# other way seeds every node in place of the deck's own nodesets.
 test spicerun_seeded_divider {
     set dir [file join [pwd] build tests seeded]
     file delete -force $dir
@@ -185,6 +186,39 @@ test spicerun_seeded_divider {
     if {[string match "*v(b)=1.5*" $text] || [string match "*v(s1p)=*" $text]} {
         error "seeded deck took the seed's value on a node of its own lines or of the ring"
     }
+    if {![regexp {(?n)^\.control\noptran 1 1 1 0 0 0$} $text]} {
+        error "seeded deck does not turn the transient operating point off"
+    }
+    set every [spicerun::with_seed $dir divider $deck every]
+    if {[string match "*v(b)=2.9*" $every] || ![string match "*.ic v(b)=2.8*" $every]} {
+        error "the other way kept the deck's own nodeset or lost its .ic"
+    }
+    if {![string match "*v(s1p)=2*" $every] || ![string match "*v(b)=1.5*" $every]} {
+        error "the other way did not seed every node"
+    }
+    raises {*ring or every*} {spicerun::with_seed $dir divider $deck some}
+}
+
+# A seeded deck whose operating point fails is run again the other way,
+# and fails where that fails too, with the first try's log kept
+test spicerun_seeded_retry {
+    set dir [file join [pwd] build tests seeded_retry]
+    file delete -force $dir
+    file mkdir $dir
+    set good [join [list "* good" ".temp 27" "v1 a 0 1" "r1 a 0 1k" \
+        ".control" "op" "echo tap = \$&v(a)" ".endc" ".end"] \n]
+    set bad [join [list "* diode held at 100 V" ".temp 27" "v1 a 0 100" "d1 a 0 dmod" \
+        ".model dmod d is=1e-14" ".control" "op" "echo tap = \$&v(a)" ".endc" ".end"] \n]
+    spicerun::run $dir bad_seed [spicerun::seed_copy bad $good]
+    raises {*ngspice failed on bad.sp*} {
+        spicerun::finish_seeded [spicerun::start $dir bad [spicerun::with_seed $dir bad $bad]] $bad
+    }
+    if {![file exists [file join $dir bad_ring_free.log]]} { error "the first try's log was not kept" }
+    set in [open [file join $dir bad.sp]]
+    set text [read $in]
+    close $in
+    if {![string match "*.nodeset v(a)=1*" $text]} { error "the second try did not seed every node" }
+    near good [dict get [spicerun::finish_seeded [spicerun::start $dir good [spicerun::with_seed $dir bad $good]] $good] tap] 1.0 1e-9
 }
 
 test spicerun_seeded_errors {
