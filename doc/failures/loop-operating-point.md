@@ -96,3 +96,36 @@ change was taken back and KLU restored
 (doc/failures/pfdcp-pwin-late-margin.md, section 4). An operating
 point that does not hang on the device order, for example one seeded
 from a converged start-up run of the same corner, is still to be found.
+
+## Seeded operating points on the folded extraction
+
+Seeding every loop deck from a copy that takes its .ic lines as
+nodesets (commit 3bcb227) put the copy's values on every node, the
+ring's too. The copy's ring sits at its balanced point near vdd/2,
+where the deck's .ic holds the first stage at the rails and the deck's
+own nodesets put the other stages in the state that this implies. On
+commit 9ad899b (single loop runs of 2026-12-25 at ff_cold, folded
+extraction) the fifth coarse held deck (control +4.1 mV, common mode
+0.945 V) failed dynamic gmin, true gmin and source stepping and had sat
+20 minutes in the transient operating point when it was stopped.
+ngspice's transient operating point runs 10 us of the circuit by
+default (optran 1 1 1 100n 10u), here the free ring, so such a run never
+ends in useful time and drops the .ic state where it does.
+
+Leaving the seed off the ring's and the injection generator's nodes
+alone (keeping the deck's own nodesets) converged that deck but not the
+fourth coarse deck of the next try, which had converged with the seed on
+every node. Leaving it off the ring and every block that the ring drives
+(injection generator, divider, output buffer, fb, fbt and clk_out)
+converged both, and all 46 held decks of the three corners' runs of that
+day in true or dynamic gmin stepping, run offline to their operating
+point. A held deck at tt that converged both ways reached the same
+operating point within 1 uV.
+
+Fix (commit 126d5c1): `spicerun::with_seed` leaves the ring and the
+blocks that it drives free of the seed first, and `spicerun::finish_seeded`
+runs a deck whose operating point failed again with the seed on every
+node, keeping the first try's log. Every seeded deck turns ngspice's
+transient operating point off (optran 1 1 1 0 0 0), so a failed
+operating point is an error at once. `tests/test_spicerun.tcl` covers
+both ways and the second try.
