@@ -76,14 +76,15 @@ CI repeats every one of them at every corner, and its report
 | pd_gain (gain_error_pct) | at most 20% | 2.80 (w) | 4.64 (w) | 2.25 (w) | detector (extracted pfdcp) |
 | detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.23, 446 (w) | +2.58, 550 (w) | +2.51, 388 (w) | detector (extracted pfdcp) |
 | mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
-| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (w) | -10.63, -7.66, -17.70 (w) | +14.33, +17.35, +13.01 (w) | align (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (w) | -10.63, -8.19, -19.13 (z) | +14.33, +17.35, +13.01 (w) | align (extracted pfdcp) |
 | the same rows before pfdcp's own bias line | | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
 | the same rows with the schematic pfdcp, shared bias and old trim | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (w) | met (w) | missed at -350 ps (reads 0), the rest met (w) | pwin (extracted pfdcp) |
 | window thresholds, fb early / late (ps) | inside 200 to 350 ps | 318.2 / 319.3 (y) | 302.9 / 304.1 (y) | 346.3 / 342.8 (y) | pwinedge (extracted pfdcp; 288.9 / 294.7 at ss, -40 C) |
 | pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (w) | met (w) | met (w) | pwinsync (extracted pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.07 (w) | 9.41 (w) | 9.85 (w) | preset (extracted pfdcp) |
-| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
+| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 0.29, -45.65, 5.44, 11.78, -0.59 (z) | 21, 2.12, -35.73, 5.06, 14.51, -5.77 (z) | 21, 0.28, -35.95, 5.50, 37.46, -0.41 (z) | loop (extracted pfdcp) and model |
+| the same rows with the held runs read before the pump's common mode settled | | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
 | the same rows before pfdcp's own bias line | | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
 | the same rows on the schematic pfdcp, an earlier settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
 | cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.38, 0 (w) | 11.44, 0 (x) | 11.78, 0 (w) | model fitted to the extracted pfdcp |
@@ -100,6 +101,19 @@ failed with its extraction (`doc/failures/pfdcp-pwin-late-margin.md`).
 The loop bench at tt on commit be7f9ac (the model with its pull window,
 a second held round) read 13.80 ps of phase error, 9.11 ps of drift and
 12.30% of model agreement (doc/failures/loop-step-agreement.md).
+(z) Single runs of 2026-12-25 (`signoff sim signoff/ilcm.toml BENCH
+--corner C --samples 0`) on the folded extraction of pfdcp, side by side
+on 8 cores at a load of 10 to 17: the align bench at ss_hot and the loop
+bench at tt on commit 9ad899b, the loop bench at ss_hot on commit
+f8ed6f3 and at ff_cold on commit 126d5c1. The later commits seed the
+operating points in another way, which reached the same operating point
+within 1 uV on a held deck at tt, and count a held run still settling
+as unlocked, which the tt run did not meet. The loop bench took 36.1
+minutes at tt, and its held rounds solved the settled state at tt and
+ff_cold; at ss_hot the zero of the charge lay at the edge of the hold
+range, the four rounds ended without it, and the measured run swung
+from +9.21 to -8.28 ps after its release before it settled near
+-2.9 ps (`doc/loop.md`, section 6).
 (w) Sign-off run on a clean clone of commit 2fa6ace (`CI=true bash
 .ci/run`, 2026-12-24), with pfdcp's vbp on a diode line of its own and
 the replica's trim at 26.55 um, read from its run folders and its
@@ -373,19 +387,18 @@ all nine points on the extraction in (w), and the reference spur fell from
 model fitted to the extraction locks within 12 us at every corner and
 holds through the temperature ramp. The loop bench finds the transistor
 loop's settled state with the control held and releases the measured
-run from a held start. In the sign-off run (w) it met lock, static phase
-error, spur and power at every corner where they are rows, and missed
-the settled offset drift at all three corners (5.85 to 11.59 ps against
-2 ps) and the model agreement at ss_hot and ff_cold (20.96% and 53.83%).
-The drift came from the held runs' common-mode charge, read before the
-pump's common-mode feedback had settled; the held rounds now take the
-limit of that settling (`doc/failures/loop-settled-start.md`). The
-model's injection pull is now narrowed to the measured pull curve, which
-took the step agreement at tt to 12.30% (commit be7f9ac) and, rerun
-offline on the step decks of (w), to 18.38% at ss_hot and 36.07% at
-ff_cold (`doc/failures/loop-step-agreement.md`). The align bench now
-lets a point that still drifts run to 48 cycles, and at ss_hot N = 16
-was still falling by 0.5 ps a cycle at -18.84 ps after 16 cycles. The
+run from a held start. In the single runs (z) on the folded extraction
+it met lock, static phase error (0.29, 2.12 and 0.28 ps), spur (-45.65,
+-35.73 and -35.95 dBc) and power at every corner where they are rows,
+the settled offset drift at tt and ff_cold (-0.59 and -0.41 ps) and the
+model agreement at tt and ss_hot (11.78% and 14.51%). It missed the
+drift at ss_hot (-5.77 ps against 2 ps), where the held rounds' zero lay
+at the edge of the injection's hold range and the rounds ended without
+it, and the model agreement at ff_cold (37.46%), where the model's ring
+moves 135 ps in the first cycle after the step and the transistors 60
+ps (`doc/failures/loop-step-agreement.md`). The align bench lets a
+point that still drifts run to 48 cycles, and at ss_hot N = 16 read
+-19.13 ps after 48 cycles in (z). The
 alignment at the crossings of the ranges misses on both sides of the
 grid (-21.56 ps at ss, 1.71 V and -40 C, +40.68 ps at ff, 1.71 V and
 125 C, N = 12), which the calibrated injection timing of the work that

@@ -190,53 +190,65 @@ figures.
 
 ## 6. Results
 
-The figures below come from the loop bench in the sign-off run on a
-clean clone of commit 2fa6ace (`CI=true bash .ci/run`, 2026-12-24), with
-pfdcp extracted, pfdcp's vbp on a diode line of its own, and every other
-block on its schematic. The machine ran the benches of all three corners
-side by side within 16 run slots, at a load of 12 to 17 on 8 cores.
+The figures below come from single loop bench runs of 2026-12-25
+(`signoff sim signoff/ilcm.toml loop --corner C --samples 0`) on the
+folded extraction of pfdcp, with pfdcp's vbp on a diode line of its own
+and every other block on its schematic: tt on commit 9ad899b, ss_hot on
+commit f8ed6f3 and ff_cold on commit 126d5c1 (the README's note (z)). The
+three ran side by side with the align bench at ss_hot, within the run
+slots, at a load of 10 to 17 on 8 cores. ss_hot's fit took five of its
+decks from the shared runs that an earlier try of the same day had kept,
+so its minutes are short.
 
 | Figure | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | preset_band, preset_vcp_v | tuning | 22, 0.9040 | 28, 0.8847 | 17, 0.9411 |
 | coarse start (mV), runs locked | coarse | -3.201, 2 of 5 | 35.333, 2 of 5 | -20.418, 5 of 5 |
-| settled_vd_mv, settled_common_v | held | -7.578, 0.9022 | 19.398, 0.8598 (two rounds) | -24.768, 0.9471 |
-| settled_placed_ps, settled_null_ps | held | -35.30, -0.26 | +55.52, +0.16 | -42.34, +0.06 |
+| settled_vd_mv, settled_common_v | held | -0.673, 0.8982 | 30.406, 0.8535 | -19.422, 0.9442 |
+| settled_solve_rounds (solved) | held | 2 (yes) | 4 (no) | 1 (yes) |
+| settled_placed_ps, settled_null_ps | held | -98.27, +0.61 | -9.69, +5.45 | -39.46, +0.85 |
 | lock_cycles | settled | 21 | 21 | 21 |
-| phase_error_ps (signed) | settled | 12.99 (+12.99) | 27.71 (+27.71) | 7.57 (+7.57) |
-| spur_dbc | settled | -36.29 | -33.58 | -42.59 |
-| power_mw | settled | 5.440 | 5.062 | 5.499 |
-| offset_drift_ps | settled | 9.61 | 11.59 | 5.85 |
-| settled_charge_error_ps | settled | 11.54 | 25.53 | 6.33 |
-| settled_edge_disp_ps (index) | settled | 9.18 (0) | 13.75 (0) | 4.43 (1) |
-| step_error_pct (cycle) | settled and model step | 19.67 (0) | 20.96 (5) | 53.83 (0) |
-| model_settled_vd_mv, model_settled_phase_ps | model settling | -3.454, +20.88 | 50.236, +27.98 | -23.048, +16.14 |
-| bench_minutes, model_fit_minutes | | 61.00, 60.32 | 78.74, 77.94 | 71.71, 70.46 |
+| phase_error_ps (signed) | settled | 0.29 (-0.29) | 2.12 (-2.12) | 0.28 (+0.28) |
+| spur_dbc | settled | -45.65 | -35.73 | -35.95 |
+| power_mw | settled | 5.442 | 5.064 | 5.500 |
+| offset_drift_ps | settled | -0.59 | -5.77 | -0.41 |
+| settled_charge_error_ps | settled | -0.47 | -2.66 | -0.26 |
+| settled_edge_disp_ps (index) | settled | 3.08 (0) | 9.95 (0) | 9.22 (1) |
+| step_error_pct (cycle) | settled and model step | 11.78 (0) | 14.51 (4) | 37.46 (0) |
+| model_settled_vd_mv, model_settled_phase_ps | model settling | -3.008, +20.86 | 50.762, +27.98 | -22.684, +16.14 |
+| bench_minutes, model_fit_minutes | | 36.06, 35.33 | 24.56, 23.73 | 13.09, 12.07 |
 
-Before pfdcp had its own bias line (tt on commit 6643d69, ss_hot on
-commit b77702b, single runs) the same bench read 10.57 and 17.47 ps of
-phase error, -14.87 and -16.42 dBc, 8.21 and 11.74 ps of drift, 41.40%
-and 9.02% of step error, and an output edge displacement of 86.64 ps at
-tt, and stopped at ff_cold in its coarse round. The detector's kick on
-the ring's bias had misplaced the injected edge; with the line
-separated the largest displacement is 9.18 ps at tt and the spur is met
-at every corner.
+At tt and ff_cold the held rounds found the settled state, and the
+measured offsets stayed within 1.3 ps of each other over the 21 cycles.
+At ss_hot the charge's zero lay at the edge of the injection's hold
+range: in the third and fourth rounds the run 3 mV below the centre, and
+in the fourth the centre itself at 29.13 mV, slipped to the ring's other
+polarity (offsets of +441 to +685 ps), while 31.68 mV held with -3.6 fC
+a cycle. The rounds went back halfway, ended at 30.41 mV without a
+solution, and the measured run swung from +9.21 to -8.28 ps after its
+release and settled near -2.9 ps, which sets the drift figure. The
+alignment at ss_hot is -10.6 to -19.1 ps, so the loop holds the ring
+pulled toward that edge to bring fb onto refr; the calibrated injection
+timing of the work that follows takes that offset out. At ff_cold the
+step error is set by the first cycle after the step, where the model's
+ring moves 135 ps and the transistors' 60 ps.
 
-The offsets of the measured cycles rose after the release and fell back:
-at tt from -1.2 to +22.9 ps and back to +10.0 ps, at ss_hot from -0.1 to
-+79.5 ps and back to about 0 before rising again to +17.1 ps, and at
-ff_cold from -0.4 to +11.0 ps and back to +7.2 ps. The held runs' plane
-leaves a common-mode error that the release turns into this slow swing,
-and it sets the drift row.
+In the sign-off run on a clean clone of commit 2fa6ace (2026-12-24),
+whose held runs read the common-mode charge before the pump's
+common-mode feedback settled, the same bench read 12.99, 27.71 and
+7.57 ps of phase error, -36.29, -33.58 and -42.59 dBc, 9.61, 11.59 and
+5.85 ps of drift and 19.67%, 20.96% and 53.83% of step error at tt,
+ss_hot and ff_cold, and took 61 to 79 minutes a corner on the extraction
+before the fingers were folded. Before pfdcp had its own bias line
+(tt on commit 6643d69, ss_hot on commit b77702b, single runs) it read
+10.57 and 17.47 ps of phase error, -14.87 and -16.42 dBc and an output
+edge displacement of 86.64 ps at tt, and stopped at ff_cold in its
+coarse round.
 
 ## 7. Open points
 
-The drift row needs a settled state closer than the held runs' plane
-gives, for example a second round of held runs at the solution at every
-corner, or the pump's common-mode feedback made stronger against the
-common-mode charge that each picosecond of offset brings
-(`doc/failures/loop-settled-start.md`). step_error_pct is set at tt and
-ff_cold by the first cycle after the step, where the pulsed model moves
-by 141 ps and the transistors by 102 ps at tt, and at ss_hot by the
-fifth, where the transistors' swing after the release is still under
-way.
+The drift row at ss_hot needs held rounds that find a zero lying at the
+edge of the hold range, or an injection timing that moves that zero
+away from it. step_error_pct at ff_cold is set by the first cycle after
+the step, where the model's pulsed injection moves its ring more than
+twice as far as the transistors' (`doc/failures/loop-step-agreement.md`).
