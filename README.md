@@ -73,23 +73,23 @@ CI repeats every one of them at every corner, and its report
 | ring_start_a, _b, _zero (cycles) | at least 1 | 10, 10, 10 | 8, 8, 9 | 10, 11, 10 | ringstart (schematic) |
 | divide_16, _16_850, _14, _12 | exact | met | met | met | divcount (schematic) |
 | divide rows and fb_toggle at the crossings | exact, 1 | | met at -40 C | met at 125 C, 1.71 V | divcount (schematic) |
-| pd_gain (gain_error_pct) | at most 20% | 2.80 (w) | 4.64 (w) | 2.25 (w) | detector (extracted pfdcp) |
-| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.23, 446 (w) | +2.58, 550 (w) | +2.51, 388 (w) | detector (extracted pfdcp) |
-| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
-| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (w) | -10.63, -8.19, -19.13 (z) | +14.33, +17.35, +13.01 (w) | align (extracted pfdcp) |
+| pd_gain (gain_error_pct) | at most 20% | 2.86 (s) | 4.72 (s) | 2.14 (s) | detector (extracted pfdcp) |
+| detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.31, 446 (s) | +2.58, 550 (s) | +2.50, 388 (s) | detector (extracted pfdcp) |
+| mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +2.90, sigma 21.27, 3 sigma -60.90 / +66.70, worst sample +40.76 (s); before the fold mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (s) | -10.63, -8.19, -19.13 (z, s) | +14.33, +17.35, +13.01 (s) | align (extracted pfdcp) |
 | the same rows before pfdcp's own bias line | | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
 | the same rows with the schematic pfdcp, shared bias and old trim | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
-| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (w) | met (w) | missed at -350 ps (reads 0), the rest met (w) | pwin (extracted pfdcp) |
+| pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (s) | met (s) | missed at -350 ps (reads 0), the rest met (s) | pwin (extracted pfdcp) |
 | window thresholds, fb early / late (ps) | inside 200 to 350 ps | 318.2 / 319.3 (y) | 302.9 / 304.1 (y) | 346.3 / 342.8 (y) | pwinedge (extracted pfdcp; 288.9 / 294.7 at ss, -40 C) |
-| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (w) | met (w) | met (w) | pwinsync (extracted pfdcp into the RTL synchroniser) |
-| preset_settling (ns) | at most 100 ns | 6.07 (w) | 9.41 (w) | 9.85 (w) | preset (extracted pfdcp) |
-| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 0.29, -45.65, 5.44, 11.78, -0.59 (z) | 21, 2.12, -35.73, 5.06, 14.51, -5.77 (z) | 21, 0.28, -35.95, 5.50, 37.46, -0.41 (z) | loop (extracted pfdcp) and model |
+| pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (s) | met (s) | met (s) | pwinsync (extracted pfdcp into the RTL synchroniser) |
+| preset_settling (ns) | at most 100 ns | 6.07 (s) | 9.41 (s) | 9.86 (s) | preset (extracted pfdcp) |
+| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 0.29, -45.65, 5.44, 11.78, -0.59 (z, s) | 21, 2.12, -35.73, 5.06, 14.51, -5.77 (z, s) | 21, 0.28, -35.95, 5.50, 37.46, -0.41 (z, s) | loop (extracted pfdcp) and model |
 | the same rows with the held runs read before the pump's common mode settled | | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
 | the same rows before pfdcp's own bias line | | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
 | the same rows on the schematic pfdcp, an earlier settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
-| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.38, 0 (w) | 11.44, 0 (x) | 11.78, 0 (w) | model fitted to the extracted pfdcp |
-| jitter (jitter_ps) | at most 10 ps | 36.48 (w) | 39.68 (x) | 45.08 (w) | model (estimate from simulated sensitivities and device noise) |
-| model_typical (typical_mismatches) | 0 | 0 (w) | | | model fitted to the extracted pfdcp |
+| cold_start (lock_time_us), temp_ramp (ramp_lol_events) | at most 40 us, 0 | 10.38, 0 (s) | 11.40, 0 (s) | 11.78, 0 (s) | model fitted to the extracted pfdcp |
+| jitter (jitter_ps) | at most 10 ps | 36.48 (s) | 39.68 (s) | 45.08 (s) | model (estimate from simulated sensitivities and device noise) |
+| model_typical (typical_mismatches) | 0 | 0 (s) | | | model fitted to the extracted pfdcp |
 | logic_bench, logic_cases, search_fail, logic_reset | 0, 6, 1, 0 | 0, 10, 1, 0 | | | logic (RTL around the typical model) |
 
 (a) Not run on the final netlists outside CI; the sign-off gives them.
@@ -101,6 +101,23 @@ failed with its extraction (`doc/failures/pfdcp-pwin-late-margin.md`).
 The loop bench at tt on commit be7f9ac (the model with its pull window,
 a second held round) read 13.80 ps of phase error, 9.11 ps of drift and
 12.30% of model agreement (doc/failures/loop-step-agreement.md).
+(s) Sign-off run of CI on a clean clone of commit 46da3b0 (`CI=true bash
+.ci/run`, 2026-12-25), on the folded extraction of pfdcp: 81 minutes on
+8 cores, SIGNOFF OPEN for ilcm with every failure on the open list and
+SIGNOFF PASS for pfdcp. Its loop figures equal those of (z) at ss_hot
+and ff_cold; at tt its start-up, seeded the way of commit 126d5c1, left
+its controls 0.6 mV from their start where that of (z) left 27.9 mV,
+the held runs' first edges moved by about 52 ps and the settled run was
+placed at -42.39 ps in place of -98.27 ps, and it read 0.28 ps of phase
+error, -45.64 dBc, 11.77% and the same drift. The loop bench took 46.0,
+52.3 and 41.0 minutes at tt, ss_hot and ff_cold, beside the other
+benches. The mismatch run on the folded extraction draws one sample for
+each folded instance, with the kit's mult scaling its spread to the
+fingers' total area, where the unfolded one drew one for each finger;
+its sigma is 1.8 times that of (w), which the fold does not explain yet
+(open item mismatch-fold). Its worst sample (+40.76 ps) alone would put
+the static phase error at about 41 ps before trim, inside the 50 ps
+limit.
 (z) Single runs of 2026-12-25 (`signoff sim signoff/ilcm.toml BENCH
 --corner C --samples 0`) on the folded extraction of pfdcp, side by side
 on 8 cores at a load of 10 to 17: the align bench at ss_hot and the loop
@@ -387,8 +404,8 @@ all nine points on the extraction in (w), and the reference spur fell from
 model fitted to the extraction locks within 12 us at every corner and
 holds through the temperature ramp. The loop bench finds the transistor
 loop's settled state with the control held and releases the measured
-run from a held start. In the single runs (z) on the folded extraction
-it met lock, static phase error (0.29, 2.12 and 0.28 ps), spur (-45.65,
+run from a held start. In the single runs (z) on the folded extraction,
+and again in the sign-off run (s) of CI, it met lock, static phase error (0.29, 2.12 and 0.28 ps), spur (-45.65,
 -35.73 and -35.95 dBc) and power at every corner where they are rows,
 the settled offset drift at tt and ff_cold (-0.59 and -0.41 ps) and the
 model agreement at tt and ss_hot (11.78% and 14.51%). It missed the

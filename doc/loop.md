@@ -198,7 +198,12 @@ commit f8ed6f3 and ff_cold on commit 126d5c1 (the README's note (z)). The
 three ran side by side with the align bench at ss_hot, within the run
 slots, at a load of 10 to 17 on 8 cores. ss_hot's fit took five of its
 decks from the shared runs that an earlier try of the same day had kept,
-so its minutes are short.
+so its minutes are short. The sign-off run of CI on a clean clone of
+commit 46da3b0 (2026-12-25, the README's note (s)) read the same figures
+at ss_hot and ff_cold; at tt its start-up, seeded the way of commit
+126d5c1, placed the settled run at -42.39 ps and read 0.28 ps, -45.64
+dBc and 11.77% with the same drift. There the bench took 46.0, 52.3 and
+41.0 minutes beside the other benches.
 
 | Figure | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
