@@ -486,7 +486,6 @@ proc held_round {tag cases lead cycles {limit 0}} {
     lassign [lindex $cases 1] vd common phase
     set start [start_up ${tag} [control_state $common $vd] $phase 2]
     set last_start $start
-    set handles {}
     set runs [dict create]
     set decks [dict create]
     set round_started [clock milliseconds]
@@ -496,27 +495,15 @@ proc held_round {tag cases lead cycles {limit 0}} {
         set case_start [dict replace $start state [dict merge [dict get $start state] $state]]
         set run [loop_setting ${tag}_$key $case_start $case_phase $lead $cycles 0 1]
         dict set runs $key $run
-        dict set decks $key [spicerun::loop_deck [dict get $run setting]]
+        dict set decks ${tag}_$key [spicerun::loop_deck [dict get $run setting]]
     }
-    # Operating points seeded, the seed copies side by side first: at
-    # ff_cold two coarse decks on the folded extraction failed gmin and
-    # source stepping with the ring's first stage held by .ic, and sat
-    # over 15 minutes in the transient operating point. A deck whose
-    # operating point fails the first way runs again the other way
-    # (spicerun::finish_seeded).
-    set seeds [dict create]
-    dict for {key deck} $decks {
-        dict set seeds $key [spicerun::start $dir ${tag}_${key}_seed [spicerun::seed_copy ${tag}_$key $deck]]
-    }
-    dict for {key seed} $seeds {
-        spicerun::finish $seed
-    }
-    dict for {key deck} $decks {
-        lappend handles [spicerun::start $dir ${tag}_$key [spicerun::with_seed $dir ${tag}_$key $deck]] $deck
-    }
-    foreach {handle deck} $handles {
-        spicerun::finish_seeded $handle $deck
-    }
+    # Operating points seeded, the seed copies side by side first
+    # (spicerun::run_seeded_all): at ff_cold two coarse decks on the folded
+    # extraction failed gmin and source stepping with the ring's first
+    # stage held by .ic, and sat over 15 minutes in the transient
+    # operating point. A deck whose operating point fails the first way
+    # runs again the other way.
+    spicerun::run_seeded_all $dir $decks
     log_time $tag [expr {[dict get $runs [lindex $cases 0] t_stop] / $tref}] \
         [expr {([clock milliseconds] - $round_started) / 1000.0}]
 
@@ -541,8 +528,10 @@ proc held_round {tag cases lead cycles {limit 0}} {
         set settled 1
         if {$limit} {
             set tail [expr {[dict get $run t_first] + ($lead + $cycles - $limit_cycles - 0.5) * $tref}]
-            if {[catch {measure::geometric_limit [held_charges $run icm $tail $limit_cycles]} found]} {
-                if {![string match "*still settling*" $found]} { error $found }
+            if {[catch {measure::geometric_limit [held_charges $run icm $tail $limit_cycles]} found options]} {
+                if {[dict get $options -errorcode] ne {MEASURE SETTLING}} {
+                    return -options $options $found
+                }
                 set settled 0
                 append read ", still settling, no limit"
             } else {

@@ -624,7 +624,8 @@ proc measure::geometric_limit {values {ratio {}} {top 0.9} {step 0.005}} {
         return [list $mean 0.0]
     }
     if {$ratio >= $top - $step / 2} {
-        error [format "measure: the record is still settling at ratio %.3f a sample, its limit cannot be read" $ratio]
+        return -code error -errorcode {MEASURE SETTLING} \
+            [format "measure: the record is still settling at ratio %.3f a sample, its limit cannot be read" $ratio]
     }
     list $limit $ratio
 }
@@ -868,8 +869,9 @@ proc measure::held_zero {qd qc} {
     set disc [expr {$qb * $qb - 4.0 * $qa * $qz}]
     if {$qa != 0 && $disc >= 0} {
         set r [expr {sqrt($disc)}]
-        set roots [list [expr {(-$qb + $r) / (2.0 * $qa)}] [expr {(-$qb - $r) / (2.0 * $qa)}]]
-        set u [lindex [lsort -real -command {apply {{p q} {expr {abs($p) < abs($q) ? -1 : (abs($p) > abs($q))}}}} $roots] 0]
+        set u1 [expr {(-$qb + $r) / (2.0 * $qa)}]
+        set u2 [expr {(-$qb - $r) / (2.0 * $qa)}]
+        set u [expr {abs($u1) <= abs($u2) ? $u1 : $u2}]
     }
     if {$u eq {}} {
         if {$qb == 0} { error "measure: the differential charge has no zero near the held runs" }

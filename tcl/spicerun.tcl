@@ -221,24 +221,36 @@ proc spicerun::finish {handle} {
 # is tried first with the ring and what it drives left free of the seed,
 # then with the seed on every node (finish_seeded).
 proc spicerun::run_seeded {dir name deck} {
-    run $dir ${name}_seed [seed_copy $name $deck]
-    finish_seeded [start $dir $name [with_seed $dir $name $deck]] $deck
+    dict get [run_seeded_all $dir [dict create $name $deck]] $name
 }
 
-# The same, started: the seed copy runs at once, and the deck is started
-# and returns its handle for spicerun::finish_seeded. Several seeded
-# decks that go side by side start their seed copies with seed_copy,
-# finish them, and start with_seed of each.
-proc spicerun::start_seeded {dir name deck} {
-    run $dir ${name}_seed [seed_copy $name $deck]
-    start $dir $name [with_seed $dir $name $deck]
+# Several seeded decks side by side, as a dict of name and deck: their
+# seed copies run at once, then the decks, each finished by
+# finish_seeded. Returns a dict of name and printed values.
+proc spicerun::run_seeded_all {dir decks} {
+    set seeds {}
+    dict for {name deck} $decks {
+        lappend seeds [start $dir ${name}_seed [seed_copy $name $deck]]
+    }
+    foreach seed $seeds {
+        finish $seed
+    }
+    set handles {}
+    dict for {name deck} $decks {
+        lappend handles [start $dir $name [with_seed $dir $name $deck]] $deck
+    }
+    set values [dict create]
+    foreach {handle deck} $handles {
+        dict set values [lindex $handle 1] [finish_seeded $handle $deck]
+    }
+    return $values
 }
 
-# Finishes a seeded run that with_seed's first way started. Where its
-# operating point failed, the run is made again with the seed on every
-# node, and the first try's log is kept as NAME_ring_free.log. Of two
-# coarse held decks at ff_cold, one converged only the first way and the
-# other only the second.
+# Finishes a seeded run that with_seed's first way started
+# (run_seeded_all). Where its operating point failed, the run is made
+# again with the seed on every node, and the first try's log is kept as
+# NAME_ring_free.log. Of two coarse held decks at ff_cold, one converged
+# only the first way and the other only the second.
 proc spicerun::finish_seeded {handle deck} {
     lassign $handle dir name
     if {![catch {finish $handle} values options]} {

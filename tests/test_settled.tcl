@@ -137,6 +137,10 @@ test geometric_limit_flat {
 
 test geometric_limit_errors {
     raises {*still settling*} {measure::geometric_limit [lmap k [indices 6] {expr {1.0 + 0.97 ** $k}}]}
+    catch {measure::geometric_limit [lmap k [indices 6] {expr {1.0 + 0.97 ** $k}}]} - options
+    if {[dict get $options -errorcode] ne {MEASURE SETTLING}} {
+        error "a record still settling does not carry the error code MEASURE SETTLING"
+    }
     raises {*at least four*} {measure::geometric_limit {1 2 3}}
     raises {*not a number*} {measure::geometric_limit {1 x 2 3}}
     raises {*lies in*} {measure::geometric_limit {4 3 2 1} 1.2}
