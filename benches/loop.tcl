@@ -28,6 +28,11 @@ set temp   $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
+# Its runs, and those of the processes that it starts (the fit), take the
+# run slots' priority queue (spicerun::slotted): they follow one another,
+# and the bench is the sign-off's longest
+set ::env(ILCM_RUN_PRIORITY) 1
+
 # The model's fit at this corner runs as a process of its own beside the
 # transistor runs, in the folder 'fit', and writes model_params.txt there
 if {[info exists ::env(LOOP_FIT)]} {
@@ -106,8 +111,14 @@ set solve_cycles   4
 # moves the state by at most two moves of each control, the rounds end
 # when the zero lies within half a move, and a round whose runs at the
 # centre and the common mode's move do not lock, or neither run beside
-# them, goes back halfway to the last round that locked.
-set solve_rounds   4
+# them, goes back halfway to the last round that locked. After the first
+# round that gives them, the common mode's and the placement's slopes are
+# kept, and a round runs the centre and the runs either side of it only.
+# Three rounds at most: in the sign-off run of commit 447627d, tt solved
+# in two and ff_cold in one, and at ss_hot, where the zero lies at the
+# edge of the hold range, the fourth round's centre slipped and went back
+# halfway without a solution.
+set solve_rounds   3
 set solve_dv       3e-3    ;# differential control move, V: 10 mV moved fb by 48 ps at tt
 set solve_dc       3e-3    ;# common-mode move, V: 30 mV slipped the ring at tt
 set solve_spread   25e-12  ;# largest spread of a locked run's offsets
@@ -604,14 +615,20 @@ set rounds  0
 set solved  0
 set good    {}
 set slope   {}
+array set cm_slope {}
 set steady_new 0.0
 while {$rounds < $solve_rounds && !$solved} {
+    # Runs c and d only until a round has given both slopes
+    set reuse [expr {[array size cm_slope] == 4 && $slope ne {}}]
     set cases [list \
         a [list $vd $common $phase] \
         b [list [expr {$vd + $solve_dv}] $common $phase] \
-        e [list [expr {$vd - $solve_dv}] $common $phase] \
-        c [list $vd [expr {$common + $solve_dc}] $phase] \
-        d [list $vd $common [expr {$phase + $solve_dp}]]]
+        e [list [expr {$vd - $solve_dv}] $common $phase]]
+    if {!$reuse} {
+        lappend cases \
+            c [list $vd [expr {$common + $solve_dc}] $phase] \
+            d [list $vd $common [expr {$phase + $solve_dp}]]
+    }
     set points [held_round held_$rounds $cases $solve_lead $solve_cycles 1]
 
     # A run is locked when its offsets stay within solve_spread over the
@@ -624,9 +641,9 @@ while {$rounds < $solve_rounds && !$solved} {
             && [dict get $result settled]}]
     }
     set sides [lmap key {b e} { if {![dict get $locked $key]} continue; set key }]
-    if {![dict get $locked a] || ![dict get $locked c] || ![llength $sides]} {
+    if {![dict get $locked a] || (!$reuse && ![dict get $locked c]) || ![llength $sides]} {
         set names [join [lmap key {a b e c} {
-            if {[dict get $locked $key]} continue
+            if {![dict exists $locked $key] || [dict get $locked $key]} continue
             format held_%d_%s $rounds $key
         }] {, }]
         if {$good eq {}} {
@@ -644,14 +661,23 @@ while {$rounds < $solve_rounds && !$solved} {
 
     # Each quantity about a: a parabola in the control through a, b and e
     # (a line where one of them is not locked), and a line in the common
-    # mode through a and c (measure::held_surface)
+    # mode through a and c (measure::held_surface). A round without c
+    # takes the common mode's slope of the last round that ran it, so its
+    # zero is a chord step: the slope only sets how fast the rounds reach
+    # the zero, which a's own charges place.
     foreach quantity {qd qc first steady} {
         set run_a [list $vd $common [dict get $points a $quantity]]
-        set run_c [list $vd [dict get $points c cm] [dict get $points c $quantity]]
+        if {$reuse} {
+            set run_c [list $vd [expr {$common + $solve_dc}] \
+                [expr {[dict get $points a $quantity] + $cm_slope($quantity) * $solve_dc}]]
+        } else {
+            set run_c [list $vd [dict get $points c cm] [dict get $points c $quantity]]
+        }
         set beside [lmap key $sides {
             list [dict get $points $key vd] $common [dict get $points $key $quantity]
         }]
         set surface($quantity) [measure::held_surface $run_a $beside $run_c]
+        set cm_slope($quantity) [lindex $surface($quantity) 5]
     }
     lassign [measure::held_zero $surface(qd) $surface(qc)] vd_zero cm_zero
     set reach_vd [expr {$solve_move * abs($solve_dv)}]
@@ -664,7 +690,7 @@ while {$rounds < $solve_rounds && !$solved} {
     # first edge against the steady offset: the placement moves the first
     # edge by what a and d show, or by the last locked round's slope where
     # d did not lock
-    if {[dict get $locked d]} {
+    if {[dict exists $locked d] && [dict get $locked d]} {
         set slope [expr {([dict get $points d first] - [dict get $points a first]) / $solve_dp}]
         if {$slope <= 0.05} {
             fail [format "the first edge moved by %.2f of the placement's move in the held runs" $slope]
@@ -675,13 +701,30 @@ while {$rounds < $solve_rounds && !$solved} {
     set first_new  [measure::held_value $surface(first) $vd_new $cm_new]
     set steady_new [measure::held_value $surface(steady) $vd_new $cm_new]
     set phase_new  [expr {$phase + ($steady_new - $first_new) / $slope}]
+    # the centre itself, placed the same way, for rounds that end unsolved
+    set centre [list $vd $common \
+        [expr {$phase + ([dict get $points a steady] - [dict get $points a first]) / $slope}] \
+        [dict get $points a steady]]
     puts [format "held: round %d solved control %.3f mV, common mode %.4f V (zero at %.3f mV, %.4f V, through %s), placed %+.2f ps, steady offset %+.2f ps, first edge moves %.3f of the placement" \
         $rounds [expr {$vd_new * 1e3}] $cm_new [expr {$vd_zero * 1e3}] $cm_zero \
-        [join [concat a $sides c] {, }] [expr {$phase_new * 1e12}] [expr {$steady_new * 1e12}] $slope]
+        [join [list a {*}$sides [expr {$reuse ? "an earlier round's c and d slopes" : "c"}]] {, }] [expr {$phase_new * 1e12}] [expr {$steady_new * 1e12}] $slope]
     set vd $vd_new
     set common $cm_new
     set phase $phase_new
     incr rounds
+}
+# Rounds that end unsolved leave the measured run at the centre of the
+# last round whose centre locked, placed by its own first edge and steady
+# offset, rather than at that round's zero. At ss_hot the zero lies at
+# the edge of the injection's hold range: the third round's zero
+# (29.116 mV, where its run 3 mV lower had not locked) slipped the
+# measured run by one output edge (loop bench at ss_hot, extracted pfdcp,
+# 2026-12-25), while that round's centre (31.693 mV) held with -3.6 fC a
+# cycle.
+if {!$solved && [info exists centre]} {
+    lassign $centre vd common phase steady_new
+    puts [format "held: no round solved; the measured run starts at the last locked centre, control %.3f mV, common mode %.4f V, placed %+.2f ps, steady offset %+.2f ps" \
+        [expr {$vd * 1e3}] $common [expr {$phase * 1e12}] [expr {$steady_new * 1e12}]]
 }
 puts "settled_vd_mv = [format %.3f [expr {$vd * 1e3}]]"
 puts "settled_common_v = [format %.4f $common]"
@@ -690,7 +733,7 @@ puts "settled_null_ps = [format %.2f [expr {$steady_new * 1e12}]]"
 puts "settled_solve_rounds = $rounds"
 puts "settled_solve_minutes = [format %.2f [minutes_since $started]]"
 if {!$solved} {
-    puts stderr "loop: the held runs' zero lay beyond $solve_near of a move, or the runs did not lock, in each of $solve_rounds rounds; the measured run starts from the last estimate"
+    puts stderr "loop: the held runs' zero lay beyond $solve_near of a move, or the runs did not lock, in each of $solve_rounds rounds; the measured run starts from the last locked centre"
 }
 
 # ======================================================================

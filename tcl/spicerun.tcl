@@ -16,13 +16,22 @@ namespace eval spicerun {
     # taken, and leaves the queue once it holds one. Its ngspice keeps the
     # slot's lock open until it ends. A run that waited on one chosen slot
     # instead sat 20 minutes behind a loop deck while other slots freed.
+    #
+    # The loop bench's runs follow one another (each held round waits for
+    # its start-up run, the settled run for the rounds, the model runs for
+    # the fit), so they take a queue of their own and may use every slot,
+    # where the other benches' runs leave the top slot_reserved free. In
+    # the sign-off run of commit 447627d a loop start-up run of 20 s of
+    # processor time waited three to eight minutes for a slot, once in
+    # each held round. A run tries the slots from the top down.
     variable slot_script {
-        slots=$1; count=$2; shift 2
-        exec 9> "$slots/queue"
+        slots=$1; queue=$2; count=$3; shift 3
+        exec 9> "$slots/$queue"
         flock 9 || exit 1
         while :; do
-            i=0
-            while [ $i -lt $count ]; do
+            i=$count
+            while [ $i -gt 0 ]; do
+                i=$((i - 1))
                 exec 8> "$slots/slot$i"
                 if flock -n 8; then
                     flock -u 9
@@ -30,13 +39,13 @@ namespace eval spicerun {
                     exec "$@"
                 fi
                 exec 8>&-
-                i=$((i + 1))
             done
             sleep 1
         done
     }
     variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
     variable slot_most 16             ;# twice the cores of the machine the benches were timed on
+    variable slot_reserved 2          ;# slots that only the loop bench's runs take
 
     # Probe nets inside the blocks, by the netlist that is simulated
     variable probes {
@@ -104,13 +113,21 @@ proc spicerun::slot_count {{meminfo /proc/meminfo}} {
     expr {max(2, min($slot_most, $total / $slot_memory_kb))}
 }
 
-# The command prefix that runs a command in a free slot
+# The command prefix that runs a command in a free slot: every slot, on a
+# queue of its own, for a process with ILCM_RUN_PRIORITY=1 (the loop bench
+# and the processes that it starts), all but the reserved ones otherwise
 proc spicerun::slotted {} {
     variable root
     variable slot_script
+    variable slot_reserved
     set slots [file join $root build run_slots]
     file mkdir $slots
-    list sh -c $slot_script sh $slots [slot_count]
+    set count [slot_count]
+    if {[info exists ::env(ILCM_RUN_PRIORITY)] && $::env(ILCM_RUN_PRIORITY) eq "1"} {
+        list sh -c $slot_script sh $slots queue_priority $count
+    } else {
+        list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}]
+    }
 }
 
 # Starts one deck as spicerun::start does, but shares its results with
@@ -145,19 +162,19 @@ proc spicerun::start_shared {dir name deck} {
     set kept [file join $store $key]
     write_deck $dir $name $deck
     set script {
-        kept=$1; name=$2; slot_script=$3; slots=$4; count=$5; shift 5
+        kept=$1; name=$2; slot_script=$3; slots=$4; queue=$5; count=$6; shift 6
         if [ -f "$kept/done" ]; then
             for file in "$@"; do cp "$kept/$file" . || exit 1; done
             echo "$kept" > "$name.shared"
             exit 0
         fi
-        sh -c "$slot_script" sh "$slots" "$count" ngspice -b "$name.sp" > "$name.log" 2>&1 || exit $?
+        sh -c "$slot_script" sh "$slots" "$queue" "$count" ngspice -b "$name.sp" > "$name.log" 2>&1 || exit $?
         rm -rf "$kept.part" && mkdir "$kept.part" || exit 1
         for file in "$@"; do cp "$file" "$kept.part/" || exit 1; done
         touch "$kept.part/done" && mv "$kept.part" "$kept"
     }
-    lassign [slotted] - - slot_script - slots count
-    launch $dir $name [list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $count \
+    lassign [slotted] - - slot_script - slots queue count
+    launch $dir $name [list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $queue $count \
         {*}$outputs 2>@ stderr]
 }
 

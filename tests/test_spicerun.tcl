@@ -93,7 +93,7 @@ test spicerun_slots_bound_runs {
     set log [file join $dir log]
     set channels {}
     foreach k {1 2 3} {
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir 2 \
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
             sh -c "echo start >> $log; sleep 1; echo end >> $log"] w]
     }
     foreach channel $channels { close $channel }
@@ -107,6 +107,37 @@ test spicerun_slots_bound_runs {
     close $in
     same most $most 2
     same ended $running 0
+}
+
+# Two long commands hold the two lower of three slots; a command on the
+# priority queue that may take all three starts at once, and one on the
+# other queue that may take two waits for the first to end
+test spicerun_slots_priority {
+    set dir [file join [pwd] build tests slots_priority]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir log]
+    set long {}
+    foreach k {1 2} {
+        lappend long [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
+            sh -c "echo long >> $log; sleep 2; echo long_end >> $log"] w]
+    }
+    after 500
+    set started [clock milliseconds]
+    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 \
+        sh -c "echo priority >> $log"] w]
+    close $priority
+    set waited [expr {[clock milliseconds] - $started}]
+    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
+        sh -c "echo general >> $log"] w]
+    close $general
+    foreach channel $long { close $channel }
+    set in [open $log]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    same priority_before_end [expr {[lsearch $lines priority] < [lsearch $lines long_end]}] 1
+    same general_after_end [expr {[lsearch $lines general] > [lsearch $lines long_end]}] 1
+    same quick [expr {$waited < 1000}] 1
 }
 
 test spicerun_slot_count {

@@ -13,8 +13,8 @@ would take hours a corner. The specification lets two runs serve in its
 place: the settling run of the model fitted at the corner (the model
 bench's cold_start, and the model settling below), and a short run on
 transistors alone, started in lock. This bench makes the short run. It
-starts at the transistor loop's own settled state, which a round of four
-short runs with the control held finds, and it holds over 20 settled
+starts at the transistor loop's own settled state, which rounds of
+short runs with the control held find, and it holds over 20 settled
 cycles before the 200 ps step, so the lock count, the phase error, the
 spur, the power and the offset drift come from the same run.
 
@@ -37,7 +37,7 @@ six cores for that time.
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
 | model fit (`fit/`) | block decks (`model::fit ... single`) | | | about 10 to 25 minutes |
 | coarse (`held_coarse_a` to `_e`) | whole transistor deck, vcp and vcn held by ideal sources, 100 steps an output period | the preset's differential control -36 to +12 mV in steps of 12 mV | on 4 ns before the first reference edge | 5 cycles, then 3 read |
-| held (`held_0_a` to `held_0_e`, up to four rounds) | as the coarse runs | the coarse start, then the moves below | on 4 ns before the first reference edge | 14 cycles, then 4 read |
+| held (`held_0_a` to `held_0_e`, up to three rounds; after the first that gives both slopes, a, b and e only) | as the coarse runs | the coarse start, then the moves below | on 4 ns before the first reference edge | 14 cycles, then 4 read |
 | settled (`settled`) | whole transistor deck, 100 steps an output period, the controls held at the solution until 10 ns before the first measured edge | the held runs' solution | on 4 ns before the first reference edge | 16 cycles held, 21 measured, the step's cycle, 12 after |
 | model settling (`model_settle`) | behavioural loop fitted at the corner | preset band and vcp, 1 ns error | on after 80 cycles | at least 3 time constants with injection on |
 | model step (`model_step`) | fitted behavioural loop, pulsed injection | the model's settled state | on from the start | 4 cycles, then as the settled run |
@@ -131,12 +131,37 @@ there did not lock (fb walked from -28 to +672 ps over its cycles). A
 round therefore holds the control a move either side of a, so that the
 parabola follows the bend, and moves the state by at most two moves of
 each control; the next round is centred where it moved to, and the
-rounds end when the zero lies within half a move of a, after four
+rounds end when the zero lies within half a move of a, after three
 rounds at most. Where only one of b and e locks, the control's term is the line
 through a and that run. A round in which a, c or both of b and e do not
 lock goes back halfway to the last round that locked, and the bench
 stops if the first round does not lock. Where d does not lock, the
 placement's slope is the last round's.
+
+Once a round has given both slopes (c and d locked), the later rounds
+run a, b and e only and keep the common mode's slope of each quantity
+and the placement's slope from that round. Their zero is then a chord
+step: a's own charges place it, and the kept slopes only set how fast
+the rounds reach it. Before this, every round ran all five; in the
+sign-off run of commit 447627d the held rounds were 101 transistor
+reference cycles each (a start-up run of 4 cycles and five runs of
+19.4), and ss_hot ran four of them. A round without c and d is 62.
+
+Rounds that end without a solution leave the measured run at the
+centre of the last round whose centre locked, placed by that run's own
+first edge and steady offset, not at the last round's zero. At ss_hot
+the third round's zero (29.116 mV, where the run 3 mV lower had not
+locked) lay inside the edge of the hold range, and the measured run
+started there slipped by one output edge (337 edges in 21 reference
+cycles; loop bench at ss_hot on the extracted pfdcp, 2026-12-25, single
+run), while the round's centre, 31.693 mV, had held with -3.6 fC a
+cycle.
+
+The bench's runs take the run slots' priority queue, which may use
+every slot, where the other benches' runs leave two free
+(`spicerun::slotted`): the rounds, the settled run and the model runs
+follow one another, and in the run of commit 447627d each start-up run
+(20 s of processor time) waited three to eight minutes for a slot.
 
 ## 4. Step
 
@@ -174,7 +199,7 @@ run as a prefix.
 | settled_edge_disp_ps | settled | largest mean displacement of a clk_out edge, folded by its index within the reference period, from the least-squares uniform grid |
 | settled_offsets_ps | settled | the measured cycles' offsets |
 | settled_vd_mv, _common_v, _null_ps, _placed_ps | held | solved differential control and common mode, the steady offset there and the placement of the first edge |
-| settled_solve_rounds | held | rounds of five held runs made |
+| settled_solve_rounds | held | held rounds made (five runs, or three once the slopes are kept) |
 | model_fit_minutes, model_fit_wait_minutes | model fit | the fit's time from its start, and the time the bench waited for it after the settled run |
 | step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 15 cycles after the step, each taken from its mean over the 19 cycles before it, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |
