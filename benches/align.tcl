@@ -27,12 +27,51 @@ if {![info exists ::env(ALIGN_N)]} {
         set ::env(SIGNOFF_DIR) [file join $dir n$n]
         lappend pipes $n [open |[list tclsh $script 2>@1] r]
     }
+    # Started by another bench (the loop bench runs this one beside its
+    # own runs), the process named in ALIGN_PARENT is looked for every
+    # five seconds, and once it has gone the three runs are stopped
+    proc watch_parent {parent pipes} {
+        if {[catch {exec kill -0 $parent}]} {
+            foreach {n pipe} $pipes {
+                catch {
+                    set processes [pid $pipe]
+                    exec kill {*}[spicerun::descendants $processes] {*}$processes
+                }
+            }
+            puts stderr "align: the bench that started this one ($parent) has gone, so the runs stop"
+            exit 1
+        }
+        after 5000 [list watch_parent $parent $pipes]
+    }
+    proc gather {n pipe} {
+        append ::text($n) [read $pipe]
+        if {[eof $pipe]} {
+            fileevent $pipe readable {}
+            fconfigure $pipe -blocking 1
+            if {[catch {close $pipe} message]} {
+                set ::failure($n) $message
+            }
+            incr ::running -1
+        }
+    }
+    set running 0
+    foreach {n pipe} $pipes {
+        set text($n) {}
+        fconfigure $pipe -blocking 0
+        fileevent $pipe readable [list gather $n $pipe]
+        incr running
+    }
+    if {[info exists ::env(ALIGN_PARENT)]} {
+        watch_parent $::env(ALIGN_PARENT) $pipes
+    }
+    while {$running > 0} {
+        vwait running
+    }
     set failed 0
     foreach {n pipe} $pipes {
-        set text [read $pipe]
-        puts -nonewline $text
-        if {[catch {close $pipe} message]} {
-            puts stderr "align: N = $n failed: $message"
+        puts -nonewline $text($n)
+        if {[info exists failure($n)]} {
+            puts stderr "align: N = $n failed: $failure($n)"
             set failed 1
         }
     }

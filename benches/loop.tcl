@@ -160,6 +160,7 @@ set with_acq [expr {[info exists ::env(ILCM_LOOP_ACQ)] && $::env(ILCM_LOOP_ACQ) 
 set bench_started [clock milliseconds]
 set acq_run {}
 set fit_pipe {}
+set align_pipe {}
 
 proc minutes_since {started} {
     expr {([clock milliseconds] - $started) / 60000.0}
@@ -171,10 +172,11 @@ proc fail {message} {
     if {$::acq_run ne {}} {
         catch {spicerun::stop $::acq_run}
     }
-    if {$::fit_pipe ne {}} {
-        # the fit's process and the runs below it
+    foreach pipe [list $::fit_pipe $::align_pipe] {
+        if {$pipe eq {}} continue
+        # the process and the runs below it
         catch {
-            set processes [pid $::fit_pipe]
+            set processes [pid $pipe]
             exec kill {*}[spicerun::descendants $processes] {*}$processes
         }
     }
@@ -410,6 +412,29 @@ proc edge_charges {run from count} {
 set out [open [file join $dir models.txt] w]
 puts $out [expr {[llength $models] ? "behavioural: $models" : "every block on transistors (schematic)"}]
 close $out
+
+# ======================================================================
+# The align bench, in its own process
+# ======================================================================
+
+# The sign-off starts its benches, at most one a core, in the order of the
+# rows that use them, the limits' rows first, and the alignment rows are
+# the project's: in the sign-off run of commit 447627d the align bench
+# started 22 minutes in, behind the limits' benches and the detector's
+# mismatch samples, and its reruns to 48 cycles at ss_hot ended the spec
+# group 16 minutes after the rest. This bench therefore runs it from its
+# start, in the folder 'align', on the general run queue, and prints its
+# figures with its own; it watches this process and stops if it goes.
+set align_dir [file join $dir align]
+file mkdir $align_dir
+set ::env(SIGNOFF_DIR) $align_dir
+set ::env(ILCM_RUN_PRIORITY) 0
+set ::env(ALIGN_PARENT) [pid]
+set align_pipe [open |[list tclsh [file join $root benches align.tcl] \
+    > [file join $align_dir align.out] 2> [file join $align_dir align.log]] w]
+unset ::env(ALIGN_PARENT)
+set ::env(ILCM_RUN_PRIORITY) 1
+set ::env(SIGNOFF_DIR) $dir
 
 # ======================================================================
 # Tuning: band and control voltage for N x fref from the loaded ring
@@ -918,5 +943,17 @@ if {$with_acq} {
     if {$window < 1} {
         fail "pwin was high at the last falling reference edge before injection turned on"
     }
+}
+puts "loop_minutes = [format %.2f [minutes_since $bench_started]]"
+
+# The align bench's figures, once it ends. A failed align bench leaves
+# its rows without a figure and this bench's own figures standing.
+set align_failed [catch {close $align_pipe} message]
+set align_pipe {}
+set in [open [file join $align_dir align.out]]
+puts -nonewline [read $in]
+close $in
+if {$align_failed} {
+    puts stderr "loop: the align bench failed (see [file join $align_dir align.log]): $message"
 }
 puts "bench_minutes = [format %.2f [minutes_since $bench_started]]"
