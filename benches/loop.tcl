@@ -28,11 +28,6 @@ set temp   $::env(SIGNOFF_TEMP)
 set models {}
 if {[info exists ::env(ILCM_MODEL_BLOCKS)]} { set models $::env(ILCM_MODEL_BLOCKS) }
 
-# Its runs, and those of the processes that it starts (the fit), take the
-# run slots' priority queue (spicerun::slotted): they follow one another,
-# and the bench is the sign-off's longest
-set ::env(ILCM_RUN_PRIORITY) 1
-
 # The model's fit at this corner runs as a process of its own beside the
 # transistor runs, in the folder 'fit', and writes model_params.txt there
 if {[info exists ::env(LOOP_FIT)]} {
@@ -156,6 +151,14 @@ set model_edge_sample 20e-12
 # (make loop-acq); the loop's acquisition is otherwise the model's
 # (cold_start of the model bench)
 set with_acq [expr {[info exists ::env(ILCM_LOOP_ACQ)] && $::env(ILCM_LOOP_ACQ) eq "1"}]
+
+# The bench's own transistor runs take the run slots' priority queue
+# (spicerun::slotted): they follow one another. The processes that it
+# starts (the fit, the align bench) take the general queue: in the CI run
+# of commit bdbcc6c, where the fit's runs shared the priority queue, the
+# held rounds' start-up runs (20 s of processor time) waited four to eight
+# minutes behind them.
+set ::env(ILCM_RUN_PRIORITY) 1
 
 set bench_started [clock milliseconds]
 set acq_run {}
@@ -459,9 +462,11 @@ set fit_started [clock milliseconds]
 set fit_dir [file join $dir fit]
 file mkdir $fit_dir
 set ::env(LOOP_FIT) 1
+set ::env(ILCM_RUN_PRIORITY) 0
 set ::env(SIGNOFF_DIR) $fit_dir
 set fit_pipe [open |[list tclsh [file normalize [info script]] >& [file join $fit_dir fit.log]] w]
 unset ::env(LOOP_FIT)
+set ::env(ILCM_RUN_PRIORITY) 1
 set ::env(SIGNOFF_DIR) $dir
 
 proc fit_join {} {

@@ -32,6 +32,19 @@ folder `fit`) beside the transistor runs, and the model runs wait for it.
 The five runs of a held round go on at once, so the bench takes up to
 six cores for that time.
 
+The bench also runs the align bench (`benches/align.tcl`, section 4.1 of
+`doc/crossings.md`) from its start, as a process of its own in the
+folder `align`, and prints its figures after its own; the alignment rows
+read them there. The sign-off starts its benches, at most one a core,
+in the order of the rows that use them, the limits' rows first, and the
+alignment rows are the project's: in the sign-off run of commit 447627d
+the align bench started 22 minutes in, behind the limits' benches and
+the detector's mismatch samples, and its reruns to 48 cycles at ss_hot
+ended the spec group 16 minutes after the rest. The align bench watches
+the loop bench's process and stops its runs if it goes, and a failed
+align bench leaves its rows without a figure and the loop's figures
+standing.
+
 | Run | Circuit | Start | Injection and cp_hi | Length |
 |---|---|---|---|---|
 | tuning | loaded ring, divider, outbuf | vcp = vdd/2, bisection over the band | off | 50 ns a point |
