@@ -76,14 +76,15 @@ CI repeats every one of them at every corner, and its report
 | pd_gain (gain_error_pct) | at most 20% | 2.86 (s) | 4.72 (s) | 2.14 (s) | detector (extracted pfdcp) |
 | detector offset (offset_ps), UP/DN overlap (ps) | recorded | +2.31, 446 (s) | +2.58, 550 (s) | +2.50, 388 (s) | detector (extracted pfdcp) |
 | mismatch_offset, 10 fixed seeds, before trim (stretch) | within 50 ps, 3 sigma | mean +2.90, sigma 21.27, 3 sigma -60.90 / +66.70, worst sample +40.76 (s); before the fold mean +7.5, sigma 12.0, 3 sigma -28.5 / +43.4, worst sample +30.3 (w) | | | detector (extracted pfdcp) |
-| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (s) | -10.63, -8.19, -19.13 (z, s) | +14.33, +17.35, +13.01 (s) | align (extracted pfdcp) |
+| alignment_12, _14, _16 (ps) | within 20 ps | +6.22, +4.43, -1.11 (s, t) | -10.63, -8.19, -19.13 (z, s, t) | +14.33, +17.35, +13.01 (s, t) | align, run by the loop bench (extracted pfdcp) |
 | the same rows before pfdcp's own bias line | | -69.01, -64.94, -19.08 (v) | -81.32, -73.89, -31.86 (v) | -55.47, -49.81, -25.04 (v) | align (extracted pfdcp) |
 | the same rows with the schematic pfdcp, shared bias and old trim | | +0.89, -4.91, -9.08 (c) | -13.27, -13.29, -15.29 (c) | +16.29, +15.63, +10.01 (c) | align (schematic) |
 | pwin rows at 0, +-200, +-350, +-400, +-700 ps, and at +-350 ps at ss, -40 C | 0 inside, 1 outside | met (s) | met (s) | missed at -350 ps (reads 0), the rest met (s) | pwin (extracted pfdcp) |
 | window thresholds, fb early / late (ps) | inside 200 to 350 ps | 318.2 / 319.3 (y) | 302.9 / 304.1 (y) | 346.3 / 342.8 (y) | pwinedge (extracted pfdcp; 288.9 / 294.7 at ss, -40 C) |
 | pwinsync rows at the same offsets and 0 ps again | 0 inside, 1 outside, 0 after | met (s) | met (s) | met (s) | pwinsync (extracted pfdcp into the RTL synchroniser) |
 | preset_settling (ns) | at most 100 ns | 6.07 (s) | 9.41 (s) | 9.86 (s) | preset (extracted pfdcp) |
-| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 0.29, -45.65, 5.44, 11.78, -0.59 (z, s) | 21, 2.12, -35.73, 5.06, 14.51, -5.77 (z, s) | 21, 0.28, -35.95, 5.50, 37.46, -0.41 (z, s) | loop (extracted pfdcp) and model |
+| lock_typical and lock_corners (cycles), static_phase_error (ps), ref_spur (dBc), power (mW), model_agreement (%), settled_offset_drift (ps) | 20, 50, -30, 12, 20, 2 | 21, 0.28, -45.64, 5.44, 11.77, -0.59 (s, t) | 21, 5.81, -35.97, 5.06, 14.36, +7.06 (t) | 21, 0.28, -35.95, 5.50, 37.46, -0.41 (z, s, t) | loop (extracted pfdcp) and model |
+| the same rows at ss_hot with four held rounds of five runs, the measured run at the last round's estimate | | | 21, 2.12, -35.73, 5.06, 14.51, -5.77 (z, s) | | loop (extracted pfdcp) and model |
 | the same rows with the held runs read before the pump's common mode settled | | 21, 12.99, -36.29, 5.44, 19.67, 9.61 (w) | 21, 27.71, -33.58, 5.06, 20.96, 11.59 (w) | 21, 7.57, -42.59, 5.50, 53.83, 5.85 (w) | loop (extracted pfdcp) and model |
 | the same rows before pfdcp's own bias line | | 21, 10.57, -14.87, 5.41, 41.40, 8.21 (p) | 21, 17.47, -16.42, 5.03, 9.02, 11.74 (p) | no figure: no coarse held run counted as locked (p) | loop (extracted pfdcp) and model |
 | the same rows on the schematic pfdcp, an earlier settled start | | 26, 0.77, -33.25, 5.40, 22.01, 4.53 (k) | not run | not run | loop (schematic) and model |
@@ -101,6 +102,24 @@ failed with its extraction (`doc/failures/pfdcp-pwin-late-margin.md`).
 The loop bench at tt on commit be7f9ac (the model with its pull window,
 a second held round) read 13.80 ps of phase error, 9.11 ps of drift and
 12.30% of model agreement (doc/failures/loop-step-agreement.md).
+(t) Sign-off run of CI on a clean clone of commit 88e5c6f (`CI=true bash
+.ci/run`, 2026-12-25), on the folded extraction of pfdcp: 75 minutes on 8 cores (the ilcm spec
+group 64.9, its faults 7.6, the drawn pfdcp's sign-off 2.0), tests 242
+passed, SIGNOFF OPEN for ilcm with every failure on the open list and
+SIGNOFF PASS for pfdcp.
+The held rounds after the first that gives both slopes run three decks,
+three rounds at most, and rounds that end unsolved start the measured
+run at the last locked centre; the loop bench runs the align bench from
+its start (`doc/loop.md`, sections 2 and 3). At tt and ff_cold the loop
+rows, and at every corner the alignment rows, read as in (s). At ss_hot the rounds ended
+unsolved and the measured run started at 31.693 mV (in (s), after a
+fourth round, at 30.41 mV), which read 5.81 ps of phase error and
++7.06 ps of drift. The loop's own part took 44.5, 47.7 and 40.2 minutes
+at tt, ss_hot and ff_cold, each set by its model fit beside it (43.6,
+46.0 and 37.2 minutes), and the bench with the align bench 44.5, 61.8
+and 43.7; the align bench at ss_hot, with its reruns to 48 cycles at
+N = 14 and 16, ended the spec group, its 16-cycle runs having started
+about 20 minutes in, queued behind the model fits' runs.
 (s) Sign-off run of CI on a clean clone of commit 46da3b0 (`CI=true bash
 .ci/run`, 2026-12-25), on the folded extraction of pfdcp: 81 minutes on
 8 cores, SIGNOFF OPEN for ilcm with every failure on the open list and
@@ -404,14 +423,14 @@ all nine points on the extraction in (w), and the reference spur fell from
 model fitted to the extraction locks within 12 us at every corner and
 holds through the temperature ramp. The loop bench finds the transistor
 loop's settled state with the control held and releases the measured
-run from a held start. In the single runs (z) on the folded extraction,
-and again in the sign-off run (s) of CI, it met lock, static phase error (0.29, 2.12 and 0.28 ps), spur (-45.65,
--35.73 and -35.95 dBc) and power at every corner where they are rows,
-the settled offset drift at tt and ff_cold (-0.59 and -0.41 ps) and the
-model agreement at tt and ss_hot (11.78% and 14.51%). It missed the
-drift at ss_hot (-5.77 ps against 2 ps), where the held rounds' zero lay
-at the edge of the injection's hold range and the rounds ended without
-it, and the model agreement at ff_cold (37.46%), where the model's ring
+run from a held start. In the sign-off run (t) of CI it met lock,
+static phase error (0.28, 5.81 and 0.28 ps), spur (-45.64, -35.97 and
+-35.95 dBc) and power at every corner where they are rows, the settled
+offset drift at tt and ff_cold (-0.59 and -0.41 ps) and the model
+agreement at tt and ss_hot (11.77% and 14.36%). It missed the drift at
+ss_hot (+7.06 ps against 2 ps), where the held rounds' zero lies at the
+edge of the injection's hold range and the rounds end without it, and
+the model agreement at ff_cold (37.46%), where the model's ring
 moves 135 ps in the first cycle after the step and the transistors 60
 ps (`doc/failures/loop-step-agreement.md`). The align bench lets a
 point that still drifts run to 48 cycles, and at ss_hot N = 16 read

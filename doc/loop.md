@@ -217,6 +217,8 @@ run as a prefix.
 | step_error_pct | settled and model step | largest difference between the model's and the transistors' output phase over the 15 cycles after the step, each taken from its mean over the 19 cycles before it, as a share of the step |
 | model_settled_vcp_v, _vcn_v, _phase_ps | model settling | mean control over the last cycle and mean offset over the last 10 cycles |
 | model_tau_cycles, model_time_constants | model settling | time constant in reference cycles, and the injection-on time in time constants |
+| loop_minutes, bench_minutes | | the loop's own part, and the bench with the align bench's end |
+| align_N_ps and the align bench's other figures | align (`align/`) | as the align bench prints them (`doc/crossings.md`, section 4.1); the rows alignment_12, _14 and _16 read align_12_ps, align_14_ps and align_16_ps |
 
 The project row `settled_offset_drift` holds offset_drift_ps within
 2 ps. The spur is taken over the 18 measured reference periods.
@@ -227,6 +229,21 @@ lines that begin with `held:`, and both loops' output phase after the step on li
 figures.
 
 ## 6. Results
+
+In the sign-off run of CI on a clean clone of commit 88e5c6f
+(2026-12-25, the README's note (t)), with the held rounds after the
+first running three decks, three rounds at most, and the measured run
+of an unsolved end at the last locked centre, tt and ff_cold read the
+figures below again (tt solved in two rounds, the second without c and
+d, at -0.675 mV, placed at -41.69 ps). At ss_hot the rounds ended
+unsolved after three, and the measured run started at the third round's
+centre (31.693 mV, placed at -23.37 ps): 21 cycles of lock, 5.81 ps of
+phase error, -35.97 dBc, 5.064 mW, +7.06 ps of drift and 14.36% of step
+error. The loop's own part took 44.5, 47.7 and 40.2 minutes, each set
+by the model fit beside it (43.6, 46.0 and 37.2 minutes); the held
+rounds took 29.7, 38.0 and 20.3 minutes and the settled run 13.9, 8.1
+and 16.9, on a machine kept busy on all 8 cores by the other benches.
+With the align bench the bench took 44.5, 61.8 and 43.7 minutes.
 
 The figures below come from single loop bench runs of 2026-12-25
 (`signoff sim signoff/ilcm.toml loop --corner C --samples 0`) on the
