@@ -33,10 +33,7 @@ if {![info exists ::env(ALIGN_N)]} {
     proc watch_parent {parent pipes} {
         if {[catch {exec kill -0 $parent}]} {
             foreach {n pipe} $pipes {
-                catch {
-                    set processes [pid $pipe]
-                    exec kill {*}[spicerun::descendants $processes] {*}$processes
-                }
+                catch {spicerun::stop [list $::dir n$n $pipe]}
             }
             puts stderr "align: the bench that started this one ($parent) has gone, so the runs stop"
             exit 1

@@ -175,12 +175,10 @@ proc fail {message} {
     if {$::acq_run ne {}} {
         catch {spicerun::stop $::acq_run}
     }
-    foreach pipe [list $::fit_pipe $::align_pipe] {
-        if {$pipe eq {}} continue
-        # the process and the runs below it
-        catch {
-            set processes [pid $pipe]
-            exec kill {*}[spicerun::descendants $processes] {*}$processes
+    # the fit's and the align bench's processes and the runs below them
+    foreach {name pipe} [list fit $::fit_pipe align $::align_pipe] {
+        if {$pipe ne {}} {
+            catch {spicerun::stop [list $::dir $name $pipe]}
         }
     }
     puts stderr "loop: $message"

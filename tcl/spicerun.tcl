@@ -17,9 +17,9 @@ namespace eval spicerun {
     # slot's lock open until it ends. A run that waited on one chosen slot
     # instead sat 20 minutes behind a loop deck while other slots freed.
     #
-    # The loop bench's runs follow one another (each held round waits for
-    # its start-up run, the settled run for the rounds, the model runs for
-    # the fit), so they take a queue of their own and may use every slot,
+    # The loop bench's own transistor runs follow one another (each held
+    # round waits for its start-up run, the settled run for the rounds), so
+    # they take a queue of their own and may use every slot,
     # where the other benches' runs leave the top slot_reserved free. In
     # the sign-off run of commit 447627d a loop start-up run of 20 s of
     # processor time waited three to eight minutes for a slot, once in
@@ -114,8 +114,9 @@ proc spicerun::slot_count {{meminfo /proc/meminfo}} {
 }
 
 # The command prefix that runs a command in a free slot: every slot, on a
-# queue of its own, for a process with ILCM_RUN_PRIORITY=1 (the loop bench
-# and the processes that it starts), all but the reserved ones otherwise
+# queue of its own, for a process with ILCM_RUN_PRIORITY=1 (the loop bench,
+# which starts its fit and the align bench with 0), all but the reserved
+# ones otherwise
 proc spicerun::slotted {} {
     variable root
     variable slot_script
