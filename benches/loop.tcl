@@ -158,7 +158,7 @@ set with_acq [expr {[info exists ::env(ILCM_LOOP_ACQ)] && $::env(ILCM_LOOP_ACQ) 
 # of commit bdbcc6c, where the fit's runs shared the priority queue, the
 # held rounds' start-up runs (20 s of processor time) waited four to eight
 # minutes behind them.
-set ::env(ILCM_RUN_PRIORITY) 1
+set spicerun::priority 1
 
 set bench_started [clock milliseconds]
 set acq_run {}
@@ -428,14 +428,9 @@ close $out
 # figures with its own; it watches this process and stops if it goes.
 set align_dir [file join $dir align]
 file mkdir $align_dir
-set ::env(SIGNOFF_DIR) $align_dir
-set ::env(ILCM_RUN_PRIORITY) 0
-set ::env(ALIGN_PARENT) [pid]
-set align_pipe [open |[list tclsh [file join $root benches align.tcl] \
+set align_pipe [open |[list env SIGNOFF_DIR=$align_dir ALIGN_PARENT=[pid] \
+    tclsh [file join $root benches align.tcl] \
     > [file join $align_dir align.out] 2> [file join $align_dir align.log]] w]
-unset ::env(ALIGN_PARENT)
-set ::env(ILCM_RUN_PRIORITY) 1
-set ::env(SIGNOFF_DIR) $dir
 
 # ======================================================================
 # Tuning: band and control voltage for N x fref from the loaded ring
@@ -459,13 +454,8 @@ if {[catch {exec make -C $root --no-print-directory osdi 2>@1} message]} {
 set fit_started [clock milliseconds]
 set fit_dir [file join $dir fit]
 file mkdir $fit_dir
-set ::env(LOOP_FIT) 1
-set ::env(ILCM_RUN_PRIORITY) 0
-set ::env(SIGNOFF_DIR) $fit_dir
-set fit_pipe [open |[list tclsh [file normalize [info script]] >& [file join $fit_dir fit.log]] w]
-unset ::env(LOOP_FIT)
-set ::env(ILCM_RUN_PRIORITY) 1
-set ::env(SIGNOFF_DIR) $dir
+set fit_pipe [open |[list env SIGNOFF_DIR=$fit_dir LOOP_FIT=1 \
+    tclsh [file normalize [info script]] >& [file join $fit_dir fit.log]] w]
 
 proc fit_join {} {
     global fit_pipe fit_dir

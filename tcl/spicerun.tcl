@@ -24,6 +24,11 @@ namespace eval spicerun {
     # the sign-off run of commit 447627d a loop start-up run of 20 s of
     # processor time waited three to eight minutes for a slot, once in
     # each held round. A run tries the slots from the top down.
+    #
+    # priority is 1 in the loop bench's own process only: a variable and
+    # not the environment, so the processes that the bench starts (its fit
+    # and the align bench) take the general queue without being told.
+    variable priority 0
     variable slot_script {
         slots=$1; queue=$2; count=$3; shift 3
         exec 9> "$slots/$queue"
@@ -114,17 +119,17 @@ proc spicerun::slot_count {{meminfo /proc/meminfo}} {
 }
 
 # The command prefix that runs a command in a free slot: every slot, on a
-# queue of its own, for a process with ILCM_RUN_PRIORITY=1 (the loop bench,
-# which starts its fit and the align bench with 0), all but the reserved
-# ones otherwise
+# queue of its own, while priority is 1 (the loop bench's own runs), all
+# but the reserved ones otherwise
 proc spicerun::slotted {} {
     variable root
     variable slot_script
     variable slot_reserved
+    variable priority
     set slots [file join $root build run_slots]
     file mkdir $slots
     set count [slot_count]
-    if {[info exists ::env(ILCM_RUN_PRIORITY)] && $::env(ILCM_RUN_PRIORITY) eq "1"} {
+    if {$priority} {
         list sh -c $slot_script sh $slots queue_priority $count
     } else {
         list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}]

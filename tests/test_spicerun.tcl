@@ -140,6 +140,16 @@ test spicerun_slots_priority {
     same quick [expr {$waited < 1000}] 1
 }
 
+# The queue that spicerun::slotted names: the general one by default, the
+# priority one only while this process sets priority
+test spicerun_slotted_queue {
+    same default_queue [lindex [spicerun::slotted] 5] queue
+    set spicerun::priority 1
+    set chosen [lindex [spicerun::slotted] 5]
+    set spicerun::priority 0
+    same priority_queue $chosen queue_priority
+}
+
 test spicerun_slot_count {
     set dir [file join [pwd] build tests spicerun]
     file mkdir $dir
