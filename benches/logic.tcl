@@ -8,6 +8,8 @@ source [file join $root tcl spicerun.tcl]
 source [file join $root tcl model.tcl]
 source [file join $root benches logic host.tcl]
 source [file join $root benches logic checks.tcl]
+source [file join $root benches logic bringup.tcl]
+source [file join $root tcl cosim.tcl]
 
 if {![info exists ::env(SIGNOFF_DIR)]} {
     puts stderr "logic: SIGNOFF_DIR is not set (run through signoff sim or signoff run)"
@@ -101,6 +103,31 @@ proc run_case {name setting script} {
     return $values
 }
 
+# One case with the bring-up code as the bus master: its arguments into
+# the case folder, its result from the run log
+proc run_bringup_case {name setting n timeout} {
+    global dir params
+    set folder [file join $dir $name]
+    file mkdir $folder
+    bringup::save [file join $folder bringup.txt] $n $timeout
+    dict set setting logic 1
+    dict set setting logic_module ilcm_bringup_cosim
+
+    if {[catch {model::run $folder $name $params $setting} columns]} {
+        fail $name "run failed: $columns"
+        set ::crashed 1
+        return {}
+    }
+    if {[catch {bringup::result [cosim::read_log [file join $folder $name.log]]} values]} {
+        fail $name $values
+        return {}
+    }
+    incr ::cases
+    puts "logic: $name: bring-up code returned [dict get $values result] ([dict get $values name]), band [dict get $values band]"
+    dict set values columns $columns
+    return $values
+}
+
 # Lock never rises while the detector error is outside the window
 proc check_lock_rise {name result} {
     global vdd win_early win_late
@@ -168,27 +195,47 @@ foreach n {12 14 16} {
     if {$events > 0} { fail $name "$events loss-of-lock events after lock" }
 }
 
-# Top band below 800 MHz: the search fails and the host reads it
+# Bring-up code at N = 16: success, lock high at the end, the band that
+# the scripted host found
+set result [run_bringup_case bringup_n16 [locked_setting 16 30e-6] 16 $lock_wait]
+if {$result ne {}} {
+    check_lock_rise bringup_n16 $result
+    set columns [dict get $result columns]
+    set locked [first_lock $result]
+    if {[dict get $result result] != [bringup::code ok]} {
+        fail bringup_n16 "bring-up code returned [dict get $result name]"
+    }
+    if {$locked < 0 || [lindex [dict get $columns lock] end] < $vdd / 2} {
+        fail bringup_n16 "lock not high at the end"
+    } else {
+        set events [checks::pulses [dict get $columns time] [dict get $columns lol_event] $vdd $locked]
+        if {$events > 0} { fail bringup_n16 "$events loss-of-lock events after lock" }
+        puts "bringup_lock_time_us = [format %.2f [expr {$locked * 1e6}]]"
+    }
+    if {[dict get $result band] != $band16} {
+        fail bringup_n16 "bring-up code read band [dict get $result band], the host found $band16"
+    }
+}
+
+# Top band below 800 MHz: the search fails at band 31, and the bring-up
+# code sees it on the bus and returns its search-failed code
 set search_fail_reported 0
 set slow [dict create f_band0 450e6 f_band15 560e6 f_band31 700e6]
 set setting [locked_setting 16 25e-6]
 dict set setting overrides $slow
-set result [run_case search_fail $setting [list \
-    [host::write control $start16] \
-    [host::poll status [host::bits search_fail] [host::bits search_fail] 1200] \
-    [host::print status 1] \
-    [host::check status 0x48 0x5F] \
-    [host::check band 31] \
-    [host::end]]]
+set result [run_bringup_case search_fail $setting 16 $lock_wait]
 if {$result ne {}} {
     set columns [dict get $result columns]
-    if {[dict exists $result read1] && ([dict get $result read1] & 0x40) &&
-        [dict get $result host_failures] == 0 && [lindex [dict get $columns search_fail] end] > $vdd / 2} {
+    set rose   [expr {[checks::rise [dict get $columns search_fail] $vdd] >= 0}]
+    set locked [expr {[checks::rise [dict get $columns lock] $vdd] >= 0}]
+    set code   [dict get $result result]
+    if {$rose && !$locked && $code == [bringup::code search_failed] && [dict get $result band] == 31} {
         set search_fail_reported 1
     } else {
-        fail search_fail "search failure not reported"
+        fail search_fail "search failure not reported (search_fail rose $rose, lock rose $locked,\
+            code [dict get $result name], band [dict get $result band])"
     }
-    if {[checks::rise [dict get $columns lock] $vdd] >= 0} { fail search_fail "lock rose after a failed search" }
+    if {$locked} { fail search_fail "lock rose after a failed search" }
 }
 
 # Trials of 5.1 us drive vcp to a rail, and the next preset must clear it

@@ -46,11 +46,18 @@ proc cosim::library {{simulator verilator} {module ilcm_cosim}} {
 # The Verilator library keeps its state in statics, so a deck may hold one
 # instance only. Icarus (simulator icarus) runs the same logic with four
 # states, at about twice the cost a time step.
-proc cosim::lines {prefix {vdd 1.8} {simulator verilator}} {
+#
+# module ilcm_bringup_cosim places the logic with the bring-up code as its
+# bus master instead of the scripted host. It has the same vectors and is
+# built for Verilator only.
+proc cosim::lines {prefix {vdd 1.8} {simulator verilator} {module ilcm_cosim}} {
     variable inputs
     variable spare
     variable outputs
-    instance ilcm_cosim $inputs $spare $outputs $prefix $vdd $simulator
+    if {$module ni {ilcm_cosim ilcm_bringup_cosim}} {
+        error "cosim: module must be ilcm_cosim or ilcm_bringup_cosim, got \"$module\""
+    }
+    instance $module $inputs $spare $outputs $prefix $vdd $simulator
 }
 
 # Lines of one d_cosim instance of module, whose input and output vectors

@@ -124,8 +124,8 @@ proc model::read_params {path} {
 
 # Setting keys beyond the required ones, with their defaults
 proc model::complete {setting} {
-    set full [dict create inj_on_s -1 step_s 0 step_at_s 0 logic 0 overrides {} \
-        pulsed 0 sample_s 0 vcn {} preset_s -1 rst_s 100e-9]
+    set full [dict create inj_on_s -1 step_s 0 step_at_s 0 logic 0 logic_module ilcm_cosim \
+        overrides {} pulsed 0 sample_s 0 vcn {} preset_s -1 rst_s 100e-9]
     foreach key {n band vcp phase_s t_stop_s temp} {
         if {![dict exists $setting $key]} {
             error "model: setting lacks $key"
@@ -222,7 +222,7 @@ proc model::deck {dir name params setting} {
         if {[info commands ::cosim::lines] eq {}} {
             uplevel #0 [list source [file join $root tcl cosim.tcl]]
         }
-        lappend lines [::cosim::lines {} $vdd]
+        lappend lines [::cosim::lines {} $vdd verilator $logic_module]
         lappend lines [format "vrst rst_n 0 pwl(0 0 %.6g 0 %.6g %.6g)" $rst_s [expr {$rst_s + 1e-9}] $vdd]
         set saved {lock lol_event search_fail host_done}
     } else {

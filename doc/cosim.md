@@ -24,6 +24,13 @@ synchroniser alone, for the check of section 6. Both libraries come from
 one recipe, and the second is built after the first because the first
 one's recipe clears `build/cosim`.
 
+`make cosim` also builds `build/cosim/ilcm_bringup_cosim.so`, the core
+with the C bring-up code as its bus master (`doc/bringup.md`). gcc
+compiles the code, because Verilator would compile a .c source as C++,
+and the library is linked again with its objects and rejected while a
+symbol is undefined. It is placed in a deck by `cosim::lines` with its
+module name, and has no Icarus image.
+
 `make cosim` also compiles the same sources with Icarus into
 `build/cosim/ilcm_cosim.vvp`, which ngspice runs through its ivlng
 library when the simulator is given as icarus. It runs the logic with

@@ -239,8 +239,10 @@ no event.
 
 The logic bench (`benches/logic.tcl`, bench `logic`) runs ilcm_cosim in
 d_cosim around the behavioural loop with the committed typical parameters,
-one model run a case, each with its own host script. It also runs the
-reset test above. A case counts when its host script ends, and every
+one model run a case, each with its own host script. Two cases,
+bringup_n16 and search_fail, run the C bring-up code in place of the
+scripted host (`doc/bringup.md`), through the wrapper
+ilcm_bringup_cosim. It also runs the reset test above. A case counts when its host script ends, and every
 failed host check or column check adds one to `logic.failures`. Lock may
 only rise while the detector error is inside the phase window, and this
 is checked in every case where lock rises. The cases and their results are
@@ -249,13 +251,17 @@ listed below, from `signoff sim signoff/ilcm.toml logic --corner tt` on
 3.2 minutes. After the band law of the model changed to bank shares
 (`doc/model.md`), the bench was run again on 2026-12-23 with the
 regenerated parameters: 10 cases, 0 failures, search fail reported, lock
-at 9.4, 6.16 and 10.32 us for N = 12, 14 and 16. The other figures in the
-table are those of the first run.
+at 9.4, 6.16 and 10.32 us for N = 12, 14 and 16. With the bring-up code
+in the search_fail case and the new bringup_n16 case, the same command
+on the working tree of 2026-12-26 gave 11 cases, 0 failures, search fail
+reported and lock at 9.46, 6.16 and 10.38 us, in 1.7 minutes. The other
+figures in the table are those of the first run.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
 | lock_n12, lock_n14, lock_n16 | Start at each N | Lock within 2000 cycles, no event after lock, control read back | pass, lock at 9.08, 6.26 and 10.22 us |
-| search_fail | Bands at 450, 560 and 700 MHz (codes 0, 15, 31) | Search-fail status read by the host, fail state, band 31, no lock | pass, search_fail_reported = 1 |
+| search_fail | Bands at 450, 560 and 700 MHz (codes 0, 15, 31), run by the bring-up code | search_fail output high, no lock, the code returns search_failed and reads band 31 | pass, search_fail_reported = 1 (run of 2026-12-26 below) |
+| bringup_n16 | Start at N = 16 by the bring-up code | The code returns ok with the host's band, lock high at the end, no event after lock | pass, lock at 10.62 us, band 24 (run of 2026-12-26 below) |
 | rail_trial | trial_wait = 255, so trials drive vcp to a rail | Lock at the band found at N = 16 | pass |
 | half_period | Reference step of half an output period at 25 us in lock | Out-of-window cycles flagged, lock held or regained | pass, peak error 607 ps |
 | loss_recovery | Ring step of -10% at 30 us in lock (a 27 to 67 C jump with the temperature law overridden) | Loss of lock, events counted, a search trial seen by the host, relock | pass, relock at band 28 at 41.0 us, lol_count 4 |
