@@ -9,7 +9,7 @@ BENCHES := osc ringstart drift detector pwin pwinsync divcount inject buffer pre
 DESIGN_BENCHES := pumpstep platecreep pwinedge
 MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
-.PHONY: all check test signoff pending layout extracted $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical
+.PHONY: all check test signoff pending layout extracted $(BENCHES) $(DESIGN_BENCHES) loop-acq loop-model swaps plots crossings clean cosim logic-reset logic-synth logic-unit osdi model-typical flow
 
 all: check
 
@@ -140,9 +140,27 @@ logic-synth:
 logic-unit:
 	tclsh benches/logic/unit.tcl
 
+# Logic through the stock OpenROAD flow at its own slow and fast corners
+# (flow/run.tcl, doc/flow.md); tclsh flow/run.tcl alone runs it in build/flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+# Datasheet, the README's results and the plots from one sign-off run:
+# make datasheet RUN=build/signoff/ilcm RUN_NAME="sign-off run of CI on a
+# clean clone of commit abc1234, 2026-12-26". A plot whose data is not in
+# the run is listed as missing, never drawn from an older run.
+RUN        ?= build/signoff/ilcm
+RUN_NAME   ?=
+LAYOUT_GDS ?= build/layout/pfdcp.gds
+
+.PHONY: datasheet
+
+datasheet:
+	@test -n "$(RUN_NAME)" || { echo "datasheet: give the run's name, RUN_NAME=\"...\"" >&2; exit 1; }
+	tclsh doc/datasheet/make.tcl $(RUN) "$(RUN_NAME)" --layout $(LAYOUT_GDS)
+
 plots:
-	tclsh doc/plots/tuning.tcl
-	tclsh doc/plots/lock.tcl
+	tclsh doc/datasheet/make.tcl $(RUN) "$(or $(RUN_NAME),run folder $(RUN))" --layout $(LAYOUT_GDS) --plots-only
 
 # ----------------------------------------------------------------------
 # Logic library for d_cosim
@@ -165,8 +183,9 @@ cosim: $(COSIM_LIBRARY) $(COSIM_VVP) $(PWIN_SYNC_LIBRARY)
 # The cosim tests load the library
 check test: cosim osdi
 
-# Steps of a d_cosim library: $(call cosim_build,TOP,SOURCE,FOLDER). The
-# recipe clears FOLDER and works in it, and the library is the target.
+# Steps of a d_cosim library: $(call cosim_build,TOP,SOURCE,FOLDER), with
+# an optional fourth argument of objects for Verilator's link. The recipe
+# clears FOLDER and works in it, and the library is the target.
 #
 # The installed shim frees its VerilatedContext when setup returns, so
 # $finish, $stop and $time hang or read freed memory. A copy that keeps the
@@ -189,7 +208,7 @@ define cosim_build
 	    { echo "cosim: the shim's context fix did not apply" >&2; exit 1; }
 	@cd $(3) && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL ngspice -b vlnggen -- -j 1 --top-module $(1) \
 	    $(addprefix -y $(CURDIR)/,$(LOGIC_DIRS)) +libext+.sv \
-	    $(CURDIR)/$(2) > vlnggen.log 2>&1; \
+	    $(CURDIR)/$(2) $(addprefix $(CURDIR)/,$(4)) > vlnggen.log 2>&1; \
 	status=$$?; \
 	if [ $$status -ne 0 ] || [ ! -f .so ]; then \
 	    grep -E '%(Error|Warning)|error' vlnggen.log >&2; \
@@ -215,6 +234,59 @@ $(COSIM_VVP): $(LOGIC_SOURCES) Makefile | $(COSIM_LIBRARY)
 	@command -v iverilog > /dev/null || { echo "cosim: missing tool iverilog" >&2; exit 1; }
 	iverilog -g2012 -s ilcm_cosim $(addprefix -y ,$(LOGIC_DIRS)) -Y .sv -o $@ $(COSIM_TOP)
 	@echo "cosim: built $@"
+
+# ----------------------------------------------------------------------
+# Bring-up code
+# ----------------------------------------------------------------------
+
+SW_CFLAGS       := -std=c11 -O2 -Wall -Wextra -Werror
+SW_BUILD        := build/sw
+SW_HEADERS      := $(wildcard sw/*.h sw/test/*.h)
+BRINGUP_OBJECTS := $(SW_BUILD)/pic/ilcm_bringup.o $(SW_BUILD)/pic/ilcm_bringup_dpi.o
+BRINGUP_DIR     := $(COSIM_DIR)/bringup
+BRINGUP_LIBRARY := $(COSIM_DIR)/ilcm_bringup_cosim.so
+BRINGUP_TOP     := $(lastword $(LOGIC_DIRS))/ilcm_bringup_cosim.sv
+BRINGUP_TEST    := $(SW_BUILD)/bringup_test
+BRINGUP_TEST_C  := sw/ilcm_bringup.c sw/test/fake_logic.c sw/test/bringup_test.c
+
+.PHONY: bringup-test
+
+cosim: $(BRINGUP_LIBRARY)
+
+$(SW_BUILD)/pic/%.o: sw/%.c $(SW_HEADERS) Makefile
+	@command -v gcc > /dev/null || { echo "sw: missing tool gcc" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	gcc $(SW_CFLAGS) -fpic -c $< -o $@
+
+# Logic with the bring-up code as its bus master. Verilator compiles a .c
+# source as C++, so the code is built by gcc and its objects are passed
+# to vlnggen, whose executable links them. vlnggen's own shared library
+# leaves them out and still loads with the DPI symbol unresolved, so the
+# library is linked again with them and rejected while any symbol is
+# undefined.
+$(BRINGUP_LIBRARY): $(LOGIC_SOURCES) $(BRINGUP_OBJECTS) Makefile $(COSIM_LIBRARY)
+	$(call cosim_build,ilcm_bringup_cosim,$(BRINGUP_TOP),$(BRINGUP_DIR),$(BRINGUP_OBJECTS))
+	rm -f $@
+	cd $(BRINGUP_DIR) && g++ --shared _obj_dir/verilator_shim.o _obj_dir/verilated.o \
+	    _obj_dir/verilated_threads.o _obj_dir/Vlng__ALL.a $(addprefix $(CURDIR)/,$(BRINGUP_OBJECTS)) \
+	    -pthread -lpthread -o linked.so
+	@! ldd -r $(BRINGUP_DIR)/linked.so 2>&1 | grep 'undefined symbol' >&2 || \
+	    { echo "cosim: the bring-up library has undefined symbols" >&2; exit 1; }
+	@for symbol in ilcm_bringup_tick ilcm_bringup; do \
+	    nm -D --defined-only $(BRINGUP_DIR)/linked.so | grep -qw $$symbol || \
+	        { echo "cosim: the bring-up library lacks $$symbol" >&2; exit 1; }; \
+	done
+	mv $(BRINGUP_DIR)/linked.so $@
+	@echo "cosim: linked the bring-up code into $@"
+
+# Host test program of the bring-up code, on a fake register model
+$(BRINGUP_TEST): $(BRINGUP_TEST_C) $(SW_HEADERS) Makefile
+	@command -v gcc > /dev/null || { echo "sw: missing tool gcc" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	gcc $(SW_CFLAGS) -Isw -o $@ $(BRINGUP_TEST_C)
+
+bringup-test: $(BRINGUP_TEST)
+	$(BRINGUP_TEST) tests/cases/bringup_good.seq
 
 clean:
 	rm -rf build

@@ -156,7 +156,7 @@ The first loop on transistors was reviewed as netlists, benches and run
 records, with short runs outside the sign-off at the crossings of the
 specification's ranges. Each case below changed a block or a bench, and
 each is covered by a row of the sign-off. The figures are in the results
-table of the README and name their runs there.
+table of the datasheet and name their runs there.
 
 .. list-table::
    :header-rows: 1

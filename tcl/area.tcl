@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
 # area.tcl  device counts and area estimate of the blocks
 # ----------------------------------------------------------------------
-# Prints two Markdown tables for the README. The area is the sum of drawn
+# Prints two Markdown tables for the datasheet. The area is the sum of drawn
 # device footprints: MOS width times length plus 0.5 um of diffusion at
 # each end, MIM plates with the kit's 0.15 um growth on each side, and
 # poly resistor bodies. Routing and spacing are not included.

@@ -1,21 +1,25 @@
 # ----------------------------------------------------------------------
 # tuning.tcl  band tuning plot from an osc bench run
 # ----------------------------------------------------------------------
-# Usage: tclsh doc/plots/tuning.tcl ?RUN_FOLDER? ?PNG?
-# Reads osc_tuning.txt of the run (band, vcp_v, freq_mhz at both window
-# edges) and draws each band's range against the 600 to 800 MHz targets.
+# Usage: tclsh doc/plots/tuning.tcl RUN_FOLDER PNG ?RUN_NAME?
+# RUN_FOLDER is one corner's folder of the osc bench (spec/osc/tt of a
+# sign-off run), and the title names RUN_NAME, else the folder.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root tcl measure.tcl]
 
-set run [lindex [concat $argv build/signoff/ilcm.sim.osc/spec/osc/tt] 0]
-set png [lindex [concat [lrange $argv 1 end] doc/tuning_tt.png] 0]
+if {[llength $argv] ni {2 3}} {
+    puts stderr "usage: tuning.tcl RUN_FOLDER PNG ?RUN_NAME?"
+    exit 1
+}
+lassign $argv run png name
+if {$name eq ""} { set name $run }
 set table [measure::read_columns [file join $run osc_tuning.txt]]
 
 # one row a band: band, frequency at the lower and upper window edge
 set ranges [file join $run plot_ranges.txt]
 set out [open $ranges w]
-foreach band [dict get $table band] vcp [dict get $table vcp_v] freq [dict get $table freq_mhz] {
+foreach band [dict get $table band] freq [dict get $table freq_mhz] {
     dict lappend edges $band $freq
 }
 dict for {band pair} $edges {
@@ -24,13 +28,14 @@ dict for {band pair} $edges {
 }
 close $out
 
+set title "Band tuning at [file tail $run], osc bench (schematic)\\n[string map {' ''} $name]"
 set script [file join $run plot_tuning.gp]
 set out [open $script w]
 puts $out [join [list \
     "set terminal pngcairo size 800,500 font ',10'" \
     "set output '$png'" \
     "set grid" \
-    "set title 'osc bench at [file tail $run], schematic: each band between the window trip points'" \
+    "set title \"[string map {\" '} $title]\" noenhanced" \
     "set xlabel 'band code'" \
     "set ylabel 'frequency (MHz)'" \
     "set xrange \[-1:32\]" \

@@ -285,5 +285,5 @@ read +2.31 ps and the gain error 2.86%, the samples' offsets lay between
 -29.11 and +40.76 ps, and their sigma was 21.3 ps, so the mean plus or
 minus three sigma reached -60.90 and +66.70 ps against the stretch
 row's 50 ps. The same row read a sigma of 15.70 ps on commit ec0ffd8's
-netlist and 12.0 ps on the run of (w) in the README; ten samples give a
+netlist and 12.0 ps on the run of (w) in the run history (doc/loop.md, section 8); ten samples give a
 sigma to within about 25%.
