@@ -1,25 +1,6 @@
 # ----------------------------------------------------------------------
 # run.tcl  the logic through the stock OpenROAD flow, and its figures
 # ----------------------------------------------------------------------
-# tclsh flow/run.tcl, from the project's root; the sign-off's bench flow
-# (signoff/benches/flow.toml) and make flow run it.
-#
-# It runs make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk in a
-# run folder ($SIGNOFF_DIR when set, else build/flow), from synthesis to
-# the final layout, on one core. It then times the routed layout at each
-# corner alone (flow/sta.tcl, one openroad session and one Liberty each)
-# and estimates its power on the typical Liberty, and prints, from the
-# flow's own reports and logs and those sessions' reports:
-#
-#   synth_cells, synth_area_um2         Yosys statistics (synth_stat.txt)
-#   route_violations                    detailed route (5_route_drc.rpt)
-#   antenna_violations, antenna_nets    check_antennas after routing
-#   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns,
-#   hold_slack_fast_ns, and the same at typical
-#   logic_power_mw                      typical Liberty, 50 MHz
-#   die_area_um2, core_area_um2, final_cells, final_area_um2
-#   flow_wall_min, flow_cpu_min         the flow and the timing sessions
-#
 # A flow that stops, or a report that is missing or can't be read, prints
 # no figure and exits 1.
 
