@@ -194,3 +194,49 @@ test datasheet_plots_missing {
         error "layout: unclear reason \"[lindex [dict get $drawn layout] 1]\""
     }
 }
+
+# ----------------------------------------------------------------------
+# Spread of a mismatch row
+# ----------------------------------------------------------------------
+
+# A 3-sigma row prints its low and high ends under one where, and both
+# share the cell; a third line under the same where is garbled
+test datasheet_spread_pair {
+    set values [datasheet::read_values [file join $::cases datasheet_spread_values.csv]]
+    set figures [datasheet::by_corner $values [list [dict create name offset]]]
+    same "spread cell" [datasheet::cell [dict get $figures offset tt] ps] "-60.9 / 66.7 (3sigma of 10 samples)"
+}
+
+test datasheet_spread_thrice_fails {
+    raises {*offset at tt, 3sigma of 10 samples a second time*} {
+        datasheet::read_values [file join $::cases datasheet_spread_thrice_values.csv]
+    }
+}
+
+# ----------------------------------------------------------------------
+# Source of the pfdcp benches from the run's netlists
+# ----------------------------------------------------------------------
+
+test datasheet_pfdcp_source {
+    foreach {folder netlist source} {
+        datasheet_netlists_extracted extracted "extracted pfdcp"
+        datasheet_netlists_schematic schematic "schematic (--schematic run)"
+    } {
+        set datasheet::pfdcp_netlist [datasheet::pfdcp_netlist [file join $::cases $folder]]
+        same "$folder netlist" $datasheet::pfdcp_netlist $netlist
+        same "$folder detector source" [datasheet::source detector schematic] $source
+        same "$folder osc source" [datasheet::source osc schematic] schematic
+    }
+    set datasheet::pfdcp_netlist ""
+}
+
+# A drawn cell's area holds at no corner and is shown under tt
+test datasheet_cell_area_under_tt {
+    set rows [list [dict create name pfdcp_area figure pfdcp.area_um2] [dict create name beta figure loop.beta]]
+    set figures [datasheet::by_corner [list \
+        [dict create row pfdcp_area where "the bounding box of pfdcp" value 18331.4 unit um2 netlist schematic]] $rows]
+    same "area cell" [datasheet::cell [dict get $figures pfdcp_area tt] um2] "18331 (the bounding box of pfdcp)"
+    raises {*no corner*} {
+        datasheet::by_corner [list [dict create row beta where "the bounding box of pfdcp" value 1 unit {} netlist schematic]] $rows
+    }
+}

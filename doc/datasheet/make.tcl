@@ -50,6 +50,9 @@ namespace eval datasheet {
     }
 
     variable absent "not in this run"
+
+    # pfdcp of the run's netlists: extracted, schematic or unknown
+    variable pfdcp_netlist ""
 }
 
 proc datasheet::fail {message} {
@@ -119,10 +122,13 @@ proc datasheet::read_values {path} {
         if {![regexp {^\w+$} $row] || $where eq "" || ![string is double -strict $value]} {
             fail "$path:$number: unparsed line \"$line\""
         }
-        if {[dict exists $seen $row,$where]} {
+        # A spread about the mean ("3sigma of 10 samples") is printed as its
+        # low and high ends, so it takes exactly two lines
+        set limit [expr {[regexp {sigma of \d+ samples$} $where] ? 2 : 1}]
+        if {[dict exists $seen $row,$where] && [dict get $seen $row,$where] >= $limit} {
             fail "$path:$number: $row at $where a second time"
         }
-        dict set seen $row,$where 1
+        dict incr seen $row,$where
         lappend values [dict create row $row where $where value $value unit $unit netlist $netlist]
     }
     if {$values eq {}} { fail "$path holds no figure" }
@@ -309,9 +315,18 @@ proc datasheet::source {bench netlist} {
     if {![dict exists $sources $bench]} {
         fail "bench $bench has no source in the table of sources"
     }
+    variable pfdcp_netlist
     set source [dict get $sources $bench]
-    if {$netlist eq "schematic" && $source eq "extracted pfdcp"} { return "schematic (--schematic run)" }
+    if {$source eq "extracted pfdcp" && $pfdcp_netlist eq "schematic"} { return "schematic (--schematic run)" }
     return $source
+}
+
+# The sign-off labels every row of ilcm "schematic", drawn pfdcp or not, so
+# the run's own netlist folder tells which pfdcp its benches simulated
+proc datasheet::pfdcp_netlist {run} {
+    if {[file isfile [file join $run netlists pfdcp.spice]]} { return extracted }
+    if {[file isfile [file join $run netlists pfdcp.schematic.spice]]} { return schematic }
+    return ""
 }
 
 # ======================================================================
@@ -357,8 +372,18 @@ proc datasheet::by_corner {values rows} {
         foreach known $corners {
             if {[string match $known* $where]} { set found $known }
         }
-        if {$found eq {}} { fail "values.csv: row $name at \"$where\", which is no corner" }
         set qualifier [string trim [string range $where [string length $found] end] " _,;:"]
+
+        # A drawn cell's size holds at no corner, so it is shown under tt
+        set figure {}
+        foreach row $rows {
+            if {[dict get $row name] eq $name && [dict exists $row figure]} { set figure [dict get $row figure] }
+        }
+        if {$found eq {} && [regexp {^\w+\.(area_um2|width_um|height_um)$} $figure]} {
+            set found tt
+            set qualifier $where
+        }
+        if {$found eq {}} { fail "values.csv: row $name at \"$where\", which is no corner" }
         set entries {}
         if {[dict exists $figures $name $found]} { set entries [dict get $figures $name $found] }
         lappend entries [list $qualifier [dict get $entry value] [dict get $entry netlist]]
@@ -383,19 +408,28 @@ proc datasheet::cell {entries unit} {
         variable absent
         return $absent
     }
-    set parts {}
+    # values under one qualifier, such as both ends of a spread, share it
+    set grouped [dict create]
     foreach entry $entries {
         lassign $entry qualifier value
-        set text [number $value]
-        set words [lmap word [regexp -all -inline {\S+} $qualifier] {
+        dict lappend grouped $qualifier [number $value]
+    }
+    set parts {}
+    dict for {qualifier numbers} $grouped {
+        set text [join $numbers " / "]
+        # temp= and vdd= each an item, other words kept as one phrase
+        set words {}
+        set phrase {}
+        foreach word [regexp -all -inline {\S+} $qualifier] {
             if {[regexp {^temp=(.+)$} $word -> celsius]} {
-                string cat $celsius " C"
+                lappend words "$celsius C"
             } elseif {[regexp {^vdd=(.+)$} $word -> volts]} {
-                string cat $volts " V"
+                lappend words "$volts V"
             } else {
-                set word
+                lappend phrase $word
             }
-        }]
+        }
+        if {$phrase ne {}} { lappend words [join $phrase " "] }
         if {$words ne {}} { append text " ([join $words {, }])" }
         lappend parts $text
     }
@@ -595,7 +629,7 @@ proc datasheet::area_section {run name rows figures pfdcp_run} {
         if {[regexp {"pfdcp\.area_um2"\s*:\s*([-+0-9.eE]+)} [read_text $report report] -> value]
                 && [string is double -strict $value]} {
             set drawn $value
-            set drawn_from "the pfdcp sign-off of the same run ($report)"
+            set drawn_from "the pfdcp sign-off of the same run ([file join [file tail [file dirname $pfdcp_run]] [file tail $pfdcp_run] report.json])"
         }
     }
     set logic [run_figures $run flow tt]
@@ -827,6 +861,7 @@ proc datasheet::generate {run name options} {
         }
     }
     set figures [by_corner $values $rows]
+    variable pfdcp_netlist [pfdcp_netlist $run]
 
     set text "The figures of every row are listed below at each corner, from the\
         $name (run folder `[dict get $options shown]`). A figure that this run did\
