@@ -236,8 +236,8 @@ cover them. The other findings are later work, and for each of them the
 table names that work and the run that will cover the finding. Findings
 4.7, 4.8, 4.16 and 4.17 belong to the ring bias, its filter and the noise
 budget. Findings 4.18 and 4.20 to 4.24 belong to the spur budget and the
-calibrated injection timing. Findings 4.10 to 4.15 belong to the band step
-through a thermometer bank and the repairs of the logic.
+calibrated injection timing. Findings 4.10 to 4.15 and 4.25 belong to the
+band step through a thermometer bank and the repairs of the logic.
 
 .. list-table::
    :header-rows: 1
@@ -473,3 +473,10 @@ through a thermometer bank and the repairs of the logic.
        the neighbouring code.
      - Later work on the calibrated injection timing. ``loop`` bench at
        the model's code.
+   * - 4.25
+     - temp_ramp reads met on the model, whose band input is low-passed.
+       The drawn band lines are not, so each dithered cycle is a whole
+       band step and trips the phase window.
+     - serious
+     - Band-line low-pass (4.15).
+     - Later work on the band bank.

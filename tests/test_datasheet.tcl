@@ -240,3 +240,50 @@ test datasheet_cell_area_under_tt {
         datasheet::by_corner [list [dict create row beta where "the bounding box of pfdcp" value 1 unit {} netlist schematic]] $rows
     }
 }
+
+# ----------------------------------------------------------------------
+# Rows met on the model alone
+# ----------------------------------------------------------------------
+
+# A row that the sign-off reads as met on the model but that fails on the
+# drawn circuit prints its model-only status in the datasheet and a
+# sentence under the README's results; a miss keeps the sign-off's status
+test datasheet_model_only_status {
+    set kept $datasheet::model_only
+    set datasheet::model_only {beta open-item {met on the model only; fails on the drawn case}}
+    set failure [catch {
+        set beta [row_cells [known_table $::config $::run] "Beta error (beta)"]
+        same "beta status" [dict get $beta Status] "met on the model only; fails on the drawn case"
+        set alpha [row_cells [known_table $::config $::run] "Alpha margin (alpha)"]
+        same "alpha status" [dict get $alpha Status] "met on the schematic"
+        same "beta missed" [datasheet::status beta "missed on the schematic"] "missed on the schematic"
+        set rows [datasheet::read_rows $::config]
+        set table [datasheet::read_table [file join $::run spec table.md]]
+        same "README sentence" [datasheet::model_only_notes $rows $table] \
+            "Status of beta: met on the model only; fails on the drawn case."
+    } message options]
+    set datasheet::model_only $kept
+    if {$failure} { return -options $options $message }
+}
+
+# The open item that a model-only status names must still be open
+test datasheet_model_only_item_closed_fails {
+    set folder [file join $::root build datasheet-tests]
+    file mkdir $folder
+    set pending [file join $folder pending]
+    set out [open $pending w]
+    puts $out "# Parts not built yet\nother-item  a reason"
+    close $out
+    raises {*model-only status of temp_ramp names the open item drift-band-fade*} {
+        datasheet::check_model_only $pending
+    }
+    datasheet::check_model_only [file join $::root signoff pending]
+}
+
+# Every row of the shipped model-only list is a row of the sign-off
+test datasheet_model_only_rows_exist {
+    set names [lmap row [datasheet::read_rows [file join $::root signoff ilcm.toml]] {dict get $row name}]
+    foreach {row item text} $datasheet::model_only {
+        if {$row ni $names} { error "model-only row $row is not a row of signoff/ilcm.toml" }
+    }
+}

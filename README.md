@@ -96,6 +96,9 @@ lists every row with its status.
 | Reference spur, stretch (ref_spur_stretch) | at most -35 | dBc | -45.64 | -35.97 | -35.95 | loop | extracted pfdcp |
 | Static phase error at typical, stretch (static_phase_error_stretch) | at most 25 | ps | 0.28 |  |  | loop | extracted pfdcp |
 
+Status of temp_ramp: met on the model only; fails on the drawn ring,
+whose band lines have no low-pass (drift-band-fade).
+
 The logic synthesises in the stock flow to 948 cells of sky130_fd_sc_hd
 with 9325 um2 of cell area (flow bench of the sign-off run of CI on a
 clean clone of commit de2cc48 (CI=true bash .ci/run, 2026-12-26)).

@@ -181,7 +181,9 @@ The figures of every row are listed below at each corner, from the
 sign-off run of CI on a clean clone of commit de2cc48 (CI=true bash
 .ci/run, 2026-12-26) (run folder `build/signoff/ilcm`). A figure that
 this run did not make reads "not in this run"; a blank cell is a corner
-that the row does not name. Limit, unit and status are the sign-off's.
+that the row does not name. Limit, unit and status are the sign-off's,
+except where the sign-off reads a row as met on the behavioural model
+alone and the drawn circuit fails it: that row's status says so.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -193,7 +195,7 @@ that the row does not name. Limit, unit and status are the sign-off's.
 | Static phase error in settled lock, magnitude, before trim (loop run) (static_phase_error) | at most 50 | ps | 0.28 | 5.81 | 0.28 | loop | extracted pfdcp | met on the schematic |
 | Reference spur at 800 MHz in settled lock (loop run) (ref_spur) | at most -30 | dBc | -45.64 | -35.97 | -35.95 | loop | extracted pfdcp | met on the schematic |
 | Integrated jitter 10 kHz to 25 MHz, rms, estimated from simulated sensitivities and device noise (jitter) | at most 10 | ps | 36.48 | 39.68 | 45.08 | model | model | missed on the schematic |
-| Loss-of-lock flags through a -40 to 125 C ramp and back, 200 us each way, starting in lock (model) (temp_ramp) | at most 0 |  | 0 | 0 | 0 | model | model | met on the schematic |
+| Loss-of-lock flags through a -40 to 125 C ramp and back, 200 us each way, starting in lock (model) (temp_ramp) | at most 0 |  | 0 | 0 | 0 | model | model | met on the model only; fails on the drawn ring, whose band lines have no low-pass (drift-band-fade) |
 | Cold start to lock (model) (cold_start) | at most 40 | us | 10.38 | 11.4 | 11.78 | model | model | met on the schematic |
 | Power at 800 MHz (loop run) (power) | at most 12 | mW | 5.442 |  |  | loop | extracted pfdcp | met on the schematic |
 | Consecutive settled reference cycles with injection on, before the phase step, transistor loop run, typical corner (lock_typical) | at least 20 |  | 21 |  |  | loop | extracted pfdcp | met on the schematic |
@@ -437,7 +439,7 @@ cases at the crossings of the ranges.
 | `replica-left-out-loads` | no row | the replica block leaves out the copy of the off N = 14 switch and the NAND's two off pull-ups. With them and rshunt in the align deck, the best trim (25.04 um) read -21.05 ps at ss_hot, N = 16 and +21.06 ps at ff_cold, N = 14 (align bench, extracted pfdcp, branch commit 6f4ed42), and rshunt itself moved the ff_cold point by +3.2 ps; with the seeded operating point instead, a trim near 24.65 um would leave both under 1 ps inside the rows, not yet run (doc/failures/pfdcp-replica-lag.md, section 9) |
 | `mismatch-fold` | no row | the detector's fixed-seed mismatch run on the folded extraction reads sigma 21.27 ps (3 sigma -60.90 / +66.70 ps, worst sample +40.76 ps, CI of commit 46da3b0) against 12.0 ps on the unfolded one (CI of commit 2fa6ace). tcl/fold.tcl passes the kit's mult, which scales each folded instance's spread to the fingers' total area, but one draw now stands for all the fingers of a device; whether 10 samples explain the difference or the fold changes the statistics has not been run (for example the same seeds on both netlists) |
 | `noise-local-slope` | no row | tcl/noise.tcl's fallback fits the correction through offset 0, and noise/extract.py takes its slope over +-62.5 ps about the zero, neither the local slope at the stable point that the model bench passes |
-| `drift-band-fade` | no row | the logic fades a band step in by dithering the code, and the model low-passes the band lines at 1 us while injection is on; the ring's band drivers have no such low-pass yet, so the fade is proven on the model only |
+| `drift-band-fade` | no row | the logic fades a band step in by dithering the code, and the model low-passes the band lines at 1 us while injection is on; the ring's band drivers have no such low-pass yet, so a band step in lock fails on the drawn ring. Each dithered cycle is a whole band step for one reference period and trips the phase window, and a temperature ramp that steps the band (slow devices) gives loss-of-lock flags. temp_ramp is met on the model alone |
 | `window-output-edge` | no row | the window comparators' outputs reach the logic's win_hi and win_lo input buffers with edges of about 17 ns, over the 1.5 ns transition limit of the sky130_fd_sc_hd Liberty; the flow cannot repair it, and a faster output stage or a Schmitt input on the window is not built |
 | `logic-output-delay` | no row | the logic's outputs reach their pins 1.9 to 3.2 ns after the reference edge at the slow corner and 0.64 to 0.94 ns at the fast one, where the d_cosim bridges of the model and logic benches put them 350 ps after it; those benches have not been run with the routed delays |
 | `cp-switch-timing` | no row | at the fast corner cp_hi and cp_en change within the pump's charge packet of the same reference edge; no bench simulates a packet cut by cp_hi, and no constraint holds the change off |

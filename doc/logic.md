@@ -133,20 +133,21 @@ over 256 x fade_step cycles (2048 cycles, 41 us, by default). The new code
 is then held.
 
 The ring follows its band code within a cycle, and a full band step (up
-to 4% of f) held for one reference period walks the ring's phase by about
-800 ps, far past what one injection corrects. The fade therefore needs a
-low-pass on the band lines ahead of the bank's switches, with a time
-constant of about 1 us (50 reference cycles). That is long against the
-dither (one cycle of 20 ns at mid-ramp, and the longest gap of 256 cycles
-only at the ends of the ramp, where the duty is 1/256), so the bank sees
-the mean code. The filter must be bypassed while inj_en is low, because
-the search changes the band at the start of each 2.6 us trial and needs
-it settled within the 100 ns preset. The tracking loop, with injection
-and the x8 pump on, follows the moving mean at its crossover of 40 to
-100 kHz. Whether lock holds through a fade is judged by the behavioural
-model, which must filter the band input in the same way. A shorter fade
-is set by fade_step, which trades the fade time against the detector
-error of each step.
+to 4% of f) held for one reference period walks the ring's phase by
+about 800 ps, far past what one injection corrects. The fade therefore
+needs a low-pass on the band lines ahead of the bank's switches, with a
+time constant of about 1 us (50 reference cycles). The drawn ring has no
+such low-pass yet, so a fade in lock fails on the circuit. That time
+constant is long against the dither (one cycle of 20 ns at mid-ramp, and
+the longest gap of 256 cycles only at the ends of the ramp, where the
+duty is 1/256), so the bank sees the mean code. The filter must be
+bypassed while inj_en is low, because the search changes the band at the
+start of each 2.6 us trial and needs it settled within the 100 ns
+preset. The tracking loop, with injection and the x8 pump on, follows
+the moving mean at its crossover of 40 to 100 kHz. Whether lock holds
+through a fade is judged by the behavioural model, which must filter the
+band input in the same way. A shorter fade is set by fade_step, which
+trades the fade time against the detector error of each step.
 
 ## 7. Registers
 
