@@ -251,16 +251,17 @@ test datasheet_cell_area_under_tt {
 test datasheet_model_only_status {
     set kept $datasheet::model_only
     set datasheet::model_only {beta open-item {met on the model only; fails on the drawn case}}
+    set shown "met on the model only; fails on the drawn case (open-item)"
     set failure [catch {
         set beta [row_cells [known_table $::config $::run] "Beta error (beta)"]
-        same "beta status" [dict get $beta Status] "met on the model only; fails on the drawn case"
+        same "beta status" [dict get $beta Status] $shown
         set alpha [row_cells [known_table $::config $::run] "Alpha margin (alpha)"]
         same "alpha status" [dict get $alpha Status] "met on the schematic"
-        same "beta missed" [datasheet::status beta "missed on the schematic"] "missed on the schematic"
+        same "beta missed" [datasheet::shown_status beta "missed on the schematic"] "missed on the schematic"
         set rows [datasheet::read_rows $::config]
         set table [datasheet::read_table [file join $::run spec table.md]]
         same "README sentence" [datasheet::model_only_notes $rows $table] \
-            "Status of beta: met on the model only; fails on the drawn case."
+            "Status of beta: $shown."
     } message options]
     set datasheet::model_only $kept
     if {$failure} { return -options $options $message }
@@ -268,16 +269,10 @@ test datasheet_model_only_status {
 
 # The open item that a model-only status names must still be open
 test datasheet_model_only_item_closed_fails {
-    set folder [file join $::root build datasheet-tests]
-    file mkdir $folder
-    set pending [file join $folder pending]
-    set out [open $pending w]
-    puts $out "# Parts not built yet\nother-item  a reason"
-    close $out
     raises {*model-only status of temp_ramp names the open item drift-band-fade*} {
-        datasheet::check_model_only $pending
+        datasheet::check_model_only {other-item {a reason}}
     }
-    datasheet::check_model_only [file join $::root signoff pending]
+    datasheet::check_model_only [datasheet::read_pending [file join $::root signoff pending]]
 }
 
 # Every row of the shipped model-only list is a row of the sign-off

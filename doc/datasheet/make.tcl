@@ -53,12 +53,13 @@ namespace eval datasheet {
 
     # Rows that the sign-off judges on the behavioural model alone and that
     # fail on the drawn circuit: row, the open item of signoff/pending that
-    # says why, and the status printed in place of the sign-off's "met".
-    # The band lines of the drawn ring have no low-pass, so a band step in
-    # lock, which the model's filtered band input carries, fails on it.
+    # says why, and the words printed, with the item, in place of the
+    # sign-off's "met". The band lines of the drawn ring have no low-pass,
+    # so a band step in lock, which the model's filtered band input
+    # carries, fails on it.
     variable model_only {
         temp_ramp drift-band-fade
-            {met on the model only; fails on the drawn ring, whose band lines have no low-pass (drift-band-fade)}
+            {met on the model only; fails on the drawn ring, whose band lines have no low-pass}
     }
 
     # pfdcp of the run's netlists: extracted, schematic or unknown
@@ -469,26 +470,25 @@ proc datasheet::limit_text {row} {
     join $parts ", "
 }
 
-# Status of a row: the sign-off's, or the model-only status of a row that
-# the sign-off reads as met on the model but that fails on the drawn circuit
-proc datasheet::status {name status} {
+# Status of a row as printed: the sign-off's, or the model-only status of
+# a row that the sign-off reads as met on the model but that fails on the
+# drawn circuit
+proc datasheet::shown_status {name status} {
     variable model_only
     foreach {row item text} $model_only {
-        if {$row eq $name && [string match met* $status]} { return $text }
+        if {$row eq $name && [string match met* $status]} { return "$text ($item)" }
     }
     return $status
 }
 
-# Every open item that a model-only status names must still be open
-proc datasheet::check_model_only {pending} {
+# Every open item that a model-only status names must still be open, among
+# the items read by read_pending
+proc datasheet::check_model_only {items} {
     variable model_only
-    set keys {}
-    foreach line [split [read_text $pending "open items"] \n] {
-        if {[regexp {^(\S+)\s} $line -> key]} { lappend keys $key }
-    }
+    set keys [lmap {key reason} $items {set key}]
     foreach {row item text} $model_only {
         if {$item ni $keys} {
-            fail "the model-only status of $row names the open item $item, which $pending does not hold"
+            fail "the model-only status of $row names the open item $item, which signoff/pending does not hold"
         }
     }
 }
@@ -502,7 +502,7 @@ proc datasheet::model_only_notes {rows table} {
         set about [dict get $row about]
         if {![dict exists $table $about]} { continue }
         set sign_off [dict get $table $about Status]
-        set shown [status [dict get $row name] $sign_off]
+        set shown [shown_status [dict get $row name] $sign_off]
         if {$shown ne $sign_off} { lappend notes "Status of [dict get $row name]: $shown." }
     }
     join $notes " "
@@ -519,7 +519,7 @@ proc datasheet::characteristics {rows figures table {locked_only 0}} {
         set status $absent
         if {[dict exists $table [dict get $row about]]} {
             set limit [dict get $table [dict get $row about] Limit]
-            set status [status $name [dict get $table [dict get $row about] Status]]
+            set status [shown_status $name [dict get $table [dict get $row about] Status]]
         }
         set cells [list "[dict get $row about] ($name)" $limit [dict get $row unit]]
         foreach corner $corners {
@@ -752,13 +752,22 @@ proc datasheet::cold_start_section {run name rows figures} {
     return "[wrap $text]\n\n[table [concat {Figure} $corners] [list $cells]]\n\n[wrap $code]"
 }
 
-proc datasheet::limitations_section {rows table pending} {
-    set lines {}
+# Open items of signoff/pending, as a flat list of key and reason
+proc datasheet::read_pending {pending} {
+    set items {}
     foreach line [split [read_text $pending "open items"] \n] {
         if {[string trim $line] eq "" || [string match #* [string trim $line]]} { continue }
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> key reason]} {
             fail "$pending: unparsed line \"$line\""
         }
+        lappend items $key $reason
+    }
+    return $items
+}
+
+proc datasheet::limitations_section {rows table items} {
+    set lines {}
+    foreach {key reason} $items {
         set figure "no row"
         if {[regexp {^[\w*-]+:spec:(\w+)$} $key -> name]} {
             foreach row $rows {
@@ -911,7 +920,8 @@ proc datasheet::generate {run name options} {
     }
     set figures [by_corner $values $rows]
     variable pfdcp_netlist [pfdcp_netlist $run]
-    check_model_only [file join $root signoff pending]
+    set pending [read_pending [file join $root signoff pending]]
+    check_model_only $pending
 
     set text "The figures of every row are listed below at each corner, from the\
         $name (run folder `[dict get $options shown]`). A figure that this run did\
@@ -928,7 +938,7 @@ proc datasheet::generate {run name options} {
         power [power_section $run $name $rows $figures] \
         area [area_section $run $name $rows $figures [dict get $options pfdcp]] \
         cold_start [cold_start_section $run $name $rows $figures] \
-        limitations [limitations_section $rows $table [file join $root signoff pending]] \
+        limitations [limitations_section $rows $table $pending] \
         register_map [register_map [dict get $options readme]]]
     dict set sections generated [wrap [dict get $sections generated]]
 
