@@ -837,12 +837,11 @@ proc model::fit {dir vdd temp {mode full}} {
 # The runs go on in processes of their own while the fit runs the ring:
 # detector_start starts the replica run, detector_pump waits for it and
 # starts the pump pieces side by side, and fit_detector waits for them.
-# The loop bench's fit runs the same decks at the corner, so they are
-# shared runs (spicerun::start_shared): whichever bench starts one first
-# runs it, and the other copies its results.
+# The loop bench's own fit runs the same decks at the corner in its own
+# folder: benches share no results.
 proc model::detector_start {dir vdd temp} {
     dict create dir $dir vdd $vdd temp $temp \
-        run [spicerun::start_shared $dir replica [replica_deck $vdd $temp]]
+        run [spicerun::start $dir replica [replica_deck $vdd $temp]]
 }
 
 proc model::detector_pump {detector} {
@@ -874,7 +873,7 @@ proc model::detector_pump {detector} {
         set hi_at [expr {$guard < 0 ? 0.5e-9 : 2e-9 + $guard * 20e-9 + 12e-9}]
         set name pump_$index
         lappend pieces [dict create name $name hi_at $hi_at offsets $offsets kinds $kinds \
-            run [spicerun::start_shared $dir $name [pump_deck $vdd $temp $offsets $hi_at $replica $name]]]
+            run [spicerun::start $dir $name [pump_deck $vdd $temp $offsets $hi_at $replica $name]]]
         incr index
     }
     dict create dir $dir vdd $vdd temp $temp replica $replica pieces $pieces

@@ -136,69 +136,6 @@ proc spicerun::slotted {} {
     }
 }
 
-# Starts one deck as spicerun::start does, but shares its results with
-# any bench of the same run tree that starts the same deck: the model
-# bench and the loop bench's own fit run the same replica and pump decks
-# at a corner. The key is the deck's text with each included file named
-# by a hash of its lines outside comments, so a deck run against other
-# netlists, models or corner files never shares. The first run to take
-# the key's lock runs ngspice and keeps its log and the files that its
-# wrdata lines write under build/shared_runs; a run that takes the lock
-# after it copies them into its own folder and says so in name.shared. A
-# failed run keeps nothing, and the next one runs the deck again.
-proc spicerun::start_shared {dir name deck} {
-    variable root
-    set outputs [list $name.log]
-    set keyed {}
-    foreach line [split $deck \n] {
-        if {[regexp {^\s*\.include\s+(\S+)\s*$} $line -> included]} {
-            set line ".include [content_hash $included]"
-        }
-        if {[regexp {^\s*wrdata\s+(\S+)} $line -> written]} {
-            if {[file tail $written] ne $written} {
-                error "spicerun: $name writes $written outside its folder, which a shared run cannot keep"
-            }
-            lappend outputs $written
-        }
-        lappend keyed $line
-    }
-    set key [lindex [exec sha256sum << [join $keyed \n]] 0]
-    set store [file join $root build shared_runs]
-    file mkdir $store
-    set kept [file join $store $key]
-    write_deck $dir $name $deck
-    set script {
-        kept=$1; name=$2; slot_script=$3; slots=$4; queue=$5; count=$6; shift 6
-        if [ -f "$kept/done" ]; then
-            for file in "$@"; do cp "$kept/$file" . || exit 1; done
-            echo "$kept" > "$name.shared"
-            exit 0
-        fi
-        sh -c "$slot_script" sh "$slots" "$queue" "$count" ngspice -b "$name.sp" > "$name.log" 2>&1 || exit $?
-        rm -rf "$kept.part" && mkdir "$kept.part" || exit 1
-        for file in "$@"; do cp "$file" "$kept.part/" || exit 1; done
-        touch "$kept.part/done" && mv "$kept.part" "$kept"
-    }
-    lassign [slotted] - - slot_script - slots queue count
-    launch $dir $name [list flock $kept.lock sh -c $script sh $kept $name $slot_script $slots $queue $count \
-        {*}$outputs 2>@ stderr]
-}
-
-# Hash of a file's lines outside comments, for the key of a shared run
-proc spicerun::content_hash {path} {
-    if {![file readable $path]} {
-        error "spicerun: included file $path cannot be read"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
-    set kept [lmap line [split $text \n] {
-        if {[string match {\**} [string trimleft $line]]} continue
-        set line
-    }]
-    lindex [exec sha256sum << [join $kept \n]] 0
-}
-
 # Waits for a run that spicerun::start began, fails on any ngspice error,
 # returns the printed values
 proc spicerun::finish {handle} {
@@ -420,7 +357,7 @@ proc spicerun::stop {handle} {
     if {[catch {pid $channel} processes]} {
         error "spicerun: run $name has no open channel"
     }
-    # a shared run's ngspice is a child of the shell under its key's flock
+    # a command started through a shell may have children of its own
     foreach process [concat [descendants $processes] $processes] {
         catch {exec kill $process}
     }

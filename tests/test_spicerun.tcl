@@ -22,57 +22,6 @@ test spicerun_side_by_side {
     near alone  [dict get [spicerun::run $dir alone [divider_deck 2.0]] tap] 1.0 1e-9
 }
 
-# A deck with an included file and a written wave, run in three folders:
-# the second, whose included file differs in its comments only, takes the
-# first's results; the third, whose included file differs in a value,
-# runs its own. The run's first line holds the process id, so that no
-# earlier run of the tests has kept its results.
-proc shared_deck {dir tag} {
-    join [list "* shared run $tag" ".include [file join $dir values.inc]" \
-        "v1 a 0 dc vin" "r1 a b 1k" "r2 b 0 1k" \
-        ".control" "op" "echo tap = \$&v(b)" "let tap = v(b)" "wrdata tap.txt tap" ".endc" ".end"] \n
-}
-
-test spicerun_shared_runs {
-    set base [file join [pwd] build tests shared]
-    file delete -force $base
-    set tag "[pid] [clock microseconds]"
-    foreach {folder lines} {
-        first  {{* first folder} {.param vin = 2.0}}
-        second {{* second folder, other comment} {.param vin = 2.0}}
-        third  {{* third folder} {.param vin = 4.0}}
-    } {
-        set dir [file join $base $folder]
-        file mkdir $dir
-        set out [open [file join $dir values.inc] w]
-        puts $out [join $lines \n]
-        close $out
-        set tap($folder) [dict get [spicerun::finish [spicerun::start_shared $dir run [shared_deck $dir $tag]]] tap]
-        if {![file exists [file join $dir tap.txt]]} { error "$folder: no tap.txt" }
-    }
-    near first  $tap(first) 1.0 1e-9
-    near second $tap(second) 1.0 1e-9
-    near third  $tap(third) 2.0 1e-9
-    if {[file exists [file join $base first run.shared]]} { error "the first run was taken from the store" }
-    if {![file exists [file join $base second run.shared]]} { error "the second run was not taken from the store" }
-    if {[file exists [file join $base third run.shared]]} { error "the third run shared a deck of other values" }
-    # two started at once: one runs, the other waits on the lock and copies
-    set tag "$tag again"
-    set handles {}
-    foreach folder {fourth fifth} {
-        set dir [file join $base $folder]
-        file mkdir $dir
-        file copy -force [file join $base first values.inc] $dir
-        lappend handles [spicerun::start_shared $dir run [shared_deck $dir $tag]]
-    }
-    foreach handle $handles folder {fourth fifth} {
-        near $folder [dict get [spicerun::finish $handle] tap] 1.0 1e-9
-    }
-    same copied [llength [glob -nocomplain [file join $base fourth run.shared] [file join $base fifth run.shared]]] 1
-    raises {*cannot be read*} {spicerun::start_shared $base bad ".include [file join $base nosuch.inc]\n.end"}
-    raises {*outside its folder*} {spicerun::start_shared $base bad "* x\n.control\nwrdata ../x.txt a\n.endc\n.end"}
-}
-
 # A shell with a sleeping child, found below it and gone after stop
 test spicerun_descendants {
     set channel [open |[list sh -c {sleep 30; true}] w]

@@ -159,13 +159,9 @@ are split into four decks at a 5 ps step that run side by side, each
 opening with a start-up cycle: as one deck of 37 cycles the pump run
 took 51 minutes at tt under the sign-off's load, longer than the rest
 of the fit, and pushed the model bench to 58 of its 60 minutes. The
-three window decks hold cp_hi high from 0.5 ns. The replica and pump
-decks are shared runs (`spicerun::start_shared`): the loop bench's own
-fit runs the same decks at the corner, so whichever of the two benches
-starts a deck first runs it, under a lock on a key made of the deck and
-the content of its included files, and the other copies its log and
-waves and writes `NAME.shared` with the folder they came from. The decks are listed
-below.
+three window decks hold cp_hi high from 0.5 ns. The loop bench's own
+fit runs the same replica and pump decks at the corner in its own
+folder, because benches share no results. The decks are listed below.
 
 | Deck | Cycles | Pump | fb offsets against refr (ps) | Used for |
 |---|---|---|---|---|

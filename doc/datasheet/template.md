@@ -270,10 +270,9 @@ sign-offs. Every ngspice run of the project's Tcl benches takes one of a
 few run slots (`spicerun::slotted`), locks under `build/run_slots`, one
 for each 1.3 GB of the machine's memory and at most 16, because a loop
 deck holds about 1 GB and the benches of three corners side by side ran
-a 23 GB machine out of memory. The model fit's replica and pump decks
-are shared runs (`spicerun::start_shared`, kept under
-`build/shared_runs`), so the model bench and the loop bench's own fit
-run each of them once a corner.
+a 23 GB machine out of memory. The model bench and the loop bench's own
+fit each run the fit's replica and pump decks, since benches share no
+results.
 
 Four faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the

@@ -35,13 +35,12 @@ to 22:29).
 - The pump cycles run as four decks side by side, the seven injections
   of a pull curve side by side, and the fit's three temperatures in
   processes of their own (`tcl/pull_child.tcl`).
-- The replica and pump decks are shared runs (`spicerun::start_shared`):
-  the model bench and the loop bench's fit run the same decks at a
-  corner, and the second copies the first's results under a lock keyed
-  on the deck and the content of its included files. Test:
-  spicerun_shared_runs. A replica deck run through the model bench's and
-  the loop bench's netlists gave byte-identical waves, and the same as
-  the sign-off's own run.
+- The replica and pump decks were at first shared runs: the model bench
+  and the loop bench's fit run the same decks at a corner, and the
+  second copied the first's results from a store under build/. That
+  store was taken out again (2026-12-26), because benches share no
+  results and write no cache. Each bench now runs its own replica and
+  pump decks, in its own folder.
 
 With the slots the sign-off run of commit 2fa6ace held the machine at 9 to
 16 GB in use. Unloaded, the model bench's fit at tt took 744 s with the
