@@ -604,6 +604,11 @@ proc model::filter_values {low middle high} {
 # whose slowest possible frequency is known (slowest, in Hz) is given 14
 # of those periods after 20 ns.
 proc model::ring_frequency {dir band vcp vdd temp {slowest {}}} {
+    ring_result [ring_start $dir $band $vcp $vdd $temp $slowest]
+}
+
+# Starts the tuning run as a process of its own, for model::ring_result
+proc model::ring_start {dir band vcp vdd temp {slowest {}}} {
     if {$slowest ne {}} {
         set stop [expr {max(50e-9, ceil((20e-9 + 14 / $slowest) / 10e-9) * 10e-9)}]
     } else {
@@ -614,11 +619,34 @@ proc model::ring_frequency {dir band vcp vdd temp {slowest {}}} {
         set deck [string map [list "tran 10p 50n 0 20p" [format "tran 10p %.6g 0 20p" $stop]] $deck]
     }
     set name tune_${band}_[format %.3f $vcp]_[string map {- m} $temp]
-    set result [spicerun::run $dir $name $deck]
+    spicerun::start $dir $name $deck
+}
+
+# Waits for a tuning run that model::ring_start began and returns its
+# frequency
+proc model::ring_result {handle} {
+    set result [spicerun::finish $handle]
     if {![dict exists $result freq]} {
-        error "model: tuning run $name gave no frequency"
+        error "model: tuning run [lindex $handle 1] gave no frequency"
     }
     dict get $result freq
+}
+
+# Waits for every run of a dict of name and handle, so that none is left
+# running on a failure, and returns a dict of name and result, each taken
+# by the command prefix finisher. The first failure is raised once all
+# have ended.
+proc model::finish_all {handles finisher} {
+    set results [dict create]
+    set failure {}
+    dict for {name handle} $handles {
+        if {[catch {{*}$finisher $handle} result] && $failure eq {}} {
+            set failure $result
+        }
+        dict set results $name $result
+    }
+    if {$failure ne {}} { error $failure }
+    return $results
 }
 
 # Band and vcp for a target from the fitted law, at temperature temp.
@@ -712,12 +740,52 @@ proc model::fit {dir vdd temp {mode full}} {
     set log [list "$mode fit at $::env(SIGNOFF_CORNER), $vdd V, $temp C, ring law at $at C"]
     set detector [detector_start $dir $vdd $temp]
 
-    # Ring against band and vcp. Each code runs faster than the one
-    # before, which bounds its run length.
-    set slowest {}
-    foreach band $anchors {
-        set f($band) [ring_frequency $dir $band $vm $vdd $at $slowest]
-        set slowest $f($band)
+    # Ring against band and vcp. Band 0 runs slowest, so its frequency
+    # bounds the run length of the other codes, which then run side by
+    # side. A run may go longer than its own code needs: one tuning deck
+    # of the loop bench's fit at tt, band 4, run to 50, 60 and 90 ns
+    # printed the same crossings and frequency to the last printed digit
+    # (2026-12-26), and the model bench's fit at tt gave the same
+    # model_params.txt as with the codes one after another.
+    set band0 [lindex $anchors 0]
+    set first [ring_start $dir $band0 $vm $vdd $at]
+
+    # The runs that need no other run's result start at once, beside the
+    # band runs: the gain's two vcp runs, the temperature runs, and the
+    # filter, window and divider decks. Their decks are those of the runs
+    # one after another.
+    set side [dict create \
+        low  [ring_start $dir 15 [expr {$vm - $swing}] $vdd $at] \
+        high [ring_start $dir 15 [expr {$vm + $swing}] $vdd $at]]
+    if {$mode eq "full"} {
+        foreach band {0 15 31} {
+            dict set side cold_$band [ring_start $dir $band $vm $vdd -40]
+            dict set side hot_$band  [ring_start $dir $band $vm $vdd 125]
+        }
+    }
+    set blocks [dict create \
+        filter  [spicerun::start $dir filter [filter_deck $vdd $temp]] \
+        window  [spicerun::start $dir window [window_deck $vdd $temp]] \
+        divider [spicerun::start $dir divider [divider_deck $vdd $temp]]]
+
+    set failed [catch {
+        set f($band0) [ring_result $first]
+        set codes [dict create]
+        foreach band [lrange $anchors 1 end] {
+            dict set codes $band [ring_start $dir $band $vm $vdd $at $f($band0)]
+        }
+        dict for {band value} [finish_all $codes model::ring_result] {
+            set f($band) $value
+        }
+    } message options]
+    set failed_side [catch {finish_all $side model::ring_result} side]
+    if {$failed} {
+        catch {finish_all $blocks spicerun::finish}
+        return -options $options $message
+    }
+    if {$failed_side} {
+        catch {finish_all $blocks spicerun::finish}
+        error $side
     }
     foreach band {0 15 31} {
         dict set params f_band$band $f($band)
@@ -726,8 +794,8 @@ proc model::fit {dir vdd temp {mode full}} {
     for {set bit 0} {$bit < 5} {incr bit} {
         dict set params bank_bit$bit [lindex $shares $bit]
     }
-    set f_low  [ring_frequency $dir 15 [expr {$vm - $swing}] $vdd $at]
-    set f_high [ring_frequency $dir 15 [expr {$vm + $swing}] $vdd $at]
+    set f_low  [dict get $side low]
+    set f_high [dict get $side high]
     lassign [gain_law $f_low $f(15) $f_high $swing] kv1 kv2
     dict set params kv1 $kv1
     dict set params kv2 $kv2
@@ -739,8 +807,8 @@ proc model::fit {dir vdd temp {mode full}} {
         set params [flat_drift $params]
     } else {
         foreach band {0 15 31} {
-            set f_cold [ring_frequency $dir $band $vm $vdd -40]
-            set f_hot  [ring_frequency $dir $band $vm $vdd 125]
+            set f_cold [dict get $side cold_$band]
+            set f_hot  [dict get $side hot_$band]
             lassign [temperature_law $f_cold $f($band) $f_hot] kt1 kt2
             dict set params kt1_band$band $kt1
             dict set params kt2_band$band $kt2
@@ -794,7 +862,8 @@ proc model::fit {dir vdd temp {mode full}} {
     lappend log $line
 
     # filter
-    set values [spicerun::run $dir filter [filter_deck $vdd $temp]]
+    set blocks [finish_all $blocks spicerun::finish]
+    set values [dict get $blocks filter]
     set points {}
     foreach {name frequency} {low 100 middle 1e6 high 1e10} {
         lappend points [list $frequency [dict get $values y_${name}_re] [dict get $values y_${name}_im]]
@@ -805,14 +874,13 @@ proc model::fit {dir vdd temp {mode full}} {
     dict set params c2 $c2
 
     # window thresholds
-    set values [spicerun::run $dir window [window_deck $vdd $temp]]
+    set values [dict get $blocks window]
     dict set params hi_up   [dict get $values vth_hi_up_v]
     dict set params hi_down [dict get $values vth_hi_down_v]
     dict set params lo_up   [dict get $values vth_lo_up_v]
     dict set params lo_down [dict get $values vth_lo_down_v]
 
     # divider delay, from the stage-1 crossing that launched each fb edge
-    spicerun::run $dir divider [divider_deck $vdd $temp]
     set wave [measure::read_columns [file join $dir divider.txt]]
     set time [dict get $wave time]
     set launches [lmap edge [measure::crossings $time [dict get $wave s1] 0 fall] {

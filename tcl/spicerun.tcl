@@ -48,8 +48,15 @@ namespace eval spicerun {
             sleep 1
         done
     }
+
+    # The other benches' runs take at most one slot a core, and the
+    # reserved slots come on top. One tuning deck of the loop bench's fit
+    # at tt, run 1, 8, 10 and 16 at a time on this machine's 8 cores
+    # (2026-12-26), took 10.9 s of processor time alone, 12.0 and 13.4 s
+    # each at 8 (two tries), 13.4 s at 10 and 18.6 s at 16: 16 slots spent
+    # 40 to 55% more processor time on the same runs. With 16 slots, the
+    # clean-clone run of commit 41df8da took 740 processor minutes.
     variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
-    variable slot_most 16             ;# twice the cores of the machine the benches were timed on
     variable slot_reserved 2          ;# slots that only the loop bench's runs take
 
     # Probe nets inside the blocks, by the netlist that is simulated
@@ -103,10 +110,13 @@ proc spicerun::launch {dir name command} {
 }
 
 # Number of run slots: one for each slot_memory_kb of the machine's
-# memory, at least 2 and at most slot_most
-proc spicerun::slot_count {{meminfo /proc/meminfo}} {
+# memory, at most one a core (cores, or what nproc prints) and the
+# reserved ones, and at least 2.
+# nproc runs without OMP_NUM_THREADS and OMP_THREAD_LIMIT, which it would
+# print instead and which write_deck sets to 1 for ngspice.
+proc spicerun::slot_count {{meminfo /proc/meminfo} {cores {}}} {
     variable slot_memory_kb
-    variable slot_most
+    variable slot_reserved
     if {[catch {open $meminfo} in]} {
         error "spicerun: $meminfo cannot be read, so the run slots cannot be counted"
     }
@@ -115,7 +125,13 @@ proc spicerun::slot_count {{meminfo /proc/meminfo}} {
     if {![regexp -line {^MemTotal:\s+([0-9]+)\s+kB} $text -> total]} {
         error "spicerun: no MemTotal line in $meminfo"
     }
-    expr {max(2, min($slot_most, $total / $slot_memory_kb))}
+    if {$cores eq {} && [catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
+        error "spicerun: nproc failed, so the run slots cannot be counted: $cores"
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "spicerun: \"$cores\" is not a number of cores"
+    }
+    expr {max(2, min($cores + $slot_reserved, $total / $slot_memory_kb))}
 }
 
 # The command prefix that runs a command in a free slot: every slot, on a

@@ -103,12 +103,18 @@ test spicerun_slot_count {
     set dir [file join [pwd] build tests spicerun]
     file mkdir $dir
     set path [file join $dir meminfo]
-    foreach {kb slots} {24000000 16 4000000 3 1000000 2} {
+    foreach {kb cores slots} {24000000 8 10 24000000 32 18 4000000 8 3 1000000 8 2 24000000 1 3} {
         set out [open $path w]
         puts $out "MemFree:         1000 kB\nMemTotal:       $kb kB"
         close $out
-        same slots_$kb [spicerun::slot_count $path] $slots
+        same slots_${kb}_$cores [spicerun::slot_count $path $cores] $slots
     }
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    same slots_nproc [spicerun::slot_count $path] [expr {max(2, min($cores + 2, 18))}]
+    set ::env(OMP_NUM_THREADS) 1
+    same slots_nproc_one_thread [spicerun::slot_count $path] [expr {max(2, min($cores + 2, 18))}]
+    raises {*not a number of cores*} {spicerun::slot_count $path 0}
+    raises {*not a number of cores*} {spicerun::slot_count $path eight}
     set out [open $path w]
     puts $out "MemFree: 1000 kB"
     close $out

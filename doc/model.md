@@ -116,7 +116,13 @@ outside 0 to 2, where injection no longer converges. The ten
 injections of the first set run side by side, then the two beside the
 zero, and the fit's three temperatures run side by side in processes of
 their own (`tcl/pull_child.tcl`); each run is the same deck as when they
-ran one after another.
+ran one after another. The ring runs of the fit go side by side too:
+band 0 first, whose frequency bounds the run length of the other band
+codes, and beside them the runs that need no other result (the gain's
+two vcp runs, the temperature runs, the filter, window and divider). A
+run longer than its code needs printed the same frequency, and the fit
+at tt the same parameters (doc/failures/signoff-run-memory.md,
+section 3).
 
 The widths inj_lead and inj_lag come from the same curve. With the
 error e taken from the stable point, the model's one-pulse correction is

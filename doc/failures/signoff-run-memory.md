@@ -29,9 +29,11 @@ to 22:29).
 
 - Every ngspice run of the Tcl benches takes one of a few run slots
   (`spicerun::slotted`): one for each 1.3 GB of the machine's memory, at
-  most 16. Waiting runs take turns on a queue lock, and the one at its
-  head tries every slot. Tests: spicerun_slots_bound_runs (three
-  commands on two slots never run three at once), spicerun_slot_count.
+  most one a core for the other benches' runs and two more for the loop
+  bench's own (section 3). Waiting runs take turns on a queue lock, and
+  the one at its head tries every slot. Tests: spicerun_slots_bound_runs
+  (three commands on two slots never run three at once),
+  spicerun_slot_count.
 - The pump cycles run as four decks side by side, the seven injections
   of a pull curve side by side, and the fit's three temperatures in
   processes of their own (`tcl/pull_child.tcl`).
@@ -46,3 +48,38 @@ With the slots the sign-off run of commit 2fa6ace held the machine at 9 to
 16 GB in use. Unloaded, the model bench's fit at tt took 744 s with the
 split pump (make model-typical on commit 39773c4), against 3314 s in the
 loaded CI run of commit 3cf161a.
+
+## 3. Too many slots, and a fit that ran one run at a time
+
+The clean-clone CI runs of commits 5144f08 and 41df8da (2026-12-26)
+failed with exit 2 after 121.5 and 127.1 minutes: the model bench timed
+out at its 60 minutes at all three corners, so temp_ramp, cold_start,
+model_typical and jitter had no figure. The slots were then one for each
+1.3 GB and at most 16, so 16 runs went at once on the 8 cores. One
+tuning deck of the loop bench's fit at tt, run 1, 8, 10 and 16 at a time
+on this machine, took 10.9 s of processor time alone, 12.0 and 13.4 s
+each at 8 (two tries), 13.4 s at 10 and 18.6 s at 16: the same runs cost
+40 to 55% more processor time with 16 at once, and the run of 41df8da
+took 740 processor minutes. The model bench's fit ran its 17 ring runs
+one after another, each waiting for a slot and then getting about a
+third of a core: at tt the last of them ended 52 minutes after the
+bench began.
+
+Fix:
+
+- The other benches' runs take at most one slot a core (nproc, read
+  without OMP_NUM_THREADS, which write_deck sets to 1 and nproc would
+  print instead), and the loop bench's own runs two more.
+- The fit starts every ring run that needs no other run's result at
+  once: the gain's two vcp runs, the six temperature runs and the
+  filter, window and divider decks. Band 0 runs first, and its
+  frequency bounds the run length of the other seven band codes, which
+  then run side by side. A longer run prints the same frequency: one
+  tuning deck run to 50, 60 and 90 ns printed the same t1, t2 and
+  frequency to the last printed digit.
+- Unloaded, the model bench at tt (`make model CORNER=tt`, 2026-12-26)
+  took 7.9 minutes and 32 processor minutes, its fit 262 s. Its
+  model_params.txt is the same file as that of the run before, whose
+  band codes still ran one after another (9.4 minutes, fit 360 s), and
+  both gave the figures of the CI run of commit de2cc48: jitter
+  36.48 ps, temp_ramp 0, cold_start 10.38 us, model_typical 0.
