@@ -14,8 +14,19 @@ namespace eval spicerun {
     # 23 GB machine. Waiting runs take turns on a queue lock; the one at
     # its head tries every slot, looks again a second later while all are
     # taken, and leaves the queue once it holds one. Its ngspice keeps the
-    # slot's lock open until it ends. A run that waited on one chosen slot
-    # instead sat 20 minutes behind a loop deck while other slots freed.
+    # slot's lock open until it ends, and the slot's file names the run's
+    # group, its run folder. A run that waited on one chosen slot instead
+    # sat 20 minutes behind a loop deck while other slots freed.
+    #
+    # A run whose group holds no slot waits on a queue of its own
+    # (queue_first), and while one waits there a run of a group that
+    # already holds a slot takes none; a run at the head of queue_first
+    # whose group has taken a slot meanwhile goes to the general queue. The benches' runs mostly follow one
+    # another, each waiting for the one before, while a few benches start
+    # many at once: in the clean-clone CI run of commit c306fce, with one
+    # queue for all, the model bench's runs at tt waited 5 to 10 minutes
+    # each behind about 30 others, most of them the held rounds, pump
+    # pieces and pulls that other benches started at once.
     #
     # The loop bench's own transistor runs follow one another (each held
     # round waits for its start-up run, the settled run for the rounds), so
@@ -30,15 +41,39 @@ namespace eval spicerun {
     # and the align bench) take the general queue without being told.
     variable priority 0
     variable slot_script {
-        slots=$1; queue=$2; count=$3; shift 3
+        slots=$1; queue=$2; count=$3; total=$4; group=$5; shift 5
+        holds() {
+            j=0
+            while [ $j -lt $total ]; do
+                if [ "$(cat "$slots/slot$j" 2>/dev/null)" = "$group" ] \
+                    && ! flock -n "$slots/slot$j" true; then
+                    return 0
+                fi
+                j=$((j + 1))
+            done
+            return 1
+        }
+        if [ "$queue" = queue ] && ! holds; then queue=queue_first; fi
         exec 9> "$slots/$queue"
         flock 9 || exit 1
         while :; do
+            if [ "$queue" = queue_first ] && holds; then
+                flock -u 9
+                exec 9>&-
+                queue=queue
+                exec 9> "$slots/$queue"
+                flock 9 || exit 1
+            fi
+            if [ "$queue" = queue ] && ! flock -n "$slots/queue_first" true && holds; then
+                sleep 1
+                continue
+            fi
             i=$count
             while [ $i -gt 0 ]; do
                 i=$((i - 1))
-                exec 8> "$slots/slot$i"
+                exec 8>> "$slots/slot$i"
                 if flock -n 8; then
+                    printf '%s\n' "$group" > "$slots/slot$i"
                     flock -u 9
                     exec 9>&-
                     exec "$@"
@@ -48,7 +83,6 @@ namespace eval spicerun {
             sleep 1
         done
     }
-
     # The other benches' runs take at most one slot a core, and the
     # reserved slots come on top. One tuning deck of the loop bench's fit
     # at tt, run 1, 8, 10 and 16 at a time on this machine's 8 cores
@@ -80,7 +114,7 @@ proc spicerun::run {dir name deck} {
 # other runs uses one core more until it finishes.
 proc spicerun::start {dir name deck} {
     write_deck $dir $name $deck
-    launch $dir $name [list {*}[slotted] ngspice -b $name.sp >& $name.log]
+    launch $dir $name [list {*}[slotted $dir] ngspice -b $name.sp >& $name.log]
 }
 
 # Writes name.sp and the run folder's .spiceinit, which holds ngspice to
@@ -134,10 +168,10 @@ proc spicerun::slot_count {{meminfo /proc/meminfo} {cores {}}} {
     expr {max(2, min($cores + $slot_reserved, $total / $slot_memory_kb))}
 }
 
-# The command prefix that runs a command in a free slot: every slot, on a
-# queue of its own, while priority is 1 (the loop bench's own runs), all
-# but the reserved ones otherwise
-proc spicerun::slotted {} {
+# The command prefix that runs a command in a free slot for group (a run
+# folder): every slot, on a queue of its own, while priority is 1 (the
+# loop bench's own runs), all but the reserved ones otherwise
+proc spicerun::slotted {group} {
     variable root
     variable slot_script
     variable slot_reserved
@@ -146,9 +180,9 @@ proc spicerun::slotted {} {
     file mkdir $slots
     set count [slot_count]
     if {$priority} {
-        list sh -c $slot_script sh $slots queue_priority $count
+        list sh -c $slot_script sh $slots queue_priority $count $count $group
     } else {
-        list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}]
+        list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}] $count $group
     }
 }
 

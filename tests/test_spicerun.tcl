@@ -42,7 +42,7 @@ test spicerun_slots_bound_runs {
     set log [file join $dir log]
     set channels {}
     foreach k {1 2 3} {
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 g$k \
             sh -c "echo start >> $log; sleep 1; echo end >> $log"] w]
     }
     foreach channel $channels { close $channel }
@@ -68,16 +68,16 @@ test spicerun_slots_priority {
     set log [file join $dir log]
     set long {}
     foreach k {1 2} {
-        lappend long [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
+        lappend long [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 long \
             sh -c "echo long >> $log; sleep 2; echo long_end >> $log"] w]
     }
     after 500
     set started [clock milliseconds]
-    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 \
+    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 3 loop \
         sh -c "echo priority >> $log"] w]
     close $priority
     set waited [expr {[clock milliseconds] - $started}]
-    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 \
+    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 general \
         sh -c "echo general >> $log"] w]
     close $general
     foreach channel $long { close $channel }
@@ -90,13 +90,42 @@ test spicerun_slots_priority {
 }
 
 # The queue that spicerun::slotted names: the general one by default, the
-# priority one only while this process sets priority
+# priority one only while this process sets priority; the group comes last
 test spicerun_slotted_queue {
-    same default_queue [lindex [spicerun::slotted] 5] queue
+    same default_queue [lindex [spicerun::slotted /a/b] 5] queue
+    same group [lindex [spicerun::slotted /a/b] 8] /a/b
     set spicerun::priority 1
-    set chosen [lindex [spicerun::slotted] 5]
+    set chosen [lindex [spicerun::slotted /a/b] 5]
     set spicerun::priority 0
     same priority_queue $chosen queue_priority
+}
+
+# Group a holds both slots and has a third run waiting; a run of group b,
+# which holds none, starts later but takes the first slot that frees, and
+# a's third run starts after it, before a's second run ends
+test spicerun_slots_first_group {
+    set dir [file join [pwd] build tests slots_first]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir log]
+    set channels {}
+    foreach wait {1.5 3} {
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
+            sh -c "echo a_long >> $log; sleep $wait; echo a_long_end >> $log"] w]
+    }
+    after 500
+    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
+        sh -c "echo a_third >> $log"] w]
+    after 300
+    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 b \
+        sh -c "echo b_first >> $log"] w]
+    foreach channel $channels { close $channel }
+    set in [open $log]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    same b_after_end [expr {[lsearch $lines b_first] > [lsearch $lines a_long_end]}] 1
+    same b_before_third [expr {[lsearch $lines b_first] < [lsearch $lines a_third]}] 1
+    same third_before_last_end [expr {[lsearch $lines a_third] < [lindex [lsearch -all $lines a_long_end] end]}] 1
 }
 
 test spicerun_slot_count {

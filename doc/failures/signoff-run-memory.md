@@ -83,3 +83,20 @@ Fix:
   band codes still ran one after another (9.4 minutes, fit 360 s), and
   both gave the figures of the CI run of commit de2cc48: jitter
   36.48 ps, temp_ramp 0, cold_start 10.38 us, model_typical 0.
+
+## 4. One queue for all
+
+The clean-clone CI run of commit c306fce (2026-12-26, stopped after 42
+minutes) had the slots of section 3, and its model bench at tt was
+still in its pump pieces 25 minutes after it began: each of its runs
+waited 5 to 10 minutes for a slot, with about 30 runs on the one queue,
+most of them the held rounds, pump pieces and pulls that other benches
+started at once. Its band 0 run waited 5 minutes and the seven other
+band codes 8 minutes, for about 10 s of processor time each.
+
+Fix: each slot's file names the run folder that holds it. A run whose
+folder holds no slot waits on a queue of its own, and while a run waits
+there no run of a folder that already holds a slot takes one; a run at
+its head whose folder has taken a slot meanwhile goes to the general
+queue. Test: spicerun_slots_first_group (a run of a folder with no slot
+starts before a waiting third run of the folder that holds both).
