@@ -8,6 +8,11 @@ source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl model.tcl]
 
+# The bench's runs go before all others' on the run slots (queue_top,
+# spicerun::slotted): they follow one another, against the bench's
+# 60-minute time-out
+set spicerun::priority 2
+
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} {
         puts stderr "model: $name is not set (run through signoff sim or signoff run)"

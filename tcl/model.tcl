@@ -1160,7 +1160,7 @@ proc model::pull_start {dir params vdd temp name} {
     file delete -force $result_path
     set log [file join $dir $name.child.log]
     set channel [open |[list tclsh [file join $root tcl pull_child.tcl] $dir $vdd $temp $name \
-        $params_path $result_path >& $log] w]
+        $params_path $result_path $spicerun::priority >& $log] w]
     list $channel $result_path $log $name
 }
 

@@ -3,11 +3,13 @@
 # as a process of its own so that the fit's three temperatures go side
 # by side
 #
-#   tclsh tcl/pull_child.tcl DIR VDD TEMP NAME PARAMS RESULT
+#   tclsh tcl/pull_child.tcl DIR VDD TEMP NAME PARAMS RESULT PRIORITY
 #
 # PARAMS holds the fit's parameters so far as a Tcl dictionary; RESULT
-# receives the list {pull line} that model::fit_pull returns. The run's
-# netlists come from SIGNOFF_HEADER and SIGNOFF_NETLIST, as in the fit.
+# receives the list {pull line} that model::fit_pull returns; PRIORITY is
+# the run slots' priority of the fit that starts it (spicerun::priority).
+# The run's netlists come from SIGNOFF_HEADER and SIGNOFF_NETLIST, as in
+# the fit.
 # ----------------------------------------------------------------------
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -16,11 +18,16 @@ source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl model.tcl]
 
-if {[llength $argv] != 6} {
-    puts stderr "usage: tclsh tcl/pull_child.tcl DIR VDD TEMP NAME PARAMS RESULT"
+if {[llength $argv] != 7} {
+    puts stderr "usage: tclsh tcl/pull_child.tcl DIR VDD TEMP NAME PARAMS RESULT PRIORITY"
     exit 2
 }
-lassign $argv dir vdd temp name params_path result_path
+lassign $argv dir vdd temp name params_path result_path priority
+if {$priority ni {0 1 2}} {
+    puts stderr "pull_child: priority must be 0, 1 or 2, got \"$priority\""
+    exit 2
+}
+set spicerun::priority $priority
 set in [open $params_path]
 set params [read $in]
 close $in

@@ -36,9 +36,17 @@ namespace eval spicerun {
     # processor time waited three to eight minutes for a slot, once in
     # each held round. A run tries the slots from the top down.
     #
-    # priority is 1 in the loop bench's own process only: a variable and
-    # not the environment, so the processes that the bench starts (its fit
-    # and the align bench) take the general queue without being told.
+    # The model bench's runs go before all others, on queue_top: its fit
+    # and its runs follow one another, each short, against a 60-minute
+    # time-out. In the clean-clone CI run of commit cffabdb (2026-12-27,
+    # stopped after 22 minutes) the loop bench's held rounds at two
+    # corners held 9 of the 10 slots, and the model bench's seven band
+    # codes at tt had waited 5 minutes when it was stopped.
+    #
+    # priority is 1 in the loop bench's own process and 2 in the model
+    # bench's and its pull children's: a variable and not the environment,
+    # so the processes that the loop bench starts (its fit and the align
+    # bench) take the general queue without being told.
     variable priority 0
     variable slot_script {
         slots=$1; queue=$2; count=$3; total=$4; group=$5; shift 5
@@ -53,6 +61,9 @@ namespace eval spicerun {
             done
             return 1
         }
+        waiting() {
+            ! flock -n "$slots/$1" true
+        }
         if [ "$queue" = queue ] && ! holds; then queue=queue_first; fi
         exec 9> "$slots/$queue"
         flock 9 || exit 1
@@ -64,10 +75,15 @@ namespace eval spicerun {
                 exec 9> "$slots/$queue"
                 flock 9 || exit 1
             fi
-            if [ "$queue" = queue ] && ! flock -n "$slots/queue_first" true && holds; then
-                sleep 1
-                continue
-            fi
+            case $queue in
+                queue_priority|queue_first)
+                    if waiting queue_top; then sleep 1; continue; fi ;;
+                queue)
+                    if waiting queue_top || { waiting queue_first && holds; }; then
+                        sleep 1
+                        continue
+                    fi ;;
+            esac
             i=$count
             while [ $i -gt 0 ]; do
                 i=$((i - 1))
@@ -169,8 +185,9 @@ proc spicerun::slot_count {{meminfo /proc/meminfo} {cores {}}} {
 }
 
 # The command prefix that runs a command in a free slot for group (a run
-# folder): every slot, on a queue of its own, while priority is 1 (the
-# loop bench's own runs), all but the reserved ones otherwise
+# folder): every slot, on queue_top while priority is 2 (the model
+# bench's runs) and on queue_priority while it is 1 (the loop bench's own
+# runs), all but the reserved ones otherwise
 proc spicerun::slotted {group} {
     variable root
     variable slot_script
@@ -179,7 +196,9 @@ proc spicerun::slotted {group} {
     set slots [file join $root build run_slots]
     file mkdir $slots
     set count [slot_count]
-    if {$priority} {
+    if {$priority == 2} {
+        list sh -c $slot_script sh $slots queue_top $count $count $group
+    } elseif {$priority == 1} {
         list sh -c $slot_script sh $slots queue_priority $count $count $group
     } else {
         list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}] $count $group

@@ -96,8 +96,38 @@ test spicerun_slotted_queue {
     same group [lindex [spicerun::slotted /a/b] 8] /a/b
     set spicerun::priority 1
     set chosen [lindex [spicerun::slotted /a/b] 5]
+    set spicerun::priority 2
+    set top [lindex [spicerun::slotted /a/b] 5]
     set spicerun::priority 0
     same priority_queue $chosen queue_priority
+    same top_queue $top queue_top
+}
+
+# Group a holds both slots; a run of group b, which holds none, waits on
+# queue_first, and a run on queue_top that starts later takes the first
+# slot that frees before it
+test spicerun_slots_top_queue {
+    set dir [file join [pwd] build tests slots_top]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir log]
+    set channels {}
+    foreach wait {1.5 3} {
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
+            sh -c "echo a_long >> $log; sleep $wait; echo a_long_end >> $log"] w]
+    }
+    after 500
+    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 b \
+        sh -c "echo b_first >> $log"] w]
+    after 300
+    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue_top 2 2 c \
+        sh -c "echo c_top >> $log"] w]
+    foreach channel $channels { close $channel }
+    set in [open $log]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    same c_after_end [expr {[lsearch $lines c_top] > [lsearch $lines a_long_end]}] 1
+    same c_before_b [expr {[lsearch $lines c_top] < [lsearch $lines b_first]}] 1
 }
 
 # Group a holds both slots and has a third run waiting; a run of group b,

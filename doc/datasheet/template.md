@@ -270,14 +270,15 @@ sign-offs. Every ngspice run of the project's Tcl benches takes one of a
 few run slots (`spicerun::slotted`), locks under `build/run_slots`, one
 for each 1.3 GB of the machine's memory, because a loop deck holds about
 1 GB and the benches of three corners side by side ran a 23 GB machine
-out of memory. The other benches' runs take at most one slot a core, and
-the loop bench's own runs two more, since 16 runs at once on 8 cores
-spent 40 to 55% more processor time on the same decks. A run whose
-folder holds no slot goes before the runs of folders that hold one, so a
-bench whose runs follow one another does not wait behind the many that
-another bench starts at once. The model bench
-and the loop bench's own fit each run the fit's replica and pump decks,
-since benches share no results.
+out of memory. The runs take at most one slot a core, and the loop and
+model benches' own runs two more, since 16 runs at once on 8 cores spent
+40 to 55% more processor time on the same decks. A run whose folder
+holds no slot goes before the runs of folders that hold one, so a bench
+whose runs follow one another does not wait behind the many that
+another bench starts at once, and the model bench's runs, against its
+60-minute time-out, go before all others. The model bench and the loop
+bench's own fit each run the fit's replica and pump decks, since
+benches share no results.
 
 Four faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the

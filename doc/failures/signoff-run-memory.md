@@ -100,3 +100,13 @@ there no run of a folder that already holds a slot takes one; a run at
 its head whose folder has taken a slot meanwhile goes to the general
 queue. Test: spicerun_slots_first_group (a run of a folder with no slot
 starts before a waiting third run of the folder that holds both).
+
+The clean-clone CI run of commit cffabdb (2026-12-27, stopped after 22
+minutes) had that rule, but the loop bench's own runs, on their
+priority queue, held 9 of the 10 slots with their held rounds at ss_hot
+and ff_cold, and the model bench's seven band codes at tt had waited 5
+minutes for a slot when the run was stopped. Fix: the model bench's
+runs, and those of its pull children, wait on queue_top, and while one
+waits there no other run takes a slot. Its work is small (about 31
+processor minutes at tt, section 3) against its 60-minute time-out.
+Test: spicerun_slots_top_queue.
