@@ -21,8 +21,9 @@ namespace eval spicerun {
     # A run whose group holds no slot waits on a queue of its own
     # (queue_first), and while one waits there a run of a group that
     # already holds a slot takes none; a run at the head of queue_first
-    # whose group has taken a slot meanwhile goes to the general queue. The benches' runs mostly follow one
-    # another, each waiting for the one before, while a few benches start
+    # whose group has taken a slot meanwhile goes to the general queue.
+    # The benches' runs mostly follow one another, each waiting for the
+    # one before, while a few benches start
     # many at once: in the clean-clone CI run of commit c306fce, with one
     # queue for all, the model bench's runs at tt waited 5 to 10 minutes
     # each behind about 30 others, most of them the held rounds, pump
@@ -107,7 +108,7 @@ namespace eval spicerun {
     # 40 to 55% more processor time on the same runs. With 16 slots, the
     # clean-clone run of commit 41df8da took 740 processor minutes.
     variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
-    variable slot_reserved 2          ;# slots that only the loop bench's runs take
+    variable slot_reserved 2          ;# slots that only the loop and model benches' own runs take
 
     # Probe nets inside the blocks, by the netlist that is simulated
     variable probes {
@@ -196,13 +197,9 @@ proc spicerun::slotted {group} {
     set slots [file join $root build run_slots]
     file mkdir $slots
     set count [slot_count]
-    if {$priority == 2} {
-        list sh -c $slot_script sh $slots queue_top $count $count $group
-    } elseif {$priority == 1} {
-        list sh -c $slot_script sh $slots queue_priority $count $count $group
-    } else {
-        list sh -c $slot_script sh $slots queue [expr {max(1, $count - $slot_reserved)}] $count $group
-    }
+    set queue [lindex {queue queue_priority queue_top} $priority]
+    set usable [expr {$priority ? $count : max(1, $count - $slot_reserved)}]
+    list sh -c $slot_script sh $slots $queue $usable $count $group
 }
 
 # Waits for a run that spicerun::start began, fails on any ngspice error,

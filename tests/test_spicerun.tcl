@@ -103,11 +103,11 @@ test spicerun_slotted_queue {
     same top_queue $top queue_top
 }
 
-# Group a holds both slots; a run of group b, which holds none, waits on
-# queue_first, and a run on queue_top that starts later takes the first
-# slot that frees before it
-test spicerun_slots_top_queue {
-    set dir [file join [pwd] build tests slots_top]
+# Group a holds both slots of folder name, one for 1.5 s and one for 3 s;
+# after 0.5 s and 0.8 s the two runs of later ({queue group label} each)
+# ask for a slot. Returns the log's lines, in the order the runs started.
+proc slots_two_later {name later} {
+    set dir [file join [pwd] build tests $name]
     file delete -force $dir
     file mkdir $dir
     set log [file join $dir log]
@@ -116,43 +116,32 @@ test spicerun_slots_top_queue {
         lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
             sh -c "echo a_long >> $log; sleep $wait; echo a_long_end >> $log"] w]
     }
-    after 500
-    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 b \
-        sh -c "echo b_first >> $log"] w]
-    after 300
-    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue_top 2 2 c \
-        sh -c "echo c_top >> $log"] w]
+    foreach {pause run} [list 500 [lindex $later 0] 300 [lindex $later 1]] {
+        after $pause
+        lassign $run queue group label
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir $queue 2 2 $group \
+            sh -c "echo $label >> $log"] w]
+    }
     foreach channel $channels { close $channel }
     set in [open $log]
     set lines [split [string trim [read $in]] \n]
     close $in
+    return $lines
+}
+
+# A run of group b, which holds no slot, waits on queue_first; a run on
+# queue_top that asks later takes the first slot that frees before it
+test spicerun_slots_top_queue {
+    set lines [slots_two_later slots_top {{queue b b_first} {queue_top c c_top}}]
     same c_after_end [expr {[lsearch $lines c_top] > [lsearch $lines a_long_end]}] 1
     same c_before_b [expr {[lsearch $lines c_top] < [lsearch $lines b_first]}] 1
 }
 
-# Group a holds both slots and has a third run waiting; a run of group b,
-# which holds none, starts later but takes the first slot that frees, and
-# a's third run starts after it, before a's second run ends
+# A third run of group a waits; a run of group b, which holds none, asks
+# later but takes the first slot that frees, and a's third run starts
+# after it, before a's second run ends
 test spicerun_slots_first_group {
-    set dir [file join [pwd] build tests slots_first]
-    file delete -force $dir
-    file mkdir $dir
-    set log [file join $dir log]
-    set channels {}
-    foreach wait {1.5 3} {
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
-            sh -c "echo a_long >> $log; sleep $wait; echo a_long_end >> $log"] w]
-    }
-    after 500
-    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
-        sh -c "echo a_third >> $log"] w]
-    after 300
-    lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 b \
-        sh -c "echo b_first >> $log"] w]
-    foreach channel $channels { close $channel }
-    set in [open $log]
-    set lines [split [string trim [read $in]] \n]
-    close $in
+    set lines [slots_two_later slots_first {{queue a a_third} {queue b b_first}}]
     same b_after_end [expr {[lsearch $lines b_first] > [lsearch $lines a_long_end]}] 1
     same b_before_third [expr {[lsearch $lines b_first] < [lsearch $lines a_third]}] 1
     same third_before_last_end [expr {[lsearch $lines a_third] < [lindex [lsearch -all $lines a_long_end] end]}] 1

@@ -435,6 +435,7 @@ cases at the crossings of the ranges.
 | `crossing-band-cover` | no row | band cover -0.33% at ss, low passives, 1.71 V and 125 C (osc bench, benches/crossings.toml corner slow_low_passives): the bottom band's lower window edge is at 597 MHz, so 600 MHz lies in one window only (doc/crossings.md) |
 | `loop-rshunt-cold` | no row | the loop deck keeps rshunt=1e12 in its measured transients, which moved the align deck's figures at -40 C (+3 ps at ff_cold, N = 14); its effect on the loop rows at ff_cold has not been run |
 | `ci-run-time` | no row | CI aims at 30 minutes, and the sign-off at 240 processor minutes. The clean-clone CI run of commit 41df8da (2026-12-26) failed after 127.1 minutes and 740 processor minutes (user and system time of .ci/run), with 16 run slots on 8 cores: the model bench timed out at all three corners. Its processor minutes by bench, sampled from /proc by working folder: loop 532 (its own transistor runs 237, the align bench it starts 237 with ss_hot 121, its fit 61), model 63 until killed, osc 61, faults 31 (bias_ring_diode_length 27), inject 24, detector 10, the drawn pfdcp's detector 8.5, flow about 8, divcount 7.5, ringstart 7.2, the rest under 3 each. The slots now stop at one a core and two more for the loop and model benches' own runs, a run of a folder that holds no slot goes first, the model bench's runs before all (doc/failures/signoff-run-memory.md, sections 3 and 4), and the fit runs its ring decks side by side. Not yet done: the ss_hot align reruns, set by the ring's creep after start-up (doc/failures/align-placed-start.md); the loop bench's own fit, which runs the model bench's fit decks again at each corner, since benches share no results; the faults' model bench at tt |
+| `inject-slot-wait` | no row | the inject bench timed out at its 20 minutes at all three corners in the clean-clone CI run of commit fb918bc (2026-12-27), so the stretch row injection_width had no value there: its runs wait on the run slots behind the model bench's queue_top and the loop bench's priority queue, and nothing yet bounds that wait (doc/failures/signoff-run-memory.md, section 4) |
 | `pfdcp-wiring-aims` | no row | the redrawn pfdcp carries 2471 fF in 18331 um2, but its split-gate logic nodes carry 9 to 27 fF against a few femtofarads, the UP/DN overlap is 445 ps at tt (176 ps on the schematic), and dumpp and dumpn differ by 1.2 fF (doc/layout.md) |
 | `replica-left-out-loads` | no row | the replica block leaves out the copy of the off N = 14 switch and the NAND's two off pull-ups. With them and rshunt in the align deck, the best trim (25.04 um) read -21.05 ps at ss_hot, N = 16 and +21.06 ps at ff_cold, N = 14 (align bench, extracted pfdcp, branch commit 6f4ed42), and rshunt itself moved the ff_cold point by +3.2 ps; with the seeded operating point instead, a trim near 24.65 um would leave both under 1 ps inside the rows, not yet run (doc/failures/pfdcp-replica-lag.md, section 9) |
 | `mismatch-fold` | no row | the detector's fixed-seed mismatch run on the folded extraction reads sigma 21.27 ps (3 sigma -60.90 / +66.70 ps, worst sample +40.76 ps, CI of commit 46da3b0) against 12.0 ps on the unfolded one (CI of commit 2fa6ace). tcl/fold.tcl passes the kit's mult, which scales each folded instance's spread to the fingers' total area, but one draw now stands for all the fingers of a device; whether 10 samples explain the difference or the fold changes the statistics has not been run (for example the same seeds on both netlists) |
