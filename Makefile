@@ -13,11 +13,16 @@ MODELS  := bias injgen replica ring divider pfdcp filter window outbuf
 
 all: check
 
-# Measurement tests, both sign-offs, then the open items; fails if any fails
+# Measurement tests, both sign-offs, then the open items; fails if any fails.
+# The drawn block's sign-off runs beside the rest, and its report is
+# printed after the IP's.
 check: layout extracted
-	@tests=0; tclsh tests/run.tcl || tests=$$?; \
+	@mkdir -p build; \
+	signoff run $(DRAWN) > build/signoff-drawn.log 2>&1 & drawn_job=$$!; \
+	tests=0; tclsh tests/run.tcl || tests=$$?; \
 	verdict=0; signoff run $(CONFIG) || verdict=$$?; \
-	drawn=0; signoff run $(DRAWN) || drawn=$$?; \
+	drawn=0; wait $$drawn_job || drawn=$$?; \
+	cat build/signoff-drawn.log; \
 	$(MAKE) --no-print-directory pending; \
 	test $$tests -eq 0 -a $$verdict -eq 0 -a $$drawn -eq 0
 

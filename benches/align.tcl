@@ -8,6 +8,14 @@ source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl inject.tcl]
 
+# The runs of each N follow one another, and at ss_hot they end the
+# sign-off's spec group, so they take the run slots' priority queue with
+# the loop bench's own runs. In the clean-clone CI run of commit fb918bc,
+# on the general queue, the chain at ss_hot and N = 16 took 130 minutes
+# for about 65 minutes of processor time, and its first tuning runs
+# waited 16 minutes for a slot.
+set spicerun::priority 1
+
 set dir  $::env(SIGNOFF_DIR)
 set vdd  $::env(SIGNOFF_VDD)
 set temp $::env(SIGNOFF_TEMP)

@@ -8,6 +8,12 @@ source [file join $root tcl spicerun.tcl]
 source [file join $root tcl tuning.tcl]
 source [file join $root tcl inject.tcl]
 
+# A few short runs against a 20-minute time-out, so they go on the run
+# slots' top queue with the model bench's: in the clean-clone CI run of
+# commit fb918bc, on the general queue, the bench timed out at all three
+# corners while its runs waited
+set spicerun::priority 2
+
 set dir  $::env(SIGNOFF_DIR)
 set vdd  $::env(SIGNOFF_VDD)
 set temp $::env(SIGNOFF_TEMP)

@@ -153,11 +153,12 @@ set model_edge_sample 20e-12
 set with_acq [expr {[info exists ::env(ILCM_LOOP_ACQ)] && $::env(ILCM_LOOP_ACQ) eq "1"}]
 
 # The bench's own transistor runs take the run slots' priority queue
-# (spicerun::slotted): they follow one another. The processes that it
-# starts (the fit, the align bench) take the general queue: in the CI run
-# of commit bdbcc6c, where the fit's runs shared the priority queue, the
-# held rounds' start-up runs (20 s of processor time) waited four to eight
-# minutes behind them.
+# (spicerun::slotted): they follow one another. The align bench that it
+# starts sets the same priority for itself (benches/align.tcl), and the fit
+# takes the general queue, because it is needed only after the settled
+# run: in the CI run of commit bdbcc6c, where the fit's runs shared the
+# priority queue, the held rounds' start-up runs (20 s of processor time)
+# waited four to eight minutes behind them.
 set spicerun::priority 1
 
 set bench_started [clock milliseconds]
@@ -510,6 +511,8 @@ set started [clock milliseconds]
 # differential control, common mode and placement; each result holds
 # those with the differential and common-mode charge a cycle, the first
 # edge's offset, the steady offset and the spread of the offsets read.
+# A case whose fourth item is 1 runs to its first reference cycle only
+# and gives the first edge's offset alone (the placement's run d).
 proc held_round {tag cases lead cycles {limit 0}} {
     global dir tref last_start limit_cycles
     lassign [lindex $cases 1] vd common phase
@@ -519,10 +522,14 @@ proc held_round {tag cases lead cycles {limit 0}} {
     set decks [dict create]
     set round_started [clock milliseconds]
     foreach {key case} $cases {
-        lassign $case case_vd case_cm case_phase
+        lassign $case case_vd case_cm case_phase first_only
         set state [control_state $case_cm $case_vd]
         set case_start [dict replace $start state [dict merge [dict get $start state] $state]]
-        set run [loop_setting ${tag}_$key $case_start $case_phase $lead $cycles 0 1]
+        if {$first_only eq "1"} {
+            set run [loop_setting ${tag}_$key $case_start $case_phase 0 1 0 1]
+        } else {
+            set run [loop_setting ${tag}_$key $case_start $case_phase $lead $cycles 0 1]
+        }
         dict set runs $key $run
         dict set decks ${tag}_$key [spicerun::loop_deck [dict get $run setting]]
     }
@@ -538,11 +545,18 @@ proc held_round {tag cases lead cycles {limit 0}} {
 
     set results [dict create]
     foreach {key case} $cases {
-        lassign $case case_vd case_cm case_phase
+        lassign $case case_vd case_cm case_phase first_only
         set run  [dict get $runs $key]
         dict set run wave [measure::read_columns [file join $dir ${tag}_$key.txt]]
         set wave [dict get $run wave]
         set from [dict get $run from]
+        if {$first_only eq "1"} {
+            set first [lindex [offsets_from $wave [dict get $run t_first] 1] 0]
+            puts [format "held: %s run %s, control %.3f mV, common mode %.4f V, placed %+.2f ps, first edge %+.2f ps (first cycle only)" \
+                $tag $key [expr {$case_vd * 1e3}] $case_cm [expr {$case_phase * 1e12}] [expr {$first * 1e12}]]
+            dict set results $key [dict create vd $case_vd cm $case_cm phase $case_phase first $first]
+            continue
+        }
         set qd   [mean [held_charges $run ipump $from $cycles]]
         set qc   [mean [held_charges $run icm $from $cycles]]
         set read [format "%+.3f and %+.3f fC read" [expr {$qd * 1e15}] [expr {$qc * 1e15}]]
@@ -645,7 +659,7 @@ while {$rounds < $solve_rounds && !$solved} {
     if {!$reuse} {
         lappend cases \
             c [list $vd [expr {$common + $solve_dc}] $phase] \
-            d [list $vd $common [expr {$phase + $solve_dp}]]
+            d [list $vd $common [expr {$phase + $solve_dp}] 1]
     }
     set points [held_round held_$rounds $cases $solve_lead $solve_cycles 1]
 
@@ -654,6 +668,7 @@ while {$rounds < $solve_rounds && !$solved} {
     # charges have a limit
     set locked [dict create]
     dict for {key result} $points {
+        if {![dict exists $result steady]} continue
         dict set locked $key [expr {[dict get $result spread] <= $solve_spread
             && abs([dict get $result steady]) <= $coarse_offset
             && [dict get $result settled]}]
@@ -706,15 +721,18 @@ while {$rounds < $solve_rounds && !$solved} {
     set cm_new [expr {min(max($cm_zero, $common - $reach_cm), $common + $reach_cm)}]
 
     # first edge against the steady offset: the placement moves the first
-    # edge by what a and d show, or by the last locked round's slope where
-    # d did not lock
-    if {[dict exists $locked d] && [dict get $locked d]} {
+    # edge by what a and d show, or by the last round's slope where d did
+    # not run. Run d holds a's controls with the reference placed later,
+    # so it runs only to its first edge: in the sign-off run of commit
+    # fb918bc its whole run read a's charges and steady offset to the last
+    # digit at each corner, for about 18 processor minutes of the three.
+    if {[dict exists $points d]} {
         set slope [expr {([dict get $points d first] - [dict get $points a first]) / $solve_dp}]
         if {$slope <= 0.05} {
             fail [format "the first edge moved by %.2f of the placement's move in the held runs" $slope]
         }
     } elseif {$slope eq {}} {
-        fail "the held run held_${rounds}_d did not lock, and no earlier round gave the placement's slope"
+        fail "round $rounds ran no placement run d, and no earlier round gave the placement's slope"
     }
     set first_new  [measure::held_value $surface(first) $vd_new $cm_new]
     set steady_new [measure::held_value $surface(steady) $vd_new $cm_new]

@@ -18,6 +18,12 @@ set vdd  $::env(SIGNOFF_VDD)
 set temp $::env(SIGNOFF_TEMP)
 set ::env(OMP_NUM_THREADS) 1
 
+# Two short runs against a 15-minute time-out, so they go on the run
+# slots' top queue: in the clean-clone CI run of commit fb918bc the
+# bench began 50 minutes in, and its cases run of about half a minute
+# waited up to 9 minutes for a slot
+set spicerun::priority 2
+
 # ======================================================================
 # Circuit from the pwin bench
 # ======================================================================

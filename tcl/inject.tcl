@@ -7,6 +7,7 @@ namespace eval inject {
     variable nsel     {1 0}
     variable settle   20e-9
     variable span     6e-9
+    variable restart  1e-9
     variable tmax     4e-12
     variable ref_edge 100e-12
     variable reach    200e-12
@@ -19,12 +20,44 @@ namespace eval inject {
 
 # Loaded ring at the 800 MHz setting with the generator fed by one
 # reference edge at t_ref (never, when t_ref is negative); the waves go
-# to wave.txt
-proc inject::deck {band vcp vdd temp models t_ref t_stop {wave inject}} {
+# to wave.txt. With a state (node voltages, spicerun::raw_voltages) the
+# run starts from it instead of from the ring held at the rails. With
+# output "state" the deck writes every node at t_stop to wave.raw instead.
+proc inject::deck {band vcp vdd temp models t_ref t_stop {wave inject} {state {}} {output waves}} {
     variable nsel
     variable tmax
     variable ref_edge
     set vcn [expr {$vdd - $vcp}]
+    if {[dict size $state]} {
+        set row {}
+        set start {}
+        dict for {node value} $state {
+            lappend row "v($node)=[format %.9g $value]"
+            if {[llength $row] == 8} {
+                lappend start ".ic [join $row { }]"
+                set row {}
+            }
+        }
+        if {[llength $row]} { lappend start ".ic [join $row { }]" }
+        set start [join $start \n]
+    } else {
+        set start [join [list ".ic v(s1p)=$vdd v(s1n)=0" \
+            [spicerun::ring_nodeset $models $vdd] [spicerun::divider_nodeset $models $vdd]] \n]
+    }
+    if {$output ni {waves state}} {
+        error "inject: a deck writes waves or state, not $output"
+    }
+    if {$output eq "state"} {
+        set output [list ".options interp" ".control" "set filetype=ascii" \
+            "tran [format %.6g [expr {$t_stop / 4.0}]] [format %.6g $t_stop] 0 [format %.6g $tmax]" \
+            "write $wave.raw" ".endc" ".end"]
+    } else {
+        set output [list ".save v(s1p) v(s1n) v(ref) v(xinj.gate)" ".control" \
+            "set wr_singlescale" "set wr_vecnames" \
+            "tran 2p [format %.6g $t_stop] 0 [format %.6g $tmax]" \
+            "let diff = v(s1p) - v(s1n)" "let refin = v(ref)" "let gate = v(xinj.gate)" \
+            "wrdata $wave.txt diff refin gate" ".endc" ".end"]
+    }
     if {$t_ref < 0} {
         set source "vref ref_src 0 0"
     } else {
@@ -56,20 +89,8 @@ proc inject::deck {band vcp vdd temp models t_ref t_stop {wave inject}} {
         "xinj vdd 0 ref inj_en s1p s1n [spicerun::cell injgen $models]" \
         "xout vdd 0 outp outn clk_out [spicerun::cell outbuf $models]" \
         "cload clk_out 0 220f" \
-        ".ic v(s1p)=$vdd v(s1n)=0" \
-        [spicerun::ring_nodeset $models $vdd] \
-        [spicerun::divider_nodeset $models $vdd] \
-        ".save v(s1p) v(s1n) v(ref) v(xinj.gate)" \
-        ".control" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "tran 2p [format %.6g $t_stop] 0 [format %.6g $tmax]" \
-        "let diff = v(s1p) - v(s1n)" \
-        "let refin = v(ref)" \
-        "let gate = v(xinj.gate)" \
-        "wrdata $wave.txt diff refin gate" \
-        ".endc" \
-        ".end"] \n]
+        $start \
+        {*}$output] \n]
 }
 
 # A deck that writes name.txt, run in dir, and its waves
@@ -205,19 +226,29 @@ proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
     variable nsel
     variable settle
     variable span
+    variable restart
     if {$preset eq {}} {
         lassign [tuning::preset $dir $target $vdd $temp $models $nsel] band vcp
     } else {
         lassign $preset band vcp
     }
 
+    # The ring's start-up runs once, to restart before settle, and every
+    # later run starts from the state of every node there, with its times
+    # counted from it. Each run used to repeat the start-up, two thirds of
+    # its length.
+    set t_start [expr {$settle - $restart}]
+    spicerun::run $dir ${prefix}_start \
+        [deck $band $vcp $vdd $temp $models -1 $t_start ${prefix}_start {} state]
+    set start [spicerun::raw_voltages [file join $dir ${prefix}_start.raw] last]
+
     # free-running ring
-    set t_stop [expr {$settle + $span + 2e-9}]
-    set free [waves $dir ${prefix}_free [deck $band $vcp $vdd $temp $models -1 $t_stop ${prefix}_free]]
+    set t_stop [expr {$restart + $span + 2e-9}]
+    set free [waves $dir ${prefix}_free [deck $band $vcp $vdd $temp $models -1 $t_stop ${prefix}_free $start]]
     set edges [crossings $free]
     set t_cross {}
     foreach edge [lindex [dict get $edges rise] 0] {
-        if {$edge > $settle} {
+        if {$edge > $restart} {
             set t_cross $edge
             break
         }
@@ -228,10 +259,11 @@ proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
 
     # source edge to injection instant, from a pulse well after t_cross
     set t_probe [expr {$t_cross + 1e-9}]
-    set wave [waves $dir ${prefix}_delay [deck $band $vcp $vdd $temp $models $t_probe [expr {$t_probe + 2e-9}] ${prefix}_delay]]
+    set wave [waves $dir ${prefix}_delay [deck $band $vcp $vdd $temp $models $t_probe \
+        [expr {$t_probe + 2e-9}] ${prefix}_delay $start]]
     lassign [pulse $wave $vdd] t_ref rise fall
 
-    dict create dir $dir vdd $vdd temp $temp models $models prefix $prefix \
+    dict create dir $dir vdd $vdd temp $temp models $models prefix $prefix start $start \
         band $band vcp $vcp edges $edges t_cross $t_cross t_stop $t_stop runs 0 \
         lead [expr {($rise + $fall) / 2.0 - $t_probe}] \
         delay [expr {($rise + $fall) / 2.0 - $t_ref}] \
@@ -258,7 +290,7 @@ proc inject::add_pulls {state_name pulls offsets} {
         set name ${prefix}_[dict get $state runs]
         set t_edge [expr {$t_cross + $offset - $lead}]
         lappend runs_started $offset $name \
-            [spicerun::start $dir $name [deck $band $vcp $vdd $temp $models $t_edge $t_stop $name]]
+            [spicerun::start $dir $name [deck $band $vcp $vdd $temp $models $t_edge $t_stop $name $start]]
     }
     set failure {}
     foreach {offset name run} $runs_started {

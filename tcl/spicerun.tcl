@@ -35,7 +35,17 @@ namespace eval spicerun {
     # where the other benches' runs leave the top slot_reserved free. In
     # the sign-off run of commit 447627d a loop start-up run of 20 s of
     # processor time waited three to eight minutes for a slot, once in
-    # each held round. A run tries the slots from the top down.
+    # each held round. A run tries the slots from the top down. While a
+    # run waits on that queue, the runs of queue_first and the general
+    # queue take none.
+    #
+    # Outside queue_top, a run takes a slot only while fewer ngspice
+    # processes run on the machine than it has cores, the sign-off's own
+    # deck benches among them, which hold no slot. In the clean-clone CI
+    # run of commit fb918bc the load stood at 10 to 15 on 8 cores, and
+    # one align deck of that run, cut to 30 ns, took 74 s of processor time
+    # alone, 85 s on average with 8 copies at once and 89 s with 12
+    # (2026-12-27).
     #
     # The model bench's runs go before all others, on queue_top: its fit
     # and its runs follow one another, each short, against a 60-minute
@@ -44,13 +54,15 @@ namespace eval spicerun {
     # corners held 9 of the 10 slots, and the model bench's seven band
     # codes at tt had waited 5 minutes when it was stopped.
     #
-    # priority is 1 in the loop bench's own process and 2 in the model
-    # bench's and its pull children's: a variable and not the environment,
-    # so the processes that the loop bench starts (its fit and the align
-    # bench) take the general queue without being told.
+    # priority is 1 in the loop bench's and the align bench's processes
+    # and 2 in the model bench's, its pull children's and those of the
+    # inject and pwinsync benches, whose few short runs face time-outs of
+    # 20 and 15 minutes: a variable and not the environment, so the fit
+    # that the loop bench starts takes the general queue without being
+    # told.
     variable priority 0
     variable slot_script {
-        slots=$1; queue=$2; count=$3; total=$4; group=$5; shift 5
+        slots=$1; queue=$2; count=$3; total=$4; group=$5; cores=$6; name=$7; shift 7
         holds() {
             j=0
             while [ $j -lt $total ]; do
@@ -65,6 +77,18 @@ namespace eval spicerun {
         waiting() {
             ! flock -n "$slots/$1" true
         }
+        busy() {
+            n=0
+            for stat in /proc/[0-9]*/stat; do
+                { read -r line < "$stat"; } 2> /dev/null || continue
+                seen=${line#*\(}
+                seen=${seen%\)*}
+                state=${line##*\) }
+                state=${state%% *}
+                [ "$seen" = "$name" ] && [ "$state" != Z ] && n=$((n + 1))
+            done
+            [ $n -ge $cores ]
+        }
         if [ "$queue" = queue ] && ! holds; then queue=queue_first; fi
         exec 9> "$slots/$queue"
         flock 9 || exit 1
@@ -77,10 +101,16 @@ namespace eval spicerun {
                 flock 9 || exit 1
             fi
             case $queue in
-                queue_priority|queue_first)
-                    if waiting queue_top; then sleep 1; continue; fi ;;
+                queue_priority)
+                    if waiting queue_top || busy; then sleep 1; continue; fi ;;
+                queue_first)
+                    if waiting queue_top || waiting queue_priority || busy; then
+                        sleep 1
+                        continue
+                    fi ;;
                 queue)
-                    if waiting queue_top || { waiting queue_first && holds; }; then
+                    if waiting queue_top || waiting queue_priority \
+                        || { waiting queue_first && holds; } || busy; then
                         sleep 1
                         continue
                     fi ;;
@@ -108,7 +138,7 @@ namespace eval spicerun {
     # 40 to 55% more processor time on the same runs. With 16 slots, the
     # clean-clone run of commit 41df8da took 740 processor minutes.
     variable slot_memory_kb 1300000   ;# memory a slot stands for: a loop deck and some margin
-    variable slot_reserved 2          ;# slots that only the loop and model benches' own runs take
+    variable slot_reserved 2          ;# slots that only the runs of queue_priority and queue_top take
 
     # Probe nets inside the blocks, by the netlist that is simulated
     variable probes {
@@ -176,8 +206,8 @@ proc spicerun::slot_count {{meminfo /proc/meminfo} {cores {}}} {
     if {![regexp -line {^MemTotal:\s+([0-9]+)\s+kB} $text -> total]} {
         error "spicerun: no MemTotal line in $meminfo"
     }
-    if {$cores eq {} && [catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
-        error "spicerun: nproc failed, so the run slots cannot be counted: $cores"
+    if {$cores eq {}} {
+        set cores [core_count]
     }
     if {![string is integer -strict $cores] || $cores < 1} {
         error "spicerun: \"$cores\" is not a number of cores"
@@ -185,10 +215,20 @@ proc spicerun::slot_count {{meminfo /proc/meminfo} {cores {}}} {
     expr {max(2, min($cores + $slot_reserved, $total / $slot_memory_kb))}
 }
 
+proc spicerun::core_count {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
+        error "spicerun: nproc failed, so the run slots cannot be counted: $cores"
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "spicerun: nproc printed \"$cores\", not a number of cores"
+    }
+    return $cores
+}
+
 # The command prefix that runs a command in a free slot for group (a run
-# folder): every slot, on queue_top while priority is 2 (the model
-# bench's runs) and on queue_priority while it is 1 (the loop bench's own
-# runs), all but the reserved ones otherwise
+# folder): every slot, on queue_top while priority is 2 and on
+# queue_priority while it is 1, all but the reserved ones otherwise. The
+# core count and the name ngspice bound the runs outside queue_top.
 proc spicerun::slotted {group} {
     variable root
     variable slot_script
@@ -199,7 +239,7 @@ proc spicerun::slotted {group} {
     set count [slot_count]
     set queue [lindex {queue queue_priority queue_top} $priority]
     set usable [expr {$priority ? $count : max(1, $count - $slot_reserved)}]
-    list sh -c $slot_script sh $slots $queue $usable $count $group
+    list sh -c $slot_script sh $slots $queue $usable $count $group [core_count] ngspice
 }
 
 # Waits for a run that spicerun::start began, fails on any ngspice error,
@@ -378,9 +418,12 @@ proc spicerun::with_seed {dir name deck {way ring}} {
     join [linsert $kept $at {*}$lines] \n
 }
 
-# Node voltages at the first point of an ASCII raw file, as a dict by
-# node name. Device nodes (names with #) are left out.
-proc spicerun::raw_voltages {path} {
+# Node voltages at the first or last point of an ASCII raw file, as a
+# dict by node name. Device nodes (names with #) are left out.
+proc spicerun::raw_voltages {path {point first}} {
+    if {$point ni {first last}} {
+        error "spicerun: raw_voltages reads the first or last point, not $point"
+    }
     if {[catch {open $path} in]} {
         error "spicerun: raw file $path cannot be read"
     }
@@ -390,16 +433,33 @@ proc spicerun::raw_voltages {path} {
     if {$at < 0 || ![regexp {^No\. Variables:\s*([0-9]+)} [lindex $lines $at] -> count]} {
         error "spicerun: $path has no variable count"
     }
+    set at [lsearch -regexp $lines {^No\. Points:}]
+    if {$at < 0 || ![regexp {^No\. Points:\s*([0-9]+)} [lindex $lines $at] -> points] || $points < 1} {
+        error "spicerun: $path has no point count"
+    }
     set names [lsearch -exact $lines Variables:]
     set values [lsearch -exact $lines Values:]
-    if {$names < 0 || $values < 0 || $values + $count >= [llength $lines]} {
-        error "spicerun: $path is not an ASCII raw file of $count variables"
+    if {$names < 0 || $values < 0} {
+        error "spicerun: $path is not an ASCII raw file"
+    }
+    # ngspice leaves a blank line between points
+    set data [lmap line [lrange $lines [expr {$values + 1}] end] {
+        if {[string trim $line] eq {}} continue
+        set line
+    }]
+    if {[llength $data] < $points * $count} {
+        error "spicerun: $path is not an ASCII raw file of $points points of $count variables"
+    }
+    set chosen [expr {$point eq "first" ? 0 : $points - 1}]
+    set block [expr {$chosen * $count}]
+    if {[lindex [string trim [lindex $data $block]] 0] ne $chosen} {
+        error "spicerun: $path is garbled at point $chosen"
     }
     set result [dict create]
     for {set k 0} {$k < $count} {incr k} {
         set fields [split [string trim [lindex $lines [expr {$names + 1 + $k}]]] \t]
         lassign $fields index name kind
-        set value [lindex [string trim [lindex $lines [expr {$values + 1 + $k}]]] end]
+        set value [lindex [string trim [lindex $data [expr {$block + $k}]]] end]
         if {$index != $k || ![string is double -strict $value]} {
             error "spicerun: $path is garbled at variable $k"
         }

@@ -283,3 +283,28 @@ test tuning_window_frequency {
 test tuning_window_empty {
     raises {*edges in the tuning window*} {tuning::window_frequency {1e-9 2e-9 3e-9} 5e-9 6e-9}
 }
+
+# ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+source [file join $root tcl spicerun.tcl]
+
+# The start-up run holds the ring at the rails and writes every node; a
+# run from its state holds every node by .ic and drops the ring's own
+# start
+test inject_deck_start_state {
+    set ::env(SIGNOFF_HEADER) header.spice
+    set ::env(SIGNOFF_NETLIST) cells.spice
+    set fresh [inject::deck 22 0.9 1.8 27 {} -1 19e-9 pull_start {} state]
+    same fresh_ring_start [string match "*.ic v(s1p)=1.8 v(s1n)=0*" $fresh] 1
+    same fresh_writes_state [string match "*write pull_start.raw*" $fresh] 1
+    same fresh_no_waves [string match "*wrdata*" $fresh] 0
+    set state [dict create s1p 1.25 s1n 0.5 xring.s2p 0.75]
+    set restarted [inject::deck 22 0.9 1.8 27 {} 2e-9 9e-9 pull_1 $state]
+    same restarted_ic [string match "*.ic v(s1p)=1.25 v(s1n)=0.5 v(xring.s2p)=0.75*" $restarted] 1
+    same restarted_no_rails [string match "*v(s1p)=1.8*" $restarted] 0
+    same restarted_no_nodeset [string match "*.nodeset*" $restarted] 0
+    same restarted_waves [string match "*wrdata pull_1.txt diff refin gate*" $restarted] 1
+    raises {*waves or state*} {inject::deck 22 0.9 1.8 27 {} -1 19e-9 x {} raw}
+}

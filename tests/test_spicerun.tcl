@@ -42,7 +42,7 @@ test spicerun_slots_bound_runs {
     set log [file join $dir log]
     set channels {}
     foreach k {1 2 3} {
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 g$k \
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 g$k 64 ngspice \
             sh -c "echo start >> $log; sleep 1; echo end >> $log"] w]
     }
     foreach channel $channels { close $channel }
@@ -68,16 +68,16 @@ test spicerun_slots_priority {
     set log [file join $dir log]
     set long {}
     foreach k {1 2} {
-        lappend long [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 long \
+        lappend long [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 long 64 ngspice \
             sh -c "echo long >> $log; sleep 2; echo long_end >> $log"] w]
     }
     after 500
     set started [clock milliseconds]
-    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 3 loop \
+    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 3 loop 64 ngspice \
         sh -c "echo priority >> $log"] w]
     close $priority
     set waited [expr {[clock milliseconds] - $started}]
-    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 general \
+    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 general 64 ngspice \
         sh -c "echo general >> $log"] w]
     close $general
     foreach channel $long { close $channel }
@@ -103,23 +103,26 @@ test spicerun_slotted_queue {
     same top_queue $top queue_top
 }
 
-# Group a holds both slots of folder name, one for 1.5 s and one for 3 s;
+# Group a holds both slots of folder name, one for 1.3 s and one for 3 s;
 # after 0.5 s and 0.8 s the two runs of later ({queue group label} each)
-# ask for a slot. Returns the log's lines, in the order the runs started.
+# ask for a slot. A waiting run looks once a second, so the first of them
+# looks first after the slot frees, and the second goes first only by
+# its queue's rule. Returns the log's lines, in the order the runs
+# started.
 proc slots_two_later {name later} {
     set dir [file join [pwd] build tests $name]
     file delete -force $dir
     file mkdir $dir
     set log [file join $dir log]
     set channels {}
-    foreach wait {1.5 3} {
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a \
+    foreach wait {1.3 3} {
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir queue 2 2 a 64 ngspice \
             sh -c "echo a_long >> $log; sleep $wait; echo a_long_end >> $log"] w]
     }
     foreach {pause run} [list 500 [lindex $later 0] 300 [lindex $later 1]] {
         after $pause
         lassign $run queue group label
-        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir $queue 2 2 $group \
+        lappend channels [open |[list sh -c $spicerun::slot_script sh $dir $queue 2 2 $group 64 ngspice \
             sh -c "echo $label >> $log"] w]
     }
     foreach channel $channels { close $channel }
@@ -145,6 +148,43 @@ test spicerun_slots_first_group {
     same b_after_end [expr {[lsearch $lines b_first] > [lsearch $lines a_long_end]}] 1
     same b_before_third [expr {[lsearch $lines b_first] < [lsearch $lines a_third]}] 1
     same third_before_last_end [expr {[lsearch $lines a_third] < [lindex [lsearch -all $lines a_long_end] end]}] 1
+}
+
+# A run of group b, which holds no slot, waits on queue_first; a run on
+# the priority queue that asks later takes the first slot that frees
+test spicerun_slots_priority_first {
+    set lines [slots_two_later slots_before_first {{queue b b_first} {queue_priority c c_priority}}]
+    same c_after_end [expr {[lsearch $lines c_priority] > [lsearch $lines a_long_end]}] 1
+    same c_before_b [expr {[lsearch $lines c_priority] < [lsearch $lines b_first]}] 1
+}
+
+# With a free slot, a run on the priority queue waits while as many
+# processes of the counted name run as there are cores; a run on
+# queue_top does not
+test spicerun_slots_busy_cores {
+    set dir [file join [pwd] build tests slots_busy]
+    file delete -force $dir
+    file mkdir $dir
+    set log [file join $dir log]
+    set fake [file join $dir slotsbusytest]
+    file copy [lindex [auto_execok sleep] 0] $fake
+    set busy [open |[list $fake 2] r]
+    after 300
+    set started [clock milliseconds]
+    set top [open |[list sh -c $spicerun::slot_script sh $dir queue_top 2 2 top 1 slotsbusytest \
+        sh -c "echo top >> $log"] w]
+    close $top
+    set top_waited [expr {[clock milliseconds] - $started}]
+    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 2 2 loop 1 slotsbusytest \
+        sh -c "echo priority >> $log"] w]
+    close $priority
+    set priority_waited [expr {[clock milliseconds] - $started}]
+    close $busy
+    same top_quick [expr {$top_waited < 1000}] 1
+    same priority_after_busy [expr {$priority_waited > 1200}] 1
+    set in [open $log]
+    same both [split [string trim [read $in]] \n] {top priority}
+    close $in
 }
 
 test spicerun_slot_count {
@@ -275,4 +315,26 @@ test spicerun_seeded_errors {
     close $out
     raises {*garbled at variable 1*} {spicerun::raw_voltages [file join $dir garbled.raw]}
     raises {*cannot be read*} {spicerun::raw_voltages [file join $dir missing.raw]}
+}
+
+# The first and the last of three points, with a device node left out; a
+# raw file that holds fewer points than it counts fails
+test spicerun_raw_last_point {
+    set dir [file join [pwd] build tests raw_points]
+    file delete -force $dir
+    file mkdir $dir
+    set path [file join $dir three.raw]
+    set out [open $path w]
+    puts $out "Title: x\nNo. Variables: 3\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\tv(m1#body)\tvoltage\nValues:"
+    foreach {k t a b} {0 0.0 0.25 9 1 1e-9 0.5 9 2 2e-9 1.75 9} {
+        puts $out " $k\t$t\n\t$a\n\t$b\n"
+    }
+    close $out
+    same first [spicerun::raw_voltages $path] {a 0.25}
+    same last [spicerun::raw_voltages $path last] {a 1.75}
+    raises {*first or last*} {spicerun::raw_voltages $path middle}
+    set out [open [file join $dir short.raw] w]
+    puts $out "Title: x\nNo. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n\t1.0"
+    close $out
+    raises {*4 points*} {spicerun::raw_voltages [file join $dir short.raw] last}
 }

@@ -434,8 +434,7 @@ cases at the crossings of the ranges.
 | `crossing-align-fast-hot` | no row | alignment at ff, 1.71 V and 125 C on the same design and bench (corner fast_hot, commit bc077f2), settled by the bench's rerun to 48 cycles: N = 12 +40.68 ps, N = 14 +33.22 ps, N = 16 +11.58 ps. The two crossings lie 62 ps apart at N = 12, so no fixed trim of a gate-delay replica holds both (doc/failures/pfdcp-replica-lag.md, section 8) |
 | `crossing-band-cover` | no row | band cover -0.33% at ss, low passives, 1.71 V and 125 C (osc bench, benches/crossings.toml corner slow_low_passives): the bottom band's lower window edge is at 597 MHz, so 600 MHz lies in one window only (doc/crossings.md) |
 | `loop-rshunt-cold` | no row | the loop deck keeps rshunt=1e12 in its measured transients, which moved the align deck's figures at -40 C (+3 ps at ff_cold, N = 14); its effect on the loop rows at ff_cold has not been run |
-| `ci-run-time` | no row | CI aims at 30 minutes, and the sign-off at 240 processor minutes. The clean-clone CI run of commit 41df8da (2026-12-26) failed after 127.1 minutes and 740 processor minutes (user and system time of .ci/run), with 16 run slots on 8 cores: the model bench timed out at all three corners. Its processor minutes by bench, sampled from /proc by working folder: loop 532 (its own transistor runs 237, the align bench it starts 237 with ss_hot 121, its fit 61), model 63 until killed, osc 61, faults 31 (bias_ring_diode_length 27), inject 24, detector 10, the drawn pfdcp's detector 8.5, flow about 8, divcount 7.5, ringstart 7.2, the rest under 3 each. The slots now stop at one a core and two more for the loop and model benches' own runs, a run of a folder that holds no slot goes first, the model bench's runs before all (doc/failures/signoff-run-memory.md, sections 3 and 4), and the fit runs its ring decks side by side. Not yet done: the ss_hot align reruns, set by the ring's creep after start-up (doc/failures/align-placed-start.md); the loop bench's own fit, which runs the model bench's fit decks again at each corner, since benches share no results; the faults' model bench at tt |
-| `inject-slot-wait` | no row | the inject bench timed out at its 20 minutes at all three corners in the clean-clone CI run of commit fb918bc (2026-12-27), so the stretch row injection_width had no value there: its runs wait on the run slots behind the model bench's queue_top and the loop bench's priority queue, and nothing yet bounds that wait (doc/failures/signoff-run-memory.md, section 4) |
+| `ci-run-time` | no row | CI aims at 30 minutes, and the sign-off at 240 processor minutes. The clean-clone CI run of commit fb918bc (2026-12-27) ran every check to its end but took 154.8 minutes, over CI's 120, and 904 processor minutes (user and system time of .ci/run). By bench, sampled from /proc by run folder: the loop bench's own runs 276, the align bench 267 (133 at ss_hot), model 96.5, the loop bench's fit 60, osc 58, faults 49, under 13 each of the rest. Since then the align bench's runs take the priority queue, the inject and pwinsync benches' runs the top queue, a run starts only while fewer ngspice processes run than there are cores, the first held round's run d stops at its first edge, and the pull runs start from the free ring's state at 19 ns (doc/failures/signoff-run-memory.md, section 5). Not yet done: the ss_hot align reruns, set by the creep of the open band plates of one polarity (doc/failures/ring-plate-creep.md, section 5); the loop bench's own fit, which runs the model bench's fit decks again at each corner, since benches share no results; the faults' model bench at tt |
 | `pfdcp-wiring-aims` | no row | the redrawn pfdcp carries 2471 fF in 18331 um2, but its split-gate logic nodes carry 9 to 27 fF against a few femtofarads, the UP/DN overlap is 445 ps at tt (176 ps on the schematic), and dumpp and dumpn differ by 1.2 fF (doc/layout.md) |
 | `replica-left-out-loads` | no row | the replica block leaves out the copy of the off N = 14 switch and the NAND's two off pull-ups. With them and rshunt in the align deck, the best trim (25.04 um) read -21.05 ps at ss_hot, N = 16 and +21.06 ps at ff_cold, N = 14 (align bench, extracted pfdcp, branch commit 6f4ed42), and rshunt itself moved the ff_cold point by +3.2 ps; with the seeded operating point instead, a trim near 24.65 um would leave both under 1 ps inside the rows, not yet run (doc/failures/pfdcp-replica-lag.md, section 9) |
 | `mismatch-fold` | no row | the detector's fixed-seed mismatch run on the folded extraction reads sigma 21.27 ps (3 sigma -60.90 / +66.70 ps, worst sample +40.76 ps, CI of commit 46da3b0) against 12.0 ps on the unfolded one (CI of commit 2fa6ace). tcl/fold.tcl passes the kit's mult, which scales each folded instance's spread to the fingers' total area, but one draw now stands for all the fingers of a device; whether 10 samples explain the difference or the fold changes the statistics has not been run (for example the same seeds on both netlists) |
@@ -502,15 +501,18 @@ sign-offs. Every ngspice run of the project's Tcl benches takes one of a
 few run slots (`spicerun::slotted`), locks under `build/run_slots`, one
 for each 1.3 GB of the machine's memory, because a loop deck holds about
 1 GB and the benches of three corners side by side ran a 23 GB machine
-out of memory. The runs take at most one slot a core, and the loop and
-model benches' own runs two more, since 16 runs at once on 8 cores spent
-40 to 55% more processor time on the same decks. A run whose folder
-holds no slot goes before the runs of folders that hold one, so a bench
-whose runs follow one another does not wait behind the many that
-another bench starts at once, and the model bench's runs, against its
-60-minute time-out, go before all others. The model bench and the loop
-bench's own fit each run the fit's replica and pump decks, since
-benches share no results.
+out of memory. The runs take at most one slot a core, and the runs of
+the priority queues two more, since 16 runs at once on 8 cores spent
+40 to 55% more processor time on the same decks, and outside the top
+queue a run starts only while fewer ngspice processes run than the
+machine has cores. The model, inject and pwinsync benches' runs, short
+and against time-outs of 60, 20 and 15 minutes, go before all others.
+The loop and align benches' runs, which follow one another and set the
+sign-off's length, go next, and the rest wait while one of them waits.
+Among the rest, a run whose folder holds no slot goes before the runs
+of folders that hold one. The model bench and the loop bench's own fit
+each run the fit's replica and pump decks, since benches share no
+results.
 
 Four faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the

@@ -129,7 +129,12 @@ differential charge taken at the ratio that the common-mode charge
 gives. The coarse round reads the mean of its cycles, which is enough
 to choose a start. Runs a and d give how far the first edge moves with
 the placement, and the settled run is placed so that its first edge
-meets the steady offset. A run whose offsets spread over more than
+meets the steady offset. Run d holds a's controls, so it runs only to
+its first reference edge: run whole in the sign-off run of commit
+fb918bc, it read a's charges and steady offset to the last printed digit
+at each corner, and its first edge cut short (tt, from that run's deck)
+read the same +48.86 ps in 42 s of processor time instead of about
+400 s. A run whose offsets spread over more than
 25 ps in the cycles read, or lie more than 300 ps from refr, is not
 locked, nor is a run whose common-mode charge is still settling at the
 top ratio of 0.9 a cycle, which has no limit to read (at ss_hot a held
@@ -148,10 +153,9 @@ rounds end when the zero lies within half a move of a, after three
 rounds at most. Where only one of b and e locks, the control's term is the line
 through a and that run. A round in which a, c or both of b and e do not
 lock goes back halfway to the last round that locked, and the bench
-stops if the first round does not lock. Where d does not lock, the
-placement's slope is the last round's.
+stops if the first round does not lock.
 
-Once a round has given both slopes (c and d locked), the later rounds
+Once a round has given both slopes (c locked, and d run), the later rounds
 run a, b and e only and keep the common mode's slope of each quantity
 and the placement's slope from that round. Their zero is then a chord
 step: a's own charges place it, and the kept slopes only set how fast
@@ -170,11 +174,14 @@ cycles; loop bench at ss_hot on the extracted pfdcp, 2026-12-25, single
 run), while the round's centre, 31.693 mV, had held with -3.6 fC a
 cycle.
 
-The bench's runs take the run slots' priority queue, which may use
-every slot, where the other benches' runs leave two free
+The bench's runs and those of the align bench that it starts take the
+run slots' priority queue, which may use every slot, where the general
+queue leaves two free and waits while a priority run waits
 (`spicerun::slotted`): the rounds, the settled run and the model runs
 follow one another, and in the run of commit 447627d each start-up run
-(20 s of processor time) waited three to eight minutes for a slot.
+(20 s of processor time) waited three to eight minutes for a slot. The
+model fit of the bench takes the general queue, because it is needed
+only after the settled run.
 
 ## 4. Step
 

@@ -112,7 +112,15 @@ of it. The pull curve is not a sinusoid. At tt it reaches +74 ps at
 shallower slope than the curve has where the loop sits. The procedure
 fails when the curve rises through zero other than once, when fewer
 than two points lie within 15 ps of the zero, or when the slope lies
-outside 0 to 2, where injection no longer converges. The ten
+outside 0 to 2, where injection no longer converges. The free ring
+starts once, from stage 1 held at the rails, and runs to 19 ns, 1 ns
+before the crossings are looked for; its every node there starts the
+free run, the delay run and each injection run, which then last 9 ns
+instead of 28. The inject bench at tt run this way (2026-12-27, schematic
+ring, 3.6 processor minutes with its tuning) gave every figure of the
+runs from the rails (clean-clone CI run of commit 5144f08) within
+0.01 ps: pull at 0 ps 17.83 against 17.82 ps, stable offset -22.76
+against -22.75 ps, correction 74.8% and width 213.90 ps in both. The ten
 injections of the first set run side by side, then the two beside the
 zero, and the fit's three temperatures run side by side in processes of
 their own (`tcl/pull_child.tcl`); each run is the same deck as when they

@@ -270,15 +270,18 @@ sign-offs. Every ngspice run of the project's Tcl benches takes one of a
 few run slots (`spicerun::slotted`), locks under `build/run_slots`, one
 for each 1.3 GB of the machine's memory, because a loop deck holds about
 1 GB and the benches of three corners side by side ran a 23 GB machine
-out of memory. The runs take at most one slot a core, and the loop and
-model benches' own runs two more, since 16 runs at once on 8 cores spent
-40 to 55% more processor time on the same decks. A run whose folder
-holds no slot goes before the runs of folders that hold one, so a bench
-whose runs follow one another does not wait behind the many that
-another bench starts at once, and the model bench's runs, against its
-60-minute time-out, go before all others. The model bench and the loop
-bench's own fit each run the fit's replica and pump decks, since
-benches share no results.
+out of memory. The runs take at most one slot a core, and the runs of
+the priority queues two more, since 16 runs at once on 8 cores spent
+40 to 55% more processor time on the same decks, and outside the top
+queue a run starts only while fewer ngspice processes run than the
+machine has cores. The model, inject and pwinsync benches' runs, short
+and against time-outs of 60, 20 and 15 minutes, go before all others.
+The loop and align benches' runs, which follow one another and set the
+sign-off's length, go next, and the rest wait while one of them waits.
+Among the rest, a run whose folder holds no slot goes before the runs
+of folders that hold one. The model bench and the loop bench's own fit
+each run the fit's replica and pump decks, since benches share no
+results.
 
 Four faults are planted, each a patch in `tests/faults/` that the
 sign-off applies to a copy: the divider's select literal (divcount), the

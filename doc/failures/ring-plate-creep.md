@@ -22,3 +22,16 @@ The clamp removes about two thirds of the creep. The rest was not traced. A scra
 ## 4. Caveat
 
 With the clamp the open plate swings between about 1.5 and 2.6 V at ss_hot (MSB of s1p, late window), so the off switch sees up to 2.6 V from drain to gate. That is above the 1.8 V rating of nfet_01v8. The floating plate swung around 0.8 V and stayed inside it. A clamp level near vdd/2 would need a bias line for the clamp gates.
+
+## 5. Open plates after start-up at ss_hot
+
+The align bench's 48-cycle tuning check at ss_hot and N = 16 (band 28, vcp 0.8674 V, from the clean-clone CI run of commit fb918bc) was run again as a scratch copy that averages every node over 100 to 200 ns and over 850 to 950 ns (2026-12-27, schematic ring with its divider, injection generator and output buffer, not committed). The free ring's frequency over successive 60 ns blocks of that run still rose by 15 ppm a block at its end, about 900 ppm in all. Every node of the ring, the bias and the injection generator stayed within 12 mV of its early mean, except the open plates of bits 2 to 4.
+
+| Plates | Early mean (V) | Late mean (V) | Move (mV) |
+|---|---|---|---|
+| s1p, s2n, s4n and outp, bit 4 | 1.500 to 1.503 | 1.575 to 1.577 | +73.8 to +74.4 |
+| the same nodes, bit 3 | 1.523 to 1.525 | 1.592 to 1.594 | +68.6 to +69.2 |
+| the same nodes, bit 2 | 1.538 to 1.541 | 1.606 to 1.608 | +67.8 to +68.4 |
+| s1n, s2p, s4p and outn, bits 2 to 4 | 1.850 to 2.075 | 1.840 to 2.068 | -4.5 to -11.1 |
+
+The creep therefore follows the open plates of one polarity, which at 100 to 200 ns still sat 0.3 to 0.5 V below those of the other. The deck's .ic starts the ring with s1p at vdd and s1n at 0 V, and the plates start from the operating point that this state gives (not read here). The clamp pulls a low plate up only at the bottom of its swing, and nothing but the junctions pulls a high plate down, so the plates of the low side charge up over microseconds. A bench start with the open plates at their settled levels, or a plate bias that sets their level within the first cycles, would take the creep out; neither has been run.

@@ -110,3 +110,65 @@ runs, and those of its pull children, wait on queue_top, and while one
 waits there no other run takes a slot. Its work is small (about 31
 processor minutes at tt, section 3) against its 60-minute time-out.
 Test: spicerun_slots_top_queue.
+
+## 5. A long chain on the general queue
+
+The clean-clone CI run of commit fb918bc (2026-12-27) ran every check to
+its end, but in 154.8 minutes, over CI's 120, and 904 processor minutes
+(user and system time of .ci/run). Its spec group took 137 minutes.
+Sampled from /proc by run folder, the processor time went to the loop
+bench's own runs (276 minutes), the align bench (267, of which 133 at
+ss_hot), the model bench (96.5), the loop bench's fit (60), the osc
+bench (58) and the faults (49), and under 13 to each of the rest. The
+loop bench at ss_hot ended last, 130.5 minutes in. Its own runs had
+ended at 95 minutes, and it then waited 35 minutes for the align
+bench's reruns to 48 cycles at N = 14 and 16 while most cores stood
+idle. The align runs at ss_hot and N = 16 hold about 65 processor
+minutes, one after another, yet on the general queue they took 130
+minutes, and their first tuning runs waited 16 minutes for a slot. The
+inject bench timed out at all three corners, and the pwinsync bench's
+cases run, half a minute of processor time, waited up to 9 minutes
+against a 15-minute time-out. The load stood at 10 to 15 on 8 cores,
+and one align deck of that run, cut to 30 ns, took 74 s of processor
+time alone, 85 s on average with 8 copies at once and 89 s with 12.
+
+Fix:
+
+- The align bench's runs take the priority queue with the loop bench's
+  own runs, and the runs of queue_first and the general queue take no
+  slot while a priority run waits. The loop bench's fit stays on the
+  general queue, because it is needed only after the settled run.
+- The inject and pwinsync benches' runs take queue_top.
+- Outside queue_top, a run takes a slot only while fewer ngspice
+  processes run on the machine than it has cores. The sign-off's deck
+  benches hold no slot but count. Tests: spicerun_slots_priority_first
+  and spicerun_slots_busy_cores, each of which fails on a copy of the
+  slot script without its rule.
+- The placement run d of the first fine round runs to its first edge
+  only (doc/loop.md, section 3). In the run of fb918bc its whole run
+  took about 370 s of processor time at each corner.
+- The injection's pull runs start from the free ring's state at 19 ns
+  and last 9 ns instead of 28 (doc/model.md, section 3.1). In the run of
+  fb918bc these runs took about 104 processor minutes, in the model
+  bench's fits, the loop bench's fits, the fault's model bench and the
+  inject bench.
+- `make check` runs the drawn block's sign-off beside the IP's.
+
+Each bench alone, on this machine (2026-12-27):
+
+| Bench and corner | Minutes | Processor minutes | Figures |
+|---|---|---|---|
+| loop at ff_cold, with its align bench and fit | 28.7 | 128.6 | those of the run of fb918bc to the last digit: offset drift -0.41 ps, static phase error 0.28 ps, spur -35.95 dBc, step error 37.46%, alignment 14.33, 17.35 and 13.01 ps |
+| inject at tt | 1.8 | 3.6 | within 0.01 ps of the clean-clone CI run of commit 5144f08 |
+| model at tt | 7.6 | 25.2 | jitter 36.47 ps (36.48 before), temp_ramp 0, cold_start 10.38 us, model_typical 0; the pull parameters within 0.08% of model/typical_params.txt |
+
+Not kept: a largest step of 1/50 of an output period in the loop decks,
+against 1/100 now. The settled decks of the run of fb918bc, run again
+at that step, read their offsets 9.5 ps later at tt, with a drift of
+-20 ps over the measured cycles, and at ss_hot the held state no longer
+locked (first offset +1317 ps), because the ring's frequency moves with
+the step and the state at ss_hot sits at the edge of the hold range.
+
+The reruns to 48 cycles at ss_hot remain. Their cause is the open band
+plates of one polarity, which creep by about 70 mV over the first
+microsecond (doc/failures/ring-plate-creep.md, section 5).
