@@ -122,6 +122,45 @@ set line_to   100e-9
 # stage-1 .ic.
 set tuning::seeded 1
 
+# Tuning check and locked run
+# The tuning is checked over the window of the locked run's settled
+# cycles. Where it is off by more than tolerance, one secant step gives a
+# new vcp, and the locked run there starts beside the check of that vcp,
+# which takes the better of the two. In the clean-clone CI run of commit
+# fb918bc the new vcp was the better in all twelve checks, one after
+# another then; where it is not, the locked run is made again at the
+# first. Returns the vcp and its frequency over the window.
+set tolerance 1e-4
+proc locked_run {n nsel band vcp gain cycles} {
+    global dir target vdd temp models tmax t_first tref tolerance
+    set window [tuning_window $cycles $tmax]
+    set f [tuning::frequency $dir $band $vcp $vdd $temp $models $nsel $window]
+    set name align_${n}_$cycles
+    set setting [dict create n $n nsel $nsel band $band vcp $vcp vdd $vdd temp $temp \
+        models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]
+    if {abs($f / $target - 1.0) > $tolerance} {
+        set next [expr {$vcp + ($target - $f) / $gain}]
+        set check tune_${band}_[format %.4f $next]_window
+        spicerun::run_seeded_all $dir [dict create \
+            $check [spicerun::tuning_deck $band $next $vdd $temp $models $nsel $window] \
+            $name [spicerun::align_deck [dict replace $setting vcp $next]]]
+        file rename -force [file join $dir tuning.txt] [file join $dir $check.txt]
+        file rename -force [file join $dir align.txt] [file join $dir $name.txt]
+        set wave [measure::read_columns [file join $dir $check.txt]]
+        lassign $window from to
+        set f_next [tuning::window_frequency [measure::crossings [dict get $wave time] \
+            [dict get $wave stage1] [expr {$vdd / 2.0}] rise] $from $to]
+        if {abs($f_next - $target) < abs($f - $target)} {
+            return [list $next $f_next]
+        }
+        puts stderr "align: N = $n, the tuning at vcp [format %.4f $next] is further off than at\
+            [format %.4f $vcp], so the locked run is made again there"
+    }
+    spicerun::run_seeded $dir $name [spicerun::align_deck $setting]
+    file rename -force [file join $dir align.txt] [file join $dir $name.txt]
+    list $vcp $f
+}
+
 foreach {n nsel} $settings {
     if {$n != $only} continue
     set target [expr {$n * $fref}]
@@ -136,17 +175,12 @@ foreach {n nsel} $settings {
         error "ring frequency does not rise with vcp at band $band"
     }
     set vcp [expr {$vcp + ($target - ($f_low + $f_high) / 2.0) / $gain}]
-    lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 \
-        [tuning_window $cycles $tmax]] vcp f_tuned
+    lassign [locked_run $n $nsel $band $vcp $gain $cycles] vcp f_tuned
 
     set level [expr {$vdd / 2.0}]
     set half  [expr {0.5 / $target}]
     while 1 {
-        set deck [spicerun::align_deck [dict create n $n nsel $nsel band $band vcp $vcp \
-            vdd $vdd temp $temp models $models t_first $t_first tref $tref cycles $cycles tmax $tmax]]
         set name align_${n}_$cycles
-        spicerun::run_seeded $dir $name $deck
-        file rename -force [file join $dir align.txt] [file join $dir $name.txt]
         set wave [measure::read_columns [file join $dir $name.txt]]
         set time [dict get $wave time]
         set refs [measure::crossings $time [dict get $wave refpfd] $level rise]
@@ -166,8 +200,7 @@ foreach {n nsel} $settings {
             [format %.2f [expr {$drift * 1e12}]] ps over its settled cycles at $cycles cycles,\
             run again to $cycles_most"
         set cycles $cycles_most
-        lassign [tuning::refine $dir $target $band $vcp $gain $vdd $temp $models $nsel 1e-4 1 \
-            [tuning_window $cycles $tmax]] vcp f_tuned
+        lassign [locked_run $n $nsel $band $vcp $gain $cycles] vcp f_tuned
     }
     set mean [expr {[tcl::mathop::+ {*}$residuals] / double([llength $residuals])}]
     set spread [expr {[tcl::mathfunc::max {*}$residuals] - [tcl::mathfunc::min {*}$residuals]}]

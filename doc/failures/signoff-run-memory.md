@@ -138,6 +138,11 @@ Fix:
   own runs, and the runs of queue_first and the general queue take no
   slot while a priority run waits. The loop bench's fit stays on the
   general queue, because it is needed only after the settled run.
+- The align bench starts its locked run at the corrected vcp beside the
+  tuning check of that vcp, instead of after it, and makes it again at
+  the first vcp where the check finds that one closer. In the run of
+  fb918bc the corrected vcp was the closer in all twelve checks, so the
+  chain at ss_hot and N = 16 loses two window runs of its length.
 - The inject and pwinsync benches' runs take queue_top.
 - Outside queue_top, a run takes a slot only while fewer ngspice
   processes run on the machine than it has cores. The sign-off's deck
@@ -159,6 +164,7 @@ Each bench alone, on this machine (2026-12-27):
 | Bench and corner | Minutes | Processor minutes | Figures |
 |---|---|---|---|
 | loop at ff_cold, with its align bench and fit | 28.7 | 128.6 | those of the run of fb918bc to the last digit: offset drift -0.41 ps, static phase error 0.28 ps, spur -35.95 dBc, step error 37.46%, alignment 14.33, 17.35 and 13.01 ps |
+| align at tt | 12.8 | 40.5 | those of the run of fb918bc: 6.22, 4.43 and -1.11 ps, tuning -0.006, 0.018 and -0.004% |
 | inject at tt | 1.8 | 3.6 | within 0.01 ps of the clean-clone CI run of commit 5144f08 |
 | model at tt | 7.6 | 25.2 | jitter 36.47 ps (36.48 before), temp_ramp 0, cold_start 10.38 us, model_typical 0; the pull parameters within 0.08% of model/typical_params.txt |
 
