@@ -168,6 +168,29 @@ Each bench alone, on this machine (2026-12-27):
 | inject at tt | 1.8 | 3.6 | within 0.01 ps of the clean-clone CI run of commit 5144f08 |
 | model at tt | 7.6 | 25.2 | jitter 36.47 ps (36.48 before), temp_ramp 0, cold_start 10.38 us, model_typical 0; the pull parameters within 0.08% of model/typical_params.txt |
 
+The clean-clone CI run of commit 1adff32 (2026-12-27), with all of the
+above, passed in 98.8 minutes and 713.7 processor minutes, against 154.8
+and 904 for fb918bc. Its spec group took 89.3 minutes (137 before) and
+its faults 7.6 (11.4). The load stood near 8 on 8 cores. Every figure
+of the run of fb918bc came out the same, except those that the pull
+parameters move: jitter 36.47, 39.67 and 45.09 ps (36.48, 39.68 and
+45.08) and model agreement 11.80 and 37.45% at tt and ff_cold (11.77 and
+37.46). The inject bench gave its injection width at all three corners
+(213.90, 282.21 and 163.70 ps). Its processor minutes by bench, sampled
+from /proc by run folder:
+
+| Bench | tt | ss_hot | ff_cold | All |
+|---|---|---|---|---|
+| align | 48.4 | 122.0 | 50.9 | 221.2 |
+| loop, own runs | 71.1 | 81.4 | 61.8 | 214.2 |
+| model | 22.8 | 22.6 | 23.7 | 69.1 |
+| loop, fit | 12.4 | 12.6 | 12.7 | 37.7 |
+
+The osc bench took 56.3, the faults 29.4, the drawn pfdcp's sign-off
+11.8, inject 10.1 and detector 9.9. The loop bench at ss_hot ended last,
+83 minutes into the spec group. At tt and ff_cold it waited 6.9 and 2.0
+minutes for its fit, which the priority runs had held back.
+
 Not kept: a largest step of 1/50 of an output period in the loop decks,
 against 1/100 now. The settled decks of the run of fb918bc, run again
 at that step, read their offsets 9.5 ps later at tt, with a drift of
