@@ -144,12 +144,8 @@ proc locked_run {n nsel band vcp gain cycles} {
         spicerun::run_seeded_all $dir [dict create \
             $check [spicerun::tuning_deck $band $next $vdd $temp $models $nsel $window] \
             $name [spicerun::align_deck [dict replace $setting vcp $next]]]
-        file rename -force [file join $dir tuning.txt] [file join $dir $check.txt]
         file rename -force [file join $dir align.txt] [file join $dir $name.txt]
-        set wave [measure::read_columns [file join $dir $check.txt]]
-        lassign $window from to
-        set f_next [tuning::window_frequency [measure::crossings [dict get $wave time] \
-            [dict get $wave stage1] [expr {$vdd / 2.0}] rise] $from $to]
+        set f_next [tuning::window_result $dir $check $vdd $window]
         if {abs($f_next - $target) < abs($f - $target)} {
             return [list $next $f_next]
         }

@@ -29,17 +29,7 @@ proc inject::deck {band vcp vdd temp models t_ref t_stop {wave inject} {state {}
     variable ref_edge
     set vcn [expr {$vdd - $vcp}]
     if {[dict size $state]} {
-        set row {}
-        set start {}
-        dict for {node value} $state {
-            lappend row "v($node)=[format %.9g $value]"
-            if {[llength $row] == 8} {
-                lappend start ".ic [join $row { }]"
-                set row {}
-            }
-        }
-        if {[llength $row]} { lappend start ".ic [join $row { }]" }
-        set start [join $start \n]
+        set start [join [spicerun::node_lines .ic $state 9] \n]
     } else {
         set start [join [list ".ic v(s1p)=$vdd v(s1n)=0" \
             [spicerun::ring_nodeset $models $vdd] [spicerun::divider_nodeset $models $vdd]] \n]
@@ -254,7 +244,7 @@ proc inject::setup {dir vdd temp models {preset {}} {prefix inject}} {
         }
     }
     if {$t_cross eq {}} {
-        error "inject: the free ring has no rising crossing after $settle s"
+        error "inject: the free ring has no rising crossing after $settle s (${restart} s into its restarted run)"
     }
 
     # source edge to injection instant, from a pulse well after t_cross

@@ -236,10 +236,11 @@ proc spicerun::slotted {group} {
     variable priority
     set slots [file join $root build run_slots]
     file mkdir $slots
-    set count [slot_count]
+    set cores [core_count]
+    set count [slot_count /proc/meminfo $cores]
     set queue [lindex {queue queue_priority queue_top} $priority]
     set usable [expr {$priority ? $count : max(1, $count - $slot_reserved)}]
-    list sh -c $slot_script sh $slots $queue $usable $count $group [core_count] ngspice
+    list sh -c $slot_script sh $slots $queue $usable $count $group $cores ngspice
 }
 
 # Waits for a run that spicerun::start began, fails on any ngspice error,
@@ -399,23 +400,32 @@ proc spicerun::with_seed {dir name deck {way ring}} {
         }
     }
     set free {(^|\.)x(ring|inj|div|out)(_[0-9]+)?\.|(^|\.)(s1p|s1n|outp|outn|fb|fbt|clk_out)(_[0-9]+)?$}
-    set lines {}
-    set row {}
-    dict for {node value} $voltages {
-        if {$node in $named || ($way eq "ring" && [regexp $free $node])} continue
-        lappend row "v($node)=[format %.6g $value]"
-        if {[llength $row] == 8} {
-            lappend lines ".nodeset [join $row { }]"
-            set row {}
-        }
-    }
-    if {[llength $row]} { lappend lines ".nodeset [join $row { }]" }
+    set seeded [dict filter $voltages script {node value} {
+        expr {$node ni $named && !($way eq "ring" && [regexp $free $node])}
+    }]
+    set lines [node_lines .nodeset $seeded]
     set at [lsearch -regexp $kept {^\s*\.control}]
     if {$at < 0} {
         error "spicerun: deck $name has no .control line"
     }
     set kept [linsert $kept [expr {$at + 1}] "optran 1 1 1 0 0 0"]
     join [linsert $kept $at {*}$lines] \n
+}
+
+# Lines of a card (.nodeset or .ic) that set the node voltages of a dict,
+# eight nodes a line, each to the given significant digits
+proc spicerun::node_lines {card voltages {digits 6}} {
+    set lines {}
+    set row {}
+    dict for {node value} $voltages {
+        lappend row "v($node)=[format %.${digits}g $value]"
+        if {[llength $row] == 8} {
+            lappend lines "$card [join $row { }]"
+            set row {}
+        }
+    }
+    if {[llength $row]} { lappend lines "$card [join $row { }]" }
+    return $lines
 }
 
 # Node voltages at the first or last point of an ASCII raw file, as a

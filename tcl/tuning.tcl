@@ -28,6 +28,12 @@ proc tuning::frequency {dir band vcp vdd temp models nsel {window {}}} {
     }
     append name _window
     run $dir $name $deck
+    window_result $dir $name $vdd $window
+}
+
+# Frequency over the window of the tuning run that wrote tuning.txt in
+# dir, kept as name.txt
+proc tuning::window_result {dir name vdd window} {
     set path [file join $dir $name.txt]
     file rename -force [file join $dir tuning.txt] $path
     set wave [measure::read_columns $path]

@@ -58,6 +58,16 @@ test spicerun_slots_bound_runs {
     same ended $running 0
 }
 
+# One command through the slot script that logs its label; returns the
+# milliseconds until it ended
+proc slot_run {dir queue usable total group cores name label log} {
+    set started [clock milliseconds]
+    set channel [open |[list sh -c $spicerun::slot_script sh $dir $queue $usable $total $group \
+        $cores $name sh -c "echo $label >> $log"] w]
+    close $channel
+    expr {[clock milliseconds] - $started}
+}
+
 # Two long commands hold the two lower of three slots; a command on the
 # priority queue that may take all three starts at once, and one on the
 # other queue that may take two waits for the first to end
@@ -72,14 +82,8 @@ test spicerun_slots_priority {
             sh -c "echo long >> $log; sleep 2; echo long_end >> $log"] w]
     }
     after 500
-    set started [clock milliseconds]
-    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 3 3 loop 64 ngspice \
-        sh -c "echo priority >> $log"] w]
-    close $priority
-    set waited [expr {[clock milliseconds] - $started}]
-    set general [open |[list sh -c $spicerun::slot_script sh $dir queue 2 3 general 64 ngspice \
-        sh -c "echo general >> $log"] w]
-    close $general
+    set waited [slot_run $dir queue_priority 3 3 loop 64 ngspice priority $log]
+    slot_run $dir queue 2 3 general 64 ngspice general $log
     foreach channel $long { close $channel }
     set in [open $log]
     set lines [split [string trim [read $in]] \n]
@@ -170,15 +174,8 @@ test spicerun_slots_busy_cores {
     file copy [lindex [auto_execok sleep] 0] $fake
     set busy [open |[list $fake 2] r]
     after 300
-    set started [clock milliseconds]
-    set top [open |[list sh -c $spicerun::slot_script sh $dir queue_top 2 2 top 1 slotsbusytest \
-        sh -c "echo top >> $log"] w]
-    close $top
-    set top_waited [expr {[clock milliseconds] - $started}]
-    set priority [open |[list sh -c $spicerun::slot_script sh $dir queue_priority 2 2 loop 1 slotsbusytest \
-        sh -c "echo priority >> $log"] w]
-    close $priority
-    set priority_waited [expr {[clock milliseconds] - $started}]
+    set top_waited [slot_run $dir queue_top 2 2 top 1 slotsbusytest top $log]
+    set priority_waited [expr {$top_waited + [slot_run $dir queue_priority 2 2 loop 1 slotsbusytest priority $log]}]
     close $busy
     same top_quick [expr {$top_waited < 1000}] 1
     same priority_after_busy [expr {$priority_waited > 1200}] 1
